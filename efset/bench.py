@@ -1,0 +1,152 @@
+import itertools
+import re
+
+from .netlist import SUPPLIES, net_name
+
+RAILS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+BODY = {"n": "VNB", "p": "VPB"}
+EDGE_PS = 20.0
+
+
+def node(prefix, name):
+    """Top-level name of a node of a flattened copy."""
+    if name in RAILS:
+        return RAILS[name]
+    return f"{prefix}_{name.replace('.', '_').replace('#', '')}"
+
+
+def header(config, title):
+    kit = config.kit
+    return [f"* {title}", f".lib {kit.models} tt", f".temp {config.temp:g}", f".include {kit.spice}",
+            f"vdd vdd 0 {config.vdd:g}"]
+
+
+def flatten(subckt, prefix, ports, rename=None):
+    """The subcircuit's elements at top level; ports maps a port to a top-level node, rename maps a
+    device terminal (device, terminal) to another node for sense sources."""
+    rename = rename or {}
+    mapping = {}
+    for port, outside in zip(subckt.ports, ports):
+        mapping[port] = outside
+
+    def place(name):
+        return mapping.get(name, node(prefix, name))
+
+    lines = []
+    for device in subckt.devices:
+        terminals = [rename.get((device.name, terminal), place(getattr(device, terminal)))
+                     for terminal in ("drain", "gate", "source", "body")]
+        params = " ".join(f"{key}={value:g}" for key, value in device.params.items())
+        lines.append(f"X{prefix}_{device.name[1:]} {' '.join(terminals)} {device.model} {params}")
+    for element in subckt.resistors:
+        a, b = (place(name) for name in element.nodes)
+        if a != b:
+            lines.append(f"R{prefix}_{element.name[1:]} {a} {b} {element.value:g}")
+    for element in subckt.capacitors:
+        a, b = (place(name) for name in element.nodes)
+        if a != b:
+            lines.append(f"C{prefix}_{element.name[1:]} {a} {b} {element.value:g}")
+    return lines
+
+
+def port_nodes(cell, prefix, subckt):
+    return [RAILS[port] if port in RAILS else f"{prefix}_{port}" for port in subckt.ports]
+
+
+def vectors(cell):
+    return [dict(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
+
+
+def state_text(inputs, stored=None):
+    words = [f"{name}={value}" for name, value in inputs.items()]
+    if stored is not None:
+        words.append(f"stored={stored}")
+    return " ".join(words)
+
+
+def sequential_states(cell):
+    """(inputs at the strike, stored value) for each stored value and clock level."""
+    states = []
+    for stored, level in itertools.product((0, 1), repeat=2):
+        inputs = {name: 0 for name in cell.inputs}
+        inputs[cell.clock] = level
+        transparent = level == cell.clock_active and not cell.edge
+        inputs[cell.data] = stored if transparent else 1 - stored
+        states.append((inputs, stored))
+    return states
+
+
+def write_sequence(cell, inputs, stored, vdd):
+    """PWL sources that write the stored value and leave the inputs at the state, and the strike time in ns.
+    Data is set, the clock pulses, then data goes back, and the strike comes 1 ns after the last edge."""
+    ps = 1e-12
+    edge = EDGE_PS * ps
+    level = inputs[cell.clock]
+    active = cell.clock_active
+    waves = {}
+    data_final = inputs[cell.data]
+    clock_points = [(0, 1 - active)]
+    clock_points += [(300 * ps, 1 - active), (300 * ps + edge, active)]
+    if level == active:
+        last = 300 * ps + edge
+        if data_final != stored:
+            last = 600 * ps + edge
+    else:
+        clock_points += [(700 * ps, active), (700 * ps + edge, 1 - active)]
+        last = 900 * ps + edge if data_final != stored else 700 * ps + edge
+    data_points = [(0, stored)]
+    if data_final != stored:
+        change = 600 * ps if level == active else 900 * ps
+        data_points += [(change, stored), (change + edge, data_final)]
+    waves[cell.clock] = clock_points
+    waves[cell.data] = data_points
+    for name in cell.inputs:
+        if name not in waves:
+            waves[name] = [(0, inputs[name])]
+    text = {name: "PWL(" + " ".join(f"{t:.4g} {value * vdd:g}" for t, value in points) + ")" for name, points in waves.items()}
+    return text, (last + 1e-9) * 1e9
+
+
+def sources(prefix, cell, inputs, vdd, stored=None):
+    """Input sources of one copy and its strike time in ns (None for a static vector)."""
+    if cell.sequential:
+        waves, strike = write_sequence(cell, inputs, stored, vdd)
+        return [f"V{prefix}_{name} {prefix}_{name} 0 {waves[name]}" for name in cell.inputs], strike
+    return [f"V{prefix}_{name} {prefix}_{name} 0 {inputs[name] * vdd:g}" for name in cell.inputs], None
+
+
+def loads(prefix, cell, kit_ports, out_node, vdd, sense=True):
+    """Four plain kit copies with the driven pin on the output; returns lines and sense source names."""
+    lines, senses = [], []
+    for index in range(4):
+        pins = []
+        for port in kit_ports:
+            if port in RAILS:
+                pins.append(RAILS[port])
+            elif port == cell.load_pin:
+                pin = f"{prefix}_load{index}" if sense else out_node
+                if sense:
+                    lines.append(f"V{prefix}_sl{index} {out_node} {pin} 0")
+                    senses.append(f"V{prefix}_sl{index}")
+                pins.append(pin)
+            elif port in cell.load_side:
+                pins.append("vdd" if cell.load_side[port] else "0")
+            else:
+                pins.append(f"{prefix}_lout{index}")
+        lines.append(f"X{prefix}_load{index} {' '.join(pins)} {cell.name}")
+    return lines, senses
+
+
+def safe(name):
+    return re.sub(r"[^\w]", "_", name).lower()
+
+
+def diffusion_nets(subckt):
+    """LVS nets with a source or drain terminal on them, supplies left out."""
+    nets = {}
+    for device in subckt.devices:
+        for terminal in ("drain", "source"):
+            net = net_name(getattr(device, terminal))
+            if net not in SUPPLIES:
+                nets.setdefault(net, set()).add(device.polarity)
+    return nets

@@ -1,0 +1,115 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import Kit
+
+
+class ConfigError(ValueError):
+    pass
+
+
+@dataclass
+class Cell:
+    short: str
+    name: str
+    inputs: list
+    output: str
+    function: str
+    load_pin: str
+    load_side: dict
+    clock: str = ""
+    clock_active: int = 1
+    edge: bool = False
+    data: str = ""
+
+    @property
+    def sequential(self):
+        return bool(self.clock)
+
+
+@dataclass
+class NodeState:
+    cell: str
+    net: str
+    kind: str
+    stack: bool
+    state: str
+    diffusion: str
+    volts: float
+    output_volts: float
+
+    @property
+    def key(self):
+        return f"{self.net}_{state_tag(self.state)}"
+
+    def inputs(self):
+        return {name: int(value) for name, value in (word.split("=") for word in self.state.split()) if name != "stored"}
+
+    @property
+    def stored(self):
+        for word in self.state.split():
+            if word.startswith("stored="):
+                return int(word.split("=")[1])
+        return None
+
+
+def state_tag(state):
+    return "".join(word.replace("=", "") for word in state.split()).replace("stored", "S")
+
+
+@dataclass
+class Config:
+    path: Path
+    library: str
+    vdd: float
+    temp: float
+    default: list
+    pulse: dict
+    cells: dict
+    nodes: list = field(default_factory=list)
+
+    def cell(self, short):
+        if short not in self.cells:
+            raise ConfigError(f"cell {short!r} is not in {self.path}")
+        return self.cells[short]
+
+    def node_states(self, short):
+        return [node for node in self.nodes if node.cell == short]
+
+    @property
+    def kit(self):
+        return Kit(self.library)
+
+
+PULSE_KEYS = ("prompt_width_ps", "prompt_rise_ps", "edge_ps", "hold_fall_ps", "messenger_rise_ps", "messenger_fall_ps",
+              "rail_margin_mv", "strike_ns", "observe_ns", "playback_fc", "qcrit_resolution_fc", "qsat_resolution_fc", "qmax_fc")
+
+
+def load(path="cells.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+    try:
+        pulse = {key: float(data["pulse"][key]) for key in PULSE_KEYS}
+        kit = Kit(data["library"])
+        cells = {}
+        for short, entry in data["cell"].items():
+            cells[short] = Cell(short, kit.cell(short), list(entry["inputs"]), entry["output"], entry["function"],
+                                entry["load_pin"], dict(entry["load_side"]), entry.get("clock", ""),
+                                int(entry.get("clock_active", 1)), bool(entry.get("edge", False)), entry.get("data", ""))
+        nodes = [NodeState(**entry) for entry in data.get("node", [])]
+        config = Config(path, data["library"], float(data["vdd"]), float(data["temp"]), list(data["default"]), pulse, cells, nodes)
+    except KeyError as error:
+        raise ConfigError(f"{path}: missing key {error}") from None
+    except TypeError as error:
+        raise ConfigError(f"{path}: bad node table: {error}") from None
+    for short in config.default:
+        config.cell(short)
+    for node in nodes:
+        config.cell(node.cell)
+    return config

@@ -1,0 +1,179 @@
+import re
+
+from . import bench
+from .netlist import SUPPLIES, net_name, parse_subckt
+from .spice.runner import Runner, SpiceError, values
+
+BEGIN = "# begin nodes (written by efset nodes)"
+END = "# end nodes"
+
+
+def topology(subckt, cell):
+    """Struck-node candidates of a kit cell and their class: every non-supply net with a diffusion on it
+    that is no input port, as output, storage (a net of a cross-coupled loop) or internal."""
+    nets = bench.diffusion_nets(subckt)
+    parent = {net: net for net in nets}
+
+    def find(net):
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    # channel-connected groups
+    for device in subckt.devices:
+        ends = [net_name(device.drain), net_name(device.source)]
+        ends = [net for net in ends if net not in SUPPLIES]
+        if len(ends) == 2:
+            parent[find(ends[0])] = find(ends[1])
+    group_of_device = {}
+    for device in subckt.devices:
+        ends = [net_name(device.drain), net_name(device.source)]
+        ends = [net for net in ends if net not in SUPPLIES]
+        if ends:
+            group_of_device[device.name] = find(ends[0])
+    edges = {}
+    for device in subckt.devices:
+        gate = net_name(device.gate)
+        if gate in nets and device.name in group_of_device:
+            edges.setdefault(find(gate), set()).add(group_of_device[device.name])
+
+    def reaches(start, goal):
+        seen, stack = set(), [start]
+        while stack:
+            here = stack.pop()
+            for nxt in edges.get(here, ()):
+                if nxt == goal:
+                    return True
+                if nxt not in seen:
+                    seen.add(nxt)
+                    stack.append(nxt)
+        return False
+
+    storage = set()
+    for device in subckt.devices:
+        gate = net_name(device.gate)
+        if gate in nets and device.name in group_of_device:
+            source_group, target_group = find(gate), group_of_device[device.name]
+            if source_group != target_group and reaches(target_group, source_group):
+                storage.add(gate)
+
+    gates = {net_name(device.gate) for device in subckt.devices}
+    inputs = set(cell.inputs)
+    result = {}
+    for net, polarities in nets.items():
+        if net in inputs:
+            continue
+        if net == cell.output:
+            kind = "output"
+        elif net in storage:
+            kind = "storage"
+        else:
+            kind = "internal"
+        stack = net not in subckt.ports and net not in gates and len(polarities) == 1
+        result[net] = (kind, stack, polarities)
+    return result
+
+
+def states(cell):
+    if cell.sequential:
+        return bench.sequential_states(cell)
+    return [(vector, None) for vector in bench.vectors(cell)]
+
+
+def operating_deck(config, cell, subckt):
+    """One copy of the plain testbench per state; node voltages at the strike instant."""
+    lines = bench.header(config, f"node voltages of {cell.name} in every state")
+    prints, stop = [], 0.0
+    for index, (inputs, stored) in enumerate(states(cell)):
+        prefix = f"c{index}"
+        source_lines, strike = bench.sources(prefix, cell, inputs, config.vdd, stored)
+        lines += source_lines
+        lines += bench.flatten(subckt, prefix, bench.port_nodes(cell, prefix, subckt))
+        out = f"{prefix}_{cell.output}"
+        load_lines, _ = bench.loads(prefix, cell, subckt.ports, out, config.vdd, sense=False)
+        lines += load_lines
+        prints.append((prefix, strike))
+        stop = max(stop, strike or 0.0)
+    nets = topology(subckt, cell)
+    control = [".control"]
+    if cell.sequential:
+        control.append(f"tran 1p {stop + 0.05:.4g}n")
+        for prefix, strike in prints:
+            for net in [*nets, cell.output]:
+                control.append(f"meas tran {prefix}__{bench.safe(net)} find v({bench.node(prefix, net)}) at={strike:.4g}n")
+    else:
+        control.append("op")
+        for prefix, _ in prints:
+            for net in [*nets, cell.output]:
+                name = f"{prefix}__{bench.safe(net)}"
+                control += [f"let {name} = v({bench.node(prefix, net)})", f"print {name}"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def derive(config, short, runner):
+    cell = config.cell(short)
+    subckt = parse_subckt(config.kit.spice.read_text(), cell.name)
+    nets = topology(subckt, cell)
+    deck = operating_deck(config, cell, subckt)
+    text = runner.run(f"nodes_{short}", deck).text
+    found = _print_values(text)
+    rows = []
+    half = config.vdd / 2
+    for index, (inputs, stored) in enumerate(states(cell)):
+        prefix = f"c{index}"
+
+        def volts(net):
+            key = f"{prefix}__{bench.safe(net)}"
+            if key not in found:
+                raise SpiceError(f"deck nodes_{short}: no voltage printed for {net} in state {index}")
+            return found[key]
+
+        out = volts(cell.output)
+        for net, (kind, stack, polarities) in nets.items():
+            level = volts(net)
+            for polarity in sorted(polarities):
+                reverse = level - 0.0 if polarity == "n" else config.vdd - level
+                if reverse > half:
+                    rows.append(dict(cell=short, net=net, kind=kind, stack=stack, state=bench.state_text(inputs, stored),
+                                     diffusion=polarity, volts=round(level, 4), output_volts=round(out, 4)))
+    return rows
+
+
+def _print_values(text):
+    found = values(text)
+    for name, number in re.findall(r"^\s*(\w+)\s*=\s*([-+\d.eE]+)\s+at=", text, re.M):
+        found[name.lower()] = float(number)
+    return found
+
+
+def write(path, rows):
+    text = path.read_text()
+    if BEGIN not in text or END not in text:
+        raise ValueError(f"{path} has no '{BEGIN}' ... '{END}' section")
+    body = []
+    for row in rows:
+        body.append("[[node]]")
+        for key in ("cell", "net", "kind", "stack", "state", "diffusion", "volts", "output_volts"):
+            value = row[key]
+            if isinstance(value, bool):
+                body.append(f"{key} = {'true' if value else 'false'}")
+            elif isinstance(value, str):
+                body.append(f'{key} = "{value}"')
+            else:
+                body.append(f"{key} = {value}")
+        body.append("")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    path.write_text(head + BEGIN + "\n" + "\n".join(body) + END + tail)
+
+
+def run(config, shorts, runner=None):
+    runner = runner or Runner()
+    rows = []
+    decks = [(short,) for short in shorts]
+    for short, in decks:
+        rows += derive(config, short, runner)
+    write(config.path, rows)
+    return rows

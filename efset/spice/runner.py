@@ -1,0 +1,162 @@
+import functools
+import hashlib
+import os
+import queue
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
+FAILURES = re.compile(
+    r"^(?:.*\berror\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*"
+    r"|.*\bmeas\w*.*\bfailed\b.*|.*no such vector.*|.*is not available or has zero length.*|.*cannot recover.*|.*unknown subckt.*)$",
+    re.I | re.M,
+)
+HARMLESS = re.compile(r"^warning: |^\s*note:|model processing|\bcpl\b", re.I)
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset noaskquit\n"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version(program="ngspice"):
+    try:
+        done = subprocess.run([program, "-v"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise SpiceError(f"{program} is not installed") from None
+    match = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
+    if not match:
+        raise SpiceError(f"cannot read the version of {program}: {done.stdout[:200]!r}")
+    return match[1]
+
+
+def included_files(deck, base=Path(".")):
+    """Every file that the deck pulls in through .include or .lib, followed through the included files."""
+    found, pending = [], [(line, base) for line in deck.splitlines()]
+    seen = set()
+    while pending:
+        line, folder = pending.pop()
+        match = re.match(r"\s*\.(?:inc\w*|lib)\s+['\"]?([^\s'\"]+)['\"]?(\s+\S+)?\s*$", line, re.I)
+        if not match or (line.strip().lower().startswith(".lib") and not match[2]):
+            continue
+        path = Path(os.path.expandvars(match[1]))
+        path = path if path.is_absolute() else folder / path
+        if path in seen:
+            continue
+        seen.add(path)
+        if not path.is_file():
+            raise SpiceError(f"the deck includes {path}, which does not exist")
+        found.append(path)
+        pending += [(text, path.parent) for text in _read(path).splitlines() if text.lstrip()[:2].lower() in (".i", ".l")]
+    return sorted(found)
+
+
+@functools.lru_cache(maxsize=None)
+def _digest_of(path, stamp):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+@functools.lru_cache(maxsize=None)
+def _read_cached(path, stamp):
+    return Path(path).read_text(errors="replace")
+
+
+def _read(path):
+    info = path.stat()
+    return _read_cached(str(path), (info.st_mtime_ns, info.st_size))
+
+
+def _digest(path):
+    info = path.stat()
+    return _digest_of(str(path), (info.st_mtime_ns, info.st_size))
+
+
+def deck_key(deck, base=Path(".")):
+    hasher = hashlib.sha256()
+    hasher.update(f"ngspice {ngspice_version()}\n".encode())
+    hasher.update(SPICEINIT.encode())
+    hasher.update(deck.encode())
+    for path in included_files(deck, base):
+        hasher.update(f"\n{path} {_digest(path)}".encode())
+    return hasher.hexdigest()
+
+
+def values(text):
+    """Every 'name = number' that ngspice printed; a name printed twice keeps its last value."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(text)}
+
+
+def require(text, names, deck_name):
+    found = values(text)
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SpiceError(f"deck {deck_name}: no value printed for {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+@dataclass
+class Result:
+    name: str
+    text: str
+    cached: bool
+
+
+class Runner:
+    """ngspice in batch mode, one process and one run folder per worker, results cached by deck hash."""
+
+    def __init__(self, folder="build/runs", cache="build/cache/ngspice", workers=None, timeout=1800, program="ngspice"):
+        self.folder = Path(folder)
+        self.cache = Path(cache)
+        self.workers = workers or max(1, min(os.cpu_count() or 1, 8))
+        self.timeout = timeout
+        self.program = program
+        self._slots = queue.Queue()
+        for slot in range(self.workers):
+            self._slots.put(self.folder / f"worker{slot}")
+
+    def run(self, name, deck):
+        key = deck_key(deck)
+        stored = self.cache / f"{key}.out"
+        if stored.is_file():
+            return Result(name, stored.read_text(), True)
+        slot = self._slots.get()
+        try:
+            text = self._simulate(slot, name, deck)
+        finally:
+            self._slots.put(slot)
+        self.cache.mkdir(parents=True, exist_ok=True)
+        temporary = stored.with_suffix(f".{os.getpid()}.tmp")
+        temporary.write_text(text)
+        temporary.replace(stored)
+        return Result(name, text, False)
+
+    def run_all(self, decks):
+        """Run (name, deck) pairs on the workers; results come back in the same order."""
+        decks = list(decks)
+        with ThreadPoolExecutor(self.workers) as pool:
+            return list(pool.map(lambda pair: self.run(*pair), decks))
+
+    def _simulate(self, slot, name, deck):
+        slot.mkdir(parents=True, exist_ok=True)
+        (slot / ".spiceinit").write_text(SPICEINIT)
+        path = slot / f"{name}.sp"
+        path.write_text(deck)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            done = subprocess.run([self.program, "-b", path.name], cwd=slot, capture_output=True, text=True,
+                                  timeout=self.timeout, env=environment, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"deck {name} ({path}) timed out after {self.timeout} s") from None
+        except FileNotFoundError:
+            raise SpiceError(f"{self.program} is not installed") from None
+        text = done.stdout + done.stderr
+        (slot / f"{name}.out").write_text(text)
+        problems = [line.strip() for line in FAILURES.findall(text) if not HARMLESS.search(line)]
+        if done.returncode != 0 or problems:
+            detail = "; ".join(problems[:3]) or f"exit status {done.returncode}"
+            raise SpiceError(f"deck {name} failed ({path}): {detail}")
+        return text

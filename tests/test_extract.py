@@ -1,0 +1,142 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from efset import nodemap
+from efset.extract import ExtractError, extract_all, extract_cell, in_port_order, lvs_verdict, run_lvs
+from efset.kit import Kit, KitError
+from efset.netlist import SUPPLIES, NetlistError, net_name, parse_subckt
+
+CASES = Path(__file__).parent / "cases" / "extract"
+CELLS = ("nand3_1", "a211oi_2", "mux2_1", "inv_8", "dlxtp_1", "dfxtp_1")
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    out_dir = tmp_path_factory.mktemp("extracted")
+    extract_all(Kit(), CELLS, out_dir)
+    return out_dir
+
+
+def node_map(out_dir, short):
+    return nodemap.load(out_dir / f"{Kit().cell(short)}.nodes.json")
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("short", CELLS)
+def test_cell_matches_kit(extracted, short):
+    kit = Kit()
+    cell = kit.cell(short)
+    ports = parse_subckt(kit.spice.read_text(), cell).ports
+
+    report = (extracted / f"{cell}.lvs.log").read_text()
+    assert lvs_verdict(report) == "Circuits match uniquely."
+    for name in (f"{cell}.lvs.spice", f"{cell}.spice"):
+        assert parse_subckt((extracted / name).read_text(), cell).ports == ports
+    assert node_map(extracted, short).ports == ports
+
+
+@pytest.mark.magic
+def test_strike_on_nand3_output_hits_nfet_gated_by_a(extracted):
+    nodes = node_map(extracted, "nand3_1")
+    gated_by_a = [name for name, device in nodes.devices.items()
+                  if device["polarity"] == "n" and net_name(device["gate"]) == "A"]
+    assert len(gated_by_a) == 1
+
+    device, terminal, piece = nodes.strike_site("Y", "n")
+    assert device == gated_by_a[0]
+    assert nodes.device(device)[terminal] == piece
+    assert piece in nodes.pieces("Y")
+
+
+@pytest.mark.magic
+def test_inv8_output_has_n_drains_and_sources(extracted):
+    diffusions = node_map(extracted, "inv_8").diffusions("Y")
+    assert {terminal.terminal for terminal in diffusions if terminal.polarity == "n"} == {"drain", "source"}
+
+
+@pytest.mark.magic
+def test_equal_areas_go_to_device_listed_first(extracted):
+    nodes = node_map(extracted, "nand3_1")
+    candidates = [terminal for terminal in nodes.diffusions("a_109_47") if terminal.polarity == "n"]
+    assert len(candidates) == 2
+    assert [nodes.area(terminal) for terminal in candidates] == [0.08775, 0.08775]
+
+    first = min(candidates, key=lambda terminal: nodes.device_order.index(terminal.device))
+    assert nodes.strike_site("a_109_47", "n") == (first.device, first.terminal, first.piece)
+
+
+@pytest.mark.parametrize("order", [["M1", "M2"], ["M2", "M1"]])
+def test_larger_area_wins_in_either_order(order):
+    devices = {
+        "M1": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15, "ad": 0.06, "as": 0.11,
+               "pd": 0.7, "ps": 1.36, "drain": "N.t0", "gate": "A", "source": "VGND", "body": "VNB",
+               "polarity": "n"},
+        "M2": {"model": "sky130_fd_pr__nfet_01v8", "w": 0.65, "l": 0.15, "ad": 0.17, "as": 0.09,
+               "pd": 1.82, "ps": 0.92, "drain": "VGND", "gate": "B", "source": "N.t1", "body": "VNB",
+               "polarity": "n"},
+    }
+    nodes = nodemap.NodeMap.from_dict({
+        "cell": "pair", "ports": ["A", "B", "N", "VGND", "VNB"],
+        "nets": {"N": ["N.t0", "N.t1"], "A": ["A"], "B": ["B"], "VGND": ["VGND"], "VNB": ["VNB"]},
+        "devices": devices, "device_order": order,
+    })
+    assert nodes.strike_site("N", "n") == ("M2", "source", "N.t1")
+    assert [terminal.device for terminal in nodes.sensed_terminals("N", "M2")] == ["M1"]
+    with pytest.raises(nodemap.NodeMapError, match="p-type diffusion on net N"):
+        nodes.strike_site("N", "p")
+
+
+def test_missing_kit_or_cell_fails(tmp_path, monkeypatch):
+    with pytest.raises(KitError, match="nokit"):
+        Kit("nokit")
+    with pytest.raises(KitError, match="sky130_fd_sc_hd__nand99_7"):
+        extract_cell(Kit(), "nand99_7", tmp_path)
+    with pytest.raises(nodemap.NodeMapError, match="not found"):
+        nodemap.load(tmp_path / "absent.nodes.json")
+
+    (tmp_path / "short.nodes.json").write_text(json.dumps({"cell": "x", "ports": []}))
+    with pytest.raises(nodemap.NodeMapError, match="missing key nets"):
+        nodemap.load(tmp_path / "short.nodes.json")
+
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ExtractError, match="sky130_fd_sc_hd__nand3_1: magic not found"):
+        extract_cell(Kit(), "nand3_1", tmp_path)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("case, verdict", [("nand3_1_miswired.spice", "failed pin matching"),
+                                           ("nand3_1_widened.spice", "Property errors were found")])
+def test_netgen_mismatch_raises_with_report(extracted, tmp_path, case, verdict):
+    cell = Kit().cell("nand3_1")
+    with pytest.raises(ExtractError, match=verdict) as error:
+        run_lvs(cell, extracted / f"{cell}.lvs.spice", CASES / case, Kit().netgen_setup,
+                tmp_path / "lvs.log", tmp_path)
+    assert "Final result:" in error.value.report
+
+
+def test_garbled_rc_line_fails_to_read():
+    with pytest.raises(NetlistError, match="R5 Y.n0 26.5955"):
+        parse_subckt((CASES / "nand3_1_garbled_rc.spice").read_text(), "sky130_fd_sc_hd__nand3_1")
+
+
+def test_header_follows_kit_port_order():
+    text = ".subckt cell B A\n+ VGND\nX0 A B VGND VGND sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n"
+    assert parse_subckt(in_port_order(text, "cell", ["A", "B", "VGND"]), "cell").ports == ["A", "B", "VGND"]
+    with pytest.raises(ExtractError, match="differ"):
+        in_port_order(text, "cell", ["A", "B", "VPWR"])
+
+
+@pytest.mark.magic
+def test_rails_joined_signal_resistors_kept(extracted):
+    cell = Kit().cell("nand3_1")
+    rc = parse_subckt((extracted / f"{cell}.spice").read_text(), cell)
+    nodes = [node for device in rc.devices for node in (device.drain, device.gate, device.source, device.body)]
+    nodes += [node for element in rc.resistors + rc.capacitors for node in element.nodes]
+
+    assert all(node in SUPPLIES for node in nodes if net_name(node) in SUPPLIES)
+    rail_ends = [resistor for resistor in rc.resistors if {net_name(node) for node in resistor.nodes} & set(SUPPLIES)]
+    assert not rail_ends
+    assert [resistor for resistor in rc.resistors if {net_name(node) for node in resistor.nodes} == {"Y"}]
+    assert all(capacitor.nodes[0] != capacitor.nodes[1] for capacitor in rc.capacitors)
