@@ -95,7 +95,12 @@ def load(path="cells.toml"):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
     try:
-        pulse = {key: float(data["pulse"][key]) for key in PULSE_KEYS}
+        pulse = {}
+        for key in PULSE_KEYS:
+            try:
+                pulse[key] = float(data["pulse"][key])
+            except (TypeError, ValueError):
+                raise ConfigError(f"{path}: pulse {key} is not a number: {data['pulse'][key]!r}") from None
         kit = Kit(data["library"])
         cells = {}
         for short, entry in data["cell"].items():
@@ -106,6 +111,8 @@ def load(path="cells.toml"):
         config = Config(path, data["library"], float(data["vdd"]), float(data["temp"]), list(data["default"]), pulse, cells, nodes)
     except KeyError as error:
         raise ConfigError(f"{path}: missing key {error}") from None
+    except ValueError as error:
+        raise ConfigError(f"{path}: {error}") from None
     except TypeError as error:
         raise ConfigError(f"{path}: bad node table: {error}") from None
     for short in config.default:

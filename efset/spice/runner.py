@@ -4,17 +4,18 @@ import os
 import queue
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-VALUE = re.compile(r"^\s*([A-Za-z_][\w.\[\]()#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
+VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_][\w.\[\]()#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
 FAILURES = re.compile(
     r"^(?:.*\berror\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*singular matrix.*"
-    r"|.*\bmeas\w*.*\bfailed\b.*|.*no such vector.*|.*is not available or has zero length.*|.*cannot recover.*|.*unknown subckt.*)$",
+    r"|.*\bmeas\w*.*\bfailed\b.*|.*no such vector.*|.*is not available or has zero length.*|.*cannot recover.*|.*unknown subckt.*|.*is not a valid .* line, ignored.*)$",
     re.I | re.M,
 )
-HARMLESS = re.compile(r"^warning: |^\s*note:|model processing|\bcpl\b", re.I)
+HARMLESS = re.compile(r"^\s*note:|model processing|\bcpl\b", re.I)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset noaskquit\n"
 
 
@@ -75,9 +76,9 @@ def _digest(path):
     return _digest_of(str(path), (info.st_mtime_ns, info.st_size))
 
 
-def deck_key(deck, base=Path(".")):
+def deck_key(deck, base=Path("."), program="ngspice"):
     hasher = hashlib.sha256()
-    hasher.update(f"ngspice {ngspice_version()}\n".encode())
+    hasher.update(f"ngspice {ngspice_version(program)}\n".encode())
     hasher.update(SPICEINIT.encode())
     hasher.update(deck.encode())
     for path in included_files(deck, base):
@@ -110,7 +111,7 @@ class Runner:
 
     def __init__(self, folder="build/runs", cache="build/cache/ngspice", workers=None, timeout=1800, program="ngspice"):
         self.folder = Path(folder)
-        self.cache = Path(cache)
+        self.cache = None if cache is None else Path(cache)
         self.workers = workers or max(1, min(os.cpu_count() or 1, 8))
         self.timeout = timeout
         self.program = program
@@ -119,20 +120,25 @@ class Runner:
             self._slots.put(self.folder / f"worker{slot}")
 
     def run(self, name, deck):
-        key = deck_key(deck)
+        if self.cache is None:
+            return Result(name, self._in_slot(name, deck), False)
+        key = deck_key(deck, program=self.program)
         stored = self.cache / f"{key}.out"
         if stored.is_file():
             return Result(name, stored.read_text(), True)
-        slot = self._slots.get()
-        try:
-            text = self._simulate(slot, name, deck)
-        finally:
-            self._slots.put(slot)
+        text = self._in_slot(name, deck)
         self.cache.mkdir(parents=True, exist_ok=True)
-        temporary = stored.with_suffix(f".{os.getpid()}.tmp")
+        temporary = stored.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
         temporary.write_text(text)
         temporary.replace(stored)
         return Result(name, text, False)
+
+    def _in_slot(self, name, deck):
+        slot = self._slots.get()
+        try:
+            return self._simulate(slot, name, deck)
+        finally:
+            self._slots.put(slot)
 
     def run_all(self, decks):
         """Run (name, deck) pairs on the workers; results come back in the same order."""

@@ -1,0 +1,64 @@
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import cells, extract, models, nodes, rail
+from .spice.runner import Runner
+
+BUILT = ("nand3_1", "inv_8")
+
+
+def _cells(config, names, default):
+    return names or list(default)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="efset", description="SET thresholds and pulse models of sky130_fd_sc_hd cells")
+    parser.add_argument("--config", default="cells.toml")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: cores, at most 8)")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, text in (("extract", "Magic extraction, netgen LVS and the node map"),
+                       ("nodes", "struck nodes and states from the kit netlist, written into cells.toml"),
+                       ("qcrit", "Q_sat and critical charge by ngspice bisection"),
+                       ("models", "pulse-model subcircuits from the stored Q_sat"),
+                       ("run", "extract, qcrit and models for the default cells")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("cells", nargs="*")
+    sub = commands.add_parser("rail", help="signoff bench: rail playback of the written models at 25 fC")
+    sub.add_argument("cell")
+    sub.add_argument("--header", default=None)
+    sub.add_argument("--netlist", default=None)
+    args = parser.parse_args(argv)
+
+    config = cells.load(args.config)
+    runner = Runner(workers=args.workers)
+    command = "efset " + " ".join(argv if argv is not None else sys.argv[1:])
+    started = time.time()
+    if args.command == "extract":
+        extract.extract_all(config.kit, _cells(config, args.cells, config.default))
+    elif args.command == "nodes":
+        nodes.run(config, _cells(config, args.cells, config.default), runner)
+    elif args.command in ("qcrit", "models", "run"):
+        chosen = _cells(config, args.cells, BUILT)
+        if args.command == "run":
+            extract.extract_all(config.kit, config.default)
+        for short in chosen:
+            if args.command in ("qcrit", "run"):
+                models.build(config, short, runner, command=command)
+            if args.command in ("models", "run"):
+                models.write_models(config, short, runner)
+            print(f"{short}: done after {time.time() - started:.0f} s", file=sys.stderr)
+    elif args.command == "rail":
+        header = args.header or os.environ.get("SIGNOFF_HEADER")
+        netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            parser.error("rail needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
+        for name, value in sorted(rail.run(args.cell, header, netlist, args.config).items()):
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

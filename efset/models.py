@@ -1,0 +1,232 @@
+import csv
+import json
+import math
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import bench, inject, reference, strike
+from .inject import seconds
+from .netlist import parse_subckt
+from .spice.runner import Runner, SpiceError, values
+
+FC = 1e-15
+CHUNK = 4
+
+
+def model_name(short, node, kind="proposed"):
+    base = f"efset_{short}_{node.key}"
+    return base if kind == "proposed" else f"{base}_{kind}"
+
+
+def chunks(items, size=CHUNK):
+    return [items[start:start + size] for start in range(0, len(items), size)]
+
+
+def commit():
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, timeout=30)
+    except FileNotFoundError:
+        return "unknown"
+    return done.stdout.strip() or "unknown"
+
+
+def search_qsat(config, short, copies, runner):
+    cell = config.cell(short)
+    shape = inject.Shape.from_config(config.pulse)
+    parts = chunks(copies)
+    with ThreadPoolExecutor(len(parts)) as pool:
+        found = pool.map(lambda pair: reference.qsat(config, cell, pair[1], shape, runner, f"qsat_{short}_{pair[0]}"),
+                         enumerate(parts))
+        merged = {}
+        for part in found:
+            merged |= part
+    return merged
+
+
+def search_qcrit(config, short, copies, qsats, runner):
+    cell = config.cell(short)
+    shape = inject.Shape.from_config(config.pulse)
+    parts = chunks(copies)
+    with ThreadPoolExecutor(len(parts)) as pool:
+        found = pool.map(lambda pair: reference.qcrit(config, cell, pair[1], shape, qsats, runner, f"qcrit_{short}_{pair[0]}"),
+                         enumerate(parts))
+        merged = {}
+        for part in found:
+            merged |= part
+    return merged
+
+
+def write_qsat(path, copies, qsats):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {copy.node.key: None if qsats[copy.prefix] is None else qsats[copy.prefix] / FC for copy in copies}
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def read_qsat(path):
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found; run efset qcrit first")
+    return {key: None if value is None else value * FC for key, value in json.loads(path.read_text()).items()}
+
+
+COLUMNS = ["cell", "net", "kind", "stack", "state", "diffusion", "volts", "qsat_fc", "qcrit_fc", "qcrit_low_fc", "flips",
+           "second_fc", "restoring_fc", "injected_fc", "crossing_ps", "delivered_fc"]
+
+
+def write_qcrit(path, config, short, copies, qsats, results, command):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    pulse = config.pulse
+    with path.open("w", newline="") as handle:
+        handle.write(f"# critical charge of {config.cell(short).name}, extracted netlist, tt {config.vdd:g} V {config.temp:g} C,"
+                     f" FO4 load, proposed model with a {pulse['prompt_width_ps']:g} ps prompt of {pulse['prompt_rise_ps']:g} ps rise\n")
+        handle.write(f"# written by `{command}` at commit {commit()} from ngspice bisection to {pulse['qcrit_resolution_fc']:g} fC;"
+                     f" qcrit_fc is the upper end, empty where no flip up to {pulse['qmax_fc']:g} fC\n")
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for copy in copies:
+            node, found, qsat = copy.node, results[copy.prefix], qsats[copy.prefix]
+
+            def fc(value):
+                return "" if value is None or math.isnan(value) else f"{value / FC:.4f}"
+
+            writer.writerow([short, node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion, f"{node.volts:g}",
+                             fc(qsat), fc(found.qcrit) if found.flips else "", fc(found.lo), "yes" if found.flips else "no",
+                             fc(found.second), fc(found.restoring), fc(found.injected),
+                             "" if math.isnan(found.crossing) else f"{found.crossing / 1e-12:.2f}", fc(found.delivered)])
+
+
+def proposed_text(config, short, node, qsat, shape):
+    lines = inject.proposed("m", "piece", "body", node.diffusion, "isense", "{qcoll*1e-15}",
+                            None if qsat is None else reference.literal(qsat), "tstrike", shape)
+    return lines
+
+
+def model_text(config, short, node, qsat, shape, black=None):
+    cell = config.cell(short)
+    qsat_text = "not reached up to the largest charge" if qsat is None else f"{qsat / FC:.4f} fC"
+    head = [f"* pulse model of {cell.name} {node.net}, state {node.state}, {node.diffusion} diffusion, tt {config.vdd:g} V {config.temp:g} C",
+            f"* written by efset models; Q_sat {qsat_text} from ngspice bisection on the extracted netlist with FO4 load",
+            f"* prompt {shape.width / 1e-12:g} ps wide, {shape.rise / 1e-12:g} ps rise (the project's choice); hold closes over {shape.hold_fall / 1e-12:g} ps",
+            "* ports: struck piece, body rail, sensed restoring current (1 V per mA); qcoll in fC, tstrike in s"]
+    text = head + [f".subckt {model_name(short, node)} piece body isense qcoll=25 tstrike=1e-10"]
+    text += proposed_text(config, short, node, qsat, shape) + [".ends", ""]
+    text += [f".subckt {model_name(short, node, 'messenger')} piece body isense qcoll=25 tstrike=1e-10"]
+    text += inject.messenger("m", "piece", "body", node.diffusion, "{qcoll*1e-15}", "tstrike", shape) + [".ends", ""]
+    if black is not None:
+        hold_charge, hold_end = black
+        text += [f"* Black: the same prompt and a constant hold carrying {hold_charge / FC:.4f} fC until"
+                 f" {hold_end / 1e-12:.2f} ps after the strike, as the proposed hold did at the fit charge"]
+        text += [f".subckt {model_name(short, node, 'black')} piece body isense qcoll=25 tstrike=1e-10"]
+        text += inject.black("m", "piece", "body", node.diffusion, "{qcoll*1e-15}",
+                             None if qsat is None else reference.literal(qsat), "tstrike", shape,
+                             f"{hold_charge:.6g}", hold_end) + [".ends", ""]
+    return "\n".join(text) + "\n"
+
+
+def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, charge_fc, kinds, header, observe):
+    """One copy per node-state and model kind, each struck at charge_fc by its written model."""
+    cell = config.cell(short)
+    subckt = parse_subckt(subckt_text, cell.name)
+    lines = list(header)
+    measures = []
+    copies = []
+    index = 0
+    for node in node_states:
+        lines.append(f".include {(Path(model_folder) / f'{node.key}.spice').resolve()}")
+    for kind in kinds:
+        for node in node_states:
+            copy = strike.build_copy(config, cell, subckt, nodes, node, index)
+            index += 1
+            copies.append((kind, copy))
+            site = copy.site()
+            lines += copy.lines + site.sense_lines()
+            lines.append(f"X{copy.prefix}_model {copy.piece} {copy.body} {site.isense} {model_name(short, node, kind)}"
+                         f" qcoll={charge_fc:g} tstrike={seconds(copy.t0)}")
+    stop = max(copy.t0 for _, copy in copies) + observe
+    control = [".control", f"tran 1p {seconds(stop)} 0 1p"]
+    for kind, copy in copies:
+        p, end = copy.prefix, seconds(copy.t0 + observe)
+        window = f"from={seconds(copy.t0)} to={end}"
+        for number, piece in enumerate(copy.pieces):
+            control += [f"meas tran lo_{p}_{number} min v({piece}) {window}", f"meas tran hi_{p}_{number} max v({piece}) {window}"]
+        control.append(f"meas tran dq_{p} find v(x{p}_model.m_dq) at={end}")
+        if kind == "proposed":
+            opened = seconds(copy.t0 + inject.Shape.from_config(config.pulse).width + 1e-12)
+            control += [f"meas tran qp_{p} find v(x{p}_model.m_dq) at={opened}",
+                        f"meas tran wmin_{p} min v(x{p}_model.m_window) from={opened} to={end}",
+                        f"if wmin_{p} lt 0.999",
+                        f"meas tran wc_{p} when v(x{p}_model.m_window)=0.999 fall=1 td={opened}",
+                        "end"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n", copies
+
+
+def read_playback(text, copies, name):
+    found = values(text)
+    rows = []
+    for kind, copy in copies:
+        p = copy.prefix
+        keys = [f"lo_{p}_{n}" for n in range(len(copy.pieces))] + [f"hi_{p}_{n}" for n in range(len(copy.pieces))] + [f"dq_{p}"]
+        missing = [key for key in keys if key not in found]
+        if missing:
+            raise SpiceError(f"deck {name}: no value printed for {', '.join(missing[:4])}")
+        row = dict(kind=kind, node=copy.node, low=min(found[f"lo_{p}_{n}"] for n in range(len(copy.pieces))),
+                   high=max(found[f"hi_{p}_{n}"] for n in range(len(copy.pieces))), delivered=found[f"dq_{p}"], copy=copy)
+        if kind == "proposed":
+            if f"qp_{p}" not in found or f"wmin_{p}" not in found:
+                raise SpiceError(f"deck {name}: no window measured for {copy.node.key}")
+            row["prompt"] = found[f"qp_{p}"]
+            row["closed"] = found.get(f"wc_{p}") if found[f"wmin_{p}"] < 0.999 else None
+            if found[f"wmin_{p}"] < 0.999 and row["closed"] is None:
+                raise SpiceError(f"deck {name}: window closing time of {copy.node.key} not printed")
+        rows.append(row)
+    return rows
+
+
+def build(config, short, runner=None, folder=Path("build"), results=Path("results"), command="efset qcrit"):
+    runner = runner or Runner()
+    cell = config.cell(short)
+    node_states = config.node_states(short)
+    if not node_states:
+        raise ValueError(f"cells.toml lists no struck node of {short}; run efset nodes")
+    copies = strike.copies(config, short, node_states, folder / "extracted")
+    qsats = search_qsat(config, short, copies, runner)
+    write_qsat(folder / "qsat" / f"{short}.json", copies, qsats)
+    found = search_qcrit(config, short, copies, qsats, runner)
+    write_qcrit(results / f"{short}.qcrit.csv", config, short, copies, qsats, found, command)
+    return qsats, found
+
+
+def write_models(config, short, runner=None, folder=Path("build")):
+    """Pulse models from the stored Q_sat; Black's constant hold is taken from a playback of the proposed model."""
+    runner = runner or Runner()
+    cell = config.cell(short)
+    shape = inject.Shape.from_config(config.pulse)
+    node_states = config.node_states(short)
+    stored = read_qsat(folder / "qsat" / f"{short}.json")
+    out = folder / "models" / short
+    out.mkdir(parents=True, exist_ok=True)
+    for node in node_states:
+        if node.key not in stored:
+            raise KeyError(f"{folder / 'qsat' / short}.json has no Q_sat for {node.key}")
+        (out / f"{node.key}.spice").write_text(model_text(config, short, node, stored[node.key], shape))
+
+    text, nodes = strike.extracted(cell, folder / "extracted")
+    charge = config.pulse["playback_fc"]
+    observe = config.pulse["observe_ns"] * 1e-9
+    results = []
+    for number, part in enumerate(chunks(node_states, 6)):
+        deck, copies = playback_deck(config, short, text, nodes, part, out, charge, ["proposed"],
+                                     bench.header(config, f"fit playback of {cell.name}"), observe)
+        name = f"fit_{short}_{number}"
+        results.append((name, deck, copies))
+    outputs = runner.run_all([(name, deck) for name, deck, _ in results])
+    for (name, deck, copies), output in zip(results, outputs):
+        for row in read_playback(output.text, copies, name):
+            node, copy = row["node"], row["copy"]
+            qsat = stored[node.key]
+            hold_charge = (row["delivered"] - row["prompt"]) * FC
+            closed = row["closed"] if row["closed"] is not None else copy.t0 + observe
+            black = (max(hold_charge, 0.0), closed - copy.t0)
+            (out / f"{node.key}.spice").write_text(model_text(config, short, node, qsat, shape, black))
+    return out

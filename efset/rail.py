@@ -1,0 +1,44 @@
+import os
+from pathlib import Path
+
+from . import cells, models, nodemap
+from .spice.runner import Runner
+
+CLASSES = ("output", "internal", "storage")
+
+
+def figures(config, short, rows):
+    """Worst low and high voltage per node class and model kind, and the worst charge error of the proposed model."""
+    charge = config.pulse["playback_fc"]
+    found = {}
+    for row in rows:
+        prefix = "" if row["kind"] == "proposed" else f"{row['kind']}_"
+        kind = row["node"].kind
+        low, high = f"{prefix}{kind}_low_v", f"{prefix}{kind}_high_v"
+        found[low] = min(found.get(low, row["low"]), row["low"])
+        found[high] = max(found.get(high, row["high"]), row["high"])
+        if row["kind"] == "proposed":
+            error = abs(row["delivered"] - charge) / charge * 100
+            found["charge_error_pct"] = max(found.get("charge_error_pct", error), error)
+    return found
+
+
+def run(short, header_path, netlist_path, config_path="cells.toml", folder=Path("build"), work=None):
+    config = cells.load(config_path)
+    cell = config.cell(short)
+    header_path = Path(header_path)
+    if not header_path.is_file():
+        raise FileNotFoundError(f"signoff header {header_path} not found")
+    netlist = Path(netlist_path).read_text()
+    nodes = nodemap.load(folder / "extracted" / f"{cell.name}.nodes.json")
+    node_states = config.node_states(short)
+    deck, copies = models.playback_deck(
+        config, short, netlist, nodes, node_states, folder / "models" / short, config.pulse["playback_fc"],
+        ["proposed", "messenger", "black"],
+        [f"* rail playback of {cell.name} at {config.pulse['playback_fc']:g} fC", f".include {header_path.resolve()}", f".include {config.kit.spice}",
+         "vdd vdd 0 {vdd}"],
+        config.pulse["observe_ns"] * 1e-9)
+    runner = Runner(folder=work or Path(os.environ.get("SIGNOFF_DIR", folder / "runs" / "rail")), cache=None, workers=1)
+    output = runner.run(f"rail_{short}", deck)
+    rows = models.read_playback(output.text, copies, f"rail_{short}")
+    return figures(config, short, rows)

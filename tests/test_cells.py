@@ -1,0 +1,115 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from efset import cells
+from efset.cells import PULSE_KEYS, ConfigError
+from efset.kit import KitError
+
+COMMITTED = Path(__file__).resolve().parents[1] / "cells.toml"
+
+
+def variant(tmp_path, pattern, replacement, count=1):
+    """The committed file with one change, written under tmp_path."""
+    text, made = re.subn(pattern, replacement, COMMITTED.read_text(), flags=re.M)
+    assert made == count, f"{pattern!r} matched {made} times"
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    return path
+
+
+def nodes_of(short):
+    return [node for node in cells.load(COMMITTED).nodes if node.cell == short]
+
+
+def test_committed_file_loads():
+    config = cells.load(COMMITTED)
+    assert config.library == "sky130_fd_sc_hd"
+    assert set(config.pulse) == set(PULSE_KEYS)
+    assert set(config.default) <= set(config.cells)
+    assert config.cell("nand3_1").name == "sky130_fd_sc_hd__nand3_1"
+    assert {node.cell for node in config.nodes} <= set(config.cells)
+
+
+def test_unchanged_copy_loads(tmp_path):
+    config = cells.load(variant(tmp_path, r"^vdd = 1\.8$", "vdd = 1.8"))
+    assert config.vdd == 1.8
+    assert len(config.nodes) == len(cells.load(COMMITTED).nodes)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ConfigError, match="absent.toml not found"):
+        cells.load(tmp_path / "absent.toml")
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r"^vdd = 1\.8$", "vdd = = 1.8"),
+    (r"^\[pulse\]$", "[pulse"),
+    (r'^library = "sky130_fd_sc_hd"$', 'library = "sky130_fd_sc_hd'),
+])
+def test_garbled_toml_raises(tmp_path, pattern, replacement):
+    path = variant(tmp_path, pattern, replacement)
+    with pytest.raises(ConfigError, match=re.escape(str(path))):
+        cells.load(path)
+
+
+def test_empty_file_raises(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text("")
+    with pytest.raises(ConfigError, match="missing key"):
+        cells.load(path)
+
+
+@pytest.mark.parametrize("key", PULSE_KEYS)
+def test_missing_pulse_key_raises(tmp_path, key):
+    path = variant(tmp_path, rf"^{key} = .*\n", "")
+    with pytest.raises(ConfigError, match=f"missing key '{key}'"):
+        cells.load(path)
+
+
+def test_missing_pulse_table_raises(tmp_path):
+    path = variant(tmp_path, r"^\[pulse\]$", "[spare]")
+    with pytest.raises(ConfigError, match="missing key 'pulse'"):
+        cells.load(path)
+
+
+def test_pulse_value_not_a_number_raises(tmp_path):
+    path = variant(tmp_path, r"^edge_ps = 0\.01$", 'edge_ps = "short"')
+    with pytest.raises(ConfigError, match="edge_ps"):
+        cells.load(path)
+
+
+def test_unknown_library_raises(tmp_path):
+    path = variant(tmp_path, r'^library = "sky130_fd_sc_hd"$', 'library = "nokit"')
+    with pytest.raises(KitError, match="nokit"):
+        cells.load(path)
+
+
+def test_node_table_naming_unknown_cell_raises(tmp_path):
+    path = variant(tmp_path, r'^cell = "inv_8"$', 'cell = "inv_4"', count=len(nodes_of("inv_8")))
+    with pytest.raises(ConfigError, match="'inv_4' is not in"):
+        cells.load(path)
+
+
+def test_node_table_for_dropped_cell_raises(tmp_path):
+    path = variant(tmp_path, r"^\[cell\.inv_8\]$", "[spare.inv_8]")
+    text = path.read_text().replace('"mux2_1", "inv_8", ', '"mux2_1", ')
+    path.write_text(text)
+    with pytest.raises(ConfigError, match="'inv_8' is not in"):
+        cells.load(path)
+
+
+def test_default_naming_unknown_cell_raises(tmp_path):
+    path = variant(tmp_path, r'^default = \["nand3_1",', 'default = ["nand2_1",')
+    with pytest.raises(ConfigError, match="'nand2_1' is not in"):
+        cells.load(path)
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r'^output_volts = (.*)\n# end nodes', r'output_volts = \1\nshade = 1\n# end nodes'),
+    (r'^output_volts = (.*)\n# end nodes', r'# end nodes'),
+])
+def test_bad_node_table_raises(tmp_path, pattern, replacement):
+    with pytest.raises(ConfigError, match="bad node table"):
+        cells.load(variant(tmp_path, pattern, replacement))
