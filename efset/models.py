@@ -151,12 +151,14 @@ def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, 
             control += [f"meas tran lo_{p}_{number} min v({piece}) {window}", f"meas tran hi_{p}_{number} max v({piece}) {window}"]
         control.append(f"meas tran dq_{p} find v(x{p}_model.m_dq) at={end}")
         if kind == "proposed":
-            opened = seconds(copy.t0 + inject.Shape.from_config(config.pulse).width + 1e-12)
+            opened = seconds(copy.t0 + inject.Shape.from_config(config.pulse).width + 0.02e-12)
             control += [f"meas tran qp_{p} find v(x{p}_model.m_dq) at={opened}",
                         f"meas tran wmin_{p} min v(x{p}_model.m_window) from={opened} to={end}",
+                        f"meas tran wmax_{p} max v(x{p}_model.m_window) from={opened} to={end}",
                         f"if wmin_{p} lt 0.999",
+                        f"if wmax_{p} ge 0.999",
                         f"meas tran wc_{p} when v(x{p}_model.m_window)=0.999 fall=1 td={opened}",
-                        "end"]
+                        "end", "end"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n", copies
 
@@ -173,11 +175,15 @@ def read_playback(text, copies, name):
         row = dict(kind=kind, node=copy.node, low=min(found[f"lo_{p}_{n}"] for n in range(len(copy.pieces))),
                    high=max(found[f"hi_{p}_{n}"] for n in range(len(copy.pieces))), delivered=found[f"dq_{p}"], copy=copy)
         if kind == "proposed":
-            if f"qp_{p}" not in found or f"wmin_{p}" not in found:
+            if any(f"{key}_{p}" not in found for key in ("qp", "wmin", "wmax")):
                 raise SpiceError(f"deck {name}: no window measured for {copy.node.key}")
             row["prompt"] = found[f"qp_{p}"]
-            row["closed"] = found.get(f"wc_{p}") if found[f"wmin_{p}"] < 0.999 else None
-            if found[f"wmin_{p}"] < 0.999 and row["closed"] is None:
+            opened = found[f"wmax_{p}"] >= 0.999
+            closes = found[f"wmin_{p}"] < 0.999
+            # a hold that never opened (Qcoll within Q_sat) closes where it starts; one that never closed runs to the end
+            row["closed"] = found.get(f"wc_{p}") if opened and closes else None
+            row["opened"] = opened
+            if opened and closes and row["closed"] is None:
                 raise SpiceError(f"deck {name}: window closing time of {copy.node.key} not printed")
         rows.append(row)
     return rows
@@ -226,7 +232,10 @@ def write_models(config, short, runner=None, folder=Path("build")):
             node, copy = row["node"], row["copy"]
             qsat = stored[node.key]
             hold_charge = (row["delivered"] - row["prompt"]) * FC
-            closed = row["closed"] if row["closed"] is not None else copy.t0 + observe
+            if not row["opened"]:
+                closed = copy.t0 + shape.width
+            else:
+                closed = row["closed"] if row["closed"] is not None else copy.t0 + observe
             black = (max(hold_charge, 0.0), closed - copy.t0)
             (out / f"{node.key}.spice").write_text(model_text(config, short, node, qsat, shape, black))
     return out

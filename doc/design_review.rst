@@ -1,0 +1,133 @@
+Design review findings
+======================
+
+The EFSET architecture was reviewed once before design work began, and its findings are recorded in *Design review of the EFSET plan*. The tables below give the state of each finding in the project, the findings made while the first build step was built, and the answers to the four cases of the second review. A part that is not built yet is named with the build step of the EFSET architecture that brings it, and it is listed in signoff/pending under the key given in parentheses.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 32 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - The rule "at a rail with a reverse-biased junction" struck no stack node, because a_109_47 of nand3_1 sits near 1.36 V with A = B = 1 and C = 0 and near 0 V in the other states.
+     - A node is struck in each state in which a diffusion on it is reverse-biased by more than VDD/2. The node tables of cells.toml are written by efset/nodes.py from ngspice operating points under this rule.
+     - tests/test_nodes.py finds a_109_47 of nand3_1 struck only in A=1 B=1 C=0, at 1.30 V to 1.40 V. Rail row nand3_1_internal_low.
+   * - R2
+     - blocker
+     - Channel axes from -1.0 V to 2.8 V taken from the body cannot hold an on pfet (Vg - Vb = -1.8 V in inv_8 with A = 0).
+     - The pfet axes are taken toward the body, and both polarities span -1.2 V to VDD + 1.2 V.
+     - Not built. The device tables and their playback come with build step 2 (efset:tables).
+   * - R3
+     - blocker
+     - netgen cannot match the RC netlist with the kit SPICE, because each resistor splits a net.
+     - efset/extract.py writes two netlists from one .ext file, a devices-only netlist for LVS and an RC netlist for simulation, joined by the node map.
+     - tests/test_extract.py, in which netgen matches all six cells uniquely with the kit SPICE. The LVS log of each cell is kept in build/extracted.
+   * - R4
+     - blocker
+     - A solver in plain numpy would take 12 to 24 min on two cores for all node-states.
+     - Device evaluation and the Newton loop are to be compiled with numba, with the bisection started from a bracket set by node capacitance and sparse LU above about 150 unknowns.
+     - Not built. The solver and its speed ratio against ngspice come with build step 3 (efset:solver).
+   * - R5
+     - blocker
+     - The budget left out several passes, and proving all node-states in ngspice costs 64 to 121 CPU-minutes.
+     - CI runs a fixed, named set of cells. At present these are nand3_1 and inv_8 in ngspice (the CELLS default of the Makefile).
+     - The CI time, printed by .ci/run at the end of the job.
+   * - R6
+     - serious
+     - A hold window that closes only on its charge does not close on a storage node that flips (a_560_47 of dlxtp_1).
+     - The window closes on the delivered charge (inject.proposed) and is capped at the end of the 2 ns observation window. The charge left undelivered is reported.
+     - tests/test_inject.py checks that 25 fC is delivered within 0.5%. Rail row nand3_1_charge holds the playback to the same bound. The latch strike test comes with build step 5.
+   * - R7
+     - serious
+     - A pulse width taken as two VDD/2 crossings is undefined where a stored state flips.
+     - A flip of a stored state is an upset with no width. Widths are fitted and proved only where the output returns.
+     - Not built. Pulse widths come with build step 4 (efset:pulse_width).
+   * - R8
+     - serious
+     - A strike placed on the drain terminal misses Y of nand3_1 and of inv_8, because SPICE may call the terminal on Y a source (the A nfet of nand3_1 in the kit netlist, eight devices of inv_8).
+     - The strike goes on the diffusion terminal of the struck type with the largest area on the net, drain or source, and a tie goes to the device listed first (strike_site in efset/nodemap.py).
+     - tests/test_extract.py on nand3_1 Y (the nfet X3, gated by A, with its drain on Y in the extracted netlist) and on inv_8 Y (nfet sources and drains on Y).
+   * - R9
+     - serious
+     - The fault that reads Qcoll in pC could not fail, because both engines read the charges through one reader.
+     - The ngspice reference decks carry their charges as SPICE literals in fC (reference.literal), outside any reader shared with the solver.
+     - The pc_for_fc fault is planted with the solver's charge reader in build step 3 (efset:fault:pc_for_fc).
+   * - R10
+     - serious
+     - A Q_sat error of 0.045 fC on a 1 fF stack node uses up the 45 mV between the 5 mV target and the -0.05 V bound.
+     - The written pulse models are played back in ngspice, so a Q_sat error shows as a rail miss.
+     - Benches rail_nand3_1 and rail_inv_8 with the rail rows of signoff/efset_hd.limits.toml.
+   * - R11
+     - serious
+     - Tables keyed on the full device geometry gave 50 to 92 tables and took 9 to 16 min.
+     - Channel tables are keyed on (model, W, L) with zero junction areas, and each junction geometry gets a one-axis table.
+     - Not built. The table step, with its time and memory printed, comes with build step 2 (efset:tables).
+   * - R12
+     - serious
+     - The four faults reran whole passes in their copies, about 30 min.
+     - Each fault rebuilds only its target. The hold_frozen fault rebuilds the nand3_1 pulse models alone (``efset models nand3_1``) from the stored Q_sat.
+     - The hold_frozen entry of signoff/efset_hd.toml, which must fail rail row nand3_1_internal_low. The other three faults come with their parts.
+   * - R13
+     - serious
+     - On a211oi_2 with Y high, a 1.0 fC critical-charge offset passes the critical-charge bound but misses the 2 ps width bound by 7.7 ps.
+     - The solver is held to 2 ps times the restoring current (0.26 fC there).
+     - Not built. The named test on a211oi_2 Y high comes with the solver in build steps 3 and 4 (efset:solver).
+
+Findings made while building
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - Id
+     - Finding
+     - Change
+     - Covered by
+   * - F1
+     - With the struck device left out of the sensed sum, the hold of a_109_47 (nand3_1, A=1 B=1 C=0) sensed only the C nfet, which is off. The tie rule strikes the source of the B nfet, and the B nfet is the only restoring path, so the hold delivered 3.2 fC of 100 fC and the node never flipped Y.
+     - The terminal of the struck device is sensed too, as section 2 of the method document asks (the sum of the currents that enter and leave the struck node). This departs from the EFSET architecture, which left the struck device out. Only the wiring capacitance is left out of the sum. Each piece of the extracted netlist carries wiring capacitance (cthresh 0), so the loop stays regular. The plain kit netlist has no wiring capacitance, and the plain runs of build step 6 must handle that (efset:plain).
+     - The a_109_47 row of results/nand3_1.qcrit.csv, in which the node flips Y, and the rail rows of nand3_1.
+   * - F2
+     - Feeding the hold current back through a window node made ngspice take about 4,800 steps below 0.01 ps while the window closed on a_109_47 (21 s for one strike).
+     - The hold is written as the sensed current cut to the remaining charge over the hold fall time, and the window node only observes.
+     - The same strike then took 622 time points, under 1 s after the model load.
+   * - F3
+     - The node lists of the EFSET architecture name only outputs, stack nodes and storage nodes, so nets such as mux2_1 a_76_199 and the internal clock nets of the latch and the flip-flop were not struck (second review, case 1).
+     - The extended node rule strikes each non-supply net that carries a diffusion and is no input port. This gives 129 node-states over the six cells (nand3_1 12, a211oi_2 23, mux2_1 28, inv_8 2, dlxtp_1 28, dfxtp_1 36).
+     - The node tables of cells.toml. tests/test_nodes.py classes mux2_1 a_76_199 as internal and finds the storage nets of dlxtp_1 and dfxtp_1.
+   * - F4
+     - Q_sat is found with the FO4 load, so with a lighter load the prompt alone could push the struck node past its rail (second review, case 3).
+     - The prompt is gated by the distance of the struck piece to its rail, linearly over the 5 mV margin.
+     - The rail rows at FO4. Critical charge against load is not built (efset:load).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 25 65
+
+   * - Case
+     - State
+     - What was done
+   * - 1
+     - Fixed
+     - The extended node rule (F3).
+   * - 2
+     - Rule set, not built
+     - The EFSET architecture allows one wider bound of up to 20% for a class of arcs where the kit FO4 median misses. The 10% bound is kept for all classes of arcs, and no wider bound will be used. Arcs that miss will be left out of what is written and listed with their measured error. The FO4 comparison comes with the solver (efset:solver).
+   * - 3
+     - Partly fixed
+     - The prompt stops at the rail (F4). Critical charge against output load is not built (efset:load).
+   * - 4
+     - Open
+     - The charge rows of dlxtp_1 and dfxtp_1 are locked, and their benches are not built yet. How a strike that flips a stored state counts in those rows is open, and it is listed in signoff/pending under the dlxtp_1 and dfxtp_1 rows. When the latch and the flip-flop are built (build step 5), the delivered charge just below the critical charge of each storage node will be checked to the bound of R6.

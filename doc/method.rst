@@ -1,0 +1,133 @@
+Injection models
+================
+
+A particle strike is modelled as current drawn from the struck piece of the extracted net into the body rail of the struck diffusion (VNB for an n-diffusion, VPB for a p-diffusion). The testbench ties the body ports to ideal rails. Three models are implemented in efset/inject.py and follow *Modelling the impact of radiation-induced transient effects on CMOS logic gates* (a Portuguese text, cited here by the English translation of its title), called the method document below. In each model the injected current flows through a zero-volt source whose current is integrated on a 1 fF counter node, so the delivered charge can be read in fC at any time.
+
+Double exponential source
+-------------------------
+
+Each current is a behavioural source that scales a unit waveform of the standard SPICE EXP form:
+
+.. math::
+
+   i(t) = \begin{cases}
+   0, & t < t_{d1} \\
+   I_p \left(1 - e^{-(t - t_{d1})/\tau_r}\right), & t_{d1} \le t < t_{d2} \\
+   I_p \left(1 - e^{-(t - t_{d1})/\tau_r}\right) - I_p \left(1 - e^{-(t - t_{d2})/\tau_f}\right), & t \ge t_{d2}
+   \end{cases}
+
+Its charge over all time has the closed form
+
+.. math::
+
+   Q = I_p \left(t_{d2} - t_{d1} - \tau_r + \tau_f\right)
+
+which inject.exp_area gives per unit amplitude. The amplitude of a source is its charge divided by that area. tests/test_inject.py compares the charge integrated in ngspice with this closed form, and with the partial charge of inject.exp_charge at points inside the pulse, for the prompt, the Messenger source and the Black hold, within 0.2%.
+
+Eq. (1) of the method document (section 2) prints the branch for t > td2 as Ip(1 - exp(-(t - td2)/τf)), without the first term. Read as printed, the current drops to zero at td2 and rises again toward Ip. The SPICE form is implemented instead, and its current returns to zero after td2.
+
+The three models
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Model
+     - Sources
+     - Charge
+   * - Messenger
+     - One EXP source with td2 = td1, τr 2 ps and τf 20 ps.
+     - Qcoll, in about the time of the proposed prompt.
+   * - Black
+     - The proposed prompt, and a hold of constant amplitude over the window of the proposed hold.
+     - The hold amplitude is the mean amplitude Ip,h of the proposed hold, so both models deliver the same hold charge.
+   * - Proposed
+     - A prompt and a live hold.
+     - The prompt carries min(Qcoll, Q_sat) and the hold carries the rest.
+
+Black takes its hold charge and window from a playback of the proposed model at 25 fC, so the comparison isolates one difference, a constant hold against a hold driven by the node.
+
+Proposed model
+--------------
+
+The pulse shape is set in the [pulse] table of cells.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Parameter
+     - Value
+     - Origin
+   * - Prompt width, td2 - td1
+     - 20 ps
+     - The project's choice. No source is claimed.
+   * - Prompt rise τr
+     - 2 ps
+     - The project's choice. No source is claimed.
+   * - Prompt fall τf and hold rise τr
+     - 0.01 ps
+     - Stands for zero, as section 2 of the method document asks.
+   * - Hold fall τf,h
+     - 2 ps
+     - Closes the hold window.
+   * - Rail margin
+     - 5 mV
+     - Distance from the rail at which the rail counts as reached.
+   * - Observation window
+     - 2 ns
+     - Time after the strike over which each strike is judged.
+   * - Largest charge
+     - 100 fC
+     - Upper limit of the Q_sat and critical-charge searches.
+
+The method document takes the prompt width from mixed-mode simulation or measurement, and neither exists for sky130 here. The hold opens at the end of the prompt.
+
+Q_sat is the prompt charge at which the struck piece first comes within the rail margin of its rail. It is found by ngspice bisection to 0.01 fC on the ungated prompt alone, on the extracted netlist with its FO4 load, and the upper end is kept. Where the rail is not reached at the largest charge, no Q_sat is stored and the prompt carries all of Qcoll. In the model the prompt is gated by the distance of the struck piece to its rail, linearly from full current at the rail margin to none at the rail, so a load lighter than the FO4 cannot drive the node past its rail with the prompt.
+
+The hold follows the sum of the terminal currents on the struck net, sensed by zero-volt sources. The sum contains each device terminal on the net, the terminal of the struck device included, and on an output net the input pins of the four FO4 loads. Only the wiring capacitance is left out. This is the sum of the currents that enter and leave the struck node in section 2 of the method document. The sign is kept as sensed, with no clipping. The hold current is this sum, cut to the remaining charge (Qcoll less the charge delivered so far) divided by τf,h, so the hold decays with that time constant once little charge remains and the delivered charge converges on Qcoll. Charge that the gate keeps from the prompt is delivered by the hold. A window node only observes the hold and marks td2,h where the cut takes over. Ip,h is taken as the mean amplitude of the hold over its window, so Eq. (2), Q_hold = Ip,h (τf,h + (td2,h - td1,h)), and Eq. (3), Qcoll = Q_prompt + Q_hold, hold for the charge actually delivered. tests/test_inject.py drives the hold from a fixed sensed current and checks that the prompt carries min(Qcoll, Q_sat) and that Qcoll is delivered within 0.5%.
+
+Where the restoring current dies (a storage node that has flipped), the remaining charge does not run out and the window stays open to the end of the observation window. The charge delivered by then is reported with the strike, so the undelivered part can be read against Qcoll.
+
+Written pulse model
+-------------------
+
+The proposed model of each node and state is written to build/models/CELL/NODE_STATE.spice as subcircuit efset_CELL_NODE_STATE (for example efset_nand3_1_a_109_47_A1B1C0), with its Q_sat as a literal. The Messenger and Black models of the same node are written beside it as efset_CELL_NODE_STATE_messenger and efset_CELL_NODE_STATE_black with the same ports and parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Name
+     - Kind
+     - Meaning
+   * - piece
+     - port
+     - Struck piece of the extracted net.
+   * - body
+     - port
+     - Body rail of the struck diffusion.
+   * - isense
+     - port
+     - Sensed current sum, 1 V per mA.
+   * - qcoll
+     - parameter
+     - Collected charge in fC (default 25).
+   * - tstrike
+     - parameter
+     - Strike time in s (default 1e-10).
+
+The playback deck (models.playback_deck) adds the sense sources on the struck net and the behavioural source that drives isense. The rail benches play the written models back in ngspice through this deck.
+
+Critical charge
+---------------
+
+The critical charge of a node and state is the least Qcoll at which the proposed model moves the output port past VDD/2 within the observation window. It is found by ngspice bisection until the bracket is 0.05 fC wide, and the upper end is reported. The first bracket is set from the extracted capacitance of the struck net times VDD/2, checked at both ends, and widened by doubling up to the largest charge. A node that does not flip there is reported without a number. The node-states of a cell are bisected together as independent testbench copies, four to a deck.
+
+At the reported charge a second definition is taken. The current at the struck diffusion (the injected current plus the terminal current of the struck device) is integrated from the strike to the instant the output crosses VDD/2. The current of the other diffusion terminals on the struck net is integrated over the same window and reported as the restoring charge. Both stand beside the first definition in results/CELL.qcrit.csv.
+
+Results
+-------
+
+The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.csv and results/inv_8.qcrit.csv.

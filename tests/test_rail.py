@@ -1,0 +1,74 @@
+import pytest
+
+from efset import cells, models, rail
+from efset.cells import NodeState
+from efset.spice.runner import SpiceError
+
+
+def node(kind, net="Y"):
+    return NodeState("nand3_1", net, kind, False, "A=0 B=1 C=1", "n", 1.8, 1.8)
+
+
+def row(kind, node_kind, low, high, delivered=25.0):
+    return dict(kind=kind, node=node(node_kind), low=low, high=high, delivered=delivered)
+
+
+@pytest.fixture(scope="module")
+def config():
+    return cells.load()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_low_and_high_in_either_order(config, order):
+    rows = [row("proposed", "output", -0.01, 1.80), row("proposed", "output", -0.03, 1.84)][::order]
+    found = rail.figures(config, "nand3_1", rows)
+    assert found["output_low_v"] == -0.03
+    assert found["output_high_v"] == 1.84
+
+
+def test_classes_and_models_kept_apart(config):
+    rows = [row("proposed", "output", -0.01, 1.8), row("proposed", "internal", -0.02, 1.7),
+            row("messenger", "output", -0.9, 1.8), row("black", "internal", -0.7, 1.8)]
+    found = rail.figures(config, "nand3_1", rows)
+    assert found["output_low_v"] == -0.01
+    assert found["internal_low_v"] == -0.02
+    assert found["messenger_output_low_v"] == -0.9
+    assert found["black_internal_low_v"] == -0.7
+    assert "storage_low_v" not in found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_error_is_the_worst_of_the_proposed_model(config, order):
+    rows = [row("proposed", "output", 0, 1.8, 25.05), row("proposed", "internal", 0, 1.8, 24.8),
+            row("messenger", "output", 0, 1.8, 10.0)][::order]
+    found = rail.figures(config, "nand3_1", rows)
+    assert found["charge_error_pct"] == pytest.approx(0.8)
+
+
+def test_charge_error_just_past_the_row(config):
+    found = rail.figures(config, "nand3_1", [row("proposed", "output", 0, 1.8, 25.0 * 1.00501)])
+    assert found["charge_error_pct"] > 0.5
+
+
+class Copy:
+    prefix = "c0"
+    pieces = ["c0_y", "c0_y_t1"]
+    node = node("output")
+
+
+def test_playback_with_a_missing_measure_fails():
+    text = "lo_c0_0 = -1.0e-02\nhi_c0_0 = 1.8\nlo_c0_1 = -2.0e-02\ndq_c0 = 25\n"
+    with pytest.raises(SpiceError, match="hi_c0_1"):
+        models.read_playback(text, [("messenger", Copy())], "rail_test")
+
+
+def test_playback_takes_the_worst_piece():
+    text = "lo_c0_0 = -1.0e-02\nhi_c0_0 = 1.8\nlo_c0_1 = -2.0e-02\nhi_c0_1 = 1.81\ndq_c0 = 25\n"
+    found = models.read_playback(text, [("messenger", Copy())], "rail_test")[0]
+    assert found["low"] == -0.02 and found["high"] == 1.81
+
+
+def test_proposed_playback_without_its_window_fails():
+    text = "lo_c0_0 = 0\nhi_c0_0 = 1.8\nlo_c0_1 = 0\nhi_c0_1 = 1.8\ndq_c0 = 25\nqp_c0 = 5\nwmin_c0 = 0.2\nwmax_c0 = 1.0\n"
+    with pytest.raises(SpiceError, match="window"):
+        models.read_playback(text, [("proposed", Copy())], "rail_test")
