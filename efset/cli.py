@@ -26,6 +26,11 @@ def main(argv=None):
                        ("run", "extract, qcrit and models for the default cells")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*")
+    sub = commands.add_parser("plot", help="waveforms of the three models on one node-state")
+    sub.add_argument("cell")
+    sub.add_argument("node", help="node-state key, such as a_109_47_A1B1C0")
+    sub.add_argument("--out", required=True)
+    sub.add_argument("--charge", type=float, default=None, help="fC (default: the playback charge)")
     sub = commands.add_parser("rail", help="signoff bench: rail playback of the written models at 25 fC")
     sub.add_argument("cell")
     sub.add_argument("--header", default=None)
@@ -50,6 +55,9 @@ def main(argv=None):
             if args.command in ("models", "run"):
                 models.write_models(config, short, runner)
             print(f"{short}: done after {time.time() - started:.0f} s", file=sys.stderr)
+    elif args.command == "plot":
+        from . import plot
+        plot.strike_figure(config, args.cell, args.node, args.out, args.charge, stamp=f"{command} at commit {models.commit()}")
     elif args.command == "rail":
         header = args.header or os.environ.get("SIGNOFF_HEADER")
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")

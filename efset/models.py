@@ -123,8 +123,9 @@ def model_text(config, short, node, qsat, shape, black=None):
     return "\n".join(text) + "\n"
 
 
-def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, charge_fc, kinds, header, observe):
-    """One copy per node-state and model kind, each struck at charge_fc by its written model."""
+def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, charge_fc, kinds, header, observe, save=None):
+    """One copy per node-state and model kind, each struck at charge_fc by its written model. save(copies) may
+    name vectors that are written to playback.raw in the run folder."""
     cell = config.cell(short)
     subckt = parse_subckt(subckt_text, cell.name)
     lines = list(header)
@@ -144,6 +145,8 @@ def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, 
                          f" qcoll={charge_fc:g} tstrike={seconds(copy.t0)}")
     stop = max(copy.t0 for _, copy in copies) + observe
     control = [".control", f"tran 1p {seconds(stop)} 0 1p"]
+    if save:
+        control.append(f"write playback.raw {' '.join(save(copies))}")
     for kind, copy in copies:
         p, end = copy.prefix, seconds(copy.t0 + observe)
         window = f"from={seconds(copy.t0)} to={end}"

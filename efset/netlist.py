@@ -1,5 +1,6 @@
 import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 NFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8")
@@ -138,3 +139,21 @@ def parse_subckt(text, name):
     if not devices:
         raise NetlistError(f"{name}: no transistors")
     return Subckt(name, ports, devices, resistors, capacitors, body)
+
+
+def read_expanded(path, depth=0):
+    """A netlist's text with its .include lines replaced by the files they name."""
+    path = Path(path)
+    if depth > 8:
+        raise NetlistError(f"{path}: includes nest deeper than 8")
+    if not path.is_file():
+        raise NetlistError(f"netlist {path} not found")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.inc\w*\s+['\"]?([^'\"\s]+)['\"]?\s*$", line, re.I)
+        if match:
+            target = Path(match[1])
+            lines.append(read_expanded(target if target.is_absolute() else path.parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)

@@ -2,6 +2,7 @@ import os
 from pathlib import Path
 
 from . import cells, models, nodemap
+from .netlist import read_expanded
 from .spice.runner import Runner
 
 CLASSES = ("output", "internal", "storage")
@@ -29,7 +30,7 @@ def run(short, header_path, netlist_path, config_path="cells.toml", folder=Path(
     header_path = Path(header_path)
     if not header_path.is_file():
         raise FileNotFoundError(f"signoff header {header_path} not found")
-    netlist = Path(netlist_path).read_text()
+    netlist = read_expanded(netlist_path)
     nodes = nodemap.load(folder / "extracted" / f"{cell.name}.nodes.json")
     node_states = config.node_states(short)
     deck, copies = models.playback_deck(

@@ -1,0 +1,110 @@
+import csv
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from efset import bench, cells, waves
+from efset.spice.runner import Runner, values
+
+pytestmark = pytest.mark.ngspice
+
+BUILD = Path("build")
+FC = 1e-15
+
+
+@pytest.fixture(scope="module")
+def config():
+    return cells.load()
+
+
+def table(short):
+    path = Path("results") / f"{short}.qcrit.csv"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make run writes it")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    return {f"{row['net']}_{cells.state_tag(row['state'])}": row for row in csv.DictReader(lines)}
+
+
+def played(config, tmp_path, short, key, charges, kinds=("proposed",)):
+    """The written model of one node-state played back at each charge, each in its own ngspice run."""
+    def one(pair):
+        number, charge = pair
+        return waves.strike_waves(config, short, [key], list(kinds), charge, BUILD, tmp_path / f"run{number}")
+
+    with ThreadPoolExecutor(len(charges)) as pool:
+        return [found[("proposed", key)] for found in pool.map(one, enumerate(charges))]
+
+
+def struck_low(found):
+    copy, traces = found["copy"], found["traces"]
+    return traces[f"v({copy.piece})".lower()][traces["time"] >= copy.t0].min()
+
+
+def output(found):
+    copy, traces = found["copy"], found["traces"]
+    return traces["time"], traces[f"v({copy.output})".lower()], copy
+
+
+def test_qsat_reaches_the_rail_only_from_its_value(config, tmp_path):
+    # Q_sat from the bisection deck, checked on the written subcircuit, a second deck
+    stored = json.loads((BUILD / "qsat" / "nand3_1.json").read_text())
+    qsat = stored["a_109_47_A1B1C0"]
+    at, below = played(config, tmp_path, "nand3_1", "a_109_47_A1B1C0", [qsat, qsat - 0.05])
+    margin = config.pulse["rail_margin_mv"] * 1e-3
+    assert struck_low(at) <= margin + 1e-3
+    assert struck_low(below) > margin
+
+
+def test_qcrit_flips_at_its_upper_end_only(config, tmp_path):
+    row = table("nand3_1")["Y_A0B1C1"]
+    upper, lower = played(config, tmp_path, "nand3_1", "Y_A0B1C1", [float(row["qcrit_fc"]), float(row["qcrit_low_fc"])])
+    half = config.vdd / 2
+    time, volts, copy = output(upper)
+    assert volts[time >= copy.t0].min() < half
+    time, volts, copy = output(lower)
+    assert volts[time >= copy.t0].min() > half
+
+
+def test_second_definition_and_crossing_against_the_waveform(config, tmp_path):
+    row = table("nand3_1")["Y_A0B1C1"]
+    found, = played(config, tmp_path, "nand3_1", "Y_A0B1C1", [float(row["qcrit_fc"])])
+    time, volts, copy = output(found)
+    traces = found["traces"]
+    crossing = waves.crossing(time, volts, config.vdd / 2, copy.t0, falling=True)
+    assert crossing is not None
+    assert (crossing - copy.t0) / 1e-12 == pytest.approx(float(row["crossing_ps"]), abs=0.2)
+
+    injected = traces[f"v.x{copy.prefix}_model.vm_inj#branch"]
+    struck = traces[f"{copy.struck_sense}#branch".lower()]
+    # n diffusion pulled down: both currents leave the node
+    second = waves.integral(time, injected + struck, copy.t0, crossing) / FC
+    assert second == pytest.approx(float(row["second_fc"]), rel=0.02)
+    restoring = -sum(traces[f"{name}#branch".lower()] for name in copy.restoring)
+    assert waves.integral(time, restoring, copy.t0, crossing) / FC == pytest.approx(float(row["restoring_fc"]), rel=0.02)
+    assert waves.integral(time, injected, copy.t0, crossing) / FC == pytest.approx(float(row["injected_fc"]), rel=0.02)
+    delivered = waves.integral(time, injected, copy.t0, copy.t0 + config.pulse["observe_ns"] * 1e-9) / FC
+    assert delivered == pytest.approx(float(row["delivered_fc"]), rel=0.005)
+
+
+def test_strike_that_does_not_flip_delivers_qcoll(config, tmp_path):
+    # inv_8 Y low, struck p diffusion: no flip up to 100 fC
+    assert table("inv_8")["Y_A1"]["flips"] == "no"
+    found, = played(config, tmp_path, "inv_8", "Y_A1", [25.0])
+    time, traces, copy = found["traces"]["time"], found["traces"], found["copy"]
+    delivered = waves.integral(time, traces[f"v.x{copy.prefix}_model.vm_inj#branch"], copy.t0,
+                               copy.t0 + config.pulse["observe_ns"] * 1e-9) / FC
+    assert delivered == pytest.approx(25.0, rel=0.005)
+
+
+def test_node_voltage_against_a_hierarchical_deck(config, tmp_path):
+    # cells.toml volts come from flattened copies; the kit subcircuit instantiated as it is must agree
+    row = next(node for node in config.node_states("nand3_1") if node.key == "a_109_47_A1B1C0")
+    deck = "\n".join(bench.header(config, "a_109_47 of the kit nand3_1") + [
+        "va a 0 1.8", "vb b 0 1.8", "vc c 0 0",
+        "x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1",
+        *(f"xl{k} y vdd vdd 0 0 vdd vdd o{k} sky130_fd_sc_hd__nand3_1" for k in range(4)),
+        ".control", "op", "let n1 = v(x1.a_109_47#)", "print n1", ".endc", ".end"]) + "\n"
+    text = Runner(folder=tmp_path / "runs", cache=None, workers=1).run("hierarchical", deck).text
+    assert values(text)["n1"] == pytest.approx(row.volts, abs=2e-3)

@@ -28,7 +28,7 @@ fails when that list holds an accuracy gate.
 | Magic 8.3 | extraction of the cells from the kit `.mag` |
 | netgen | LVS of the devices-only extraction against the kit SPICE |
 | `signoff` | the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on `signoff/pending` |
-| Python 3.11 | numpy, scipy, spicelib, matplotlib and pytest from the package registry |
+| Python 3.11 | numpy, spicelib, matplotlib and pytest from the package registry (spicelib reads ngspice's raw files, matplotlib draws the strike figures); scipy is added with the pulse-width fit, the first part that imports it |
 
 The process kit is sky130A under `$PDK_ROOT`. The flow's `make lvs` is not used, because it fails on
 this kit's cell netlists; Magic and netgen are run directly.
