@@ -130,4 +130,59 @@ At the reported charge a second definition is taken. The current at the struck d
 Results
 -------
 
-The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.csv and results/inv_8.qcrit.csv.
+The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.csv and results/inv_8.qcrit.csv, written by ``efset run nand3_1 inv_8`` at commit 129b6cd on the extracted netlists at tt, 1.8 V and 25 C with the FO4 load. The table gives the least critical charge of each struck node over its states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 25 15 15 15
+
+   * - Cell
+     - Node
+     - State
+     - Diffusion
+     - Q_sat (fC)
+     - Critical charge (fC)
+   * - nand3_1
+     - Y
+     - A=0 B=1 C=1
+     - n
+     - 18.40
+     - 10.08
+   * - nand3_1
+     - Y
+     - A=1 B=1 C=1
+     - p
+     - 17.60
+     - 11.27
+   * - nand3_1
+     - a_193_47
+     - A=1 B=0 C=1
+     - n
+     - 5.03
+     - 14.08
+   * - nand3_1
+     - a_109_47
+     - A=1 B=1 C=0
+     - n
+     - 3.63
+     - 20.83
+   * - inv_8
+     - Y
+     - A=0
+     - n
+     - 80.48
+     - 67.04
+   * - inv_8
+     - Y
+     - A=1
+     - p
+     - 71.94
+     - no flip up to 100 fC
+
+A strike on Y of nand3_1 flips the output within the prompt (the output crosses VDD/2 about 20 ps after the strike), so the hold plays no part in those thresholds. On the stack nodes the prompt saturates at a few fC and the hold carries the charge that flips Y, which is where the live hold matters.
+
+The figure below shows the three models on a_109_47 of nand3_1 at 25 fC. It was made by ``efset plot nand3_1 a_109_47_A1B1C0 --out doc/strike_nand3_1_a_109_47.png`` at commit eac3aa5 (the command and commit are printed in its corner). The Messenger source drives the struck piece to -0.97 V. The proposed model holds it within a few mV of 0 V for 130 ps. Black's constant hold stays close to the live one here, because the restoring current of the B nfet changes little while a_193_47 discharges.
+
+.. image:: strike_nand3_1_a_109_47.png
+
+At 25 fC on the output node Y of nand3_1 the Messenger source does not leave the rails in this testbench. Its peak current (about 1.07 mA) meets the restoring pfets and the FO4 input capacitance, and Y falls no lower than 0.22 V (A=0 B=1 C=1, one pfet on). This was read from the rail playback of ``efset rail nand3_1`` at commit f6960c2. The rail benches print these figures (messenger_output_low_v, black_internal_low_v) as stretch rows in signoff/efset_hd.toml.
