@@ -185,4 +185,4 @@ The figure below shows the three models on a_109_47 of nand3_1 at 25 fC. It was 
 
 .. image:: strike_nand3_1_a_109_47.png
 
-At 25 fC on the output node Y of nand3_1 the Messenger source does not leave the rails in this testbench. Its peak current (about 1.07 mA) meets the restoring pfets and the FO4 input capacitance, and Y falls no lower than 0.22 V (A=0 B=1 C=1, one pfet on). This was read from the rail playback of ``efset rail nand3_1`` at commit f6960c2. The rail benches print these figures (messenger_output_low_v, black_internal_low_v) as stretch rows in signoff/efset_hd.toml.
+At 25 fC on the output node Y of nand3_1 the Messenger source does not leave the rails in this testbench. Its peak current (about 1.07 mA) meets the restoring pfets and the FO4 input capacitance, and Y falls no lower than 0.22 V (A=0 B=1 C=1, one pfet on). This was read from the rail playback of ``efset rail nand3_1`` at commit 600df0f, which also gives -0.97 V for Messenger and -0.068 V for Black as the lowest voltage on the internal nodes of nand3_1. The rail benches print these figures (messenger_output_low_v, black_internal_low_v) as stretch rows in signoff/efset_hd.toml.
