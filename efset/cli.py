@@ -14,6 +14,31 @@ def _cells(config, names, default):
     return names or list(default)
 
 
+def run_tables(config, shorts, runner, started):
+    import resource
+
+    from . import tables
+    channel_report, junction_report = tables.build(config, shorts, runner)
+    print(f"{'table':44} {'quantity':8} {'worst %':>8}  where (s, g, d in V toward the body)")
+    for name, result in channel_report.items():
+        for quantity, (error, where) in result.items():
+            print(f"{name:44} {quantity:8} {error:8.4f}  {where}")
+    worst_current = max(pair[0] for pair in junction_report.values())
+    worst_charge = max(pair[1] for pair in junction_report.values())
+    print(f"{len(junction_report)} junction tables: worst current {worst_current:.4f}%, worst charge {worst_charge:.4f}% (source side against the drain-side tables)")
+    own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
+    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    print(f"table step: {time.time() - started:.0f} s, peak memory {own:.0f} MB here and {children:.0f} MB in the largest ngspice process")
+    failed = tables.failures(channel_report, junction_report)
+    if failed:
+        print(f"playback failed, {len(failed)} figures at or over {tables.LIMIT}% of the on-current or on-state charge:")
+        for line in failed:
+            print(f"  {line}")
+        return 1
+    print(f"playback passed: every table under {tables.LIMIT}%")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="efset", description="SET thresholds and pulse models of sky130_fd_sc_hd cells")
     parser.add_argument("--config", default="cells.toml")
@@ -26,6 +51,8 @@ def main(argv=None):
                        ("run", "extract, qcrit and models for the default cells")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*")
+    sub = commands.add_parser("tables", help="device tables of the six cells with the ngspice playback check")
+    sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("plot", help="waveforms of the three models on one node-state")
     sub.add_argument("cell")
     sub.add_argument("node", help="node-state key, such as a_109_47_A1B1C0")
@@ -55,6 +82,8 @@ def main(argv=None):
             if args.command in ("models", "run"):
                 models.write_models(config, short, runner)
             print(f"{short}: done after {time.time() - started:.0f} s", file=sys.stderr)
+    elif args.command == "tables":
+        return run_tables(config, _cells(config, args.cells, config.default), runner, started)
     elif args.command == "plot":
         from . import plot
         plot.strike_figure(config, args.cell, args.node, args.out, args.charge, stamp=f"{command} at commit {models.commit()}")

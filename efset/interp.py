@@ -6,7 +6,7 @@ from numba import njit
 
 TOLERANCE = 1e-9
 AXES = ("s", "g", "d")
-KEYS = ("values", "origin", "step", "names", "device")
+KEYS = ("values", "source", "gate", "drain", "names", "device")
 
 
 class OutOfTable(ValueError):
@@ -14,55 +14,61 @@ class OutOfTable(ValueError):
 
 
 @njit(cache=False, nogil=True)
-def _tangent(knot, count, base, factor, out):
-    # adds factor * step * slope at knot; one-sided second-order differences at the end knots
+def _tangent(knots, knot, base, factor, out):
+    # adds factor times the stencil of the slope at knot: the derivative of the parabola through three knots,
+    # one-sided at the ends, so that quadratics come out exactly on any spacing
+    count = knots.shape[0]
     if knot == 0:
-        out[-base] -= 1.5 * factor
-        out[1 - base] += 2.0 * factor
-        out[2 - base] -= 0.5 * factor
+        first, second = knots[1] - knots[0], knots[2] - knots[1]
+        out[-base] -= factor * (2.0 * first + second) / (first * (first + second))
+        out[1 - base] += factor * (first + second) / (first * second)
+        out[2 - base] -= factor * first / (second * (first + second))
     elif knot == count - 1:
-        out[knot - base] += 1.5 * factor
-        out[knot - 1 - base] -= 2.0 * factor
-        out[knot - 2 - base] += 0.5 * factor
+        first, second = knots[knot] - knots[knot - 1], knots[knot - 1] - knots[knot - 2]
+        out[knot - base] += factor * (2.0 * first + second) / (first * (first + second))
+        out[knot - 1 - base] -= factor * (first + second) / (first * second)
+        out[knot - 2 - base] += factor * first / (second * (first + second))
     else:
-        out[knot + 1 - base] += 0.5 * factor
-        out[knot - 1 - base] -= 0.5 * factor
+        before, after = knots[knot] - knots[knot - 1], knots[knot + 1] - knots[knot]
+        out[knot - 1 - base] -= factor * after / (before * (before + after))
+        out[knot - base] += factor * (after - before) / (before * after)
+        out[knot + 1 - base] += factor * before / (after * (before + after))
 
 
 @njit(cache=False, nogil=True)
-def _weights(x, origin, step, count, weight, slope):
-    u = (x - origin) / step
-    i = min(max(int(math.floor(u)), 0), count - 2)
-    t = u - i
+def _weights(x, knots, weight, slope):
+    count = knots.shape[0]
+    i = min(max(np.searchsorted(knots, x, side="right") - 1, 0), count - 2)
+    width = knots[i + 1] - knots[i]
+    t = (x - knots[i]) / width
     base = min(max(i - 1, 0), count - 4)
     weight[:] = 0.0
     slope[:] = 0.0
     weight[i - base] += (2.0 * t - 3.0) * t * t + 1.0
     weight[i + 1 - base] += (3.0 - 2.0 * t) * t * t
-    _tangent(i, count, base, ((t - 2.0) * t + 1.0) * t, weight)
-    _tangent(i + 1, count, base, (t - 1.0) * t * t, weight)
-    slope[i - base] += 6.0 * (t - 1.0) * t / step
-    slope[i + 1 - base] += 6.0 * (1.0 - t) * t / step
-    _tangent(i, count, base, ((3.0 * t - 4.0) * t + 1.0) / step, slope)
-    _tangent(i + 1, count, base, (3.0 * t - 2.0) * t / step, slope)
+    _tangent(knots, i, base, ((t - 2.0) * t + 1.0) * t * width, weight)
+    _tangent(knots, i + 1, base, (t - 1.0) * t * t * width, weight)
+    slope[i - base] += 6.0 * (t - 1.0) * t / width
+    slope[i + 1 - base] += 6.0 * (1.0 - t) * t / width
+    _tangent(knots, i, base, (3.0 * t - 4.0) * t + 1.0, slope)
+    _tangent(knots, i + 1, base, (3.0 * t - 2.0) * t, slope)
     return base
 
 
 @njit(cache=False, nogil=True)
-def _evaluate(values, origin, step, points, out, gradient):
+def _evaluate(values, source, gate, drain, points, out, gradient):
     quantities = values.shape[0]
-    counts = values.shape[1:]
     weight = np.empty((3, 4))
     slope = np.empty((3, 4))
     base = np.empty(3, np.int64)
     for n in range(points.shape[0]):
         for axis in range(3):
+            knots = source if axis == 0 else gate if axis == 1 else drain
             x = points[n, axis]
-            last = origin[axis] + (counts[axis] - 1) * step[axis]
             # written so that NaN fails too
-            if not (origin[axis] - TOLERANCE <= x <= last + TOLERANCE):
+            if not (knots[0] - TOLERANCE <= x <= knots[-1] + TOLERANCE):
                 return n
-            base[axis] = _weights(x, origin[axis], step[axis], counts[axis], weight[axis], slope[axis])
+            base[axis] = _weights(x, knots, weight[axis], slope[axis])
         for q in range(quantities):
             value = ds = dg = dd = 0.0
             for a in range(4):
@@ -87,58 +93,110 @@ def _evaluate(values, origin, step, points, out, gradient):
     return -1
 
 
+@njit(cache=False, nogil=True)
+def _curve(knots, samples, points, out, slopes):
+    weight = np.empty(4)
+    slope = np.empty(4)
+    for n in range(points.shape[0]):
+        x = points[n]
+        if not (knots[0] - TOLERANCE <= x <= knots[-1] + TOLERANCE):
+            return n
+        base = _weights(x, knots, weight, slope)
+        out[n] = slopes[n] = 0.0
+        for k in range(4):
+            out[n] += weight[k] * samples[base + k]
+            slopes[n] += slope[k] * samples[base + k]
+    return -1
+
+
+def curve(knots, samples, points, device=""):
+    """The same cubic on one axis (junction tables): values and slopes at points."""
+    knots = np.ascontiguousarray(knots, dtype=np.float64)
+    samples = np.ascontiguousarray(samples, dtype=np.float64)
+    points = np.ascontiguousarray(points, dtype=np.float64).ravel()
+    if knots.size < 4 or samples.shape != knots.shape or not np.all(np.diff(knots) > 0):
+        raise ValueError(f"{device or 'curve'}: {samples.size} samples on {knots.size} knots, at least 4 rising knots needed")
+    out, slopes = np.empty(points.size), np.empty(points.size)
+    outside = _curve(knots, samples, points, out, slopes)
+    if outside >= 0:
+        raise OutOfTable(f"{device or 'curve'}: {points[outside]:.9g} V is outside {knots[0]:.6g} to {knots[-1]:.6g} V")
+    return out, slopes
+
+
 class Table:
-    def __init__(self, values, origin, step, names, device=""):
+    def __init__(self, values, knots, names, device=""):
+        """values (quantities, source, gate, drain) on three ascending knot arrays, which need not be evenly spaced."""
         self.device = str(device)
-        label = self.device or "table"
-        values = np.asarray(values, dtype=np.float64)
-        origin = np.asarray(origin, dtype=np.float64)
-        step = np.asarray(step, dtype=np.float64)
+        label = self.label
+        values = np.array(values, dtype=np.float64)
         names = tuple(str(name) for name in names)
+        if len(knots) != 3:
+            raise ValueError(f"{label}: knots for 3 axes needed, got {len(knots)}")
+        knots = tuple(np.array(axis, dtype=np.float64) for axis in knots)
         if values.ndim != 4:
             raise ValueError(f"{label}: values have shape {values.shape}, expected (quantities, source, gate, drain)")
         if min(values.shape[1:]) < 4:
             raise ValueError(f"{label}: {values.shape[1:]} points per axis, at least 4 on each")
         if not names or len(names) != values.shape[0] or len(set(names)) != len(names):
             raise ValueError(f"{label}: names {names} do not match {values.shape[0]} quantities")
-        if origin.shape != (3,) or step.shape != (3,):
-            raise ValueError(f"{label}: origin and step need 3 entries each")
-        if not (np.all(np.isfinite(origin)) and np.all(np.isfinite(step)) and np.all(step > 0)):
-            raise ValueError(f"{label}: origin {origin.tolist()} and step {step.tolist()} must be finite, steps positive")
+        for name, axis, count in zip(AXES, knots, values.shape[1:]):
+            if axis.ndim != 1 or axis.size != count:
+                raise ValueError(f"{label}: {axis.size} knots on {name} for {count} values")
+            if not (np.all(np.isfinite(axis)) and np.all(np.diff(axis) > 0)):
+                raise ValueError(f"{label}: knots on {name} must be finite and rising")
         if not np.all(np.isfinite(values)):
             raise ValueError(f"{label}: {np.count_nonzero(~np.isfinite(values))} values are not finite")
-        self.values = np.ascontiguousarray(values)
-        self.origin = origin
-        self.step = step
+        self.values = values
+        self.knots = knots
         self.names = names
+
+    @classmethod
+    def uniform(cls, values, origin, step, names, device=""):
+        counts = np.shape(values)[1:]
+        if len(origin) != 3 or len(step) != 3 or len(counts) != 3:
+            raise ValueError(f"{device or 'table'}: origin and step need 3 entries each")
+        if not all(np.isfinite(value) and value > 0 for value in step):
+            raise ValueError(f"{device or 'table'}: steps {list(step)} must be finite and positive")
+        return cls(values, [start + width * np.arange(count) for start, width, count in zip(origin, step, counts)], names, device)
+
+    @property
+    def origin(self):
+        return np.array([axis[0] for axis in self.knots])
+
+    @property
+    def label(self):
+        return self.device or "table"
 
     @property
     def last(self):
-        return self.origin + (np.array(self.values.shape[1:]) - 1) * self.step
+        return np.array([axis[-1] for axis in self.knots])
 
     def quantity(self, name):
         try:
             return self.names.index(name)
         except ValueError:
-            raise KeyError(f"{self.device or 'table'}: no quantity {name!r}, only {', '.join(self.names)}") from None
+            raise KeyError(f"{self.label}: no quantity {name!r}, only {', '.join(self.names)}") from None
 
     def evaluate(self, points):
         points = np.ascontiguousarray(points, dtype=np.float64)
         if points.ndim != 2 or points.shape[1] != 3:
-            raise ValueError(f"{self.device or 'table'}: points have shape {points.shape}, expected (N, 3)")
+            raise ValueError(f"{self.label}: points have shape {points.shape}, expected (N, 3)")
         out = np.empty((len(points), len(self.names)))
         gradient = np.empty((len(points), len(self.names), 3))
-        outside = _evaluate(self.values, self.origin, self.step, points, out, gradient)
+        outside = _evaluate(self.values, *self.knots, points, out, gradient)
         if outside >= 0:
-            volts = ", ".join(f"{x:.9g}" for x in points[outside])
+            point = points[outside]
+            volts = ", ".join(f"{x:.9g}" for x in point)
+            inside = (point >= self.origin - TOLERANCE) & (point <= self.last + TOLERANCE)
+            axes = ", ".join(axis for axis, good in zip(AXES, inside) if not good)
             span = ", ".join(f"{axis} [{low:.6g}, {high:.6g}]" for axis, low, high in zip(AXES, self.origin, self.last))
-            raise OutOfTable(f"{self.device or 'table'}: (s, g, d) = ({volts}) V lies outside the table, {span} V")
+            raise OutOfTable(f"{self.label}: (s, g, d) = ({volts}) V is outside the table on {axes}; range {span} V")
         return out, gradient
 
     def save(self, path):
         # through a handle, as np.savez would append .npz to a bare path
         with open(path, "wb") as handle:
-            np.savez(handle, values=self.values, origin=self.origin, step=self.step,
+            np.savez(handle, values=self.values, source=self.knots[0], gate=self.knots[1], drain=self.knots[2],
                      names=np.array(self.names), device=np.array(self.device))
 
     @classmethod
@@ -150,4 +208,4 @@ class Table:
             missing = [key for key in KEYS if key not in data.files]
             if missing:
                 raise ValueError(f"{path}: device table lacks {', '.join(missing)}")
-            return cls(data["values"], data["origin"], data["step"], data["names"].tolist(), data["device"].item())
+            return cls(data["values"], (data["source"], data["gate"], data["drain"]), data["names"].tolist(), data["device"].item())

@@ -1,0 +1,348 @@
+import hashlib
+import json
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from spicelib import RawRead
+
+from .interp import Table, curve
+from .netlist import parse_subckt
+from .spice.runner import Runner, SpiceError, values
+
+QUANTITIES = ("id", "is", "qg", "qd", "qs", "qb")
+STEP = 0.05
+MARGIN = 1.2
+# source and drain knots are closer where their junction is forward biased beyond this, as the
+# exponential diode current there is not cubic over 50 mV
+FORWARD = -0.5
+FORWARD_STEP = 0.02
+SWEEP = 0.005
+LIMIT = 0.2
+SEED = 7
+
+
+class TableError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Channel:
+    model: str
+    width: float
+    length: float
+
+    @property
+    def name(self):
+        return f"{self.model.replace('sky130_fd_pr__', '')}_w{self.width:g}_l{self.length:g}"
+
+    @property
+    def sign(self):
+        # pfet axes are taken toward the body, so a p terminal sits at -u with the body at 0
+        return -1 if "pfet" in self.model else 1
+
+    @property
+    def instance(self):
+        return f"m.x1.m{self.model}"
+
+
+@dataclass(frozen=True)
+class Junction:
+    channel: Channel
+    area: float
+    perimeter: float
+
+    @property
+    def name(self):
+        return f"{self.channel.name}_a{self.area:g}_p{self.perimeter:g}"
+
+
+def axis(config):
+    start, stop = -MARGIN, config.vdd + MARGIN
+    count = int(round((stop - start) / STEP)) + 1
+    return start, count
+
+
+def knots(config):
+    """Knots of the source, gate and drain axes, in V toward the body."""
+    start, count = axis(config)
+    gate = np.round(start + STEP * np.arange(count), 6)
+    forward = np.round(np.arange(start, FORWARD - 1e-9, FORWARD_STEP), 6)
+    rest = np.round(np.arange(FORWARD, gate[-1] + 1e-9, STEP), 6)
+    terminal = np.concatenate((forward, rest))
+    return terminal, gate, terminal
+
+
+def _ranges(terminal):
+    """The terminal axis as uniform dc sweeps: (first, last, step, count)."""
+    split = int(np.searchsorted(terminal, FORWARD))
+    parts = [terminal[:split], terminal[split:]]
+    return [(part[0], part[-1], round(part[1] - part[0], 6), part.size) for part in parts if part.size]
+
+
+def geometries(config, shorts, folder=Path("build/extracted")):
+    """Channel and junction geometries of every device of the extracted netlists, as the solver reads them."""
+    channels, junctions = set(), set()
+    for short in shorts:
+        cell = config.cell(short)
+        path = Path(folder) / f"{cell.name}.spice"
+        if not path.is_file():
+            raise TableError(f"{path} not found; run efset extract first")
+        for device in parse_subckt(path.read_text(), cell.name).devices:
+            channel = Channel(device.model, device.width, device.length)
+            channels.add(channel)
+            for area, perimeter in ((device.params["ad"], device.params["pd"]), (device.params["as"], device.params["ps"])):
+                junctions.add(Junction(channel, area, perimeter))
+    return sorted(channels, key=lambda item: item.name), sorted(junctions, key=lambda item: item.name)
+
+
+def header(config, title):
+    return [f"* {title}", f".lib {config.kit.models} tt", f".temp {config.temp:g}"]
+
+
+def channel_deck(config, channel):
+    source, gate, drain = knots(config)
+    sign = channel.sign
+    lines = header(config, f"channel table of {channel.name}") + [
+        "vd d 0 0", "vg g 0 0", "vs s 0 0", "vb b 0 0",
+        f"x1 d g s b {channel.model} w={channel.width:g} l={channel.length:g} ad=0 as=0 pd=0 ps=0",
+        ".control",
+        "save vd#branch vs#branch " + " ".join(f"@{channel.instance}[{name}]" for name in ("qg", "qd", "qs", "qb"))]
+    sweep = f"{sign * gate[0]:g} {sign * gate[-1]:g} {sign * STEP:g}"
+    for index, volts in enumerate(source):
+        lines.append(f"alter vs dc = {sign * volts:.6g}")
+        for part, (first, last, step, _) in enumerate(_ranges(drain)):
+            lines += [f"dc vg {sweep} vd {sign * first:g} {sign * last:g} {sign * step:g}",
+                      f"write {channel.name}_s{index}_{part}.raw", "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def _read_slice(path, channel, gates, drains):
+    raw = RawRead(path, dialect="ngspice", verbose=False)
+    names = {name.lower(): name for name in raw.get_trace_names()}
+
+    def trace(name):
+        if name.lower() not in names:
+            raise TableError(f"{path}: no trace {name}")
+        wave = np.real(raw.get_trace(names[name.lower()]).get_wave())
+        if wave.size != gates * drains:
+            raise TableError(f"{path}: {name} has {wave.size} points, not {gates * drains}")
+        # the first source of dc is the inner loop: rows are the drain, columns the gate
+        return wave.reshape(drains, gates).T
+
+    found = [-trace("i(vd)"), -trace("i(vs)")]
+    found += [trace(f"@{channel.instance}[{name}]") for name in ("qg", "qd", "qs", "qb")]
+    return np.stack(found)
+
+
+def build_channel(config, channel, runner, out):
+    source, gate, drain = knots(config)
+    deck = channel_deck(config, channel)
+    key = hashlib.sha256(deck.encode()).hexdigest()
+    path = out / f"{channel.name}.npz"
+    stamp = out / f"{channel.name}.key"
+    if path.is_file() and stamp.is_file() and stamp.read_text() == key:
+        return Table.load(path)
+    slot = runner.folder / f"table_{channel.name}"
+    run = Runner(folder=slot, cache=None, workers=1, timeout=runner.timeout)
+    run.run(f"channel_{channel.name}", deck)
+    folder = run.folder / "worker0"
+    slices = [np.concatenate([_read_slice(folder / f"{channel.name}_s{index}_{part}.raw", channel, gate.size, size)
+                              for part, (_, _, _, size) in enumerate(_ranges(drain))], axis=2)
+              for index in range(source.size)]
+    data = np.stack(slices, axis=1)
+    if not np.all(np.isfinite(data)):
+        raise TableError(f"{channel.name}: ngspice gave non-finite values")
+    table = Table(data, (source, gate, drain), list(QUANTITIES), channel.name)
+    out.mkdir(parents=True, exist_ok=True)
+    table.save(path)
+    stamp.write_text(key)
+    for raw in (run.folder / "worker0").glob("*.raw"):
+        raw.unlink()
+    return table
+
+
+def playback_points(config, count=80):
+    """Fixed points midway between knots: random midpoints, the last interval of each axis, and on-state."""
+    axes = knots(config)
+    middles = [(axis[1:] + axis[:-1]) / 2 for axis in axes]
+    random = np.random.default_rng(SEED)
+    pick = lambda dimension: middles[dimension][random.integers(0, middles[dimension].size)]
+    points = [[pick(dimension) for dimension in range(3)] for _ in range(count // 2)]
+    for dimension in range(3):
+        for _ in range(count // 8):
+            point = [pick(other) for other in range(3)]
+            point[dimension] = middles[dimension][-1]
+            points.append(point)
+    near = lambda dimension, volts: middles[dimension][np.argsort(np.abs(middles[dimension] - volts))[random.integers(0, 4)]]
+    while len(points) < count:
+        points.append([near(0, 0.0), near(1, config.vdd), near(2, config.vdd)])
+    return np.array(points)
+
+
+def playback_deck(config, channel, points):
+    sign = channel.sign
+    lines = header(config, f"playback of {channel.name}") + ["vb b 0 0"]
+    for index, (source, gate, drain) in enumerate(points):
+        lines += [f"vd{index} d{index} 0 {sign * drain:.6g}", f"vg{index} g{index} 0 {sign * gate:.6g}",
+                  f"vs{index} s{index} 0 {sign * source:.6g}",
+                  f"x{index} d{index} g{index} s{index} b {channel.model} w={channel.width:g} l={channel.length:g} ad=0 as=0 pd=0 ps=0"]
+    lines += [".control", "op"]
+    for index in range(len(points)):
+        lines += [f"let id_{index} = -i(vd{index})", f"let is_{index} = -i(vs{index})"]
+        lines += [f"let {name}_{index} = @m.x{index}.m{channel.model}[{name}]" for name in ("qg", "qd", "qs", "qb")]
+        lines.append("print " + " ".join(f"{name}_{index}" for name in QUANTITIES))
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def on_scales(config, table):
+    """The device's on-current and on-state gate charge: gate and drain at VDD, source at the body."""
+    found, _ = table.evaluate(np.array([[0.0, config.vdd, config.vdd]]))
+    current = abs(found[0, table.quantity("id")])
+    charge = abs(found[0, table.quantity("qg")])
+    return current, charge
+
+
+def playback(config, channel, table, runner):
+    """Worst error of the interpolated currents and charges against fresh ngspice operating points, in % of the
+    on-current (currents) and of the on-state gate charge (charges)."""
+    points = playback_points(config)
+    name = f"playback_{channel.name}"
+    text = runner.run(name, playback_deck(config, channel, points)).text
+    found = values(text)
+    fresh = np.empty((len(points), len(QUANTITIES)))
+    for index in range(len(points)):
+        for column, quantity in enumerate(QUANTITIES):
+            key = f"{quantity}_{index}"
+            if key not in found:
+                raise SpiceError(f"deck {name}: no value printed for {key}")
+            fresh[index, column] = found[key]
+    interpolated, _ = table.evaluate(points)
+    current, charge = on_scales(config, table)
+    scale = np.array([current, current, charge, charge, charge, charge])
+    errors = np.abs(interpolated - fresh) / scale * 100
+    worst = errors.max(axis=0)
+    where = errors.argmax(axis=0)
+    return {quantity: (float(worst[column]), points[where[column]].tolist()) for column, quantity in enumerate(QUANTITIES)}
+
+
+def build(config, shorts, runner=None, out=Path("build/tables"), folder=Path("build/extracted")):
+    """Channel tables of every device geometry, then the playback of each table as the loader gives it, then the
+    junction tables. Returns {name: worst error in %} per table and quantity."""
+    runner = runner or Runner()
+    channels, junctions = geometries(config, shorts, folder)
+    with ThreadPoolExecutor(runner.workers) as pool:
+        list(pool.map(lambda channel: build_channel(config, channel, runner, out), channels))
+
+    def check(channel):
+        try:
+            table = load(channel, out)
+        except TableError as error:
+            return {"load": (math.inf, str(error))}
+        return playback(config, channel, table, runner)
+
+    def junction_tables(channel):
+        return build_junctions(config, channel, [junction for junction in junctions if junction.channel == channel], runner, out)
+
+    with ThreadPoolExecutor(runner.workers) as pool:
+        channel_report = dict(zip((channel.name for channel in channels), pool.map(check, channels)))
+        junction_report = {}
+        for part in pool.map(junction_tables, channels):
+            junction_report |= part
+    return channel_report, junction_report
+
+
+def failures(channel_report, junction_report):
+    failed = [f"{name} {quantity} {error:.3f}%" for name, result in channel_report.items()
+              for quantity, (error, _) in result.items() if not error < LIMIT]
+    failed += [f"{name} {kind} {error:.3f}%" for name, pair in junction_report.items()
+               for kind, error in zip(("current", "charge"), pair) if not error < LIMIT]
+    return failed
+
+
+def junction_deck(config, channel, geometries, side):
+    """Junctions of one channel geometry on a fine sweep: each device's drain (or source) on its own sense
+    source, gate and the other terminal at the body, less a device with no junction area."""
+    terminal = knots(config)[0]
+    sign = channel.sign
+    lines = header(config, f"junction tables of {channel.name}, {side} side") + ["vj j 0 0", "vb b 0 0"]
+    for index, (area, perimeter) in enumerate([(0.0, 0.0), *geometries]):
+        geometry = f"ad={area:g} pd={perimeter:g} as=0 ps=0" if side == "drain" else f"as={area:g} ps={perimeter:g} ad=0 pd=0"
+        terminals = f"t{index} b b b" if side == "drain" else f"b b t{index} b"
+        lines += [f"vt{index} j t{index} 0",
+                  f"x{index} {terminals} {channel.model} w={channel.width:g} l={channel.length:g} {geometry}"]
+    capacitance = "capbd" if side == "drain" else "capbs"
+    lines += [".control",
+              "save " + " ".join(f"vt{index}#branch @m.x{index}.m{channel.model}[{capacitance}]" for index in range(len(geometries) + 1)),
+              f"dc vj {sign * terminal[0]:g} {sign * terminal[-1]:g} {sign * SWEEP:g}",
+              "write junctions.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _junction_sweep(config, channel, geometries, side, runner):
+    terminal = knots(config)[0]
+    fine = int(round((terminal[-1] - terminal[0]) / SWEEP)) + 1
+    name = f"junction_{channel.name}_{side}"
+    run = Runner(folder=runner.folder / name, cache=None, workers=1, timeout=runner.timeout)
+    run.run(name, junction_deck(config, channel, geometries, side))
+    path = run.folder / "worker0" / "junctions.raw"
+    raw = RawRead(path, dialect="ngspice", verbose=False)
+    names = {trace.lower(): trace for trace in raw.get_trace_names()}
+    capacitance = "capbd" if side == "drain" else "capbs"
+
+    def trace(key):
+        if key.lower() not in names:
+            raise TableError(f"{path}: no trace {key}")
+        wave = np.real(raw.get_trace(names[key.lower()]).get_wave())
+        if wave.size != fine:
+            raise TableError(f"{path}: {key} has {wave.size} points, not {fine}")
+        return wave
+
+    voltage = terminal[0] + np.arange(fine) * SWEEP
+    zero = int(round(-terminal[0] / SWEEP))
+    reference_current = trace("i(vt0)")
+    reference_capacitance = trace(f"@m.x0.m{channel.model}[{capacitance}]")
+    found = []
+    for index in range(1, len(geometries) + 1):
+        current = trace(f"i(vt{index})") - reference_current
+        capacity = trace(f"@m.x{index}.m{channel.model}[{capacitance}]") - reference_capacitance
+        # charge from zero bias, the integral of the junction capacitance over the terminal voltage, which is
+        # -u for a pfet; currents and charges are those of the terminal, as in the channel tables
+        charge = np.concatenate(([0.0], np.cumsum((capacity[1:] + capacity[:-1]) / 2 * SWEEP)))
+        found.append((voltage, current, channel.sign * (charge - charge[zero])))
+    path.unlink()
+    return found
+
+
+def build_junctions(config, channel, junctions, runner, out):
+    """One-axis tables of junction current and charge per terminal geometry, from the drain side; the playback
+    takes the same geometries on the source side at every midpoint between knots, so a difference between
+    the two junctions shows there too."""
+    terminal = knots(config)[0]
+    geometries = [(junction.area, junction.perimeter) for junction in junctions]
+    drain = _junction_sweep(config, channel, geometries, "drain", runner)
+    source = _junction_sweep(config, channel, geometries, "source", runner)
+    scale_current, scale_charge = on_scales(config, load(channel, out))
+    at_knots = np.round((terminal - terminal[0]) / SWEEP).astype(int)
+    middles = np.round(((terminal[1:] + terminal[:-1]) / 2 - terminal[0]) / SWEEP).astype(int)
+    report = {}
+    out.mkdir(parents=True, exist_ok=True)
+    for junction, built, fresh in zip(junctions, drain, source):
+        voltage, current, charge = built
+        np.savez(out / f"{junction.name}.npz", knots=terminal, current=current[at_knots], charge=charge[at_knots],
+                 device=junction.name)
+        current_at, _ = curve(terminal, current[at_knots], voltage[middles], junction.name)
+        charge_at, _ = curve(terminal, charge[at_knots], voltage[middles], junction.name)
+        report[junction.name] = (float(np.max(np.abs(current_at - fresh[1][middles])) / scale_current * 100),
+                                 float(np.max(np.abs(charge_at - fresh[2][middles])) / scale_charge * 100))
+    return report
+
+
+def load(channel, out=Path("build/tables")):
+    """The channel table of a device, as the solver and the playback check take it."""
+    path = Path(out) / f"{channel.name}.npz"
+    if not path.is_file():
+        raise TableError(f"no channel table {path}; run efset tables")
+    return Table.load(path)
