@@ -11,8 +11,11 @@ $(BIN)/efset: pyproject.toml
 	$(BIN)/pip install -q -e '.[test]'
 	touch $@
 
-# main job: extraction of the six cells, then Q_sat, critical charge and pulse models of the built cells
+# main job: extraction of the six cells, device tables with their playback check, then Q_sat, critical
+# charge and pulse models of the built cells
 run: $(BIN)/efset
+	$(BIN)/efset extract
+	$(BIN)/efset tables
 	$(BIN)/efset run $(CELLS)
 
 build: run

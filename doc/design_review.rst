@@ -24,7 +24,7 @@ Findings of the design review
      - blocker
      - Channel axes from -1.0 V to 2.8 V taken from the body cannot hold an on pfet (Vg - Vb = -1.8 V in inv_8 with A = 0).
      - The pfet axes are taken toward the body, and both polarities span -1.2 V to VDD + 1.2 V.
-     - Not built. The device tables and their playback come with build step 2 (efset:tables).
+     - efset/tables.py builds the pfet tables toward the body. tests/test_tables.py finds the pfet_01v8_hvt table of W = 1 on (drain current out of the drain) at gate and drain 1.8 V below the body, and the playback of ``efset tables`` covers both polarities.
    * - R3
      - blocker
      - netgen cannot match the RC netlist with the kit SPICE, because each resistor splits a net.
@@ -69,7 +69,7 @@ Findings of the design review
      - serious
      - Tables keyed on the full device geometry gave 50 to 92 tables and took 9 to 16 min.
      - Channel tables are keyed on (model, W, L) with zero junction areas, and each junction geometry gets a one-axis table.
-     - Not built. The table step, with its time and memory printed, comes with build step 2 (efset:tables).
+     - ``efset tables`` builds 8 channel tables and 59 junction tables for the six cells and prints its time and memory. It took 76 s on 8 cores, which is over the 3 minutes of the budget on 2 cores (listed as efset:budget:tables).
    * - R12
      - serious
      - The four faults reran whole passes in their copies, about 30 min.
@@ -108,6 +108,14 @@ Findings made while building
      - Q_sat is found with the FO4 load, so with a lighter load the prompt alone could push the struck node past its rail (second review, case 3).
      - The prompt is gated by the distance of the struck piece to its rail, linearly over the 5 mV margin.
      - The rail rows at FO4. Critical charge against load is not built (efset:load).
+   * - F5
+     - With knots 50 mV apart on every axis, the playback of nfet_01v8 (W = 0.42) missed by 0.27% of its on-current with the source 0.775 V below the body. The source junction is forward biased there, and its current grows by about 7 times per 50 mV.
+     - The source and drain axes have knots 20 mV apart below -0.5 V. The worst playback error over the eight tables fell to 0.076% (special_nfet_01v8, drain current).
+     - The playback of ``efset tables`` in every CI run, and tests/test_tables.py on the knots.
+   * - F6
+     - With AD, AS, PD and PS at zero, BSIM4 still has a junction along the gate edge (capbd of 67 aF on nfet_01v8 with W = 0.65), so a channel table is not free of junctions.
+     - The channel tables keep that part. Each junction table holds the difference between the device with its terminal geometry and the device with none, so the two add up to the whole device.
+     - The junction playback of ``efset tables`` (worst current 0.11%, worst charge 0.016%).
 
 Cases of the second review
 --------------------------

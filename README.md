@@ -14,7 +14,7 @@ Both commands set up everything they need (a virtual environment in `.venv` with
 
 | command | does |
 |---|---|
-| `make run` | extracts the six cells, then finds Q_sat and the critical charge of every struck node and state of the built cells (nand3_1 and inv_8) by ngspice bisection and writes their pulse models |
+| `make run` | extracts the six cells, builds the device tables with their ngspice playback check, then finds Q_sat and the critical charge of every struck node and state of the built cells (nand3_1 and inv_8) by ngspice bisection and writes their pulse models |
 | `make test` | runs `make run`, the unit tests (`pytest`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. It prints `signoff/pending` and
@@ -56,9 +56,18 @@ operating points, so a change of the rule shows as a diff there.
 | path | holds |
 |---|---|
 | `build/extracted/CELL.spice`, `CELL.lvs.spice`, `CELL.lvs.log`, `CELL.nodes.json` | RC netlist with joined rails, devices-only netlist, netgen report, node map |
+| `build/tables/DEVICE.npz` | channel tables (drain and source current, gate, drain, source and body charge) per model, W and L, and junction tables (current and charge) per terminal geometry |
 | `build/qsat/CELL.json` | Q_sat per node and state, in fC |
 | `build/models/CELL/NODE_STATE.spice` | pulse models `efset_CELL_NODE_STATE` with Messenger and Black beside them |
 | `results/CELL.qcrit.csv` | critical charge per node and state, both definitions, with the command and commit that made it |
 | `build/signoff/efset_hd/` | the sign-off report |
+
+The device tables cover -1.2 V to VDD + 1.2 V on the gate, drain and source axes, taken from the body for
+an nfet and toward the body for a pfet. Knots are 50 mV apart, and 20 mV apart on the source and drain
+axes below -0.5 V, where a forward-biased junction makes the current too steep for 50 mV. `efset
+tables` compares each table at fixed points midway between knots, the last interval of every axis
+included, with fresh ngspice operating points, prints the worst error per table and quantity, and fails
+when one reaches 0.2% of the device's on-current (currents) or on-state gate charge (charges). The
+junction tables are built on the drain side and checked against the source side.
 
 Charges are in fC in every file. Work that is not built yet is listed with its reason in `signoff/pending`.
