@@ -6,6 +6,8 @@ from .netlist import read_expanded
 from .spice.runner import Runner
 
 CLASSES = ("output", "internal", "storage")
+# node-states per ngspice run; the runs of a cell go in parallel
+PART = 6
 
 
 def figures(config, short, rows):
@@ -33,13 +35,20 @@ def run(short, header_path, netlist_path, config_path="cells.toml", folder=Path(
     netlist = read_expanded(netlist_path)
     nodes = nodemap.load(folder / "extracted" / f"{cell.name}.nodes.json")
     node_states = config.node_states(short)
-    deck, copies = models.playback_deck(
-        config, short, netlist, nodes, node_states, folder / "models" / short, config.pulse["playback_fc"],
-        ["proposed", "messenger", "black"],
-        [f"* rail playback of {cell.name} at {config.pulse['playback_fc']:g} fC", f".include {header_path.resolve()}", f".include {config.kit.spice}",
-         "vdd vdd 0 {vdd}"],
-        config.pulse["observe_ns"] * 1e-9)
-    runner = Runner(folder=work or Path(os.environ.get("SIGNOFF_DIR", folder / "runs" / "rail")), cache=None, workers=1)
-    output = runner.run(f"rail_{short}", deck)
-    rows = models.read_playback(output.text, copies, f"rail_{short}")
+    if not node_states:
+        raise ValueError(f"cells.toml lists no struck node of {short}")
+    header = [f"* rail playback of {cell.name} at {config.pulse['playback_fc']:g} fC", f".include {header_path.resolve()}",
+              f".include {config.kit.spice}", "vdd vdd 0 {vdd}"]
+    parts = []
+    for number, part in enumerate(models.chunks(node_states, PART)):
+        deck, copies = models.playback_deck(config, short, netlist, nodes, part, folder / "models" / short,
+                                            config.pulse["playback_fc"], ["proposed", "messenger", "black"], header,
+                                            config.pulse["observe_ns"] * 1e-9)
+        parts.append((f"rail_{short}_{number}", deck, copies))
+    workers = max(1, min(len(parts), os.cpu_count() or 1))
+    runner = Runner(folder=work or Path(os.environ.get("SIGNOFF_DIR", folder / "runs" / "rail")), cache=None, workers=workers)
+    outputs = runner.run_all([(name, deck) for name, deck, _ in parts])
+    rows = []
+    for (name, _, copies), output in zip(parts, outputs):
+        rows += models.read_playback(output.text, copies, name)
     return figures(config, short, rows)
