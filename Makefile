@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-CELLS ?= nand3_1 inv_8
+CELLS ?= nand3_1 inv_8 a211oi_2 mux2_1
 
 .PHONY: run test build unit signoff clean
 
@@ -16,9 +16,16 @@ $(BIN)/efset: pyproject.toml
 run: $(BIN)/efset
 	$(BIN)/efset extract
 	$(BIN)/efset tables
-	$(BIN)/efset run $(CELLS)
+	$(BIN)/efset qcrit $(CELLS)
+	$(BIN)/efset models $(CELLS)
 
-build: run
+# what the tests and the sign-off read: extraction, device tables and the pulse models written from the
+# committed results, then a named sample bisected afresh against those results
+build: $(BIN)/efset
+	$(BIN)/efset extract
+	$(BIN)/efset tables
+	$(BIN)/efset models $(CELLS)
+	$(BIN)/efset sample $(CELLS)
 
 unit: $(BIN)/efset
 	$(BIN)/pytest -q

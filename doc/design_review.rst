@@ -129,7 +129,7 @@ Cases of the second review
      - What was done
    * - 1
      - Fixed
-     - The extended node rule (F3).
+     - The extended node rule (F3). The case held: in mux2_1 with A0 = A1 = S = 0 the inverter input a_76_199 flips X at 7.90 fC, where a strike on X itself needs 8.56 fC (results/mux2_1.qcrit.csv).
    * - 2
      - Rule set, not built
      - The EFSET architecture allows one wider bound of up to 20% for a class of arcs where the kit FO4 median misses. The 10% bound is kept for all classes of arcs, and no wider bound will be used. Arcs that miss will be left out of what is written and listed with their measured error. The FO4 comparison comes with the solver (efset:solver).

@@ -130,7 +130,7 @@ At the reported charge a second definition is taken. The current at the struck d
 Results
 -------
 
-The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.csv and results/inv_8.qcrit.csv, written by ``efset run nand3_1 inv_8`` at commit 129b6cd on the extracted netlists at tt, 1.8 V and 25 C with the FO4 load. The table gives the least critical charge of each struck node over its states.
+The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.csv and results/inv_8.qcrit.csv, written by ``efset run nand3_1 inv_8`` at commit 129b6cd, and in results/a211oi_2.qcrit.csv and results/mux2_1.qcrit.csv, written by ``efset run a211oi_2 mux2_1`` at commits bcb7993 and 1c28aa8 (the commit was renewed during the run), all on the extracted netlists at tt, 1.8 V and 25 C with the FO4 load. The table gives the least critical charge of each struck node over its states.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,60 @@ The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.cs
      - A=1
      - p
      - 71.94
+     - no flip up to 100 fC
+   * - a211oi_2
+     - Y
+     - A1=0 A2=0 B1=0 C1=0
+     - n
+     - 28.67
+     - 17.58
+   * - a211oi_2
+     - a_485_47
+     - A1=1 A2=0 B1=0 C1=0
+     - n
+     - 7.97
+     - 22.53
+   * - a211oi_2
+     - a_37_297, a_292_297
+     - every struck state
+     - p
+     - 
+     - no flip up to 100 fC
+   * - mux2_1
+     - X
+     - A0=0 A1=1 S=1
+     - n
+     - 10.42
+     - 6.15
+   * - mux2_1
+     - a_76_199
+     - A0=1 A1=0 S=1
+     - n
+     - 7.91
+     - 7.85
+   * - mux2_1
+     - a_218_47
+     - A0=0 A1=1 S=0
+     - n
+     - 3.17
+     - 8.28
+   * - mux2_1
+     - a_439_47
+     - A0=1 A1=0 S=1
+     - n
+     - 3.10
+     - 8.28
+   * - mux2_1
+     - a_505_21
+     - A0=1 A1=0 S=0
+     - n
+     - 4.43
+     - 17.40
+   * - mux2_1
+     - a_218_374, a_535_374
+     - every struck state
+     - p
+     - 
      - no flip up to 100 fC
 
 A strike on Y of nand3_1 flips the output within the prompt (the output crosses VDD/2 about 20 ps after the strike), so the hold plays no part in those thresholds. On the stack nodes the prompt saturates at a few fC and the hold carries the charge that flips Y, which is where the live hold matters.

@@ -68,6 +68,7 @@ class Config:
     pulse: dict
     cells: dict
     nodes: list = field(default_factory=list)
+    sample: dict = field(default_factory=dict)
 
     def cell(self, short):
         if short not in self.cells:
@@ -108,7 +109,9 @@ def load(path="cells.toml"):
                                 entry["load_pin"], dict(entry["load_side"]), entry.get("clock", ""),
                                 int(entry.get("clock_active", 1)), bool(entry.get("edge", False)), entry.get("data", ""))
         nodes = [NodeState(**entry) for entry in data.get("node", [])]
-        config = Config(path, data["library"], float(data["vdd"]), float(data["temp"]), list(data["default"]), pulse, cells, nodes)
+        sample = {short: list(keys) for short, keys in data.get("sample", {}).items()}
+        config = Config(path, data["library"], float(data["vdd"]), float(data["temp"]), list(data["default"]), pulse, cells,
+                        nodes, sample)
     except KeyError as error:
         raise ConfigError(f"{path}: missing key {error}") from None
     except ValueError as error:
@@ -119,4 +122,6 @@ def load(path="cells.toml"):
         config.cell(short)
     for node in nodes:
         config.cell(node.cell)
+    for short in config.sample:
+        config.cell(short)
     return config

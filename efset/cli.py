@@ -7,11 +7,27 @@ from pathlib import Path
 from . import cells, extract, models, nodes, rail
 from .spice.runner import Runner
 
-BUILT = ("nand3_1", "inv_8")
+BUILT = ("nand3_1", "inv_8", "a211oi_2", "mux2_1")
 
 
 def _cells(config, names, default):
     return names or list(default)
+
+
+def run_sample(config, shorts, runner):
+    from . import sample
+    failed = 0
+    print(f"{'cell':10} {'node-state':24} {'figure':9} {'committed':>10} {'fresh':>10} {'allowed':>8}")
+    for short in shorts:
+        for key, figure, committed, fresh, allowed, ok in sample.check(config, short, config.sample[short], runner):
+            show = lambda value: f"{value:10.4f}" if isinstance(value, float) else f"{str(value):>10}"
+            print(f"{short:10} {key:24} {figure:9} {show(committed)} {show(fresh)} {allowed:8.2f}{'' if ok else '  MISS'}")
+            failed += not ok
+    if failed:
+        print(f"sample failed: {failed} figures differ from results/ by more than allowed; rerun make run")
+        return 1
+    print("sample passed")
+    return 0
 
 
 def run_tables(config, shorts, runner, started):
@@ -47,10 +63,11 @@ def main(argv=None):
     for name, text in (("extract", "Magic extraction, netgen LVS and the node map"),
                        ("nodes", "struck nodes and states from the kit netlist, written into cells.toml"),
                        ("qcrit", "Q_sat and critical charge by ngspice bisection"),
-                       ("models", "pulse-model subcircuits from the stored Q_sat"),
-                       ("run", "extract, qcrit and models for the default cells")):
+                       ("models", "pulse-model subcircuits from the Q_sat in results/")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*")
+    sub = commands.add_parser("sample", help="fresh ngspice bisection of the named sample against results/")
+    sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("tables", help="device tables of the six cells with the ngspice playback check")
     sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("plot", help="waveforms of the three models on one node-state")
@@ -72,16 +89,15 @@ def main(argv=None):
         extract.extract_all(config.kit, _cells(config, args.cells, config.default))
     elif args.command == "nodes":
         nodes.run(config, _cells(config, args.cells, config.default), runner)
-    elif args.command in ("qcrit", "models", "run"):
-        chosen = _cells(config, args.cells, BUILT)
-        if args.command == "run":
-            extract.extract_all(config.kit, config.default)
-        for short in chosen:
-            if args.command in ("qcrit", "run"):
+    elif args.command in ("qcrit", "models"):
+        for short in _cells(config, args.cells, BUILT):
+            if args.command == "qcrit":
                 models.build(config, short, runner, command=command)
-            if args.command in ("models", "run"):
+            else:
                 models.write_models(config, short, runner)
-            print(f"{short}: done after {time.time() - started:.0f} s", file=sys.stderr)
+            print(f"{short}: {args.command} done after {time.time() - started:.0f} s", file=sys.stderr)
+    elif args.command == "sample":
+        return run_sample(config, _cells(config, args.cells, BUILT), runner)
     elif args.command == "tables":
         return run_tables(config, _cells(config, args.cells, config.default), runner, started)
     elif args.command == "plot":

@@ -1,11 +1,10 @@
 import csv
-import json
 import math
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, inject, reference, strike
+from . import bench, cells, inject, reference, strike
 from .inject import seconds
 from .netlist import parse_subckt
 from .spice.runner import Runner, SpiceError, values
@@ -57,18 +56,6 @@ def search_qcrit(config, short, copies, qsats, runner):
     return merged
 
 
-def write_qsat(path, copies, qsats):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    data = {copy.node.key: None if qsats[copy.prefix] is None else qsats[copy.prefix] / FC for copy in copies}
-    path.write_text(json.dumps(data, indent=1) + "\n")
-
-
-def read_qsat(path):
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} not found; run efset qcrit first")
-    return {key: None if value is None else value * FC for key, value in json.loads(path.read_text()).items()}
-
-
 COLUMNS = ["cell", "net", "kind", "stack", "state", "diffusion", "volts", "qsat_fc", "qcrit_fc", "qcrit_low_fc", "flips",
            "second_fc", "restoring_fc", "injected_fc", "crossing_ps", "delivered_fc"]
 
@@ -93,6 +80,26 @@ def write_qcrit(path, config, short, copies, qsats, results, command):
                              fc(qsat), fc(found.qcrit) if found.flips else "", fc(found.lo), "yes" if found.flips else "no",
                              fc(found.second), fc(found.restoring), fc(found.injected),
                              "" if math.isnan(found.crossing) else f"{found.crossing / 1e-12:.2f}", fc(found.delivered)])
+
+
+def read_results(path):
+    """The committed critical-charge table of a cell: {node-state key: row}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found; make run writes it")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != COLUMNS:
+        raise ValueError(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
+    rows = {}
+    for row in reader:
+        rows[f"{row['net']}_{cells.state_tag(row['state'])}"] = row
+    return rows
+
+
+def stored_qsat(row):
+    """Q_sat of a results row in coulombs, or None where the rail was not reached."""
+    return float(row["qsat_fc"]) * FC if row["qsat_fc"] else None
 
 
 def proposed_text(config, short, node, qsat, shape):
@@ -200,24 +207,25 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
         raise ValueError(f"cells.toml lists no struck node of {short}; run efset nodes")
     copies = strike.copies(config, short, node_states, folder / "extracted")
     qsats = search_qsat(config, short, copies, runner)
-    write_qsat(folder / "qsat" / f"{short}.json", copies, qsats)
     found = search_qcrit(config, short, copies, qsats, runner)
     write_qcrit(results / f"{short}.qcrit.csv", config, short, copies, qsats, found, command)
     return qsats, found
 
 
-def write_models(config, short, runner=None, folder=Path("build")):
-    """Pulse models from the stored Q_sat; Black's constant hold is taken from a playback of the proposed model."""
+def write_models(config, short, runner=None, folder=Path("build"), results=Path("results")):
+    """Pulse models from the Q_sat of the committed results; Black's constant hold is taken from a playback of the
+    proposed model."""
     runner = runner or Runner()
     cell = config.cell(short)
     shape = inject.Shape.from_config(config.pulse)
     node_states = config.node_states(short)
-    stored = read_qsat(folder / "qsat" / f"{short}.json")
+    table = read_results(Path(results) / f"{short}.qcrit.csv")
+    stored = {key: stored_qsat(row) for key, row in table.items()}
     out = folder / "models" / short
     out.mkdir(parents=True, exist_ok=True)
     for node in node_states:
         if node.key not in stored:
-            raise KeyError(f"{folder / 'qsat' / short}.json has no Q_sat for {node.key}")
+            raise KeyError(f"{results}/{short}.qcrit.csv has no row for {node.key}; rerun make run")
         (out / f"{node.key}.spice").write_text(model_text(config, short, node, stored[node.key], shape))
 
     text, nodes = strike.extracted(cell, folder / "extracted")

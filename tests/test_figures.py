@@ -1,5 +1,4 @@
 import csv
-import json
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -48,9 +47,8 @@ def output(found):
 
 
 def test_qsat_reaches_the_rail_only_from_its_value(config, tmp_path):
-    # Q_sat from the bisection deck, checked on the written subcircuit, a second deck
-    stored = json.loads((BUILD / "qsat" / "nand3_1.json").read_text())
-    qsat = stored["a_109_47_A1B1C0"]
+    # Q_sat from the bisection deck, checked on the written subcircuit in a second deck
+    qsat = float(table("nand3_1")["a_109_47_A1B1C0"]["qsat_fc"])
     at, below = played(config, tmp_path, "nand3_1", "a_109_47_A1B1C0", [qsat, qsat - 0.05])
     margin = config.pulse["rail_margin_mv"] * 1e-3
     assert struck_low(at) <= margin + 1e-3
