@@ -107,7 +107,7 @@ Findings made while building
    * - F4
      - Q_sat is found with the FO4 load, so with a lighter load the prompt alone could push the struck node past its rail (second review, case 3).
      - The prompt is gated by the distance of the struck piece to its rail, linearly over the 5 mV margin.
-     - The rail rows at FO4. Critical charge against load is not built (efset:load).
+     - With the gate taken out of the written nand3_1 models (a run outside the project tree), the rail playback at 25 fC reached -1.04 V and 2.81 V on Y with one load, and -0.105 V on an internal node even with four. With the gate, the rows rail_CELL_fo1 of signoff/efset_hd.toml hold every struck node of the four combinational cells inside the rails with one load. Critical charge against load is not built (efset:load).
    * - F5
      - With knots 50 mV apart on every axis, the playback of nfet_01v8 (W = 0.42) missed by 0.27% of its on-current with the source 0.775 V below the body. The source junction is forward biased there, and its current grows by about 7 times per 50 mV.
      - The source and drain axes have knots 20 mV apart below -0.5 V. The worst playback error over the eight tables fell to 0.076% (special_nfet_01v8, drain current).
@@ -134,8 +134,8 @@ Cases of the second review
      - Rule set, not built
      - The EFSET architecture allows one wider bound of up to 20% for a class of arcs where the kit FO4 median misses. The 10% bound is kept for all classes of arcs, and no wider bound will be used. Arcs that miss will be left out of what is written and listed with their measured error. The FO4 comparison comes with the solver (efset:solver).
    * - 3
-     - Partly fixed
-     - The prompt stops at the rail (F4). Critical charge against output load is not built (efset:load).
+     - Fixed for the rails, load sweep not built
+     - The case held (F4). The prompt stops at the rail, and the fan-out-of-one rows (rail_CELL_fo1) bind it. Critical charge against output load is not built (efset:load).
    * - 4
      - Open
      - The charge rows of dlxtp_1 and dfxtp_1 are locked, and their benches are not built yet. How a strike that flips a stored state counts in those rows is open, and it is listed in signoff/pending under the dlxtp_1 and dfxtp_1 rows. When the latch and the flip-flop are built (build step 5), the delivered charge just below the critical charge of each storage node will be checked to the bound of R6.

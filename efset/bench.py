@@ -115,16 +115,16 @@ def sources(prefix, cell, inputs, vdd, stored=None):
     return [f"V{prefix}_{name} {prefix}_{name} 0 {inputs[name] * vdd:g}" for name in cell.inputs], None
 
 
-def loads(prefix, cell, kit_ports, out_node, vdd, sense=True):
-    """Four plain kit copies with the driven pin on the output; returns lines and sense source names."""
+def loads(prefix, cell, kit_ports, out_node, vdd, sense=True, fanout=4):
+    """Plain kit copies (four by default) with the driven pin on the output; returns lines and sense source names."""
     lines, senses = [], []
-    for index in range(4):
+    for index in range(fanout):
         pins = []
         for port in kit_ports:
             if port in RAILS:
                 pins.append(RAILS[port])
             elif port == cell.load_pin:
-                pin = f"{prefix}_load{index}" if sense else out_node
+                pin = f"{prefix}__load{index}" if sense else out_node
                 if sense:
                     lines.append(f"V{prefix}_sl{index} {out_node} {pin} 0")
                     senses.append(f"V{prefix}_sl{index}")
@@ -132,7 +132,7 @@ def loads(prefix, cell, kit_ports, out_node, vdd, sense=True):
             elif port in cell.load_side:
                 pins.append("vdd" if cell.load_side[port] else "0")
             else:
-                pins.append(f"{prefix}_lout{index}")
+                pins.append(f"{prefix}__lout{index}")
         lines.append(f"X{prefix}_load{index} {' '.join(pins)} {cell.name}")
     return lines, senses
 

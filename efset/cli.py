@@ -43,8 +43,8 @@ def run_tables(config, shorts, runner, started):
     worst_charge = max(pair[1] for pair in junction_report.values())
     print(f"{len(junction_report)} junction tables: worst current {worst_current:.4f}%, worst charge {worst_charge:.4f}% (source side against the drain-side tables)")
     own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
-    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
-    print(f"table step: {time.time() - started:.0f} s, peak memory {own:.0f} MB here and {children:.0f} MB in the largest ngspice process")
+    # children's peak is not printed: a child forked from this process counts its parent's pages until exec
+    print(f"table step: {time.time() - started:.0f} s on {runner.workers} ngspice workers, peak memory of the Python process {own:.0f} MB")
     failed = tables.failures(channel_report, junction_report)
     if failed:
         print(f"playback failed, {len(failed)} figures at or over {tables.LIMIT}% of the on-current or on-state charge:")
@@ -79,6 +79,8 @@ def main(argv=None):
     sub.add_argument("cell")
     sub.add_argument("--header", default=None)
     sub.add_argument("--netlist", default=None)
+    sub.add_argument("--fanout", type=int, default=4, help="plain copies on the output (the models are fitted at 4)")
+    sub.add_argument("--proposed-only", action="store_true", help="leave out Messenger and Black")
     args = parser.parse_args(argv)
 
     config = cells.load(args.config)
@@ -108,7 +110,8 @@ def main(argv=None):
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
             parser.error("rail needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
-        for name, value in sorted(rail.run(args.cell, header, netlist, args.config).items()):
+        kinds = ("proposed",) if args.proposed_only else rail.KINDS
+        for name, value in sorted(rail.run(args.cell, header, netlist, args.config, fanout=args.fanout, kinds=kinds).items()):
             print(f"{name} = {value:.6g}")
     return 0
 

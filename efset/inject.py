@@ -70,11 +70,11 @@ class Site:
 
     def sense_lines(self):
         total = " + ".join(f"i({name})" for name in self.senses) or "0"
-        return [f"B{self.tag}_is {self.tag}_is 0 V = {self.sign}*1e3*({total})"]
+        return [f"B{self.tag}_is {self.tag}__is 0 V = {self.sign}*1e3*({total})"]
 
     @property
     def isense(self):
-        return f"{self.tag}_is"
+        return f"{self.tag}__is"
 
 
 def orient(polarity, inj, body):
@@ -82,13 +82,13 @@ def orient(polarity, inj, body):
 
 
 def shape_lines(tag, t0, shape):
-    return [f"V{tag}_shape {tag}_shape 0 EXP(0 1 {{{t0}}} {seconds(shape.rise)} {{{t0}+{seconds(shape.width)}}} {seconds(shape.edge)})",
-            f"V{tag}_open {tag}_open 0 PWL(0 0 {{{t0}+{seconds(shape.width)}}} 0 {{{t0}+{seconds(shape.width + shape.edge)}}} 1)"]
+    return [f"V{tag}_shape {tag}__shape 0 EXP(0 1 {{{t0}}} {seconds(shape.rise)} {{{t0}+{seconds(shape.width)}}} {seconds(shape.edge)})",
+            f"V{tag}_open {tag}__open 0 PWL(0 0 {{{t0}+{seconds(shape.width)}}} 0 {{{t0}+{seconds(shape.width + shape.edge)}}} 1)"]
 
 
 def injection_port(tag, piece, polarity):
     """A zero-volt source whose current is the injected current, positive toward the body rail."""
-    inj = f"{tag}_inj"
+    inj = f"{tag}__inj"
     line = f"V{tag}_inj {piece} {inj} 0" if polarity == "n" else f"V{tag}_inj {inj} {piece} 0"
     return inj, line
 
@@ -102,7 +102,7 @@ def prompt_only(tag, piece, body, polarity, charge, t0, shape):
     """The prompt alone, carrying all of the charge, as the Q_sat search drives it."""
     inj, port = injection_port(tag, piece, polarity)
     a, b = orient(polarity, inj, body)
-    return shape_lines(tag, t0, shape) + [port, f"B{tag}_prompt {a} {b} I = {charge}/{seconds(shape.prompt_area)}*v({tag}_shape)"]
+    return shape_lines(tag, t0, shape) + [port, f"B{tag}_prompt {a} {b} I = {charge}/{seconds(shape.prompt_area)}*v({tag}__shape)"]
 
 
 def proposed(tag, piece, body, polarity, isense, charge, qsat, t0, shape, amplitude=None):
@@ -113,19 +113,19 @@ def proposed(tag, piece, body, polarity, isense, charge, qsat, t0, shape, amplit
     a, b = orient(polarity, inj, body)
     prompt_charge = charge if qsat is None else f"min({charge}, {qsat})"
     amplitude = amplitude or f"v({isense})*1e-3"
-    remaining = f"max(0, {charge} - 1e-15*v({tag}_dq))"
+    remaining = f"max(0, {charge} - 1e-15*v({tag}__dq))"
     # The hold is the sensed current, cut to remaining/hold_fall once that is smaller, which closes the window
     # exponentially as the delivered charge reaches Qcoll. The window node only observes (for td2 of the hold):
     # feeding the current back through it made ngspice take thousands of femtosecond steps at the closure.
-    window = f"v({tag}_open)*min(1, {remaining}/({seconds(shape.hold_fall)}*abs({amplitude}) + 1e-30))"
+    window = f"v({tag}__open)*min(1, {remaining}/({seconds(shape.hold_fall)}*abs({amplitude}) + 1e-30))"
     return shape_lines(tag, t0, shape) + [
         port,
-        f"B{tag}_prompt {a} {b} I = {prompt_charge}/{seconds(shape.prompt_area)}*v({tag}_shape)*{gate(polarity, inj, body, shape.margin)}",
-        f"B{tag}_hold {a} {b} I = v({tag}_open)*sgn({amplitude})*min(abs({amplitude}), {remaining}/{seconds(shape.hold_fall)})",
-        f"B{tag}_window {tag}_window 0 V = {window}",
-        f"B{tag}_count 0 {tag}_dq I = i(V{tag}_inj)",
-        f"C{tag}_dq {tag}_dq 0 1f",
-        f"R{tag}_dq {tag}_dq 0 1e12",
+        f"B{tag}_prompt {a} {b} I = {prompt_charge}/{seconds(shape.prompt_area)}*v({tag}__shape)*{gate(polarity, inj, body, shape.margin)}",
+        f"B{tag}_hold {a} {b} I = v({tag}__open)*sgn({amplitude})*min(abs({amplitude}), {remaining}/{seconds(shape.hold_fall)})",
+        f"B{tag}_window {tag}__window 0 V = {window}",
+        f"B{tag}_count 0 {tag}__dq I = i(V{tag}_inj)",
+        f"C{tag}_dq {tag}__dq 0 1f",
+        f"R{tag}_dq {tag}__dq 0 1e12",
     ]
 
 
@@ -133,9 +133,9 @@ def messenger(tag, piece, body, polarity, charge, t0, shape):
     inj, port = injection_port(tag, piece, polarity)
     a, b = orient(polarity, inj, body)
     return [port,
-            f"B{tag}_messenger {a} {b} I = {charge}/{seconds(shape.messenger_area)}*v({tag}_mshape)",
-            f"V{tag}_mshape {tag}_mshape 0 EXP(0 1 {{{t0}}} {seconds(shape.messenger_rise)} {{{t0}}} {seconds(shape.messenger_fall)})",
-            f"B{tag}_count 0 {tag}_dq I = i(V{tag}_inj)", f"C{tag}_dq {tag}_dq 0 1f", f"R{tag}_dq {tag}_dq 0 1e12"]
+            f"B{tag}_messenger {a} {b} I = {charge}/{seconds(shape.messenger_area)}*v({tag}__mshape)",
+            f"V{tag}_mshape {tag}__mshape 0 EXP(0 1 {{{t0}}} {seconds(shape.messenger_rise)} {{{t0}}} {seconds(shape.messenger_fall)})",
+            f"B{tag}_count 0 {tag}__dq I = i(V{tag}_inj)", f"C{tag}_dq {tag}__dq 0 1f", f"R{tag}_dq {tag}__dq 0 1e12"]
 
 
 def black(tag, piece, body, polarity, charge, qsat, t0, shape, hold_charge, hold_length):
@@ -147,8 +147,8 @@ def black(tag, piece, body, polarity, charge, qsat, t0, shape, hold_charge, hold
     area = exp_area(hold_length - shape.width, shape.edge, shape.hold_fall)
     return shape_lines(tag, t0, shape) + [
         port,
-        f"B{tag}_prompt {a} {b} I = {prompt_charge}/{seconds(shape.prompt_area)}*v({tag}_shape)*{gate(polarity, inj, body, shape.margin)}",
-        f"B{tag}_hold {a} {b} I = {hold_charge}/{seconds(area)}*v({tag}_bshape)",
-        f"V{tag}_bshape {tag}_bshape 0 EXP(0 1 {{{t0}+{seconds(shape.width)}}} {seconds(shape.edge)} {{{t0}+{seconds(hold_length)}}} {seconds(shape.hold_fall)})",
-        f"B{tag}_count 0 {tag}_dq I = i(V{tag}_inj)", f"C{tag}_dq {tag}_dq 0 1f", f"R{tag}_dq {tag}_dq 0 1e12",
+        f"B{tag}_prompt {a} {b} I = {prompt_charge}/{seconds(shape.prompt_area)}*v({tag}__shape)*{gate(polarity, inj, body, shape.margin)}",
+        f"B{tag}_hold {a} {b} I = {hold_charge}/{seconds(area)}*v({tag}__bshape)",
+        f"V{tag}_bshape {tag}__bshape 0 EXP(0 1 {{{t0}+{seconds(shape.width)}}} {seconds(shape.edge)} {{{t0}+{seconds(hold_length)}}} {seconds(shape.hold_fall)})",
+        f"B{tag}_count 0 {tag}__dq I = i(V{tag}_inj)", f"C{tag}_dq {tag}__dq 0 1f", f"R{tag}_dq {tag}__dq 0 1e12",
     ]

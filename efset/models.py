@@ -130,7 +130,8 @@ def model_text(config, short, node, qsat, shape, black=None):
     return "\n".join(text) + "\n"
 
 
-def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, charge_fc, kinds, header, observe, save=None):
+def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, charge_fc, kinds, header, observe, save=None,
+                  fanout=4):
     """One copy per node-state and model kind, each struck at charge_fc by its written model. save(copies) may
     name vectors that are written to playback.raw in the run folder."""
     cell = config.cell(short)
@@ -143,14 +144,14 @@ def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, 
         lines.append(f".include {(Path(model_folder) / f'{node.key}.spice').resolve()}")
     for kind in kinds:
         for node in node_states:
-            copy = strike.build_copy(config, cell, subckt, nodes, node, index)
+            copy = strike.build_copy(config, cell, subckt, nodes, node, index, fanout)
             index += 1
             copies.append((kind, copy))
             site = copy.site()
             lines += copy.lines + site.sense_lines()
             lines.append(f"X{copy.prefix}_model {copy.piece} {copy.body} {site.isense} {model_name(short, node, kind)}"
                          f" qcoll={charge_fc:g} tstrike={seconds(copy.t0)}")
-    stop = max(copy.t0 for _, copy in copies) + observe
+    stop = max(copy.t0 for _, copy in copies) + observe + reference.TAIL
     control = [".control", f"tran 1p {seconds(stop)} 0 1p"]
     if save:
         control.append(f"write playback.raw {' '.join(save(copies))}")
@@ -159,15 +160,15 @@ def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, 
         window = f"from={seconds(copy.t0)} to={end}"
         for number, piece in enumerate(copy.pieces):
             control += [f"meas tran lo_{p}_{number} min v({piece}) {window}", f"meas tran hi_{p}_{number} max v({piece}) {window}"]
-        control.append(f"meas tran dq_{p} find v(x{p}_model.m_dq) at={end}")
+        control += [f"meas tran dq_{p} find v(x{p}_model.m__dq) at={end}", f"meas tran qe_{p} find v({copy.output}) at={end}"]
         if kind == "proposed":
             opened = seconds(copy.t0 + inject.Shape.from_config(config.pulse).width + 0.02e-12)
-            control += [f"meas tran qp_{p} find v(x{p}_model.m_dq) at={opened}",
-                        f"meas tran wmin_{p} min v(x{p}_model.m_window) from={opened} to={end}",
-                        f"meas tran wmax_{p} max v(x{p}_model.m_window) from={opened} to={end}",
+            control += [f"meas tran qp_{p} find v(x{p}_model.m__dq) at={opened}",
+                        f"meas tran wmin_{p} min v(x{p}_model.m__window) from={opened} to={end}",
+                        f"meas tran wmax_{p} max v(x{p}_model.m__window) from={opened} to={end}",
                         f"if wmin_{p} lt 0.999",
                         f"if wmax_{p} ge 0.999",
-                        f"meas tran wc_{p} when v(x{p}_model.m_window)=0.999 fall=1 td={opened}",
+                        f"meas tran wc_{p} when v(x{p}_model.m__window)=0.999 fall=1 td={opened}",
                         "end", "end"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n", copies
@@ -178,12 +179,14 @@ def read_playback(text, copies, name):
     rows = []
     for kind, copy in copies:
         p = copy.prefix
-        keys = [f"lo_{p}_{n}" for n in range(len(copy.pieces))] + [f"hi_{p}_{n}" for n in range(len(copy.pieces))] + [f"dq_{p}"]
+        keys = [f"lo_{p}_{n}" for n in range(len(copy.pieces))] + [f"hi_{p}_{n}" for n in range(len(copy.pieces))]
+        keys += [f"dq_{p}", f"qe_{p}"]
         missing = [key for key in keys if key not in found]
         if missing:
             raise SpiceError(f"deck {name}: no value printed for {', '.join(missing[:4])}")
         row = dict(kind=kind, node=copy.node, low=min(found[f"lo_{p}_{n}"] for n in range(len(copy.pieces))),
-                   high=max(found[f"hi_{p}_{n}"] for n in range(len(copy.pieces))), delivered=found[f"dq_{p}"], copy=copy)
+                   high=max(found[f"hi_{p}_{n}"] for n in range(len(copy.pieces))), delivered=found[f"dq_{p}"],
+                   output_end=found[f"qe_{p}"], copy=copy)
         if kind == "proposed":
             if any(f"{key}_{p}" not in found for key in ("qp", "wmin", "wmax")):
                 raise SpiceError(f"deck {name}: no window measured for {copy.node.key}")

@@ -6,6 +6,7 @@ from .inject import seconds
 from .spice.runner import Runner, SpiceError, require
 
 FC = 1e-15
+TAIL = 10e-12
 
 
 def literal(coulombs):
@@ -87,8 +88,8 @@ def qsat_deck(config, cell, copies, shape):
     lines = bench.header(config, f"Q_sat of {cell.name} by ngspice bisection")
     for copy in copies:
         lines += copy.lines
-        lines.append(f"V{copy.prefix}_q {copy.prefix}_q 0 0")
-        lines += inject.prompt_only(copy.prefix, copy.piece, copy.body, copy.polarity, f"v({copy.prefix}_q)",
+        lines.append(f"V{copy.prefix}_q {copy.prefix}__q 0 0")
+        lines += inject.prompt_only(copy.prefix, copy.piece, copy.body, copy.polarity, f"v({copy.prefix}__q)",
                                     seconds(copy.t0), shape)
     stop = max(copy.t0 for copy in copies) + shape.width + 60e-12
     tran = f"tran 1p {seconds(stop)} 0 1p"
@@ -146,13 +147,14 @@ def qcrit_deck(config, cell, copies, shape, qsats):
     lines = bench.header(config, f"critical charge of {cell.name} by ngspice bisection")
     for copy in copies:
         lines += copy.lines
-        lines.append(f"V{copy.prefix}_q {copy.prefix}_q 0 0")
-        lines += proposed_lines(copy, shape, f"v({copy.prefix}_q)", qsats[copy.prefix])
+        lines.append(f"V{copy.prefix}_q {copy.prefix}__q 0 0")
+        lines += proposed_lines(copy, shape, f"v({copy.prefix}__q)", qsats[copy.prefix])
         restoring = " + ".join(f"i({name})" for name in copy.restoring) or "0"
         sign = -1 if copy.polarity == "n" else 1
-        lines.append(f"B{copy.prefix}_rs {copy.prefix}_rs 0 V = {sign}*({restoring})")
-        lines.append(f"B{copy.prefix}_sd {copy.prefix}_sd 0 V = i(V{copy.prefix}_inj) + {-sign}*i({copy.struck_sense})")
-    stop = max(copy.t0 for copy in copies) + pulse["observe_ns"] * 1e-9
+        lines.append(f"B{copy.prefix}_rs {copy.prefix}__rs 0 V = {sign}*({restoring})")
+        lines.append(f"B{copy.prefix}_sd {copy.prefix}__sd 0 V = i(V{copy.prefix}_inj) + {-sign}*i({copy.struck_sense})")
+    # the run goes a little past the last window, as a measure at the very last time point can miss
+    stop = max(copy.t0 for copy in copies) + pulse["observe_ns"] * 1e-9 + TAIL
     tran = f"tran 1p {seconds(stop)} 0 1p"
     ends = {copy.prefix: copy.t0 + pulse["observe_ns"] * 1e-9 for copy in copies}
 
@@ -164,11 +166,11 @@ def qcrit_deck(config, cell, copies, shape, qsats):
     for copy in copies:
         p = copy.prefix
         edge = "fall" if copy.output_high else "rise"
-        control += [f"meas tran dq_{p} find v({p}_dq) at={seconds(ends[p])}",
+        control += [f"meas tran dq_{p} find v({p}__dq) at={seconds(ends[p])}",
                     f"if t_{p} eq 1",
                     f"meas tran tc_{p} when v({copy.output})={half:g} {edge}=1 td={seconds(copy.t0)}",
-                    f"meas tran qd_{p} integ v({p}_sd) from={seconds(copy.t0)} to=$&tc_{p}",
-                    f"meas tran qr_{p} integ v({p}_rs) from={seconds(copy.t0)} to=$&tc_{p}",
+                    f"meas tran qd_{p} integ v({p}__sd) from={seconds(copy.t0)} to=$&tc_{p}",
+                    f"meas tran qr_{p} integ v({p}__rs) from={seconds(copy.t0)} to=$&tc_{p}",
                     f"meas tran qi_{p} integ i(V{p}_inj) from={seconds(copy.t0)} to=$&tc_{p}",
                     "end"]
     control += [".endc", ".end"]

@@ -43,13 +43,13 @@ def extracted(cell, folder="build/extracted"):
     return netlist.read_text(), nodemap.load(folder / f"{cell.name}.nodes.json")
 
 
-def build_copy(config, cell, subckt, nodes, node, index):
+def build_copy(config, cell, subckt, nodes, node, index, fanout=4):
     prefix = f"c{index}"
     site = nodes.strike_site(node.net, node.diffusion)
     others = nodes.sensed_terminals(node.net, site.device)
     lines, rename, restoring = [], {}, []
 
-    struck_node = f"{prefix}_st"
+    struck_node = f"{prefix}__st"
     rename[(site.device, site.terminal)] = struck_node
     struck_sense = f"V{prefix}_st"
     piece = bench.node(prefix, site.piece)
@@ -58,7 +58,7 @@ def build_copy(config, cell, subckt, nodes, node, index):
     # nand3_1 on a_109_47), and the wiring capacitance of every extracted piece keeps the loop regular
     senses = [struck_sense]
     for number, terminal in enumerate(others):
-        inner = f"{prefix}_s{number}"
+        inner = f"{prefix}__s{number}"
         rename[(terminal.device, terminal.terminal)] = inner
         name = f"V{prefix}_s{number}"
         lines.append(f"{name} {bench.node(prefix, terminal.piece)} {inner} 0")
@@ -72,7 +72,8 @@ def build_copy(config, cell, subckt, nodes, node, index):
     ports = bench.port_nodes(cell, prefix, subckt)
     lines += bench.flatten(subckt, prefix, ports, rename)
     output = f"{prefix}_{cell.output}"
-    load_lines, load_senses = bench.loads(prefix, cell, subckt.ports, output, config.vdd, sense=node.net == cell.output)
+    load_lines, load_senses = bench.loads(prefix, cell, subckt.ports, output, config.vdd, sense=node.net == cell.output,
+                                          fanout=fanout)
     lines += load_lines
     senses += load_senses
     t0 = (strike if strike is not None else config.pulse["strike_ns"]) * NS

@@ -17,7 +17,7 @@ HOLD_LENGTH = 60 * PS
 BODY = {"n": "0", "p": "vdd"}
 # the load keeps the struck node well away from the body rail, so the rail gate stays open
 LOAD = {"n": "Rload vdd hit 1k", "p": "Rload hit 0 1k"}
-COUNTER = ("dq", f"find v(s_dq) at={seconds(END)}")
+COUNTER = ("dq", f"find v(s__dq) at={seconds(END)}")
 
 
 def integrals(tmp_path, name, lines, ends, polarity="n", extra=(), measures=()):
@@ -126,11 +126,11 @@ def test_charge_part_way(tmp_path, kind, offset):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("charge, qsat, prompt", [(25, 5, 5), (5, 25, 5), (25, None, 25)])
 def test_proposed_counts_charge(tmp_path, charge, qsat, prompt):
-    lines = inject.proposed("s", "hit", "0", "n", "s_is", f"{charge}f", None if qsat is None else f"{qsat}f",
+    lines = inject.proposed("s", "hit", "0", "n", "s__is", f"{charge}f", None if qsat is None else f"{qsat}f",
                             seconds(T0), SHAPE)
     prompt_end = T0 + SHAPE.width + SHAPE.edge
     # 0.2 V on the sense node stands for a 0.2 mA restoring current
-    extra = ["Chit hit 0 50f", "Vsense s_is 0 0.2"]
+    extra = ["Chit hit 0 50f", "Vsense s__is 0 0.2"]
     lowest = ("lowest", f"min v(hit) from=0 to={seconds(END)}")
     early, total, counted, lowest = integrals(tmp_path, "proposed", lines, [prompt_end, END], extra=extra,
                                               measures=[COUNTER, lowest])

@@ -9,8 +9,8 @@ def node(kind, net="Y"):
     return NodeState("nand3_1", net, kind, False, "A=0 B=1 C=1", "n", 1.8, 1.8)
 
 
-def row(kind, node_kind, low, high, delivered=25.0):
-    return dict(kind=kind, node=node(node_kind), low=low, high=high, delivered=delivered)
+def row(kind, node_kind, low, high, delivered=25.0, output_end=1.8):
+    return dict(kind=kind, node=node(node_kind), low=low, high=high, delivered=delivered, output_end=output_end)
 
 
 @pytest.fixture(scope="module")
@@ -57,18 +57,39 @@ class Copy:
 
 
 def test_playback_with_a_missing_measure_fails():
-    text = "lo_c0_0 = -1.0e-02\nhi_c0_0 = 1.8\nlo_c0_1 = -2.0e-02\ndq_c0 = 25\n"
+    text = "lo_c0_0 = -1.0e-02\nhi_c0_0 = 1.8\nlo_c0_1 = -2.0e-02\ndq_c0 = 25\nqe_c0 = 1.8\n"
     with pytest.raises(SpiceError, match="hi_c0_1"):
         models.read_playback(text, [("messenger", Copy())], "rail_test")
 
 
 def test_playback_takes_the_worst_piece():
-    text = "lo_c0_0 = -1.0e-02\nhi_c0_0 = 1.8\nlo_c0_1 = -2.0e-02\nhi_c0_1 = 1.81\ndq_c0 = 25\n"
+    text = "lo_c0_0 = -1.0e-02\nhi_c0_0 = 1.8\nlo_c0_1 = -2.0e-02\nhi_c0_1 = 1.81\ndq_c0 = 25\nqe_c0 = 1.8\n"
     found = models.read_playback(text, [("messenger", Copy())], "rail_test")[0]
     assert found["low"] == -0.02 and found["high"] == 1.81
 
 
 def test_proposed_playback_without_its_window_fails():
-    text = "lo_c0_0 = 0\nhi_c0_0 = 1.8\nlo_c0_1 = 0\nhi_c0_1 = 1.8\ndq_c0 = 25\nqp_c0 = 5\nwmin_c0 = 0.2\nwmax_c0 = 1.0\n"
+    text = "lo_c0_0 = 0\nhi_c0_0 = 1.8\nlo_c0_1 = 0\nhi_c0_1 = 1.8\ndq_c0 = 25\nqe_c0 = 1.8\nqp_c0 = 5\nwmin_c0 = 0.2\nwmax_c0 = 1.0\n"
     with pytest.raises(SpiceError, match="window"):
         models.read_playback(text, [("proposed", Copy())], "rail_test")
+
+
+def latch_row(delivered, output_end):
+    found = row("proposed", "storage", 0.0, 1.8, delivered, output_end)
+    found["node"] = NodeState("dlxtp_1", "a_560_47", "storage", False, "D=0 GATE=0 stored=1", "n", 1.8, 1.8)
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_flipped_latch_strike_is_reported_apart(config, order):
+    rows = [latch_row(6.0, 0.0), latch_row(24.99, 1.79)][::order]
+    found = rail.figures(config, "dlxtp_1", rows)
+    assert found["undelivered_fc"] == pytest.approx(19.0)
+    assert found["flipped_strikes"] == 1
+    assert found["charge_error_kept_pct"] == pytest.approx(0.04)
+    assert found["charge_error_pct"] == pytest.approx(76.0)
+
+
+def test_output_just_short_of_half_the_swing_is_not_a_flip(config):
+    found = rail.figures(config, "dlxtp_1", [latch_row(25.0, 1.8 - 0.899)])
+    assert "undelivered_fc" not in found
