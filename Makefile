@@ -1,7 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+# cells whose models the sign-off plays back, and the cells that make run bisects
 CELLS ?= nand3_1 inv_8 a211oi_2 mux2_1
+ALL ?= $(CELLS) dlxtp_1 dfxtp_1
 
 .PHONY: run test build unit signoff clean
 
@@ -16,8 +18,8 @@ $(BIN)/efset: pyproject.toml
 run: $(BIN)/efset
 	$(BIN)/efset extract
 	$(BIN)/efset tables
-	$(BIN)/efset qcrit $(CELLS)
-	$(BIN)/efset models $(CELLS)
+	$(BIN)/efset qcrit $(ALL)
+	$(BIN)/efset models $(ALL)
 
 # what the tests and the sign-off read: extraction, device tables and the pulse models written from the
 # committed results, then a named sample bisected afresh against those results

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The EFSET architecture was reviewed once before design work began, and its findings are recorded in *Design review of the EFSET plan*. The tables below give the state of each finding in the project, the findings made while the first build step was built, and the answers to the four cases of the second review. A part that is not built yet is named with the build step of the EFSET architecture that brings it, and it is listed in signoff/pending under the key given in parentheses.
+The EFSET architecture was reviewed once before design work began, and its findings are recorded in *Design review of the EFSET plan*. The tables below give the state of each finding in the project, the findings made while the first build steps were built, and the answers to the four cases of the second review. A part that is not built yet is named with the build step of the EFSET architecture that brings it, and it is listed in signoff/pending under the key given in parentheses.
 
 Findings of the design review
 -----------------------------
@@ -38,8 +38,8 @@ Findings of the design review
    * - R5
      - blocker
      - The budget left out several passes, and proving all node-states in ngspice costs 64 to 121 CPU-minutes.
-     - CI runs a fixed, named set of cells. At present these are nand3_1 and inv_8 in ngspice (the CELLS default of the Makefile).
-     - The CI time, printed by .ci/run at the end of the job.
+     - make run bisects every node-state of the six cells in ngspice and commits results/CELL.qcrit.csv with its command and commit. CI writes the pulse models from those results and bisects afresh only the named sample of cells.toml (two node-states per cell, among them the fault targets), which ``efset sample`` compares with the committed figures.
+     - The CI time, printed by .ci/run at the end of the job, and ``efset sample`` in every CI run.
    * - R6
      - serious
      - A hold window that closes only on its charge does not close on a storage node that flips (a_560_47 of dlxtp_1).
@@ -64,7 +64,7 @@ Findings of the design review
      - serious
      - A Q_sat error of 0.045 fC on a 1 fF stack node uses up the 45 mV between the 5 mV target and the -0.05 V bound.
      - The written pulse models are played back in ngspice, so a Q_sat error shows as a rail miss.
-     - Benches rail_nand3_1 and rail_inv_8 with the rail rows of signoff/efset_hd.limits.toml.
+     - The benches rail_nand3_1, rail_inv_8, rail_a211oi_2 and rail_mux2_1 with the rail rows of signoff/efset_hd.limits.toml.
    * - R11
      - serious
      - Tables keyed on the full device geometry gave 50 to 92 tables and took 9 to 16 min.
@@ -116,6 +116,10 @@ Findings made while building
      - With AD, AS, PD and PS at zero, BSIM4 still has a junction along the gate edge (capbd of 67 aF on nfet_01v8 with W = 0.65), so a channel table is not free of junctions.
      - The channel tables keep that part. Each junction table holds the difference between the device with its terminal geometry and the device with none, so the two add up to the whole device.
      - The junction playback of ``efset tables`` (worst current 0.11%, worst charge 0.016%).
+   * - F7
+     - In the latch the sensed sum on a struck storage or feedback node changes sign once the stored state flips, and the hold, which keeps the sign as sensed, then drives charge back into the node for the rest of the 2 ns window. At the critical charge of dlxtp_1 a_659_47 (D=0 GATE=0 stored=1, 6.75 fC) the delivered charge ended at -159 fC, and at a_560_47 (D=1 GATE=0 stored=0, 8.53 fC) at -5.5 fC (results/dlxtp_1.qcrit.csv, column delivered_fc). The flip-flop shows the same, down to -222 fC at a_1017_47 (CLK=0 D=0 stored=1).
+     - Open. A collected current cannot reverse, but the EFSET architecture asks for no clipping, and the locked charge rows of dlxtp_1 and dfxtp_1 are disputed (case 4). The latch and flip-flop critical charges are committed as measured with the model as specified, and their pulse models are not played back by the sign-off until this is settled (efset:hold_sign).
+     - results/dlxtp_1.qcrit.csv and results/dfxtp_1.qcrit.csv.
 
 Cases of the second review
 --------------------------

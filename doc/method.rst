@@ -118,7 +118,12 @@ The proposed model of each node and state is written to build/models/CELL/NODE_S
      - parameter
      - Strike time in s (default 1e-10).
 
-The playback deck (models.playback_deck) adds the sense sources on the struck net and the behavioural source that drives isense. The rail benches play the written models back in ngspice through this deck.
+The playback deck (models.playback_deck) adds the sense sources on the struck net and the behavioural source that drives isense. The rail benches play the written models back in ngspice through this deck, at 25 fC and with the FO4 load, and again with one load for the proposed model alone (rows rail_CELL_fo1). They print the lowest and highest voltage on any piece of a struck net per node class, and the worst difference between the delivered charge and Qcoll. For the latch and the flip-flop a strike that leaves the stored state flipped at the end of the window is counted apart: its undelivered charge is printed as undelivered_fc, and the charge error of the other strikes as charge_error_kept_pct.
+
+Latch and flip-flop
+-------------------
+
+A stored state is reached through a real write on the testbench. The data input is set to the stored value, the clock pulses (or, for a transparent latch, opens and stays open), and the data input is then set back to the other value where the clock no longer passes it. The strike comes 1 ns after the last edge, and the states are the stored value with each clock level. Edges take 20 ps.
 
 Critical charge
 ---------------
@@ -232,6 +237,8 @@ The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.cs
      - p
      - 
      - no flip up to 100 fC
+
+The latch and the flip-flop were bisected by ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` at commit 836f037 (results/dlxtp_1.qcrit.csv, results/dfxtp_1.qcrit.csv), which also wrote the four tables above again with the same figures. Their least critical charges are 6.49 fC on the storage net a_560_47 of dlxtp_1 (D=0 GATE=0 stored=1) and 6.22 fC on Q of dfxtp_1 (CLK=0 D=0 stored=1), with 6.63 fC on its slave storage net a_891_413 in the same state. These figures come from the hold as specified, which keeps the sign of the sensed current. Once a stored state flips, that current reverses, and the delivered charge of some strikes ends far below Qcoll (design review F7). Whether the reversed hold moves any of these thresholds has not been checked, and the latch and flip-flop models are not played back by the sign-off until the rule is settled.
 
 A strike on Y of nand3_1 flips the output within the prompt (the output crosses VDD/2 about 20 ps after the strike), so the hold plays no part in those thresholds. On the stack nodes the prompt saturates at a few fC and the hold carries the charge that flips Y, which is where the live hold matters.
 

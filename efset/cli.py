@@ -2,7 +2,6 @@ import argparse
 import os
 import sys
 import time
-from pathlib import Path
 
 from . import cells, extract, models, nodes, rail
 from .spice.runner import Runner

@@ -137,7 +137,6 @@ def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, 
     cell = config.cell(short)
     subckt = parse_subckt(subckt_text, cell.name)
     lines = list(header)
-    measures = []
     copies = []
     index = 0
     for node in node_states:
@@ -204,7 +203,6 @@ def read_playback(text, copies, name):
 
 def build(config, short, runner=None, folder=Path("build"), results=Path("results"), command="efset qcrit"):
     runner = runner or Runner()
-    cell = config.cell(short)
     node_states = config.node_states(short)
     if not node_states:
         raise ValueError(f"cells.toml lists no struck node of {short}; run efset nodes")

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from . import bench, inject
 from .inject import seconds
-from .spice.runner import Runner, SpiceError, require
+from .spice.runner import Runner, require
 
 FC = 1e-15
 TAIL = 10e-12
@@ -12,10 +12,6 @@ TAIL = 10e-12
 def literal(coulombs):
     """A charge as a SPICE literal in fC, the way the reference decks carry every charge."""
     return f"{coulombs / FC:.6g}f"
-
-
-def _extreme(copy, node, rail_side):
-    return "min" if rail_side == "low" else "max"
 
 
 def _doublings(start, qmax):

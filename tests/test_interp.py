@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from efset.interp import OutOfTable, Table
+from efset.interp import OutOfTable, Table, curve
 
 SMALL = ((-0.4, 1.8, 9), (0.0, 1.8, 11), (-1.0, 1.8, 13))
 # fine enough for 1e-4 relative error near the corners, where the end slopes are one-sided
@@ -246,3 +246,21 @@ def test_uneven_knots_keep_quadratics_exact():
 def test_falling_knots_are_rejected():
     with pytest.raises(ValueError, match="rising"):
         Table(np.zeros((1, 4, 4, 4)), (np.arange(4.0), np.array([0.0, 2.0, 1.0, 3.0]), np.arange(4.0)), ["q"], "nfet")
+
+
+def test_junction_curve_off_the_knots_and_in_the_last_interval():
+    knots = np.concatenate((np.arange(-1.2, -0.5, 0.02), np.arange(-0.5, 3.0001, 0.05)))
+    quadratic = lambda v: 0.3 - 1.7 * v + 0.45 * v * v
+    points = np.array([-1.19, -0.51, 0.0125, 1.337, knots[-1] - 0.01, knots[-1]])
+    values, slopes = curve(knots, quadratic(knots), points, "junction")
+    assert np.allclose(values, quadratic(points), atol=1e-12)
+    assert np.allclose(slopes, -1.7 + 0.9 * points, atol=1e-9)
+    smooth = np.exp(knots / 0.4)
+    values, _ = curve(knots, smooth, points[:5], "junction")
+    assert np.allclose(values, np.exp(points[:5] / 0.4), rtol=2e-4)
+    with pytest.raises(OutOfTable, match="junction"):
+        curve(knots, smooth, [knots[-1] + 1e-6], "junction")
+    with pytest.raises(OutOfTable):
+        curve(knots, smooth, [np.nan], "junction")
+    with pytest.raises(ValueError, match="rising"):
+        curve(knots[::-1], smooth, [0.0], "junction")

@@ -14,8 +14,8 @@ Both commands set up everything they need (a virtual environment in `.venv` with
 
 | command | does |
 |---|---|
-| `make run` | extracts the six cells, builds the device tables with their ngspice playback check, then finds Q_sat and the critical charge of every struck node and state of the built cells (nand3_1, inv_8, a211oi_2 and mux2_1) by ngspice bisection and writes their pulse models |
-| `make test` | runs `make run`, the unit tests (`pytest`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
+| `make run` | extracts the six cells, builds the device tables with their ngspice playback check, then finds Q_sat and the critical charge of every struck node and state of the six cells by ngspice bisection, writes `results/CELL.qcrit.csv`, and writes the pulse models |
+| `make test` | extracts the cells, builds the device tables, writes the pulse models of nand3_1, inv_8, a211oi_2 and mux2_1 from the committed results, bisects a named sample of node-states afresh in ngspice against those results, then runs the unit tests (`pytest`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. It prints `signoff/pending` and
 fails when that list holds an accuracy gate.
