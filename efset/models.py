@@ -131,7 +131,7 @@ def model_text(config, short, node, qsat, shape, black=None):
 
 
 def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, charge_fc, kinds, header, observe, save=None,
-                  fanout=4):
+                  fanout=4, fit=False):
     """One copy per node-state and model kind, each struck at charge_fc by its written model. save(copies) may
     name vectors that are written to playback.raw in the run folder."""
     cell = config.cell(short)
@@ -160,20 +160,21 @@ def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, 
         for number, piece in enumerate(copy.pieces):
             control += [f"meas tran lo_{p}_{number} min v({piece}) {window}", f"meas tran hi_{p}_{number} max v({piece}) {window}"]
         control += [f"meas tran dq_{p} find v(x{p}_model.m__dq) at={end}", f"meas tran qe_{p} find v({copy.output}) at={end}"]
-        if kind == "proposed":
+        if fit and kind == "proposed":
+            # the window just after it opens: under 1 where the prompt carried nearly all of Qcoll
             opened = seconds(copy.t0 + inject.Shape.from_config(config.pulse).width + 0.02e-12)
             control += [f"meas tran qp_{p} find v(x{p}_model.m__dq) at={opened}",
+                        f"meas tran wopen_{p} find v(x{p}_model.m__window) at={opened}",
                         f"meas tran wmin_{p} min v(x{p}_model.m__window) from={opened} to={end}",
-                        f"meas tran wmax_{p} max v(x{p}_model.m__window) from={opened} to={end}",
                         f"if wmin_{p} lt 0.999",
-                        f"if wmax_{p} ge 0.999",
+                        f"if wopen_{p} ge 0.999",
                         f"meas tran wc_{p} when v(x{p}_model.m__window)=0.999 fall=1 td={opened}",
                         "end", "end"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n", copies
 
 
-def read_playback(text, copies, name):
+def read_playback(text, copies, name, fit=False):
     found = values(text)
     rows = []
     for kind, copy in copies:
@@ -186,11 +187,11 @@ def read_playback(text, copies, name):
         row = dict(kind=kind, node=copy.node, low=min(found[f"lo_{p}_{n}"] for n in range(len(copy.pieces))),
                    high=max(found[f"hi_{p}_{n}"] for n in range(len(copy.pieces))), delivered=found[f"dq_{p}"],
                    output_end=found[f"qe_{p}"], copy=copy)
-        if kind == "proposed":
-            if any(f"{key}_{p}" not in found for key in ("qp", "wmin", "wmax")):
+        if fit and kind == "proposed":
+            if any(f"{key}_{p}" not in found for key in ("qp", "wmin", "wopen")):
                 raise SpiceError(f"deck {name}: no window measured for {copy.node.key}")
             row["prompt"] = found[f"qp_{p}"]
-            opened = found[f"wmax_{p}"] >= 0.999
+            opened = found[f"wopen_{p}"] >= 0.999
             closes = found[f"wmin_{p}"] < 0.999
             # a hold that never opened (Qcoll within Q_sat) closes where it starts; one that never closed runs to the end
             row["closed"] = found.get(f"wc_{p}") if opened and closes else None
@@ -235,12 +236,12 @@ def write_models(config, short, runner=None, folder=Path("build"), results=Path(
     results = []
     for number, part in enumerate(chunks(node_states, 6)):
         deck, copies = playback_deck(config, short, text, nodes, part, out, charge, ["proposed"],
-                                     bench.header(config, f"fit playback of {cell.name}"), observe)
+                                     bench.header(config, f"fit playback of {cell.name}"), observe, fit=True)
         name = f"fit_{short}_{number}"
         results.append((name, deck, copies))
     outputs = runner.run_all([(name, deck) for name, deck, _ in results])
     for (name, deck, copies), output in zip(results, outputs):
-        for row in read_playback(output.text, copies, name):
+        for row in read_playback(output.text, copies, name, fit=True):
             node, copy = row["node"], row["copy"]
             qsat = stored[node.key]
             hold_charge = (row["delivered"] - row["prompt"]) * FC

@@ -5,7 +5,6 @@ from . import cells, models, nodemap
 from .netlist import read_expanded
 from .spice.runner import Runner
 
-CLASSES = ("output", "internal", "storage")
 # node-states per ngspice run; the runs of a cell go in parallel
 PART = 6
 KINDS = ("proposed", "messenger", "black")
@@ -24,8 +23,8 @@ def figures(config, short, rows):
         if row["kind"] == "proposed":
             error = abs(row["delivered"] - charge) / charge * 100
             found["charge_error_pct"] = max(found.get("charge_error_pct", error), error)
-            # a stored state left flipped at the end of the window: the hold lost its current, so the rest of
-            # the charge stays undelivered and is reported beside the strikes that leave the state alone
+            # a stored state left flipped at the end of the window: the hold no longer follows a restoring current,
+            # so the charge it did not deliver is reported beside the strikes that leave the state alone
             flipped = config.cell(short).sequential and abs(row["output_end"] - row["node"].output_volts) > config.vdd / 2
             if flipped:
                 found["undelivered_fc"] = max(found.get("undelivered_fc", 0.0), charge - row["delivered"])

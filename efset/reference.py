@@ -76,6 +76,15 @@ def search(copies, tran, test, starts, qmax, resolution, lower_check):
     return control
 
 
+def charged(copy):
+    """A copy's testbench and the source whose voltage is its charge in coulombs, set by alter in the search."""
+    return [*copy.lines, f"V{copy.prefix}_q {copy.prefix}__q 0 0"]
+
+
+def charge(copy):
+    return f"v({copy.prefix}__q)"
+
+
 def qsat_deck(config, cell, copies, shape):
     """Q_sat of every copy: the prompt charge at which its struck piece just reaches its rail, by bisection
     on the prompt alone, all copies at once and one model load for the whole search."""
@@ -83,10 +92,8 @@ def qsat_deck(config, cell, copies, shape):
     qmax, resolution = pulse["qmax_fc"] * FC, pulse["qsat_resolution_fc"] * FC
     lines = bench.header(config, f"Q_sat of {cell.name} by ngspice bisection")
     for copy in copies:
-        lines += copy.lines
-        lines.append(f"V{copy.prefix}_q {copy.prefix}__q 0 0")
-        lines += inject.prompt_only(copy.prefix, copy.piece, copy.body, copy.polarity, f"v({copy.prefix}__q)",
-                                    seconds(copy.t0), shape)
+        lines += charged(copy)
+        lines += inject.prompt_only(copy.prefix, copy.piece, copy.body, copy.polarity, charge(copy), seconds(copy.t0), shape)
     stop = max(copy.t0 for copy in copies) + shape.width + 60e-12
     tran = f"tran 1p {seconds(stop)} 0 1p"
     margin = shape.margin
@@ -142,9 +149,8 @@ def qcrit_deck(config, cell, copies, shape, qsats):
     qmax, resolution = pulse["qmax_fc"] * FC, pulse["qcrit_resolution_fc"] * FC
     lines = bench.header(config, f"critical charge of {cell.name} by ngspice bisection")
     for copy in copies:
-        lines += copy.lines
-        lines.append(f"V{copy.prefix}_q {copy.prefix}__q 0 0")
-        lines += proposed_lines(copy, shape, f"v({copy.prefix}__q)", qsats[copy.prefix])
+        lines += charged(copy)
+        lines += proposed_lines(copy, shape, charge(copy), qsats[copy.prefix])
         restoring = " + ".join(f"i({name})" for name in copy.restoring) or "0"
         sign = -1 if copy.polarity == "n" else 1
         lines.append(f"B{copy.prefix}_rs {copy.prefix}__rs 0 V = {sign}*({restoring})")

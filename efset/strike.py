@@ -9,7 +9,7 @@ NS = 1e-9
 
 @dataclass
 class Copy:
-    """One testbench copy in a many-copy deck: a struck cell, its inputs, its FO4 load and its sense sources."""
+    """One testbench copy in a many-copy deck: a struck cell, its inputs, its load and its sense sources."""
     node: object
     prefix: str
     lines: list
@@ -30,8 +30,7 @@ class Copy:
         return "0" if self.polarity == "n" else "vdd"
 
     def site(self):
-        site = inject.Site(self.prefix, self.piece, self.polarity, list(self.senses))
-        return site
+        return inject.Site(self.prefix, self.piece, self.polarity, list(self.senses))
 
 
 def extracted(cell, folder="build/extracted"):
