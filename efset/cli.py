@@ -67,6 +67,8 @@ def main(argv=None):
         sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("sample", help="fresh ngspice bisection of the named sample against results/")
     sub.add_argument("cells", nargs="*")
+    sub = commands.add_parser("delivered", help="charge delivered just below the critical charge of each storage node")
+    sub.add_argument("cells", nargs="+")
     sub = commands.add_parser("tables", help="device tables of the six cells with the ngspice playback check")
     sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("plot", help="waveforms of the three models on one node-state")
@@ -99,6 +101,12 @@ def main(argv=None):
             print(f"{short}: {args.command} done after {time.time() - started:.0f} s", file=sys.stderr)
     elif args.command == "sample":
         return run_sample(config, _cells(config, args.cells, BUILT), runner)
+    elif args.command == "delivered":
+        from . import waves
+        print(f"{'cell':8} {'node-state':22} {'qcoll fC':>9} {'delivered fC':>12} {'error %':>8}")
+        for short in args.cells:
+            for key, charge, delivered in waves.delivered_below(config, short):
+                print(f"{short:8} {key:22} {charge:9.4f} {delivered:12.4f} {abs(delivered - charge) / charge * 100:8.3f}")
     elif args.command == "tables":
         return run_tables(config, _cells(config, args.cells, config.default), runner, started)
     elif args.command == "plot":

@@ -60,3 +60,26 @@ def crossing(time, values, level, start, falling):
     k = hits[0]
     return float(np.interp(level, [values[k], values[k - 1]], [time[k], time[k - 1]]) if falling
                  else np.interp(level, [values[k - 1], values[k]], [time[k - 1], time[k]]))
+
+
+def delivered_below(config, short, folder=Path("build"), results=Path("results"), work=None, kinds=("storage",)):
+    """Charge delivered by the written model of each flipping node-state of the given kinds, played back at the
+    lower end of its critical-charge bracket, where the stored state survives: (key, qcoll fC, delivered fC)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from . import models
+
+    table = models.read_results(Path(results) / f"{short}.qcrit.csv")
+    chosen = [(node.key, float(table[node.key]["qcrit_low_fc"])) for node in config.node_states(short)
+              if node.kind in kinds and table[node.key]["flips"] == "yes"]
+    work = Path(work or folder / "runs" / "below")
+
+    def one(pair):
+        key, charge = pair
+        found = strike_waves(config, short, [key], ["proposed"], charge, folder, work / key)[("proposed", key)]
+        traces, copy = found["traces"], found["copy"]
+        injected = traces[f"v.x{copy.prefix}_model.vm_inj#branch"]
+        return key, charge, integral(traces["time"], injected, copy.t0, copy.t0 + config.pulse["observe_ns"] * 1e-9) / 1e-15
+
+    with ThreadPoolExecutor(max(1, min(len(chosen), 8))) as pool:
+        return list(pool.map(one, chosen))
