@@ -142,4 +142,4 @@ Cases of the second review
      - The case held (F4). The prompt stops at the rail, and the fan-out-of-one rows (rail_CELL_fo1) bind it. Critical charge against output load is not built (efset:load).
    * - 4
      - Open
-     - The charge rows of dlxtp_1 and dfxtp_1 are locked, and their benches are not built yet. How a strike that flips a stored state counts in those rows is open, and it is listed in signoff/pending under the dlxtp_1 and dfxtp_1 rows. Just below the critical charge (the lower end of its bracket), every storage node of the latch and the flip-flop that flips receives its Qcoll within 0.15%, under the 0.5% of R6 (``efset delivered dlxtp_1 dfxtp_1`` at commit 3fcd941, 20 node-states, worst 0.148% on dfxtp_1 a_466_413 with CLK=1 D=0 stored=1). The strikes that flip are those of F7.
+     - The charge rows of dlxtp_1 and dfxtp_1 are locked, and their benches are not built yet. How a strike that flips a stored state counts in those rows is open, and it is listed in signoff/pending under the dlxtp_1 and dfxtp_1 rows. Just below the critical charge (the lower end of its bracket), every storage node of the latch and the flip-flop that flips receives its Qcoll within 0.15%, under the 0.5% of R6 (``efset delivered dlxtp_1 dfxtp_1`` at commit 3fcd941, 20 node-states, worst 0.148% on dfxtp_1 a_466_413 with CLK=1 D=1 stored=0). The strikes that flip are those of F7.
