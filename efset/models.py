@@ -30,30 +30,25 @@ def commit():
     return done.stdout.strip() or "unknown"
 
 
-def search_qsat(config, short, copies, runner):
-    cell = config.cell(short)
-    shape = inject.Shape.from_config(config.pulse)
+def in_chunks(search, copies):
+    """Run search(part, number) on the copies, CHUNK to a deck, with the decks in parallel; merge the results."""
     parts = chunks(copies)
+    merged = {}
     with ThreadPoolExecutor(len(parts)) as pool:
-        found = pool.map(lambda pair: reference.qsat(config, cell, pair[1], shape, runner, f"qsat_{short}_{pair[0]}"),
-                         enumerate(parts))
-        merged = {}
-        for part in found:
+        for part in pool.map(lambda pair: search(pair[1], pair[0]), enumerate(parts)):
             merged |= part
     return merged
+
+
+def search_qsat(config, short, copies, runner):
+    cell, shape = config.cell(short), inject.Shape.from_config(config.pulse)
+    return in_chunks(lambda part, number: reference.qsat(config, cell, part, shape, runner, f"qsat_{short}_{number}"), copies)
 
 
 def search_qcrit(config, short, copies, qsats, runner):
-    cell = config.cell(short)
-    shape = inject.Shape.from_config(config.pulse)
-    parts = chunks(copies)
-    with ThreadPoolExecutor(len(parts)) as pool:
-        found = pool.map(lambda pair: reference.qcrit(config, cell, pair[1], shape, qsats, runner, f"qcrit_{short}_{pair[0]}"),
-                         enumerate(parts))
-        merged = {}
-        for part in found:
-            merged |= part
-    return merged
+    cell, shape = config.cell(short), inject.Shape.from_config(config.pulse)
+    return in_chunks(lambda part, number: reference.qcrit(config, cell, part, shape, qsats, runner, f"qcrit_{short}_{number}"),
+                     copies)
 
 
 COLUMNS = ["cell", "net", "kind", "stack", "state", "diffusion", "volts", "qsat_fc", "qcrit_fc", "qcrit_low_fc", "flips",
@@ -233,14 +228,13 @@ def write_models(config, short, runner=None, folder=Path("build"), results=Path(
     text, nodes = strike.extracted(cell, folder / "extracted")
     charge = config.pulse["playback_fc"]
     observe = config.pulse["observe_ns"] * 1e-9
-    results = []
+    decks = []
     for number, part in enumerate(chunks(node_states, 6)):
         deck, copies = playback_deck(config, short, text, nodes, part, out, charge, ["proposed"],
                                      bench.header(config, f"fit playback of {cell.name}"), observe, fit=True)
-        name = f"fit_{short}_{number}"
-        results.append((name, deck, copies))
-    outputs = runner.run_all([(name, deck) for name, deck, _ in results])
-    for (name, deck, copies), output in zip(results, outputs):
+        decks.append((f"fit_{short}_{number}", deck, copies))
+    outputs = runner.run_all([(name, deck) for name, deck, _ in decks])
+    for (name, _, copies), output in zip(decks, outputs):
         for row in read_playback(output.text, copies, name, fit=True):
             node, copy = row["node"], row["copy"]
             qsat = stored[node.key]
