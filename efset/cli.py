@@ -6,10 +6,7 @@ import time
 from . import cells, extract, models, nodes, rail
 from .spice.runner import Runner
 
-BUILT = ("nand3_1", "inv_8", "a211oi_2", "mux2_1")
-
-
-def _cells(config, names, default):
+def _cells(names, default):
     return names or list(default)
 
 
@@ -18,7 +15,7 @@ def run_sample(config, shorts, runner):
     failed = 0
     print(f"{'cell':10} {'node-state':24} {'figure':9} {'committed':>10} {'fresh':>10} {'allowed':>8}")
     for short in shorts:
-        for key, figure, committed, fresh, allowed, ok in sample.check(config, short, config.sample[short], runner):
+        for key, figure, committed, fresh, allowed, ok in sample.check(config, short, config.sample.get(short, []), runner):
             show = lambda value: f"{value:10.4f}" if isinstance(value, float) else f"{str(value):>10}"
             print(f"{short:10} {key:24} {figure:9} {show(committed)} {show(fresh)} {allowed:8.2f}{'' if ok else '  MISS'}")
             failed += not ok
@@ -89,18 +86,18 @@ def main(argv=None):
     command = "efset " + " ".join(argv if argv is not None else sys.argv[1:])
     started = time.time()
     if args.command == "extract":
-        extract.extract_all(config.kit, _cells(config, args.cells, config.default))
+        extract.extract_all(config.kit, _cells(args.cells, config.default))
     elif args.command == "nodes":
-        nodes.run(config, _cells(config, args.cells, config.default), runner)
+        nodes.run(config, _cells(args.cells, config.default), runner)
     elif args.command in ("qcrit", "models"):
-        for short in _cells(config, args.cells, BUILT):
+        for short in _cells(args.cells, config.sample):
             if args.command == "qcrit":
                 models.build(config, short, runner, command=command)
             else:
                 models.write_models(config, short, runner)
             print(f"{short}: {args.command} done after {time.time() - started:.0f} s", file=sys.stderr)
     elif args.command == "sample":
-        return run_sample(config, _cells(config, args.cells, BUILT), runner)
+        return run_sample(config, _cells(args.cells, config.sample), runner)
     elif args.command == "delivered":
         from . import waves
         print(f"{'cell':8} {'node-state':22} {'qcoll fC':>9} {'delivered fC':>12} {'error %':>8}")
@@ -108,7 +105,7 @@ def main(argv=None):
             for key, charge, delivered in waves.delivered_below(config, short):
                 print(f"{short:8} {key:22} {charge:9.4f} {delivered:12.4f} {abs(delivered - charge) / charge * 100:8.3f}")
     elif args.command == "tables":
-        return run_tables(config, _cells(config, args.cells, config.default), runner, started)
+        return run_tables(config, _cells(args.cells, config.default), runner, started)
     elif args.command == "plot":
         from . import plot
         plot.strike_figure(config, args.cell, args.node, args.out, args.charge, stamp=f"{command} at commit {models.commit()}")

@@ -1,4 +1,3 @@
-import hashlib
 import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -9,7 +8,7 @@ from spicelib import RawRead
 
 from .interp import Table, curve
 from .netlist import parse_subckt
-from .spice.runner import Runner, SpiceError, values
+from .spice.runner import Runner, SpiceError, deck_key, values
 
 QUANTITIES = ("id", "is", "qg", "qd", "qs", "qb")
 STEP = 0.05
@@ -139,7 +138,8 @@ def _read_slice(path, channel, gates, drains):
 def build_channel(config, channel, runner, out):
     source, gate, drain = knots(config)
     deck = channel_deck(config, channel)
-    key = hashlib.sha256(deck.encode()).hexdigest()
+    # the same key as the runner's cache: deck, the model files it includes and the ngspice version
+    key = deck_key(deck, program=runner.program)
     path = out / f"{channel.name}.npz"
     stamp = out / f"{channel.name}.key"
     if path.is_file() and stamp.is_file() and stamp.read_text() == key:
