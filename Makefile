@@ -2,8 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 # cells whose models the sign-off plays back, and the cells that make run bisects
-CELLS ?= nand3_1 inv_8 a211oi_2 mux2_1
-ALL ?= $(CELLS) dlxtp_1 dfxtp_1
+CELLS ?= nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1
+ALL ?= $(CELLS)
 
 .PHONY: run test build unit signoff clean
 

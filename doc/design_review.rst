@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The EFSET architecture was reviewed once before design work began, and its findings are recorded in *Design review of the EFSET plan*. The tables below give the state of each finding in the project, the findings made while the first build steps were built, and the answers to the four cases of the second review. A part that is not built yet is named with the build step of the EFSET architecture that brings it, and it is listed in signoff/pending under the key given in parentheses.
+The EFSET architecture was reviewed once before design work began, and its findings are recorded in *Design review of the EFSET plan*. The tables below give the state of each finding in the project, the findings made while the first build steps were built, the answers to the four cases of the second review, and the changes made to the plan after the first build steps. A part that is not built yet is named with the build step of the EFSET architecture that brings it, and it is listed in signoff/pending under the key given in parentheses.
 
 Findings of the design review
 -----------------------------
@@ -53,7 +53,7 @@ Findings of the design review
    * - R8
      - serious
      - A strike placed on the drain terminal misses Y of nand3_1 and of inv_8, because SPICE may call the terminal on Y a source (the A nfet of nand3_1 in the kit netlist, eight devices of inv_8).
-     - The strike goes on the diffusion terminal of the struck type with the largest area on the net, drain or source, and a tie goes to the device listed first (strike_site in efset/nodemap.py).
+     - The strike goes on the diffusion terminal of the struck type on the net, drain or source. A device that is off in the state is preferred (C6), then the largest area, and a tie goes to the device listed first (strike_site in efset/nodemap.py).
      - tests/test_extract.py on nand3_1 Y (the nfet X3, gated by A, with its drain on Y in the extracted netlist) and on inv_8 Y (nfet sources and drains on Y).
    * - R9
      - serious
@@ -93,8 +93,8 @@ Findings made while building
      - Change
      - Covered by
    * - F1
-     - With the struck device left out of the sensed sum, the hold of a_109_47 (nand3_1, A=1 B=1 C=0) sensed only the C nfet, which is off. The tie rule strikes the source of the B nfet, and the B nfet is the only restoring path, so the hold delivered 3.2 fC of 100 fC and the node never flipped Y.
-     - The terminal of the struck device is sensed too, as section 2 of the method document asks (the sum of the currents that enter and leave the struck node). This departs from the EFSET architecture, which left the struck device out. Only the wiring capacitance is left out of the sum. Each piece of the extracted netlist carries wiring capacitance (cthresh 0), so the loop stays regular. The plain kit netlist has no wiring capacitance, and the plain runs of build step 6 must handle that (efset:plain).
+     - With the struck device left out of the sensed sum, the hold of a_109_47 (nand3_1, A=1 B=1 C=0) sensed only the C nfet, which is off. The tie rule then struck the source of the B nfet, and the B nfet is the only restoring path, so the hold delivered 3.2 fC of 100 fC and the node never flipped Y.
+     - The terminal of the struck device is sensed too, as section 2 of the method document asks (the sum of the currents that enter and leave the struck node). The EFSET architecture now says the same (C2 below). Only the wiring capacitance is left out of the sum. Each piece of the extracted netlist carries wiring capacitance (cthresh 0), so the loop stays regular. The plain kit netlist has no wiring capacitance, and the plain runs of build step 6 must handle that (efset:plain).
      - The a_109_47 row of results/nand3_1.qcrit.csv, in which the node flips Y, and the rail rows of nand3_1.
    * - F2
      - Feeding the hold current back through a window node made ngspice take about 4,800 steps below 0.01 ps while the window closed on a_109_47 (21 s for one strike).
@@ -117,9 +117,9 @@ Findings made while building
      - The channel tables keep that part. Each junction table holds the difference between the device with its terminal geometry and the device with none, so the two add up to the whole device.
      - The junction playback of ``efset tables`` (worst current 0.11%, worst charge 0.016%).
    * - F7
-     - In the latch the sensed sum on a struck storage or feedback node changes sign once the stored state flips, and the hold, which keeps the sign as sensed, then drives charge back into the node for the rest of the 2 ns window. At the critical charge of dlxtp_1 a_659_47 (D=0 GATE=0 stored=1, 6.75 fC) the delivered charge ended at -159 fC, and at a_560_47 (D=1 GATE=0 stored=0, 8.53 fC) at -5.5 fC (results/dlxtp_1.qcrit.csv, column delivered_fc). The flip-flop shows the same, down to -222 fC at a_1017_47 (CLK=0 D=0 stored=1).
-     - Open. A collected current cannot reverse, but the EFSET architecture asks for no clipping, and the locked charge rows of dlxtp_1 and dfxtp_1 are disputed (case 4). The latch and flip-flop critical charges are committed as measured with the model as specified, and their pulse models are not played back by the sign-off until this is settled (efset:hold_sign).
-     - results/dlxtp_1.qcrit.csv and results/dfxtp_1.qcrit.csv.
+     - In the latch the sensed sum on a struck storage or feedback node changes sign once the stored state flips, and the hold, which kept the sign as sensed, then drove charge back into the node for the rest of the 2 ns window. At the critical charge of dlxtp_1 a_659_47 (D=0 GATE=0 stored=1, 6.75 fC) the delivered charge ended at -159 fC, and at a_560_47 (D=1 GATE=0 stored=0, 8.53 fC) at -5.5 fC. The flip-flop showed the same, down to -222 fC at a_1017_47 (CLK=0 D=0 stored=1).
+     - Closed by C4. The hold flows only in the collecting direction and shuts for good once the sensed sum has pointed away for 50 ps in all (hold_reverse_ps in cells.toml).
+     - tests/test_inject.py (a sensed current that reverses for 40 ps and for 60 ps), tests/test_dropin.py (a latch written back after a flip), tests/test_figures.py (no negative delivered charge in results/), and the rail rows of dlxtp_1 and dfxtp_1.
 
 Cases of the second review
 --------------------------
@@ -141,5 +141,63 @@ Cases of the second review
      - Fixed for the rails, load sweep not built
      - The case held (F4). The prompt stops at the rail, and the fan-out-of-one rows (rail_CELL_fo1) bind it. Critical charge against output load is not built (efset:load).
    * - 4
-     - Open
-     - The charge rows of dlxtp_1 and dfxtp_1 are locked, and their benches are not built yet. How a strike that flips a stored state counts in those rows is open, and it is listed in signoff/pending under the dlxtp_1 and dfxtp_1 rows. Just below the critical charge (the lower end of its bracket), every storage node of the latch and the flip-flop that flips receives its Qcoll within 0.15%, under the 0.5% of R6 (``efset delivered dlxtp_1 dfxtp_1`` at commit 3fcd941, 20 node-states, worst 0.148% on dfxtp_1 a_466_413 with CLK=1 D=1 stored=0). The strikes that flip are those of F7.
+     - Closed
+     - Settled by C5. The charge rows of dlxtp_1 and dfxtp_1 count every strike at 25 fC that leaves no stored state flipped, and each flipping storage node played back at the lower end of its critical-charge bracket. A strike that flips prints its undelivered charge (undelivered_fc) and is counted in flipped_strikes.
+
+Changes after the first build steps
+-----------------------------------
+
+The plan was changed after the first build steps (*Design review of the EFSET plan*, changes C1 to C10 and the later review L1 to L5). The table gives the state of each change here and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 80
+
+   * - Id
+     - State
+     - Covered by
+   * - C1
+     - Built
+     - The extended node rule (F3). The node tables of cells.toml, and results/mux2_1.qcrit.csv, where a_76_199 flips X at 7.90 fC with A0 = A1 = S = 0 against 8.56 fC on X.
+   * - C2
+     - Built
+     - F1. The struck terminal is sensed in the bisection decks (strike.sensing), in the drop-in cells and in the written models.
+   * - C3
+     - Built
+     - F4. The rail rows at one load, rail_CELL_fo1, for the six cells.
+   * - C4
+     - Built
+     - The hold is max(0, sensed sum), cut to the remaining charge over τf,h, and a timer shuts it once the sum has pointed away for 50 ps while more than a thousandth of Qcoll is owed (inject.proposed). tests/test_inject.py drives the hold from a sensed current that reverses for 40 ps (the hold resumes and delivers Qcoll) and for 60 ps (no further charge), and checks that the injected current never reverses. tests/test_figures.py finds no negative delivered charge in results/.
+   * - C5
+     - Built
+     - The rail benches rail_dlxtp_1 and rail_dfxtp_1 print charge_error_pct over the strikes that leave no stored state flipped and over the storage nodes played at the lower end of their bracket (storage_below_error_pct), and undelivered_fc for the strikes that flip. tests/test_rail.py checks the split, in both orders and just past the 0.5% row.
+   * - C6
+     - Built
+     - The second definition (second_fc) integrates the drain and source currents of every device on the struck net, the struck one included and the load pins left out, up to the flip, and the collected charge (collected_fc) stands beside it. tests/test_figures.py checks that a_109_47 of nand3_1 (A=1 B=1 C=0) gives a second definition within a factor of two of the bisection figure, that the mux2_1 mirror nodes a_218_47 (A0=0 A1=1 S=0) and a_439_47 (A0=1 A1=0 S=1) agree within 0.3 fC, and both columns against the waveforms of a drop-in playback. The off device of the struck type is struck where there is one (nodemap.strike_site), which tests/test_extract.py checks on a_109_47, where the C nfet is struck.
+   * - C7
+     - Not built
+     - The FO4 proof comes with the solver (efset:solver). The 10% bound holds for every class of arcs.
+   * - C8
+     - Not built
+     - Critical charge at one, two and four loads (efset:load).
+   * - C9
+     - Built
+     - A drop-in cell per node-state and model (efset_CELL_NODE_STATE_cell) in build/models. tests/test_dropin.py places one in a deck written from the kit netlist of nand3_1 with four loads and finds Qcoll delivered within 0.5% with every struck piece inside the rails. The rail benches play back the drop-in cells and check that their netlist is the one signoff names.
+   * - C10
+     - Built
+     - ``efset sample`` compares every column of results/CELL.qcrit.csv. The node-state columns must be equal, Q_sat and the bracket ends agree within two resolution steps, and the figures taken at the flip are measured again at the committed upper end and agree within 1% (0.05 fC or 1 ps at least; the delivered charge within 0.5%). The sample holds two node-states each of dlxtp_1 and dfxtp_1, storage nets among them.
+   * - L1
+     - In part
+     - The sample and the written cells are fixed in cells.toml and signoff/efset_hd.toml. The prove step that judges the solver's models comes with the solver (efset:solver).
+   * - L2
+     - Measured
+     - The rail benches run their node-states in parallel ngspice processes of at most three copies for the latch and the flip-flop, because a deck's run time grows faster than its copies (one dlxtp_1 copy took 5 s after the model load, three 27 s, seven 200 s). The CI time is printed by .ci/run.
+   * - L3
+     - Built
+     - tests/test_dropin.py strikes a_560_47 of dlxtp_1 (D=1 GATE=0 stored=0) at 25 fC, which flips it, writes the latch back 0.5 ns later, and finds no charge delivered after the rewrite, where the same model without the reverse limit delivers more.
+   * - L4
+     - Not built
+     - The Liberty attributes come with build step 7 (efset:liberty).
+   * - L5
+     - Built
+     - The hold carries Qcoll less the charge delivered so far, the prompt's included. The rows CELL_fo1_charge bound the delivered charge with one load, where the rail gate cuts the prompt short.

@@ -86,9 +86,9 @@ The method document takes the prompt width from mixed-mode simulation or measure
 
 Q_sat is the prompt charge at which the struck piece first comes within the rail margin of its rail. It is found by ngspice bisection to 0.01 fC on the ungated prompt alone, on the extracted netlist with its FO4 load, and the upper end is kept. Where the rail is not reached at the largest charge, no Q_sat is stored and the prompt carries all of Qcoll. In the model the prompt is gated by the distance of the struck piece to its rail, linearly from full current at the rail margin to none at the rail, so a load lighter than the FO4 cannot drive the node past its rail with the prompt.
 
-The hold follows the sum of the terminal currents on the struck net, sensed by zero-volt sources. The sum contains each device terminal on the net, the terminal of the struck device included, and on an output net the input pins of the four FO4 loads. Only the wiring capacitance is left out. This is the sum of the currents that enter and leave the struck node in section 2 of the method document. The sign is kept as sensed, with no clipping. The hold current is this sum, cut to the remaining charge (Qcoll less the charge delivered so far) divided by τf,h, so the hold decays with that time constant once little charge remains and the delivered charge converges on Qcoll. Charge that the gate keeps from the prompt is delivered by the hold. A window node only observes the hold and marks td2,h where the cut takes over. Ip,h is taken as the mean amplitude of the hold over its window, so Eq. (2), Q_hold = Ip,h (τf,h + (td2,h - td1,h)), and Eq. (3), Qcoll = Q_prompt + Q_hold, hold for the charge actually delivered. tests/test_inject.py drives the hold from a fixed sensed current and checks that the prompt carries min(Qcoll, Q_sat) and that Qcoll is delivered within 0.5%.
+The hold follows the sum of the terminal currents on the struck net, sensed by zero-volt sources. The sum contains each device terminal on the net, the terminal of the struck device included, and on an output net the current into the fan-out load. Only the wiring capacitance is left out. This is the sum of the currents that enter and leave the struck node in section 2 of the method document. The hold flows only in the collecting direction, toward the body rail of the struck diffusion, and is zero while the sum points the other way, because a reverse-biased junction collects carriers one way only. The hold current is this clipped sum, cut to the remaining charge (Qcoll less the charge delivered so far, the prompt's included) divided by τf,h, so the hold decays with that time constant once little charge remains and the delivered charge converges on Qcoll. Charge that the rail gate keeps from the prompt is therefore delivered by the hold. A window node only observes the hold and marks td2,h where the cut takes over. Ip,h is taken as the mean amplitude of the hold over its window, so Eq. (2), Q_hold = Ip,h (τf,h + (td2,h - td1,h)), and Eq. (3), Qcoll = Q_prompt + Q_hold, hold for the charge actually delivered. tests/test_inject.py drives the hold from a fixed sensed current and checks that the prompt carries min(Qcoll, Q_sat) and that Qcoll is delivered within 0.5%.
 
-Where the restoring current dies (a storage node that has flipped), the remaining charge does not run out and the window stays open to the end of the observation window. The charge delivered by then is reported with the strike, so the undelivered part can be read against Qcoll.
+Once a stored state has flipped, the restoring current of the struck node reverses, and a later edge can drive the node back so that the sum points the collecting way again. A timer in the model counts the time during which the sum points away from collection while more than a thousandth of Qcoll is still owed, and once it reaches 50 ps (hold_reverse_ps in cells.toml) the hold stays shut to the end of the observation window. Such a strike has flipped a stored state, and the charge left undelivered is reported beside it. Without the timer a hold that had stopped at a flip would open again when the latch is written back and pin the node at its rail, an upset that no particle caused. tests/test_inject.py reverses the sensed current for 40 ps and for 60 ps (the hold resumes in the first case and stays shut in the second), and tests/test_dropin.py writes dlxtp_1 back 0.5 ns after a strike on a_560_47 that flipped it and finds no charge delivered after the rewrite.
 
 Written pulse model
 -------------------
@@ -118,7 +118,17 @@ The proposed model of each node and state is written to build/models/CELL/NODE_S
      - parameter
      - Strike time in s (default 1e-10).
 
-The playback deck (models.playback_deck) adds the sense sources on the struck net and the behavioural source that drives isense. The rail benches play the written models back in ngspice through this deck, at 25 fC and with the FO4 load, and again with one load for the proposed model alone (rows rail_CELL_fo1). They print the lowest and highest voltage on any piece of a struck net per node class, and the worst difference between the delivered charge and Qcoll. For the latch and the flip-flop a strike that leaves the stored state flipped at the end of the window is counted apart: its undelivered charge is printed as undelivered_fc, and the charge error of the other strikes as charge_error_kept_pct.
+The bare model needs the sense sources of the struck net and some unsensed capacitance around it, which a user cannot be expected to add. Each node-state and model therefore also gets a drop-in cell, efset_CELL_NODE_STATE_cell (and _messenger_cell, _black_cell), in the same file. It has the kit cell's ports in the kit's order and the parameters qcoll and tstrike. It holds the extracted netlist with the sense sources of the struck net, the pulse model on the struck piece, and a zero-volt source on the output port that senses the current into whatever the user connects. A user changes one instance line of a kit netlist and adds the file:
+
+.. code-block:: spice
+
+   .include build/models/nand3_1/Y_A0B1C1.spice
+   * x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
+   x1 a b c 0 0 vdd vdd y efset_nand3_1_Y_A0B1C1_cell qcoll=25 tstrike=100p
+
+tests/test_dropin.py does exactly this in a deck written from the kit netlist of nand3_1 with four kit loads, and finds 25 fC delivered within 0.5% with every struck piece inside the rails.
+
+The rail benches play the drop-in cells back in ngspice (models.playback_deck), at 25 fC and with the FO4 load, and again with one load for the proposed model alone (rows rail_CELL_fo1). They check first that the netlist that signoff names is the one the drop-in cells were written from. They print the lowest and highest voltage on any piece of a struck net per node class, and the worst difference between the delivered charge and Qcoll. For the latch and the flip-flop a strike that leaves the stored state flipped at the end of the window is counted apart, with its undelivered charge printed as undelivered_fc. Each storage node-state that flips is also played back at the lower end of its critical-charge bracket, and charge_error_pct is the worst over those strikes and the strikes at 25 fC that leave the stored state alone.
 
 Latch and flip-flop
 -------------------
@@ -128,9 +138,11 @@ A stored state is reached through a real write on the testbench. The data input 
 Critical charge
 ---------------
 
-The critical charge of a node and state is the least Qcoll at which the proposed model moves the output port past VDD/2 within the observation window. It is found by ngspice bisection until the bracket is 0.05 fC wide, and the upper end is reported. The first bracket is set from the extracted capacitance of the struck net times VDD/2, checked at both ends, and widened by doubling up to the largest charge. A node that does not flip there is reported without a number. The node-states of a cell are bisected together as independent testbench copies, four to a deck.
+The critical charge of a node and state is the least Qcoll at which the proposed model moves the output port past VDD/2 within the observation window. It is found by ngspice bisection until the bracket is 0.05 fC wide, and the upper end is reported. The first bracket is set from the extracted capacitance of the struck net times VDD/2, checked at both ends, and widened by doubling up to the largest charge. A node that does not flip there is reported without a number. The node-states of a combinational cell are bisected together as independent testbench copies, four to a deck. Those of the latch and the flip-flop are bisected one to a deck, because the copies of a deck share its time steps and a sequential cell's run time grows much faster than the number of copies.
 
-At the reported charge a second definition is taken. The current at the struck diffusion (the injected current plus the terminal current of the struck device) is integrated from the strike to the instant the output crosses VDD/2. The current of the other diffusion terminals on the struck net is integrated over the same window and reported as the restoring charge. Both stand beside the first definition in results/CELL.qcrit.csv.
+At the reported charge a second definition is taken. The drain and source currents of every device on the struck net, the struck device included and the load pins left out, are integrated from the strike to the instant the output crosses VDD/2. This restoring charge belongs to the node and not to the device that the strike rule picked. The injected current is integrated over the same window and reported as the collected charge. Both stand beside the first definition in results/CELL.qcrit.csv. Where the hold drives the flip, the three figures agree closely (a_109_47 of nand3_1, A=1 B=1 C=0: 21.11 fC restoring and 21.12 fC collected against 21.15 fC by bisection). Where the prompt flips the output, the restoring charge is smaller by the charge that moved the node's capacitance (3.13 fC against 10.08 fC on Y of nand3_1 with A=0 B=1 C=1).
+
+Where several devices of the struck diffusion type share the struck net, a device that is off in the state is struck where there is one, because the drain of the off transistor is the junction that a strike discharges against the restoring current. Among those the largest terminal area wins, and a tie goes to the device listed first in the RC netlist. The off gates of each node-state are written into cells.toml by ``efset nodes``.
 
 Results
 -------

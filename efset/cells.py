@@ -38,6 +38,8 @@ class NodeState:
     diffusion: str
     volts: float
     output_volts: float
+    # gate nets of the struck diffusion type's devices on this net that hold those devices off in the state
+    off: list = field(default_factory=list)
 
     @property
     def key(self):
@@ -83,7 +85,7 @@ class Config:
         return Kit(self.library)
 
 
-PULSE_KEYS = ("prompt_width_ps", "prompt_rise_ps", "edge_ps", "hold_fall_ps", "messenger_rise_ps", "messenger_fall_ps",
+PULSE_KEYS = ("prompt_width_ps", "prompt_rise_ps", "edge_ps", "hold_fall_ps", "hold_reverse_ps", "messenger_rise_ps", "messenger_fall_ps",
               "rail_margin_mv", "strike_ns", "observe_ns", "playback_fc", "qcrit_resolution_fc", "qsat_resolution_fc", "qmax_fc")
 
 

@@ -2,6 +2,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from . import cells, extract, models, nodes, rail
 from .spice.runner import Runner
@@ -90,12 +91,15 @@ def main(argv=None):
     elif args.command == "nodes":
         nodes.run(config, _cells(args.cells, config.default), runner)
     elif args.command in ("qcrit", "models"):
-        for short in _cells(args.cells, config.sample):
-            if args.command == "qcrit":
-                models.build(config, short, runner, command=command)
-            else:
-                models.write_models(config, short, runner)
-            print(f"{short}: {args.command} done after {time.time() - started:.0f} s", file=sys.stderr)
+        work = models.build if args.command == "qcrit" else models.write_models
+        extra = {"command": command} if args.command == "qcrit" else {}
+        shorts = _cells(args.cells, config.sample)
+        # the cells share the runner's workers
+        with ThreadPoolExecutor(len(shorts)) as pool:
+            futures = {pool.submit(work, config, short, runner, **extra): short for short in shorts}
+            for future in as_completed(futures):
+                future.result()
+                print(f"{futures[future]}: {args.command} done after {time.time() - started:.0f} s", file=sys.stderr)
     elif args.command == "sample":
         return run_sample(config, _cells(args.cells, config.sample), runner)
     elif args.command == "delivered":

@@ -2,6 +2,8 @@ import math
 from dataclasses import dataclass, field
 
 PS = 1e-12
+# the reverse timer of the hold counts in units of this
+REVERSE_UNIT = 10e-12
 
 
 @dataclass
@@ -13,12 +15,13 @@ class Shape:
     messenger_rise: float
     messenger_fall: float
     margin: float
+    reverse_limit: float
 
     @classmethod
     def from_config(cls, pulse):
         return cls(pulse["prompt_width_ps"] * PS, pulse["prompt_rise_ps"] * PS, pulse["edge_ps"] * PS,
                    pulse["hold_fall_ps"] * PS, pulse["messenger_rise_ps"] * PS, pulse["messenger_fall_ps"] * PS,
-                   pulse["rail_margin_mv"] * 1e-3)
+                   pulse["rail_margin_mv"] * 1e-3, pulse["hold_reverse_ps"] * PS)
 
     @property
     def prompt_area(self):
@@ -107,8 +110,8 @@ def prompt_only(tag, piece, body, polarity, charge, t0, shape):
 
 def proposed(tag, piece, body, polarity, isense, charge, qsat, t0, shape, amplitude=None):
     """Prompt and live hold: the prompt carries min(Qcoll, Q_sat) and stops at the rail, the hold carries
-    the sensed restoring current until the delivered charge reaches Qcoll. Charges are in coulombs; the
-    counter node holds the delivered charge in fC. isense is in mA."""
+    the sensed restoring current in the collecting direction until the delivered charge reaches Qcoll.
+    Charges are in coulombs; the counter node holds the delivered charge in fC. isense is in mA."""
     inj, port = injection_port(tag, piece, polarity)
     a, b = orient(polarity, inj, body)
     prompt_charge = charge if qsat is None else f"min({charge}, {qsat})"
@@ -118,11 +121,20 @@ def proposed(tag, piece, body, polarity, isense, charge, qsat, t0, shape, amplit
     # exponentially as the delivered charge reaches Qcoll. The window node only observes (for td2 of the hold):
     # feeding the current back through it made ngspice take thousands of femtosecond steps at the closure.
     window = f"v({tag}__open)*min(1, {remaining}/({seconds(shape.hold_fall)}*abs({amplitude}) + 1e-30))"
+    # The reverse timer counts the time, in units of 10 ps, that the sensed sum points away from collection
+    # while the hold is open and owes more than a thousandth of Qcoll; past the limit the hold stays shut. It
+    # only runs while the hold current is zero, so shutting the hold makes no step in the current.
+    limit = shape.reverse_limit / REVERSE_UNIT
+    alive = f"u({limit:g} - v({tag}__rev))"
+    owed = f"u({remaining} - 1e-3*{charge})"
     return shape_lines(tag, t0, shape) + [
         port,
         f"B{tag}_prompt {a} {b} I = {prompt_charge}/{seconds(shape.prompt_area)}*v({tag}__shape)*{gate(polarity, inj, body, shape.margin)}",
-        f"B{tag}_hold {a} {b} I = v({tag}__open)*sgn({amplitude})*min(abs({amplitude}), {remaining}/{seconds(shape.hold_fall)})",
+        f"B{tag}_hold {a} {b} I = v({tag}__open)*{alive}*min(max(0, {amplitude}), {remaining}/{seconds(shape.hold_fall)})",
         f"B{tag}_window {tag}__window 0 V = {window}",
+        f"B{tag}_reverse 0 {tag}__rev I = {1e-15 / REVERSE_UNIT:g}*v({tag}__open)*{owed}*u(-({amplitude}))",
+        f"C{tag}_rev {tag}__rev 0 1f",
+        f"R{tag}_rev {tag}__rev 0 1e12",
         f"B{tag}_count 0 {tag}__dq I = i(V{tag}_inj)",
         f"C{tag}_dq {tag}__dq 0 1f",
         f"R{tag}_dq {tag}__dq 0 1e12",

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
+from .netlist import net_name
+
 KEYS = ("cell", "ports", "nets", "devices", "device_order")
 DEVICE_KEYS = ("model", "w", "l", "ad", "as", "pd", "ps", "drain", "gate", "source", "body", "polarity")
 TERMINALS = ("drain", "gate", "source", "body")
@@ -73,15 +75,18 @@ class NodeMap:
     def diffusions(self, net):
         return [terminal for terminal in self.terminals(net) if terminal.terminal in AREA]
 
-    def strike_site(self, net, polarity):
-        """The diffusion of the given polarity on net with the largest area; ties go to the device listed first."""
+    def strike_site(self, net, polarity, off=()):
+        """The diffusion of the given polarity on net to strike. A device whose gate net is in off is taken where
+        there is one, since an off drain is the junction a strike discharges against the restoring current; then the
+        largest area wins, and a tie goes to the device listed first."""
         if polarity not in ("n", "p"):
             raise NodeMapError(f"polarity must be 'n' or 'p', not {polarity!r}")
         candidates = [terminal for terminal in self.diffusions(net) if terminal.polarity == polarity]
         if not candidates:
             raise NodeMapError(f"{self.cell}: no {polarity}-type diffusion on net {net}")
+        held_off = [terminal for terminal in candidates if net_name(self.devices[terminal.device]["gate"]) in off]
         # max keeps the first of equal areas, and candidates come in RC-netlist order
-        best = max(candidates, key=self.area)
+        best = max(held_off or candidates, key=self.area)
         return Site(best.device, best.terminal, best.piece)
 
     def area(self, terminal):

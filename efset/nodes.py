@@ -1,3 +1,4 @@
+import json
 import re
 
 from . import bench
@@ -81,6 +82,25 @@ def states(cell):
     return [(vector, None) for vector in bench.vectors(cell)]
 
 
+def printed_nets(subckt, cell):
+    """Struck-node candidates, the output and every gate net, each once."""
+    gates = [net_name(device.gate) for device in subckt.devices]
+    return list(dict.fromkeys([*topology(subckt, cell), cell.output, *gates]))
+
+
+def off_gates(subckt, net, polarity, volts, vdd):
+    """Gate nets that hold off a device of the polarity with a drain or source on net."""
+    off = set()
+    for device in subckt.devices:
+        if device.polarity != polarity or net not in (net_name(device.drain), net_name(device.source)):
+            continue
+        gate = net_name(device.gate)
+        level = volts(gate)
+        if level < vdd / 2 if polarity == "n" else level > vdd / 2:
+            off.add(gate)
+    return sorted(off)
+
+
 def operating_deck(config, cell, subckt):
     """One copy of the plain testbench per state; node voltages at the strike instant."""
     lines = bench.header(config, f"node voltages of {cell.name} in every state")
@@ -95,17 +115,17 @@ def operating_deck(config, cell, subckt):
         lines += load_lines
         prints.append((prefix, strike))
         stop = max(stop, strike or 0.0)
-    nets = topology(subckt, cell)
+    printed = printed_nets(subckt, cell)
     control = [".control"]
     if cell.sequential:
         control.append(f"tran 1p {stop + 0.05:.4g}n")
         for prefix, strike in prints:
-            for net in [*nets, cell.output]:
+            for net in printed:
                 control.append(f"meas tran {prefix}__{bench.safe(net)} find v({bench.node(prefix, net)}) at={strike:.4g}n")
     else:
         control.append("op")
         for prefix, _ in prints:
-            for net in [*nets, cell.output]:
+            for net in printed:
                 name = f"{prefix}__{bench.safe(net)}"
                 control += [f"let {name} = v({bench.node(prefix, net)})", f"print {name}"]
     control += [".endc", ".end"]
@@ -137,7 +157,8 @@ def derive(config, short, runner):
                 reverse = level - 0.0 if polarity == "n" else config.vdd - level
                 if reverse > half:
                     rows.append(dict(cell=short, net=net, kind=kind, stack=stack, state=bench.state_text(inputs, stored),
-                                     diffusion=polarity, volts=round(level, 4), output_volts=round(out, 4)))
+                                     diffusion=polarity, volts=round(level, 4), output_volts=round(out, 4),
+                                     off=off_gates(subckt, net, polarity, volts, config.vdd)))
     return rows
 
 
@@ -155,9 +176,11 @@ def write(path, rows):
     body = []
     for row in rows:
         body.append("[[node]]")
-        for key in ("cell", "net", "kind", "stack", "state", "diffusion", "volts", "output_volts"):
+        for key in ("cell", "net", "kind", "stack", "state", "diffusion", "off", "volts", "output_volts"):
             value = row[key]
-            if isinstance(value, bool):
+            if isinstance(value, list):
+                body.append(f"{key} = {json.dumps(value)}")
+            elif isinstance(value, bool):
                 body.append(f"{key} = {'true' if value else 'false'}")
             elif isinstance(value, str):
                 body.append(f'{key} = "{value}"')

@@ -19,9 +19,9 @@ def strike_figure(config, short, key, path, charge_fc=None, folder=Path("build")
         traces, copy = found[(kind, key)]["traces"], found[(kind, key)]["copy"]
         time = (traces["time"] - copy.t0) / 1e-12
         shown = (time >= -20) & (time <= 400)
-        volts.plot(time[shown], traces[f"v({copy.piece})".lower()][shown], color=colour, label=f"{kind}, struck piece")
+        volts.plot(time[shown], traces[waves.vectors(copy)[0]][shown], color=colour, label=f"{kind}, struck piece")
         volts.plot(time[shown], traces[f"v({copy.output})".lower()][shown], color=colour, linestyle=":", label=f"{kind}, output")
-        amps.plot(time[shown], traces[f"v.x{copy.prefix}_model.vm_inj#branch"][shown] / 1e-6, color=colour, label=kind)
+        amps.plot(time[shown], traces[copy.injected.lower()][shown] / 1e-6, color=colour, label=kind)
     node = found[(KINDS[0], key)]["copy"].node
     volts.axhline(-0.05, color="grey", linewidth=0.6)
     volts.set_ylabel("V")

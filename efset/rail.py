@@ -1,17 +1,30 @@
 import os
 from pathlib import Path
 
-from . import cells, models, nodemap
+from . import cells, dropin, inject, models, nodemap
 from .netlist import read_expanded
 from .spice.runner import Runner
 
-# node-states per ngspice run; the runs of a cell go in parallel
-PART = 6
+# copies per ngspice run; the runs of a cell go in parallel. The copies of one deck share its time steps, and
+# the run time grows faster than their number: one dlxtp_1 copy took 5 s after the model load, three 27 s and
+# seven 200 s.
+COPIES = {False: 6, True: 3}
 KINDS = ("proposed", "messenger", "black")
 
 
-def figures(config, short, rows):
-    """Worst low and high voltage per node class and model kind, and the worst charge error of the proposed model."""
+class RailError(RuntimeError):
+    pass
+
+
+def flipped(config, row):
+    """Whether a strike left a stored state flipped: the output ends on the other side of VDD/2."""
+    return config.cell(row["node"].cell).sequential and abs(row["output_end"] - row["node"].output_volts) > config.vdd / 2
+
+
+def figures(config, short, rows, below=()):
+    """Worst low and high voltage per node class and model kind at the playback charge, and the worst charge error
+    of the proposed model over the strikes that leave no stored state flipped and over the rows of `below`, each
+    played back at its own charge (the lower end of a storage node's critical-charge bracket)."""
     charge = config.pulse["playback_fc"]
     found = {}
     for row in rows:
@@ -20,45 +33,85 @@ def figures(config, short, rows):
         low, high = f"{prefix}{kind}_low_v", f"{prefix}{kind}_high_v"
         found[low] = min(found.get(low, row["low"]), row["low"])
         found[high] = max(found.get(high, row["high"]), row["high"])
-        if row["kind"] == "proposed":
-            error = abs(row["delivered"] - charge) / charge * 100
+        if row["kind"] != "proposed":
+            continue
+        error = abs(row["delivered"] - charge) / charge * 100
+        if flipped(config, row):
+            # the hold no longer follows a restoring current once the state has flipped, so the charge it did
+            # not deliver is reported, not bounded
+            found["undelivered_fc"] = max(found.get("undelivered_fc", 0.0), charge - row["delivered"])
+            found["flipped_strikes"] = found.get("flipped_strikes", 0) + 1
+        else:
             found["charge_error_pct"] = max(found.get("charge_error_pct", error), error)
-            # a stored state left flipped at the end of the window: the hold no longer follows a restoring current,
-            # so the charge it did not deliver is reported beside the strikes that leave the state alone
-            flipped = config.cell(short).sequential and abs(row["output_end"] - row["node"].output_volts) > config.vdd / 2
-            if flipped:
-                found["undelivered_fc"] = max(found.get("undelivered_fc", 0.0), charge - row["delivered"])
-                found["flipped_strikes"] = found.get("flipped_strikes", 0) + 1
-            else:
-                found["charge_error_kept_pct"] = max(found.get("charge_error_kept_pct", error), error)
+        if row.get("shut"):
+            found["shut_holds"] = found.get("shut_holds", 0) + 1
+    for row in below:
+        error = abs(row["delivered"] - row["charge"]) / row["charge"] * 100
+        found["charge_error_pct"] = max(found.get("charge_error_pct", error), error)
+        found["storage_below_error_pct"] = max(found.get("storage_below_error_pct", error), error)
     return found
 
 
+def below_charges(config, short, results=Path("results")):
+    """The lower end of the critical-charge bracket of every storage node-state that flips, in fC."""
+    table = models.read_results(Path(results) / f"{short}.qcrit.csv")
+    charges = {}
+    for node in config.node_states(short):
+        if node.kind != "storage":
+            continue
+        if node.key not in table:
+            raise RailError(f"{results}/{short}.qcrit.csv has no row for {node.key}")
+        row = table[node.key]
+        if row["flips"] == "yes":
+            charges[node.key] = float(row["qcrit_low_fc"])
+    return charges
+
+
 def run(short, header_path, netlist_path, config_path="cells.toml", folder=Path("build"), work=None, fanout=4,
-        kinds=KINDS):
+        kinds=KINDS, results=Path("results")):
     config = cells.load(config_path)
     cell = config.cell(short)
     header_path = Path(header_path)
     if not header_path.is_file():
-        raise FileNotFoundError(f"signoff header {header_path} not found")
-    netlist = read_expanded(netlist_path)
+        raise RailError(f"signoff header {header_path} not found")
+    extracted = folder / "extracted" / f"{cell.name}.spice"
+    if not extracted.is_file():
+        raise RailError(f"{extracted} not found; run efset extract")
+    netlist = extracted.read_text()
+    # the drop-in cells carry the netlist they were written from, which must be the one signoff judges
+    if not dropin.same_netlist(read_expanded(netlist_path), netlist, cell.name):
+        raise RailError(f"{netlist_path}: {cell.name} differs from {extracted}, from which the drop-in cells are written")
     nodes = nodemap.load(folder / "extracted" / f"{cell.name}.nodes.json")
     node_states = config.node_states(short)
     if not node_states:
-        raise ValueError(f"cells.toml lists no struck node of {short}")
-    header = [f"* rail playback of {cell.name} at {config.pulse['playback_fc']:g} fC with a fan-out of {fanout}",
+        raise RailError(f"cells.toml lists no struck node of {short}")
+    charge = config.pulse["playback_fc"]
+    header = [f"* rail playback of {cell.name} at {charge:g} fC with a fan-out of {fanout}",
               f".include {header_path.resolve()}",
               f".include {config.kit.spice}", "vdd vdd 0 {vdd}"]
+    observe = config.pulse["observe_ns"] * 1e-9
+    models_folder = folder / "models" / short
     parts = []
-    for number, part in enumerate(models.chunks(node_states, PART)):
-        deck, copies = models.playback_deck(config, short, netlist, nodes, part, folder / "models" / short,
-                                            config.pulse["playback_fc"], list(kinds), header,
-                                            config.pulse["observe_ns"] * 1e-9, fanout=fanout)
-        parts.append((f"rail_{short}_{number}", deck, copies))
+    size = max(1, COPIES[cell.sequential] // len(kinds))
+    for number, part in enumerate(models.chunks(node_states, size)):
+        deck, copies = models.playback_deck(config, short, netlist, nodes, part, models_folder, charge, list(kinds),
+                                            header, observe, fanout=fanout)
+        parts.append((f"rail_{short}_{number}", deck, copies, False))
+    below = below_charges(config, short, results) if cell.sequential else {}
+    chosen = [node for node in node_states if node.key in below]
+    for number, part in enumerate(models.chunks(chosen, COPIES[cell.sequential])):
+        deck, copies = models.playback_deck(config, short, netlist, nodes, part, models_folder, below, ["proposed"],
+                                            header, observe, fanout=fanout)
+        parts.append((f"rail_{short}_below_{number}", deck, copies, True))
     workers = max(1, min(len(parts), os.cpu_count() or 1))
     runner = Runner(folder=work or Path(os.environ.get("SIGNOFF_DIR", folder / "runs" / "rail")), cache=None, workers=workers)
-    outputs = runner.run_all([(name, deck) for name, deck, _ in parts])
-    rows = []
-    for (name, _, copies), output in zip(parts, outputs):
-        rows += models.read_playback(output.text, copies, name)
-    return figures(config, short, rows)
+    outputs = runner.run_all([(name, deck) for name, deck, _, _ in parts])
+    limit = inject.Shape.from_config(config.pulse).reverse_limit
+    rows, low_rows = [], []
+    for (name, _, copies, is_below), output in zip(parts, outputs):
+        found = models.read_playback(output.text, copies, name, reverse_limit=limit)
+        if is_below:
+            low_rows += [dict(row, charge=below[row["node"].key]) for row in found]
+        else:
+            rows += found
+    return figures(config, short, rows, low_rows)

@@ -142,19 +142,21 @@ def flip_lines(config, copy, stop):
     return [f"meas tran o_{copy.prefix} max v({copy.output}) {window}", f"let t_{copy.prefix} = o_{copy.prefix} gt {half:g}"]
 
 
-def qcrit_deck(config, cell, copies, shape, qsats):
+def qcrit_deck(config, cell, copies, shape, qsats, at=None):
     """Critical charge of every copy with the proposed model, by bisection to the configured resolution;
-    then one run at each upper end for the second definition."""
+    then the second definition at each upper end, or at the charges of `at` ({prefix: coulombs}) in one more
+    run where it is given."""
     pulse = config.pulse
     qmax, resolution = pulse["qmax_fc"] * FC, pulse["qcrit_resolution_fc"] * FC
     lines = bench.header(config, f"critical charge of {cell.name} by ngspice bisection")
     for copy in copies:
         lines += charged(copy)
         lines += proposed_lines(copy, shape, charge(copy), qsats[copy.prefix])
-        restoring = " + ".join(f"i({name})" for name in copy.restoring) or "0"
+        # restoring current of the node: drain and source currents of every device on the struck net, the
+        # struck one included and the load pins left out, positive where it works against the strike
+        restoring = " + ".join(f"i({name})" for name in [copy.struck_sense, *copy.restoring])
         sign = -1 if copy.polarity == "n" else 1
         lines.append(f"B{copy.prefix}_rs {copy.prefix}__rs 0 V = {sign}*({restoring})")
-        lines.append(f"B{copy.prefix}_sd {copy.prefix}__sd 0 V = i(V{copy.prefix}_inj) + {-sign}*i({copy.struck_sense})")
     # the run goes a little past the last window, as a measure at the very last time point can miss
     stop = max(copy.t0 for copy in copies) + pulse["observe_ns"] * 1e-9 + TAIL
     tran = f"tran 1p {seconds(stop)} 0 1p"
@@ -163,7 +165,13 @@ def qcrit_deck(config, cell, copies, shape, qsats):
     starts = {copy.prefix: max(resolution * 4, copy.capacitance * config.vdd / 2) for copy in copies}
     control = [".control"] + search(copies, tran, lambda copy: flip_lines(config, copy, ends[copy.prefix]), starts, qmax,
                                     resolution, True)
-    # at the upper end: crossing time, second definition, restoring charge, delivered charge
+    if at is not None:
+        control += ["destroy all"] + [f"let at_{copy.prefix} = {literal(at[copy.prefix])}" for copy in copies]
+        control += _alter_all(copies, "at") + [tran]
+        for copy in copies:
+            control += flip_lines(config, copy, ends[copy.prefix]) + [f"let ta_{copy.prefix} = t_{copy.prefix}",
+                                                                       f"print ta_{copy.prefix}"]
+    # crossing time, second definition, collected and delivered charge
     half = config.vdd / 2
     for copy in copies:
         p = copy.prefix
@@ -171,7 +179,6 @@ def qcrit_deck(config, cell, copies, shape, qsats):
         control += [f"meas tran dq_{p} find v({p}__dq) at={seconds(ends[p])}",
                     f"if t_{p} eq 1",
                     f"meas tran tc_{p} when v({copy.output})={half:g} {edge}=1 td={seconds(copy.t0)}",
-                    f"meas tran qd_{p} integ v({p}__sd) from={seconds(copy.t0)} to=$&tc_{p}",
                     f"meas tran qr_{p} integ v({p}__rs) from={seconds(copy.t0)} to=$&tc_{p}",
                     f"meas tran qi_{p} integ i(V{p}_inj) from={seconds(copy.t0)} to=$&tc_{p}",
                     "end"]
@@ -186,24 +193,29 @@ class Critical:
     flips: bool
     crossing: float
     second: float
-    restoring: float
-    injected: float
+    collected: float
     delivered: float
+    flips_at: bool = False
 
 
-def qcrit(config, cell, copies, shape, qsats, runner=None, name=None):
+def qcrit(config, cell, copies, shape, qsats, runner=None, name=None, at=None):
+    """Critical charge per copy. With `at`, the crossing, second definition, collected and delivered charge are
+    those of one run at the given charges, and flips_at tells whether that run flipped."""
     runner = runner or Runner()
     name = name or f"qcrit_{cell.short}"
-    text = runner.run(name, qcrit_deck(config, cell, copies, shape, qsats)).text
-    found = require(text, [f"{kind}_{copy.prefix}" for copy in copies for kind in ("lo", "hi", "t", "dq")], name)
+    text = runner.run(name, qcrit_deck(config, cell, copies, shape, qsats, at)).text
+    kinds = ("lo", "hi", "t", "dq") + (("ta",) if at is not None else ())
+    found = require(text, [f"{kind}_{copy.prefix}" for copy in copies for kind in kinds], name)
     result = {}
     for copy in copies:
         p = copy.prefix
         flips = found[f"t_{p}"] > 0.5
-        if flips:
-            more = require(text, [f"tc_{p}", f"qd_{p}", f"qr_{p}", f"qi_{p}"], name)
-            result[p] = Critical(found[f"hi_{p}"], found[f"lo_{p}"], True, more[f"tc_{p}"] - copy.t0, more[f"qd_{p}"],
-                                 more[f"qr_{p}"], more[f"qi_{p}"], found[f"dq_{p}"] * FC)
+        measured = found[f"ta_{p}"] > 0.5 if at is not None else flips
+        if measured:
+            more = require(text, [f"tc_{p}", f"qr_{p}", f"qi_{p}"], name)
+            result[p] = Critical(found[f"hi_{p}"] if flips else math.nan, found[f"lo_{p}"], flips, more[f"tc_{p}"] - copy.t0,
+                                 more[f"qr_{p}"], more[f"qi_{p}"], found[f"dq_{p}"] * FC, measured)
         else:
-            result[p] = Critical(math.nan, found[f"lo_{p}"], False, math.nan, math.nan, math.nan, math.nan, found[f"dq_{p}"] * FC)
+            result[p] = Critical(found[f"hi_{p}"] if flips else math.nan, found[f"lo_{p}"], flips, math.nan, math.nan, math.nan,
+                                 found[f"dq_{p}"] * FC, measured)
     return result

@@ -1,11 +1,20 @@
+import math
 from pathlib import Path
 
 from . import inject, models, reference, strike
 
 FC = 1e-15
+PS = 1e-12
 # Copies of one deck share ngspice's time steps, so a node-state bisected beside other copies can end one
 # resolution step away from the same node-state bisected alone.
 STEPS = 2
+# Allowed difference (absolute, relative) of the figures taken at a fixed charge: the committed upper end of the
+# bracket is played again in the fresh deck, so only the grouping of the copies, and with it the time steps,
+# differs. The larger of the two applies.
+AT_CHARGE = {"second_fc": (0.05, 0.01), "collected_fc": (0.05, 0.01), "crossing_ps": (1.0, 0.01),
+             "delivered_fc": (0.0, 0.005)}
+# columns that name the node-state and its operating point, which must be equal
+IDENTITY = ("kind", "stack", "diffusion", "volts")
 
 
 def within(committed, fresh, allowed):
@@ -15,9 +24,20 @@ def within(committed, fresh, allowed):
     return abs(committed - fresh) <= allowed + 1e-9
 
 
+def allowance(column, committed, resolution):
+    if column in AT_CHARGE:
+        absolute, relative = AT_CHARGE[column]
+        return max(absolute, relative * abs(committed or 0.0))
+    return STEPS * resolution
+
+
+def number(text):
+    return float(text) if text else None
+
+
 def check(config, short, keys, runner, results=Path("results"), folder=Path("build")):
-    """Fresh ngspice bisection of the named node-states against the committed results: rows of
-    (key, figure, committed, fresh, allowed, ok)."""
+    """Fresh ngspice bisection of the named node-states against the committed results, every column of
+    results/CELL.qcrit.csv: rows of (key, column, committed, fresh, allowed, ok)."""
     cell = config.cell(short)
     table = models.read_results(Path(results) / f"{short}.qcrit.csv")
     chosen = [node for node in config.node_states(short) if node.key in keys]
@@ -30,20 +50,32 @@ def check(config, short, keys, runner, results=Path("results"), folder=Path("bui
     shape = inject.Shape.from_config(config.pulse)
     copies = strike.copies(config, short, chosen, folder / "extracted")
     qsats = reference.qsat(config, cell, copies, shape, runner, f"sample_qsat_{short}")
-    found = reference.qcrit(config, cell, copies, shape, qsats, runner, f"sample_qcrit_{short}")
+    # the figures at the flip are taken at the committed upper end (the top of the range where none flipped)
+    at = {copy.prefix: (number(table[copy.node.key]["qcrit_fc"]) or config.pulse["qmax_fc"]) * FC for copy in copies}
+    found = reference.qcrit(config, cell, copies, shape, qsats, runner, f"sample_qcrit_{short}", at=at)
     rows = []
+    qsat_step, qcrit_step = config.pulse["qsat_resolution_fc"], config.pulse["qcrit_resolution_fc"]
     for copy in copies:
-        row = table[copy.node.key]
-        committed = models.stored_qsat(row)
-        fresh = qsats[copy.prefix]
-        allowed = STEPS * config.pulse["qsat_resolution_fc"]
-        committed = None if committed is None else committed / FC
-        fresh = None if fresh is None else fresh / FC
-        rows.append((copy.node.key, "qsat_fc", committed, fresh, allowed, within(committed, fresh, allowed)))
-        flips = found[copy.prefix].flips
-        rows.append((copy.node.key, "flips", row["flips"], "yes" if flips else "no", 0, row["flips"] == ("yes" if flips else "no")))
-        if flips and row["flips"] == "yes":
-            allowed = STEPS * config.pulse["qcrit_resolution_fc"]
-            committed, fresh = float(row["qcrit_fc"]), found[copy.prefix].qcrit / FC
-            rows.append((copy.node.key, "qcrit_fc", committed, fresh, allowed, within(committed, fresh, allowed)))
+        row, node, result = table[copy.node.key], copy.node, found[copy.prefix]
+        key = node.key
+        for column in IDENTITY:
+            fresh = {"kind": node.kind, "stack": "yes" if node.stack else "no", "diffusion": node.diffusion,
+                     "volts": f"{node.volts:g}"}[column]
+            rows.append((key, column, row[column], fresh, 0, row[column] == fresh))
+        flips = "yes" if result.flips else "no"
+        rows.append((key, "flips", row["flips"], flips, 0, row["flips"] == flips))
+
+        def fc(value):
+            return None if value is None or math.isnan(value) else value / FC
+
+        pairs = [("qsat_fc", number(row["qsat_fc"]), fc(qsats[copy.prefix]), qsat_step),
+                 ("qcrit_fc", number(row["qcrit_fc"]), fc(result.qcrit), qcrit_step),
+                 ("qcrit_low_fc", number(row["qcrit_low_fc"]), fc(result.lo), qcrit_step),
+                 ("second_fc", number(row["second_fc"]), fc(result.second), 0),
+                 ("collected_fc", number(row["collected_fc"]), fc(result.collected), 0),
+                 ("crossing_ps", number(row["crossing_ps"]), None if math.isnan(result.crossing) else result.crossing / PS, 0),
+                 ("delivered_fc", number(row["delivered_fc"]), fc(result.delivered), 0)]
+        for column, committed, fresh, step in pairs:
+            allowed = allowance(column, committed, step)
+            rows.append((key, column, committed, fresh, allowed, within(committed, fresh, allowed)))
     return rows

@@ -33,6 +33,35 @@ class Copy:
         return inject.Site(self.prefix, self.piece, self.polarity, list(self.senses))
 
 
+@dataclass
+class Sensing:
+    """The struck terminal and the other device terminals on the struck net, each behind a zero-volt source.
+    rename maps (device, terminal) to the inner node of its source; sources are (name, piece, inner)."""
+    site: nodemap.Site
+    sources: list
+    rename: dict
+    struck_sense: str
+    restoring: list
+
+
+def sensing(nodes, node, name, place):
+    """Sense sources of a node-state; name(tag) gives a source name, place(piece) the outer node of a piece."""
+    site = nodes.strike_site(node.net, node.diffusion, node.off)
+    struck_sense, inner = name("st")
+    sources = [(struck_sense, place(site.piece), inner)]
+    rename = {(site.device, site.terminal): inner}
+    restoring = []
+    # the struck device's own terminal is sensed too: it may be the only restoring path (the B nfet of
+    # nand3_1 on a_109_47), and the wiring capacitance of every extracted piece keeps the loop regular
+    for number, terminal in enumerate(nodes.sensed_terminals(node.net, site.device)):
+        source, inner = name(f"s{number}")
+        rename[(terminal.device, terminal.terminal)] = inner
+        sources.append((source, place(terminal.piece), inner))
+        if terminal.terminal in ("drain", "source"):
+            restoring.append(source)
+    return Sensing(site, sources, rename, struck_sense, restoring)
+
+
 def extracted(cell, folder="build/extracted"):
     folder = Path(folder)
     netlist = folder / f"{cell.name}.spice"
@@ -41,34 +70,23 @@ def extracted(cell, folder="build/extracted"):
     return netlist.read_text(), nodemap.load(folder / f"{cell.name}.nodes.json")
 
 
+def strike_time(config, cell, node):
+    """Input source values of a node-state (without names) and its strike time in s."""
+    _, strike = bench.sources("c", cell, node.inputs(), config.vdd, node.stored)
+    return (strike if strike is not None else config.pulse["strike_ns"]) * NS
+
+
 def build_copy(config, cell, subckt, nodes, node, index, fanout=4):
     prefix = f"c{index}"
-    site = nodes.strike_site(node.net, node.diffusion)
-    others = nodes.sensed_terminals(node.net, site.device)
-    lines, rename, restoring = [], {}, []
-
-    struck_node = f"{prefix}__st"
-    rename[(site.device, site.terminal)] = struck_node
-    struck_sense = f"V{prefix}_st"
-    piece = bench.node(prefix, site.piece)
-    lines.append(f"{struck_sense} {piece} {struck_node} 0")
-    # the struck device's own terminal is sensed too: it may be the only restoring path (the B nfet of
-    # nand3_1 on a_109_47), and the wiring capacitance of every extracted piece keeps the loop regular
-    senses = [struck_sense]
-    for number, terminal in enumerate(others):
-        inner = f"{prefix}__s{number}"
-        rename[(terminal.device, terminal.terminal)] = inner
-        name = f"V{prefix}_s{number}"
-        lines.append(f"{name} {bench.node(prefix, terminal.piece)} {inner} 0")
-        senses.append(name)
-        if terminal.terminal in ("drain", "source"):
-            restoring.append(name)
+    sensed = sensing(nodes, node, lambda tag: (f"V{prefix}_{tag}", f"{prefix}__{tag}"), lambda piece: bench.node(prefix, piece))
+    lines = [f"{source} {outer} {inner} 0" for source, outer, inner in sensed.sources]
+    senses = [source for source, _, _ in sensed.sources]
 
     inputs = node.inputs()
     source_lines, strike = bench.sources(prefix, cell, inputs, config.vdd, node.stored)
     lines += source_lines
     ports = bench.port_nodes(cell, prefix, subckt)
-    lines += bench.flatten(subckt, prefix, ports, rename)
+    lines += bench.flatten(subckt, prefix, ports, sensed.rename)
     output = f"{prefix}_{cell.output}"
     load_lines, load_senses = bench.loads(prefix, cell, subckt.ports, output, config.vdd, sense=node.net == cell.output,
                                           fanout=fanout)
@@ -77,8 +95,10 @@ def build_copy(config, cell, subckt, nodes, node, index, fanout=4):
     t0 = (strike if strike is not None else config.pulse["strike_ns"]) * NS
     pieces = [bench.node(prefix, name) for name in nodes.pieces(node.net)]
     capacitance = sum(element.value for element in subckt.capacitors if set(nodes.pieces(node.net)) & set(element.nodes))
-    return Copy(node, prefix, lines, piece, pieces, node.diffusion, senses, struck_sense, restoring, output, t0,
-                node.output_volts > config.vdd / 2, capacitance, (site.device, site.terminal, site.piece))
+    site = sensed.site
+    return Copy(node, prefix, lines, bench.node(prefix, site.piece), pieces, node.diffusion, senses, sensed.struck_sense,
+                sensed.restoring, output, t0, node.output_volts > config.vdd / 2, capacitance,
+                (site.device, site.terminal, site.piece))
 
 
 def copies(config, short, selected, folder="build/extracted"):

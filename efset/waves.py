@@ -8,8 +8,11 @@ from .spice.runner import Runner
 
 
 def vectors(copy):
-    names = [f"v.x{copy.prefix}_model.vm_inj", copy.struck_sense, *copy.restoring]
-    return [f"v({copy.piece})".lower(), f"v({copy.output})".lower(), *(f"{name}#branch".lower() for name in names)]
+    """Struck piece, output, injected current and the sensed drain and source currents of a placed drop-in cell."""
+    sensing = copy.sensing
+    piece = copy.inner(sensing.sources[0][1])
+    return [f"v({piece})".lower(), f"v({copy.output})".lower(), copy.injected.lower(),
+            *(copy.branch(name) for name in [sensing.struck_sense, *sensing.restoring])]
 
 
 def trace_name(vector):
@@ -78,7 +81,7 @@ def delivered_below(config, short, folder=Path("build"), results=Path("results")
         key, charge = pair
         found = strike_waves(config, short, [key], ["proposed"], charge, folder, work / key)[("proposed", key)]
         traces, copy = found["traces"], found["copy"]
-        injected = traces[f"v.x{copy.prefix}_model.vm_inj#branch"]
+        injected = traces[copy.injected.lower()]
         return key, charge, integral(traces["time"], injected, copy.t0, copy.t0 + config.pulse["observe_ns"] * 1e-9) / 1e-15
 
     with ThreadPoolExecutor(max(1, min(len(chosen), 8))) as pool:

@@ -3,13 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from efset import nodemap
+from efset import cells, nodemap
 from efset.extract import ExtractError, extract_all, extract_cell, in_port_order, lvs_verdict, run_lvs
 from efset.kit import Kit, KitError
 from efset.netlist import SUPPLIES, NetlistError, net_name, parse_subckt
 
 CASES = Path(__file__).parent / "cases" / "extract"
 CELLS = ("nand3_1", "a211oi_2", "mux2_1", "inv_8", "dlxtp_1", "dfxtp_1")
+CONFIG = cells.load(Path(__file__).resolve().parents[1] / "cells.toml")
 
 
 @pytest.fixture(scope="module")
@@ -65,6 +66,65 @@ def test_equal_areas_go_to_device_listed_first(extracted):
 
     first = min(candidates, key=lambda terminal: nodes.device_order.index(terminal.device))
     assert nodes.strike_site("a_109_47", "n") == (first.device, first.terminal, first.piece)
+
+
+@pytest.mark.magic
+def test_nand3_stack_node_struck_on_off_c_nfet(extracted):
+    nodes = node_map(extracted, "nand3_1")
+    [row] = [node for node in CONFIG.node_states("nand3_1") if node.net == "a_109_47" and node.state == "A=1 B=1 C=0"]
+
+    device, terminal, piece = nodes.strike_site("a_109_47", row.diffusion, row.off)
+    assert net_name(nodes.device(device)["gate"]) == "C"
+    assert terminal in ("drain", "source")
+    assert nodes.device(device)[terminal] == piece
+    assert piece in nodes.pieces("a_109_47")
+
+
+def stack_map(order, a_area, b_area):
+    """Net N with an n drain gated by A, an n source gated by B and a large p drain gated by C."""
+    def device(polarity, gate, drain, source, drain_area, source_area):
+        model = "sky130_fd_pr__nfet_01v8" if polarity == "n" else "sky130_fd_pr__pfet_01v8_hvt"
+        return {"model": model, "w": 0.65, "l": 0.15, "ad": drain_area, "as": source_area, "pd": 0.92, "ps": 0.92,
+                "drain": drain, "gate": gate, "source": source, "body": "VNB" if polarity == "n" else "VPB",
+                "polarity": polarity}
+
+    return nodemap.NodeMap.from_dict({
+        "cell": "stack", "ports": ["A", "B", "C", "N", "VGND", "VNB", "VPB", "VPWR"],
+        "nets": {"N": ["N.t0", "N.t1", "N.t2"], "A": ["A.t0"], "B": ["B.t0"], "C": ["C.t0"], "VGND": ["VGND"],
+                 "VNB": ["VNB"], "VPB": ["VPB"], "VPWR": ["VPWR"]},
+        "devices": {"M1": device("n", "A.t0", "N.t0", "VGND", a_area, 0.17),
+                    "M2": device("n", "B.t0", "VGND", "N.t1", 0.17, b_area),
+                    "M3": device("p", "C.t0", "N.t2", "VPWR", 0.5, 0.26)},
+        "device_order": order,
+    })
+
+
+ORDERS = [["M1", "M2", "M3"], ["M3", "M2", "M1"]]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_off_device_beats_larger_on_device(order):
+    assert stack_map(order, 0.06, 0.09).strike_site("N", "n", ["A"]) == ("M1", "drain", "N.t0")
+    assert stack_map(order, 0.11, 0.09).strike_site("N", "n", ["B"]) == ("M2", "source", "N.t1")
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_larger_area_wins_among_off_devices(order):
+    assert stack_map(order, 0.06, 0.09).strike_site("N", "n", ["A", "B"]) == ("M2", "source", "N.t1")
+    assert stack_map(order, 0.11, 0.09).strike_site("N", "n", ["A", "B"]) == ("M1", "drain", "N.t0")
+
+
+@pytest.mark.parametrize("off", [[], ["A", "B"]])
+def test_equal_off_areas_go_to_device_listed_first(off):
+    assert stack_map(ORDERS[0], 0.08, 0.08).strike_site("N", "n", off).device == "M1"
+    assert stack_map(ORDERS[1], 0.08, 0.08).strike_site("N", "n", off).device == "M2"
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_off_gate_of_no_candidate_changes_nothing(order):
+    nodes = stack_map(order, 0.06, 0.09)
+    assert nodes.strike_site("N", "n", ["C", "S"]) == nodes.strike_site("N", "n") == ("M2", "source", "N.t1")
+    assert nodes.strike_site("N", "p", ["A"]) == ("M3", "drain", "N.t2")
 
 
 @pytest.mark.parametrize("order", [["M1", "M2"], ["M2", "M1"]])

@@ -38,7 +38,7 @@ def played(config, tmp_path, short, key, charges, kinds=("proposed",)):
 
 def struck_low(found):
     copy, traces = found["copy"], found["traces"]
-    return traces[f"v({copy.piece})".lower()][traces["time"] >= copy.t0].min()
+    return traces[waves.vectors(copy)[0]][traces["time"] >= copy.t0].min()
 
 
 def output(found):
@@ -74,16 +74,34 @@ def test_second_definition_and_crossing_against_the_waveform(config, tmp_path):
     assert crossing is not None
     assert (crossing - copy.t0) / 1e-12 == pytest.approx(float(row["crossing_ps"]), abs=0.2)
 
-    injected = traces[f"v.x{copy.prefix}_model.vm_inj#branch"]
-    struck = traces[f"{copy.struck_sense}#branch".lower()]
-    # n diffusion pulled down: both currents leave the node
-    second = waves.integral(time, injected + struck, copy.t0, crossing) / FC
-    assert second == pytest.approx(float(row["second_fc"]), rel=0.02)
-    restoring = -sum(traces[f"{name}#branch".lower()] for name in copy.restoring)
-    assert waves.integral(time, restoring, copy.t0, crossing) / FC == pytest.approx(float(row["restoring_fc"]), rel=0.02)
-    assert waves.integral(time, injected, copy.t0, crossing) / FC == pytest.approx(float(row["injected_fc"]), rel=0.02)
+    injected = traces[copy.injected.lower()]
+    # n diffusion pulled down: the restoring current enters the node, against the sense sources' direction
+    sensing = copy.sensing
+    restoring = -sum(traces[copy.branch(name)] for name in [sensing.struck_sense, *sensing.restoring])
+    assert waves.integral(time, restoring, copy.t0, crossing) / FC == pytest.approx(float(row["second_fc"]), rel=0.02)
+    assert waves.integral(time, injected, copy.t0, crossing) / FC == pytest.approx(float(row["collected_fc"]), rel=0.02)
     delivered = waves.integral(time, injected, copy.t0, copy.t0 + config.pulse["observe_ns"] * 1e-9) / FC
     assert delivered == pytest.approx(float(row["delivered_fc"]), rel=0.005)
+
+
+def test_second_definition_within_a_factor_of_two_of_the_critical_charge():
+    row = table("nand3_1")["a_109_47_A1B1C0"]
+    assert row["flips"] == "yes"
+    assert 0.5 < float(row["second_fc"]) / float(row["qcrit_fc"]) < 2.0
+
+
+def test_mirror_nodes_of_mux2_1_share_the_second_definition():
+    rows = table("mux2_1")
+    first, second = rows["a_218_47_A00A11S0"], rows["a_439_47_A01A10S1"]
+    assert first["flips"] == second["flips"] == "yes"
+    assert abs(float(first["qcrit_fc"]) - float(second["qcrit_fc"])) <= 0.3
+    assert abs(float(first["second_fc"]) - float(second["second_fc"])) <= 0.3
+
+
+def test_no_negative_delivered_charge_in_the_results():
+    for short in ("nand3_1", "inv_8", "a211oi_2", "mux2_1", "dlxtp_1", "dfxtp_1"):
+        for key, row in table(short).items():
+            assert float(row["delivered_fc"]) >= 0, f"{short} {key}"
 
 
 def test_strike_that_does_not_flip_delivers_qcoll(config, tmp_path):
@@ -91,7 +109,7 @@ def test_strike_that_does_not_flip_delivers_qcoll(config, tmp_path):
     assert table("inv_8")["Y_A1"]["flips"] == "no"
     found, = played(config, tmp_path, "inv_8", "Y_A1", [25.0])
     time, traces, copy = found["traces"]["time"], found["traces"], found["copy"]
-    delivered = waves.integral(time, traces[f"v.x{copy.prefix}_model.vm_inj#branch"], copy.t0,
+    delivered = waves.integral(time, traces[copy.injected.lower()], copy.t0,
                                copy.t0 + config.pulse["observe_ns"] * 1e-9) / FC
     assert delivered == pytest.approx(25.0, rel=0.005)
 

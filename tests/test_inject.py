@@ -147,3 +147,27 @@ def test_exp_charge_rise_and_fall_not_swapped():
     backward = exp_charge(1.0, T0, fall, T0, rise, at)
     assert forward == pytest.approx(20 * PS * (1 - math.exp(-3 / 20)) - 2 * PS * (1 - math.exp(-3 / 2)), rel=1e-12)
     assert backward != pytest.approx(forward, rel=1e-2)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("reverse_ps, shut", [(40, False), (60, True)])
+def test_hold_never_flows_back_and_shuts_after_the_reverse_limit(tmp_path, reverse_ps, shut):
+    # 50 uA of sensed current in the collecting direction, then the same against it for reverse_ps, then back
+    switch = T0 + SHAPE.width + 100 * PS
+    back = switch + reverse_ps * PS
+    end = T0 + 800 * PS
+    lines = inject.proposed("s", "hit", "0", "n", "s__is", "25f", "5f", seconds(T0), SHAPE)
+    wave = (f"PWL(0 0.05 {seconds(switch)} 0.05 {seconds(switch + 0.01 * PS)} -0.05 {seconds(back)} -0.05"
+            f" {seconds(back + 0.01 * PS)} 0.05)")
+    extra = ["Chit hit 0 50f", f"Vsense s__is 0 {wave}"]
+    measures = [("least", f"min i(Vs_inj) from={seconds(T0)} to={seconds(end)}"),
+                ("before", f"find v(s__dq) at={seconds(switch)}"), ("after", f"find v(s__dq) at={seconds(back)}"),
+                ("last", f"find v(s__dq) at={seconds(end)}")]
+    _, least, before, after, last = integrals(tmp_path, "reverse", lines, [end], extra=extra, measures=measures)
+    assert least > -1e-9
+    assert before == pytest.approx(5 + 0.05e-3 * 100 * PS / FC, rel=5e-3)
+    assert after == pytest.approx(before, abs=1e-3)
+    if shut:
+        assert last == pytest.approx(after, abs=1e-3)
+    else:
+        assert last == pytest.approx(25.0, rel=5e-3)

@@ -4,7 +4,7 @@ import pytest
 
 from efset import bench, cells
 from efset.kit import Kit
-from efset.netlist import parse_subckt
+from efset.netlist import net_name, parse_subckt
 from efset.nodes import topology
 
 CONFIG = cells.load(Path(__file__).resolve().parents[1] / "cells.toml")
@@ -81,6 +81,26 @@ def test_nand3_output_struck_on_p_only_when_low():
     assert [node.state for node in rows if node.diffusion == "p"] == ["A=1 B=1 C=1"]
     assert len([node for node in rows if node.diffusion == "n"]) == 7
     assert not [node for node in rows if node.diffusion == "n" and node.state == "A=1 B=1 C=1"]
+
+
+def test_nand3_off_lists_name_gates_of_struck_devices_held_off(kit_text):
+    cell = CONFIG.cell("nand3_1")
+    subckt = parse_subckt(kit_text, cell.name)
+    rows = CONFIG.node_states("nand3_1")
+    assert rows
+    for node in rows:
+        assert node.off == sorted(node.off)
+        on_net = [device for device in subckt.devices if device.polarity == node.diffusion
+                  and node.net in (net_name(device.drain), net_name(device.source))]
+        # every gate of nand3_1 is an input port, so off follows from the state alone
+        held_off = 0 if node.diffusion == "n" else 1
+        expected = {net_name(device.gate) for device in on_net if node.inputs()[net_name(device.gate)] == held_off}
+        assert node.off == sorted(expected), (node.net, node.state, node.diffusion)
+
+    found = {(node.net, node.state, node.diffusion): node.off for node in rows}
+    assert found["Y", "A=0 B=1 C=1", "n"] == ["A"]
+    assert found["a_109_47", "A=1 B=1 C=0", "n"] == ["C"]
+    assert found["Y", "A=1 B=1 C=1", "p"] == ["A", "B", "C"]
 
 
 def points(wave):

@@ -69,11 +69,26 @@ def test_playback_takes_the_worst_piece():
 
 
 def test_proposed_playback_without_its_window_fails():
-    text = "lo_c0_0 = 0\nhi_c0_0 = 1.8\nlo_c0_1 = 0\nhi_c0_1 = 1.8\ndq_c0 = 25\nqe_c0 = 1.8\nqp_c0 = 5\nwmin_c0 = 0.2\nwopen_c0 = 1.0\n"
+    text = ("lo_c0_0 = 0\nhi_c0_0 = 1.8\nlo_c0_1 = 0\nhi_c0_1 = 1.8\ndq_c0 = 25\nqe_c0 = 1.8\nrv_c0 = 0\nqp_c0 = 5\n"
+            "wmin_c0 = 0.2\nwopen_c0 = 1.0\n")
     with pytest.raises(SpiceError, match="window"):
         models.read_playback(text, [("proposed", Copy())], "rail_test", fit=True)
     # the rail playback measures no window
     assert models.read_playback(text, [("proposed", Copy())], "rail_test")[0]["low"] == 0
+
+
+def test_proposed_playback_without_its_reverse_timer_fails():
+    text = "lo_c0_0 = 0\nhi_c0_0 = 1.8\nlo_c0_1 = 0\nhi_c0_1 = 1.8\ndq_c0 = 25\nqe_c0 = 1.8\n"
+    with pytest.raises(SpiceError, match="rv_c0"):
+        models.read_playback(text, [("proposed", Copy())], "rail_test")
+
+
+@pytest.mark.parametrize("timer, shut", [(4.99, False), (5.0, True)])
+def test_hold_shut_once_the_timer_reaches_the_limit(timer, shut):
+    # the timer counts in units of 10 ps, so 5.0 stands for the 50 ps limit
+    text = f"lo_c0_0 = 0\nhi_c0_0 = 1.8\nlo_c0_1 = 0\nhi_c0_1 = 1.8\ndq_c0 = 25\nqe_c0 = 1.8\nrv_c0 = {timer}\n"
+    found = models.read_playback(text, [("proposed", Copy())], "rail_test", reverse_limit=50e-12)[0]
+    assert found["shut"] is shut
 
 
 def latch_row(delivered, output_end):
@@ -88,8 +103,49 @@ def test_a_flipped_latch_strike_is_reported_apart(config, order):
     found = rail.figures(config, "dlxtp_1", rows)
     assert found["undelivered_fc"] == pytest.approx(19.0)
     assert found["flipped_strikes"] == 1
-    assert found["charge_error_kept_pct"] == pytest.approx(0.04)
-    assert found["charge_error_pct"] == pytest.approx(76.0)
+    assert found["charge_error_pct"] == pytest.approx(0.04)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_below_the_bracket_counts_in_the_charge_row(config, order):
+    rows = [latch_row(6.0, 0.0), latch_row(24.99, 1.79)]
+    below = [dict(latch_row(8.0 * 1.003, 1.8), charge=8.0), dict(latch_row(6.0 * 0.999, 1.8), charge=6.0)][::order]
+    found = rail.figures(config, "dlxtp_1", rows, below)
+    assert found["charge_error_pct"] == pytest.approx(0.3)
+    assert found["storage_below_error_pct"] == pytest.approx(0.3)
+    # the charges below the bracket are not strikes at the playback charge and leave the rail figures alone
+    assert found["flipped_strikes"] == 1
+
+
+def test_charge_below_the_bracket_just_past_the_row(config):
+    below = [dict(latch_row(8.0 * 1.00501, 1.8), charge=8.0)]
+    found = rail.figures(config, "dlxtp_1", [latch_row(25.0, 1.8)], below)
+    assert found["charge_error_pct"] > 0.5
+
+
+def test_only_flipped_strikes_leave_no_charge_row(config):
+    found = rail.figures(config, "dlxtp_1", [latch_row(6.0, 0.0)])
+    assert "charge_error_pct" not in found
+
+
+def test_below_charges_of_flipping_storage_nodes_only(config, tmp_path):
+    head = "# test\n" + ",".join(models.COLUMNS) + "\n"
+    rows = []
+    for node in config.node_states("dlxtp_1"):
+        flips = "yes" if node.net == "a_560_47" else "no"
+        rows.append(["dlxtp_1", node.net, node.kind, "no", node.state, node.diffusion, f"{node.volts:g}", "1", "8.5" if flips == "yes" else "",
+                     "8.45" if flips == "yes" else "100", flips, "", "", "", "", "25"])
+    (tmp_path / "dlxtp_1.qcrit.csv").write_text(head + "\n".join(",".join(row) for row in rows) + "\n")
+    charges = rail.below_charges(config, "dlxtp_1", tmp_path)
+    expected = {node.key for node in config.node_states("dlxtp_1") if node.net == "a_560_47" and node.kind == "storage"}
+    assert set(charges) == expected and expected
+    assert set(charges.values()) == {8.45}
+
+
+def test_below_charges_with_a_missing_row_fail(config, tmp_path):
+    (tmp_path / "dlxtp_1.qcrit.csv").write_text("# test\n" + ",".join(models.COLUMNS) + "\n")
+    with pytest.raises(rail.RailError, match="no row for a_560_47"):
+        rail.below_charges(config, "dlxtp_1", tmp_path)
 
 
 def test_output_just_short_of_half_the_swing_is_not_a_flip(config):

@@ -58,8 +58,8 @@ operating points, so a change of the rule shows as a diff there.
 | `build/extracted/CELL.spice`, `CELL.lvs.spice`, `CELL.lvs.log`, `CELL.nodes.json` | RC netlist with joined rails, devices-only netlist, netgen report, node map |
 | `build/tables/DEVICE.npz` | channel tables (drain and source current, gate, drain, source and body charge) per model, W and L, and junction tables (current and charge) per terminal geometry |
 | `build/qsat/CELL.json` | Q_sat per node and state, in fC |
-| `build/models/CELL/NODE_STATE.spice` | pulse models `efset_CELL_NODE_STATE` with Messenger and Black beside them |
-| `results/CELL.qcrit.csv` | critical charge per node and state, both definitions, with the command and commit that made it |
+| `build/models/CELL/NODE_STATE.spice` | pulse models `efset_CELL_NODE_STATE` with Messenger and Black beside them, and a drop-in cell for each (`efset_CELL_NODE_STATE_cell`, `..._messenger_cell`, `..._black_cell`) |
+| `results/CELL.qcrit.csv` | Q_sat, critical charge and its bracket, the second definition (restoring charge of the struck net up to the flip), the collected charge up to the flip, the crossing time and the delivered charge per node and state, with the command and commit that made it |
 | `build/signoff/efset_hd/` | the sign-off report |
 
 The device tables cover -1.2 V to VDD + 1.2 V on the gate, drain and source axes, taken from the body for
@@ -69,5 +69,12 @@ tables` compares each table at fixed points midway between knots, the last inter
 included, with fresh ngspice operating points, prints the worst error per table and quantity, and fails
 when one reaches 0.2% of the device's on-current (currents) or on-state gate charge (charges). The
 junction tables are built on the drain side and checked against the source side.
+
+A drop-in cell has the ports of the kit cell in the kit's order and the parameters `qcoll` (fC) and
+`tstrike` (s). It holds the extracted netlist with the sense sources of the struck net, the pulse model,
+and a sense source on the output port, so one instance line of a kit cell is changed and nothing is added:
+
+    x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
+    x1 a b c 0 0 vdd vdd y efset_nand3_1_Y_A0B1C1_cell qcoll=25 tstrike=100p
 
 Charges are in fC in every file. Work that is not built yet is listed with its reason in `signoff/pending`.
