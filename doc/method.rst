@@ -147,11 +147,11 @@ Where several devices of the struck diffusion type share the struck net, a devic
 Results
 -------
 
-The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.csv and results/inv_8.qcrit.csv, written by ``efset run nand3_1 inv_8`` at commit 129b6cd, and in results/a211oi_2.qcrit.csv and results/mux2_1.qcrit.csv, written by ``efset run a211oi_2 mux2_1`` at commits bcb7993 and 1c28aa8 (the commit was renewed during the run), all on the extracted netlists at tt, 1.8 V and 25 C with the FO4 load. The table gives the least critical charge of each struck node over its states.
+The critical charges of the six cells are in results/CELL.qcrit.csv, written by ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` at commit bbf1c54, on the extracted netlists at tt, 1.8 V and 25 C with the FO4 load. The ngspice runs were made with the same decks shortly before that commit by ``efset --workers 8 qcrit`` with the same cells (31 min on 8 cores, 219 CPU-minutes), and the command at bbf1c54 read every run back from the runner's cache, whose key is the deck text, the model files and the ngspice version. The table gives the least critical charge of each listed node over its states.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 25 15 15 15
+   :widths: 12 22 24 10 12 20
 
    * - Cell
      - Node
@@ -181,8 +181,8 @@ The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.cs
      - a_109_47
      - A=1 B=1 C=0
      - n
-     - 3.63
-     - 20.83
+     - 3.58
+     - 21.15
    * - inv_8
      - Y
      - A=0
@@ -223,14 +223,14 @@ The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.cs
      - a_76_199
      - A0=1 A1=0 S=1
      - n
-     - 7.91
+     - 7.89
      - 7.85
    * - mux2_1
      - a_218_47
      - A0=0 A1=1 S=0
      - n
-     - 3.17
-     - 8.28
+     - 3.10
+     - 8.30
    * - mux2_1
      - a_439_47
      - A0=1 A1=0 S=1
@@ -249,12 +249,78 @@ The critical charges of nand3_1 and inv_8 are listed in results/nand3_1.qcrit.cs
      - p
      - 
      - no flip up to 100 fC
+   * - dlxtp_1
+     - a_560_47 (storage)
+     - D=0 GATE=0 stored=1
+     - n
+     - 6.88
+     - 6.49
+   * - dlxtp_1
+     - Q
+     - D=0 GATE=0 stored=1
+     - n
+     - 11.80
+     - 6.70
+   * - dlxtp_1
+     - a_659_47
+     - D=0 GATE=0 stored=1
+     - n
+     - 2.85
+     - 6.75
+   * - dlxtp_1
+     - a_713_21 (storage)
+     - D=0 GATE=1 stored=0
+     - n
+     - 9.47
+     - 16.37
+   * - dlxtp_1
+     - a_27_47 (clock)
+     - D=0 GATE=0 stored=1
+     - n
+     - 7.68
+     - 13.24
+   * - dfxtp_1
+     - Q
+     - CLK=0 D=0 stored=1
+     - n
+     - 10.91
+     - 6.22
+   * - dfxtp_1
+     - a_891_413 (slave storage)
+     - CLK=0 D=0 stored=1
+     - n
+     - 7.08
+     - 6.63
+   * - dfxtp_1
+     - a_1017_47
+     - CLK=0 D=0 stored=1
+     - n
+     - 2.90
+     - 6.95
+   * - dfxtp_1
+     - a_466_413 (master storage)
+     - CLK=1 D=1 stored=0
+     - n
+     - 6.87
+     - 7.15
+   * - dfxtp_1
+     - a_1059_315 (slave storage)
+     - CLK=1 D=1 stored=0
+     - n
+     - 9.93
+     - 14.97
+   * - dfxtp_1
+     - a_27_47 (clock)
+     - CLK=0 D=0 stored=1
+     - n
+     - 10.32
+     - 17.07
 
-The latch and the flip-flop were bisected by ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` at commit 836f037 (results/dlxtp_1.qcrit.csv, results/dfxtp_1.qcrit.csv), which also wrote the four tables above again with the same figures. Their least critical charges are 6.49 fC on the storage net a_560_47 of dlxtp_1 (D=0 GATE=0 stored=1) and 6.22 fC on Q of dfxtp_1 (CLK=0 D=0 stored=1), with 6.63 fC on its slave storage net a_891_413 in the same state. These figures come from the hold as specified, which keeps the sign of the sensed current. Once a stored state flips, that current reverses, and the delivered charge of some strikes ends far below Qcoll (design review F7). Whether the reversed hold moves any of these thresholds has not been checked, and the latch and flip-flop models are not played back by the sign-off until the rule is settled.
+Against the figures of the previous run (commit 836f037, with the hold that kept its sign and the largest-area strike rule) one critical charge moved by more than 0.3 fC or 5%. On a_109_47 of nand3_1 (A=1 B=1 C=0) it rose from 20.83 fC to 21.15 fC (+0.33 fC, 1.6%), and Q_sat fell from 3.63 fC to 3.58 fC, because the strike now goes on the drain of the C nfet, which is off, instead of the source of the B nfet (both terminals have 0.08775 um2). Fourteen other node-states of mux2_1, dlxtp_1 and dfxtp_1 changed their struck device under the same rule, and none of their critical charges moved by more than 0.3 fC. The latch and flip-flop thresholds did not move with the collecting-direction hold either: the reversed hold of the old model acted only after the stored state had flipped, so it changed the delivered charge of a flipping strike (no longer negative anywhere in results/) but not where the flip begins.
 
 A strike on Y of nand3_1 flips the output within the prompt (the output crosses VDD/2 about 20 ps after the strike), so the hold plays no part in those thresholds. On the stack nodes the prompt saturates at a few fC and the hold carries the charge that flips Y, which is where the live hold matters.
 
-The figure below shows the three models on a_109_47 of nand3_1 at 25 fC. It was made by ``efset plot nand3_1 a_109_47_A1B1C0 --out doc/strike_nand3_1_a_109_47.png`` at commit eac3aa5 (the command and commit are printed in its corner). The Messenger source drives the struck piece to -0.97 V. The proposed model holds it within a few mV of 0 V for 130 ps. Black's constant hold stays close to the live one here, because the restoring current of the B nfet changes little while a_193_47 discharges.
+The figure below shows the three models on a_109_47 of nand3_1 at 25 fC. It was made by ``efset plot nand3_1 a_109_47_A1B1C0 --out doc/strike_nand3_1_a_109_47.png`` at commit bbf1c54 (the command and commit are printed in its corner), with the drop-in cells. The Messenger source drives the struck piece to -0.97 V. The proposed model holds it within 10 mV of 0 V from the end of the prompt to about 150 ps after the strike. Black's constant hold stays close to the live one here (lowest -0.027 V), because the restoring current of the B nfet changes little while a_193_47 discharges.
 
 .. image:: strike_nand3_1_a_109_47.png
 

@@ -14,11 +14,14 @@ def _cells(names, default):
 def run_sample(config, shorts, runner):
     from . import sample
     failed = 0
-    print(f"{'cell':10} {'node-state':24} {'figure':9} {'committed':>10} {'fresh':>10} {'allowed':>8}")
-    for short in shorts:
-        for key, figure, committed, fresh, allowed, ok in sample.check(config, short, config.sample.get(short, []), runner):
+    # the cells share the runner's workers
+    with ThreadPoolExecutor(len(shorts)) as pool:
+        checked = list(pool.map(lambda short: sample.check(config, short, config.sample.get(short, []), runner), shorts))
+    print(f"{'cell':10} {'node-state':24} {'figure':12} {'committed':>10} {'fresh':>10} {'allowed':>8}")
+    for short, rows in zip(shorts, checked):
+        for key, figure, committed, fresh, allowed, ok in rows:
             show = lambda value: f"{value:10.4f}" if isinstance(value, float) else f"{str(value):>10}"
-            print(f"{short:10} {key:24} {figure:9} {show(committed)} {show(fresh)} {allowed:8.2f}{'' if ok else '  MISS'}")
+            print(f"{short:10} {key:24} {figure:12} {show(committed)} {show(fresh)} {allowed:8.2f}{'' if ok else '  MISS'}")
             failed += not ok
     if failed:
         print(f"sample failed: {failed} figures differ from results/ by more than allowed; rerun make run")

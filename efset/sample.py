@@ -49,10 +49,13 @@ def check(config, short, keys, runner, results=Path("results"), folder=Path("bui
             raise KeyError(f"{results}/{short}.qcrit.csv has no row for {key}")
     shape = inject.Shape.from_config(config.pulse)
     copies = strike.copies(config, short, chosen, folder / "extracted")
-    qsats = reference.qsat(config, cell, copies, shape, runner, f"sample_qsat_{short}")
+    size = models.CHUNK[cell.sequential]
+    qsats = models.in_chunks(lambda part, index: reference.qsat(config, cell, part, shape, runner, f"sample_qsat_{short}_{index}"),
+                             copies, size)
     # the figures at the flip are taken at the committed upper end (the top of the range where none flipped)
     at = {copy.prefix: (number(table[copy.node.key]["qcrit_fc"]) or config.pulse["qmax_fc"]) * FC for copy in copies}
-    found = reference.qcrit(config, cell, copies, shape, qsats, runner, f"sample_qcrit_{short}", at=at)
+    found = models.in_chunks(lambda part, index: reference.qcrit(config, cell, part, shape, qsats, runner,
+                                                                 f"sample_qcrit_{short}_{index}", at=at), copies, size)
     rows = []
     qsat_step, qcrit_step = config.pulse["qsat_resolution_fc"], config.pulse["qcrit_resolution_fc"]
     for copy in copies:
