@@ -3,7 +3,7 @@ from pathlib import Path
 
 from . import cells, dropin, inject, models, nodemap
 from .netlist import read_expanded
-from .spice.runner import Runner
+from .spice.runner import Runner, cores
 
 # copies per ngspice run; the runs of a cell go in parallel. The copies of one deck share its time steps, and
 # the run time grows faster than their number: one dlxtp_1 copy took 5 s after the model load, three 27 s and
@@ -103,7 +103,7 @@ def run(short, header_path, netlist_path, config_path="cells.toml", folder=Path(
         deck, copies = models.playback_deck(config, short, netlist, nodes, part, models_folder, below, ["proposed"],
                                             header, observe, fanout=fanout)
         parts.append((f"rail_{short}_below_{number}", deck, copies, True))
-    workers = max(1, min(len(parts), os.cpu_count() or 1))
+    workers = max(1, min(len(parts), cores()))
     runner = Runner(folder=work or Path(os.environ.get("SIGNOFF_DIR", folder / "runs" / "rail")), cache=None, workers=workers)
     outputs = runner.run_all([(name, deck) for name, deck, _, _ in parts])
     limit = inject.Shape.from_config(config.pulse).reverse_limit

@@ -23,6 +23,11 @@ class SpiceError(RuntimeError):
     pass
 
 
+def cores():
+    """Cores this process may run on, which taskset and CI containers can make fewer than the machine's."""
+    return len(os.sched_getaffinity(0))
+
+
 @functools.lru_cache(maxsize=None)
 def ngspice_version(program="ngspice"):
     try:
@@ -112,7 +117,7 @@ class Runner:
     def __init__(self, folder="build/runs", cache="build/cache/ngspice", workers=None, timeout=1800, program="ngspice"):
         self.folder = Path(folder)
         self.cache = None if cache is None else Path(cache)
-        self.workers = workers or max(1, min(os.cpu_count() or 1, 8))
+        self.workers = workers or max(1, min(cores(), 8))
         self.timeout = timeout
         self.program = program
         self._slots = queue.Queue()
