@@ -13,21 +13,24 @@ $(BIN)/efset: pyproject.toml
 	$(BIN)/pip install -q -e '.[test]'
 	touch $@
 
-# main job: extraction of the six cells, device tables with their playback check, then Q_sat, critical
-# charge and pulse models of the built cells
+# main job: extraction of the six cells, device tables with their playback check, Q_sat and critical charge by
+# ngspice bisection, the pulse models, the FO4 proof and the speed of the solver against ngspice
 run: $(BIN)/efset
 	$(BIN)/efset extract
 	$(BIN)/efset tables
 	$(BIN)/efset qcrit $(ALL)
 	$(BIN)/efset models $(ALL)
+	$(BIN)/efset fo4
+	$(BIN)/efset benchmark nand3_1 inv_8
 
-# what the tests and the sign-off read: extraction, device tables and the pulse models written from the
-# committed results, then a named sample bisected afresh against those results
+# what the tests and the sign-off read: extraction, device tables, the pulse models with the solver's Q_sat, a
+# named sample bisected afresh in ngspice against the committed results, and the FO4 proof of the solver
 build: $(BIN)/efset
 	$(BIN)/efset extract
 	$(BIN)/efset tables
 	$(BIN)/efset models $(CELLS)
 	$(BIN)/efset sample $(CELLS)
+	$(BIN)/efset fo4
 
 unit: $(BIN)/efset
 	$(BIN)/pytest -q

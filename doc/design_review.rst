@@ -33,8 +33,8 @@ Findings of the design review
    * - R4
      - blocker
      - A solver in plain numpy would take 12 to 24 min on two cores for all node-states.
-     - Device evaluation and the Newton loop are to be compiled with numba, with the bisection started from a bracket set by node capacitance and sparse LU above about 150 unknowns.
-     - Not built. The solver and its speed ratio against ngspice come with build step 3 (efset:solver).
+     - Device evaluation, assembly and the Newton loop are compiled with numba (efset/solver.py), a device whose voltages moved less than 0.1 uV keeps its last table values, the bisection starts from a bracket set by node capacitance, and the runs of a latch or flip-flop state start from one snapshot taken just before the strike.
+     - ``efset benchmark nand3_1 inv_8`` runs the same strikes in the solver and in ngspice on one core each: 3.84 times faster on the 12 node-states of nand3_1 and 3.76 times on inv_8, with the same delivered charge to 0.015 fC and the same extremes of the struck piece to 9 mV. ``efset fo4`` found the solver 3.62 times faster than ngspice on the 36 FO4 arcs.
    * - R5
      - blocker
      - The budget left out several passes, and proving all node-states in ngspice costs 64 to 121 CPU-minutes.
@@ -121,6 +121,19 @@ Findings made while building
      - Closed by C4. The hold flows only in the collecting direction and shuts for good once the sensed sum has pointed away for 50 ps in all (hold_reverse_ps in cells.toml).
      - tests/test_inject.py (a sensed current that reverses for 40 ps and for 60 ps), tests/test_dropin.py (a latch written back after a flip), tests/test_figures.py (no negative delivered charge in results/), and the rail rows of dlxtp_1 and dfxtp_1.
 
+   * - F8
+     - The first solver runs were faster than ngspice by half on a bare drain. BSIM4 in ngspice reports its terminal charges (qg, qd, qs, qb) without the junction charge and without the overlap and fringe charge (cgdo, cgso and cf of the kit's models), and the channel tables held those charges alone; the junction tables held only the difference to a device with no junction area, so the junction along the gate edge was in no table. ngspice gives a pfet's charges in the nfet's sense besides.
+     - The junction tables hold the whole junction charge, a terminal with no area has the table (0, 0) of the junction along the gate edge, the gate-drain and gate-source overlap capacitance is measured once per device size from the gate current of a ramp (``efset tables`` prints it: 0.16 fF on nfet_01v8 with W = 0.65), and the pfet charges are turned by the sign as the voltages are.
+     - tests/test_solver.py drives a drain through 20 kohm on an nfet off and on and on a pfet, in the solver and in ngspice, and compares the swing at three times within 30 mV.
+   * - F9
+     - Newton cycled on the corners of the hold and of the rail gate: where the struck node settles as the sensed sum changes sign, or just inside the 5 mV margin, each iterate picked the other piece of min and max, and a step of 1e-17 s still did not converge.
+     - The Newton iterations keep the piece of the gate (closed, linear, open) and of the hold (none, the sensed sum, the cut to the remaining charge) that the first iterate gives, and iterate again with the pieces that the converged values call for; a piece that swings between its two outer ones is taken as the middle one. A linear predictor starts each step.
+     - tests/test_solver.py compares a strike on nand3_1 a_109_47 at 25 fC with ngspice (struck piece and output within 10 mV, delivered charge within 1%), and ``efset fo4`` and ``efset benchmark`` run every arc and every node-state of the combinational cells.
+   * - F10
+     - The plan put the crossover between dense and sparse solves near 150 unknowns. On the Jacobian patterns of the six testbenches the fixed-order elimination over the filled pattern (minimum degree, no pivoting) is faster than the pivoting dense one from the smallest cell on (8.9 against 17.2 us for nand3_1, 33 unknowns; 8.5 against 37 us for inv_8, 74 unknowns), so the crossover lies below every cell.
+     - Transient solves eliminate over the pattern; the operating point, where no charge term makes the diagonal dominant, and a pivot under 1e-15 S take the pivoting dense solve. No circuit of the six cells needs scipy's sparse LU.
+     - ``efset benchmark`` prints both times for each cell. tests/test_solver.py checks the pattern elimination against the dense one and a vanishing pivot.
+
 Cases of the second review
 --------------------------
 
@@ -175,8 +188,8 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - Built
      - The second definition (second_fc) integrates the drain and source currents of every device on the struck net, the struck one included and the load pins left out, up to the flip, and the collected charge (collected_fc) stands beside it. tests/test_figures.py checks that a_109_47 of nand3_1 (A=1 B=1 C=0) gives a second definition within a factor of two of the bisection figure, that the mux2_1 mirror nodes a_218_47 (A0=0 A1=1 S=0) and a_439_47 (A0=1 A1=0 S=1) agree within 0.3 fC, and both columns against the waveforms of a drop-in playback. The off device of the struck type is struck where there is one (nodemap.strike_site), which tests/test_extract.py checks on a_109_47, where the C nfet is struck.
    * - C7
-     - Not built
-     - The FO4 proof comes with the solver (efset:solver). The 10% bound holds for every class of arcs.
+     - Built
+     - ``efset fo4`` compares every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver with ngspice on the same extracted netlist and FO4 testbench (worst 0.59% on delay and 1.52% on slew) and with the kit's tt Liberty at the measured input slew and four times the load pin's capacitance. Measured against the kit, 27 of the 36 arcs miss 10% on delay or slew (ngspice misses them alike; the nand3_1 slews are 17% to 29% slower than the kit's). They are left out of what is written by the [fo4] table of cells.toml and listed in signoff/pending with their errors; over the nine written arcs the medians are 5.15% (delay) and 7.59% (slew). The 10% bound is kept for every class of arcs.
    * - C8
      - Not built
      - Critical charge at one, two and four loads (efset:load).

@@ -71,6 +71,7 @@ class Config:
     cells: dict
     nodes: list = field(default_factory=list)
     sample: dict = field(default_factory=dict)
+    fo4_left_out: dict = field(default_factory=dict)
 
     def cell(self, short):
         if short not in self.cells:
@@ -112,8 +113,9 @@ def load(path="cells.toml"):
                                 int(entry.get("clock_active", 1)), bool(entry.get("edge", False)), entry.get("data", ""))
         nodes = [NodeState(**entry) for entry in data.get("node", [])]
         sample = {short: list(keys) for short, keys in data.get("sample", {}).items()}
+        left_out = {short: list(names) for short, names in data.get("fo4", {}).get("left_out", {}).items()}
         config = Config(path, data["library"], float(data["vdd"]), float(data["temp"]), list(data["default"]), pulse, cells,
-                        nodes, sample)
+                        nodes, sample, left_out)
     except KeyError as error:
         raise ConfigError(f"{path}: missing key {error}") from None
     except ValueError as error:
@@ -124,6 +126,6 @@ def load(path="cells.toml"):
         config.cell(short)
     for node in nodes:
         config.cell(node.cell)
-    for short in config.sample:
+    for short in [*config.sample, *config.fo4_left_out]:
         config.cell(short)
     return config

@@ -34,11 +34,13 @@ def run_tables(config, shorts, runner, started):
     import resource
 
     from . import tables
-    channel_report, junction_report = tables.build(config, shorts, runner)
+    channel_report, junction_report, overlap_report = tables.build(config, shorts, runner)
     print(f"{'table':44} {'quantity':8} {'worst %':>8}  where (s, g, d in V toward the body)")
     for name, result in channel_report.items():
         for quantity, (error, where) in result.items():
             print(f"{name:44} {quantity:8} {error:8.4f}  {where}")
+    for name, (drain, source) in overlap_report.items():
+        print(f"{name:44} overlap  gate-drain {drain / 1e-15:.4f} fF, gate-source {source / 1e-15:.4f} fF")
     worst_current = max(pair[0] for pair in junction_report.values())
     worst_charge = max(pair[1] for pair in junction_report.values())
     print(f"{len(junction_report)} junction tables: worst current {worst_current:.4f}%, worst charge {worst_charge:.4f}% (source side against the drain-side tables)")
@@ -77,12 +79,17 @@ def main(argv=None):
     sub.add_argument("node", help="node-state key, such as a_109_47_A1B1C0")
     sub.add_argument("--out", required=True)
     sub.add_argument("--charge", type=float, default=None, help="fC (default: the playback charge)")
+    sub = commands.add_parser("benchmark", help="the same strikes in the own solver and in ngspice, one core each, and the solve crossover")
+    sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("rail", help="signoff bench: rail playback of the written models at 25 fC")
     sub.add_argument("cell")
     sub.add_argument("--header", default=None)
     sub.add_argument("--netlist", default=None)
     sub.add_argument("--fanout", type=int, default=4, help="plain copies on the output (the models are fitted at 4)")
     sub.add_argument("--proposed-only", action="store_true", help="leave out Messenger and Black")
+    sub = commands.add_parser("fo4", help="FO4 delay and slew of the solver against ngspice and the tt Liberty")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--reread", action="store_true", help="table and gates of results/fo4.csv, no simulation")
     args = parser.parse_args(argv)
 
     config = cells.load(args.config)
@@ -94,12 +101,15 @@ def main(argv=None):
     elif args.command == "nodes":
         nodes.run(config, _cells(args.cells, config.default), runner)
     elif args.command in ("qcrit", "models"):
-        work = models.build if args.command == "qcrit" else models.write_models
-        extra = {"command": command} if args.command == "qcrit" else {}
         shorts = _cells(args.cells, config.sample)
+        if args.command == "qcrit":
+            work, extra, threads = models.build, {"runner": runner, "command": command}, len(shorts)
+        else:
+            # the solver's kernels release the interpreter, so the cells run side by side, one a worker
+            work, extra, threads = models.write_models, {}, min(len(shorts), runner.workers)
         # the cells share the runner's workers
-        with ThreadPoolExecutor(len(shorts)) as pool:
-            futures = {pool.submit(work, config, short, runner, **extra): short for short in shorts}
+        with ThreadPoolExecutor(threads) as pool:
+            futures = {pool.submit(work, config, short, **extra): short for short in shorts}
             for future in as_completed(futures):
                 future.result()
                 print(f"{futures[future]}: {args.command} done after {time.time() - started:.0f} s", file=sys.stderr)
@@ -116,6 +126,20 @@ def main(argv=None):
     elif args.command == "plot":
         from . import plot
         plot.strike_figure(config, args.cell, args.node, args.out, args.charge, stamp=f"{command} at commit {models.commit()}")
+    elif args.command == "fo4":
+        from . import fo4
+        return fo4.main(config, _cells(args.cells, fo4.CELLS), command, reread=args.reread, left_out=config.fo4_left_out)
+    elif args.command == "benchmark":
+        from . import benchmark
+        shorts = _cells(args.cells, ["nand3_1"])
+        print(f"{'cell':10} {'strikes':>7} {'solver s':>9} {'ngspice s':>10} {'ngspice/solver':>15} {'steps':>6} {'|dq| fC':>8} {'|v| V':>8}")
+        for short in shorts:
+            found = benchmark.run(config, short)
+            print(f"{short:10} {found['samples']:7d} {found['solver_s']:9.1f} {found['ngspice_s']:10.1f} {found['ratio']:15.2f}"
+                  f" {found['steps']:6d} {found['charge_fc']:8.4f} {found['extreme_v']:8.4f}")
+        print(f"{'cell':10} {'unknowns':>8} {'dense us':>9} {'pattern us':>11}")
+        for short, (size, dense, pattern) in benchmark.crossover(config, shorts).items():
+            print(f"{short:10} {size:8d} {dense * 1e6:9.1f} {pattern * 1e6:11.1f}")
     elif args.command == "rail":
         header = args.header or os.environ.get("SIGNOFF_HEADER")
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")

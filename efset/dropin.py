@@ -76,10 +76,6 @@ class Placed:
         return f"v({self.inner(MODEL)}.m__dq)"
 
     @property
-    def window(self):
-        return f"v({self.inner(MODEL)}.m__window)"
-
-    @property
     def reverse(self):
         return f"v({self.inner(MODEL)}.m__rev)"
 

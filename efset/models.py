@@ -106,13 +106,18 @@ def proposed_text(config, short, node, qsat, shape):
     return lines
 
 
-def model_text(config, short, node, qsat, shape, netlist, black=None):
-    """The pulse models of one node-state and a drop-in cell for each, built on the extracted netlist text."""
+def model_text(config, short, node, qsat, shape, netlist, black=None, bisected=None):
+    """The pulse models of one node-state and a drop-in cell for each, built on the extracted netlist text.
+    bisected is the ngspice bisection's Q_sat, named beside the solver's."""
     cell = config.cell(short)
     subckt = parse_subckt(netlist[0], cell.name)
-    qsat_text = "not reached up to the largest charge" if qsat is None else f"{qsat / FC:.4f} fC"
+
+    def charge(value):
+        return "not reached up to the largest charge" if value is None else f"{value / FC:.4f} fC"
+
     head = [f"* pulse models of {cell.name} {node.net}, state {node.state}, {node.diffusion} diffusion, tt {config.vdd:g} V {config.temp:g} C",
-            f"* written by efset models; Q_sat {qsat_text} from ngspice bisection on the extracted netlist with FO4 load",
+            f"* written by efset models; Q_sat {charge(qsat)} from the own solver on the extracted netlist with FO4 load"
+            f" (ngspice bisection: {charge(bisected)})",
             f"* prompt {shape.width / 1e-12:g} ps wide, {shape.rise / 1e-12:g} ps rise (the project's choice); hold closes over"
             f" {shape.hold_fall / 1e-12:g} ps, and for good once the sensed sum has pointed away for {shape.reverse_limit / 1e-12:g} ps",
             "* model ports: struck piece, body rail, sensed restoring current (1 V per mA); qcoll in fC, tstrike in s",
@@ -125,7 +130,7 @@ def model_text(config, short, node, qsat, shape, netlist, black=None):
     if black is not None:
         hold_charge, hold_end = black
         text += [f"* Black: the same prompt and a constant hold carrying {hold_charge / FC:.4f} fC until"
-                 f" {hold_end / 1e-12:.2f} ps after the strike, as the proposed hold did at the fit charge"]
+                 f" {hold_end / 1e-12:.2f} ps after the strike, as the proposed hold did in the solver at the playback charge"]
         text += [f".subckt {model_name(short, node, 'black')} piece body isense qcoll=25 tstrike=1e-10"]
         text += inject.black("m", "piece", "body", node.diffusion, "{qcoll*1e-15}",
                              None if qsat is None else reference.literal(qsat), "tstrike", shape,
@@ -137,7 +142,7 @@ def model_text(config, short, node, qsat, shape, netlist, black=None):
 
 
 def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, charges, kinds, header, observe, save=None,
-                  fanout=4, fit=False):
+                  fanout=4):
     """One drop-in cell per node-state and model kind, each struck by its written model. charges is one charge in
     fC for all, or {node key: charge}. save(copies) may name vectors that are written to playback.raw in the run
     folder."""
@@ -167,21 +172,11 @@ def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, 
         control += [f"meas tran dq_{p} find {copy.counter} at={end}", f"meas tran qe_{p} find v({copy.output}) at={end}"]
         if kind == "proposed":
             control.append(f"meas tran rv_{p} find {copy.reverse} at={end}")
-        if fit and kind == "proposed":
-            # the window just after it opens: under 1 where the prompt carried nearly all of Qcoll
-            opened = seconds(copy.t0 + inject.Shape.from_config(config.pulse).width + 0.02e-12)
-            control += [f"meas tran qp_{p} find {copy.counter} at={opened}",
-                        f"meas tran wopen_{p} find {copy.window} at={opened}",
-                        f"meas tran wmin_{p} min {copy.window} from={opened} to={end}",
-                        f"if wmin_{p} lt 0.999",
-                        f"if wopen_{p} ge 0.999",
-                        f"meas tran wc_{p} when {copy.window}=0.999 fall=1 td={opened}",
-                        "end", "end"]
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n", copies
 
 
-def read_playback(text, copies, name, fit=False, reverse_limit=None):
+def read_playback(text, copies, name, reverse_limit=None):
     found = values(text)
     rows = []
     for kind, copy in copies:
@@ -196,17 +191,6 @@ def read_playback(text, copies, name, fit=False, reverse_limit=None):
                    output_end=found[f"qe_{p}"], copy=copy)
         if kind == "proposed" and reverse_limit is not None:
             row["shut"] = found[f"rv_{p}"] >= round(reverse_limit / inject.REVERSE_UNIT, 9)
-        if fit and kind == "proposed":
-            if any(f"{key}_{p}" not in found for key in ("qp", "wmin", "wopen")):
-                raise SpiceError(f"deck {name}: no window measured for {copy.node.key}")
-            row["prompt"] = found[f"qp_{p}"]
-            opened = found[f"wopen_{p}"] >= 0.999
-            closes = found[f"wmin_{p}"] < 0.999
-            # a hold that never opened (Qcoll within Q_sat) closes where it starts; one that never closed runs to the end
-            row["closed"] = found.get(f"wc_{p}") if opened and closes else None
-            row["opened"] = opened
-            if opened and closes and row["closed"] is None:
-                raise SpiceError(f"deck {name}: window closing time of {copy.node.key} not printed")
         rows.append(row)
     return rows
 
@@ -223,48 +207,39 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
     return qsats, found
 
 
-def write_models(config, short, runner=None, folder=Path("build"), results=Path("results")):
-    """Pulse models and drop-in cells from the Q_sat of the committed results; Black's constant hold is taken from
-    a playback of the proposed model."""
-    runner = runner or Runner()
+def write_models(config, short, folder=Path("build"), results=Path("results")):
+    """Pulse models and drop-in cells with the own solver's Q_sat, and Black's constant hold from the solver's
+    proposed model at the playback charge. The Q_sat of the committed ngspice bisection is written beside the
+    solver's in build/models/CELL/qsat.csv."""
+    from . import search
+
     cell = config.cell(short)
     shape = inject.Shape.from_config(config.pulse)
     node_states = config.node_states(short)
     table = read_results(Path(results) / f"{short}.qcrit.csv")
-    stored = {key: stored_qsat(row) for key, row in table.items()}
     for node in node_states:
-        if node.key not in stored:
+        if node.key not in table:
             raise KeyError(f"{results}/{short}.qcrit.csv has no row for {node.key}; rerun make run")
     netlist = strike.extracted(cell, folder / "extracted")
+    found = search.batch(config, short, node_states, folder)
+    qsats = search.qsat(config, found)
+    blacks = search.fit(config, found, qsats)
+    written = {node.key: model_text(config, short, node, qsat, shape, netlist, black, stored_qsat(table[node.key]))
+               for node, qsat, black in zip(node_states, qsats, blacks)}
     out = folder / "models" / short
-    # the first pass goes to a folder of its own, so that a failed fit leaves the earlier models in place
-    first = folder / "models" / f".{short}.fit"
-    first.mkdir(parents=True, exist_ok=True)
-    for node in node_states:
-        (first / f"{node.key}.spice").write_text(model_text(config, short, node, stored[node.key], shape, netlist))
-
-    charge = config.pulse["playback_fc"]
-    observe = config.pulse["observe_ns"] * 1e-9
-    decks = []
-    for number, part in enumerate(chunks(node_states, 2 if cell.sequential else 6)):
-        deck, copies = playback_deck(config, short, netlist[0], netlist[1], part, first, charge, ["proposed"],
-                                     bench.header(config, f"fit playback of {cell.name}"), observe, fit=True)
-        decks.append((f"fit_{short}_{number}", deck, copies))
-    outputs = runner.run_all([(name, deck) for name, deck, _ in decks])
-    written = {}
-    for (name, _, copies), output in zip(decks, outputs):
-        for row in read_playback(output.text, copies, name, fit=True):
-            node, copy = row["node"], row["copy"]
-            hold_charge = (row["delivered"] - row["prompt"]) * FC
-            if not row["opened"]:
-                closed = copy.t0 + shape.width
-            else:
-                closed = row["closed"] if row["closed"] is not None else copy.t0 + observe
-            black = (max(hold_charge, 0.0), closed - copy.t0)
-            written[node.key] = model_text(config, short, node, stored[node.key], shape, netlist, black)
     out.mkdir(parents=True, exist_ok=True)
     for key, text in written.items():
         temporary = out / f".{key}.spice.tmp"
         temporary.write_text(text)
         temporary.replace(out / f"{key}.spice")
+
+    def fc(value):
+        return "" if value is None else f"{value / FC:.4f}"
+
+    lines = [f"# Q_sat of {cell.name}: the own solver's, used by the pulse models, and the ngspice bisection of "
+             f"{results}/{short}.qcrit.csv; written by efset models", "key,solver_fc,ngspice_fc"]
+    lines += [f"{node.key},{fc(qsat)},{fc(stored_qsat(table[node.key]))}" for node, qsat in zip(node_states, qsats)]
+    temporary = out / ".qsat.csv.tmp"
+    temporary.write_text("\n".join(lines) + "\n")
+    temporary.replace(out / "qsat.csv")
     return out

@@ -1,3 +1,4 @@
+import json
 import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -8,7 +9,7 @@ from spicelib import RawRead
 
 from .interp import Table, curve
 from .netlist import parse_subckt
-from .spice.runner import Runner, SpiceError, deck_key, values
+from .spice.runner import Runner, SpiceError, deck_key, require, values
 
 QUANTITIES = ("id", "is", "qg", "qd", "qs", "qb")
 STEP = 0.05
@@ -81,18 +82,25 @@ def _ranges(terminal):
 
 
 def geometries(config, shorts, folder=Path("build/extracted")):
-    """Channel and junction geometries of every device of the extracted netlists, as the solver reads them."""
+    """Channel and junction geometries of every device of the cells' testbenches, the extracted cell with its
+    fan-out load of kit cells, as the solver's netlist reader reports them."""
+    from . import bench, circuit
+
     channels, junctions = set(), set()
     for short in shorts:
         cell = config.cell(short)
         path = Path(folder) / f"{cell.name}.spice"
         if not path.is_file():
             raise TableError(f"{path} not found; run efset extract first")
-        for device in parse_subckt(path.read_text(), cell.name).devices:
-            channel = Channel(device.model, device.width, device.length)
-            channels.add(channel)
-            for area, perimeter in ((device.params["ad"], device.params["pd"]), (device.params["as"], device.params["ps"])):
-                junctions.add(Junction(channel, area, perimeter))
+        subckt = parse_subckt(path.read_text(), cell.name)
+        lines = [f"vdd vdd 0 {config.vdd:g}", *(f"V{name} c0_{name} 0 0" for name in cell.inputs)]
+        lines += bench.flatten(subckt, "c0", bench.port_nodes(cell, "c0", subckt))
+        lines += bench.loads("c0", cell, subckt.ports, f"c0_{cell.output}", config.vdd, sense=False)[0]
+        found_channels, found_junctions = circuit.read("\n".join(lines), config.kit.spice, f"testbench of {short}").geometries()
+        for model, width, length in found_channels:
+            channels.add(Channel(model, width, length))
+        for model, width, length, area, perimeter in found_junctions:
+            junctions.add(Junction(Channel(model, width, length), area, perimeter))
     return sorted(channels, key=lambda item: item.name), sorted(junctions, key=lambda item: item.name)
 
 
@@ -161,6 +169,39 @@ def build_channel(config, channel, runner, out):
     for raw in (run.folder / "worker0").glob("*.raw"):
         raw.unlink()
     return table
+
+
+def overlap_deck(config, channel):
+    """The device held off (gate at the body), drain and source 0.5 V from the body, and in each of two copies
+    the drain or the source ramped by 0.1 V over 1 ns, so that the gate current gives that terminal's
+    capacitance to the gate."""
+    sign = channel.sign
+    ramp = f"PWL(0 {sign * 0.5:g} 1n {sign * 0.6:g})"
+    lines = header(config, f"overlap capacitance of {channel.name}") + ["vb b 0 0"]
+    for index, ramped in enumerate(("drain", "source")):
+        drain = ramp if ramped == "drain" else f"{sign * 0.5:g}"
+        source = ramp if ramped == "source" else f"{sign * 0.5:g}"
+        lines += [f"vd{index} d{index} 0 {drain}", f"vg{index} g{index} 0 0", f"vs{index} s{index} 0 {source}",
+                  f"x{index} d{index} g{index} s{index} b {channel.model} w={channel.width:g} l={channel.length:g} ad=0 as=0 pd=0 ps=0"]
+    lines += [".control", "tran 1p 1n 0 1p", "meas tran ig0 find i(vg0) at=0.5n", "meas tran ig1 find i(vg1) at=0.5n", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def overlap(config, channel, table, runner):
+    """Gate-drain and gate-source overlap capacitance in F. BSIM4 reports its terminal charges without the overlap
+    and fringe charges, which are linear here (cgdl and cgsl are zero in the kit's models), so they are measured
+    once from the gate current of a ramp and taken as two fixed capacitors; the intrinsic part, from the
+    channel table, is taken off."""
+    name = f"overlap_{channel.name}"
+    found = require(runner.run(name, overlap_deck(config, channel)).text, ["ig0", "ig1"], name)
+    slope = channel.sign * 0.1 / 1e-9
+    _, gradient = table.evaluate(np.array([[0.5, 0.0, 0.55], [0.55, 0.0, 0.5]]))
+    gate = table.quantity("qg")
+    drain = found["ig0"] / slope - gradient[0, gate, 2]
+    source = found["ig1"] / slope - gradient[1, gate, 0]
+    if not (drain > 0 and source > 0):
+        raise TableError(f"{channel.name}: overlap capacitance {drain:.3g} F (drain), {source:.3g} F (source) is not positive")
+    return drain, source
 
 
 def playback_points(config, count=80):
@@ -245,12 +286,19 @@ def build(config, shorts, runner=None, out=Path("build/tables"), folder=Path("bu
     def junction_tables(channel):
         return build_junctions(config, channel, [junction for junction in junctions if junction.channel == channel], runner, out)
 
+    def overlaps(channel):
+        # the builder's own channel table, not through the loader, which serves the solver and the playback check
+        found = overlap(config, channel, Table.load(out / f"{channel.name}.npz"), runner)
+        (out / f"{channel.name}.overlap.json").write_text(json.dumps({"cgd": found[0], "cgs": found[1]}) + "\n")
+        return found
+
     with ThreadPoolExecutor(runner.workers) as pool:
+        overlap_report = dict(zip((channel.name for channel in channels), pool.map(overlaps, channels)))
         channel_report = dict(zip((channel.name for channel in channels), pool.map(check, channels)))
         junction_report = {}
         for part in pool.map(junction_tables, channels):
             junction_report |= part
-    return channel_report, junction_report
+    return channel_report, junction_report, overlap_report
 
 
 def failures(channel_report, junction_report):
@@ -263,7 +311,7 @@ def failures(channel_report, junction_report):
 
 def junction_deck(config, channel, geometries, side):
     """Junctions of one channel geometry on a fine sweep: each device's drain (or source) on its own sense
-    source, gate and the other terminal at the body, less a device with no junction area."""
+    source, gate and the other terminal at the body. The first device has no junction area."""
     terminal = knots(config)[0]
     sign = channel.sign
     lines = header(config, f"junction tables of {channel.name}, {side} side") + ["vj j 0 0", "vb b 0 0"]
@@ -281,11 +329,16 @@ def junction_deck(config, channel, geometries, side):
 
 
 def _junction_sweep(config, channel, geometries, side, runner):
+    """(voltage, current, charge) of each geometry's junction on the fine sweep. The current is the difference to
+    the device with no junction area, whose current the channel table holds already; the charge is the whole
+    junction's, as BSIM4 reports no junction charge among the terminal charges of the channel table. The
+    geometry (0, 0) stands for the junction along the gate edge alone, with no current of its own."""
     terminal = knots(config)[0]
     fine = int(round((terminal[-1] - terminal[0]) / SWEEP)) + 1
+    swept = [geometry for geometry in geometries if geometry != (0.0, 0.0)]
     name = f"junction_{channel.name}_{side}"
     run = Runner(folder=runner.folder / name, cache=None, workers=1, timeout=runner.timeout)
-    run.run(name, junction_deck(config, channel, geometries, side))
+    run.run(name, junction_deck(config, channel, swept, side))
     path = run.folder / "worker0" / "junctions.raw"
     raw = RawRead(path, dialect="ngspice", verbose=False)
     names = {trace.lower(): trace for trace in raw.get_trace_names()}
@@ -302,17 +355,19 @@ def _junction_sweep(config, channel, geometries, side, runner):
     voltage = terminal[0] + np.arange(fine) * SWEEP
     zero = int(round(-terminal[0] / SWEEP))
     reference_current = trace("i(vt0)")
-    reference_capacitance = trace(f"@m.x0.m{channel.model}[{capacitance}]")
-    found = []
-    for index in range(1, len(geometries) + 1):
-        current = trace(f"i(vt{index})") - reference_current
-        capacity = trace(f"@m.x{index}.m{channel.model}[{capacitance}]") - reference_capacitance
+
+    def charge(index):
         # charge from zero bias, the integral of the junction capacitance over the terminal voltage, which is
         # -u for a pfet; currents and charges are those of the terminal, as in the channel tables
-        charge = np.concatenate(([0.0], np.cumsum((capacity[1:] + capacity[:-1]) / 2 * SWEEP)))
-        found.append((voltage, current, channel.sign * (charge - charge[zero])))
+        capacity = trace(f"@m.x{index}.m{channel.model}[{capacitance}]")
+        total = np.concatenate(([0.0], np.cumsum((capacity[1:] + capacity[:-1]) / 2 * SWEEP)))
+        return channel.sign * (total - total[zero])
+
+    found = {(0.0, 0.0): (voltage, np.zeros(fine), charge(0))}
+    for index, geometry in enumerate(swept, start=1):
+        found[geometry] = (voltage, trace(f"i(vt{index})") - reference_current, charge(index))
     path.unlink()
-    return found
+    return [found[geometry] for geometry in geometries]
 
 
 def build_junctions(config, channel, junctions, runner, out):
@@ -337,6 +392,30 @@ def build_junctions(config, channel, junctions, runner, out):
         report[junction.name] = (float(np.max(np.abs(current_at - fresh[1][middles])) / scale_current * 100),
                                  float(np.max(np.abs(charge_at - fresh[2][middles])) / scale_charge * 100))
     return report
+
+
+def load_overlap(channel, out=Path("build/tables")):
+    """(gate-drain, gate-source) overlap capacitance of a device in F."""
+    path = Path(out) / f"{channel.name}.overlap.json"
+    if not path.is_file():
+        raise TableError(f"no overlap capacitance {path}; run efset tables")
+    try:
+        found = json.loads(path.read_text())
+        return float(found["cgd"]), float(found["cgs"])
+    except (ValueError, KeyError, TypeError):
+        raise TableError(f"{path}: not an overlap capacitance file") from None
+
+
+def load_junction(junction, out=Path("build/tables")):
+    """(knots, [current, charge]) of a junction table."""
+    path = Path(out) / f"{junction.name}.npz"
+    if not path.is_file():
+        raise TableError(f"no junction table {path}; run efset tables")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            return np.array(data["knots"]), np.stack([data["current"], data["charge"]])
+    except (ValueError, KeyError, OSError):
+        raise TableError(f"{path}: not a junction table") from None
 
 
 def load(channel, out=Path("build/tables")):

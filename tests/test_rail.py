@@ -68,15 +68,6 @@ def test_playback_takes_the_worst_piece():
     assert found["low"] == -0.02 and found["high"] == 1.81
 
 
-def test_proposed_playback_without_its_window_fails():
-    text = ("lo_c0_0 = 0\nhi_c0_0 = 1.8\nlo_c0_1 = 0\nhi_c0_1 = 1.8\ndq_c0 = 25\nqe_c0 = 1.8\nrv_c0 = 0\nqp_c0 = 5\n"
-            "wmin_c0 = 0.2\nwopen_c0 = 1.0\n")
-    with pytest.raises(SpiceError, match="window"):
-        models.read_playback(text, [("proposed", Copy())], "rail_test", fit=True)
-    # the rail playback measures no window
-    assert models.read_playback(text, [("proposed", Copy())], "rail_test")[0]["low"] == 0
-
-
 def test_proposed_playback_without_its_reverse_timer_fails():
     text = "lo_c0_0 = 0\nhi_c0_0 = 1.8\nlo_c0_1 = 0\nhi_c0_1 = 1.8\ndq_c0 = 25\nqe_c0 = 1.8\n"
     with pytest.raises(SpiceError, match="rv_c0"):

@@ -1,0 +1,105 @@
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, inject, models, reference, search, solver
+from .inject import seconds
+from .spice.runner import Runner, require
+
+FC = 1e-15
+
+
+def ngspice_deck(config, cell, copies, charge_fc, qsats, shape):
+    """The proposed model at one charge on every copy, as the bisection decks strike them; the delivered charge and
+    the lowest and highest voltage of each struck piece are printed."""
+    lines = bench.header(config, f"benchmark strikes of {cell.name} at {charge_fc:g} fC")
+    for copy in copies:
+        lines += copy.lines + reference.proposed_lines(copy, shape, f"{charge_fc:g}f", qsats[copy.prefix])
+    stop = max(copy.t0 for copy in copies) + config.pulse["observe_ns"] * 1e-9 + reference.TAIL
+    control = [".control", f"tran 1p {seconds(stop)} 0 1p"]
+    for copy in copies:
+        end = seconds(copy.t0 + config.pulse["observe_ns"] * 1e-9)
+        control += [f"meas tran dq_{copy.prefix} find v({copy.prefix}__dq) at={end}",
+                    f"meas tran lo_{copy.prefix} min v({copy.piece}) from={seconds(copy.t0)} to={end}",
+                    f"meas tran hi_{copy.prefix} max v({copy.piece}) from={seconds(copy.t0)} to={end}"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def run(config, short, charge_fc=None, folder=Path("build"), results=Path("results"), work=Path("build/runs/benchmark")):
+    """The same batch of strikes, every node-state of a cell at the playback charge with the proposed model and the
+    Q_sat of results/, in the own solver and in ngspice, each on one core with its load and set-up included.
+    Returns the wall times and the largest differences in delivered charge (fC) and in the struck piece's
+    extremes (V)."""
+    from . import strike
+
+    charge_fc = charge_fc or config.pulse["playback_fc"]
+    cell = config.cell(short)
+    node_states = config.node_states(short)
+    table = models.read_results(Path(results) / f"{short}.qcrit.csv")
+    qsats = [models.stored_qsat(table[node.key]) for node in node_states]
+    shape = inject.Shape.from_config(config.pulse)
+
+    started = time.perf_counter()
+    found = search.batch(config, short, node_states, folder, snapshot=False)
+    strikes = search.strikes(found, "proposed", [search.coulombs(charge_fc)] * len(node_states), qsats)
+    stop = max(copy.t0 for copy in found.copies) + config.pulse["observe_ns"] * 1e-9
+    run = found.solver.run(found.circuits, strikes, stop, [[copy.piece] for copy in found.copies], found.shape)
+    solver_wall = time.perf_counter() - started
+
+    started = time.perf_counter()
+    copies = strike.copies(config, short, node_states, folder / "extracted")
+    by_prefix = {copy.prefix: qsat for copy, qsat in zip(copies, qsats)}
+    runner = Runner(folder=work, cache=None, workers=1)
+    size = models.CHUNK[cell.sequential]
+    spice = {}
+    for number, part in enumerate(models.chunks(copies, size)):
+        name = f"benchmark_{short}_{number}"
+        text = runner.run(name, ngspice_deck(config, cell, part, charge_fc, by_prefix, shape)).text
+        spice |= require(text, [f"{kind}_{copy.prefix}" for copy in part for kind in ("dq", "lo", "hi")], name)
+    ngspice_wall = time.perf_counter() - started
+
+    charge = extreme = 0.0
+    for row, copy in enumerate(copies):
+        inside = run.time >= copy.t0
+        wave = run.volts[row, 0][inside]
+        charge = max(charge, abs(run.delivered[row, -1] - spice[f"dq_{copy.prefix}"]))
+        extreme = max(extreme, abs(wave.min() - spice[f"lo_{copy.prefix}"]), abs(wave.max() - spice[f"hi_{copy.prefix}"]))
+    return dict(samples=len(copies), solver_s=solver_wall, ngspice_s=ngspice_wall, ratio=ngspice_wall / solver_wall,
+                steps=run.steps, charge_fc=charge, extreme_v=extreme)
+
+
+def crossover(config, shorts, folder=Path("build"), repeats=200):
+    """Time per solve of the pivoting dense elimination and of the fixed-order elimination over the filled pattern,
+    on the Jacobian pattern of each cell's testbench (diagonally dominant values, as the charge terms make them in
+    a transient step): {cell: (unknowns, dense s, pattern s)}."""
+    found = {}
+    random = np.random.default_rng(11)
+    for short in shorts:
+        batch = search.batch(config, short, config.node_states(short)[:1], folder, snapshot=False)
+        circuit = batch.circuits[0]
+        size = circuit.unknowns + 1
+        matrix = np.zeros((size, size))
+        edges = []
+        pairs = [(a, b) for a, b, _ in circuit.resistors + circuit.capacitors]
+        pairs += [(a, b) for device in circuit.devices for a in device.terminals for b in device.terminals]
+        for a, b in pairs:
+            if a < size - 1 and b < size - 1 and a != b:
+                matrix[a, b] -= random.uniform(0, 1e-4)
+                edges.append((a, b))
+        matrix[np.arange(size), np.arange(size)] = np.abs(matrix).sum(axis=1) + 1e-3
+        rhs = random.normal(size=size)
+        order, starts, reached = solver.elimination(size, edges)
+        times = []
+        for solve in (lambda m, r: solver._lu_solve(m, r, size),
+                      lambda m, r: solver._pattern_solve(m, r, order, starts, reached, starts, reached)):
+            work, vector = matrix.copy(), rhs.copy()
+            solve(work, vector)
+            began = time.perf_counter()
+            for _ in range(repeats):
+                work[:] = matrix
+                vector[:] = rhs
+                solve(work, vector)
+            times.append((time.perf_counter() - began) / repeats)
+        found[short] = (size, times[0], times[1])
+    return found

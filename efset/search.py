@@ -1,0 +1,165 @@
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import circuit, inject, solver, strike
+from .netlist import parse_subckt
+
+FC = 1e-15
+# a state's snapshot is taken this long before its strike
+LEAD = 5e-12
+
+
+def coulombs(fc):
+    """The solver's one reader of charges: every charge of cells.toml and of the command line is in fC."""
+    return float(fc) * FC
+
+
+@dataclass
+class Batch:
+    """The node-states of one cell as solver samples: one testbench copy each, all with the same prefix so that
+    they share one topology, the solver with the tables they need, and per input state the samples of that
+    state and the snapshot of the batch just before their strike."""
+    copies: list
+    circuits: list
+    solver: object
+    shape: object
+    groups: list = field(default_factory=list)
+
+
+def batch(config, short, node_states, folder=Path("build"), fanout=4, snapshot=True):
+    cell = config.cell(short)
+    text, nodes = strike.extracted(cell, folder / "extracted")
+    subckt = parse_subckt(text, cell.name)
+    copies = [strike.build_copy(config, cell, subckt, nodes, node, 0, fanout) for node in node_states]
+    head = f"vdd vdd 0 {config.vdd:g}"
+    circuits = [circuit.read("\n".join([head, *copy.lines]), config.kit.spice, f"{short} {copy.node.key}") for copy in copies]
+    shape = solver.Shape.of(inject.Shape.from_config(config.pulse))
+    found = Batch(copies, circuits, solver.for_circuits(circuits, config.vdd, folder / "tables"), shape)
+    if snapshot:
+        found.groups = snapshots(found)
+    return found
+
+
+def strikes(batch, kind, charges, qsats=None, samples=None):
+    """One Strike per copy of samples (all by default) at the given charges (C)."""
+    samples = range(len(batch.copies)) if samples is None else samples
+    found = []
+    for number, charge in zip(samples, charges):
+        copy = batch.copies[number]
+        qsat = None if qsats is None else qsats[number]
+        found.append(solver.Strike(kind, copy.piece, copy.body, copy.polarity, charge, copy.t0, qsat,
+                                   list(copy.senses), [copy.struck_sense, *copy.restoring]))
+    return found
+
+
+def snapshots(batch):
+    """For each input state, its samples and the state of the whole batch just before their strike. Copies of
+    one state share their inputs and so their waveforms up to the strike (the sense sources change nothing),
+    so one copy of each state is simulated and its state handed to the others."""
+    groups = {}
+    for number, copy in enumerate(batch.copies):
+        groups.setdefault(copy.node.state, []).append(number)
+    found = []
+    for members in groups.values():
+        first = members[0]
+        lead = batch.copies[first].t0 - LEAD
+        run = batch.solver.run([batch.circuits[first]], [None], lead + 1e-15, [[batch.copies[first].piece]], batch.shape,
+                               snapshot=lead)
+        if run.snapshot is None:
+            raise solver.SolverError(f"no snapshot was taken at {lead:.6g} s")
+        found.append((members, run.snapshot.take([0] * len(members))))
+    return found
+
+
+def _run(batch, members, start, kind, charges, stop, qsats=None):
+    circuits = [batch.circuits[number] for number in members]
+    probes = [[batch.copies[number].piece] for number in members]
+    return batch.solver.run(circuits, strikes(batch, kind, charges, qsats, members), stop, probes, batch.shape, start=start)
+
+
+def qsat(config, batch):
+    """Q_sat per copy in C, or None where the struck piece does not reach its rail at the largest charge: the
+    prompt charge at which the piece first comes within the rail margin, by bisection on the prompt alone. Only
+    the copies whose bracket is still open are run again."""
+    pulse = config.pulse
+    qmax, resolution = coulombs(pulse["qmax_fc"]), coulombs(pulse["qsat_resolution_fc"])
+    margin, width = batch.shape.margin, batch.shape.width
+    found = [None] * len(batch.copies)
+    for members, start in batch.groups:
+        copies = [batch.copies[number] for number in members]
+
+        def reached(active, charges):
+            chosen = [members[k] for k in active]
+            stop = max(copies[k].t0 for k in active) + width + 60e-12
+            run = _run(batch, chosen, start.take(active), "prompt", charges, stop)
+            met = []
+            for row, k in enumerate(active):
+                copy = copies[k]
+                inside = (run.time >= copy.t0) & (run.time <= copy.t0 + width + 60e-12)
+                wave = run.volts[row, 0][inside]
+                met.append(wave.min() <= margin if copy.polarity == "n" else wave.max() >= config.vdd - margin)
+            return np.array(met)
+
+        starts = []
+        for copy in copies:
+            swing = abs(copy.node.volts - (0 if copy.polarity == "n" else config.vdd))
+            starts.append(max(resolution * 4, copy.capacitance * swing))
+        low, high = np.zeros(len(copies)), 2 * np.array(starts)
+        met = np.zeros(len(copies), dtype=bool)
+        open_ = np.ones(len(copies), dtype=bool)
+        # widen: double the upper end of every copy not yet met, up to the largest charge
+        for _ in range(max(1, math.ceil(math.log2(qmax / min(high))) + 1)):
+            active = np.nonzero(open_)[0]
+            if not active.size:
+                break
+            met[active] = reached(active, high[active])
+            grow = ~met & (high < qmax)
+            low = np.where(grow, high, low)
+            high = np.where(grow, np.minimum(2 * high, qmax), high)
+            open_ = grow
+        never = ~met
+        # halve: only the brackets still wider than the resolution
+        for _ in range(max(1, math.ceil(math.log2(qmax / resolution)))):
+            active = np.nonzero((high - low > resolution) & ~never)[0]
+            if not active.size:
+                break
+            middle = (low[active] + high[active]) / 2
+            now = reached(active, middle)
+            high[active] = np.where(now, middle, high[active])
+            low[active] = np.where(now, low[active], middle)
+        for k, number in enumerate(members):
+            found[number] = None if never[k] else float(high[k])
+    return found
+
+
+def fit(config, batch, qsats):
+    """Black's constant hold of each copy from the proposed model at the playback charge: (hold charge in C,
+    window length in s from the strike), as the proposed hold delivered and closed."""
+    charge = coulombs(config.pulse["playback_fc"])
+    observe = config.pulse["observe_ns"] * 1e-9
+    shape = batch.shape
+    found = [None] * len(batch.copies)
+    for members, start in batch.groups:
+        copies = [batch.copies[number] for number in members]
+        stop = max(copy.t0 for copy in copies) + observe
+        run = _run(batch, members, start, "proposed", [charge] * len(members), stop, qsats)
+        for row, (number, copy) in enumerate(zip(members, copies)):
+            time, delivered, amplitude = run.time, run.delivered[row], run.amplitude[row]
+            opened = copy.t0 + shape.width + 0.02e-12
+            prompt = float(np.interp(opened, time, delivered))
+            total = float(np.interp(copy.t0 + observe, time, delivered))
+            remaining = np.maximum(charge - delivered * FC, 0.0)
+            window = np.minimum(1.0, remaining / (shape.hold_fall * np.abs(amplitude) + 1e-30))
+            closing = np.nonzero((time > opened) & (window < 0.999))[0]
+            if total - prompt < 1e-6:
+                closed = copy.t0 + shape.width
+            elif len(closing):
+                k = closing[0]
+                closed = float(np.interp(0.999, [window[k], window[k - 1]], [time[k], time[k - 1]]))
+            else:
+                closed = copy.t0 + observe
+            found[number] = (max(total - prompt, 0.0) * FC, closed - copy.t0)
+    return found

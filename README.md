@@ -14,8 +14,8 @@ Both commands set up everything they need (a virtual environment in `.venv` with
 
 | command | does |
 |---|---|
-| `make run` | extracts the six cells, builds the device tables with their ngspice playback check, then finds Q_sat and the critical charge of every struck node and state of the six cells by ngspice bisection, writes `results/CELL.qcrit.csv`, and writes the pulse models |
-| `make test` | extracts the cells, builds the device tables, writes the pulse models of nand3_1, inv_8, a211oi_2 and mux2_1 from the committed results, bisects a named sample of node-states afresh in ngspice against those results, then runs the unit tests (`pytest`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
+| `make run` | extracts the six cells, builds the device tables with their ngspice playback check, finds Q_sat and the critical charge of every struck node and state of the six cells by ngspice bisection and writes `results/CELL.qcrit.csv`, writes the pulse models with the own solver's Q_sat, runs the FO4 proof of the solver (`results/fo4.csv`) and measures the solver's speed against ngspice |
+| `make test` | extracts the cells, builds the device tables, writes the pulse models of the six cells with the solver's Q_sat, bisects a named sample of node-states afresh in ngspice against the committed results, runs the FO4 proof, then the unit tests (`pytest`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. It prints `signoff/pending` and
 fails when that list holds an accuracy gate.
@@ -28,7 +28,7 @@ fails when that list holds an accuracy gate.
 | Magic 8.3 | extraction of the cells from the kit `.mag` |
 | netgen | LVS of the devices-only extraction against the kit SPICE |
 | `signoff` | the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on `signoff/pending` |
-| Python 3.11 | numpy, spicelib, matplotlib and pytest from the package registry (spicelib reads ngspice's raw files, matplotlib draws the strike figures); scipy is added with the pulse-width fit, the first part that imports it |
+| Python 3.11 | numpy, numba, spicelib, matplotlib and pytest from the package registry (numba compiles the solver's kernels, spicelib reads ngspice's raw files, matplotlib draws the strike figures); scipy is added with the pulse-width fit, the first part that imports it |
 
 The process kit is sky130A under `$PDK_ROOT`. The flow's `make lvs` is not used, because it fails on
 this kit's cell netlists; Magic and netgen are run directly.
@@ -58,6 +58,8 @@ operating points, so a change of the rule shows as a diff there.
 | `build/extracted/CELL.spice`, `CELL.lvs.spice`, `CELL.lvs.log`, `CELL.nodes.json` | RC netlist with joined rails, devices-only netlist, netgen report, node map |
 | `build/tables/DEVICE.npz` | channel tables (drain and source current, gate, drain, source and body charge) per model, W and L, and junction tables (current and charge) per terminal geometry |
 | `build/qsat/CELL.json` | Q_sat per node and state, in fC |
+| `build/models/CELL/qsat.csv` | Q_sat per node and state from the own solver, which the pulse models use, beside the ngspice bisection's |
+| `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors |
 | `build/models/CELL/NODE_STATE.spice` | pulse models `efset_CELL_NODE_STATE` with Messenger and Black beside them, and a drop-in cell for each (`efset_CELL_NODE_STATE_cell`, `..._messenger_cell`, `..._black_cell`) |
 | `results/CELL.qcrit.csv` | Q_sat, critical charge and its bracket, the second definition (restoring charge of the struck net up to the flip), the collected charge up to the flip, the crossing time and the delivered charge per node and state, with the command and commit that made it |
 | `build/signoff/efset_hd/` | the sign-off report |
@@ -76,5 +78,24 @@ and a sense source on the output port, so one instance line of a kit cell is cha
 
     x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
     x1 a b c 0 0 vdd vdd y efset_nand3_1_Y_A0B1C1_cell qcoll=25 tstrike=100p
+
+## Solver
+
+The own transient solver (`efset/solver.py`) reads the same testbench lines that ngspice runs
+(`efset/circuit.py`), folds the zero-volt sense sources into shorts, and replaces each transistor by its
+device tables: the channel table (BSIM4's currents and terminal charges), the junction tables of its drain
+and source (a terminal with no area keeps the junction along the gate edge) and its gate-drain and
+gate-source overlap capacitance, which BSIM4 reports apart from its terminal charges and which `efset tables`
+measures once per device size from a ramp in ngspice. Integration is trapezoidal on charges with a
+backward-Euler step after each breakpoint, the step is at most 1 ps as in the ngspice decks and follows a
+charge-based truncation error, and Newton iterations keep the pieces of the rail gate and of the hold fixed
+until the converged values confirm them. The three injection models are built in. The samples of a batch
+share their time steps; each latch and flip-flop state is simulated once up to its strike and the other runs
+start from that snapshot.
+
+`efset fo4` compares the solver's FO4 delays and slews with ngspice on the same testbench (each within 5% or
+2 ps) and with the kit's tt Liberty (median at most 10% over the written arcs); the arcs left out of what is
+written are listed in the `[fo4]` table of `cells.toml` and in `signoff/pending`. `efset benchmark` runs the
+same batch of strikes in the solver and in ngspice on one core each and prints the ratio.
 
 Charges are in fC in every file. Work that is not built yet is listed with its reason in `signoff/pending`.
