@@ -34,7 +34,7 @@ Findings of the design review
      - blocker
      - A solver in plain numpy would take 12 to 24 min on two cores for all node-states.
      - Device evaluation, assembly and the Newton loop are compiled with numba (efset/solver.py), a device whose voltages moved less than 0.1 uV keeps its last table values, the bisection starts from a bracket set by node capacitance, and the runs of a latch or flip-flop state start from one snapshot taken just before the strike.
-     - ``efset benchmark nand3_1 inv_8`` runs the same strikes in the solver and in ngspice on one core each: 3.84 times faster on the 12 node-states of nand3_1 and 3.76 times on inv_8, with the same delivered charge to 0.015 fC and the same extremes of the struck piece to 9 mV. ``efset fo4`` found the solver 3.62 times faster than ngspice on the 36 FO4 arcs.
+     - ``efset benchmark nand3_1 inv_8`` at commit e40bce4 runs the same strikes in the solver and in ngspice on one core each, model and table loads included: 4.60 times faster on the 12 node-states of nand3_1 (10.1 s against 46.6 s) and 4.19 times on the 2 of inv_8, with the same delivered charge to 0.015 fC and the same extremes of the struck piece to 9 mV. ``efset fo4`` at the same commit found the solver 3.31 times faster than ngspice on the 36 FO4 arcs.
    * - R5
      - blocker
      - The budget left out several passes, and proving all node-states in ngspice costs 64 to 121 CPU-minutes.
@@ -130,7 +130,7 @@ Findings made while building
      - The Newton iterations keep the piece of the gate (closed, linear, open) and of the hold (none, the sensed sum, the cut to the remaining charge) that the first iterate gives, and iterate again with the pieces that the converged values call for; a piece that swings between its two outer ones is taken as the middle one. A linear predictor starts each step.
      - tests/test_solver.py compares a strike on nand3_1 a_109_47 at 25 fC with ngspice (struck piece and output within 10 mV, delivered charge within 1%), and ``efset fo4`` and ``efset benchmark`` run every arc and every node-state of the combinational cells.
    * - F10
-     - The plan put the crossover between dense and sparse solves near 150 unknowns. On the Jacobian patterns of the six testbenches the fixed-order elimination over the filled pattern (minimum degree, no pivoting) is faster than the pivoting dense one from the smallest cell on (8.9 against 17.2 us for nand3_1, 33 unknowns; 8.5 against 37 us for inv_8, 74 unknowns), so the crossover lies below every cell.
+     - The plan put the crossover between dense and sparse solves near 150 unknowns. On the Jacobian patterns of the six testbenches the fixed-order elimination over the filled pattern (minimum degree, no pivoting) is faster than the pivoting dense one from the smallest cell on (6.5 against 11.7 us for nand3_1, 33 unknowns; 10.9 against 41.3 us for inv_8, 74 unknowns; ``efset benchmark`` at commit e40bce4), so the crossover lies below every cell.
      - Transient solves eliminate over the pattern; the operating point, where no charge term makes the diagonal dominant, and a pivot under 1e-15 S take the pivoting dense solve. No circuit of the six cells needs scipy's sparse LU.
      - ``efset benchmark`` prints both times for each cell. tests/test_solver.py checks the pattern elimination against the dense one and a vanishing pivot.
 
@@ -189,7 +189,7 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - The second definition (second_fc) integrates the drain and source currents of every device on the struck net, the struck one included and the load pins left out, up to the flip, and the collected charge (collected_fc) stands beside it. tests/test_figures.py checks that a_109_47 of nand3_1 (A=1 B=1 C=0) gives a second definition within a factor of two of the bisection figure, that the mux2_1 mirror nodes a_218_47 (A0=0 A1=1 S=0) and a_439_47 (A0=1 A1=0 S=1) agree within 0.3 fC, and both columns against the waveforms of a drop-in playback. The off device of the struck type is struck where there is one (nodemap.strike_site), which tests/test_extract.py checks on a_109_47, where the C nfet is struck.
    * - C7
      - Built
-     - ``efset fo4`` compares every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver with ngspice on the same extracted netlist and FO4 testbench (worst 0.59% on delay and 1.52% on slew) and with the kit's tt Liberty at the measured input slew and four times the load pin's capacitance. Measured against the kit, 27 of the 36 arcs miss 10% on delay or slew (ngspice misses them alike; the nand3_1 slews are 17% to 29% slower than the kit's). They are left out of what is written by the [fo4] table of cells.toml and listed in signoff/pending with their errors; over the nine written arcs the medians are 5.15% (delay) and 7.59% (slew). The 10% bound is kept for every class of arcs.
+     - ``efset fo4`` compares every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver with ngspice on the same extracted netlist and FO4 testbench (worst 0.59% on delay and 1.52% on slew, ``efset fo4`` at commit e40bce4) and with the kit's tt Liberty at the measured input slew and four times the load pin's capacitance. Measured against the kit, 27 of the 36 arcs miss 10% on delay or slew (ngspice misses them alike; the nand3_1 slews are 17% to 29% slower than the kit's). They are left out of what is written by the [fo4] table of cells.toml and listed in signoff/pending with their errors; over the nine written arcs the medians are 5.15% (delay) and 7.59% (slew). The 10% bound is kept for every class of arcs.
    * - C8
      - Not built
      - Critical charge at one, two and four loads (efset:load).

@@ -22,6 +22,7 @@ DQ_TOL = 1e-5
 GMIN = 1e-12
 # unknowns above which the transient solves eliminate over the filled pattern in a fixed order; efset benchmark
 # found that elimination faster than the pivoting dense one on every cell, from nand3_1's 33 unknowns up
+# (6.5 against 11.7 us a solve at commit e40bce4)
 CROSSOVER = 0
 # a device whose voltages moved less than this since its last table lookup keeps the values found there
 BYPASS = 1e-7
