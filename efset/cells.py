@@ -72,6 +72,8 @@ class Config:
     nodes: list = field(default_factory=list)
     sample: dict = field(default_factory=dict)
     fo4_left_out: dict = field(default_factory=dict)
+    solved: list = field(default_factory=list)
+    proof_left_out: list = field(default_factory=list)
 
     def cell(self, short):
         if short not in self.cells:
@@ -114,8 +116,9 @@ def load(path="cells.toml"):
         nodes = [NodeState(**entry) for entry in data.get("node", [])]
         sample = {short: list(keys) for short, keys in data.get("sample", {}).items()}
         left_out = {short: list(names) for short, names in data.get("fo4", {}).get("left_out", {}).items()}
+        proof = data.get("proof", {})
         config = Config(path, data["library"], float(data["vdd"]), float(data["temp"]), list(data["default"]), pulse, cells,
-                        nodes, sample, left_out)
+                        nodes, sample, left_out, list(proof.get("cells", [])), list(proof.get("left_out", [])))
     except KeyError as error:
         raise ConfigError(f"{path}: missing key {error}") from None
     except ValueError as error:
@@ -126,6 +129,6 @@ def load(path="cells.toml"):
         config.cell(short)
     for node in nodes:
         config.cell(node.cell)
-    for short in [*config.sample, *config.fo4_left_out]:
+    for short in [*config.sample, *config.fo4_left_out, *config.solved]:
         config.cell(short)
     return config

@@ -30,6 +30,45 @@ def run_sample(config, shorts, runner):
     return 0
 
 
+def run_prove(config, shorts, runner, command, sample=False, node=None):
+    from pathlib import Path
+
+    from . import proof
+    lines = []
+    whole = not sample and node is None
+    for short in shorts:
+        chosen = config.node_states(short)
+        if sample:
+            chosen = [state for state in chosen if state.key in config.sample.get(short, [])]
+        if node is not None:
+            chosen = [state for state in chosen if state.key == node]
+        if not chosen:
+            continue
+        found, widths = proof.prove(config, short, chosen, runner, left_out=set(config.proof_left_out))
+        lines += found
+        if whole:
+            proof.write_widths(Path("results") / f"{short}.pw.csv", config, short, chosen, widths, command)
+    path = Path("results/proof.csv") if whole else Path("build/proof/proof.csv")
+    proof.write(path, lines, command)
+    print(f"{'cell':9} {'node-state@fanout':28} {'figure':9} {'charge fC':>9} {'solver':>9} {'ngspice':>9} {'allowed':>8}")
+    for line in lines:
+        show = lambda value: f"{value:9.3f}" if value is not None else f"{'none':>9}"
+        charge = "" if line.charge_fc != line.charge_fc else f"{line.charge_fc:9.3f}"
+        print(f"{line.cell:9} {line.key + '@' + str(line.fanout):28} {line.figure:9} {charge:>9} {show(line.solver)} {show(line.ngspice)}"
+              f" {(line.limit or 0):8.3f}{'' if line.ok else '  MISS'}{'' if line.written else '  (left out)'}")
+    misses = [line for line in lines if line.written and not line.ok]
+    if not lines:
+        print("proof failed: no node-state was proved")
+        return 1
+    if misses:
+        first = misses[0]
+        print(f"proof failed: {len(misses)} figures past their bound, the first {first.cell} {first.key} with {first.fanout} loads,"
+              f" {first.figure} solver {first.solver} against ngspice {first.ngspice}")
+        return 1
+    print(f"proof passed: {len(lines)} figures within their bounds ({path})")
+    return 0
+
+
 def run_tables(config, shorts, runner, started):
     import resource
 
@@ -79,6 +118,10 @@ def main(argv=None):
     sub.add_argument("node", help="node-state key, such as a_109_47_A1B1C0")
     sub.add_argument("--out", required=True)
     sub.add_argument("--charge", type=float, default=None, help="fC (default: the playback charge)")
+    sub = commands.add_parser("prove", help="critical charge and pulse width of the solver against ngspice at one, two and four loads")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--sample", action="store_true", help="the sample of cells.toml only, into build/proof")
+    sub.add_argument("--node", default=None, help="one node-state key only, into build/proof")
     sub = commands.add_parser("benchmark", help="the same strikes in the own solver and in ngspice, one core each, and the solve crossover")
     sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("rail", help="signoff bench: rail playback of the written models at 25 fC")
@@ -129,6 +172,8 @@ def main(argv=None):
     elif args.command == "fo4":
         from . import fo4
         return fo4.main(config, _cells(args.cells, fo4.CELLS), command, reread=args.reread, left_out=config.fo4_left_out)
+    elif args.command == "prove":
+        return run_prove(config, _cells(args.cells, config.solved), runner, command, args.sample, args.node)
     elif args.command == "benchmark":
         from . import benchmark
         shorts = _cells(args.cells, ["nand3_1"])

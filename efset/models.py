@@ -10,6 +10,8 @@ from .netlist import parse_subckt
 from .spice.runner import Runner, SpiceError, values
 
 FC = 1e-15
+# the fan-outs at which the solver finds critical charge
+LOADS = (1, 2, 4)
 # copies per bisection deck: the copies of a deck share its time steps, and a sequential cell's run time grows
 # much faster than their number
 CHUNK = {False: 4, True: 1}
@@ -54,34 +56,41 @@ def search_qcrit(config, short, copies, qsats, runner):
                      copies, CHUNK[cell.sequential])
 
 
-COLUMNS = ["cell", "net", "kind", "stack", "state", "diffusion", "volts", "qsat_fc", "qcrit_fc", "qcrit_low_fc", "flips",
-           "second_fc", "collected_fc", "crossing_ps", "delivered_fc"]
+COLUMNS = ["cell", "net", "kind", "stack", "state", "diffusion", "volts", "engine", "fanout", "qsat_fc", "qcrit_fc",
+           "qcrit_low_fc", "flips", "second_fc", "collected_fc", "crossing_ps", "delivered_fc"]
+ENGINES = ("solver", "ngspice")
 
 
-def write_qcrit(path, config, short, copies, qsats, results, command):
+def write_qcrit(path, config, short, entries, command):
+    """entries: (node, engine, fanout, Q_sat in C or None, critical charge) with the critical charge as the
+    ngspice bisection (reference.Critical) or the solver (search.Critical) gives it."""
     path.parent.mkdir(parents=True, exist_ok=True)
     pulse = config.pulse
-    with path.open("w", newline="") as handle:
+    temporary = path.with_name(f".{path.name}.tmp")
+    with temporary.open("w", newline="") as handle:
         handle.write(f"# critical charge of {config.cell(short).name}, extracted netlist, tt {config.vdd:g} V {config.temp:g} C,"
-                     f" FO4 load, proposed model with a {pulse['prompt_width_ps']:g} ps prompt of {pulse['prompt_rise_ps']:g} ps rise\n")
-        handle.write(f"# written by `{command}` at commit {commit()} from ngspice bisection to {pulse['qcrit_resolution_fc']:g} fC;"
-                     f" qcrit_fc is the upper end, empty where no flip up to {pulse['qmax_fc']:g} fC\n")
+                     f" proposed model with a {pulse['prompt_width_ps']:g} ps prompt of {pulse['prompt_rise_ps']:g} ps rise;"
+                     f" fanout is the number of kit copies on the output\n")
+        handle.write(f"# written by `{command}` at commit {commit()}: the own solver at each fan-out and ngspice at four, both by"
+                     f" bisection to {pulse['qcrit_resolution_fc']:g} fC; qcrit_fc is the upper end, empty where no flip up to"
+                     f" {pulse['qmax_fc']:g} fC\n")
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
-        for copy in copies:
-            node, found, qsat = copy.node, results[copy.prefix], qsats[copy.prefix]
 
-            def fc(value):
-                return "" if value is None or math.isnan(value) else f"{value / FC:.4f}"
+        def fc(value):
+            return "" if value is None or math.isnan(value) else f"{value / FC:.4f}"
 
+        for node, engine, fanout, qsat, found in entries:
+            low = found.lo if engine == "ngspice" else found.low
             writer.writerow([short, node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion, f"{node.volts:g}",
-                             fc(qsat), fc(found.qcrit) if found.flips else "", fc(found.lo), "yes" if found.flips else "no",
-                             fc(found.second), fc(found.collected),
+                             engine, fanout, fc(qsat), fc(found.qcrit) if found.flips else "", fc(low),
+                             "yes" if found.flips else "no", fc(found.second), fc(found.collected),
                              "" if math.isnan(found.crossing) else f"{found.crossing / 1e-12:.2f}", fc(found.delivered)])
+    temporary.replace(path)
 
 
-def read_results(path):
-    """The committed critical-charge table of a cell: {node-state key: row}."""
+def read_results(path, engine="ngspice", fanout=4):
+    """The committed critical-charge table of a cell, the rows of one engine and fan-out: {node-state key: row}."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path} not found; make run writes it")
@@ -91,7 +100,10 @@ def read_results(path):
         raise ValueError(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
     rows = {}
     for row in reader:
-        rows[f"{row['net']}_{cells.state_tag(row['state'])}"] = row
+        if row["engine"] not in ENGINES or not row["fanout"].isdigit():
+            raise ValueError(f"{path}: engine {row['engine']!r} and fan-out {row['fanout']!r} of {row['net']} are not readable")
+        if row["engine"] == engine and int(row["fanout"]) == fanout:
+            rows[f"{row['net']}_{cells.state_tag(row['state'])}"] = row
     return rows
 
 
@@ -195,7 +207,11 @@ def read_playback(text, copies, name, reverse_limit=None):
     return rows
 
 
-def build(config, short, runner=None, folder=Path("build"), results=Path("results"), command="efset qcrit"):
+def build(config, short, runner=None, folder=Path("build"), results=Path("results"), command="efset qcrit", solved=True):
+    """Q_sat and critical charge of every node-state: ngspice bisection with four loads, and for the cells the solver
+    serves, the solver with one, two and four loads."""
+    from . import search
+
     runner = runner or Runner()
     node_states = config.node_states(short)
     if not node_states:
@@ -203,8 +219,20 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
     copies = strike.copies(config, short, node_states, folder / "extracted")
     qsats = search_qsat(config, short, copies, runner)
     found = search_qcrit(config, short, copies, qsats, runner)
-    write_qcrit(results / f"{short}.qcrit.csv", config, short, copies, qsats, found, command)
-    return qsats, found
+    entries = [(copy.node, "ngspice", 4, qsats[copy.prefix], found[copy.prefix]) for copy in copies]
+    if solved and short in config.solved:
+        def one(fanout):
+            batch = search.batch(config, short, node_states, folder, fanout)
+            solver_qsats = search.qsat(config, batch)
+            critical = search.qcrit(config, batch, solver_qsats)
+            return [(node, "solver", fanout, qsat, figure) for node, qsat, figure in zip(node_states, solver_qsats, critical)]
+
+        # the solver's kernels release the interpreter, so the fan-outs run side by side
+        with ThreadPoolExecutor(len(LOADS)) as pool:
+            for found_entries in pool.map(one, LOADS):
+                entries += found_entries
+    write_qcrit(results / f"{short}.qcrit.csv", config, short, entries, command)
+    return entries
 
 
 def write_models(config, short, folder=Path("build"), results=Path("results")):

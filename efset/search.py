@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import circuit, inject, solver, strike
+from .waves import crossing, integral
 from .netlist import parse_subckt
 
 FC = 1e-15
@@ -162,4 +163,117 @@ def fit(config, batch, qsats):
             else:
                 closed = copy.t0 + observe
             found[number] = (max(total - prompt, 0.0) * FC, closed - copy.t0)
+    return found
+
+
+@dataclass
+class Critical:
+    """The critical charge of one copy by the solver, in C and s: the upper and lower end of the bracket, whether the
+    output flipped at the upper end, and there the crossing time after the strike, the restoring and the collected
+    charge up to the crossing and the charge delivered by the end of the window."""
+    qcrit: float
+    low: float
+    flips: bool
+    crossing: float
+    second: float
+    collected: float
+    delivered: float
+
+
+def _strike_runs(config, batch, members, start, charges, qsats):
+    copies = [batch.copies[number] for number in members]
+    stop = max(copy.t0 for copy in copies) + config.pulse["observe_ns"] * 1e-9
+    circuits = [batch.circuits[number] for number in members]
+    probes = [[batch.copies[number].output] for number in members]
+    return batch.solver.run(circuits, strikes(batch, "proposed", charges, qsats, members), stop, probes, batch.shape,
+                            start=start)
+
+
+def flipped(config, copy, time, wave):
+    """Whether the output moved past VDD/2 within the observation window."""
+    inside = (time >= copy.t0) & (time <= copy.t0 + config.pulse["observe_ns"] * 1e-9)
+    half = config.vdd / 2
+    return bool(wave[inside].min() < half) if copy.output_high else bool(wave[inside].max() > half)
+
+
+def qcrit(config, batch, qsats):
+    """Critical charge of every copy with the proposed model, by bisection to the configured resolution, as the
+    ngspice decks find it: the bracket starts from the node capacitance times VDD/2, its lower end is checked, the
+    upper end is doubled up to the largest charge, and the figures at the flip come from a last run at the upper
+    end."""
+    pulse = config.pulse
+    qmax, resolution = coulombs(pulse["qmax_fc"]), coulombs(pulse["qcrit_resolution_fc"])
+    observe = pulse["observe_ns"] * 1e-9
+    found = [None] * len(batch.copies)
+    for members, start in batch.groups:
+        copies = [batch.copies[number] for number in members]
+
+        def flips(active, charges):
+            run = _strike_runs(config, batch, [members[k] for k in active], start.take(active), charges, qsats)
+            return np.array([flipped(config, copies[k], run.time, run.volts[row, 0]) for row, k in enumerate(active)])
+
+        starts = np.array([max(resolution * 4, copy.capacitance * config.vdd / 2) for copy in copies])
+        low, high = starts / 2, starts * 2
+        everyone = np.arange(len(copies))
+        early = flips(everyone, low)
+        high = np.where(early, low, high)
+        low = np.where(early, 0.0, low)
+        met = early.copy()
+        open_ = ~early
+        for _ in range(max(1, math.ceil(math.log2(qmax / min(starts * 2))) + 1)):
+            active = np.nonzero(open_)[0]
+            if not active.size:
+                break
+            met[active] = flips(active, high[active])
+            grow = ~met & (high < qmax)
+            low = np.where(grow, high, low)
+            high = np.where(grow, np.minimum(2 * high, qmax), high)
+            open_ = grow
+        never = ~met
+        for _ in range(max(1, math.ceil(math.log2(qmax / resolution)))):
+            active = np.nonzero((high - low > resolution) & ~never)[0]
+            if not active.size:
+                break
+            middle = (low[active] + high[active]) / 2
+            now = flips(active, middle)
+            high[active] = np.where(now, middle, high[active])
+            low[active] = np.where(now, low[active], middle)
+
+        # the last run at each upper end, for the figures at the flip
+        run = _strike_runs(config, batch, members, start, high, qsats)
+        for row, (number, copy) in enumerate(zip(members, copies)):
+            time, wave = run.time, run.volts[row, 0]
+            flip = flipped(config, copy, time, wave)
+            delivered = float(np.interp(copy.t0 + observe, time, run.delivered[row])) * FC
+            if flip and not never[row]:
+                when = crossing(time, wave, config.vdd / 2, copy.t0, copy.output_high)
+                found[number] = Critical(float(high[row]), float(low[row]), True, when - copy.t0,
+                                         integral(time, run.restoring[row], copy.t0, when),
+                                         integral(time, run.injected[row], copy.t0, when), delivered)
+            else:
+                found[number] = Critical(math.nan, float(low[row]), False, math.nan, math.nan, math.nan, delivered)
+    return found
+
+
+def widths(config, batch, qsats, charges):
+    """Pulse width of every copy at each of its charges (C): the time between the two VDD/2 crossings of the
+    output, or None where the output does not return within the window (a stored state flipped) or never
+    crossed. charges is a list per copy of equal length."""
+    observe = config.pulse["observe_ns"] * 1e-9
+    half = config.vdd / 2
+    count = len(charges[0])
+    found = [[None] * count for _ in batch.copies]
+    for members, start in batch.groups:
+        for step in range(count):
+            run = _strike_runs(config, batch, members, start, [charges[number][step] for number in members], qsats)
+            for row, number in enumerate(members):
+                copy = batch.copies[number]
+                time, wave = run.time, run.volts[row, 0]
+                first = crossing(time, wave, half, copy.t0, copy.output_high)
+                if first is None:
+                    continue
+                back = crossing(time, wave, half, first, not copy.output_high)
+                if back is None or back > copy.t0 + observe:
+                    continue
+                found[number][step] = back - first
     return found

@@ -70,12 +70,6 @@ def extracted(cell, folder="build/extracted"):
     return netlist.read_text(), nodemap.load(folder / f"{cell.name}.nodes.json")
 
 
-def strike_time(config, cell, node):
-    """Input source values of a node-state (without names) and its strike time in s."""
-    _, strike = bench.sources("c", cell, node.inputs(), config.vdd, node.stored)
-    return (strike if strike is not None else config.pulse["strike_ns"]) * NS
-
-
 def build_copy(config, cell, subckt, nodes, node, index, fanout=4):
     prefix = f"c{index}"
     sensed = sensing(nodes, node, lambda tag: (f"V{prefix}_{tag}", f"{prefix}__{tag}"), lambda piece: bench.node(prefix, piece))
@@ -101,8 +95,8 @@ def build_copy(config, cell, subckt, nodes, node, index, fanout=4):
                 (site.device, site.terminal, site.piece))
 
 
-def copies(config, short, selected, folder="build/extracted"):
+def copies(config, short, selected, folder="build/extracted", fanout=4):
     cell = config.cell(short)
     text, nodes = extracted(cell, folder)
     subckt = parse_subckt(text, cell.name)
-    return [build_copy(config, cell, subckt, nodes, node, index) for index, node in enumerate(selected)]
+    return [build_copy(config, cell, subckt, nodes, node, index, fanout) for index, node in enumerate(selected)]
