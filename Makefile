@@ -14,23 +14,28 @@ $(BIN)/efset: pyproject.toml
 	touch $@
 
 # main job: extraction of the six cells, device tables with their playback check, Q_sat and critical charge by
-# ngspice bisection, the pulse models, the FO4 proof and the speed of the solver against ngspice
+# ngspice bisection and by the solver, the pulse models, the proof of every node-state, the FO4 proof and the
+# speed of the solver against ngspice
 run: $(BIN)/efset
 	$(BIN)/efset extract
 	$(BIN)/efset tables
 	$(BIN)/efset qcrit $(ALL)
 	$(BIN)/efset models $(ALL)
-	$(BIN)/efset fo4
+	$(BIN)/efset prove
+	$(BIN)/efset report
+	$(BIN)/efset --workers 1 fo4
 	$(BIN)/efset benchmark nand3_1 inv_8
 
 # what the tests and the sign-off read: extraction, device tables, the pulse models with the solver's Q_sat, a
-# named sample bisected afresh in ngspice against the committed results, and the FO4 proof of the solver
+# named sample bisected afresh in ngspice against the committed results, the FO4 proof of the solver, and the
+# proof of its critical charge and pulse widths on that sample at one, two and four loads
 build: $(BIN)/efset
 	$(BIN)/efset extract
 	$(BIN)/efset tables
 	$(BIN)/efset models $(CELLS)
 	$(BIN)/efset sample $(CELLS)
 	$(BIN)/efset fo4
+	$(BIN)/efset prove --sample
 
 unit: $(BIN)/efset
 	$(BIN)/pytest -q

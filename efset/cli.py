@@ -2,7 +2,8 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
+from multiprocessing import get_context
 
 from . import cells, extract, models, nodes, rail
 from .spice.runner import Runner
@@ -124,6 +125,9 @@ def main(argv=None):
     sub.add_argument("--node", default=None, help="one node-state key only, into build/proof")
     sub = commands.add_parser("benchmark", help="the same strikes in the own solver and in ngspice, one core each, and the solve crossover")
     sub.add_argument("cells", nargs="*")
+    sub = commands.add_parser("report", help="plots of pulse width against Qcoll and of critical charge against load")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--out", default="build/report")
     sub = commands.add_parser("rail", help="signoff bench: rail playback of the written models at 25 fC")
     sub.add_argument("cell")
     sub.add_argument("--header", default=None)
@@ -146,12 +150,13 @@ def main(argv=None):
     elif args.command in ("qcrit", "models"):
         shorts = _cells(args.cells, config.sample)
         if args.command == "qcrit":
-            work, extra, threads = models.build, {"runner": runner, "command": command}, len(shorts)
+            # the cells share the runner's workers
+            pool, work, extra = ThreadPoolExecutor(len(shorts)), models.build, {"runner": runner, "command": command}
         else:
-            # the solver's kernels release the interpreter, so the cells run side by side, one a worker
-            work, extra, threads = models.write_models, {}, min(len(shorts), runner.workers)
-        # the cells share the runner's workers
-        with ThreadPoolExecutor(threads) as pool:
+            # one process a cell: the solver's step loop is Python between its compiled kernels
+            pool = ProcessPoolExecutor(min(len(shorts), runner.workers), mp_context=get_context("spawn"))
+            work, extra = models.write_models, {}
+        with pool:
             futures = {pool.submit(work, config, short, **extra): short for short in shorts}
             for future in as_completed(futures):
                 future.result()
@@ -171,7 +176,8 @@ def main(argv=None):
         plot.strike_figure(config, args.cell, args.node, args.out, args.charge, stamp=f"{command} at commit {models.commit()}")
     elif args.command == "fo4":
         from . import fo4
-        return fo4.main(config, _cells(args.cells, fo4.CELLS), command, reread=args.reread, left_out=config.fo4_left_out)
+        return fo4.main(config, _cells(args.cells, fo4.CELLS), command, reread=args.reread, left_out=config.fo4_left_out,
+                        workers=runner.workers)
     elif args.command == "prove":
         return run_prove(config, _cells(args.cells, config.solved), runner, command, args.sample, args.node)
     elif args.command == "benchmark":
@@ -185,6 +191,14 @@ def main(argv=None):
         print(f"{'cell':10} {'unknowns':>8} {'dense us':>9} {'pattern us':>11}")
         for short, (size, dense, pattern) in benchmark.crossover(config, shorts).items():
             print(f"{short:10} {size:8d} {dense * 1e6:9.1f} {pattern * 1e6:11.1f}")
+    elif args.command == "report":
+        from pathlib import Path
+
+        from . import plot
+        stamp = f"{command} at commit {models.commit()}"
+        for short in _cells(args.cells, config.solved):
+            plot.width_figure(config, short, Path(args.out) / f"width_{short}.png", stamp=stamp)
+            plot.load_figure(config, short, Path(args.out) / f"load_{short}.png", stamp=stamp)
     elif args.command == "rail":
         header = args.header or os.environ.get("SIGNOFF_HEADER")
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")

@@ -350,13 +350,16 @@ def table(rows):
     return lines
 
 
-def main(config, shorts, command, reread=False, path=RESULTS, left_out=None):
+def main(config, shorts, command, reread=False, path=RESULTS, left_out=None, workers=1):
     """The fo4 subcommand: 0 when every gate passes, 1 otherwise."""
     try:
         if reread:
             rows, walls = read(path), None
         else:
-            rows, walls = run(config, shorts, left_out)
+            runner = Runner(folder="build/runs/fo4", cache=None, workers=workers)
+            rows, walls = run(config, shorts, left_out, runner=runner)
+            # the wall times compare only where ngspice had one worker, as the solver has one core
+            walls = walls if workers == 1 else None
             write(path, rows, command)
     except (Fo4Error, liberty.LibertyError, KitError, SpiceError, TableError, CircuitError, FileNotFoundError) as error:
         print(f"fo4: {error}")

@@ -1,7 +1,8 @@
 import csv
 import math
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from multiprocessing import get_context
 from pathlib import Path
 
 from . import bench, cells, dropin, inject, reference, strike
@@ -207,6 +208,16 @@ def read_playback(text, copies, name, reverse_limit=None):
     return rows
 
 
+def solve_critical(config, short, fanout, folder=Path("build")):
+    """The solver's Q_sat and critical charge of every node-state of a cell at one fan-out: [(Q_sat, critical)]."""
+    from . import search
+
+    node_states = config.node_states(short)
+    batch = search.batch(config, short, node_states, folder, fanout)
+    qsats = search.qsat(config, batch)
+    return list(zip(qsats, search.qcrit(config, batch, qsats)))
+
+
 def build(config, short, runner=None, folder=Path("build"), results=Path("results"), command="efset qcrit", solved=True):
     """Q_sat and critical charge of every node-state: ngspice bisection with four loads, and for the cells the solver
     serves, the solver with one, two and four loads."""
@@ -221,16 +232,12 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
     found = search_qcrit(config, short, copies, qsats, runner)
     entries = [(copy.node, "ngspice", 4, qsats[copy.prefix], found[copy.prefix]) for copy in copies]
     if solved and short in config.solved:
-        def one(fanout):
-            batch = search.batch(config, short, node_states, folder, fanout)
-            solver_qsats = search.qsat(config, batch)
-            critical = search.qcrit(config, batch, solver_qsats)
-            return [(node, "solver", fanout, qsat, figure) for node, qsat, figure in zip(node_states, solver_qsats, critical)]
-
-        # the solver's kernels release the interpreter, so the fan-outs run side by side
-        with ThreadPoolExecutor(len(LOADS)) as pool:
-            for found_entries in pool.map(one, LOADS):
-                entries += found_entries
+        # one process per fan-out: the solver's step loop is Python between its compiled kernels, and threads
+        # of it would queue on the interpreter
+        with ProcessPoolExecutor(min(len(LOADS), runner.workers), mp_context=get_context("spawn")) as pool:
+            jobs = [pool.submit(solve_critical, config, short, fanout, folder) for fanout in LOADS]
+            for fanout, job in zip(LOADS, jobs):
+                entries += [(node, "solver", fanout, qsat, figure) for node, (qsat, figure) in zip(node_states, job.result())]
     write_qcrit(results / f"{short}.qcrit.csv", config, short, entries, command)
     return entries
 

@@ -37,3 +37,68 @@ def strike_figure(config, short, key, path, charge_fc=None, folder=Path("build")
     figure.savefig(path, dpi=110)
     plt.close(figure)
     return path
+
+
+def _read(path, columns):
+    import csv
+
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found; make run writes it")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != columns:
+        raise ValueError(f"{path}: columns {reader.fieldnames} are not {columns}")
+    return list(reader)
+
+
+def width_figure(config, short, path, results=Path("results"), stamp=""):
+    """Pulse width against Qcoll of every node-state whose output returns, training and held-out charges, with four
+    loads."""
+    from . import proof
+
+    rows = _read(Path(results) / f"{short}.pw.csv", proof.WIDTH_COLUMNS)
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    keys = sorted({row["key"] for row in rows if row["fanout"] == "4" and row["width_ps"]})
+    for number, key in enumerate(keys):
+        colour = plt.cm.tab20(number % 20)
+        for kind, marker in (("training", "o"), ("held_out", "x")):
+            chosen = [row for row in rows if row["key"] == key and row["fanout"] == "4" and row["set"] == kind and row["width_ps"]]
+            axes.plot([float(row["charge_fc"]) for row in chosen], [float(row["width_ps"]) for row in chosen], marker,
+                      color=colour, markersize=4, linestyle="-" if kind == "training" else "none",
+                      label=key if kind == "training" else None)
+    axes.set_xscale("log")
+    axes.set_xlabel("Qcoll (fC)")
+    axes.set_ylabel("pulse width (ps)")
+    axes.set_title(f"{config.cell(short).name}, four loads: training (o) and held-out (x) charges")
+    axes.legend(fontsize=6, ncol=2)
+    return _save(figure, path, stamp)
+
+
+def load_figure(config, short, path, results=Path("results"), stamp=""):
+    """Critical charge against the number of loads on the output, per node-state that flips, from the solver."""
+    from . import models
+
+    table = {fanout: models.read_results(Path(results) / f"{short}.qcrit.csv", "solver", fanout) for fanout in models.LOADS}
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    keys = sorted(key for key, row in table[4].items() if row["flips"] == "yes")
+    for number, key in enumerate(keys):
+        points = [(fanout, float(table[fanout][key]["qcrit_fc"])) for fanout in models.LOADS
+                  if key in table[fanout] and table[fanout][key]["flips"] == "yes"]
+        axes.plot(*zip(*points), marker="o", color=plt.cm.tab20(number % 20), label=key)
+    axes.set_xticks(models.LOADS)
+    axes.set_xlabel("loads on the output")
+    axes.set_ylabel("critical charge (fC)")
+    axes.set_title(f"{config.cell(short).name}: critical charge against load (own solver)")
+    axes.legend(fontsize=6, ncol=2)
+    return _save(figure, path, stamp)
+
+
+def _save(figure, path, stamp):
+    if stamp:
+        figure.text(0.01, 0.005, stamp, fontsize=6, color="grey")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path

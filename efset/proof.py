@@ -1,17 +1,16 @@
 import csv
 import math
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from multiprocessing import get_context
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
-from spicelib import RawRead
 
 from . import bench, dropin, inject, models, reference, search, strike
 from .netlist import parse_subckt
-from .spice.runner import Runner
-from .waves import crossing
+from .spice.runner import require
 
 FC = 1e-15
 PS = 1e-12
@@ -100,63 +99,62 @@ def solver_side(config, short, node_states, fanout, folder=Path("build")):
         else:
             plans.append((np.full(TRAINING, qmax), np.full(HELD_OUT, qmax)))
     runs = search.widths(config, batch, qsats, [list(training) + list(held) for training, held in plans])
-    return batch, qsats, critical, plans, runs
+    return qsats, critical, plans, runs
 
 
-def _width_deck(config, short, node_states, fanout, charges_fc, folder, name):
-    """The written drop-in cells struck at the given charges (fC), the outputs written to a raw file."""
+def _width_deck(config, short, node_states, fanout, charges_fc, folder):
+    """The written drop-in cells struck at the given charges (fC), with the two VDD/2 crossings of each output
+    measured where the output crossed and came back by the end of the window."""
     cell = config.cell(short)
     text, nodes = strike.extracted(cell, folder / "extracted")
     subckt = parse_subckt(text, cell.name)
     lines = bench.header(config, f"pulse widths of {cell.name} with {fanout} loads")
-    placed = []
     for key in dict.fromkeys(node.key for node in node_states):
         lines.append(f".include {(folder / 'models' / short / f'{key}.spice').resolve()}")
-    index = 0
-    for node, charges_ in zip(node_states, charges_fc):
-        for charge in charges_:
-            copy = dropin.place(config, cell, subckt, nodes, node, index, "proposed", models.model_name(short, node), charge, fanout)
-            placed.append(copy)
-            lines += copy.lines
-            index += 1
-    stop = max(copy.t0 for copy in placed) + config.pulse["observe_ns"] * 1e-9 + reference.TAIL
-    control = [".control", f"tran 1p {inject.seconds(stop)} 0 1p", f"write {name}.raw " + " ".join(f"v({copy.output})" for copy in placed),
-               ".endc", ".end"]
-    return "\n".join(lines + control) + "\n", placed
+    placed = []
+    for index, (node, charge) in enumerate(zip(node_states, charges_fc)):
+        copy = dropin.place(config, cell, subckt, nodes, node, index, "proposed", models.model_name(short, node), charge, fanout)
+        placed.append(copy)
+        lines += copy.lines
+    observe = config.pulse["observe_ns"] * 1e-9
+    stop = max(copy.t0 for copy in placed) + observe + reference.TAIL
+    half = config.vdd / 2
+    control = [".control", f"tran 1p {inject.seconds(stop)} 0 1p"]
+    for copy in placed:
+        p, out = copy.prefix, f"v({copy.output})"
+        start, end = inject.seconds(copy.t0), inject.seconds(copy.t0 + observe)
+        away, back = ("fall", "rise") if copy.output_high else ("rise", "fall")
+        test, sense = ("min", "lt") if copy.output_high else ("max", "gt")
+        returned = "gt" if copy.output_high else "lt"
+        # a crossing that is not there would fail its measure, so each is taken only where it exists
+        control += [f"meas tran wo_{p} {test} {out} from={start} to={end}", f"meas tran we_{p} find {out} at={end}",
+                    f"let wf_{p} = wo_{p} {sense} {half:g}", f"let wr_{p} = we_{p} {returned} {half:g}",
+                    f"if wf_{p} eq 1", f"if wr_{p} eq 1",
+                    f"meas tran w1_{p} when {out}={half:g} {away}=1 td={start}",
+                    f"meas tran w2_{p} when {out}={half:g} {back}=1 td={start}",
+                    "end", "end", f"print wf_{p} wr_{p}"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n", placed
 
 
-def ngspice_widths(config, short, node_states, fanout, charges_fc, runner, folder=Path("build"), per_deck=4):
+def ngspice_widths(config, short, node_states, fanout, charges_fc, runner, folder=Path("build"), per_deck=6):
     """Widths (s) of the written models played back in ngspice at each node-state's charges (fC), the decks in
-    parallel on the runner's workers, each in a folder of its own for its raw file."""
+    parallel on the runner's workers."""
     flat = [(number, step) for number, charges_ in enumerate(charges_fc) for step in range(len(charges_))]
     found = [[None] * len(charges_) for charges_ in charges_fc]
-    half, observe = config.vdd / 2, config.pulse["observe_ns"] * 1e-9
-    parts = [flat[start:start + per_deck] for start in range(0, len(flat), per_deck)]
-
-    def one(numbered):
-        part_number, part = numbered
-        name = f"widths_{short}_fo{fanout}_{part_number}"
+    decks = []
+    for part_number, start in enumerate(range(0, len(flat), per_deck)):
+        part = flat[start:start + per_deck]
         deck, placed = _width_deck(config, short, [node_states[number] for number, _ in part], fanout,
-                                   [[charges_fc[number][step]] for number, step in part], folder, name)
-        run = Runner(folder=runner.folder / name, cache=None, workers=1, timeout=runner.timeout)
-        run.run(name, deck)
-        path = run.folder / "worker0" / f"{name}.raw"
-        raw = RawRead(path, dialect="ngspice", verbose=False)
-        names = {trace.lower(): trace for trace in raw.get_trace_names()}
-        time = np.abs(np.real(raw.get_trace("time").get_wave()))
+                                   [charges_fc[number][step] for number, step in part], folder)
+        decks.append((f"widths_{short}_fo{fanout}_{part_number}", deck, part, placed))
+    outputs = runner.run_all([(name, deck) for name, deck, _, _ in decks])
+    for (name, _, part, placed), output in zip(decks, outputs):
+        values = require(output.text, [f"{kind}_{copy.prefix}" for copy in placed for kind in ("wf", "wr")], name)
         for (number, step), copy in zip(part, placed):
-            key = f"v({copy.output})".lower()
-            if key not in names:
-                raise ProofError(f"deck {name}: no trace {key}")
-            wave = np.real(raw.get_trace(names[key]).get_wave())
-            first = crossing(time, wave, half, copy.t0, copy.output_high)
-            back = None if first is None else crossing(time, wave, half, first, not copy.output_high)
-            if back is not None and back <= copy.t0 + observe:
-                found[number][step] = back - first
-        path.unlink()
-
-    with ThreadPoolExecutor(max(1, min(len(parts), runner.workers))) as pool:
-        list(pool.map(one, enumerate(parts)))
+            p = copy.prefix
+            if values[f"wf_{p}"] > 0.5 and values[f"wr_{p}"] > 0.5:
+                times = require(output.text, [f"w1_{p}", f"w2_{p}"], name)
+                found[number][step] = times[f"w2_{p}"] - times[f"w1_{p}"]
     return found
 
 
@@ -168,14 +166,28 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=())
     cell = config.cell(short)
     shape = inject.Shape.from_config(config.pulse)
     size = models.CHUNK[cell.sequential]
+    path = Path("results") / f"{short}.qcrit.csv"
+    committed = models.read_results(path) if path.is_file() else {}
+    if committed and any(node.key not in committed for node in node_states):
+        committed = {}
+
+    # the solver's side of every fan-out in processes of its own (its step loop is Python between compiled
+    # kernels), then ngspice's on the runner's workers
+    with ProcessPoolExecutor(min(len(LOADS), runner.workers), mp_context=get_context("spawn")) as pool:
+        solved = dict(zip(LOADS, pool.map(solver_side, *zip(*[(config, short, node_states, fanout, folder) for fanout in LOADS]))))
 
     def one(fanout):
-        batch, qsats, critical, plans, runs = solver_side(config, short, node_states, fanout, folder)
+        qsats, critical, plans, runs = solved[fanout]
         copies = strike.copies(config, short, node_states, folder / "extracted", fanout)
         ngspice_qsats = models.in_chunks(lambda part, index: reference.qsat(
             config, cell, part, shape, runner, f"proof_qsat_{short}_fo{fanout}_{index}"), copies, size)
+        # with four loads the decks are those of efset sample, which plays the committed upper end again, so that
+        # the runner's cache serves them
+        at = None
+        if fanout == 4 and committed:
+            at = {copy.prefix: (float(committed[copy.node.key]["qcrit_fc"] or config.pulse["qmax_fc"])) * FC for copy in copies}
         ngspice_critical = models.in_chunks(lambda part, index: reference.qcrit(
-            config, cell, part, shape, ngspice_qsats, runner, f"proof_qcrit_{short}_fo{fanout}_{index}"), copies, size)
+            config, cell, part, shape, ngspice_qsats, runner, f"proof_qcrit_{short}_fo{fanout}_{index}", at=at), copies, size)
         measured = ngspice_widths(config, short, node_states, fanout, [[charge / FC for charge in plan[1]] for plan in plans],
                                   runner, folder)
         lines = []
