@@ -45,7 +45,7 @@ def run_prove(config, shorts, runner, command, sample=False, node=None):
             chosen = [state for state in chosen if state.key == node]
         if not chosen:
             continue
-        found, widths = proof.prove(config, short, chosen, runner, left_out=set(config.proof_left_out))
+        found, widths = proof.prove(config, short, chosen, runner, left_out=set(config.proof_left_out), replay=sample)
         lines += found
         if whole:
             proof.write_widths(Path("results") / f"{short}.pw.csv", config, short, chosen, widths, command)

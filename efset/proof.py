@@ -158,7 +158,7 @@ def ngspice_widths(config, short, node_states, fanout, charges_fc, runner, folde
     return found
 
 
-def prove(config, short, node_states, runner, folder=Path("build"), left_out=()):
+def prove(config, short, node_states, runner, folder=Path("build"), left_out=(), replay=False):
     """Lines of the proof of one cell at one, two and four loads: the solver's critical charge against ngspice
     bisection, and the solver's fitted width at each held-out charge against the written model played back in
     ngspice. Also returns, per fan-out, the solver's training and held-out widths for results/CELL.pw.csv. The
@@ -181,10 +181,10 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=())
         copies = strike.copies(config, short, node_states, folder / "extracted", fanout)
         ngspice_qsats = models.in_chunks(lambda part, index: reference.qsat(
             config, cell, part, shape, runner, f"proof_qsat_{short}_fo{fanout}_{index}"), copies, size)
-        # with four loads the decks are those of efset sample, which plays the committed upper end again, so that
-        # the runner's cache serves them
+        # with four loads the decks are those of efset sample (replay, which plays the committed upper end again)
+        # or of efset qcrit, so that the runner's cache serves them
         at = None
-        if fanout == 4 and committed:
+        if fanout == 4 and replay and committed:
             at = {copy.prefix: (float(committed[copy.node.key]["qcrit_fc"] or config.pulse["qmax_fc"])) * FC for copy in copies}
         ngspice_critical = models.in_chunks(lambda part, index: reference.qcrit(
             config, cell, part, shape, ngspice_qsats, runner, f"proof_qcrit_{short}_fo{fanout}_{index}", at=at), copies, size)
