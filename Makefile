@@ -7,6 +7,9 @@ ALL ?= $(CELLS)
 
 .PHONY: run test build unit signoff clean
 
+# each step prints the time it starts, so that a CI log gives the time of every step
+step = @echo "== $$(date +%T) $(1)" && $(1)
+
 $(BIN)/efset: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install -q --upgrade pip
@@ -17,35 +20,35 @@ $(BIN)/efset: pyproject.toml
 # ngspice bisection and by the solver, the pulse models, the proof of every node-state, the FO4 proof and the
 # speed of the solver against ngspice
 run: $(BIN)/efset
-	$(BIN)/efset extract
-	$(BIN)/efset tables
-	$(BIN)/efset qcrit $(ALL)
-	$(BIN)/efset models $(ALL)
-	$(BIN)/efset prove
-	$(BIN)/efset report
-	$(BIN)/efset --workers 1 fo4
-	$(BIN)/efset benchmark nand3_1 inv_8
+	$(call step,$(BIN)/efset extract)
+	$(call step,$(BIN)/efset tables)
+	$(call step,$(BIN)/efset qcrit $(ALL))
+	$(call step,$(BIN)/efset models $(ALL))
+	$(call step,$(BIN)/efset prove)
+	$(call step,$(BIN)/efset report)
+	$(call step,$(BIN)/efset --workers 1 fo4)
+	$(call step,$(BIN)/efset benchmark nand3_1 inv_8)
 
 # what the tests and the sign-off read: extraction, device tables, the pulse models with the solver's Q_sat, a
 # named sample bisected afresh in ngspice against the committed results, the FO4 proof of the solver, and the
 # proof of its critical charge and pulse widths on that sample at one, two and four loads
 build: $(BIN)/efset
-	$(BIN)/efset extract
-	$(BIN)/efset tables
-	$(BIN)/efset models $(CELLS)
-	$(BIN)/efset sample $(CELLS)
-	$(BIN)/efset fo4
-	$(BIN)/efset prove --sample
+	$(call step,$(BIN)/efset extract)
+	$(call step,$(BIN)/efset tables)
+	$(call step,$(BIN)/efset models $(CELLS))
+	$(call step,$(BIN)/efset sample $(CELLS))
+	$(call step,$(BIN)/efset fo4)
+	$(call step,$(BIN)/efset prove --sample)
 
 unit: $(BIN)/efset
-	$(BIN)/pytest -q
+	$(call step,$(BIN)/pytest -q)
 
 signoff: build
-	signoff run signoff/efset_hd.toml
+	$(call step,signoff run signoff/efset_hd.toml)
 
 test: build
-	$(BIN)/pytest -q
-	signoff run signoff/efset_hd.toml
+	$(call step,$(BIN)/pytest -q)
+	$(call step,signoff run signoff/efset_hd.toml)
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ def node(prefix, name):
 
 def header(config, title):
     kit = config.kit
-    return [f"* {title}", f".lib {kit.models} tt", f".temp {config.temp:g}", f".include {kit.spice}",
+    return [f"* {title}", *kit.fet_models("tt"), f".temp {config.temp:g}", f".include {kit.spice}",
             f"vdd vdd 0 {config.vdd:g}"]
 
 

@@ -3,9 +3,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .kit import Kit
+from .errors import EfsetError
 
 
-class ConfigError(ValueError):
+class ConfigError(EfsetError, ValueError):
     pass
 
 
@@ -101,12 +102,13 @@ def load(path="cells.toml"):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
     try:
-        pulse = {}
-        for key in PULSE_KEYS:
+        def number(table, key, where):
             try:
-                pulse[key] = float(data["pulse"][key])
+                return float(table[key])
             except (TypeError, ValueError):
-                raise ConfigError(f"{path}: pulse {key} is not a number: {data['pulse'][key]!r}") from None
+                raise ConfigError(f"{path}: {where}{key} is not a number: {table[key]!r}") from None
+
+        pulse = {key: number(data["pulse"], key, "pulse ") for key in PULSE_KEYS}
         kit = Kit(data["library"])
         cells = {}
         for short, entry in data["cell"].items():
@@ -117,8 +119,10 @@ def load(path="cells.toml"):
         sample = {short: list(keys) for short, keys in data.get("sample", {}).items()}
         left_out = {short: list(names) for short, names in data.get("fo4", {}).get("left_out", {}).items()}
         proof = data.get("proof", {})
-        config = Config(path, data["library"], float(data["vdd"]), float(data["temp"]), list(data["default"]), pulse, cells,
+        config = Config(path, data["library"], number(data, "vdd", ""), number(data, "temp", ""), list(data["default"]), pulse, cells,
                         nodes, sample, left_out, list(proof.get("cells", [])), list(proof.get("left_out", [])))
+    except ConfigError:
+        raise
     except KeyError as error:
         raise ConfigError(f"{path}: missing key {error}") from None
     except ValueError as error:

@@ -6,11 +6,12 @@ from pathlib import Path
 import numpy as np
 
 from .netlist import NFETS, PFETS, NetlistError, _logical_lines, number, parse_subckt
+from .errors import EfsetError
 
 GROUND = "0"
 
 
-class CircuitError(ValueError):
+class CircuitError(EfsetError, ValueError):
     pass
 
 

@@ -6,10 +6,24 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_compl
 from multiprocessing import get_context
 
 from . import cells, extract, models, nodes, rail
+from .errors import EfsetError, UnknownName
+from .progress import say
 from .spice.runner import Runner
 
-def _cells(names, default):
-    return names or list(default)
+def _cells(config, names, default):
+    """The cells named on the command line, or the default ones, each checked against cells.toml before any work
+    starts."""
+    chosen = list(names or default)
+    for short in chosen:
+        config.cell(short)
+    return chosen
+
+
+def _node(config, short, key):
+    """A node-state key of a cell, checked against cells.toml."""
+    if key not in {node.key for node in config.node_states(short)}:
+        raise UnknownName(f"cells.toml has no node-state {key} of {short}")
+    return key
 
 
 def run_sample(config, shorts, runner):
@@ -46,6 +60,7 @@ def run_prove(config, shorts, runner, command, sample=False, node=None):
         if not chosen:
             continue
         found, widths = proof.prove(config, short, chosen, runner, left_out=set(config.proof_left_out), replay=sample)
+        say(f"{short}: {len(found)} figures of the proof measured")
         lines += found
         if whole:
             proof.write_widths(Path("results") / f"{short}.pw.csv", config, short, chosen, widths, command)
@@ -56,7 +71,8 @@ def run_prove(config, shorts, runner, command, sample=False, node=None):
         show = lambda value: f"{value:9.3f}" if value is not None else f"{'none':>9}"
         charge = "" if line.charge_fc != line.charge_fc else f"{line.charge_fc:9.3f}"
         print(f"{line.cell:9} {line.key + '@' + str(line.fanout):28} {line.figure:9} {charge:>9} {show(line.solver)} {show(line.ngspice)}"
-              f" {(line.limit or 0):8.3f}{'' if line.ok else '  MISS'}{'' if line.written else '  (left out)'}")
+              f" {(line.limit or 0):8.3f}{'' if line.ok else '  MISS'}{'' if line.written else '  (left out)'}"
+              f"{'  ' + line.note if line.note else ''}")
     misses = [line for line in lines if line.written and not line.ok]
     if not lines:
         print("proof failed: no node-state was proved")
@@ -98,6 +114,14 @@ def run_tables(config, shorts, runner, started):
 
 
 def main(argv=None):
+    try:
+        return _main(argv)
+    except EfsetError as error:
+        print(f"efset: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+
+
+def _main(argv=None):
     parser = argparse.ArgumentParser(prog="efset", description="SET thresholds and pulse models of sky130_fd_sc_hd cells")
     parser.add_argument("--config", default="cells.toml")
     parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: cores, at most 8)")
@@ -144,11 +168,11 @@ def main(argv=None):
     command = "efset " + " ".join(argv if argv is not None else sys.argv[1:])
     started = time.time()
     if args.command == "extract":
-        extract.extract_all(config.kit, _cells(args.cells, config.default))
+        extract.extract_all(config.kit, _cells(config, args.cells, config.default))
     elif args.command == "nodes":
-        nodes.run(config, _cells(args.cells, config.default), runner)
+        nodes.run(config, _cells(config, args.cells, config.default), runner)
     elif args.command in ("qcrit", "models"):
-        shorts = _cells(args.cells, config.sample)
+        shorts = _cells(config, args.cells, config.sample)
         if args.command == "qcrit":
             # the cells share the runner's workers
             pool, work, extra = ThreadPoolExecutor(len(shorts)), models.build, {"runner": runner, "command": command}
@@ -160,29 +184,34 @@ def main(argv=None):
             futures = {pool.submit(work, config, short, **extra): short for short in shorts}
             for future in as_completed(futures):
                 future.result()
-                print(f"{futures[future]}: {args.command} done after {time.time() - started:.0f} s", file=sys.stderr)
+                say(f"{futures[future]}: {args.command} done after {time.time() - started:.0f} s")
     elif args.command == "sample":
-        return run_sample(config, _cells(args.cells, config.sample), runner)
+        return run_sample(config, _cells(config, args.cells, config.sample), runner)
     elif args.command == "delivered":
         from . import waves
         print(f"{'cell':8} {'node-state':22} {'qcoll fC':>9} {'delivered fC':>12} {'error %':>8}")
-        for short in args.cells:
+        for short in _cells(config, args.cells, []):
             for key, charge, delivered in waves.delivered_below(config, short):
                 print(f"{short:8} {key:22} {charge:9.4f} {delivered:12.4f} {abs(delivered - charge) / charge * 100:8.3f}")
     elif args.command == "tables":
-        return run_tables(config, _cells(args.cells, config.default), runner, started)
+        return run_tables(config, _cells(config, args.cells, config.default), runner, started)
     elif args.command == "plot":
         from . import plot
-        plot.strike_figure(config, args.cell, args.node, args.out, args.charge, stamp=f"{command} at commit {models.commit()}")
+        short = _cells(config, [args.cell], [])[0]
+        plot.strike_figure(config, short, _node(config, short, args.node), args.out, args.charge,
+                           stamp=f"{command} at commit {models.commit()}")
     elif args.command == "fo4":
         from . import fo4
-        return fo4.main(config, _cells(args.cells, fo4.CELLS), command, reread=args.reread, left_out=config.fo4_left_out,
+        return fo4.main(config, _cells(config, args.cells, fo4.CELLS), command, reread=args.reread, left_out=config.fo4_left_out,
                         workers=runner.workers)
     elif args.command == "prove":
-        return run_prove(config, _cells(args.cells, config.solved), runner, command, args.sample, args.node)
+        shorts = _cells(config, args.cells, config.solved)
+        if args.node is not None and not any(args.node in {node.key for node in config.node_states(short)} for short in shorts):
+            raise UnknownName(f"cells.toml has no node-state {args.node} of {', '.join(shorts)}")
+        return run_prove(config, shorts, runner, command, args.sample, args.node)
     elif args.command == "benchmark":
         from . import benchmark
-        shorts = _cells(args.cells, ["nand3_1"])
+        shorts = _cells(config, args.cells, ["nand3_1"])
         print(f"{'cell':10} {'strikes':>7} {'solver s':>9} {'ngspice s':>10} {'ngspice/solver':>15} {'steps':>6} {'|dq| fC':>8} {'|v| V':>8}")
         for short in shorts:
             found = benchmark.run(config, short)
@@ -196,7 +225,7 @@ def main(argv=None):
 
         from . import plot
         stamp = f"{command} at commit {models.commit()}"
-        for short in _cells(args.cells, config.solved):
+        for short in _cells(config, args.cells, config.solved):
             plot.width_figure(config, short, Path(args.out) / f"width_{short}.png", stamp=stamp)
             plot.load_figure(config, short, Path(args.out) / f"load_{short}.png", stamp=stamp)
     elif args.command == "rail":
@@ -205,6 +234,7 @@ def main(argv=None):
         if not header or not netlist:
             parser.error("rail needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
         kinds = ("proposed",) if args.proposed_only else rail.KINDS
+        _cells(config, [args.cell], [])
         for name, value in sorted(rail.run(args.cell, header, netlist, args.config, fanout=args.fanout, kinds=kinds).items()):
             print(f"{name} = {value:.6g}")
     return 0

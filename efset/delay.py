@@ -9,6 +9,7 @@ from . import bench, strike
 from .inject import seconds
 from .netlist import parse_subckt
 from .spice.runner import Runner, SpiceError, require
+from .errors import EfsetError
 
 START = 100e-12
 # the slowest FO4 arc of the four cells (a211oi_2, Y rising from A2) passes 80% of VDD 0.6 ns and 99% 1.1 ns after
@@ -20,7 +21,7 @@ PER_DECK = 5
 EDGES = ("rise", "fall")
 
 
-class ArcError(ValueError):
+class ArcError(EfsetError, ValueError):
     pass
 
 

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -7,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from efset.netlist import SUPPLIES, net_name, parse_subckt, subckt_text
+from .errors import EfsetError
+from .progress import say
 
 TIMEOUT = 300
 MATCH = "Circuits match uniquely."
@@ -35,7 +38,7 @@ quit -noprompt
 """
 
 
-class ExtractError(RuntimeError):
+class ExtractError(EfsetError, RuntimeError):
     def __init__(self, message, report=""):
         super().__init__(message)
         self.report = report
@@ -49,8 +52,6 @@ def extract_cell(kit, short_name, out_dir=Path("build/extracted")):
     kit_ports = parse_subckt(kit.spice.read_text(), cell).ports
 
     out_dir = Path(out_dir).resolve()
-    for suffix in (".lvs.spice", ".spice", ".lvs.log", ".nodes.json"):
-        (out_dir / f"{cell}{suffix}").unlink(missing_ok=True)
     work = out_dir / "work" / cell
     if work.exists():
         shutil.rmtree(work)
@@ -69,13 +70,17 @@ def extract_cell(kit, short_name, out_dir=Path("build/extracted")):
         raise ExtractError(f"{cell}: the devices-only netlist carries resistors or capacitors")
     rc = parse_subckt(rc_text, cell)
 
-    lvs_spice = out_dir / f"{cell}.lvs.spice"
-    lvs_spice.write_text(lvs_text)
-    (out_dir / f"{cell}.spice").write_text(rc_text)
-    run_lvs(cell, lvs_spice, kit.spice, kit.netgen_setup, out_dir / f"{cell}.lvs.log", work)
-
-    nodes = out_dir / f"{cell}.nodes.json"
-    nodes.write_text(json.dumps(node_map(cell, kit_ports, rc, lvs), indent=1) + "\n")
+    # every output is first written in the work folder; the earlier outputs in
+    # out_dir are replaced only once the whole extraction and LVS have passed
+    staged = work / "out"
+    staged.mkdir()
+    (staged / f"{cell}.lvs.spice").write_text(lvs_text)
+    (staged / f"{cell}.spice").write_text(rc_text)
+    run_lvs(cell, staged / f"{cell}.lvs.spice", kit.spice, kit.netgen_setup, staged / f"{cell}.lvs.log", work)
+    (staged / f"{cell}.nodes.json").write_text(json.dumps(node_map(cell, kit_ports, rc, lvs), indent=1) + "\n")
+    for suffix in (".lvs.spice", ".spice", ".lvs.log", ".nodes.json"):
+        os.replace(staged / f"{cell}{suffix}", out_dir / f"{cell}{suffix}")
+    return out_dir / f"{cell}.nodes.json"
     return nodes
 
 
@@ -83,6 +88,9 @@ def extract_all(kit, short_names, out_dir=Path("build/extracted")):
     """Extract several cells side by side; returns their node maps in the order given."""
     with ThreadPoolExecutor() as pool:
         futures = [pool.submit(extract_cell, kit, short, out_dir) for short in short_names]
+        for future, short in zip(futures, short_names):
+            future.result()
+            say(f"{short} extracted and matched")
         return [future.result() for future in futures]
 
 
@@ -242,6 +250,6 @@ def _run(command, cwd, cell, transcript):
     output = done.stdout + done.stderr
     Path(transcript).write_text(output)
     if done.returncode != 0:
-        tail = "\n".join(output.splitlines()[-20:])
-        raise ExtractError(f"{cell}: {tool} exited with status {done.returncode}:\n{tail}")
+        last = next((line.strip() for line in reversed(output.splitlines()) if line.strip()), "no output")
+        raise ExtractError(f"{cell}: {tool} exited with status {done.returncode} ({last}); see {transcript}")
     return output

@@ -15,6 +15,9 @@ from .models import commit
 from .netlist import parse_subckt
 from .spice.runner import Runner, SpiceError
 from .tables import TableError
+from .errors import EfsetError
+from .progress import say
+from .files import replacing
 
 CELLS = ("nand3_1", "a211oi_2", "mux2_1", "inv_8")
 CORNER = "tt_025C_1v80"
@@ -33,7 +36,7 @@ COLUMNS = ["cell", "arc", "pin", "edge", "side", "input_slew_ps",
 FIGURES = ("delay", "slew")
 
 
-class Fo4Error(ValueError):
+class Fo4Error(EfsetError, ValueError):
     pass
 
 
@@ -197,6 +200,7 @@ def run(config, shorts=CELLS, left_out=None, ramp=RAMP, liberty_path=None, runne
     started = time.perf_counter()
     spice = delay.measure(config, [arc for short in shorts for arc in arcs[short]], ramp, thresholds, runner, folder)
     ngspice_wall = time.perf_counter() - started
+    say(f"ngspice FO4 decks of {len(shorts)} cells done after {ngspice_wall:.0f} s; the own solver next")
 
     started = time.perf_counter()
     own = {}
@@ -232,8 +236,7 @@ def pct(value):
 
 def write(path, rows, command):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
+    with replacing(path, newline="") as handle:
         handle.write(f"# written by `{command}` at commit {commit()}; solver and ngspice on the extracted netlist with "
                      f"an FO4 load of plain kit copies, kit figures from the {CORNER} Liberty\n")
         writer = csv.writer(handle)

@@ -2,13 +2,15 @@ from pathlib import Path
 
 import numpy as np
 from numba import njit
+from .errors import BadInput, EfsetError, MissingInput, UnknownName
+from .files import replacing
 
 TOLERANCE = 1e-9
 AXES = ("s", "g", "d")
 KEYS = ("values", "source", "gate", "drain", "names", "device")
 
 
-class OutOfTable(ValueError):
+class OutOfTable(EfsetError, ValueError):
     pass
 
 
@@ -114,7 +116,7 @@ def curve(knots, samples, points, device=""):
     samples = np.ascontiguousarray(samples, dtype=np.float64)
     points = np.ascontiguousarray(points, dtype=np.float64).ravel()
     if knots.size < 4 or samples.shape != knots.shape or not np.all(np.diff(knots) > 0):
-        raise ValueError(f"{device or 'curve'}: {samples.size} samples on {knots.size} knots, at least 4 rising knots needed")
+        raise BadInput(f"{device or 'curve'}: {samples.size} samples on {knots.size} knots, at least 4 rising knots needed")
     out, slopes = np.empty(points.size), np.empty(points.size)
     outside = _curve(knots, samples, points, out, slopes)
     if outside >= 0:
@@ -130,21 +132,21 @@ class Table:
         values = np.array(values, dtype=np.float64)
         names = tuple(str(name) for name in names)
         if len(knots) != 3:
-            raise ValueError(f"{label}: knots for 3 axes needed, got {len(knots)}")
+            raise BadInput(f"{label}: knots for 3 axes needed, got {len(knots)}")
         knots = tuple(np.array(axis, dtype=np.float64) for axis in knots)
         if values.ndim != 4:
-            raise ValueError(f"{label}: values have shape {values.shape}, expected (quantities, source, gate, drain)")
+            raise BadInput(f"{label}: values have shape {values.shape}, expected (quantities, source, gate, drain)")
         if min(values.shape[1:]) < 4:
-            raise ValueError(f"{label}: {values.shape[1:]} points per axis, at least 4 on each")
+            raise BadInput(f"{label}: {values.shape[1:]} points per axis, at least 4 on each")
         if not names or len(names) != values.shape[0] or len(set(names)) != len(names):
-            raise ValueError(f"{label}: names {names} do not match {values.shape[0]} quantities")
+            raise BadInput(f"{label}: names {names} do not match {values.shape[0]} quantities")
         for name, axis, count in zip(AXES, knots, values.shape[1:]):
             if axis.ndim != 1 or axis.size != count:
-                raise ValueError(f"{label}: {axis.size} knots on {name} for {count} values")
+                raise BadInput(f"{label}: {axis.size} knots on {name} for {count} values")
             if not (np.all(np.isfinite(axis)) and np.all(np.diff(axis) > 0)):
-                raise ValueError(f"{label}: knots on {name} must be finite and rising")
+                raise BadInput(f"{label}: knots on {name} must be finite and rising")
         if not np.all(np.isfinite(values)):
-            raise ValueError(f"{label}: {np.count_nonzero(~np.isfinite(values))} values are not finite")
+            raise BadInput(f"{label}: {np.count_nonzero(~np.isfinite(values))} values are not finite")
         self.values = values
         self.knots = knots
         self.names = names
@@ -153,9 +155,9 @@ class Table:
     def uniform(cls, values, origin, step, names, device=""):
         counts = np.shape(values)[1:]
         if len(origin) != 3 or len(step) != 3 or len(counts) != 3:
-            raise ValueError(f"{device or 'table'}: origin and step need 3 entries each")
+            raise BadInput(f"{device or 'table'}: origin and step need 3 entries each")
         if not all(np.isfinite(value) and value > 0 for value in step):
-            raise ValueError(f"{device or 'table'}: steps {list(step)} must be finite and positive")
+            raise BadInput(f"{device or 'table'}: steps {list(step)} must be finite and positive")
         return cls(values, [start + width * np.arange(count) for start, width, count in zip(origin, step, counts)], names, device)
 
     @property
@@ -174,12 +176,12 @@ class Table:
         try:
             return self.names.index(name)
         except ValueError:
-            raise KeyError(f"{self.label}: no quantity {name!r}, only {', '.join(self.names)}") from None
+            raise UnknownName(f"{self.label}: no quantity {name!r}, only {', '.join(self.names)}") from None
 
     def evaluate(self, points):
         points = np.ascontiguousarray(points, dtype=np.float64)
         if points.ndim != 2 or points.shape[1] != 3:
-            raise ValueError(f"{self.label}: points have shape {points.shape}, expected (N, 3)")
+            raise BadInput(f"{self.label}: points have shape {points.shape}, expected (N, 3)")
         out = np.empty((len(points), len(self.names)))
         gradient = np.empty((len(points), len(self.names), 3))
         outside = _evaluate(self.values, *self.knots, points, out, gradient)
@@ -194,7 +196,7 @@ class Table:
 
     def save(self, path):
         # through a handle, as np.savez would append .npz to a bare path
-        with open(path, "wb") as handle:
+        with replacing(path, "wb") as handle:
             np.savez(handle, values=self.values, source=self.knots[0], gate=self.knots[1], drain=self.knots[2],
                      names=np.array(self.names), device=np.array(self.device))
 
@@ -202,9 +204,9 @@ class Table:
     def load(cls, path):
         path = Path(path)
         if not path.is_file():
-            raise FileNotFoundError(f"device table {path} not found")
+            raise MissingInput(f"device table {path} not found")
         with np.load(path, allow_pickle=False) as data:
             missing = [key for key in KEYS if key not in data.files]
             if missing:
-                raise ValueError(f"{path}: device table lacks {', '.join(missing)}")
+                raise BadInput(f"{path}: device table lacks {', '.join(missing)}")
             return cls(data["values"], (data["source"], data["gate"], data["drain"]), data["names"].tolist(), data["device"].item())

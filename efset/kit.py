@@ -1,8 +1,9 @@
 import os
 from pathlib import Path
+from .errors import EfsetError
 
 
-class KitError(RuntimeError):
+class KitError(EfsetError, RuntimeError):
     pass
 
 
@@ -17,7 +18,10 @@ class Kit:
             raise KitError(f"unknown cell library {library!r}; known: {', '.join(LIBRARIES)}")
         self.library = library
         self.pdk = LIBRARIES[library]
-        self.root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / self.pdk
+        root = pdk_root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set: point it at the folder that holds sky130A, as Magic's set-up needs it too")
+        self.root = Path(root) / self.pdk
         if not self.root.is_dir():
             raise KitError(f"process kit {self.pdk} not found under {self.root.parent}")
 
@@ -43,6 +47,22 @@ class Kit:
     def models(self):
         # the combined models load several times faster than libs.tech/ngspice
         return self._exists(self.root / "libs.tech" / "combined" / "sky130.lib.spice")
+
+    def fet_models(self, corner="tt"):
+        """The lines of the combined library's section of a corner that the cells' transistors need: its switch
+        parameters, the FET, resistor and capacitor parameters, the global and FET models, and the special nfet.
+        The section's BJT, diode, resistor, capacitor and legacy models take about 7 s of every ngspice run to
+        load and serve no device of these cells; loaded alone, the FETs give the same values."""
+        combined = self.root / "libs.tech" / "combined"
+        primitives = self.root / "libs.ref" / "sky130_fd_pr" / "spice"
+        files = [combined / "continuous" / f"parameters_fet_{corner}.spice", combined / "continuous" / "parameters_res_nom.spice",
+                 combined / "continuous" / "parameters_cap_nom.spice", combined / "continuous" / "models_global.spice",
+                 combined / "continuous" / "models_fet.spice",
+                 primitives / f"sky130_fd_pr__special_nfet_01v8__{corner}.pm3.spice",
+                 primitives / "sky130_fd_pr__special_nfet_01v8__mismatch.corner.spice"]
+        switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
+                    ".param mismatch_factor=1"]
+        return switches + [f".include {self._exists(path)}" for path in files]
 
     def liberty(self, corner="tt_025C_1v80"):
         return self._exists(self.root / "libs.ref" / self.library / "lib" / f"{self.library}__{corner}.lib")

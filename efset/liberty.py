@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from .errors import BadInput, EfsetError
 
 THRESHOLDS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -38,7 +39,7 @@ TOKEN = re.compile(r"""
 """, re.VERBOSE | re.DOTALL)
 
 
-class LibertyError(ValueError):
+class LibertyError(EfsetError, ValueError):
     pass
 
 
@@ -150,7 +151,7 @@ class Cell:
     def arcs(self, related_pin, edge, output=None):
         """Timing groups from related_pin to output (any output when None) with a table for the output's edge."""
         if edge not in EDGES:
-            raise ValueError(f"edge {edge!r} is not rise or fall")
+            raise BadInput(f"edge {edge!r} is not rise or fall")
         found = []
         for pin in self.pins.values():
             if output is not None and pin.name != output:

@@ -1,14 +1,18 @@
 import csv
 import math
 import subprocess
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from multiprocessing import get_context
 from pathlib import Path
 
-from . import bench, cells, dropin, inject, reference, strike
+from . import cells, dropin, inject, reference, strike
 from .inject import seconds
 from .netlist import parse_subckt
 from .spice.runner import Runner, SpiceError, values
+from .errors import BadInput, MissingInput, UnknownName
+from .files import replacing, write_text
+from .progress import say
 
 FC = 1e-15
 # the fan-outs at which the solver finds critical charge
@@ -28,33 +32,45 @@ def chunks(items, size):
 
 
 def commit():
+    """The commit that a written figure comes from, with '+changes' when tracked files differ from it."""
     try:
         done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, timeout=30)
+        # the outputs a run writes itself do not count as changes to the code that wrote them
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!results", ":!doc"],
+                                 capture_output=True, text=True, timeout=30)
     except FileNotFoundError:
         return "unknown"
-    return done.stdout.strip() or "unknown"
+    if not done.stdout.strip():
+        return "unknown"
+    return done.stdout.strip() + ("+changes" if changed.stdout.strip() else "")
 
 
-def in_chunks(search, copies, size):
-    """Run search(part, number) on the copies, size to a deck, with the decks in parallel; merge the results."""
+def in_chunks(search, copies, size, label=None):
+    """Run search(part, number) on the copies, size to a deck, with the decks in parallel; merge the results.
+    With a label, each finished deck prints the node-states done over the total and the time since the start."""
     parts = chunks(copies, size)
     merged = {}
+    started, done = time.time(), 0
     with ThreadPoolExecutor(len(parts)) as pool:
-        for part in pool.map(lambda pair: search(pair[1], pair[0]), enumerate(parts)):
-            merged |= part
+        futures = {pool.submit(search, part, number): part for number, part in enumerate(parts)}
+        for future in as_completed(futures):
+            merged |= future.result()
+            done += len(futures[future])
+            if label:
+                say(f"{label}: {done}/{len(copies)} node-states done after {time.time() - started:.0f} s")
     return merged
 
 
 def search_qsat(config, short, copies, runner):
     cell, shape = config.cell(short), inject.Shape.from_config(config.pulse)
     return in_chunks(lambda part, number: reference.qsat(config, cell, part, shape, runner, f"qsat_{short}_{number}"), copies,
-                     CHUNK[cell.sequential])
+                     CHUNK[cell.sequential], f"{short} Q_sat")
 
 
 def search_qcrit(config, short, copies, qsats, runner):
     cell, shape = config.cell(short), inject.Shape.from_config(config.pulse)
     return in_chunks(lambda part, number: reference.qcrit(config, cell, part, shape, qsats, runner, f"qcrit_{short}_{number}"),
-                     copies, CHUNK[cell.sequential])
+                     copies, CHUNK[cell.sequential], f"{short} critical charge")
 
 
 COLUMNS = ["cell", "net", "kind", "stack", "state", "diffusion", "volts", "engine", "fanout", "qsat_fc", "qcrit_fc",
@@ -65,10 +81,8 @@ ENGINES = ("solver", "ngspice")
 def write_qcrit(path, config, short, entries, command):
     """entries: (node, engine, fanout, Q_sat in C or None, critical charge) with the critical charge as the
     ngspice bisection (reference.Critical) or the solver (search.Critical) gives it."""
-    path.parent.mkdir(parents=True, exist_ok=True)
     pulse = config.pulse
-    temporary = path.with_name(f".{path.name}.tmp")
-    with temporary.open("w", newline="") as handle:
+    with replacing(path, newline="") as handle:
         handle.write(f"# critical charge of {config.cell(short).name}, extracted netlist, tt {config.vdd:g} V {config.temp:g} C,"
                      f" proposed model with a {pulse['prompt_width_ps']:g} ps prompt of {pulse['prompt_rise_ps']:g} ps rise;"
                      f" fanout is the number of kit copies on the output\n")
@@ -87,22 +101,21 @@ def write_qcrit(path, config, short, entries, command):
                              engine, fanout, fc(qsat), fc(found.qcrit) if found.flips else "", fc(low),
                              "yes" if found.flips else "no", fc(found.second), fc(found.collected),
                              "" if math.isnan(found.crossing) else f"{found.crossing / 1e-12:.2f}", fc(found.delivered)])
-    temporary.replace(path)
 
 
 def read_results(path, engine="ngspice", fanout=4):
     """The committed critical-charge table of a cell, the rows of one engine and fan-out: {node-state key: row}."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path} not found; make run writes it")
+        raise MissingInput(f"{path} not found; make run writes it")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     reader = csv.DictReader(lines)
     if reader.fieldnames != COLUMNS:
-        raise ValueError(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
+        raise BadInput(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
     rows = {}
     for row in reader:
         if row["engine"] not in ENGINES or not row["fanout"].isdigit():
-            raise ValueError(f"{path}: engine {row['engine']!r} and fan-out {row['fanout']!r} of {row['net']} are not readable")
+            raise BadInput(f"{path}: engine {row['engine']!r} and fan-out {row['fanout']!r} of {row['net']} are not readable")
         if row["engine"] == engine and int(row["fanout"]) == fanout:
             rows[f"{row['net']}_{cells.state_tag(row['state'])}"] = row
     return rows
@@ -226,7 +239,7 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
     runner = runner or Runner()
     node_states = config.node_states(short)
     if not node_states:
-        raise ValueError(f"cells.toml lists no struck node of {short}; run efset nodes")
+        raise BadInput(f"cells.toml lists no struck node of {short}; run efset nodes")
     copies = strike.copies(config, short, node_states, folder / "extracted")
     qsats = search_qsat(config, short, copies, runner)
     found = search_qcrit(config, short, copies, qsats, runner)
@@ -238,6 +251,7 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
             jobs = [pool.submit(solve_critical, config, short, fanout, folder) for fanout in LOADS]
             for fanout, job in zip(LOADS, jobs):
                 entries += [(node, "solver", fanout, qsat, figure) for node, (qsat, figure) in zip(node_states, job.result())]
+                say(f"{short}: solver critical charge of {len(node_states)} node-states with {fanout} loads done")
     write_qcrit(results / f"{short}.qcrit.csv", config, short, entries, command)
     return entries
 
@@ -254,7 +268,7 @@ def write_models(config, short, folder=Path("build"), results=Path("results")):
     table = read_results(Path(results) / f"{short}.qcrit.csv")
     for node in node_states:
         if node.key not in table:
-            raise KeyError(f"{results}/{short}.qcrit.csv has no row for {node.key}; rerun make run")
+            raise UnknownName(f"{results}/{short}.qcrit.csv has no row for {node.key}; rerun make run")
     netlist = strike.extracted(cell, folder / "extracted")
     found = search.batch(config, short, node_states, folder)
     qsats = search.qsat(config, found)
@@ -262,11 +276,8 @@ def write_models(config, short, folder=Path("build"), results=Path("results")):
     written = {node.key: model_text(config, short, node, qsat, shape, netlist, black, stored_qsat(table[node.key]))
                for node, qsat, black in zip(node_states, qsats, blacks)}
     out = folder / "models" / short
-    out.mkdir(parents=True, exist_ok=True)
     for key, text in written.items():
-        temporary = out / f".{key}.spice.tmp"
-        temporary.write_text(text)
-        temporary.replace(out / f"{key}.spice")
+        write_text(out / f"{key}.spice", text)
 
     def fc(value):
         return "" if value is None else f"{value / FC:.4f}"
@@ -274,7 +285,5 @@ def write_models(config, short, folder=Path("build"), results=Path("results")):
     lines = [f"# Q_sat of {cell.name}: the own solver's, used by the pulse models, and the ngspice bisection of "
              f"{results}/{short}.qcrit.csv; written by efset models", "key,solver_fc,ngspice_fc"]
     lines += [f"{node.key},{fc(qsat)},{fc(stored_qsat(table[node.key]))}" for node, qsat in zip(node_states, qsats)]
-    temporary = out / ".qsat.csv.tmp"
-    temporary.write_text("\n".join(lines) + "\n")
-    temporary.replace(out / "qsat.csv")
+    write_text(out / "qsat.csv", "\n".join(lines) + "\n")
     return out

@@ -1,13 +1,14 @@
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+from .errors import EfsetError
 
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 NFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8")
 PFETS = ("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")
 
 
-class NetlistError(ValueError):
+class NetlistError(EfsetError, ValueError):
     pass
 
 

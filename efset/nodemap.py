@@ -4,6 +4,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from .netlist import net_name
+from .errors import EfsetError
 
 KEYS = ("cell", "ports", "nets", "devices", "device_order")
 DEVICE_KEYS = ("model", "w", "l", "ad", "as", "pd", "ps", "drain", "gate", "source", "body", "polarity")
@@ -11,7 +12,7 @@ TERMINALS = ("drain", "gate", "source", "body")
 AREA = {"drain": "ad", "source": "as"}
 
 
-class NodeMapError(ValueError):
+class NodeMapError(EfsetError, ValueError):
     pass
 
 

@@ -4,6 +4,8 @@ import re
 from . import bench
 from .netlist import SUPPLIES, net_name, parse_subckt
 from .spice.runner import Runner, SpiceError, values
+from .errors import BadInput
+from .files import write_text
 
 BEGIN = "# begin nodes (written by efset nodes)"
 END = "# end nodes"
@@ -172,7 +174,7 @@ def _print_values(text):
 def write(path, rows):
     text = path.read_text()
     if BEGIN not in text or END not in text:
-        raise ValueError(f"{path} has no '{BEGIN}' ... '{END}' section")
+        raise BadInput(f"{path} has no '{BEGIN}' ... '{END}' section")
     body = []
     for row in rows:
         body.append("[[node]]")
@@ -189,7 +191,7 @@ def write(path, rows):
         body.append("")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    path.write_text(head + BEGIN + "\n" + "\n".join(body) + END + tail)
+    write_text(path, head + BEGIN + "\n" + "\n".join(body) + END + tail)
 
 
 def run(config, shorts, runner=None):

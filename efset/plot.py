@@ -6,6 +6,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from . import waves
+from .errors import BadInput, MissingInput
+from .files import replacing
 
 KINDS = ("proposed", "black", "messenger")
 
@@ -30,13 +32,7 @@ def strike_figure(config, short, key, path, charge_fc=None, folder=Path("build")
     amps.set_ylabel("injected current (uA)")
     amps.set_xlabel("time after the strike (ps)")
     amps.legend(fontsize=7)
-    if stamp:
-        figure.text(0.01, 0.005, stamp, fontsize=6, color="grey")
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-    return path
+    return _save(figure, path, stamp)
 
 
 def _read(path, columns):
@@ -44,11 +40,11 @@ def _read(path, columns):
 
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path} not found; make run writes it")
+        raise MissingInput(f"{path} not found; make run writes it")
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     reader = csv.DictReader(lines)
     if reader.fieldnames != columns:
-        raise ValueError(f"{path}: columns {reader.fieldnames} are not {columns}")
+        raise BadInput(f"{path}: columns {reader.fieldnames} are not {columns}")
     return list(reader)
 
 
@@ -98,7 +94,7 @@ def _save(figure, path, stamp):
     if stamp:
         figure.text(0.01, 0.005, stamp, fontsize=6, color="grey")
     figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=110)
+    with replacing(path, "wb") as handle:
+        figure.savefig(handle, dpi=110, format=Path(path).suffix.lstrip(".") or "png")
     plt.close(figure)
     return path

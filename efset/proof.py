@@ -1,14 +1,16 @@
 import csv
 import math
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
-from multiprocessing import get_context
 from dataclasses import dataclass
+from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from . import bench, dropin, inject, models, reference, search, strike
+from .errors import EfsetError
+from .files import replacing
 from .netlist import parse_subckt
 from .spice.runner import require
 
@@ -22,7 +24,7 @@ QCRIT_SHARE, QCRIT_FLOOR = 0.05, 0.3 * FC
 WIDTH_SHARE, WIDTH_FLOOR = 0.05, 2 * PS
 
 
-class ProofError(RuntimeError):
+class ProofError(EfsetError, RuntimeError):
     pass
 
 
@@ -72,6 +74,7 @@ class Line:
     solver: float
     ngspice: float
     written: bool
+    note: str = ""
 
     @property
     def limit(self):
@@ -87,10 +90,14 @@ class Line:
 
 
 def solver_side(config, short, node_states, fanout, folder=Path("build")):
-    """The solver's Q_sat, critical charge, and widths at the training and held-out charges of each node-state."""
-    batch = search.batch(config, short, node_states, folder, fanout)
-    qsats = search.qsat(config, batch)
-    critical = search.qcrit(config, batch, qsats)
+    """The solver's Q_sat, critical charge, and widths at the training and held-out charges of each node-state,
+    and the solver's error where it could not find them (its figures are then None)."""
+    try:
+        batch = search.batch(config, short, node_states, folder, fanout)
+        qsats = search.qsat(config, batch)
+        critical = search.qcrit(config, batch, qsats)
+    except EfsetError as error:
+        return None, None, None, None, f"the solver failed: {' '.join(str(error).split())}"
     qmax = search.coulombs(config.pulse["qmax_fc"])
     plans = []
     for figure in critical:
@@ -98,8 +105,11 @@ def solver_side(config, short, node_states, fanout, folder=Path("build")):
             plans.append(charges(figure.qcrit, qmax))
         else:
             plans.append((np.full(TRAINING, qmax), np.full(HELD_OUT, qmax)))
-    runs = search.widths(config, batch, qsats, [list(training) + list(held) for training, held in plans])
-    return qsats, critical, plans, runs
+    try:
+        runs = search.widths(config, batch, qsats, [list(training) + list(held) for training, held in plans])
+    except EfsetError as error:
+        return qsats, critical, plans, None, f"the solver failed on the widths: {' '.join(str(error).split())}"
+    return qsats, critical, plans, runs, ""
 
 
 def _width_deck(config, short, node_states, fanout, charges_fc, folder):
@@ -177,34 +187,41 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
         solved = dict(zip(LOADS, pool.map(solver_side, *zip(*[(config, short, node_states, fanout, folder) for fanout in LOADS]))))
 
     def one(fanout):
-        qsats, critical, plans, runs = solved[fanout]
+        qsats, critical, plans, runs, failure = solved[fanout]
         copies = strike.copies(config, short, node_states, folder / "extracted", fanout)
         ngspice_qsats = models.in_chunks(lambda part, index: reference.qsat(
-            config, cell, part, shape, runner, f"proof_qsat_{short}_fo{fanout}_{index}"), copies, size)
+            config, cell, part, shape, runner, f"proof_qsat_{short}_fo{fanout}_{index}"), copies, size,
+            f"{short} ngspice Q_sat with {fanout} loads")
         # with four loads the decks are those of efset sample (replay, which plays the committed upper end again)
         # or of efset qcrit, so that the runner's cache serves them
         at = None
         if fanout == 4 and replay and committed:
             at = {copy.prefix: (float(committed[copy.node.key]["qcrit_fc"] or config.pulse["qmax_fc"])) * FC for copy in copies}
         ngspice_critical = models.in_chunks(lambda part, index: reference.qcrit(
-            config, cell, part, shape, ngspice_qsats, runner, f"proof_qcrit_{short}_fo{fanout}_{index}", at=at), copies, size)
-        measured = ngspice_widths(config, short, node_states, fanout, [[charge / FC for charge in plan[1]] for plan in plans],
-                                  runner, folder)
+            config, cell, part, shape, ngspice_qsats, runner, f"proof_qcrit_{short}_fo{fanout}_{index}", at=at), copies, size,
+            f"{short} ngspice critical charge with {fanout} loads")
+        measured = None
+        if plans is not None:
+            measured = ngspice_widths(config, short, node_states, fanout, [[charge / FC for charge in plan[1]] for plan in plans],
+                                      runner, folder)
         lines = []
         for number, (node, copy) in enumerate(zip(node_states, copies)):
-            mine, theirs = critical[number], ngspice_critical[copy.prefix]
+            theirs = ngspice_critical[copy.prefix]
             keep = f"{node.key}@{fanout}" not in left_out
-            lines.append(Line(short, node.key, fanout, "qcrit_fc", math.nan, mine.qcrit / FC if mine.flips else None,
-                              theirs.qcrit / FC if theirs.flips else None, keep))
+            mine = None if critical is None else critical[number]
+            lines.append(Line(short, node.key, fanout, "qcrit_fc", math.nan, mine.qcrit / FC if mine is not None and mine.flips else None,
+                              theirs.qcrit / FC if theirs.flips else None, keep, failure if mine is None else ""))
+            if plans is None:
+                continue
             training, held = plans[number]
-            model = fit(training, runs[number][:TRAINING])
+            model = None if runs is None else fit(training, runs[number][:TRAINING])
             for step, charge in enumerate(held):
                 predicted = predict(model, charge)
                 other = measured[number][step]
                 if predicted is None and other is None:
                     continue
                 lines.append(Line(short, node.key, fanout, "width_ps", charge / FC, None if predicted is None else predicted / PS,
-                                  None if other is None else other / PS, keep))
+                                  None if other is None else other / PS, keep, failure if runs is None else ""))
         return lines, (plans, runs)
 
     with ThreadPoolExecutor(len(LOADS)) as pool:
@@ -216,10 +233,7 @@ PROOF_COLUMNS = ["cell", "key", "fanout", "figure", "charge_fc", "solver", "ngsp
 
 
 def write(path, lines, command):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp")
-    with temporary.open("w", newline="") as handle:
+    with replacing(path, newline="") as handle:
         handle.write(f"# proof of the own solver against ngspice on the extracted netlists, written by `{command}` at commit"
                      f" {models.commit()}; qcrit_fc within 5% or 0.3 fC, width_ps (the PCHIP fit of the solver's training widths"
                      f" at the held-out charges, against the written model played back in ngspice) within 5% or 2 ps\n")
@@ -230,16 +244,13 @@ def write(path, lines, command):
             writer.writerow([line.cell, line.key, line.fanout, line.figure, "" if math.isnan(line.charge_fc) else f"{line.charge_fc:.4f}",
                              show(line.solver), show(line.ngspice), show(line.limit), "yes" if line.ok else "no",
                              "yes" if line.written else "no"])
-    temporary.replace(path)
 
 
 WIDTH_COLUMNS = ["cell", "key", "fanout", "set", "charge_fc", "width_ps"]
 
 
 def write_widths(path, config, short, node_states, widths, command):
-    path = Path(path)
-    temporary = path.with_name(f".{path.name}.tmp")
-    with temporary.open("w", newline="") as handle:
+    with replacing(path, newline="") as handle:
         handle.write(f"# pulse widths of {config.cell(short).name} from the own solver, written by `{command}` at commit"
                      f" {models.commit()}: {TRAINING} training charges evenly in log(Qcoll) from the critical charge to"
                      f" {config.pulse['qmax_fc']:g} fC and {HELD_OUT} held-out charges midway, which the PCHIP fit never sees;"
@@ -251,4 +262,3 @@ def write_widths(path, config, short, node_states, widths, command):
                 for kind, charges_, values in (("training", training, found[:TRAINING]), ("held_out", held, found[TRAINING:])):
                     for charge, width in zip(charges_, values):
                         writer.writerow([short, node.key, fanout, kind, f"{charge / FC:.4f}", "" if width is None else f"{width / PS:.3f}"])
-    temporary.replace(path)

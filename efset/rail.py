@@ -4,6 +4,7 @@ from pathlib import Path
 from . import cells, dropin, inject, models, nodemap
 from .netlist import read_expanded
 from .spice.runner import Runner, cores
+from .errors import EfsetError
 
 # copies per ngspice run; the runs of a cell go in parallel. The copies of one deck share its time steps, and
 # the run time grows faster than their number: one dlxtp_1 copy took 5 s after the model load, three 27 s and
@@ -12,7 +13,7 @@ COPIES = {False: 6, True: 3}
 KINDS = ("proposed", "messenger", "black")
 
 
-class RailError(RuntimeError):
+class RailError(EfsetError, RuntimeError):
     pass
 
 

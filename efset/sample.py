@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 
 from . import inject, models, reference, strike
+from .errors import UnknownName
 
 FC = 1e-15
 PS = 1e-12
@@ -43,19 +44,20 @@ def check(config, short, keys, runner, results=Path("results"), folder=Path("bui
     chosen = [node for node in config.node_states(short) if node.key in keys]
     missing = set(keys) - {node.key for node in chosen}
     if missing or not keys:
-        raise KeyError(f"{short}: the sample names node-states that cells.toml lacks: {sorted(missing) or 'none given'}")
+        raise UnknownName(f"{short}: the sample names node-states that cells.toml lacks: {sorted(missing) or 'none given'}")
     for key in keys:
         if key not in table:
-            raise KeyError(f"{results}/{short}.qcrit.csv has no row for {key}")
+            raise UnknownName(f"{results}/{short}.qcrit.csv has no row for {key}")
     shape = inject.Shape.from_config(config.pulse)
     copies = strike.copies(config, short, chosen, folder / "extracted")
     size = models.CHUNK[cell.sequential]
     qsats = models.in_chunks(lambda part, index: reference.qsat(config, cell, part, shape, runner, f"sample_qsat_{short}_{index}"),
-                             copies, size)
+                             copies, size, f"{short} sample Q_sat")
     # the figures at the flip are taken at the committed upper end (the top of the range where none flipped)
     at = {copy.prefix: (number(table[copy.node.key]["qcrit_fc"]) or config.pulse["qmax_fc"]) * FC for copy in copies}
     found = models.in_chunks(lambda part, index: reference.qcrit(config, cell, part, shape, qsats, runner,
-                                                                 f"sample_qcrit_{short}_{index}", at=at), copies, size)
+                                                                 f"sample_qcrit_{short}_{index}", at=at), copies, size,
+                             f"{short} sample critical charge")
     rows = []
     qsat_step, qcrit_step = config.pulse["qsat_resolution_fc"], config.pulse["qcrit_resolution_fc"]
     for copy in copies:

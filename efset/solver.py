@@ -5,6 +5,7 @@ import numpy as np
 from numba import njit
 
 from .interp import TOLERANCE, _weights
+from .errors import EfsetError
 
 FC = 1e-15
 NONE, PROMPT, PROPOSED, MESSENGER, BLACK = range(5)
@@ -28,7 +29,7 @@ CROSSOVER = 0
 BYPASS = 1e-7
 
 
-class SolverError(RuntimeError):
+class SolverError(EfsetError, RuntimeError):
     pass
 
 

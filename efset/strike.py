@@ -3,6 +3,7 @@ from pathlib import Path
 
 from . import bench, inject, nodemap
 from .netlist import parse_subckt
+from .errors import MissingInput
 
 NS = 1e-9
 
@@ -66,7 +67,7 @@ def extracted(cell, folder="build/extracted"):
     folder = Path(folder)
     netlist = folder / f"{cell.name}.spice"
     if not netlist.is_file():
-        raise FileNotFoundError(f"{netlist} not found; run efset extract first")
+        raise MissingInput(f"{netlist} not found; run efset extract first")
     return netlist.read_text(), nodemap.load(folder / f"{cell.name}.nodes.json")
 
 

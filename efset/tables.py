@@ -10,6 +10,9 @@ from spicelib import RawRead
 from .interp import Table, curve
 from .netlist import parse_subckt
 from .spice.runner import Runner, SpiceError, deck_key, require, values
+from .errors import EfsetError
+from .files import replacing, write_text
+from .progress import say
 
 QUANTITIES = ("id", "is", "qg", "qd", "qs", "qb")
 STEP = 0.05
@@ -23,7 +26,7 @@ LIMIT = 0.2
 SEED = 7
 
 
-class TableError(RuntimeError):
+class TableError(EfsetError, RuntimeError):
     pass
 
 
@@ -105,7 +108,7 @@ def geometries(config, shorts, folder=Path("build/extracted")):
 
 
 def header(config, title):
-    return [f"* {title}", f".lib {config.kit.models} tt", f".temp {config.temp:g}"]
+    return [f"* {title}", *config.kit.fet_models("tt"), f".temp {config.temp:g}"]
 
 
 def channel_deck(config, channel):
@@ -163,9 +166,8 @@ def build_channel(config, channel, runner, out):
     if not np.all(np.isfinite(data)):
         raise TableError(f"{channel.name}: ngspice gave non-finite values")
     table = Table(data, (source, gate, drain), list(QUANTITIES), channel.name)
-    out.mkdir(parents=True, exist_ok=True)
     table.save(path)
-    stamp.write_text(key)
+    write_text(stamp, key)
     for raw in (run.folder / "worker0").glob("*.raw"):
         raw.unlink()
     return table
@@ -273,8 +275,15 @@ def build(config, shorts, runner=None, out=Path("build/tables"), folder=Path("bu
     junction tables. Returns {name: worst error in %} per table and quantity."""
     runner = runner or Runner()
     channels, junctions = geometries(config, shorts, folder)
+
+    def built(channel):
+        table = build_channel(config, channel, runner, out)
+        say(f"channel table {channel.name} ready")
+        return table
+
     with ThreadPoolExecutor(runner.workers) as pool:
-        list(pool.map(lambda channel: build_channel(config, channel, runner, out), channels))
+        list(pool.map(built, channels))
+    say(f"{len(channels)} channel tables ready; overlaps, playback and junction tables next")
 
     def check(channel):
         try:
@@ -289,7 +298,7 @@ def build(config, shorts, runner=None, out=Path("build/tables"), folder=Path("bu
     def overlaps(channel):
         # the builder's own channel table, not through the loader, which serves the solver and the playback check
         found = overlap(config, channel, Table.load(out / f"{channel.name}.npz"), runner)
-        (out / f"{channel.name}.overlap.json").write_text(json.dumps({"cgd": found[0], "cgs": found[1]}) + "\n")
+        write_text(out / f"{channel.name}.overlap.json", json.dumps({"cgd": found[0], "cgs": found[1]}) + "\n")
         return found
 
     with ThreadPoolExecutor(runner.workers) as pool:
@@ -298,6 +307,7 @@ def build(config, shorts, runner=None, out=Path("build/tables"), folder=Path("bu
         junction_report = {}
         for part in pool.map(junction_tables, channels):
             junction_report |= part
+    say(f"{len(junction_report)} junction tables ready")
     return channel_report, junction_report, overlap_report
 
 
@@ -382,11 +392,11 @@ def build_junctions(config, channel, junctions, runner, out):
     at_knots = np.round((terminal - terminal[0]) / SWEEP).astype(int)
     middles = np.round(((terminal[1:] + terminal[:-1]) / 2 - terminal[0]) / SWEEP).astype(int)
     report = {}
-    out.mkdir(parents=True, exist_ok=True)
     for junction, built, fresh in zip(junctions, drain, source):
         voltage, current, charge = built
-        np.savez(out / f"{junction.name}.npz", knots=terminal, current=current[at_knots], charge=charge[at_knots],
-                 device=junction.name)
+        with replacing(out / f"{junction.name}.npz", "wb") as handle:
+            np.savez(handle, knots=terminal, current=current[at_knots], charge=charge[at_knots],
+                     device=junction.name)
         current_at, _ = curve(terminal, current[at_knots], voltage[middles], junction.name)
         charge_at, _ = curve(terminal, charge[at_knots], voltage[middles], junction.name)
         report[junction.name] = (float(np.max(np.abs(current_at - fresh[1][middles])) / scale_current * 100),

@@ -5,6 +5,7 @@ from spicelib import RawRead
 
 from . import bench, models, strike
 from .spice.runner import Runner
+from .errors import UnknownName
 
 
 def vectors(copy):
@@ -26,7 +27,7 @@ def strike_waves(config, short, node_keys, kinds, charge_fc, folder=Path("build"
     cell = config.cell(short)
     chosen = [node for node in config.node_states(short) if node.key in node_keys]
     if len(chosen) != len(set(node_keys)):
-        raise KeyError(f"{short}: no node-state {sorted(set(node_keys) - {node.key for node in chosen})}")
+        raise UnknownName(f"{short}: no node-state {sorted(set(node_keys) - {node.key for node in chosen})}")
     text, nodes = strike.extracted(cell, folder / "extracted")
     deck, copies = models.playback_deck(config, short, text, nodes, chosen, folder / "models" / short, charge_fc, kinds,
                                         bench.header(config, f"waveforms of {cell.name}"), config.pulse["observe_ns"] * 1e-9,
@@ -42,7 +43,7 @@ def strike_waves(config, short, node_keys, kinds, charge_fc, folder=Path("build"
         for vector in vectors(copy):
             key = trace_name(vector)
             if key not in names:
-                raise KeyError(f"{vector} missing from the raw file of {short}")
+                raise UnknownName(f"{vector} missing from the raw file of {short}")
             traces[vector] = np.real(raw.get_trace(names[key]).get_wave())
         found[(kind, copy.node.key)] = dict(traces=traces, copy=copy)
     return found

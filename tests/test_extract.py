@@ -200,3 +200,21 @@ def test_rails_joined_signal_resistors_kept(extracted):
     assert not rail_ends
     assert [resistor for resistor in rc.resistors if {net_name(node) for node in resistor.nodes} == {"Y"}]
     assert all(capacitor.nodes[0] != capacitor.nodes[1] for capacitor in rc.capacitors)
+
+
+@pytest.mark.magic
+def test_failed_extraction_keeps_earlier_outputs(tmp_path):
+    """An LVS failure must leave the outputs of the last good extraction in place."""
+    class MiswiredKit(Kit):
+        @property
+        def spice(self):
+            return CASES / "nand3_1_miswired.spice"
+
+    cell = Kit().cell("nand3_1")
+    earlier = {suffix: f"earlier {suffix}\n" for suffix in (".lvs.spice", ".spice", ".lvs.log", ".nodes.json")}
+    for suffix, text in earlier.items():
+        (tmp_path / f"{cell}{suffix}").write_text(text)
+    with pytest.raises(ExtractError, match="failed pin matching"):
+        extract_cell(MiswiredKit(), "nand3_1", tmp_path)
+    for suffix, text in earlier.items():
+        assert (tmp_path / f"{cell}{suffix}").read_text() == text

@@ -8,6 +8,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from ..errors import EfsetError
 
 VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_][\w.\[\]()#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
 FAILURES = re.compile(
@@ -19,7 +20,7 @@ HARMLESS = re.compile(r"^\s*note:|model processing|\bcpl\b", re.I)
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset noaskquit\n"
 
 
-class SpiceError(RuntimeError):
+class SpiceError(EfsetError, RuntimeError):
     pass
 
 

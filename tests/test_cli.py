@@ -1,0 +1,75 @@
+"""What a user meets on a bad command line or a bad input: one line naming the cell, node, file or setting at
+fault, exit status 1, no traceback."""
+from pathlib import Path
+
+import pytest
+
+from efset import cli
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(autouse=True)
+def in_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def fails(capsys, argv, *words):
+    assert cli.main(argv) == 1
+    err = capsys.readouterr().err
+    lines = err.strip().splitlines()
+    assert len(lines) == 1, err
+    assert lines[0].startswith("efset: ") and "Traceback" not in err
+    for word in words:
+        assert word in lines[0], lines[0]
+    return lines[0]
+
+
+@pytest.mark.parametrize("command", ["extract", "qcrit", "models", "tables", "sample", "prove", "fo4"])
+def test_cell_not_in_cells_toml(capsys, command):
+    line = fails(capsys, [command, "nokit_cell"], "nokit_cell", "cells.toml")
+    assert "efset nodes" not in line
+
+
+def test_names_checked_before_any_work(capsys, monkeypatch):
+    def no_work(*args, **kwargs):
+        raise AssertionError("work started before every name was checked")
+
+    monkeypatch.setattr(cli, "ProcessPoolExecutor", no_work)
+    monkeypatch.setattr(cli, "ThreadPoolExecutor", no_work)
+    for command in ("models", "qcrit"):
+        fails(capsys, [command, "nand3_1", "nokit_cell"], "nokit_cell")
+
+
+def test_unknown_node_state(capsys, tmp_path):
+    fails(capsys, ["plot", "nand3_1", "nonode_A0", "--out", str(tmp_path / "x.png")], "nonode_A0", "nand3_1")
+    fails(capsys, ["prove", "nand3_1", "--node", "nonode_A0"], "nonode_A0")
+    assert not (tmp_path / "x.png").exists()
+
+
+def test_garbled_and_missing_configuration(capsys, tmp_path):
+    text = (ROOT / "cells.toml").read_text()
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(text.replace("[pulse]", "[pulse", 1))
+    fails(capsys, ["--config", str(garbled), "extract"], str(garbled))
+
+    wrong = tmp_path / "wrong.toml"
+    wrong.write_text(text.replace("vdd = 1.8", 'vdd = "high"', 1))
+    line = fails(capsys, ["--config", str(wrong), "extract"], str(wrong), "vdd", "high")
+    assert line.count(str(wrong)) == 1
+
+    fails(capsys, ["--config", str(tmp_path / "absent.toml"), "extract"], "absent.toml", "not found")
+
+
+def test_kit_root_unset_or_empty(capsys, monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    fails(capsys, ["extract", "nand3_1"], "PDK_ROOT")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fails(capsys, ["extract", "nand3_1"], str(tmp_path))
+
+
+def test_wrong_kit_named_in_configuration(capsys, tmp_path):
+    text = (ROOT / "cells.toml").read_text()
+    other = tmp_path / "other.toml"
+    other.write_text(text.replace('library = "sky130_fd_sc_hd"', 'library = "nokit"', 1))
+    fails(capsys, ["--config", str(other), "extract"], "nokit")
