@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_compl
 from multiprocessing import get_context
 
 from . import cells, extract, models, nodes, rail
-from .errors import EfsetError, UnknownName
+from .errors import EfsetError, MissingInput, UnknownName
 from .progress import say
 from .spice.runner import Runner
 
@@ -213,10 +213,17 @@ def _main(argv=None):
         from . import benchmark
         shorts = _cells(config, args.cells, ["nand3_1"])
         print(f"{'cell':10} {'strikes':>7} {'solver s':>9} {'ngspice s':>10} {'ngspice/solver':>15} {'steps':>6} {'|dq| fC':>8} {'|v| V':>8}")
+        totals = {"samples": 0, "solver_s": 0.0, "ngspice_s": 0.0}
         for short in shorts:
             found = benchmark.run(config, short)
             print(f"{short:10} {found['samples']:7d} {found['solver_s']:9.1f} {found['ngspice_s']:10.1f} {found['ratio']:15.2f}"
                   f" {found['steps']:6d} {found['charge_fc']:8.4f} {found['extreme_v']:8.4f}")
+            for key in totals:
+                totals[key] += found[key]
+        print(f"{'map':10} {totals['samples']:7d} {totals['solver_s']:9.1f} {totals['ngspice_s']:10.1f}"
+              f" {totals['ngspice_s'] / totals['solver_s']:15.2f}")
+        print(f"wall time of the map: {time.time() - started:.0f} s on {len(os.sched_getaffinity(0))} cores"
+              f" ({', '.join(shorts)}; the solver and ngspice one after the other, one core each)")
         print(f"{'cell':10} {'unknowns':>8} {'dense us':>9} {'pattern us':>11}")
         for short, (size, dense, pattern) in benchmark.crossover(config, shorts).items():
             print(f"{short:10} {size:8d} {dense * 1e6:9.1f} {pattern * 1e6:11.1f}")
@@ -232,7 +239,7 @@ def _main(argv=None):
         header = args.header or os.environ.get("SIGNOFF_HEADER")
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
-            parser.error("rail needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
+            raise MissingInput("efset rail needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
         kinds = ("proposed",) if args.proposed_only else rail.KINDS
         _cells(config, [args.cell], [])
         for name, value in sorted(rail.run(args.cell, header, netlist, args.config, fanout=args.fanout, kinds=kinds).items()):

@@ -143,6 +143,15 @@ def join_rails(text, cell):
         if kind == "C" and nodes[0] == nodes[1]:
             continue
         kept.append(" ".join(renamed))
+    # Magic writes the coupling capacitors in an order that changes from run to run; in a fixed order (by their
+    # nodes, then value) and numbered again, the same layout gives the same netlist, so the decks built on it and
+    # the solver's sums are the same in every run
+    capacitors = sorted((statement for statement in kept if statement[0].upper() == "C"), key=lambda s: s.split()[1:])
+    if capacitors:
+        first = next(index for index, statement in enumerate(kept) if statement[0].upper() == "C")
+        others = [statement for statement in kept if statement[0].upper() != "C"]
+        numbered = [" ".join([f"C{number}", *statement.split()[1:]]) for number, statement in enumerate(capacitors)]
+        kept = others[:first] + numbered + others[first:]
     return text.replace(body, "\n".join(kept))
 
 

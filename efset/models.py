@@ -132,9 +132,10 @@ def proposed_text(config, short, node, qsat, shape):
     return lines
 
 
-def model_text(config, short, node, qsat, shape, netlist, black=None, bisected=None):
+def model_text(config, short, node, qsat, shape, netlist, black=None, bisected=None, fanout=4, writer="efset models"):
     """The pulse models of one node-state and a drop-in cell for each, built on the extracted netlist text.
-    bisected is the ngspice bisection's Q_sat, named beside the solver's."""
+    bisected is the ngspice bisection's Q_sat, named beside the solver's; fanout is the load that qsat was
+    found with."""
     cell = config.cell(short)
     subckt = parse_subckt(netlist[0], cell.name)
 
@@ -142,8 +143,9 @@ def model_text(config, short, node, qsat, shape, netlist, black=None, bisected=N
         return "not reached up to the largest charge" if value is None else f"{value / FC:.4f} fC"
 
     head = [f"* pulse models of {cell.name} {node.net}, state {node.state}, {node.diffusion} diffusion, tt {config.vdd:g} V {config.temp:g} C",
-            f"* written by efset models; Q_sat {charge(qsat)} from the own solver on the extracted netlist with FO4 load"
-            f" (ngspice bisection: {charge(bisected)})",
+            f"* written by {writer}; Q_sat {charge(qsat)} from the own solver on the extracted netlist with"
+            f" {'FO4 load' if fanout == 4 else f'{fanout} kit loads'}"
+            + ("" if bisected is None else f" (ngspice bisection: {charge(bisected)})"),
             f"* prompt {shape.width / 1e-12:g} ps wide, {shape.rise / 1e-12:g} ps rise (the project's choice); hold closes over"
             f" {shape.hold_fall / 1e-12:g} ps, and for good once the sensed sum has pointed away for {shape.reverse_limit / 1e-12:g} ps",
             "* model ports: struck piece, body rail, sensed restoring current (1 V per mA); qcoll in fC, tstrike in s",
@@ -225,10 +227,15 @@ def solve_critical(config, short, fanout, folder=Path("build")):
     """The solver's Q_sat and critical charge of every node-state of a cell at one fan-out: [(Q_sat, critical)]."""
     from . import search
 
+    from .solver import SolverError
+
     node_states = config.node_states(short)
-    batch = search.batch(config, short, node_states, folder, fanout)
-    qsats = search.qsat(config, batch)
-    return list(zip(qsats, search.qcrit(config, batch, qsats)))
+    try:
+        batch = search.batch(config, short, node_states, folder, fanout)
+        qsats = search.qsat(config, batch)
+        return list(zip(qsats, search.qcrit(config, batch, qsats)))
+    except SolverError as error:
+        raise SolverError(f"{short} with {fanout} loads: {error}") from None
 
 
 def build(config, short, runner=None, folder=Path("build"), results=Path("results"), command="efset qcrit", solved=True):
@@ -270,9 +277,14 @@ def write_models(config, short, folder=Path("build"), results=Path("results")):
         if node.key not in table:
             raise UnknownName(f"{results}/{short}.qcrit.csv has no row for {node.key}; rerun make run")
     netlist = strike.extracted(cell, folder / "extracted")
-    found = search.batch(config, short, node_states, folder)
-    qsats = search.qsat(config, found)
-    blacks = search.fit(config, found, qsats)
+    from .solver import SolverError
+
+    try:
+        found = search.batch(config, short, node_states, folder)
+        qsats = search.qsat(config, found)
+        blacks = search.fit(config, found, qsats)
+    except SolverError as error:
+        raise SolverError(f"{short} with 4 loads: {error}") from None
     written = {node.key: model_text(config, short, node, qsat, shape, netlist, black, stored_qsat(table[node.key]))
                for node, qsat, black in zip(node_states, qsats, blacks)}
     out = folder / "models" / short

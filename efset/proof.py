@@ -10,7 +10,7 @@ from scipy.interpolate import PchipInterpolator
 
 from . import bench, dropin, inject, models, reference, search, strike
 from .errors import EfsetError
-from .files import replacing
+from .files import replacing, write_text
 from .netlist import parse_subckt
 from .spice.runner import require
 
@@ -37,9 +37,11 @@ def charges(qcrit, qmax):
 
 
 def fit(training, widths):
-    """A monotone cubic (PCHIP) of width against log(Qcoll) through the training points where the output returned,
-    or None where fewer than two returned."""
-    points = [(math.log(charge), width) for charge, width in zip(training, widths) if width is not None]
+    """A monotone cubic (PCHIP) against log(Qcoll) through the training points where the output returned, or None
+    where fewer than two returned. The cubic is of the squared width: just above the critical charge the output
+    turns back near VDD/2, about its extremum, where it is close to a parabola in time, so the width grows as the
+    square root of the charge above the threshold, and its square is smooth enough for a cubic."""
+    points = [(math.log(charge), width * width) for charge, width in zip(training, widths) if width is not None]
     if len(points) < 2:
         return None
     x, y = zip(*points)
@@ -50,7 +52,7 @@ def predict(model, charge):
     if model is None:
         return None
     value = float(model(math.log(charge)))
-    return None if math.isnan(value) else value
+    return None if math.isnan(value) else math.sqrt(max(value, 0.0))
 
 
 def bound(reference_value, share, floor):
@@ -99,12 +101,9 @@ def solver_side(config, short, node_states, fanout, folder=Path("build")):
     except EfsetError as error:
         return None, None, None, None, f"the solver failed: {' '.join(str(error).split())}"
     qmax = search.coulombs(config.pulse["qmax_fc"])
-    plans = []
-    for figure in critical:
-        if figure.flips:
-            plans.append(charges(figure.qcrit, qmax))
-        else:
-            plans.append((np.full(TRAINING, qmax), np.full(HELD_OUT, qmax)))
+    # no widths where the solver finds no flip up to the largest charge; its critical-charge line stands against
+    # ngspice's there
+    plans = [charges(figure.qcrit, qmax) if figure.flips else (np.zeros(0), np.zeros(0)) for figure in critical]
     try:
         runs = search.widths(config, batch, qsats, [list(training) + list(held) for training, held in plans])
     except EfsetError as error:
@@ -112,7 +111,7 @@ def solver_side(config, short, node_states, fanout, folder=Path("build")):
     return qsats, critical, plans, runs, ""
 
 
-def _width_deck(config, short, node_states, fanout, charges_fc, folder):
+def _width_deck(config, short, node_states, fanout, charges_fc, folder, model_folder):
     """The written drop-in cells struck at the given charges (fC), with the two VDD/2 crossings of each output
     measured where the output crossed and came back by the end of the window."""
     cell = config.cell(short)
@@ -120,7 +119,7 @@ def _width_deck(config, short, node_states, fanout, charges_fc, folder):
     subckt = parse_subckt(text, cell.name)
     lines = bench.header(config, f"pulse widths of {cell.name} with {fanout} loads")
     for key in dict.fromkeys(node.key for node in node_states):
-        lines.append(f".include {(folder / 'models' / short / f'{key}.spice').resolve()}")
+        lines.append(f".include {(Path(model_folder) / f'{key}.spice').resolve()}")
     placed = []
     for index, (node, charge) in enumerate(zip(node_states, charges_fc)):
         copy = dropin.place(config, cell, subckt, nodes, node, index, "proposed", models.model_name(short, node), charge, fanout)
@@ -146,16 +145,16 @@ def _width_deck(config, short, node_states, fanout, charges_fc, folder):
     return "\n".join(lines + control + [".endc", ".end"]) + "\n", placed
 
 
-def ngspice_widths(config, short, node_states, fanout, charges_fc, runner, folder=Path("build"), per_deck=6):
-    """Widths (s) of the written models played back in ngspice at each node-state's charges (fC), the decks in
-    parallel on the runner's workers."""
+def ngspice_widths(config, short, node_states, fanout, charges_fc, runner, model_folder, folder=Path("build"), per_deck=6):
+    """Widths (s) of the pulse models in model_folder played back in ngspice at each node-state's charges (fC), the
+    decks in parallel on the runner's workers."""
     flat = [(number, step) for number, charges_ in enumerate(charges_fc) for step in range(len(charges_))]
     found = [[None] * len(charges_) for charges_ in charges_fc]
     decks = []
     for part_number, start in enumerate(range(0, len(flat), per_deck)):
         part = flat[start:start + per_deck]
         deck, placed = _width_deck(config, short, [node_states[number] for number, _ in part], fanout,
-                                   [charges_fc[number][step] for number, step in part], folder)
+                                   [charges_fc[number][step] for number, step in part], folder, model_folder)
         decks.append((f"widths_{short}_fo{fanout}_{part_number}", deck, part, placed))
     outputs = runner.run_all([(name, deck) for name, deck, _, _ in decks])
     for (name, _, part, placed), output in zip(decks, outputs):
@@ -178,6 +177,7 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
     size = models.CHUNK[cell.sequential]
     path = Path("results") / f"{short}.qcrit.csv"
     committed = models.read_results(path) if path.is_file() else {}
+    netlist = strike.extracted(cell, folder / "extracted")
     if committed and any(node.key not in committed for node in node_states):
         committed = {}
 
@@ -202,8 +202,13 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
             f"{short} ngspice critical charge with {fanout} loads")
         measured = None
         if plans is not None:
+            # the pulse models with the solver's Q_sat at this load, so that both engines play the same model
+            model_folder = folder / "proof" / "models" / f"fo{fanout}" / short
+            for node, qsat in zip(node_states, qsats):
+                write_text(model_folder / f"{node.key}.spice",
+                           models.model_text(config, short, node, qsat, shape, netlist, fanout=fanout, writer="efset prove"))
             measured = ngspice_widths(config, short, node_states, fanout, [[charge / FC for charge in plan[1]] for plan in plans],
-                                      runner, folder)
+                                      runner, model_folder, folder)
         lines = []
         for number, (node, copy) in enumerate(zip(node_states, copies)):
             theirs = ngspice_critical[copy.prefix]

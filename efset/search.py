@@ -180,13 +180,36 @@ class Critical:
     delivered: float
 
 
-def _strike_runs(config, batch, members, start, charges, qsats):
+class Settled:
+    """The end of a batch run whose answer is known: every sample's output has passed VDD/2 within its observation
+    window (back=False, for the flips of the bisection), or has passed it and come back (back=True, for the
+    widths). The sides are taken with the strict comparisons of flipped and waves.crossing, so the answers from
+    a run that ends here are those of the whole run."""
+
+    def __init__(self, config, copies, back):
+        self.half, self.back = config.vdd / 2, back
+        self.t0 = np.array([copy.t0 for copy in copies])
+        self.end = self.t0 + config.pulse["observe_ns"] * 1e-9
+        self.high = np.array([copy.output_high for copy in copies])
+        self.crossed = np.zeros(len(copies), dtype=bool)
+        self.returned = np.zeros(len(copies), dtype=bool)
+
+    def __call__(self, time, volts):
+        wave = volts[:, 0]
+        past = np.where(self.high, wave < self.half, wave > self.half)
+        again = np.where(self.high, wave > self.half, wave < self.half)
+        self.returned |= self.crossed & again
+        self.crossed |= past & (time >= self.t0) & (time <= self.end)
+        return bool(np.all(self.returned if self.back else self.crossed))
+
+
+def _strike_runs(config, batch, members, start, charges, qsats, until=None):
     copies = [batch.copies[number] for number in members]
     stop = max(copy.t0 for copy in copies) + config.pulse["observe_ns"] * 1e-9
     circuits = [batch.circuits[number] for number in members]
     probes = [[batch.copies[number].output] for number in members]
     return batch.solver.run(circuits, strikes(batch, "proposed", charges, qsats, members), stop, probes, batch.shape,
-                            start=start)
+                            start=start, until=until)
 
 
 def flipped(config, copy, time, wave):
@@ -209,7 +232,8 @@ def qcrit(config, batch, qsats):
         copies = [batch.copies[number] for number in members]
 
         def flips(active, charges):
-            run = _strike_runs(config, batch, [members[k] for k in active], start.take(active), charges, qsats)
+            run = _strike_runs(config, batch, [members[k] for k in active], start.take(active), charges, qsats,
+                               Settled(config, [copies[k] for k in active], back=False))
             return np.array([flipped(config, copies[k], run.time, run.volts[row, 0]) for row, k in enumerate(active)])
 
         starts = np.array([max(resolution * 4, copy.capacitance * config.vdd / 2) for copy in copies])
@@ -258,15 +282,17 @@ def qcrit(config, batch, qsats):
 def widths(config, batch, qsats, charges):
     """Pulse width of every copy at each of its charges (C): the time between the two VDD/2 crossings of the
     output, or None where the output does not return within the window (a stored state flipped) or never
-    crossed. charges is a list per copy of equal length."""
+    crossed. charges is a list per copy; a copy with fewer charges, or none, sits out the runs past its last."""
     observe = config.pulse["observe_ns"] * 1e-9
     half = config.vdd / 2
-    count = len(charges[0])
-    found = [[None] * count for _ in batch.copies]
+    found = [[None] * len(charges[number]) for number in range(len(batch.copies))]
     for members, start in batch.groups:
-        for step in range(count):
-            run = _strike_runs(config, batch, members, start, [charges[number][step] for number in members], qsats)
-            for row, number in enumerate(members):
+        for step in range(max((len(charges[number]) for number in members), default=0)):
+            active = [k for k, number in enumerate(members) if step < len(charges[number])]
+            chosen = [members[k] for k in active]
+            run = _strike_runs(config, batch, chosen, start.take(active), [charges[number][step] for number in chosen], qsats,
+                               Settled(config, [batch.copies[number] for number in chosen], back=True))
+            for row, number in enumerate(chosen):
                 copy = batch.copies[number]
                 time, wave = run.time, run.volts[row, 0]
                 first = crossing(time, wave, half, copy.t0, copy.output_high)

@@ -778,11 +778,13 @@ class Solver:
                 np.array(sources, dtype=np.int64), np.array(overlaps, dtype=np.float64).reshape(-1, 2))
 
     def run(self, circuits, strikes, stop, probes, shape, breakpoints=(), gmin_steps=(1e-3, 1e-5, 1e-7, 1e-9, 1e-11),
-            start=None, snapshot=None):
+            start=None, snapshot=None, until=None):
         """Simulate a batch: circuits of one topology (one per sample, differing in their sources), one Strike
         (or None) per sample, probe node names per sample. Returns a Run. With snapshot (a time), the Run keeps the
         whole state at that time, and a later run of the same circuits with start set to it goes on from there
-        instead of from the operating point; the strikes may differ as long as none has begun."""
+        instead of from the operating point; the strikes may differ as long as none has begun. With until, a
+        function of the time and the probe voltages (samples x probes) after each step, the run ends at the
+        first step where it returns true; the steps up to there are those of the whole run."""
         base = circuits[0]
         for circuit in circuits[1:]:
             if circuit.names != base.names or circuit.unknowns != base.unknowns or len(circuit.devices) != len(base.devices):
@@ -970,6 +972,7 @@ class Solver:
             scope[name] for name in ("base", "samples", "unknowns", "arrays", "kinds", "shape_array", "params",
                                      "sense_dev", "sense_slot", "sense_count", "rest_dev", "rest_slot", "rest_count",
                                      "probe_index", "driven", "done", "report", "newton", "failure"))
+        until = scope["until"]
         v, y, state, alive, reverse, reverse_rate = begun.v, begun.y, begun.state, begun.alive, begun.reverse, begun.rate
         cache = state["cache"]
         # the newton closure works on the arrays of the operating point; point it at these
@@ -1019,6 +1022,10 @@ class Solver:
                 v[:], y[:] = saved_v, saved_y
                 h /= 2.0
                 rejected += 1
+                # as ngspice does after a failed step, the retry is of first order (backward Euler), which keeps
+                # none of the last step's charge currents: a trapezoidal step carries them on, and where they
+                # alternate from step to step (trapezoidal ringing on a node at rest) halving alone does not help
+                first = True
             now = self._state(v, y, unknowns, t_new, alpha, beta, h_charge, arrays, state, kinds, shape_array, params,
                               alive, sense_dev, sense_slot, sense_count, cache, rest_dev, rest_slot, rest_count)
             # charge-based truncation error on every unknown node, from the third divided difference
@@ -1065,6 +1072,8 @@ class Solver:
             if at_mark and snapshot is not None and abs(t - snapshot) <= 1e-18 + 1e-12 * t:
                 state["cache"] = cache
                 saved = Snapshot(t, v, y, state, alive, reverse, reverse_rate, now["node_charge"]).copy()
+            if until is not None and (snapshot is None or saved is not None) and until(t, volts[-1]):
+                break
             if at_mark:
                 first, h = True, self.first
                 history = [(t, now["node_charge"].copy())]

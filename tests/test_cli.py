@@ -73,3 +73,9 @@ def test_wrong_kit_named_in_configuration(capsys, tmp_path):
     other = tmp_path / "other.toml"
     other.write_text(text.replace('library = "sky130_fd_sc_hd"', 'library = "nokit"', 1))
     fails(capsys, ["--config", str(other), "extract"], "nokit")
+
+
+def test_rail_without_its_inputs(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    fails(capsys, ["rail", "nand3_1"], "SIGNOFF_HEADER", "--header")

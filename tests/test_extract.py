@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from efset import cells, nodemap
-from efset.extract import ExtractError, extract_all, extract_cell, in_port_order, lvs_verdict, run_lvs
+from efset.extract import ExtractError, extract_all, extract_cell, in_port_order, join_rails, lvs_verdict, run_lvs
 from efset.kit import Kit, KitError
 from efset.netlist import SUPPLIES, NetlistError, net_name, parse_subckt
 
@@ -218,3 +218,15 @@ def test_failed_extraction_keeps_earlier_outputs(tmp_path):
         extract_cell(MiswiredKit(), "nand3_1", tmp_path)
     for suffix, text in earlier.items():
         assert (tmp_path / f"{cell}{suffix}").read_text() == text
+
+
+def test_capacitors_in_a_fixed_order_whatever_magic_gives():
+    ports = ".subckt cell A Y VGND VPWR\n"
+    devices = "X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nR0 Y Y.n0 2.5\n"
+    one = ports + devices + "C0 VPWR A 0.15f\nC1 Y VGND 0.57f\nC2 Y A 0.82f\n.ends\n"
+    two = ports + devices + "C0 Y A 0.82f\nC1 VPWR A 0.15f\nC2 Y VGND 0.57f\n.ends\n"
+    joined = join_rails(one, "cell")
+    assert joined == join_rails(two, "cell")
+    lines = joined.splitlines()
+    assert lines[3:6] == ["C0 VPWR A 0.15f", "C1 Y A 0.82f", "C2 Y VGND 0.57f"]
+    assert lines[1:3] == ["X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", "R0 Y Y.n0 2.5"]

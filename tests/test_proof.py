@@ -40,18 +40,32 @@ def test_fit_off_the_points_and_in_the_last_interval():
     assert 20 * PS < middle < 60 * PS
     last = proof.predict(model, 60 * FC)
     assert 150 * PS < last < 420 * PS
-    # a hand value: halfway in log on the last interval, PCHIP gives the mean of its ends plus a cubic term that
-    # the end slopes fix; it lies within the interval and away from the straight line by less than a tenth
-    straight = (150 + 420) / 2 * PS
-    assert proof.predict(model, math.sqrt(30 * 100) * FC) == pytest.approx(straight, rel=0.1)
     assert proof.predict(model, 200 * FC) is None
+
+
+def test_fit_of_two_points_by_hand():
+    # through two points PCHIP is the straight line, here of the squared width against log(Qcoll): at 10 fC between
+    # 7 fC (20 ps) and 12 fC (60 ps), t = ln(10/7) / ln(12/7) = 0.66172 and the width is
+    # sqrt(400 + 0.66172 * 3200) = 50.175 ps, where a line in the width itself would give 46.47 ps
+    model = proof.fit([7 * FC, 12 * FC], [20 * PS, 60 * PS])
+    assert proof.predict(model, 10 * FC) == pytest.approx(50.175 * PS, rel=1e-4)
+
+
+def test_fit_follows_a_width_that_rises_as_a_root_above_the_threshold():
+    # width = 100 ps * sqrt(Qcoll / Qcrit - 1), the form of a crossing about an extremum near VDD/2, on the
+    # training and held-out charges of a 6 fC threshold; the held-out widths come within 2% where the width is a
+    # root, the first interval included
+    training, held = proof.charges(6 * FC, 100 * FC)
+    width = lambda charge: 100 * PS * math.sqrt(charge / (6 * FC) - 1)
+    model = proof.fit(training, [width(charge) for charge in training])
+    for charge in held:
+        assert proof.predict(model, charge) == pytest.approx(width(charge), rel=0.02)
 
 
 def test_fit_leaves_out_the_charges_where_the_output_did_not_return():
     model = proof.fit([5 * FC, 7 * FC, 12 * FC], [None, 20 * PS, 60 * PS])
     assert proof.predict(model, 5 * FC) is None
-    assert proof.predict(model, 10 * FC) == pytest.approx(float(np.interp(math.log(10), np.log([7, 12]), [20, 60])) * PS,
-                                                         rel=0.1)
+    assert proof.predict(model, 10 * FC) == pytest.approx(50.175 * PS, rel=1e-4)
     assert proof.fit([5 * FC, 7 * FC], [None, 20 * PS]) is None
 
 
@@ -116,3 +130,62 @@ def test_critical_charge_of_a211oi_2_y_high_within_two_picoseconds_of_restoring_
     restoring = float(np.interp(when, run.time, run.restoring[0]))
     assert 50e-6 < restoring < 400e-6
     assert abs(mine - theirs) <= 2 * PS * restoring
+
+
+class Copy:
+    def __init__(self, t0, output_high):
+        self.t0, self.output_high = t0, output_high
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_settled_needs_a_strict_pass_inside_the_window(config, high):
+    half = config.vdd / 2
+    end = config.pulse["observe_ns"] * 1e-9
+    far = half - 0.01 if high else half + 0.01
+    near = half + 0.01 if high else half - 0.01
+    flips = search.Settled(config, [Copy(0.0, high)], back=False)
+    assert not flips(-1e-12, np.array([[far]]))           # before the strike
+    assert not flips(1e-12, np.array([[half]]))           # on VDD/2 is no pass
+    assert not flips(end + 1e-12, np.array([[far]]))      # after the window
+    assert flips(1e-12, np.array([[far]]))
+    back = search.Settled(config, [Copy(0.0, high)], back=True)
+    assert not back(1e-12, np.array([[far]]))
+    assert not back(2e-12, np.array([[half]]))
+    assert back(3e-12, np.array([[near]]))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_settled_waits_for_every_sample(config, order):
+    half = config.vdd / 2
+    copies = [Copy(0.0, True), Copy(0.0, False)]
+    copies = [copies[k] for k in order]
+    rows = {True: half - 0.1, False: half + 0.1}
+    settled = search.Settled(config, copies, back=False)
+    first = np.array([[rows[copy.output_high] if k == 0 else half] for k, copy in enumerate(copies)])
+    assert not settled(1e-12, first)
+    both = np.array([[rows[copy.output_high]] for copy in copies])
+    assert settled(2e-12, both)
+
+
+def test_runs_that_end_when_settled_give_the_whole_runs_figures(config):
+    """Widths of two nand3_1 node-states from a run that ends once settled, against the same run to the end of the
+    window (no Q_sat, so the prompt carries the charge)."""
+    node_states = [node for node in config.node_states("nand3_1") if node.key in ("Y_A0B1C1", "a_109_47_A1B1C0")]
+    batch = search.batch(config, "nand3_1", node_states)
+    members, start = batch.groups[0]
+    qsats = [None] * len(members)
+    charges = [search.coulombs(12.0), search.coulombs(30.0)]
+    whole = search._strike_runs(config, batch, members, start, charges, qsats)
+    ended = search._strike_runs(config, batch, members, start, charges, qsats,
+                                search.Settled(config, [batch.copies[n] for n in members], back=True))
+    assert ended.time[-1] < whole.time[-1] - 1e-9
+    count = len(ended.time)
+    assert np.array_equal(ended.time, whole.time[:count])
+    assert np.array_equal(ended.volts, whole.volts[..., :count])
+    for row, number in enumerate(members):
+        copy = batch.copies[number]
+        widths = []
+        for run in (whole, ended):
+            first = search.crossing(run.time, run.volts[row, 0], config.vdd / 2, copy.t0, copy.output_high)
+            widths.append(search.crossing(run.time, run.volts[row, 0], config.vdd / 2, first, not copy.output_high) - first)
+        assert widths[0] == widths[1] > 0

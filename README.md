@@ -3,35 +3,66 @@
 EFSET finds the single-event transient (SET) thresholds of sky130_fd_sc_hd standard cells and writes
 pulse models that reproduce them in SPICE. Each cell is extracted from the kit layout with Magic and
 checked against the kit netlist with netgen. Particle strikes are injected on every struck node of the
-extracted netlist in ngspice with the prompt-and-hold current model of "Modelling the impact of
-radiation-induced transient effects on CMOS logic gates" (sections 2 and 3), and the critical charge of
-each node and state is found by bisection. The models are judged by the sign-off command `signoff`.
+extracted netlist with the prompt-and-hold current model of "Modelling the impact of radiation-induced
+transient effects on CMOS logic gates" (sections 2 and 3), and the critical charge of each node and state
+is found by bisection, in ngspice and in the project's own transient solver, which is proved against
+ngspice. The models are judged by the sign-off command `signoff`; only a run that ends in SIGNOFF PASS
+is signed off.
 
 ## Commands
 
 Both commands set up everything they need (a virtual environment in `.venv` with the packages of
-`pyproject.toml`) on a machine that has the tools listed below.
+`pyproject.toml`) on a machine that has the tools and the environment listed below.
 
 | command | does |
 |---|---|
-| `make run` | extracts the six cells, builds the device tables with their ngspice playback check, finds Q_sat and the critical charge of every struck node and state of the six cells by ngspice bisection and writes `results/CELL.qcrit.csv`, writes the pulse models with the own solver's Q_sat, runs the FO4 proof of the solver (`results/fo4.csv`) and measures the solver's speed against ngspice |
-| `make test` | extracts the cells, builds the device tables, writes the pulse models of the six cells with the solver's Q_sat, bisects a named sample of node-states afresh in ngspice against the committed results, runs the FO4 proof, then the unit tests (`pytest`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
+| `make run` | the main job on the six default cells: extraction, device tables with their ngspice playback check, Q_sat and critical charge of every struck node and state by ngspice bisection (FO4 load) and, for the four combinational cells, by the solver with one, two and four loads (`results/CELL.qcrit.csv`), the pulse models, the proof of the solver's critical charge and pulse width against ngspice on every node-state (`results/proof.csv`, `results/CELL.pw.csv`), the plots of `build/report/`, the FO4 proof (`results/fo4.csv`) and the speed of the solver against ngspice over the map of the four combinational cells on two cores. It took RUNTIME |
+| `make test` | what the tests and the sign-off read (extraction, device tables, the pulse models, a fresh ngspice bisection of the sample of `cells.toml` against `results/`, the FO4 proof, and the proof on that sample at one, two and four loads), then the unit tests (`pytest -q`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`. It prints `signoff/pending` and
-fails when that list holds an accuracy gate.
+`make unit` runs the unit tests alone on a tree that `make test` has built, and `make clean` removes
+`build/`. `.ci/run` installs the Debian packages it uses (make, patch, git), sets `PDK_ROOT` to
+`/opt/pdk` where it is not set, prints `signoff/pending`, fails when that list holds an accuracy gate, and
+calls `make test`.
 
-## Tools
+## Needs
 
-| tool | used for |
+| need | used for |
 |---|---|
-| ngspice 45 | every simulation, with the kit's combined models (`libs.tech/combined`) |
+| ngspice 45 | every simulation, with the kit's combined models (`libs.tech/combined`): the section of the corner's FET, resistor and capacitor parameters and the FET models are loaded, which serve every device of these cells |
 | Magic 8.3 | extraction of the cells from the kit `.mag` |
 | netgen | LVS of the devices-only extraction against the kit SPICE |
-| `signoff` | the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on `signoff/pending` |
-| Python 3.11 | numpy, numba, spicelib, matplotlib and pytest from the package registry (numba compiles the solver's kernels, spicelib reads ngspice's raw files, matplotlib draws the strike figures); scipy is added with the pulse-width fit, the first part that imports it |
+| `signoff` | the project's sign-off, installed on the machine. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on `signoff/pending` |
+| Python 3.11 with venv | numpy, numba, scipy, spicelib and matplotlib, and pytest for the tests, from the package registry: numba compiles the solver's kernels, scipy gives the PCHIP fit of the pulse widths, spicelib reads ngspice's raw files, matplotlib draws the figures |
+| make, git, taskset | the two commands; the commit that every results file names; the two-core benchmark |
+| `PDK_ROOT` | the folder that holds `sky130A`. It is required and has no default, because Magic's set-up reads it too; efset stops with one line when it is unset or holds no sky130A |
 
-The process kit is sky130A under `$PDK_ROOT`. The flow's `make lvs` is not used, because it fails on
-this kit's cell netlists; Magic and netgen are run directly.
+The flow's `make lvs` is not used, because it fails on this kit's cell netlists; Magic and netgen are run
+directly.
+
+## Subcommands
+
+Every subcommand reads `cells.toml` (or `--config FILE`). `--workers N` sets the number of ngspice
+processes at once (default: the cores this process may use, at most 8; each ngspice run has one thread).
+Cell names are short kit names (`nand3_1`); every name given is checked against `cells.toml` before any
+work starts. An error that the project raises on purpose prints one line, `efset: ...`, naming the file,
+cell, node or setting at fault, and exits with status 1. Long steps print a progress line on stderr for
+each finished part, with the node-states done over the total and the time.
+
+| subcommand | does |
+|---|---|
+| `efset extract [CELL...]` | Magic extraction, netgen LVS and the node map of each cell (default: the six cells) |
+| `efset nodes [CELL...]` | the struck nodes and states from the kit netlist and ngspice operating points, written into `cells.toml` |
+| `efset tables [CELL...]` | channel, junction and overlap tables of every device size of the cells, with the ngspice playback check; fails when a table reaches 0.2% |
+| `efset qcrit [CELL...]` | Q_sat and critical charge by ngspice bisection with four loads, and by the solver with one, two and four loads for the cells it serves; writes `results/CELL.qcrit.csv` (default: the cells of the sample) |
+| `efset models [CELL...]` | the pulse models and drop-in cells with the solver's Q_sat |
+| `efset sample [CELL...]` | a fresh ngspice bisection of the sample of `cells.toml` against `results/`; fails on a difference over its bound |
+| `efset prove [CELL...] [--sample] [--node KEY]` | critical charge and pulse width of the solver against ngspice at one, two and four loads; the whole run writes `results/proof.csv` and `results/CELL.pw.csv`, `--sample` and `--node` write `build/proof/proof.csv` |
+| `efset report [CELL...] [--out DIR]` | plots of pulse width against Qcoll and of critical charge against load (default `build/report/`) |
+| `efset fo4 [CELL...] [--reread]` | FO4 delay and slew of every arc from the solver, from ngspice and from the kit's tt Liberty; writes `results/fo4.csv` |
+| `efset benchmark [CELL...]` | the same strikes in the solver and in ngspice, one core each, with the ratio, the map's wall time, and the dense against the pattern solve |
+| `efset plot CELL KEY --out FILE [--charge FC]` | waveforms of the three models on one node-state |
+| `efset delivered CELL...` | charge delivered just below the critical charge of each storage node |
+| `efset rail CELL` | the sign-off's rail bench: playback of the written models at 25 fC (reads `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` or `--header` and `--netlist`) |
 
 ## Cells
 
@@ -53,16 +84,26 @@ operating points, so a change of the rule shows as a diff there.
 
 ## Outputs
 
+Every output is written under a temporary name in its folder and takes the place of the earlier one only
+when it is complete, so a failed step leaves the earlier outputs as they were. Files under `results/` and
+`doc/` name the command and commit that wrote them.
+
 | path | holds |
 |---|---|
-| `build/extracted/CELL.spice`, `CELL.lvs.spice`, `CELL.lvs.log`, `CELL.nodes.json` | RC netlist with joined rails, devices-only netlist, netgen report, node map |
-| `build/tables/DEVICE.npz` | channel tables (drain and source current, gate, drain, source and body charge) per model, W and L, and junction tables (current and charge) per terminal geometry |
-| `build/qsat/CELL.json` | Q_sat per node and state, in fC |
-| `build/models/CELL/qsat.csv` | Q_sat per node and state from the own solver, which the pulse models use, beside the ngspice bisection's |
-| `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors |
+| `build/extracted/sky130_fd_sc_hd__CELL.spice`, `.lvs.spice`, `.lvs.log`, `.nodes.json` | RC netlist with joined rails, devices-only netlist, netgen report, node map |
+| `build/tables/DEVICE.npz`, `DEVICE.overlap.json`, `DEVICE_aAREA_pPERIMETER.npz` | channel tables (drain and source current, gate, drain, source and body charge) per model, W and L; gate-drain and gate-source overlap capacitance; junction tables (current and charge) per terminal geometry |
 | `build/models/CELL/NODE_STATE.spice` | pulse models `efset_CELL_NODE_STATE` with Messenger and Black beside them, and a drop-in cell for each (`efset_CELL_NODE_STATE_cell`, `..._messenger_cell`, `..._black_cell`) |
-| `results/CELL.qcrit.csv` | Q_sat, critical charge and its bracket, the second definition (restoring charge of the struck net up to the flip), the collected charge up to the flip, the crossing time and the delivered charge per node and state, with the command and commit that made it |
+| `build/models/CELL/qsat.csv` | Q_sat per node and state from the solver, which the pulse models use, beside the ngspice bisection's |
+| `build/report/width_CELL.png`, `load_CELL.png` | pulse width against Qcoll and critical charge against load |
+| `build/proof/proof.csv` | the proof of `efset prove --sample` or `--node` |
+| `build/runs/`, `build/cache/ngspice/` | ngspice run folders, one per worker, and the output of every deck by the hash of its text, the model files and the ngspice version |
 | `build/signoff/efset_hd/` | the sign-off report |
+| `results/CELL.qcrit.csv` | Q_sat, critical charge and its bracket, the second definition (restoring charge of the struck net up to the flip), the collected charge up to the flip, the crossing time and the delivered charge per node and state, by engine (ngspice with four loads, the solver with one, two and four) |
+| `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 held-out charges of each node-state and load |
+| `results/proof.csv` | critical charge and held-out pulse width of the solver against ngspice at one, two and four loads, with the bound of each |
+| `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors |
+
+Charges are in fC in every file.
 
 The device tables cover -1.2 V to VDD + 1.2 V on the gate, drain and source axes, taken from the body for
 an nfet and toward the body for a pfet. Knots are 50 mV apart, and 20 mV apart on the source and drain
@@ -91,11 +132,14 @@ backward-Euler step after each breakpoint, the step is at most 1 ps as in the ng
 charge-based truncation error, and Newton iterations keep the pieces of the rail gate and of the hold fixed
 until the converged values confirm them. The three injection models are built in. The samples of a batch
 share their time steps; each latch and flip-flop state is simulated once up to its strike and the other runs
-start from that snapshot.
+start from that snapshot. doc/solver.rst gives the proof against ngspice and the measured speed.
 
 `efset fo4` compares the solver's FO4 delays and slews with ngspice on the same testbench (each within 5% or
 2 ps) and with the kit's tt Liberty (median at most 10% over the written arcs); the arcs left out of what is
-written are listed in the `[fo4]` table of `cells.toml` and in `signoff/pending`. `efset benchmark` runs the
-same batch of strikes in the solver and in ngspice on one core each and prints the ratio.
+written are listed in the `[fo4]` table of `cells.toml` and in `signoff/pending`.
 
-Charges are in fC in every file. Work that is not built yet is listed with its reason in `signoff/pending`.
+## CI budget
+
+BUDGET
+
+Work that is not built or not met yet is listed with its reason in `signoff/pending`.
