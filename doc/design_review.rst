@@ -49,7 +49,7 @@ Findings of the design review
      - serious
      - A pulse width taken as two VDD/2 crossings is undefined where a stored state flips.
      - A flip of a stored state is an upset with no width. Widths are fitted and proved only where the output returns.
-     - Not built. Pulse widths come with build step 4 (efset:pulse_width).
+     - The solver measures widths only where the output returns (search.widths), the fit takes only the training points where it returned, and the ngspice width decks measure the second crossing only where the output has crossed and come back by the end of the window (proof.ngspice_widths). tests/test_proof.py leaves out charges where the output did not return.
    * - R8
      - serious
      - A strike placed on the drain terminal misses Y of nand3_1 and of inv_8, because SPICE may call the terminal on Y a source (the A nfet of nand3_1 in the kit netlist, eight devices of inv_8).
@@ -59,7 +59,7 @@ Findings of the design review
      - serious
      - The fault that reads Qcoll in pC could not fail, because both engines read the charges through one reader.
      - The ngspice reference decks carry their charges as SPICE literals in fC (reference.literal), outside any reader shared with the solver.
-     - The pc_for_fc fault is planted with the solver's charge reader in build step 3 (efset:fault:pc_for_fc).
+     - The pc_for_fc entry of signoff/efset_hd.toml plants the pC reading in search.coulombs, the solver's one charge reader, and must fail the proof of inv_8 (``efset prove inv_8 --sample``) against the ngspice bisection.
    * - R10
      - serious
      - A Q_sat error of 0.045 fC on a 1 fF stack node uses up the 45 mV between the 5 mV target and the -0.05 V bound.
@@ -74,12 +74,12 @@ Findings of the design review
      - serious
      - The four faults reran whole passes in their copies, about 30 min.
      - Each fault rebuilds only its target. The hold_frozen fault rebuilds the nand3_1 pulse models alone (``efset models nand3_1``) from the stored Q_sat.
-     - The hold_frozen entry of signoff/efset_hd.toml, which must fail rail row nand3_1_internal_low. The other three faults come with their parts.
+     - The four [[fault]] entries of signoff/efset_hd.toml. hold_frozen rebuilds the nand3_1 models, tables_swapped reruns the table step, pc_for_fc proves inv_8 on its sample, and long_pulldown rebuilds the mux2_1 tables and proves mux2_1 on its sample, whose ngspice decks the sample's proof left in the runner's cache.
    * - R13
      - serious
      - On a211oi_2 with Y high, a 1.0 fC critical-charge offset passes the critical-charge bound but misses the 2 ps width bound by 7.7 ps.
      - The solver is held to 2 ps times the restoring current (0.26 fC there).
-     - Not built. The named test on a211oi_2 Y high comes with the solver in build steps 3 and 4 (efset:solver).
+     - tests/test_proof.py, test_critical_charge_of_a211oi_2_y_high_within_two_picoseconds_of_restoring_current, bisects a211oi_2 Y high in the solver and in ngspice and holds the difference to 2 ps times the restoring current at the ngspice figure.
 
 Findings made while building
 ----------------------------
@@ -133,6 +133,27 @@ Findings made while building
      - The plan put the crossover between dense and sparse solves near 150 unknowns. On the Jacobian patterns of the six testbenches the fixed-order elimination over the filled pattern (minimum degree, no pivoting) is faster than the pivoting dense one from the smallest cell on (6.5 against 11.7 us for nand3_1, 33 unknowns; 10.9 against 41.3 us for inv_8, 74 unknowns; ``efset benchmark`` at commit e40bce4), so the crossover lies below every cell.
      - Transient solves eliminate over the pattern; the operating point, where no charge term makes the diagonal dominant, and a pivot under 1e-15 S take the pivoting dense solve. No circuit of the six cells needs scipy's sparse LU.
      - ``efset benchmark`` prints both times for each cell. tests/test_solver.py checks the pattern elimination against the dense one and a vanishing pivot.
+   * - F11
+     - Magic wrote the coupling capacitors of one cell in an order that changed from run to run. The sums of the solver then changed in their last digits, and the ngspice runner's cache, whose key is the deck text, missed runs it had made.
+     - The extraction sorts the capacitors by their nodes and value and numbers them afresh (extract.join_rails).
+     - tests/test_extract.py, test_capacitors_in_a_fixed_order_whatever_magic_gives, which feeds the same capacitors in two orders.
+   * - F12
+     - A strike of 2.05 fC on Y of inv_8 (A=0) with four loads, within the solver's bisection, did not converge at 1.734 ns, long after the strike. After a failed step the trapezoidal rule carried on the charge currents of the last step, which alternated in sign from step to step on a node at rest, and halving the step alone did not help.
+     - The retry after a failed Newton step is of first order (backward Euler), as in ngspice after a failed step.
+     - ``efset qcrit`` of inv_8 in ``make run``, which bisects Y of inv_8 (A=0) with four loads. The failing run came from a netlist with the capacitors in Magic's earlier order (F11), and with the fixed order the same strike converges with either retry, so no test reproduces the case.
+   * - F13
+     - The ngspice width decks of the proof played the models written with the FO4 Q_sat at one and two loads, where the solver used its Q_sat at that load, so the two engines played different prompts. On inv_8 Y (A=1) with one load the widths differed by about 4 ps, and with two loads ngspice found a pulse where the solver found no flip.
+     - At each load the proof writes the pulse models with the solver's Q_sat at that load (build/proof/models/foN) and plays those in ngspice. Where the solver finds no flip, no widths are planned.
+     - ``efset prove inv_8 --node Y_A1`` and the proof of every node-state in ``make run`` (results/proof.csv).
+   * - F14
+     - The PCHIP fit of the width against log(Qcoll) fell short between the first two training charges, where the width rises from about zero at the critical charge as a power of the charge above it. In a CI run of the proof on the sample, mux2_1 a_76_199 (A0=1 A1=0 S=1) with one load gave 109.5 ps at the first held-out charge against 126.3 ps from ngspice. A fit of the squared width, tried next, gave 11.2 ps on a211oi_2 Y (A1=0 A2=0 B1=0 C1=0) against 8.5 ps in the next CI run.
+     - The cubic is fitted to the width raised to 1/p, with the exponent p of the width above the critical charge taken from the second and third training widths and kept between 1/2 and 1 (proof.power and proof.fit). The form was chosen after those held-out misses had been seen, and then compared with the other two on solver widths alone, which doc/solver.rst states with the counts.
+     - tests/test_proof.py, the exponent by hand and past both ends of its range, the fit of a root-shaped and of a linear width, and the two-point hand values; ``efset prove`` on every node-state.
+   * - F15
+     - A non-number in cells.toml printed "cells.toml: cells.toml:", and every bad input of the command line ended in a traceback.
+     - Every error that efset raises on purpose derives from one class (efset/errors.py), and the command prints its one line and exits with status 1. The configuration reader adds the file name once.
+     - tests/test_cli.py, on an unknown cell for each command, an unknown node-state, a garbled, wrong or missing configuration, PDK_ROOT unset or empty, and a library named nokit.
+
 
 Cases of the second review
 --------------------------
@@ -148,11 +169,11 @@ Cases of the second review
      - Fixed
      - The extended node rule (F3). The case held: in mux2_1 with A0 = A1 = S = 0 the inverter input a_76_199 flips X at 7.90 fC, where a strike on X itself needs 8.56 fC (results/mux2_1.qcrit.csv).
    * - 2
-     - Rule set, not built
-     - The EFSET architecture allows one wider bound of up to 20% for a class of arcs where the kit FO4 median misses. The 10% bound is kept for all classes of arcs, and no wider bound will be used. Arcs that miss will be left out of what is written and listed with their measured error. The FO4 comparison comes with the solver (efset:solver).
+     - Built
+     - The EFSET architecture allows one wider bound of up to 20% for a class of arcs where the kit FO4 median misses. The 10% bound is kept for all classes of arcs, and no wider bound is used. ``efset fo4`` compares every arc with the kit's tt Liberty, and the arcs that miss are left out of what is written and listed with their measured error in signoff/pending (C7).
    * - 3
-     - Fixed for the rails, load sweep not built
-     - The case held (F4). The prompt stops at the rail, and the fan-out-of-one rows (rail_CELL_fo1) bind it. Critical charge against output load is not built (efset:load).
+     - Fixed
+     - The case held (F4). The prompt stops at the rail, and the fan-out-of-one rows (rail_CELL_fo1) bind it. The solver finds the critical charge of every node-state of the four combinational cells with one, two and four loads, with Q_sat found again at each load, and ``efset prove`` compares it with ngspice at each load (C8).
    * - 4
      - Closed
      - Settled by C5. The charge rows of dlxtp_1 and dfxtp_1 count every strike at 25 fC that leaves no stored state flipped, and each flipping storage node played back at the lower end of its critical-charge bracket. A strike that flips prints its undelivered charge (undelivered_fc) and is counted in flipped_strikes.
@@ -191,8 +212,8 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - Built
      - ``efset fo4`` compares every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver with ngspice on the same extracted netlist and FO4 testbench (worst 0.59% on delay and 1.52% on slew, ``efset fo4`` at commit e40bce4) and with the kit's tt Liberty at the measured input slew and four times the load pin's capacitance. Measured against the kit, 27 of the 36 arcs miss 10% on delay or slew (ngspice misses them alike; the nand3_1 slews are 17% to 29% slower than the kit's). They are left out of what is written by the [fo4] table of cells.toml and listed in signoff/pending with their errors; over the nine written arcs the medians are 5.15% (delay) and 7.59% (slew). The 10% bound is kept for every class of arcs.
    * - C8
-     - Not built
-     - Critical charge at one, two and four loads (efset:load).
+     - Built
+     - The solver's critical charge at one, two and four loads in results/CELL.qcrit.csv, proved against ngspice bisection at each load by ``efset prove`` (results/proof.csv). doc/solver.rst gives the figures and a plot of critical charge against load.
    * - C9
      - Built
      - A drop-in cell per node-state and model (efset_CELL_NODE_STATE_cell) in build/models. tests/test_dropin.py places one in a deck written from the kit netlist of nand3_1 with four loads and finds Qcoll delivered within 0.5% with every struck piece inside the rails. The rail benches play back the drop-in cells and check that their netlist is the one signoff names.
@@ -200,8 +221,8 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - Built
      - ``efset sample`` compares every column of results/CELL.qcrit.csv. The node-state columns must be equal, Q_sat and the bracket ends agree within two resolution steps, and the figures taken at the flip are measured again at the committed upper end and agree within 1% (0.05 fC or 1 ps at least; the delivered charge within 0.5%). The sample holds two node-states each of dlxtp_1 and dfxtp_1, storage nets among them.
    * - L1
-     - In part
-     - The sample and the written cells are fixed in cells.toml and signoff/efset_hd.toml. The prove step that judges the solver's models comes with the solver (efset:solver).
+     - Built
+     - The sample and the written cells are fixed in cells.toml and signoff/efset_hd.toml, and a node-state left out of what is written is listed in the [proof] table of cells.toml, not filtered by the run that judges it. ``efset prove --sample`` in CI and ``efset prove`` in ``make run`` judge every written node-state of the sample or the whole map.
    * - L2
      - Measured
      - The rail benches run their node-states in parallel ngspice processes of at most three copies for the latch and the flip-flop, because a deck's run time grows faster than its copies (one dlxtp_1 copy took 5 s after the model load, three 27 s, seven 200 s). The CI time is printed by .ci/run.

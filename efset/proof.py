@@ -36,23 +36,36 @@ def charges(qcrit, qmax):
     return training, held
 
 
-def fit(training, widths):
+def power(training, widths):
+    """The exponent p of the width against the charge above the critical charge (the first training charge),
+    w ~ (Qcoll - Q0)^p, from the second and third training points, kept between 1/2 and 1; 1 where either of them
+    did not return."""
+    if len(training) < 3 or widths[1] is None or widths[2] is None or not 0 < widths[1] < widths[2]:
+        return 1.0
+    found = math.log(widths[2] / widths[1]) / math.log((training[2] - training[0]) / (training[1] - training[0]))
+    return min(1.0, max(0.5, found))
+
+
+def fit(training, widths, exponent=None):
     """A monotone cubic (PCHIP) against log(Qcoll) through the training points where the output returned, or None
-    where fewer than two returned. The cubic is of the squared width: just above the critical charge the output
-    turns back near VDD/2, about its extremum, where it is close to a parabola in time, so the width grows as the
-    square root of the charge above the threshold, and its square is smooth enough for a cubic."""
-    points = [(math.log(charge), width * width) for charge, width in zip(training, widths) if width is not None]
+    where fewer than two returned. The cubic is of the width to the power 1/p, with p from power() unless given.
+    Just above the critical charge the width grows as (Qcoll - Qcrit)^p, with p near 1/2 where the output turns
+    back about a smooth extremum near VDD/2 and near 1 where it is held past VDD/2 while the excess charge is
+    delivered, and the cubic is then of a quantity close to linear in the charge."""
+    exponent = power(training, widths) if exponent is None else exponent
+    points = [(math.log(charge), width ** (1.0 / exponent)) for charge, width in zip(training, widths) if width is not None]
     if len(points) < 2:
         return None
     x, y = zip(*points)
-    return PchipInterpolator(np.array(x), np.array(y), extrapolate=False)
+    return PchipInterpolator(np.array(x), np.array(y), extrapolate=False), exponent
 
 
 def predict(model, charge):
     if model is None:
         return None
-    value = float(model(math.log(charge)))
-    return None if math.isnan(value) else math.sqrt(max(value, 0.0))
+    curve, exponent = model
+    value = float(curve(math.log(charge)))
+    return None if math.isnan(value) else max(value, 0.0) ** exponent
 
 
 def bound(reference_value, share, floor):

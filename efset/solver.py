@@ -462,6 +462,7 @@ def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit
     branches = np.empty(2, np.int64)
     wanted = np.empty(2, np.int64)
     tried = np.zeros(2, np.int64)
+    before = np.empty(size)
     # the dq row counts in fC; over h_charge it weighs like a current
     weight = FC / h_charge if h_charge > 0.0 else 1e-15
     for b in range(samples):
@@ -475,6 +476,7 @@ def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit
         branches[1] = -1
         tried[0] = 0
         tried[1] = 0
+        compared = False
         for iteration in range(iterations):
             outside, injected, amplitude = _assemble(
                 b, v[b], y[b], unknowns, time, alpha, beta, h_charge, gmin, nodes, signs, tables, drains, sources, overlaps, values,
@@ -544,6 +546,9 @@ def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit
                 settled = False
             report[b, 1] = node
             report[b, 2] = worst
+            report[b, 5] = switches
+            report[b, 6] = branches[0]
+            report[b, 7] = branches[1]
             if settled and iteration > 0:
                 # the pieces of the gate and the hold were kept through the iterations; where the converged
                 # values call for others, iterate again with those
@@ -557,6 +562,20 @@ def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit
                 if wanted[0] == branches[0] and wanted[1] == branches[1]:
                     done[b] = True
                     break
+                # at a corner the solutions of the pieces on either side can each call for the other one; where
+                # they are the same within the tolerances, the step has converged on the corner
+                if compared:
+                    same = abs(y[b] - before[unknowns]) <= DQ_TOL
+                    for row in range(unknowns):
+                        if abs(v[b, row] - before[row]) > VNTOL + RELTOL * abs(v[b, row]) * 0.1:
+                            same = False
+                    if same:
+                        done[b] = True
+                        break
+                for row in range(unknowns):
+                    before[row] = v[b, row]
+                before[unknowns] = y[b]
+                compared = True
                 # a piece that swings between its two outer ones has its solution on the middle one
                 for part in range(2):
                     tried[part] |= 1 << branches[part]
@@ -881,7 +900,7 @@ class Solver:
         arrays = (nodes, signs, tables, drains, sources, overlaps, self.values, self.source_knots, self.gate_knots,
                   self.drain_knots, self.junction_knots, self.junctions, res_a, res_b, res_g, cap_a, cap_b, cap_c)
         done = np.zeros(samples, dtype=np.bool_)
-        report = np.zeros((samples, 5))
+        report = np.zeros((samples, 8))
         cache = np.zeros((samples, devices, 44))
 
         # the pattern of the Jacobian over every sample, for the elimination order
@@ -915,7 +934,8 @@ class Solver:
             if report[b, 1] < 0:
                 return f"sample {b}: singular Jacobian, residual {report[b, 4]:.3g} A"
             return (f"sample {b}, node {base.names[int(report[b, 1])]}, last update {report[b, 2]:.3g} V, "
-                    f"residual {report[b, 4]:.3g} A")
+                    f"residual {report[b, 4]:.3g} A, {int(report[b, 5])} switches of the pieces, gate piece"
+                    f" {int(report[b, 6])}, hold piece {int(report[b, 7])}")
 
         if start is not None:
             if start.v.shape != v.shape:

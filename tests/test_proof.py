@@ -44,19 +44,40 @@ def test_fit_off_the_points_and_in_the_last_interval():
 
 
 def test_fit_of_two_points_by_hand():
-    # through two points PCHIP is the straight line, here of the squared width against log(Qcoll): at 10 fC between
-    # 7 fC (20 ps) and 12 fC (60 ps), t = ln(10/7) / ln(12/7) = 0.66172 and the width is
-    # sqrt(400 + 0.66172 * 3200) = 50.175 ps, where a line in the width itself would give 46.47 ps
-    model = proof.fit([7 * FC, 12 * FC], [20 * PS, 60 * PS])
+    # through two points PCHIP is the straight line in log(Qcoll), with p = 1 of the width itself: at 10 fC between
+    # 7 fC (20 ps) and 12 fC (60 ps), t = ln(10/7) / ln(12/7) = 0.66172 and the width is 20 + 0.66172 * 40 = 46.469 ps;
+    # with p = 1/2 the line is of the squared width, sqrt(400 + 0.66172 * 3200) = 50.175 ps
+    assert proof.predict(proof.fit([7 * FC, 12 * FC], [20 * PS, 60 * PS]), 10 * FC) == pytest.approx(46.469 * PS, rel=1e-4)
+    model = proof.fit([7 * FC, 12 * FC], [20 * PS, 60 * PS], exponent=0.5)
     assert proof.predict(model, 10 * FC) == pytest.approx(50.175 * PS, rel=1e-4)
 
 
-def test_fit_follows_a_width_that_rises_as_a_root_above_the_threshold():
-    # width = 100 ps * sqrt(Qcoll / Qcrit - 1), the form of a crossing about an extremum near VDD/2, on the
-    # training and held-out charges of a 6 fC threshold; the held-out widths come within 2% where the width is a
-    # root, the first interval included
+@pytest.mark.parametrize("third, exponent", [
+    # w2 = 60 ps * ((20 - 7) / (12 - 7))^p by hand: p = 0.5 gives 96.747 ps, p = 0.75 122.852 ps, p = 1 156 ps
+    (96.747, 0.5), (122.852, 0.75), (156.0, 1.0),
+    # just past each end of the range, and far past it, the exponent is held at the end
+    (60 * 2.6 ** 0.49, 0.5), (60 * 2.6 ** 1.01, 1.0), (60 * 2.6 ** 0.2, 0.5), (60 * 2.6 ** 1.5, 1.0),
+])
+def test_exponent_of_the_width_above_the_threshold(third, exponent):
+    found = proof.power([7 * FC, 12 * FC, 20 * FC], [1 * PS, 60 * PS, third * PS])
+    assert found == pytest.approx(exponent, abs=1e-4)
+
+
+@pytest.mark.parametrize("widths", [[1, None, 90], [1, 60, None], [1, 60, 50], [1, 60, 60]])
+def test_exponent_without_two_rising_widths_is_one(widths):
+    assert proof.power([7 * FC, 12 * FC, 20 * FC], [None if w is None else w * PS for w in widths]) == 1.0
+
+
+@pytest.mark.parametrize("width", [
+    # the form of a crossing about an extremum near VDD/2
+    lambda charge: 100 * PS * math.sqrt(charge / (6 * FC) - 1),
+    # the form of an output held past VDD/2 while the excess charge is delivered
+    lambda charge: 100 * PS * (charge / (6 * FC) - 1),
+])
+def test_fit_follows_a_width_that_rises_as_a_power_above_the_threshold(width):
+    # on the training and held-out charges of a 6 fC threshold the held-out widths come within 2%, the first
+    # interval included
     training, held = proof.charges(6 * FC, 100 * FC)
-    width = lambda charge: 100 * PS * math.sqrt(charge / (6 * FC) - 1)
     model = proof.fit(training, [width(charge) for charge in training])
     for charge in held:
         assert proof.predict(model, charge) == pytest.approx(width(charge), rel=0.02)
@@ -65,7 +86,7 @@ def test_fit_follows_a_width_that_rises_as_a_root_above_the_threshold():
 def test_fit_leaves_out_the_charges_where_the_output_did_not_return():
     model = proof.fit([5 * FC, 7 * FC, 12 * FC], [None, 20 * PS, 60 * PS])
     assert proof.predict(model, 5 * FC) is None
-    assert proof.predict(model, 10 * FC) == pytest.approx(50.175 * PS, rel=1e-4)
+    assert proof.predict(model, 10 * FC) == pytest.approx(46.469 * PS, rel=1e-4)
     assert proof.fit([5 * FC, 7 * FC], [None, 20 * PS]) is None
 
 

@@ -216,3 +216,18 @@ def test_operating_point_of_a_node_held_by_leakage(config, shape):
     run = solver.for_circuits([found], config.vdd).run([found], [None], 1e-12, [["x1.a_37_297#"]], shape)
     # ngspice's operating point of the same deck
     assert run.volts[0, 0, -1] == pytest.approx(1.79915, abs=0.01)
+
+
+def test_a_hold_on_the_corner_of_its_pieces_converges(config):
+    # the first bisection run of mux2_1 with one load (A0=0 A1=0 S=0): near 1 ns the hold of a_505_21, whose charge
+    # was all but delivered, called for another piece after each converged solution, and the step failed after
+    # ten halvings
+    chosen = [node for node in config.node_states("mux2_1") if node.state == "A0=0 A1=0 S=0"]
+    found = search.batch(config, "mux2_1", chosen, fanout=1)
+    qsats = search.qsat(config, found)
+    members, start = found.groups[0]
+    assert [found.copies[number].node.key for number in members] == ["a_76_199_A00A10S0", "a_505_21_A00A10S0", "X_A00A10S0"]
+    charges = [0.4144005 * FC, 0.2806515 * FC, 0.2645235 * FC]
+    run = search._strike_runs(config, found, members, start, charges, qsats)
+    assert run.time[-1] == pytest.approx(max(copy.t0 for copy in found.copies) + config.pulse["observe_ns"] * 1e-9)
+    assert run.rejected < 100
