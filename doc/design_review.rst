@@ -69,7 +69,7 @@ Findings of the design review
      - serious
      - Tables keyed on the full device geometry gave 50 to 92 tables and took 9 to 16 min.
      - Channel tables are keyed on (model, W, L) with zero junction areas, and each junction geometry gets a one-axis table.
-     - ``efset tables`` builds 8 channel tables and 59 junction tables for the six cells and prints its time and memory. It took 76 s on 8 cores, which is over the 3 minutes of the budget on 2 cores (listed as efset:budget:tables).
+     - ``efset tables`` builds 8 channel tables and 67 junction tables for the six cells and prints its time and memory. On two cores (taskset) in clean-clone CI runs it took 159 s at commit 520a85c and 161 s at commit 6f53e10, within the 3 minutes of the budget. A run at commit eeeb1ca had taken 229 s for extraction and tables together, with other runs on the remaining cores, so the step is close to its budget.
    * - R12
      - serious
      - The four faults reran whole passes in their copies, about 30 min.

@@ -223,7 +223,7 @@ def qcrit(config, batch, qsats):
     """Critical charge of every copy with the proposed model, by bisection to the configured resolution, as the
     ngspice decks find it: the bracket starts from the node capacitance times VDD/2, its lower end is checked, the
     upper end is doubled up to the largest charge, and the figures at the flip come from a last run at the upper
-    end."""
+    end, or from the bisection run that flipped the copy at that charge where the last run does not."""
     pulse = config.pulse
     qmax, resolution = coulombs(pulse["qmax_fc"]), coulombs(pulse["qcrit_resolution_fc"])
     observe = pulse["observe_ns"] * 1e-9
@@ -231,10 +231,21 @@ def qcrit(config, batch, qsats):
     for members, start in batch.groups:
         copies = [batch.copies[number] for number in members]
 
+        # the figures at the flip of each copy's latest flipping charge, from the bisection run that found it
+        seen = {}
+
         def flips(active, charges):
             run = _strike_runs(config, batch, [members[k] for k in active], start.take(active), charges, qsats,
                                Settled(config, [copies[k] for k in active], back=False))
-            return np.array([flipped(config, copies[k], run.time, run.volts[row, 0]) for row, k in enumerate(active)])
+            found_ = []
+            for row, k in enumerate(active):
+                copy, time, wave = copies[k], run.time, run.volts[row, 0]
+                found_.append(flipped(config, copy, time, wave))
+                if found_[-1]:
+                    when = crossing(time, wave, config.vdd / 2, copy.t0, copy.output_high)
+                    seen[k] = (float(charges[row]), when - copy.t0, integral(time, run.restoring[row], copy.t0, when),
+                               integral(time, run.injected[row], copy.t0, when))
+            return np.array(found_)
 
         starts = np.array([max(resolution * 4, copy.capacitance * config.vdd / 2) for copy in copies])
         low, high = starts / 2, starts * 2
@@ -274,6 +285,10 @@ def qcrit(config, batch, qsats):
                 found[number] = Critical(float(high[row]), float(low[row]), True, when - copy.t0,
                                          integral(time, run.restoring[row], copy.t0, when),
                                          integral(time, run.injected[row], copy.t0, when), delivered)
+            elif not never[row] and row in seen and seen[row][0] == high[row]:
+                # at the upper end the output passes VDD/2 by a hair, and whether it does can hang on the time
+                # steps, which the other copies of a run share; the bisection run that flipped it stands
+                found[number] = Critical(float(high[row]), float(low[row]), True, *seen[row][1:], delivered)
             else:
                 found[number] = Critical(math.nan, float(low[row]), False, math.nan, math.nan, math.nan, delivered)
     return found
