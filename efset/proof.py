@@ -272,7 +272,7 @@ def write_widths(path, config, short, node_states, widths, command):
         handle.write(f"# pulse widths of {config.cell(short).name} from the own solver, written by `{command}` at commit"
                      f" {models.commit()}: {TRAINING} training charges evenly in log(Qcoll) from the critical charge to"
                      f" {config.pulse['qmax_fc']:g} fC and {HELD_OUT} held-out charges midway, which the PCHIP fit never sees;"
-                     f" empty where the output does not return\n")
+                     f" 0 where the output did not pass VDD/2, empty where it passed and did not return\n")
         writer = csv.writer(handle)
         writer.writerow(WIDTH_COLUMNS)
         for fanout, (plans, runs) in sorted(widths.items()):

@@ -296,8 +296,9 @@ def qcrit(config, batch, qsats):
 
 def widths(config, batch, qsats, charges):
     """Pulse width of every copy at each of its charges (C): the time between the two VDD/2 crossings of the
-    output, or None where the output does not return within the window (a stored state flipped) or never
-    crossed. charges is a list per copy; a copy with fewer charges, or none, sits out the runs past its last."""
+    output, zero where the output never crossed, or None where it crossed and did not return within the window
+    (a stored state flipped). charges is a list per copy; a copy with fewer charges, or none, sits out the runs
+    past its last."""
     observe = config.pulse["observe_ns"] * 1e-9
     half = config.vdd / 2
     found = [[None] * len(charges[number]) for number in range(len(batch.copies))]
@@ -312,6 +313,9 @@ def widths(config, batch, qsats, charges):
                 time, wave = run.time, run.volts[row, 0]
                 first = crossing(time, wave, half, copy.t0, copy.output_high)
                 if first is None:
+                    # no pulse; at the critical charge itself this happens where the output passed VDD/2 by a hair
+                    # in the bisection, with other copies sharing the time steps
+                    found[number][step] = 0.0
                     continue
                 back = crossing(time, wave, half, first, not copy.output_high)
                 if back is None or back > copy.t0 + observe:

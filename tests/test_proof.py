@@ -210,3 +210,14 @@ def test_runs_that_end_when_settled_give_the_whole_runs_figures(config):
             first = search.crossing(run.time, run.volts[row, 0], config.vdd / 2, copy.t0, copy.output_high)
             widths.append(search.crossing(run.time, run.volts[row, 0], config.vdd / 2, first, not copy.output_high) - first)
         assert widths[0] == widths[1] > 0
+
+
+def test_no_pulse_is_a_width_of_zero_and_the_fit_starts_there(config):
+    # a strike far below the critical charge of nand3_1 Y (A=0 B=1 C=1, about 10 fC) leaves no pulse
+    chosen = [node for node in config.node_states("nand3_1") if node.key == "Y_A0B1C1"]
+    found = search.batch(config, "nand3_1", chosen)
+    assert search.widths(config, found, search.qsat(config, found), [[2 * FC]]) == [[0.0]]
+    # with p = 1/2 from the next two widths, the squared width rises from zero along a line in log(Qcoll)
+    model = proof.fit([7 * FC, 12 * FC, 20 * FC], [0.0, 60 * PS, 96.747 * PS])
+    assert proof.predict(model, 7 * FC) == 0.0
+    assert 0.0 < proof.predict(model, 9 * FC) < 60 * PS
