@@ -135,4 +135,8 @@ def load(path="cells.toml"):
         config.cell(node.cell)
     for short in [*config.sample, *config.fo4_left_out, *config.solved]:
         config.cell(short)
+    for entry in config.proof_left_out:
+        key, _, fanout = entry.rpartition("@")
+        if fanout not in ("1", "2", "4") or not any(node.key == key and node.cell in config.solved for node in nodes):
+            raise ConfigError(f"{path}: [proof] left_out {entry!r} is no node-state of the solved cells at one, two or four loads")
     return config
