@@ -34,7 +34,7 @@ Findings of the design review
      - blocker
      - A solver in plain numpy would take 12 to 24 min on two cores for all node-states.
      - Device evaluation, assembly and the Newton loop are compiled with numba (efset/solver.py), a device whose voltages moved less than 0.1 uV keeps its last table values, the bisection starts from a bracket set by node capacitance, and the runs of a latch or flip-flop state start from one snapshot taken just before the strike.
-     - ``efset benchmark nand3_1 inv_8`` at commit e40bce4 runs the same strikes in the solver and in ngspice on one core each, model and table loads included: 4.60 times faster on the 12 node-states of nand3_1 (10.1 s against 46.6 s) and 4.19 times on the 2 of inv_8, with the same delivered charge to 0.015 fC and the same extremes of the struck piece to 9 mV. ``efset fo4`` at the same commit found the solver 3.31 times faster than ngspice on the 36 FO4 arcs.
+     - ``efset benchmark nand3_1 inv_8`` at commit e40bce4 runs the same strikes in the solver and in ngspice on one core each, model and table loads included: 4.60 times faster on the 12 node-states of nand3_1 (10.1 s against 46.6 s) and 4.19 times on the 2 of inv_8, with the same delivered charge to 0.015 fC and the same extremes of the struck piece to 9 mV. ``efset fo4`` at the same commit found the solver 3.31 times faster than ngspice on the 36 FO4 arcs. Over the whole map of the four combinational cells (65 strikes) ``efset benchmark`` at commit bd35122 measured 35.9 s in the solver against 119.9 s in ngspice, 3.34 times faster (doc/solver.rst).
    * - R5
      - blocker
      - The budget left out several passes, and proving all node-states in ngspice costs 64 to 121 CPU-minutes.

@@ -147,7 +147,7 @@ Where several devices of the struck diffusion type share the struck net, a devic
 Results
 -------
 
-The critical charges of the six cells are in results/CELL.qcrit.csv, written by ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` at commit bbf1c54, on the extracted netlists at tt, 1.8 V and 25 C with the FO4 load. The ngspice runs were made with the same decks shortly before that commit by ``efset --workers 8 qcrit`` with the same cells (31 min on 8 cores, 219 CPU-minutes), and the command at bbf1c54 read every run back from the runner's cache, whose key is the deck text, the model files and the ngspice version. The table gives the least critical charge of each listed node over its states.
+The critical charges of the six cells are in results/CELL.qcrit.csv, written by ``make run`` at commit adcf8f9 (its step ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1``, 21 min on six cores of this machine from a clean clone, with every ngspice run made afresh), on the extracted netlists at tt, 1.8 V and 25 C. The ngspice figures are found with the FO4 load; the solver's figures with one, two and four loads stand beside them and are described in doc/solver.rst. Against the previous results (commit 053f28c) no Q_sat or critical charge moved by more than 0.3 fC or 5%, in ngspice or in the solver, and every figure of the table below is the same to 0.01 fC as at commit bbf1c54. The table gives the least critical charge of each listed node over its states.
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +316,7 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, written by 
      - 10.32
      - 17.07
 
-Against the figures of the previous run (commit 836f037, with the hold that kept its sign and the largest-area strike rule) one critical charge moved by more than 0.3 fC or 5%. On a_109_47 of nand3_1 (A=1 B=1 C=0) it rose from 20.83 fC to 21.15 fC (+0.33 fC, 1.6%), and Q_sat fell from 3.63 fC to 3.58 fC, because the strike now goes on the drain of the C nfet, which is off, instead of the source of the B nfet (both terminals have 0.08775 um2). Fourteen other node-states of mux2_1, dlxtp_1 and dfxtp_1 changed their struck device under the same rule, and none of their critical charges moved by more than 0.3 fC. The latch and flip-flop thresholds did not move with the collecting-direction hold either: the reversed hold of the old model acted only after the stored state had flipped, so it changed the delivered charge of a flipping strike (no longer negative anywhere in results/) but not where the flip begins.
+The hold in the collecting direction and the off-device strike rule came in at commit bbf1c54. Against the run before them (commit 836f037, with the hold that kept its sign and the largest-area strike rule) one critical charge moved by more than 0.3 fC or 5%. On a_109_47 of nand3_1 (A=1 B=1 C=0) it rose from 20.83 fC to 21.15 fC (+0.33 fC, 1.6%), and Q_sat fell from 3.63 fC to 3.58 fC, because the strike now goes on the drain of the C nfet, which is off, instead of the source of the B nfet (both terminals have 0.08775 um2). Fourteen other node-states of mux2_1, dlxtp_1 and dfxtp_1 changed their struck device under the same rule, and none of their critical charges moved by more than 0.3 fC. The latch and flip-flop thresholds did not move with the collecting-direction hold either: the reversed hold of the old model acted only after the stored state had flipped, so it changed the delivered charge of a flipping strike (no longer negative anywhere in results/) but not where the flip begins.
 
 A strike on Y of nand3_1 flips the output within the prompt (the output crosses VDD/2 about 20 ps after the strike), so the hold plays no part in those thresholds. On the stack nodes the prompt saturates at a few fC and the hold carries the charge that flips Y, which is where the live hold matters.
 

@@ -49,14 +49,51 @@ FO4 proof
 
 ``efset fo4`` measures delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 with four kit copies on the output, in the solver and in ngspice on the same extracted netlist and testbench, and compares both with the kit's tt Liberty at the measured input slew and four times the pin capacitance, with thresholds and units read from the Liberty header. The results are in results/fo4.csv.
 
-@@FO4@@
+``efset --workers 1 fo4`` at commit bd35122 found the solver within 0.59% of ngspice on delay (mux2_1 A0 to X rising with A1=0 S=0, 0.85 ps) and within 1.52% on slew (mux2_1 S to X rising with A0=1 A1=0) over the 36 arcs. Against the kit's Liberty, 27 arcs miss 10% on delay or slew, with ngspice missing them alike. They are left out of what is written ([fo4] in cells.toml) and listed in signoff/pending. Over the nine written arcs the median error is 5.15% on delay and 7.59% on slew. The solver took 20.0 s for the 36 arcs with its table load and ngspice 33.8 s on one worker with its model load.
 
 Critical charge against load
 ----------------------------
 
 The solver finds the critical charge of every node-state of the four combinational cells by bisection to 0.05 fC with one, two and four kit copies on the output, and takes the second definition and the collected charge at the upper end as the ngspice decks do. results/CELL.qcrit.csv holds the solver's figures at each load (engine solver) and the ngspice figures with four loads (engine ngspice).
 
-@@LOAD@@
+The figures below come from ``make run`` at commit adcf8f9. Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 52.90 fC with one load and not up to 100 fC with two or four. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 14 14 14 16
+
+   * - Cell
+     - Node and state
+     - One load (fC)
+     - Two loads (fC)
+     - Four loads (fC)
+     - ngspice, four loads (fC)
+   * - nand3_1
+     - Y, A=1 B=0 C=1
+     - 5.98
+     - 7.32
+     - 9.99
+     - 10.18
+   * - a211oi_2
+     - Y, A1=0 A2=0 B1=0 C1=0
+     - 9.12
+     - 11.94
+     - 17.53
+     - 17.58
+   * - mux2_1
+     - X, A0=0 A1=1 S=1
+     - 3.77
+     - 4.53
+     - 6.05
+     - 6.15
+   * - inv_8
+     - Y, A=0
+     - 32.55
+     - 43.81
+     - 66.54
+     - 67.04
+
+With four loads the solver's critical charge is within 0.23 fC of ngspice on every node-state of nand3_1, 0.21 fC on a211oi_2, 0.14 fC on mux2_1 and 0.50 fC on inv_8 Y (0.75%). The plot shows nand3_1. It was made from those results by ``efset report`` at commit bd35122 (the command and commit are printed in its corner), which draws one for each cell in build/report/.
 
 .. image:: load_nand3_1.png
 
@@ -71,6 +108,8 @@ The form of the fit was changed twice after CI runs of the proof on the sample h
 
 tests/test_proof.py checks the fit off the training points, in the last interval, at two points against a hand value for p = 1 and p = 1/2, the exponent by hand and just past both ends of its range, and the held-out widths of a root-shaped and of a linear width within 2%.
 
+The plot shows the solver's widths of nand3_1 with four loads from results/nand3_1.pw.csv, made by ``efset report`` at commit bd35122 (the command and commit are printed in its corner).
+
 .. image:: width_nand3_1.png
 
 Proof against ngspice
@@ -78,7 +117,7 @@ Proof against ngspice
 
 ``efset prove`` runs the solver and ngspice on the same extracted netlist at one, two and four loads. The critical charge of the solver is compared with ngspice bisection (within 5% or 0.3 fC, whichever is larger), and the fitted width of the solver at each held-out charge with the width of the pulse model played back in ngspice at that charge (within 5% or 2 ps, whichever is larger). At each load the played model carries the solver's Q_sat at that load (build/proof/models/foN), so both engines play the same model. Both are accuracy gates, and a node-state that is left out of what is written is listed in the [proof] table of cells.toml and in signoff/pending. CI runs the proof on the sample of cells.toml (``efset prove --sample``), and ``make run`` proves every node-state into results/proof.csv.
 
-@@PROOF@@
+``make run`` proved every node-state of the four cells at the three loads; the critical-charge steps ran at commit adcf8f9 and the proof at commit bd35122 (``efset prove``, results/proof.csv, 1065 figures). Every critical charge is within its bound at every load: the solver and ngspice flip on the same node-states, and the worst difference is 0.148 fC on nand3_1 Y (A=1 B=0 C=1) with one load (5.98 against 6.13 fC), 0.48 of the bound. Of 870 held-out widths, 11 miss their bound, all at the first held-out charge and all on mux2_1 (a_76_199 in five states and a_505_21 with A0=1 A1=0 S=0), by 5.0% to 8.3%. On these nodes the output already stays past VDD/2 for 1 to 23 ps at the critical charge and the width then grows steeply, and the fit is 1.0 to 1.7 times the bound away from the ngspice width. The 11 node-states and loads are left out of what the proof gates ([proof] left_out in cells.toml) and each stands in signoff/pending with its error. Over the 810 widths that are written the worst is 0.97 of the bound (mux2_1 a_505_21 with A0=1 A1=0 S=1 and two loads, 123.2 against 117.5 ps at 19.27 fC).
 
 The named test of design review R13 is in tests/test_proof.py. On a211oi_2 with Y high it bisects the solver and ngspice and requires the solver's critical charge within 2 ps times the restoring current of the ngspice figure.
 
@@ -87,4 +126,47 @@ Speed
 
 ``efset benchmark`` runs one batch of strikes (every node-state of a cell at 25 fC with the proposed model) in the solver and in ngspice, one core each, with the model and table loads included, and prints the ratio.
 
-@@SPEED@@
+``efset benchmark nand3_1 inv_8 a211oi_2 mux2_1`` in the same run, on two cores (taskset), struck the whole map of the four cells (65 node-states at 25 fC).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 16 16 24
+
+   * - Cell
+     - Strikes
+     - Solver (s)
+     - ngspice (s)
+     - ngspice / solver
+     - Largest difference
+   * - nand3_1
+     - 12
+     - 2.9
+     - 10.7
+     - 3.70
+     - 0.000 fC, 9.1 mV
+   * - inv_8
+     - 2
+     - 1.2
+     - 2.9
+     - 2.52
+     - 0.015 fC, 2.5 mV
+   * - a211oi_2
+     - 23
+     - 15.1
+     - 48.9
+     - 3.23
+     - 0.015 fC, 40.2 mV
+   * - mux2_1
+     - 28
+     - 16.8
+     - 57.5
+     - 3.43
+     - 0.000 fC, 23.3 mV
+   * - map
+     - 65
+     - 35.9
+     - 119.9
+     - 3.34
+     -
+
+The differences are those of the delivered charge and of the lowest and highest voltage of the struck piece. The wall time of the map was 156 s on the two cores, with the solver and ngspice run one after the other on one core each. The same run compared one solve of the pattern elimination with the pivoting dense one on each testbench's Jacobian (nand3_1, 33 unknowns: 2.4 against 4.3 us; a211oi_2, 90 unknowns: 8.5 against 35.1 us).

@@ -1,3 +1,4 @@
+import csv
 import math
 from pathlib import Path
 
@@ -221,3 +222,20 @@ def test_no_pulse_is_a_width_of_zero_and_the_fit_starts_there(config):
     model = proof.fit([7 * FC, 12 * FC, 20 * FC], [0.0, 60 * PS, 96.747 * PS])
     assert proof.predict(model, 7 * FC) == 0.0
     assert 0.0 < proof.predict(model, 9 * FC) < 60 * PS
+
+
+def test_committed_proof_of_every_node_state_holds_on_what_is_written(config):
+    path = Path("results") / "proof.csv"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make run writes it")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    assert lines[0].split(",") == proof.PROOF_COLUMNS
+    proved = {(row["key"], int(row["fanout"])) for row in rows if row["figure"] == "qcrit_fc"}
+    for short in config.solved:
+        for node in config.node_states(short):
+            assert {(node.key, fanout) for fanout in models.LOADS} <= proved, f"{short} {node.key} not proved at every load"
+    for row in rows:
+        left_out = f"{row['key']}@{row['fanout']}" in config.proof_left_out
+        assert row["written"] == ("no" if left_out else "yes"), row
+        assert row["ok"] == "yes" or left_out, row
