@@ -265,6 +265,8 @@ def qcrit(config, batch, qsats):
             high = np.where(grow, np.minimum(2 * high, qmax), high)
             open_ = grow
         never = ~met
+        # the largest charge was struck without a flip, so it is the lower end of the bracket, as in the ngspice decks
+        low = np.where(never, qmax, low)
         for _ in range(max(1, math.ceil(math.log2(qmax / resolution)))):
             active = np.nonzero((high - low > resolution) & ~never)[0]
             if not active.size:

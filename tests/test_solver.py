@@ -242,3 +242,12 @@ def test_a_flip_by_a_hair_at_the_upper_end_stands(config):
     stack = figures["a_109_47_A1B1C0"]
     assert stack.flips and stack.qcrit / FC == pytest.approx(12.075, abs=0.03)
     assert stack.second / FC == pytest.approx(12.04, abs=0.05) and 50 * PS < stack.crossing < 100 * PS
+
+
+def test_no_flip_up_to_the_largest_charge_has_it_as_the_lower_end(config):
+    # inv_8 Y with A=1 and four loads does not flip up to 100 fC, in ngspice either
+    chosen = [node for node in config.node_states("inv_8") if node.key == "Y_A1"]
+    found = search.batch(config, "inv_8", chosen)
+    figure = search.qcrit(config, found, search.qsat(config, found))[0]
+    assert not figure.flips and math.isnan(figure.qcrit)
+    assert figure.low / FC == pytest.approx(config.pulse["qmax_fc"])
