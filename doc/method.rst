@@ -147,7 +147,7 @@ Where several devices of the struck diffusion type share the struck net, a devic
 Results
 -------
 
-The critical charges of the six cells are in results/CELL.qcrit.csv, written by ``make run`` at commit adcf8f9 (its step ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1``, 21 min on six cores of this machine from a clean clone, with every ngspice run made afresh), on the extracted netlists at tt, 1.8 V and 25 C. The ngspice figures are found with the FO4 load; the solver's figures with one, two and four loads stand beside them and are described in doc/solver.rst. Against the previous results (commit 053f28c) no Q_sat or critical charge moved by more than 0.3 fC or 5%, in ngspice or in the solver, and every figure of the table below is the same to 0.01 fC as at commit bbf1c54. The table gives the least critical charge of each listed node over its states.
+The critical charges of the six cells are in results/CELL.qcrit.csv, written by ``make run`` at commit adcf8f9 (its step ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1``, 21 min on six cores of this machine from a clean clone, with every ngspice run made afresh), on the extracted netlists at tt, 1.8 V and 25 C. The same step was run again at commit 69e51fd, with the ngspice runs read from the runner's cache, after the lower end of the solver's bracket was set to 100 fC where no flip is found up to 100 fC (it had been the last charge tried below 100 fC); no other figure changed, and the files name that commit. The ngspice figures are found with the FO4 load; the solver's figures with one, two and four loads stand beside them and are described in doc/solver.rst. Against the previous results (commit 053f28c) no Q_sat or critical charge moved by more than 0.3 fC or 5%, in ngspice or in the solver, and every figure of the table below is the same to 0.01 fC as at commit bbf1c54. The table gives the least critical charge of each listed node over its states.
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,7 @@ Critical charge against load
 
 The solver finds the critical charge of every node-state of the four combinational cells by bisection to 0.05 fC with one, two and four kit copies on the output, and takes the second definition and the collected charge at the upper end as the ngspice decks do. results/CELL.qcrit.csv holds the solver's figures at each load (engine solver) and the ngspice figures with four loads (engine ngspice).
 
-The figures below come from ``make run`` at commit adcf8f9. Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 52.90 fC with one load and not up to 100 fC with two or four. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
+The figures below come from ``make run`` at commit adcf8f9 (the files were written again at commit 69e51fd, which changed only the lower bracket end of the solver's rows without a flip, doc/method.rst). Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 52.90 fC with one load and not up to 100 fC with two or four. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
 
 .. list-table::
    :header-rows: 1
