@@ -153,7 +153,18 @@ Findings made while building
      - A non-number in cells.toml printed "cells.toml: cells.toml:", and every bad input of the command line ended in a traceback.
      - Every error that efset raises on purpose derives from one class (efset/errors.py), and the command prints its one line and exits with status 1. The configuration reader adds the file name once.
      - tests/test_cli.py, on an unknown cell for each command, an unknown node-state, a garbled, wrong or missing configuration, PDK_ROOT unset or empty, and a library named nokit.
-
+   * - F16
+     - The first bisection run of mux2_1 with one load (A0=0 A1=0 S=0) did not converge near 1 ns on a_505_21, whose hold had all but delivered its charge. Each converged solution of one piece of the hold called for another, the pieces cycled, and the step failed after ten halvings. In a batch of two of these samples 1906 steps were rejected for 3002 taken.
+     - Where the pieces switch and the solution of the new pieces equals that of the last ones within the Newton tolerances, the step has converged on the corner between them (solver._newton). The failure message names the pieces and the number of switches.
+     - tests/test_solver.py, test_a_hold_on_the_corner_of_its_pieces_converges, which fails without the change; the batch of two then took 2024 steps with none rejected.
+   * - F17
+     - With every node-state of nand3_1 in one batch, a_109_47 (A=1 B=1 C=0) flipped Y at 12.075 fC with one load in the bisection, but the last run at that charge, with the other copies of its state at their own upper ends and so other time steps, stayed short of VDD/2, and the node was reported without a flip. The width run at the critical charge missed the crossing in the same way, so the fit had no point there.
+     - Where the last run does not flip a copy at its upper end, the bisection run that flipped it gives the figures at the flip (search.qcrit). A width is zero where the output never passed VDD/2 (search.widths).
+     - tests/test_solver.py, test_a_flip_by_a_hair_at_the_upper_end_stands, which fails without the change; tests/test_proof.py, test_no_pulse_is_a_width_of_zero_and_the_fit_starts_there; the proof of every node-state in ``make run``.
+   * - F18
+     - A solver row without a flip up to 100 fC gave as the lower bracket end the last charge tried below 100 fC (65.74 fC on inv_8 Y with A=1 and four loads), where the ngspice rows give 100 fC.
+     - The largest charge is the lower end where it was struck without a flip (search.qcrit).
+     - tests/test_solver.py, test_no_flip_up_to_the_largest_charge_has_it_as_the_lower_end, which fails without the change, and results/CELL.qcrit.csv written again at commit 69e51fd.
 
 Cases of the second review
 --------------------------

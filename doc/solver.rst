@@ -26,7 +26,7 @@ A pfet is evaluated in the nfet's sense, with its voltages and its currents and 
 Integration
 -----------
 
-Integration is trapezoidal on the node charges. After every breakpoint (each edge of a source and each corner of an injection waveform) the step is backward Euler with a length of 0.01 ps, and the step grows from there by the charge-based truncation error, with ngspice's trtol of 7, at most to 1 ps, the largest step of the ngspice decks. A step never crosses a breakpoint. Newton uses the derivatives of the tables, limits each node's change to 0.4 V per iteration, and stops on ngspice's vntol, reltol and abstol. The pieces of the rail gate and of the hold are kept fixed within a Newton solve until the converged values confirm them (finding F9 of the design review).
+Integration is trapezoidal on the node charges. After every breakpoint (each edge of a source and each corner of an injection waveform) the step is backward Euler with a length of 0.01 ps, and the step grows from there by the charge-based truncation error, with ngspice's trtol of 7, at most to 1 ps, the largest step of the ngspice decks. A step never crosses a breakpoint. Newton uses the derivatives of the tables, limits each node's change to 0.4 V per iteration, and stops on ngspice's vntol, reltol and abstol. The pieces of the rail gate and of the hold are kept fixed within a Newton solve until the converged values confirm them (finding F9 of the design review). Where the solutions on either side of a corner each call for the other piece, the step is taken as converged once the two agree within the tolerances (F16).
 
 When Newton fails, the step is halved and retried by backward Euler. ngspice too falls back to first order after a failed step (and cuts the step to an eighth). Without that the trapezoidal rule rings on a node at rest after the step is cut, and a strike of 2.05 fC on Y of inv_8 (A=0) with four loads did not converge at 1.734 ns. A run that still does not converge after ten halvings fails with the time, the node and the residual.
 
@@ -54,7 +54,7 @@ FO4 proof
 Critical charge against load
 ----------------------------
 
-The solver finds the critical charge of every node-state of the four combinational cells by bisection to 0.05 fC with one, two and four kit copies on the output, and takes the second definition and the collected charge at the upper end as the ngspice decks do. results/CELL.qcrit.csv holds the solver's figures at each load (engine solver) and the ngspice figures with four loads (engine ngspice).
+The solver finds the critical charge of every node-state of the four combinational cells by bisection to 0.05 fC with one, two and four kit copies on the output, and takes the second definition and the collected charge at the upper end as the ngspice decks do. Where the output passes VDD/2 by a hair at the upper end, the last run at that charge can stay short of it, because the copies of a run share their time steps; the bisection run that flipped the copy then gives the figures at the flip (F17). results/CELL.qcrit.csv holds the solver's figures at each load (engine solver) and the ngspice figures with four loads (engine ngspice).
 
 The figures below come from ``make run`` at commit adcf8f9 (the files were written again at commit 69e51fd, which changed only the lower bracket end of the solver's rows without a flip, doc/method.rst). Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 52.90 fC with one load and not up to 100 fC with two or four. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
 
