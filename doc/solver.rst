@@ -100,13 +100,13 @@ With four loads the solver's critical charge is within 0.23 fC of ngspice on eve
 Pulse width
 -----------
 
-Where the output returns, the pulse width is the time between its two VDD/2 crossings. It is found at 12 training charges per node-state and load, evenly spaced in log(Qcoll) from the critical charge to 100 fC, and at 6 held-out charges midway (in log) between the first and second, the third and fourth training charge, and so on. The widths are fitted by a monotone cubic (PCHIP, scipy) against log(Qcoll) through the training points where the output returned, and the held-out charges are never given to the fit. results/CELL.pw.csv holds the training and held-out widths of the solver.
+Where the output returns, the pulse width is the time between its two VDD/2 crossings. It is found at 12 training charges per node-state and load, evenly spaced in log(Qcoll) from the critical charge to 100 fC, and at 6 held-out charges midway (in log) between the first and second, the third and fourth training charge, and so on. The widths are fitted by a monotone cubic (PCHIP, scipy) against log(Qcoll) through the training points where the output returned, and the held-out charges are never given to the fit, although the form of the fit was chosen after those of the sample had been seen (below). results/CELL.pw.csv holds the training and held-out widths of the solver.
 
 Just above the critical charge the width grows as a power p of the charge above it. p is near 1/2 where the output turns back about a smooth extremum close to VDD/2 (mux2_1 a_76_199), and near 1 where the output is held past VDD/2 while the hold delivers the excess charge (a211oi_2 Y). The cubic is therefore fitted to the width raised to 1/p, a quantity close to linear in the charge there, and the prediction is raised to p again. p is taken from the second and third training widths, w2 / w1 = ((Q2 - Q0) / (Q1 - Q0))^p with Q0 the critical charge, and kept between 1/2 and 1. It is 1 where either of those widths is missing, which leaves the plain PCHIP of the width.
 
 The form of the fit was changed twice after CI runs of the proof on the sample had failed on the first held-out charge, so the held-out charges of the sample were seen while the form was chosen, although no fit takes a held-out value. The plain fit of the width gave 109.5 ps on mux2_1 a_76_199 (A0=1 A1=0 S=1) with one load against 126.3 ps from ngspice, and a fit of the squared width then gave 11.2 ps on a211oi_2 Y (A1=0 A2=0 B1=0 C1=0) with one load against 8.5 ps. The three forms were then compared on solver widths alone, at eight charges inside the first interval of every node-state of nand3_1, a211oi_2 and mux2_1 with one and four loads (97 node-states and loads that flip and return, a probe run at commit 520a85c with the solver fix of this page, not kept in the tree). At the midpoint of the first interval the error of the fit against the solver's own width passed the width bound in 28 of them with the plain width, in 7 with the squared width and in 4 with the exponent from the training widths (at most 1.58 times the bound, on mux2_1 a_76_199 with A0=0 A1=0 S=0 and one load). Over all eight charges the counts were 30, 14 and 14. The first interval is the hard one, because the width rises from about zero at the critical charge.
 
-tests/test_proof.py checks the fit off the training points, in the last interval, at two points against a hand value for p = 1 and p = 1/2, the exponent by hand and just past both ends of its range, and the held-out widths of a root-shaped and of a linear width within 2%.
+tests/test_proof.py checks the fit off the training points, in the last interval, at two points against the closed-form value for p = 1 and p = 1/2, the exponent against its closed form and just past both ends of its range, and the held-out widths of a root-shaped and of a linear width within 2%.
 
 The plot shows the solver's widths of nand3_1 with four loads from results/nand3_1.pw.csv, made by ``efset report`` at commit bd35122 (the command and commit are printed in its corner).
 
@@ -117,7 +117,7 @@ Proof against ngspice
 
 ``efset prove`` runs the solver and ngspice on the same extracted netlist at one, two and four loads. The critical charge of the solver is compared with ngspice bisection (within 5% or 0.3 fC, whichever is larger), and the fitted width of the solver at each held-out charge with the width of the pulse model played back in ngspice at that charge (within 5% or 2 ps, whichever is larger). At each load the played model carries the solver's Q_sat at that load (build/proof/models/foN), so both engines play the same model. Both are accuracy gates, and a node-state that is left out of what is written is listed in the [proof] table of cells.toml and in signoff/pending. CI runs the proof on the sample of cells.toml (``efset prove --sample``), and ``make run`` proves every node-state into results/proof.csv.
 
-``make run`` proved every node-state of the four cells at the three loads; the critical-charge steps ran at commit adcf8f9 and the proof at commit bd35122 (``efset prove``, results/proof.csv, 1065 figures). Every critical charge is within its bound at every load: the solver and ngspice flip on the same node-states, and the worst difference is 0.148 fC on nand3_1 Y (A=1 B=0 C=1) with one load (5.98 against 6.13 fC), 0.48 of the bound. Of 870 held-out widths, 11 miss their bound, all at the first held-out charge and all on mux2_1 (a_76_199 in five states and a_505_21 with A0=1 A1=0 S=0), by 5.0% to 8.3%. On these nodes the output already stays past VDD/2 for 1 to 23 ps at the critical charge and the width then grows steeply, and the fit is 1.0 to 1.7 times the bound away from the ngspice width. The 11 node-states and loads are left out of what the proof gates ([proof] left_out in cells.toml) and each stands in signoff/pending with its error. Over the 810 widths that are written the worst is 0.97 of the bound (mux2_1 a_505_21 with A0=1 A1=0 S=1 and two loads, 123.2 against 117.5 ps at 19.27 fC).
+``make run`` proved every node-state of the four cells at the three loads; the critical-charge steps ran at commit adcf8f9 and the proof at commit bd35122 (``efset prove``, results/proof.csv, 1065 figures). Every critical charge is within its bound at every load: the solver and ngspice flip on the same node-states, and the worst difference is 0.148 fC on nand3_1 Y (A=1 B=0 C=1) with one load (5.98 against 6.13 fC), 0.48 of the bound. Of 870 held-out widths (those of the sample's node-states had been seen while the form of the fit was chosen), 11 miss their bound, all at the first held-out charge and all on mux2_1 (a_76_199 in five states and a_505_21 with A0=1 A1=0 S=0), by 5.0% to 8.3%. On these nodes the output already stays past VDD/2 for 1 to 23 ps at the critical charge and the width then grows steeply, and the fit is 1.0 to 1.7 times the bound away from the ngspice width. The 11 node-states and loads are left out of what the proof gates ([proof] left_out in cells.toml) and each stands in signoff/pending with its error. Over the 810 widths that are written the worst is 0.97 of the bound (mux2_1 a_505_21 with A0=1 A1=0 S=1 and two loads, 123.2 against 117.5 ps at 19.27 fC).
 
 The named test of design review R13 is in tests/test_proof.py. On a211oi_2 with Y high it bisects the solver and ngspice and requires the solver's critical charge within 2 ps times the restoring current of the ngspice figure.
 

@@ -2,6 +2,7 @@ import csv
 import math
 import subprocess
 import time
+from contextlib import contextmanager
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
 from multiprocessing import get_context
 from pathlib import Path
@@ -223,19 +224,26 @@ def read_playback(text, copies, name, reverse_limit=None):
     return rows
 
 
+@contextmanager
+def _naming(short, fanout):
+    """A solver failure named with its cell and load."""
+    from .solver import SolverError
+
+    try:
+        yield
+    except SolverError as error:
+        raise SolverError(f"{short} with {fanout} loads: {error}") from None
+
+
 def solve_critical(config, short, fanout, folder=Path("build")):
     """The solver's Q_sat and critical charge of every node-state of a cell at one fan-out: [(Q_sat, critical)]."""
     from . import search
 
-    from .solver import SolverError
-
     node_states = config.node_states(short)
-    try:
+    with _naming(short, fanout):
         batch = search.batch(config, short, node_states, folder, fanout)
         qsats = search.qsat(config, batch)
         return list(zip(qsats, search.qcrit(config, batch, qsats)))
-    except SolverError as error:
-        raise SolverError(f"{short} with {fanout} loads: {error}") from None
 
 
 def build(config, short, runner=None, folder=Path("build"), results=Path("results"), command="efset qcrit", solved=True):
@@ -277,14 +285,10 @@ def write_models(config, short, folder=Path("build"), results=Path("results")):
         if node.key not in table:
             raise UnknownName(f"{results}/{short}.qcrit.csv has no row for {node.key}; rerun make run")
     netlist = strike.extracted(cell, folder / "extracted")
-    from .solver import SolverError
-
-    try:
+    with _naming(short, 4):
         found = search.batch(config, short, node_states, folder)
         qsats = search.qsat(config, found)
         blacks = search.fit(config, found, qsats)
-    except SolverError as error:
-        raise SolverError(f"{short} with 4 loads: {error}") from None
     written = {node.key: model_text(config, short, node, qsat, shape, netlist, black, stored_qsat(table[node.key]))
                for node, qsat, black in zip(node_states, qsats, blacks)}
     out = folder / "models" / short

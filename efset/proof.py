@@ -254,7 +254,8 @@ def write(path, lines, command):
     with replacing(path, newline="") as handle:
         handle.write(f"# proof of the own solver against ngspice on the extracted netlists, written by `{command}` at commit"
                      f" {models.commit()}; qcrit_fc within 5% or 0.3 fC, width_ps (the PCHIP fit of the solver's training widths"
-                     f" at the held-out charges, against the written model played back in ngspice) within 5% or 2 ps\n")
+                     f" at the held-out charges, against the written model played back in ngspice) within 5% or 2 ps; the form of the fit"
+                     f" was chosen after the held-out widths of the sample had been seen (doc/solver.rst)\n")
         writer = csv.writer(handle)
         writer.writerow(PROOF_COLUMNS)
         for line in lines:
@@ -271,7 +272,8 @@ def write_widths(path, config, short, node_states, widths, command):
     with replacing(path, newline="") as handle:
         handle.write(f"# pulse widths of {config.cell(short).name} from the own solver, written by `{command}` at commit"
                      f" {models.commit()}: {TRAINING} training charges evenly in log(Qcoll) from the critical charge to"
-                     f" {config.pulse['qmax_fc']:g} fC and {HELD_OUT} held-out charges midway, which the PCHIP fit never sees;"
+                     f" {config.pulse['qmax_fc']:g} fC and {HELD_OUT} held-out charges midway, which the fit does not take (its form was"
+                     f" chosen after the held-out widths of the sample had been seen, doc/solver.rst);"
                      f" 0 where the output did not pass VDD/2, empty where it passed and did not return\n")
         writer = csv.writer(handle)
         writer.writerow(WIDTH_COLUMNS)

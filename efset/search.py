@@ -219,6 +219,12 @@ def flipped(config, copy, time, wave):
     return bool(wave[inside].min() < half) if copy.output_high else bool(wave[inside].max() > half)
 
 
+def _at_flip(config, copy, run, row):
+    """Crossing time after the strike, restoring charge and collected charge up to the crossing, of one flipped row."""
+    when = crossing(run.time, run.volts[row, 0], config.vdd / 2, copy.t0, copy.output_high)
+    return when - copy.t0, integral(run.time, run.restoring[row], copy.t0, when), integral(run.time, run.injected[row], copy.t0, when)
+
+
 def qcrit(config, batch, qsats):
     """Critical charge of every copy with the proposed model, by bisection to the configured resolution, as the
     ngspice decks find it: the bracket starts from the node capacitance times VDD/2, its lower end is checked, the
@@ -237,15 +243,10 @@ def qcrit(config, batch, qsats):
         def flips(active, charges):
             run = _strike_runs(config, batch, [members[k] for k in active], start.take(active), charges, qsats,
                                Settled(config, [copies[k] for k in active], back=False))
-            found_ = []
-            for row, k in enumerate(active):
-                copy, time, wave = copies[k], run.time, run.volts[row, 0]
-                found_.append(flipped(config, copy, time, wave))
-                if found_[-1]:
-                    when = crossing(time, wave, config.vdd / 2, copy.t0, copy.output_high)
-                    seen[k] = (float(charges[row]), when - copy.t0, integral(time, run.restoring[row], copy.t0, when),
-                               integral(time, run.injected[row], copy.t0, when))
-            return np.array(found_)
+            found_ = np.array([flipped(config, copies[k], run.time, run.volts[row, 0]) for row, k in enumerate(active)])
+            for row in np.nonzero(found_)[0]:
+                seen[int(active[row])] = (float(charges[row]), _at_flip(config, copies[active[row]], run, row))
+            return found_
 
         starts = np.array([max(resolution * 4, copy.capacitance * config.vdd / 2) for copy in copies])
         low, high = starts / 2, starts * 2
@@ -283,14 +284,11 @@ def qcrit(config, batch, qsats):
             flip = flipped(config, copy, time, wave)
             delivered = float(np.interp(copy.t0 + observe, time, run.delivered[row])) * FC
             if flip and not never[row]:
-                when = crossing(time, wave, config.vdd / 2, copy.t0, copy.output_high)
-                found[number] = Critical(float(high[row]), float(low[row]), True, when - copy.t0,
-                                         integral(time, run.restoring[row], copy.t0, when),
-                                         integral(time, run.injected[row], copy.t0, when), delivered)
+                found[number] = Critical(float(high[row]), float(low[row]), True, *_at_flip(config, copy, run, row), delivered)
             elif not never[row] and row in seen and seen[row][0] == high[row]:
                 # at the upper end the output passes VDD/2 by a hair, and whether it does can hang on the time
                 # steps, which the other copies of a run share; the bisection run that flipped it stands
-                found[number] = Critical(float(high[row]), float(low[row]), True, *seen[row][1:], delivered)
+                found[number] = Critical(float(high[row]), float(low[row]), True, *seen[row][1], delivered)
             else:
                 found[number] = Critical(math.nan, float(low[row]), False, math.nan, math.nan, math.nan, delivered)
     return found

@@ -442,6 +442,12 @@ def _assemble(sample, v, y, unknowns, time, alpha, beta, h_charge, gmin, nodes, 
 
 
 @njit(cache=True, nogil=True)
+def _moved(change, value):
+    """Whether a Newton update of a node voltage is past the voltage tolerance."""
+    return abs(change) > VNTOL + RELTOL * abs(value) * 0.1
+
+
+@njit(cache=True, nogil=True)
 def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit, nodes, signs, tables, drains, sources,
             overlaps, values, source_knots, gate_knots, drain_knots, junction_knots, junctions, res_a, res_b, res_g, cap_a, cap_b,
             cap_c, charge_prev, iq_prev, cap_prev, capiq_prev, inj_prev, dq_prev, kinds, shape, params, alive, sense_dev,
@@ -536,7 +542,7 @@ def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit
                 if abs(step) > worst:
                     worst = abs(step)
                     node = row
-                if abs(step) > VNTOL + RELTOL * abs(v[b, row]) * 0.1:
+                if _moved(step, v[b, row]):
                     settled = False
                 v[b, row] += step
                 last[row] = step
@@ -567,7 +573,7 @@ def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit
                 if compared:
                     same = abs(y[b] - before[unknowns]) <= DQ_TOL
                     for row in range(unknowns):
-                        if abs(v[b, row] - before[row]) > VNTOL + RELTOL * abs(v[b, row]) * 0.1:
+                        if _moved(v[b, row] - before[row], v[b, row]):
                             same = False
                     if same:
                         done[b] = True

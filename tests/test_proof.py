@@ -54,7 +54,7 @@ def test_fit_of_two_points_by_hand():
 
 
 @pytest.mark.parametrize("third, exponent", [
-    # w2 = 60 ps * ((20 - 7) / (12 - 7))^p by hand: p = 0.5 gives 96.747 ps, p = 0.75 122.852 ps, p = 1 156 ps
+    # w2 = 60 ps * ((20 - 7) / (12 - 7))^p in closed form: p = 0.5 gives 96.747 ps, p = 0.75 122.852 ps, p = 1 156 ps
     (96.747, 0.5), (122.852, 0.75), (156.0, 1.0),
     # just past each end of the range, and far past it, the exponent is held at the end
     (60 * 2.6 ** 0.49, 0.5), (60 * 2.6 ** 1.01, 1.0), (60 * 2.6 ** 0.2, 0.5), (60 * 2.6 ** 1.5, 1.0),

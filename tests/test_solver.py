@@ -251,3 +251,9 @@ def test_no_flip_up_to_the_largest_charge_has_it_as_the_lower_end(config):
     figure = search.qcrit(config, found, search.qsat(config, found))[0]
     assert not figure.flips and math.isnan(figure.qcrit)
     assert figure.low / FC == pytest.approx(config.pulse["qmax_fc"])
+
+
+def test_a_solver_failure_names_its_cell_and_load():
+    with pytest.raises(solver.SolverError, match=r"^mux2_1 with 1 loads: no convergence at 1e-09 s$"):
+        with models._naming("mux2_1", 1):
+            raise solver.SolverError("no convergence at 1e-09 s")

@@ -99,7 +99,7 @@ when it is complete, so a failed step leaves the earlier outputs as they were. F
 | `build/runs/`, `build/cache/ngspice/` | ngspice run folders, one per worker, and the output of every deck by the hash of its text, the model files and the ngspice version |
 | `build/signoff/efset_hd/` | the sign-off report |
 | `results/CELL.qcrit.csv` | Q_sat, critical charge and its bracket, the second definition (restoring charge of the struck net up to the flip), the collected charge up to the flip, the crossing time and the delivered charge per node and state, by engine (ngspice with four loads, the solver with one, two and four) |
-| `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 held-out charges of each node-state and load |
+| `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 held-out charges of each node-state and load (the fit does not take the held-out ones, but its form was chosen after those of the sample had been seen, doc/solver.rst) |
 | `results/proof.csv` | critical charge and held-out pulse width of the solver against ngspice at one, two and four loads, with the bound of each |
 | `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors |
 
