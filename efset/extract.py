@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from efset.netlist import SUPPLIES, net_name, parse_subckt, subckt_text
+from . import capacitance
 from .errors import EfsetError
 from .progress import say
 
@@ -15,6 +16,9 @@ TIMEOUT = 300
 MATCH = "Circuits match uniquely."
 TERMINALS = ("drain", "gate", "source", "body")
 AREAS = ("ad", "as", "pd", "ps")
+# diffusion contact lines of the tech file's extract section, in milliohms per contact
+DIFFUSION_CONTACT = re.compile(r"^(\s*contact\s+(?:mv)?[np]d\w*c\b[\w,]*\s+)\d+", re.M)
+NEAR_ZERO_MILLIOHMS = 1
 
 # ext2spice lvs turns every parasitic off, so the second pass has to turn
 # capacitance and the extresist network back on after it.
@@ -26,6 +30,8 @@ extract do resistance
 extract all
 ext2spice lvs
 ext2spice -p ext -o {cell}.lvs.spice
+ext2spice cthresh 0
+ext2spice -p ext -o {cell}.c.spice
 ext2sim labels on
 ext2sim -p ext
 extresist tolerance 10
@@ -44,11 +50,11 @@ class ExtractError(EfsetError, RuntimeError):
         self.report = report
 
 
-def extract_cell(kit, short_name, out_dir=Path("build/extracted")):
-    """Extract one kit cell into out_dir; returns the path of its node map."""
+def extract_cell(kit, short_name, out_dir=Path("build/extracted"), contacts=True):
+    """Extract one kit cell into out_dir; returns the path of its node map. With contacts False, Magic's resistance
+    of each diffusion contact is set near zero in a copy of the tech file."""
     cell = kit.cell(short_name)
     mag = kit.mag(short_name)
-    magicrc = kit.magicrc
     kit_ports = parse_subckt(kit.spice.read_text(), cell).ports
 
     out_dir = Path(out_dir).resolve()
@@ -58,12 +64,22 @@ def extract_cell(kit, short_name, out_dir=Path("build/extracted")):
     (work / "ext").mkdir(parents=True)
     shutil.copy(mag, work / mag.name)
     (work / "script.tcl").write_text(MAGIC_SCRIPT.format(cell=cell))
+    magicrc = kit.magicrc if contacts else _without_contacts(kit, work)
 
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "script.tcl"]
+    # Magic orders its hash tables by address, so the .ext order and extresist's sums change from run to run
+    # under address randomisation; with it off two runs write the same bytes
+    if shutil.which("magic") is None:
+        raise ExtractError(f"{cell}: magic not found on PATH")
+    command = ["setarch", os.uname().machine, "-R", "magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "script.tcl"]
     _run(command, work, cell, work / "magic.out")
 
     lvs_text = in_port_order(_output(work / f"{cell}.lvs.spice", cell), cell, kit_ports)
-    rc_text = join_rails(in_port_order(_output(work / f"{cell}.spice", cell), cell, kit_ports), cell)
+    c_text = in_port_order(_output(work / f"{cell}.c.spice", cell), cell, kit_ports)
+    raw = in_port_order(_output(work / f"{cell}.spice", cell), cell, kit_ports)
+    res_ext = _output(work / "ext" / f"{cell}.res.ext", cell)
+    ext = _output(work / "ext" / f"{cell}.ext", cell)
+    rc_text = join_rails(capacitance.repair(raw, c_text, res_ext, ext, cell), cell)
+    capacitance.check(rc_text, c_text, cell)
 
     lvs = parse_subckt(lvs_text, cell)
     if lvs.resistors or lvs.capacitors:
@@ -75,19 +91,34 @@ def extract_cell(kit, short_name, out_dir=Path("build/extracted")):
     staged = work / "out"
     staged.mkdir()
     (staged / f"{cell}.lvs.spice").write_text(lvs_text)
+    (staged / f"{cell}.c.spice").write_text(c_text)
     (staged / f"{cell}.spice").write_text(rc_text)
     run_lvs(cell, staged / f"{cell}.lvs.spice", kit.spice, kit.netgen_setup, staged / f"{cell}.lvs.log", work)
     (staged / f"{cell}.nodes.json").write_text(json.dumps(node_map(cell, kit_ports, rc, lvs), indent=1) + "\n")
-    for suffix in (".lvs.spice", ".spice", ".lvs.log", ".nodes.json"):
+    for suffix in (".lvs.spice", ".c.spice", ".spice", ".lvs.log", ".nodes.json"):
         os.replace(staged / f"{cell}{suffix}", out_dir / f"{cell}{suffix}")
     return out_dir / f"{cell}.nodes.json"
-    return nodes
 
 
-def extract_all(kit, short_names, out_dir=Path("build/extracted")):
+def _without_contacts(kit, work):
+    """A magicrc that loads a copy of the kit's tech file with every diffusion contact near zero ohms."""
+    rc_text = kit.magicrc.read_text()
+    tech = kit.magicrc.with_name(f"{kit.pdk}.tech")
+    load = re.compile(r"^tech load .*$", re.M)
+    if len(load.findall(rc_text)) != 1:
+        raise ExtractError(f"{kit.magicrc}: one 'tech load' line expected")
+    text, count = DIFFUSION_CONTACT.subn(lambda match: f"{match[1]}{NEAR_ZERO_MILLIOHMS}", tech.read_text())
+    if count == 0:
+        raise ExtractError(f"{tech}: no diffusion contact lines in its extract section")
+    (work / tech.name).write_text(text)
+    (work / kit.magicrc.name).write_text(load.sub(lambda _: f"tech load {work / tech.name}", rc_text))
+    return work / kit.magicrc.name
+
+
+def extract_all(kit, short_names, out_dir=Path("build/extracted"), contacts=True):
     """Extract several cells side by side; returns their node maps in the order given."""
     with ThreadPoolExecutor() as pool:
-        futures = [pool.submit(extract_cell, kit, short, out_dir) for short in short_names]
+        futures = [pool.submit(extract_cell, kit, short, out_dir, contacts) for short in short_names]
         for future, short in zip(futures, short_names):
             future.result()
             say(f"{short} extracted and matched")

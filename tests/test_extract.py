@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from efset import cells, nodemap
+from efset import capacitance, cells, nodemap
+from efset import extract
 from efset.extract import ExtractError, extract_all, extract_cell, in_port_order, join_rails, lvs_verdict, run_lvs
 from efset.kit import Kit, KitError
 from efset.netlist import SUPPLIES, NetlistError, net_name, parse_subckt
@@ -211,7 +212,7 @@ def test_failed_extraction_keeps_earlier_outputs(tmp_path):
             return CASES / "nand3_1_miswired.spice"
 
     cell = Kit().cell("nand3_1")
-    earlier = {suffix: f"earlier {suffix}\n" for suffix in (".lvs.spice", ".spice", ".lvs.log", ".nodes.json")}
+    earlier = {suffix: f"earlier {suffix}\n" for suffix in (".lvs.spice", ".c.spice", ".spice", ".lvs.log", ".nodes.json")}
     for suffix, text in earlier.items():
         (tmp_path / f"{cell}{suffix}").write_text(text)
     with pytest.raises(ExtractError, match="failed pin matching"):
@@ -230,3 +231,157 @@ def test_capacitors_in_a_fixed_order_whatever_magic_gives():
     lines = joined.splitlines()
     assert lines[3:6] == ["C0 VPWR A 0.15f", "C1 Y A 0.82f", "C2 Y VGND 0.57f"]
     assert lines[1:3] == ["X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15", "R0 Y Y.n0 2.5"]
+
+
+# capacitance of the RC netlist against the C-only extraction
+@pytest.mark.magic
+@pytest.mark.parametrize("short", CELLS)
+def test_rc_netlist_carries_c_only_capacitance(extracted, short):
+    cell = Kit().cell(short)
+    repaired = (extracted / f"{cell}.spice").read_text()
+    c_only = (extracted / f"{cell}.c.spice").read_text()
+    found, reference = capacitance.totals(repaired, cell), capacitance.totals(c_only, cell)
+    assert capacitance.differences(found, reference) == []
+    assert not found.negative
+    assert all(capacitor.value >= 0 for capacitor in parse_subckt(repaired, cell).capacitors)
+
+
+@pytest.mark.magic
+def test_nand3_output_capacitance_counted_once(extracted):
+    cell = Kit().cell("nand3_1")
+    found = capacitance.totals((extracted / f"{cell}.spice").read_text(), cell)
+    # 0.93 fF in the C-only extraction; extresist's doubling gave 1.76 fF
+    assert found.nets["Y"] == pytest.approx(0.931e-15, abs=0.002e-15)
+    assert found.nets["A"] == pytest.approx(0.348e-15, abs=0.002e-15)
+
+
+@pytest.mark.magic
+def test_extraction_gives_the_same_bytes_twice(extracted, tmp_path):
+    extract_all(Kit(), CELLS, tmp_path)
+    for short in CELLS:
+        cell = Kit().cell(short)
+        for suffix in (".spice", ".c.spice", ".lvs.spice", ".nodes.json"):
+            assert (tmp_path / f"{cell}{suffix}").read_bytes() == (extracted / f"{cell}{suffix}").read_bytes(), suffix
+
+
+def test_planted_doubled_coupling_fails():
+    cell = Kit().cell("nand3_1")
+    c_only = (CASES / "nand3_1_c_only.spice").read_text()
+    capacitance.check((CASES / "nand3_1_repaired.spice").read_text(), c_only, cell)
+    with pytest.raises(capacitance.CapacitanceError, match="net VPWR: .* against"):
+        capacitance.check((CASES / "nand3_1_doubled.spice").read_text(), c_only, cell)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.09e-18, True), (-0.09e-18, True), (0.11e-18, False), (-0.11e-18, False)])
+def test_capacitance_tolerance_edge(shift, passes):
+    cell = Kit().cell("nand3_1")
+    text = (CASES / "nand3_1_repaired.spice").read_text()
+    shifted = text.replace("C41 Y VNB 0.02120791f", f"C41 Y VNB {capacitance.farads(0.02120791e-15 + shift)}")
+    assert shifted != text
+    lines = capacitance.differences(capacitance.totals(shifted, cell),
+                                    capacitance.totals((CASES / "nand3_1_c_only.spice").read_text(), cell))
+    assert (lines == []) == passes
+    if not passes:
+        assert lines[0].startswith("net VNB") or lines[0].startswith("net Y")
+
+
+def test_negative_capacitor_fails_though_totals_agree():
+    cell = Kit().cell("nand3_1")
+    text = (CASES / "nand3_1_repaired.spice").read_text()
+    # a piece pair moved apart in sign: the totals of Y and VNB stay as they were
+    swung = text.replace("C48 Y.t0 VNB 0.00263393f", "C48 Y.t0 VNB -0.00263393f")
+    swung = swung.replace("C51 Y.t3 VNB 0.00263393f", "C51 Y.t3 VNB 0.00790179f")
+    with pytest.raises(capacitance.CapacitanceError, match="C48 is negative"):
+        capacitance.check(swung, (CASES / "nand3_1_c_only.spice").read_text(), cell)
+
+
+# the repair on a small netlist
+RC = """.subckt cell A Y VGND VNB VPWR
+X0 Y.t0 A.t0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y.t1 A.t1 VPWR VNB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 N.t0 A.t0 N.t1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+R0 Y Y.t0 10
+R1 Y Y.t1 10
+R2 A A.t0 10
+R3 A A.t1 10
+C0 Y VNB 0.5f
+C1 Y.t0 VNB 0.3f
+C2 Y A 0.2f
+.ends
+"""
+C_ONLY = """.subckt cell A Y VGND VNB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VNB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 N# A N# VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+C0 Y A 0.2f
+C1 Y VNB 0.1f
+C2 A VNB 0.04f
+C3 N# Y 0.03f
+C4 N# VNB 0
+.ends
+"""
+EXT = 'substrate "VNB" 0 0 30 -17 pw 0 0\n'
+RES_EXT = """rnode "Y.t0" 0 30 0 0 0
+rnode "Y.t1" 0 10 0 0 0
+rnode "Y" 0 -5 0 0 0
+rnode "N.t0" 0 3 0 0 0
+rnode "N.t1" 0 1 0 0 0
+"""
+
+
+def placed(text):
+    return {tuple(capacitor.nodes): capacitor.value for capacitor in parse_subckt(text, "cell").capacitors}
+
+
+def test_substrate_spread_by_extresist_weights_and_coupling_kept_once():
+    caps = placed(capacitance.repair(RC, C_ONLY, RES_EXT, EXT, "cell"))
+    # Y's 0.1 fF to the substrate goes 3:1 to Y.t0 and Y.t1; the piece named Y has a negative weight and gets none
+    assert caps[("Y.t0", "VNB")] == pytest.approx(0.075e-15)
+    assert caps[("Y.t1", "VNB")] == pytest.approx(0.025e-15)
+    assert ("Y", "VNB") not in caps
+    assert caps[("A", "Y")] == pytest.approx(0.2e-15)
+    # A has no rnode lines: its substrate capacitance stays on the piece that keeps its name
+    assert caps[("A", "VNB")] == pytest.approx(0.04e-15)
+    # N has no piece of its own name, so its coupling to Y is spread 3:1 like its substrate part would be
+    assert caps[("N.t0", "Y")] == pytest.approx(0.0225e-15)
+    assert caps[("N.t1", "Y")] == pytest.approx(0.0075e-15)
+    assert len(caps) == 6
+    capacitance.check(capacitance.repair(RC, C_ONLY, RES_EXT, EXT, "cell"), C_ONLY, "cell")
+
+
+def test_repair_needs_its_inputs():
+    with pytest.raises(capacitance.CapacitanceError, match="0 substrate lines"):
+        capacitance.repair(RC, C_ONLY, RES_EXT, "", "cell")
+    with pytest.raises(capacitance.CapacitanceError, match="rnode Y.t0: capacitance 'x3'"):
+        capacitance.repair(RC, C_ONLY, RES_EXT.replace("0 30 0", "0 x3 0"), EXT, "cell")
+    with pytest.raises(capacitance.CapacitanceError, match="net M of the C-only extraction is not in the RC netlist"):
+        capacitance.repair(RC, C_ONLY.replace("C3 N# Y", "C3 M Y"), RES_EXT, EXT, "cell")
+    with pytest.raises(capacitance.CapacitanceError, match="C1 of the C-only extraction is negative"):
+        capacitance.repair(RC, C_ONLY.replace("C1 Y VNB 0.1f", "C1 Y VNB -0.1f"), RES_EXT, EXT, "cell")
+    with pytest.raises(capacitance.CapacitanceError, match="cannot read line"):
+        capacitance.repair(RC, C_ONLY.replace("C2 A VNB 0.04f", "C2 A 0.04f"), RES_EXT, EXT, "cell")
+
+
+def test_contact_resistance_set_near_zero_in_a_tech_copy(tmp_path):
+    kit = Kit()
+    magicrc = extract._without_contacts(kit, tmp_path)
+    assert f"tech load {tmp_path / 'sky130A.tech'}" in magicrc.read_text()
+    kit_lines = (kit.magicrc.with_name("sky130A.tech")).read_text().splitlines()
+    copy_lines = (tmp_path / "sky130A.tech").read_text().splitlines()
+    changed = [(a, b) for a, b in zip(kit_lines, copy_lines) if a != b]
+    assert len(kit_lines) == len(copy_lines)
+    assert any("ndc,nsc" in a and a.split()[-1] == "185000" and b.split()[-1] == "1" for a, b in changed)
+    assert any("pdc,psc" in a and a.split()[-1] == "585000" and b.split()[-1] == "1" for a, b in changed)
+    assert all(b.split()[1][:3] in ("ndc", "ndi", "pdc", "pdi", "mvn", "mvp", "nnd") for _, b in changed)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("short", CELLS)
+def test_every_signal_piece_keeps_some_capacitance(extracted, short):
+    # the sensed hold leaves out only the wiring capacitance, so a piece without any would make its loop singular
+    cell = Kit().cell(short)
+    rc = parse_subckt((extracted / f"{cell}.spice").read_text(), cell)
+    nodes = {node for device in rc.devices for node in (device.drain, device.gate, device.source, device.body)}
+    nodes |= {node for resistor in rc.resistors for node in resistor.nodes}
+    capped = {node for capacitor in rc.capacitors for node in capacitor.nodes}
+    assert sorted(node for node in nodes - capped if net_name(node) not in SUPPLIES) == []
