@@ -20,7 +20,8 @@ $(BIN)/efset: pyproject.toml
 
 # main job: extraction of the six cells, device tables with their playback check, Q_sat and critical charge by
 # ngspice bisection and by the solver, the pulse models, the proof of every node-state, the report plots, the FO4
-# proof and the speed of the solver against ngspice over the map of the four combinational cells on two cores
+# proof, the kit median of every arc in ngspice with and without the diffusion contacts, and the speed of the
+# solver against ngspice over the map of the four combinational cells on two cores
 run: $(BIN)/efset
 	$(call step,$(BIN)/efset extract)
 	$(call step,$(BIN)/efset tables)
@@ -29,6 +30,7 @@ run: $(BIN)/efset
 	$(call step,$(BIN)/efset prove)
 	$(call step,$(BIN)/efset report)
 	$(call step,$(BIN)/efset --workers 1 fo4)
+	$(call step,$(BIN)/efset kitmedian)
 	$(call step,taskset -c $(TWO) $(BIN)/efset benchmark nand3_1 inv_8 a211oi_2 mux2_1)
 
 # what the tests and the sign-off read: extraction, device tables, the pulse models with the solver's Q_sat, a

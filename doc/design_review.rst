@@ -246,3 +246,23 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
    * - L5
      - Built
      - The hold carries Qcoll less the charge delivered so far, the prompt's included. The rows CELL_fo1_charge bound the delivered charge with one load, where the rail gate cuts the prompt short.
+
+Findings of the third review
+----------------------------
+
+The third review measured the parts that were built and found faults under them (*Design review of the EFSET plan*, third review). The table gives the state of each finding taken up so far and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 32 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - blocker
+     - Magic's ``extresist`` moves each coupling capacitor to the substrate on both of its nets, and ``ext2spice`` keeps the coupling capacitor too where a piece keeps the net's name. Y of nand3_1 carried 1.76 fF against 0.93 fF in the C-only extraction of the same .ext, inv_8 Y 4.57 fF against 2.35 fF, while internal nets lost their substrate part (mux2_1 a_505_21 0.62 fF against 0.84 fF, dfxtp_1 a_27_47 2.61 fF against 2.95 fF). One of four repeated extractions also wrote one capacitor of dfxtp_1 in its last digit differently.
+     - The RC netlist takes its capacitors from the C-only extraction (efset/capacitance.py). Each net's capacitance to the substrate is spread over its pieces in proportion to the grounded capacitance that ``extresist`` gave them, and each coupling capacitor is placed once. ``efset extract`` fails on any net or pair of nets whose total differs from the C-only netlist by more than 0.1 aF, and on a negative capacitor. Magic runs with address randomisation off, which makes the .ext file and ``extresist``'s sums the same in every run.
+     - tests/test_extract.py: the net and pair totals of all six cells against their C-only netlists, no negative capacitor, every signal piece with some capacitance, Y and A of nand3_1 at 0.931 fF and 0.348 fF, two extractions byte for byte, a planted doubled coupling (tests/cases/extract/nand3_1_doubled.spice) and a total moved 0.11 aF that must fail, and one moved 0.09 aF that must pass. ``make run`` on the repaired netlists wrote every file of results/ again, and doc/method.rst lists the figures that moved.

@@ -161,6 +161,14 @@ def _main(argv=None):
     sub = commands.add_parser("fo4", help="FO4 delay and slew of the solver against ngspice and the tt Liberty")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--reread", action="store_true", help="table and gates of results/fo4.csv, no simulation")
+    sub = commands.add_parser("kitmedian", help="ngspice delay and transition at the 3x3 grid points of the kit's tt tables, "
+                                                "with and without the diffusion contact resistance")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--nocontacts", default=None, metavar="DIR", help="folder of the netlists extracted with the contact resistance near "
+                                                         "zero (default build/extracted_nocontacts, extracted afresh)")
+    sub = commands.add_parser("moves", help="critical charges and Q_sat of results/ that moved against an earlier commit")
+    sub.add_argument("cells", nargs="*")
+    sub.add_argument("--base", required=True, help="the commit whose results/CELL.qcrit.csv are compared")
     args = parser.parse_args(argv)
 
     config = cells.load(args.config)
@@ -204,6 +212,12 @@ def _main(argv=None):
         from . import fo4
         return fo4.main(config, _cells(config, args.cells, fo4.CELLS), command, reread=args.reread, left_out=config.fo4_left_out,
                         workers=runner.workers)
+    elif args.command == "moves":
+        from . import moves
+        return moves.main(_cells(config, args.cells, config.default), args.base)
+    elif args.command == "kitmedian":
+        from . import kitmedian
+        return kitmedian.main(config, _cells(config, args.cells, kitmedian.CELLS), command, runner.workers, args.nocontacts)
     elif args.command == "prove":
         shorts = _cells(config, args.cells, config.solved)
         if args.node is not None and not any(args.node in {node.key for node in config.node_states(short)} for short in shorts):

@@ -234,11 +234,19 @@ class Bench:
     output_edge: str
     start: float
     ramp: float
+    # the measures look for crossings only after this time (s); a sequential cell's clock and output move
+    # earlier, while it is written
+    after: float | None = None
 
 
-def testbench(config, cell, subckt, arc, index, ramp, fanout=4):
+def lumped_load(prefix, output, capacitance):
+    return f"C{prefix}_load {output} 0 {capacitance:.10g}"
+
+
+def testbench(config, cell, subckt, arc, index, ramp, fanout=4, lumped=None):
     """Copy c{index} of an arc: a ramp of `ramp` seconds from 0 to VDD or back on the pin from START, side
-    inputs at DC, the flattened extracted cell and its fan-out of plain kit copies."""
+    inputs at DC, the flattened extracted cell and its fan-out of plain kit copies, or a capacitor of
+    `lumped` farads in their place."""
     if arc.cell != cell.short:
         raise ArcError(f"arc {arc.name} of {arc.cell} placed on a bench of {cell.short}")
     prefix = f"c{index}"
@@ -249,8 +257,11 @@ def testbench(config, cell, subckt, arc, index, ramp, fanout=4):
     lines = [f"V{prefix}_{arc.pin} {source} 0 PWL(0 {first:g} {seconds(START)} {first:g} {seconds(START + ramp)} {last:g})"]
     lines += [f"V{prefix}_{name} {prefix}_{name} 0 {value * vdd:g}" for name, value in arc.side]
     lines += bench.flatten(subckt, prefix, bench.port_nodes(cell, prefix, subckt))
-    loads, _ = bench.loads(prefix, cell, subckt.ports, output, vdd, sense=False, fanout=fanout)
-    lines += loads
+    if lumped is None:
+        loads, _ = bench.loads(prefix, cell, subckt.ports, output, vdd, sense=False, fanout=fanout)
+        lines += loads
+    else:
+        lines.append(lumped_load(prefix, output, lumped))
     return Bench(arc, prefix, lines, source, output, arc.input_edge, arc.edge, START, ramp)
 
 
@@ -274,8 +285,10 @@ def measures(copy, thresholds, vdd, check):
     out_first, out_second = thresholds.slew_levels(out_edge)
     in_first, in_second = thresholds.slew_levels(in_edge)
 
+    late = "" if copy.after is None else f" td={seconds(copy.after)}"
+
     def cross(node, level, edge):
-        return f"v({node}) val={level * vdd:.6g} {edge}=1"
+        return f"v({node}) val={level * vdd:.6g}{late} {edge}=1"
 
     # the output must pass every threshold before the measures run, so a stuck output is named rather than
     # left to a failed measure
@@ -330,8 +343,9 @@ class Batch:
     benches: list
 
 
-def batches(config, arcs, ramp, folder="build/extracted", per_deck=PER_DECK):
-    """The arcs in decks of at most per_deck copies, one cell to a deck, the copies spread evenly."""
+def batches(config, arcs, ramp, folder="build/extracted", per_deck=PER_DECK, loads=None, stem="delay"):
+    """The arcs in decks of at most per_deck copies, one cell to a deck, the copies spread evenly; loads maps a
+    cell to the capacitance (F) that takes the place of its load copies."""
     by_cell = {}
     for arc in arcs:
         by_cell.setdefault(arc.cell, []).append(arc)
@@ -344,17 +358,21 @@ def batches(config, arcs, ramp, folder="build/extracted", per_deck=PER_DECK):
         size = math.ceil(len(group) / count)
         for number in range(count):
             chunk = group[number * size:(number + 1) * size]
-            benches = [testbench(config, cell, subckt, arc, index, ramp) for index, arc in enumerate(chunk)]
-            found.append(Batch(f"delay_{short}_{number}", benches))
+            lumped = None if loads is None else loads[short]
+            benches = [testbench(config, cell, subckt, arc, index, ramp, lumped=lumped) for index, arc in enumerate(chunk)]
+            found.append(Batch(f"{stem}_{short}_{number}", benches))
     return found
 
 
-def measure(config, arcs, ramp, thresholds=TT, runner=None, folder="build/extracted", per_deck=PER_DECK, settle=SETTLE):
-    """Timing of every arc, keyed by arc, with the input ramp lasting `ramp` seconds from 0 to VDD."""
+def measure(config, arcs, ramp, thresholds=TT, runner=None, folder="build/extracted", per_deck=PER_DECK, settle=SETTLE,
+            loads=None, stem="delay"):
+    """Timing of every arc, keyed by arc, with the input ramp lasting `ramp` seconds from 0 to VDD; loads maps a
+    cell to a lumped capacitance (F) that is used instead of the four copies."""
     thresholds = Thresholds.of(thresholds)
     runner = runner or Runner()
-    chosen = batches(config, arcs, ramp, folder, per_deck)
-    decks = [(batch.name, deck(config, f"FO4 delay of {batch.benches[0].arc.cell}, {len(batch.benches)} arcs", batch.benches,
+    chosen = batches(config, arcs, ramp, folder, per_deck, loads, stem)
+    kind = "FO4 delay" if loads is None else "delay with a lumped load"
+    decks = [(batch.name, deck(config, f"{kind} of {batch.benches[0].arc.cell}, {len(batch.benches)} arcs", batch.benches,
                                thresholds, settle)) for batch in chosen]
     timings = {}
     for batch, result in zip(chosen, runner.run_all(decks)):

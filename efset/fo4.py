@@ -9,12 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from . import circuit, delay, inject, liberty, solver, strike
-from .circuit import CircuitError
-from .kit import KitError
 from .models import commit
 from .netlist import parse_subckt
-from .spice.runner import Runner, SpiceError
-from .tables import TableError
+from .spice.runner import Runner
 from .errors import EfsetError
 from .progress import say
 from .files import replacing
@@ -32,8 +29,12 @@ KIT_LIMIT = 10.0
 
 COLUMNS = ["cell", "arc", "pin", "edge", "side", "input_slew_ps",
            "solver_delay_ps", "ngspice_delay_ps", "kit_delay_ps", "delay_error_pct", "kit_delay_error_pct",
-           "solver_slew_ps", "ngspice_slew_ps", "kit_slew_ps", "slew_error_pct", "kit_slew_error_pct", "written"]
+           "lumped_delay_ps", "lumped_kit_delay_error_pct",
+           "solver_slew_ps", "ngspice_slew_ps", "kit_slew_ps", "slew_error_pct", "kit_slew_error_pct",
+           "lumped_slew_ps", "lumped_kit_slew_error_pct", "written"]
 FIGURES = ("delay", "slew")
+# the figures set beside the kit over every arc: (source, what it is)
+SOURCES = (("solver", "copies (solver)"), ("ngspice", "copies (ngspice)"), ("lumped", "lumped load (ngspice)"))
 
 
 class Fo4Error(EfsetError, ValueError):
@@ -69,6 +70,9 @@ class Row:
     ngspice_slew: float
     kit_slew: float
     written: bool
+    # ngspice with a capacitor of the kit's FO4 load in place of the copies
+    lumped_delay: float = math.nan
+    lumped_slew: float = math.nan
 
     def figure(self, source, name):
         return getattr(self, f"{source}_{name}")
@@ -76,8 +80,8 @@ class Row:
     def error(self, name):
         return percent(self.figure("solver", name), self.figure("ngspice", name))
 
-    def kit_error(self, name):
-        return percent(self.figure("solver", name), self.figure("kit", name))
+    def kit_error(self, name, source="solver"):
+        return percent(self.figure(source, name), self.figure("kit", name))
 
 
 def median_kit_error(rows, name):
@@ -86,6 +90,24 @@ def median_kit_error(rows, name):
     if not errors or any(math.isnan(error) for error in errors):
         return math.nan
     return statistics.median(errors)
+
+
+def median_all(rows, name, source):
+    """Median of |source - kit| in percent over every row, written or left out; nan when a row has no figure."""
+    errors = [abs(row.kit_error(name, source)) for row in rows]
+    if not errors or any(math.isnan(error) for error in errors):
+        return math.nan
+    return statistics.median(errors)
+
+
+def median_lines(rows):
+    """The medians over every arc against the kit, one line per figure."""
+    lines = []
+    for name in FIGURES:
+        parts = [f"{label} {pct(median_all(rows, name, source)) or 'none'}%" for source, label in SOURCES]
+        lines.append(f"median |error| of the {name} against the kit over all {len(rows)} arcs, written and left out: "
+                     + ", ".join(parts))
+    return lines
 
 
 # kit figures
@@ -212,6 +234,10 @@ def run(config, shorts=CELLS, left_out=None, ramp=RAMP, liberty_path=None, runne
             print(f"solver failed on {short}: {error}", file=sys.stderr)
     solver_wall = time.perf_counter() - started
 
+    lumped = delay.measure(config, [arc for short in shorts for arc in arcs[short]], ramp, thresholds, runner, folder,
+                           loads=loads, stem="lumped")
+    say(f"ngspice decks with the lumped load of {len(shorts)} cells done")
+
     rows = []
     missing = delay.Timing(math.nan, math.nan, math.nan)
     for short in shorts:
@@ -221,7 +247,7 @@ def run(config, shorts=CELLS, left_out=None, ramp=RAMP, liberty_path=None, runne
             rows.append(Row(short, arc.name, arc.pin, arc.edge, side_text(arc), reference.input_slew,
                             found.delay, reference.delay, group.delay.lookup(reference.input_slew, loads[short]),
                             found.slew, reference.slew, group.transition.lookup(reference.input_slew, loads[short]),
-                            (short, arc.name) not in skipped))
+                            (short, arc.name) not in skipped, lumped[arc].delay, lumped[arc].slew))
     return rows, Walls(solver_wall, ngspice_wall)
 
 
@@ -238,15 +264,20 @@ def write(path, rows, command):
     path = Path(path)
     with replacing(path, newline="") as handle:
         handle.write(f"# written by `{command}` at commit {commit()}; solver and ngspice on the extracted netlist with "
-                     f"an FO4 load of plain kit copies, kit figures from the {CORNER} Liberty\n")
+                     f"an FO4 load of plain kit copies, ngspice again with a lumped load of four times the kit's pin "
+                     f"capacitance (lumped_*), kit figures from the {CORNER} Liberty\n")
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for row in rows:
             writer.writerow([row.cell, row.arc, row.pin, row.edge, row.side, ps(row.input_slew),
                              ps(row.solver_delay), ps(row.ngspice_delay), ps(row.kit_delay),
                              pct(row.error("delay")), pct(row.kit_error("delay")),
+                             ps(row.lumped_delay), pct(row.kit_error("delay", "lumped")),
                              ps(row.solver_slew), ps(row.ngspice_slew), ps(row.kit_slew),
-                             pct(row.error("slew")), pct(row.kit_error("slew")), "yes" if row.written else "no"])
+                             pct(row.error("slew")), pct(row.kit_error("slew")),
+                             ps(row.lumped_slew), pct(row.kit_error("slew", "lumped")), "yes" if row.written else "no"])
+        for line in median_lines(rows):
+            handle.write(f"# {line}\n")
 
 
 def read(path):
@@ -256,8 +287,17 @@ def read(path):
     lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1) if not line.startswith("#")]
     reader = csv.reader([line for _, line in lines])
     header = next(reader, None)
+    if header is None:
+        raise Fo4Error(f"{path}: no header line")
     if header != COLUMNS:
-        raise Fo4Error(f"{path}: columns {header} are not {COLUMNS}")
+        missing = [name for name in COLUMNS if name not in header]
+        unknown = [name for name in header if name not in COLUMNS]
+        where = f"{path}, line {lines[0][0]}"
+        if missing:
+            raise Fo4Error(f"{where}: columns lack {', '.join(missing)}")
+        if unknown:
+            raise Fo4Error(f"{where}: unknown columns {', '.join(unknown)}")
+        raise Fo4Error(f"{where}: columns are not in the order {', '.join(COLUMNS)}")
     rows = []
     for (number, _), values in zip(lines[1:], reader):
         if len(values) != len(COLUMNS):
@@ -278,7 +318,7 @@ def read(path):
         rows.append(Row(entry["cell"], entry["arc"], entry["pin"], entry["edge"], entry["side"], seconds("input_slew_ps"),
                         seconds("solver_delay_ps"), seconds("ngspice_delay_ps"), seconds("kit_delay_ps"),
                         seconds("solver_slew_ps"), seconds("ngspice_slew_ps"), seconds("kit_slew_ps"),
-                        entry["written"] == "yes"))
+                        entry["written"] == "yes", seconds("lumped_delay_ps"), seconds("lumped_slew_ps")))
     if not rows:
         raise Fo4Error(f"{path}: no arcs")
     return rows
@@ -341,32 +381,31 @@ def gates(rows):
 # report
 def table(rows):
     head = (f"{'cell':9} {'arc':22} {'in ps':>6} | {'delay ps: solver':>16} {'ngspice':>8} {'kit':>8} {'ng %':>7} {'kit %':>7}"
-            f" | {'slew ps: solver':>15} {'ngspice':>8} {'kit':>8} {'ng %':>7} {'kit %':>7}")
+            f" {'lumped':>8} {'kit %':>7} | {'slew ps: solver':>15} {'ngspice':>8} {'kit':>8} {'ng %':>7} {'kit %':>7}"
+            f" {'lumped':>8} {'kit %':>7}")
     lines = [head]
     for row in rows:
         parts = [f"{row.cell:9} {row.arc:22} {ps(row.input_slew):>6} |"]
         for name, width in (("delay", 16), ("slew", 15)):
             miss = "" if within(row.figure("solver", name), row.figure("ngspice", name)) else "*"
             parts.append(f"{ps(row.figure('solver', name)) + miss:>{width}} {ps(row.figure('ngspice', name)):>8} "
-                         f"{ps(row.figure('kit', name)):>8} {pct(row.error(name)):>7} {pct(row.kit_error(name)):>7}")
+                         f"{ps(row.figure('kit', name)):>8} {pct(row.error(name)):>7} {pct(row.kit_error(name)):>7} "
+                         f"{ps(row.figure('lumped', name)):>8} {pct(row.kit_error(name, 'lumped')):>7}")
         lines.append(" ".join(parts[:2]) + " | " + parts[2])
     return lines
 
 
-def main(config, shorts, command, reread=False, path=RESULTS, left_out=None, workers=1):
+def main(config, shorts, command, reread=False, path=None, left_out=None, workers=1):
     """The fo4 subcommand: 0 when every gate passes, 1 otherwise."""
-    try:
-        if reread:
-            rows, walls = read(path), None
-        else:
-            runner = Runner(folder="build/runs/fo4", cache=None, workers=workers)
-            rows, walls = run(config, shorts, left_out, runner=runner)
-            # the wall times compare only where ngspice had one worker, as the solver has one core
-            walls = walls if workers == 1 else None
-            write(path, rows, command)
-    except (Fo4Error, liberty.LibertyError, KitError, SpiceError, TableError, CircuitError, FileNotFoundError) as error:
-        print(f"fo4: {error}")
-        return 1
+    path = Path(path or RESULTS)
+    if reread:
+        rows, walls = read(path), None
+    else:
+        runner = Runner(folder="build/runs/fo4", cache=None, workers=workers)
+        rows, walls = run(config, shorts, left_out, runner=runner)
+        # the wall times compare only where ngspice had one worker, as the solver has one core
+        walls = walls if workers == 1 else None
+        write(path, rows, command)
 
     written = [row for row in rows if row.written]
     apart = [row for row in rows if not row.written]
@@ -374,11 +413,12 @@ def main(config, shorts, command, reread=False, path=RESULTS, left_out=None, wor
     if apart:
         print("left out, not gated:")
         print("\n".join(table(apart)[1:]))
-    print(f"* past the bound max({RELATIVE * 100:g}% of ngspice, {FLOOR / PS:g} ps); errors are solver against ngspice "
-          f"and solver against the kit, signed")
+    print(f"* past the bound max({RELATIVE * 100:g}% of ngspice, {FLOOR / PS:g} ps); errors are solver against ngspice, "
+          f"solver against the kit and the lumped load in ngspice against the kit, signed")
     found = gates(rows)
     for gate in found:
         print(gate.summary)
+    print("\n".join(median_lines(rows)))
     if walls:
         print(f"wall time: solver {walls.solver:.1f} s with its table load, ngspice {walls.ngspice:.1f} s on one worker "
               f"with its model load; ngspice / solver = {walls.ngspice / walls.solver:.2f}")

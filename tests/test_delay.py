@@ -146,3 +146,35 @@ def test_stuck_output_names_deck_and_arc(config, tmp_path):
     message = str(raised.value)
     assert "\n" not in message
     assert "deck delay_nand3_1_0" in message and "A_Y_fall_B0C1" in message and sound.name not in message
+
+
+def test_lumped_load_takes_the_place_of_the_copies(config):
+    cell = config.cell("nand3_1")
+    subckt = parse_subckt((Path("build/extracted") / f"{cell.name}.spice").read_text(), cell.name)
+    arc = next(arc for arc in delay.arcs(cell) if arc.name == "B_Y_fall_A1C1")
+    copies = delay.testbench(config, cell, subckt, arc, 2, 100 * PS)
+    lumped = delay.testbench(config, cell, subckt, arc, 2, 100 * PS, lumped=9.204e-15)
+    assert [line for line in lumped.lines if line[0] == "C" and line.startswith("Cc2_load")] == ["Cc2_load c2_Y 0 9.204e-15"]
+    assert not any(line.startswith("Xc2_load") for line in lumped.lines)
+    assert [line for line in copies.lines if not line.startswith("Xc2_load")] == lumped.lines[:-1]
+
+
+def test_batches_with_lumped_loads_per_cell(config):
+    arcs = [*delay.arcs(config.cell("inv_8")), *delay.arcs(config.cell("nand3_1"))[:2]]
+    found = delay.batches(config, arcs, 100 * PS, loads={"inv_8": 1e-14, "nand3_1": 2e-14}, stem="lumped")
+    assert [batch.name for batch in found] == ["lumped_inv_8_0", "lumped_nand3_1_0"]
+    capacitors = [[line.split()[-1] for bench in batch.benches for line in bench.lines if "_load " in line] for batch in found]
+    assert capacitors == [["1e-14", "1e-14"], ["2e-14", "2e-14"]]
+
+
+def test_crossings_after_a_time_only_when_asked(config):
+    cell = config.cell("inv_8")
+    subckt = parse_subckt((Path("build/extracted") / f"{cell.name}.spice").read_text(), cell.name)
+    bench = delay.testbench(config, cell, subckt, delay.arcs(cell)[0], 0, 100 * PS)
+    plain = delay.measures(bench, delay.TT, config.vdd, 2e-9)
+    assert not any("td=" in line for line in plain)
+    bench.after = 1.92e-9
+    late = delay.measures(bench, delay.TT, config.vdd, 2e-9)
+    crossings = [line for line in late if " trig " in line]
+    assert len(crossings) == 3 and all(line.count(" td=1.92e-09 ") == 2 for line in crossings)
+    assert [line.replace(" td=1.92e-09", "") for line in late] == plain

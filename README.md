@@ -33,11 +33,34 @@ calls `make test`.
 | netgen | LVS of the devices-only extraction against the kit SPICE |
 | `signoff` | the project's sign-off, installed on the machine. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on `signoff/pending` |
 | Python 3.11 with venv | numpy, numba, scipy, spicelib and matplotlib, and pytest for the tests, from the package registry: numba compiles the solver's kernels, scipy gives the PCHIP fit of the pulse widths, spicelib reads ngspice's raw files, matplotlib draws the figures |
-| make, git, taskset | the two commands; the commit that every results file names; the two-core benchmark |
+| make, git, taskset, setarch | the two commands; the commit that every results file names; the two-core benchmark; Magic without address randomisation |
 | `PDK_ROOT` | the folder that holds `sky130A`. It is required and has no default, because Magic's set-up reads it too; efset stops with one line when it is unset or holds no sky130A |
 
 The flow's `make lvs` is not used, because it fails on this kit's cell netlists; Magic and netgen are run
 directly.
+
+## Extraction
+
+Magic extracts each cell once into a `.ext` file and writes three netlists from it: a devices-only netlist
+for netgen, a C-only netlist (`ext2spice` with `cthresh 0`, no resistance) and the RC netlist (`extresist`
+on). `extresist` moves each coupling capacitor to the substrate on both of its nets, and `ext2spice` then
+keeps the coupling capacitor as well where a piece keeps the net's name (Magic issue "extresist converts
+coupling capacitance to substrate capacitance and can double-count preserved coupling caps"), so a port
+net carried its coupling twice (Y of nand3_1 1.76 fF against 0.93 fF) and an internal net lost its
+substrate part. The RC netlist therefore takes every capacitor from the C-only netlist. A net's
+capacitance to the substrate (VNB) is spread over its pieces in proportion to the grounded capacitance
+that `extresist` gave them (a negative one counts as zero), and each coupling capacitor is placed once,
+on the piece that keeps the net's name or, for a net with no such piece, spread over its pieces in the
+same proportion. `efset extract` fails on a cell where any net's total, or the coupling of any pair of
+nets, differs from the C-only netlist by more than 0.1 aF, or where a capacitor is negative.
+
+Magic runs with address randomisation off (`setarch -R`), because its hash tables follow addresses, and
+the order of the `.ext` file and `extresist`'s sums changed from run to run otherwise. Two extractions
+give byte-identical netlists, which keeps the runner's cache keys stable.
+
+`extract_all(..., contacts=False)` extracts with a copy of the kit's tech file in which the resistance of
+each diffusion contact (185 ohm n, 585 ohm p) is set to 1 milliohm. It serves only the kit median
+comparison; every other step uses the kit's tech file as it is.
 
 ## Subcommands
 
@@ -58,7 +81,9 @@ each finished part, with the node-states done over the total and the time.
 | `efset sample [CELL...]` | a fresh ngspice bisection of the sample of `cells.toml` against `results/`; fails on a difference over its bound |
 | `efset prove [CELL...] [--sample] [--node KEY]` | critical charge and pulse width of the solver against ngspice at one, two and four loads; the whole run writes `results/proof.csv` and `results/CELL.pw.csv`, `--sample` and `--node` write `build/proof/proof.csv` |
 | `efset report [CELL...] [--out DIR]` | plots of pulse width against Qcoll and of critical charge against load (default `build/report/`) |
-| `efset fo4 [CELL...] [--reread]` | FO4 delay and slew of every arc from the solver, from ngspice and from the kit's tt Liberty; writes `results/fo4.csv` |
+| `efset fo4 [CELL...] [--reread]` | FO4 delay and slew of every arc from the solver, from ngspice and from the kit's tt Liberty, and from ngspice with a lumped load of four kit pin capacitances; writes `results/fo4.csv` |
+| `efset kitmedian [CELL...] [--nocontacts DIR]` | delay and output transition of every delay arc of the kit's tt Liberty in ngspice at the 3x3 points of its tables, on the extracted netlists and on netlists extracted with the diffusion contacts near zero ohms; writes `results/kit_median.csv` (default: the six cells) |
+| `efset moves --base REV [CELL...]` | the Q_sat and critical charges of `results/CELL.qcrit.csv` that moved by more than 5% or 0.3 fC against commit REV, as a reStructuredText table, and the count of those that moved less |
 | `efset benchmark [CELL...]` | the same strikes in the solver and in ngspice, one core each, with the ratio, the map's wall time, and the dense against the pattern solve |
 | `efset plot CELL KEY --out FILE [--charge FC]` | waveforms of the three models on one node-state |
 | `efset delivered CELL...` | charge delivered just below the critical charge of each storage node |
@@ -90,7 +115,7 @@ when it is complete, so a failed step leaves the earlier outputs as they were. F
 
 | path | holds |
 |---|---|
-| `build/extracted/sky130_fd_sc_hd__CELL.spice`, `.lvs.spice`, `.lvs.log`, `.nodes.json` | RC netlist with joined rails, devices-only netlist, netgen report, node map |
+| `build/extracted/sky130_fd_sc_hd__CELL.spice`, `.c.spice`, `.lvs.spice`, `.lvs.log`, `.nodes.json` | RC netlist with joined rails and repaired capacitance, C-only netlist, devices-only netlist, netgen report, node map |
 | `build/tables/DEVICE.npz`, `DEVICE.overlap.json`, `DEVICE_aAREA_pPERIMETER.npz` | channel tables (drain and source current, gate, drain, source and body charge) per model, W and L; gate-drain and gate-source overlap capacitance; junction tables (current and charge) per terminal geometry |
 | `build/models/CELL/NODE_STATE.spice` | pulse models `efset_CELL_NODE_STATE` with Messenger and Black beside them, and a drop-in cell for each (`efset_CELL_NODE_STATE_cell`, `..._messenger_cell`, `..._black_cell`) |
 | `build/models/CELL/qsat.csv` | Q_sat per node and state from the solver, which the pulse models use, beside the ngspice bisection's |
@@ -101,7 +126,8 @@ when it is complete, so a failed step leaves the earlier outputs as they were. F
 | `results/CELL.qcrit.csv` | Q_sat, critical charge and its bracket, the second definition (restoring charge of the struck net up to the flip), the collected charge up to the flip, the crossing time and the delivered charge per node and state, by engine (ngspice with four loads, the solver with one, two and four) |
 | `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 held-out charges of each node-state and load (the fit does not take the held-out ones, but its form was chosen after those of the sample had been seen, doc/solver.rst) |
 | `results/proof.csv` | critical charge and held-out pulse width of the solver against ngspice at one, two and four loads, with the bound of each |
-| `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors |
+| `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors; beside them the ngspice delay and slew with a lumped load of four times the kit pin capacitance in place of the four copies (`lumped_delay_ps`, `lumped_slew_ps`) and their errors against the kit, and, as its last two comment lines, the median error against the kit over all arcs, written or left out, for the copies in the solver and in ngspice and for the lumped load |
+| `results/kit_median.csv` | delay and output transition of every arc of the six cells at the 3x3 points of the kit's tt tables (ideal ramp, lumped load), on the extracted netlists with and without the diffusion contact resistance, with the errors against the kit and their medians |
 
 Charges are in fC in every file.
 
@@ -137,6 +163,34 @@ start from that snapshot. doc/solver.rst gives the proof against ngspice and the
 `efset fo4` compares the solver's FO4 delays and slews with ngspice on the same testbench (each within 5% or
 2 ps) and with the kit's tt Liberty (median at most 10% over the written arcs); the arcs left out of what is
 written are listed in the `[fo4]` table of `cells.toml` and in `signoff/pending`.
+
+## Kit median
+
+`efset kitmedian` measures in ngspice every delay arc that the kit's tt Liberty gives for the six cells, at
+the first, middle and last index of the input transition axis and of the load axis of its tables (nine
+points per arc). The input is an ideal ramp whose 20-80% time, divided by the library's slew derate, equals
+the transition index, and the output drives a capacitor equal to the load index, with no load copies.
+Combinational arcs hold the other inputs at the first side vector that makes the output follow the pin for
+that output edge and sense. The latch is measured from GATE to Q (rising GATE) and from D to Q (GATE high),
+and the flip-flop from CLK to Q (rising CLK). Both reach their state through a real write, and D is set at
+least 2.5 ns before the clock edge. Each point is measured on the extracted netlists of `build/extracted`
+and on netlists extracted afresh with Magic's diffusion contact resistance near zero
+(`build/extracted_nocontacts`, or the folder `--nocontacts` names, which must hold every cell), and the
+measured delay and output transition are compared with the table value at the same index point. A failed
+run, an input transition more than 0.1% (at least 0.05 ps) from its index, or a Liberty arc that has no
+testbench stops the command with one line. The figure is a measurement of the extracted netlist against
+the kit. It is not a gate, and the Liberty that EFSET will write is judged by `signoff`.
+
+| `results/kit_median.csv` column | holds |
+|---|---|
+| cell, arc, related_pin, edge | the arc, named by pin, output, edge and side vector |
+| input_transition_ps, load_ff | the index point |
+| kit_delay_ps, kit_transition_ps | cell_rise or cell_fall, and rise_transition or fall_transition, at that point |
+| delay_contacts_ps, delay_nocontacts_ps, transition_contacts_ps, transition_nocontacts_ps | measured on the two netlists |
+| `*_error_pct` | signed error against the kit in percent |
+
+The last two lines of the file give the median error against the kit over all points, for delay, for
+transition and for both together, on each netlist.
 
 ## CI budget
 
