@@ -81,6 +81,17 @@ def _run(batch, members, start, kind, charges, stop, qsats=None):
     return batch.solver.run(circuits, strikes(batch, kind, charges, qsats, members), stop, probes, batch.shape, start=start)
 
 
+# The prompt of the Q_sat search is not gated at the rail, so a charge past Q_sat forward-biases the struck
+# junction. Doubling the bracket asked for up to twice Q_sat, which took a211oi_2 Y (49 fC, one load) and mux2_1
+# a_505_21 (12 fC) past VDD + 1.2 V, the edge of the device tables; a quarter more keeps the excess small.
+QSAT_GROWTH = 1.25
+
+
+def widened(high, qmax):
+    """The next upper ends of the Q_sat brackets that are still open, in C."""
+    return np.minimum(QSAT_GROWTH * np.asarray(high), qmax)
+
+
 def qsat(config, batch):
     """Q_sat per copy in C, or None where the struck piece does not reach its rail at the largest charge: the
     prompt charge at which the piece first comes within the rail margin, by bisection on the prompt alone. Only
@@ -111,15 +122,15 @@ def qsat(config, batch):
         low, high = np.zeros(len(copies)), 2 * np.array(starts)
         met = np.zeros(len(copies), dtype=bool)
         open_ = np.ones(len(copies), dtype=bool)
-        # widen: double the upper end of every copy not yet met, up to the largest charge
-        for _ in range(max(1, math.ceil(math.log2(qmax / min(high))) + 1)):
+        # widen the upper end of every copy not yet met, up to the largest charge
+        for _ in range(max(1, math.ceil(math.log(qmax / min(high)) / math.log(QSAT_GROWTH)) + 1)):
             active = np.nonzero(open_)[0]
             if not active.size:
                 break
             met[active] = reached(active, high[active])
             grow = ~met & (high < qmax)
             low = np.where(grow, high, low)
-            high = np.where(grow, np.minimum(2 * high, qmax), high)
+            high = np.where(grow, widened(high, qmax), high)
             open_ = grow
         never = ~met
         # halve: only the brackets still wider than the resolution

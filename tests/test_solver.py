@@ -257,3 +257,17 @@ def test_a_solver_failure_names_its_cell_and_load():
     with pytest.raises(solver.SolverError, match=r"^mux2_1 with 1 loads: no convergence at 1e-09 s$"):
         with models._naming("mux2_1", 1):
             raise solver.SolverError("no convergence at 1e-09 s")
+
+
+def test_the_qsat_bracket_widens_by_a_quarter_up_to_the_largest_charge():
+    assert list(search.widened([4 * FC, 85 * FC, 100 * FC], 100 * FC) / FC) == pytest.approx([5.0, 100.0, 100.0])
+    assert search.QSAT_GROWTH < 2
+
+
+@pytest.mark.parametrize("short, key", [("a211oi_2", "Y_A11A21B11C10"), ("mux2_1", "a_505_21_A00A10S1")])
+def test_qsat_search_with_one_load_stays_inside_the_tables(config, short, key):
+    # with the bracket doubled, the ungated prompt took these pieces past VDD + 1.2 V and the search failed
+    node_states = [node for node in config.node_states(short) if node.key == key]
+    found = search.batch(config, short, node_states, Path("build"), fanout=1)
+    [qsat] = search.qsat(config, found)
+    assert qsat is not None and 1 * FC < qsat < 100 * FC
