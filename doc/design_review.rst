@@ -178,7 +178,7 @@ Cases of the second review
      - What was done
    * - 1
      - Fixed
-     - The extended node rule (F3). The case held: in mux2_1 with A0 = A1 = S = 0 the inverter input a_76_199 flips X at 7.90 fC, where a strike on X itself needs 8.56 fC (results/mux2_1.qcrit.csv).
+     - The extended node rule (F3). The case held: in mux2_1 with A0 = A1 = S = 0 the inverter input a_76_199 flips X at 8.04 fC, where a strike on X itself needs 8.41 fC (results/mux2_1.qcrit.csv).
    * - 2
      - Built
      - The EFSET architecture allows one wider bound of up to 20% for a class of arcs where the kit FO4 median misses. The 10% bound is kept for all classes of arcs, and no wider bound is used. ``efset fo4`` compares every arc with the kit's tt Liberty, and the arcs that miss are left out of what is written and listed with their measured error in signoff/pending (C7).
@@ -203,7 +203,7 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - Covered by
    * - C1
      - Built
-     - The extended node rule (F3). The node tables of cells.toml, and results/mux2_1.qcrit.csv, where a_76_199 flips X at 7.90 fC with A0 = A1 = S = 0 against 8.56 fC on X.
+     - The extended node rule (F3). The node tables of cells.toml, and results/mux2_1.qcrit.csv, where a_76_199 flips X at 8.04 fC with A0 = A1 = S = 0 against 8.41 fC on X (7.90 fC against 8.56 fC before the capacitance repair of T1).
    * - C2
      - Built
      - F1. The struck terminal is sensed in the bisection decks (strike.sensing), in the drop-in cells and in the written models.
@@ -266,3 +266,8 @@ The third review measured the parts that were built and found faults under them 
      - Magic's ``extresist`` moves each coupling capacitor to the substrate on both of its nets, and ``ext2spice`` keeps the coupling capacitor too where a piece keeps the net's name. Y of nand3_1 carried 1.76 fF against 0.93 fF in the C-only extraction of the same .ext, inv_8 Y 4.57 fF against 2.35 fF, while internal nets lost their substrate part (mux2_1 a_505_21 0.62 fF against 0.84 fF, dfxtp_1 a_27_47 2.61 fF against 2.95 fF). One of four repeated extractions also wrote one capacitor of dfxtp_1 in its last digit differently.
      - The RC netlist takes its capacitors from the C-only extraction (efset/capacitance.py). Each net's capacitance to the substrate is spread over its pieces in proportion to the grounded capacitance that ``extresist`` gave them, and each coupling capacitor is placed once. ``efset extract`` fails on any net or pair of nets whose total differs from the C-only netlist by more than 0.1 aF, and on a negative capacitor. Magic runs with address randomisation off, which makes the .ext file and ``extresist``'s sums the same in every run.
      - tests/test_extract.py: the net and pair totals of all six cells against their C-only netlists, no negative capacitor, every signal piece with some capacitance, Y and A of nand3_1 at 0.931 fF and 0.348 fF, two extractions byte for byte, a planted doubled coupling (tests/cases/extract/nand3_1_doubled.spice) and a total moved 0.11 aF that must fail, and one moved 0.09 aF that must pass. ``make run`` on the repaired netlists wrote every file of results/ again, and doc/method.rst lists the figures that moved.
+   * - T4
+     - serious
+     - The FO4 testbench drives four kit copies while the kit's Liberty is read at four pin capacitances as a lumped load. On nand3_1 the copies gave the same output slew as that lumped load but a delay 10% to 20% shorter, so the FO4 delay errors looked better than a like-for-like comparison, and the summary gave medians over the written arcs only.
+     - ``efset fo4`` also measures every arc in ngspice with a capacitor of four kit pin capacitances in place of the copies (same ramp, side inputs and thresholds) and writes its delay, slew and errors against the kit beside those of the copies in results/fo4.csv. The medians over all 36 arcs, written or left out, are printed and written as the last lines of the file, for the copies in the solver and in ngspice and for the lumped load. The gates are unchanged.
+     - tests/test_fo4.py: the medians over every arc with unequal errors in both orders, the results file read back with its new columns, one-line errors for a garbled or missing column, and the lumped-load delay of one nand3_1 arc against a deck written apart from the project's deck builder. results/fo4.csv written by ``efset --workers 1 fo4`` on the repaired netlists.

@@ -140,14 +140,14 @@ Critical charge
 
 The critical charge of a node and state is the least Qcoll at which the proposed model moves the output port past VDD/2 within the observation window. It is found by ngspice bisection until the bracket is 0.05 fC wide, and the upper end is reported. The first bracket is set from the extracted capacitance of the struck net times VDD/2, checked at both ends, and widened by doubling up to the largest charge. A node that does not flip there is reported without a number. The node-states of a combinational cell are bisected together as independent testbench copies, four to a deck. Those of the latch and the flip-flop are bisected one to a deck, because the copies of a deck share its time steps and a sequential cell's run time grows much faster than the number of copies.
 
-At the reported charge a second definition is taken. The drain and source currents of every device on the struck net, the struck device included and the load pins left out, are integrated from the strike to the instant the output crosses VDD/2. This restoring charge belongs to the node and not to the device that the strike rule picked. The injected current is integrated over the same window and reported as the collected charge. Both stand beside the first definition in results/CELL.qcrit.csv. Where the hold drives the flip, the three figures agree closely (a_109_47 of nand3_1, A=1 B=1 C=0: 21.11 fC restoring and 21.12 fC collected against 21.15 fC by bisection). Where the prompt flips the output, the restoring charge is smaller by the charge that moved the node's capacitance (3.13 fC against 10.08 fC on Y of nand3_1 with A=0 B=1 C=1).
+At the reported charge a second definition is taken. The drain and source currents of every device on the struck net, the struck device included and the load pins left out, are integrated from the strike to the instant the output crosses VDD/2. This restoring charge belongs to the node and not to the device that the strike rule picked. The injected current is integrated over the same window and reported as the collected charge. Both stand beside the first definition in results/CELL.qcrit.csv. Where the hold drives the flip, the three figures agree closely (a_109_47 of nand3_1, A=1 B=1 C=0: 14.54 fC restoring and 14.55 fC collected against 14.55 fC by bisection). Where the prompt flips the output, the restoring charge is smaller by the charge that moved the node's capacitance (3.14 fC against 9.35 fC on Y of nand3_1 with A=0 B=1 C=1).
 
 Where several devices of the struck diffusion type share the struck net, a device that is off in the state is struck where there is one, because the drain of the off transistor is the junction that a strike discharges against the restoring current. Among those the largest terminal area wins, and a tie goes to the device listed first in the RC netlist. The off gates of each node-state are written into cells.toml by ``efset nodes``.
 
 Results
 -------
 
-The critical charges of the six cells are in results/CELL.qcrit.csv, written by ``make run`` at commit adcf8f9 (its step ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1``, 21 min on six cores of this machine from a clean clone, with every ngspice run made afresh), on the extracted netlists at tt, 1.8 V and 25 C. The same step was run again at commit 69e51fd, with the ngspice runs read from the runner's cache, after the lower end of the solver's bracket was set to 100 fC where no flip is found up to 100 fC (it had been the last charge tried below 100 fC); no other figure changed, and the files name that commit. The ngspice figures are found with the FO4 load; the solver's figures with one, two and four loads stand beside them and are described in doc/solver.rst. Against the previous results (commit 053f28c) no Q_sat or critical charge moved by more than 0.3 fC or 5%, in ngspice or in the solver, and every figure of the table below is the same to 0.01 fC as at commit bbf1c54. The table gives the least critical charge of each listed node over its states.
+The critical charges of the six cells are in results/CELL.qcrit.csv, on the extracted netlists with the repaired capacitance at tt, 1.8 V and 25 C. They were written by the ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` step of ``make run`` at commit 5320ac8, with the ngspice runs read from the runner's cache (10 min on eight cores). Those ngspice runs had been made afresh by the same step at commit 83bbd88 (78 min on six cores of this machine while two others ran the kit median), which then stopped on the solver's Q_sat search of mux2_1 with one load, whose bracket was doubled past the device tables (doc/solver.rst). The ngspice figures are found with the FO4 load; the solver's figures with one, two and four loads stand beside them and are described in doc/solver.rst. The table gives the least critical charge of each listed node over its states.
 
 .. list-table::
    :header-rows: 1
@@ -163,50 +163,50 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, written by 
      - Y
      - A=0 B=1 C=1
      - n
-     - 18.40
-     - 10.08
+     - 17.18
+     - 9.35
    * - nand3_1
      - Y
      - A=1 B=1 C=1
      - p
-     - 17.60
-     - 11.27
+     - 16.46
+     - 10.52
    * - nand3_1
      - a_193_47
      - A=1 B=0 C=1
      - n
-     - 5.03
-     - 14.08
+     - 5.01
+     - 12.05
    * - nand3_1
      - a_109_47
      - A=1 B=1 C=0
      - n
      - 3.58
-     - 21.15
+     - 14.55
    * - inv_8
      - Y
      - A=0
      - n
-     - 80.48
-     - 67.04
+     - 78.94
+     - 65.09
    * - inv_8
      - Y
      - A=1
      - p
-     - 71.94
+     - 71.21
      - no flip up to 100 fC
    * - a211oi_2
      - Y
      - A1=0 A2=0 B1=0 C1=0
      - n
-     - 28.67
-     - 17.58
+     - 27.85
+     - 16.99
    * - a211oi_2
      - a_485_47
      - A1=1 A2=0 B1=0 C1=0
      - n
-     - 7.97
-     - 22.53
+     - 7.94
+     - 21.44
    * - a211oi_2
      - a_37_297, a_292_297
      - every struck state
@@ -217,32 +217,32 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, written by 
      - X
      - A0=0 A1=1 S=1
      - n
-     - 10.42
-     - 6.15
+     - 10.08
+     - 5.97
    * - mux2_1
      - a_76_199
-     - A0=1 A1=0 S=1
+     - A0=0 A1=1 S=0
      - n
-     - 7.89
-     - 7.85
+     - 7.94
+     - 7.98
    * - mux2_1
      - a_218_47
      - A0=0 A1=1 S=0
      - n
      - 3.10
-     - 8.30
+     - 8.25
    * - mux2_1
      - a_439_47
      - A0=1 A1=0 S=1
      - n
      - 3.10
-     - 8.28
+     - 8.43
    * - mux2_1
      - a_505_21
      - A0=1 A1=0 S=0
      - n
-     - 4.43
-     - 17.40
+     - 4.78
+     - 17.84
    * - mux2_1
      - a_218_374, a_535_374
      - every struck state
@@ -253,68 +253,68 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, written by 
      - a_560_47 (storage)
      - D=0 GATE=0 stored=1
      - n
-     - 6.88
-     - 6.49
+     - 6.96
+     - 6.83
    * - dlxtp_1
      - Q
      - D=0 GATE=0 stored=1
      - n
-     - 11.80
-     - 6.70
+     - 11.54
+     - 6.56
    * - dlxtp_1
      - a_659_47
      - D=0 GATE=0 stored=1
      - n
-     - 2.85
-     - 6.75
+     - 2.83
+     - 7.05
    * - dlxtp_1
      - a_713_21 (storage)
      - D=0 GATE=1 stored=0
      - n
-     - 9.47
-     - 16.37
+     - 9.79
+     - 17.47
    * - dlxtp_1
      - a_27_47 (clock)
      - D=0 GATE=0 stored=1
      - n
-     - 7.68
-     - 13.24
+     - 7.85
+     - 19.60
    * - dfxtp_1
      - Q
      - CLK=0 D=0 stored=1
      - n
-     - 10.91
-     - 6.22
+     - 10.59
+     - 6.05
    * - dfxtp_1
      - a_891_413 (slave storage)
      - CLK=0 D=0 stored=1
      - n
-     - 7.08
-     - 6.63
+     - 7.15
+     - 7.03
    * - dfxtp_1
      - a_1017_47
      - CLK=0 D=0 stored=1
      - n
-     - 2.90
-     - 6.95
+     - 2.88
+     - 7.22
    * - dfxtp_1
      - a_466_413 (master storage)
      - CLK=1 D=1 stored=0
      - n
-     - 6.87
-     - 7.15
+     - 6.88
+     - 7.50
    * - dfxtp_1
      - a_1059_315 (slave storage)
      - CLK=1 D=1 stored=0
      - n
-     - 9.93
-     - 14.97
+     - 10.24
+     - 15.76
    * - dfxtp_1
      - a_27_47 (clock)
      - CLK=0 D=0 stored=1
      - n
-     - 10.32
-     - 17.07
+     - 10.27
+     - 29.75
 
 The hold in the collecting direction and the off-device strike rule came in at commit bbf1c54. Against the run before them (commit 836f037, with the hold that kept its sign and the largest-area strike rule) one critical charge moved by more than 0.3 fC or 5%. On a_109_47 of nand3_1 (A=1 B=1 C=0) it rose from 20.83 fC to 21.15 fC (+0.33 fC, 1.6%), and Q_sat fell from 3.63 fC to 3.58 fC, because the strike now goes on the drain of the C nfet, which is off, instead of the source of the B nfet (both terminals have 0.08775 um2). Fourteen other node-states of mux2_1, dlxtp_1 and dfxtp_1 changed their struck device under the same rule, and none of their critical charges moved by more than 0.3 fC. The latch and flip-flop thresholds did not move with the collecting-direction hold either: the reversed hold of the old model acted only after the stored state had flipped, so it changed the delivered charge of a flipping strike (no longer negative anywhere in results/) but not where the flip begins.
 
@@ -325,3 +325,32 @@ The figure below shows the three models on a_109_47 of nand3_1 at 25 fC. It was 
 .. image:: strike_nand3_1_a_109_47.png
 
 At 25 fC on the output node Y of nand3_1 the Messenger source does not leave the rails in this testbench. Its peak current (about 1.07 mA) meets the restoring pfets and the FO4 input capacitance, and Y falls no lower than 0.22 V (A=0 B=1 C=1, one pfet on). This was read from the rail playback of ``efset rail nand3_1`` at commit 600df0f, which also gives -0.97 V for Messenger and -0.068 V for Black as the lowest voltage on the internal nodes of nand3_1. The rail benches print these figures (messenger_output_low_v, black_internal_low_v) as stretch rows in signoff/efset_hd.toml.
+
+Extracted netlist
+=================
+
+Every strike and delay run uses the RC netlist that ``efset extract`` writes from Magic's extraction of the kit layout (README.md, Extraction). Its capacitors come from the C-only extraction of the same .ext file, because Magic's ``extresist`` counts the coupling of a port net twice and drops the substrate part of an internal net. The repair changed the total capacitance of Y of nand3_1 from 1.758 fF to 0.931 fF, A of nand3_1 from 0.587 fF to 0.348 fF, Y of inv_8 from 4.565 fF to 2.346 fF, mux2_1 a_505_21 from 0.624 fF to 0.837 fF and dfxtp_1 a_27_47 from 2.611 fF to 2.954 fF (``efset extract`` at commits d05b692 and 83bbd88, totals over every capacitor that touches a piece of the net).
+
+Kit median
+----------
+
+``efset --workers 2 kitmedian`` at commit 8c96120 measured the 30 delay arcs of the kit's tt Liberty for the six cells in ngspice, each at nine points of its tables (first, middle and last input transition times first, middle and last load), with an ideal ramp and a lumped load. results/kit_median.csv holds every point. The medians of the error against the kit over the 270 points are below, on the extracted netlist and on the same extraction with Magic's resistance of each diffusion contact (185 ohm n, 585 ohm p) set near zero in a copy of the tech file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Netlist
+     - Delay
+     - Transition
+     - Both
+   * - Extracted, contacts as in the kit's tech file
+     - 7.90%
+     - 10.81%
+     - 9.24%
+   * - Extracted, diffusion contacts near zero ohms
+     - 6.99%
+     - 9.24%
+     - 8.03%
+
+The contacts take 1.21 points of the 9.24% median, about an eighth of the gap. The model card also gives each device a drain and source resistance through nrd and nrs, and whether Magic's contact resistance counts the same resistance twice is not settled here, so the contacts stay in the netlist. By cell, the median over both figures runs from 3.76% (inv_8) to 11.58% (nand3_1) with the contacts and from 3.96% (a211oi_2) to 11.30% (nand3_1) without them. The nand3_1 output transitions are up to 26.8% longer than the kit's (median 13.05%), which is also where its FO4 arcs miss (doc/solver.rst).

@@ -42,7 +42,7 @@ A batch that only asks whether the output flipped, or where it crossed VDD/2 and
 Injection and Q_sat
 -------------------
 
-The three injection models of efset/inject.py are built into the solver: the Messenger double exponential, the Black constant hold, and the proposed prompt with its rail gate and its sensed hold, the hold shut for good after 50 ps pointing away. The solver finds Q_sat as the ngspice decks do, by bisection to 0.01 fC on the ungated prompt alone, and ``efset models`` writes the pulse models with the solver's Q_sat. The solver reads every charge through one reader (search.coulombs, in fC). The ngspice reference decks carry their charges as SPICE literals and do not use it, so a wrong unit in that reader shows as a proof failure (fault pc_for_fc).
+The three injection models of efset/inject.py are built into the solver: the Messenger double exponential, the Black constant hold, and the proposed prompt with its rail gate and its sensed hold, the hold shut for good after 50 ps pointing away. The solver finds Q_sat as the ngspice decks do, by bisection to 0.01 fC on the ungated prompt alone, and ``efset models`` writes the pulse models with the solver's Q_sat. Its first bracket is widened by a quarter at a time rather than doubled. The ungated prompt past Q_sat forward-biases the struck junction, and a doubled bracket asked for up to twice Q_sat, which drove pieces of a211oi_2 Y (49 fC) and mux2_1 a_505_21 (12 fC) with one load past VDD + 1.2 V, the edge of the device tables, on the repaired netlists. tests/test_solver.py runs the Q_sat search of both node-states with one load. The solver reads every charge through one reader (search.coulombs, in fC). The ngspice reference decks carry their charges as SPICE literals and do not use it, so a wrong unit in that reader shows as a proof failure (fault pc_for_fc).
 
 FO4 proof
 ---------

@@ -19,19 +19,15 @@ class MovesError(EfsetError, ValueError):
 
 @dataclass
 class Move:
+    """A node-state of one engine and load whose Q_sat or critical charge moved; figures in fC, None where not
+    found."""
     cell: str
     key: str
     engine: str
     fanout: int
-    figure: str
-    before: float | None
-    after: float | None
-
-    @property
-    def change(self):
-        if self.before is None or self.after is None:
-            return None
-        return self.after - self.before
+    before: dict
+    after: dict
+    moved: tuple
 
 
 def rows(text, where):
@@ -80,12 +76,12 @@ def compare(cell, old_text, new_text, old_where, new_where):
                          f"{len(gone)} in all)")
     found, still = [], 0
     for key in sorted(new):
-        for column, name in FIGURES:
-            before, after = value(old[key], column, old_where), value(new[key], column, new_where)
-            if moved(before, after):
-                found.append(Move(cell, key[0], key[1], key[2], name, before, after))
-            else:
-                still += 1
+        before = {column: value(old[key], column, old_where) for column, _ in FIGURES}
+        after = {column: value(new[key], column, new_where) for column, _ in FIGURES}
+        figures = tuple(name for column, name in FIGURES if moved(before[column], after[column]))
+        still += len(FIGURES) - len(figures)
+        if figures:
+            found.append(Move(cell, key[0], key[1], key[2], before, after, figures))
     return found, still
 
 
@@ -97,20 +93,17 @@ def committed(revision, path):
 
 
 def table(moves):
-    """An RST list-table of the moves."""
+    """An RST list-table of the moves, one row per node-state, engine and load."""
     def fc(number):
         return "none" if number is None else f"{number:.2f}"
 
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Cell", "     - Node-state", "     - Engine, loads",
-             "     - Figure", "     - Before (fC)", "     - After (fC)", "     - Change"]
+             "     - Q_sat before (fC)", "     - Q_sat after (fC)", "     - Critical charge before (fC)",
+             "     - Critical charge after (fC)", "     - Moved"]
     for move in moves:
-        change = move.change
-        if change is None:
-            text = "found on one side only"
-        else:
-            text = f"{change:+.2f} fC ({change / move.before * 100:+.1f}%)" if move.before else f"{change:+.2f} fC"
-        lines += [f"   * - {move.cell}", f"     - {move.key}", f"     - {move.engine}, {move.fanout}",
-                  f"     - {move.figure}", f"     - {fc(move.before)}", f"     - {fc(move.after)}", f"     - {text}"]
+        lines += [f"   * - {move.cell}", f"     - {move.key}", f"     - {move.engine}, {move.fanout}"]
+        lines += [f"     - {fc(side[column])}" for column, _ in FIGURES for side in (move.before, move.after)]
+        lines.append(f"     - {', '.join(move.moved)}")
     return lines
 
 
@@ -124,6 +117,7 @@ def main(shorts, revision, results=Path("results")):
         found += moves
         still += count
     print("\n".join(table(found)))
-    print(f"\n{len(found)} figures moved by more than {RELATIVE * 100:g}% or {FLOOR_FC:g} fC against {revision}, "
-          f"{still} moved less")
+    count = sum(len(move.moved) for move in found)
+    print(f"\n{count} figures of {len(found)} node-states, engines and loads moved by more than {RELATIVE * 100:g}% or "
+          f"{FLOOR_FC:g} fC against {revision}, {still} moved less")
     return 0

@@ -22,14 +22,16 @@ def test_moved_past_the_larger_of_five_percent_and_three_tenths(before, after, e
 
 
 def test_compare_lists_the_moves_and_counts_the_rest():
-    old = HEAD + line(qcrit="4.0") + line(net="N", qsat="3.0", qcrit="21.0")
-    new = HEAD + line(qcrit="4.5") + line(net="N", qsat="3.1", qcrit="")
+    old = HEAD + line(qcrit="4.0") + line(net="N", qsat="3.0", qcrit="21.0") + line(net="M", qsat="9.0")
+    new = HEAD + line(qcrit="4.5") + line(net="N", qsat="3.1", qcrit="") + line(net="M", qsat="9.0")
     found, still = moves.compare("nand3_1", old, new, "old", "new")
-    assert [(move.key, move.figure, move.before, move.after) for move in found] == [
-        ("N_A=0", "critical charge", 21.0, None), ("Y_A=0", "critical charge", 4.0, 4.5)]
-    assert still == 2
+    assert [(move.key, move.moved) for move in found] == [("N_A=0", ("critical charge",)), ("Y_A=0", ("critical charge",))]
+    assert found[0].before == {"qsat_fc": 3.0, "qcrit_fc": 21.0} and found[0].after == {"qsat_fc": 3.1, "qcrit_fc": None}
+    assert still == 4
     rst = moves.table(found)
-    assert "     - found on one side only" in rst and "     - +0.50 fC (+12.5%)" in rst
+    assert rst[-8:] == ["   * - nand3_1", "     - Y_A=0", "     - ngspice, 4", "     - 20.00", "     - 20.00", "     - 4.00",
+                        "     - 4.50", "     - critical charge"]
+    assert "     - none" in rst
 
 
 @pytest.mark.parametrize("new, message", [
