@@ -75,6 +75,7 @@ class Config:
     fo4_left_out: dict = field(default_factory=dict)
     solved: list = field(default_factory=list)
     proof_left_out: list = field(default_factory=list)
+    models_left_out: list = field(default_factory=list)
 
     def cell(self, short):
         if short not in self.cells:
@@ -83,6 +84,10 @@ class Config:
 
     def node_states(self, short):
         return [node for node in self.nodes if node.cell == short]
+
+    def written(self, short):
+        """The node-states of a cell whose pulse models are written and played back."""
+        return [node for node in self.node_states(short) if f"{short}/{node.key}" not in self.models_left_out]
 
     @property
     def kit(self):
@@ -120,7 +125,8 @@ def load(path="cells.toml"):
         left_out = {short: list(names) for short, names in data.get("fo4", {}).get("left_out", {}).items()}
         proof = data.get("proof", {})
         config = Config(path, data["library"], number(data, "vdd", ""), number(data, "temp", ""), list(data["default"]), pulse, cells,
-                        nodes, sample, left_out, list(proof.get("cells", [])), list(proof.get("left_out", [])))
+                        nodes, sample, left_out, list(proof.get("cells", [])), list(proof.get("left_out", [])),
+                        list(data.get("models", {}).get("left_out", [])))
     except ConfigError:
         raise
     except KeyError as error:
@@ -139,4 +145,8 @@ def load(path="cells.toml"):
         key, _, fanout = entry.rpartition("@")
         if fanout not in ("1", "2", "4") or not any(node.key == key and node.cell in config.solved for node in nodes):
             raise ConfigError(f"{path}: [proof] left_out {entry!r} is no node-state of the solved cells at one, two or four loads")
+    for entry in config.models_left_out:
+        short, _, key = str(entry).partition("/")
+        if not any(node.cell == short and node.key == key for node in nodes):
+            raise ConfigError(f"{path}: [models] left_out {entry!r} is no CELL/node-state of the node tables")
     return config

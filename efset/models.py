@@ -279,7 +279,7 @@ def write_models(config, short, folder=Path("build"), results=Path("results")):
 
     cell = config.cell(short)
     shape = inject.Shape.from_config(config.pulse)
-    node_states = config.node_states(short)
+    node_states = config.written(short)
     table = read_results(Path(results) / f"{short}.qcrit.csv")
     for node in node_states:
         if node.key not in table:

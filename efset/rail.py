@@ -57,7 +57,7 @@ def below_charges(config, short, results=Path("results")):
     """The lower end of the critical-charge bracket of every storage node-state that flips, in fC."""
     table = models.read_results(Path(results) / f"{short}.qcrit.csv")
     charges = {}
-    for node in config.node_states(short):
+    for node in config.written(short):
         if node.kind != "storage":
             continue
         if node.key not in table:
@@ -83,9 +83,9 @@ def run(short, header_path, netlist_path, config_path="cells.toml", folder=Path(
     if not dropin.same_netlist(read_expanded(netlist_path), netlist, cell.name):
         raise RailError(f"{netlist_path}: {cell.name} differs from {extracted}, from which the drop-in cells are written")
     nodes = nodemap.load(folder / "extracted" / f"{cell.name}.nodes.json")
-    node_states = config.node_states(short)
+    node_states = config.written(short)
     if not node_states:
-        raise RailError(f"cells.toml lists no struck node of {short}")
+        raise RailError(f"cells.toml lists no struck node of {short} whose model is written")
     charge = config.pulse["playback_fc"]
     header = [f"* rail playback of {cell.name} at {charge:g} fC with a fan-out of {fanout}",
               f".include {header_path.resolve()}",

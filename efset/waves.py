@@ -25,9 +25,10 @@ def strike_waves(config, short, node_keys, kinds, charge_fc, folder=Path("build"
     """Waveforms of written pulse models played back in ngspice, read back from a raw file with spicelib.
     Returns {(kind, node key): {vector: array}} with the time axis under 'time'."""
     cell = config.cell(short)
-    chosen = [node for node in config.node_states(short) if node.key in node_keys]
+    chosen = [node for node in config.written(short) if node.key in node_keys]
     if len(chosen) != len(set(node_keys)):
-        raise UnknownName(f"{short}: no node-state {sorted(set(node_keys) - {node.key for node in chosen})}")
+        raise UnknownName(f"{short}: no node-state with a written model {sorted(set(node_keys) - {node.key for node in chosen})} "
+                          f"(see [models] left_out in {config.path})")
     text, nodes = strike.extracted(cell, folder / "extracted")
     deck, copies = models.playback_deck(config, short, text, nodes, chosen, folder / "models" / short, charge_fc, kinds,
                                         bench.header(config, f"waveforms of {cell.name}"), config.pulse["observe_ns"] * 1e-9,

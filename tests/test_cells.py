@@ -121,3 +121,19 @@ def test_proof_left_out_naming_no_solved_node_state_and_load_raises(tmp_path, en
     path = variant(tmp_path, r'^left_out = \["a_76_199_A00A10S0@1"', f'left_out = ["{entry}"')
     with pytest.raises(ConfigError, match=re.escape(f"[proof] left_out '{entry}'")):
         cells.load(path)
+
+
+def test_models_left_out_are_not_written():
+    config = cells.load(COMMITTED)
+    for entry in config.models_left_out:
+        short, _, key = entry.partition("/")
+        assert key in {node.key for node in config.node_states(short)}
+        assert key not in {node.key for node in config.written(short)}
+    assert len(config.written("nand3_1")) == len(config.node_states("nand3_1"))
+
+
+@pytest.mark.parametrize("entry", ["mux2_1/nonode_A0", "nand3_1/a_218_47_A00A11S0", "a_218_47_A00A11S0", "nokit/Y_A0"])
+def test_models_left_out_naming_no_node_state_raises(tmp_path, entry):
+    path = variant(tmp_path, r'^left_out = \["mux2_1/a_218_47_A00A11S0"\]', f'left_out = ["{entry}"]')
+    with pytest.raises(ConfigError, match=re.escape(f"[models] left_out '{entry}'")):
+        cells.load(path)

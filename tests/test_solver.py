@@ -271,3 +271,13 @@ def test_qsat_search_with_one_load_stays_inside_the_tables(config, short, key):
     found = search.batch(config, short, node_states, Path("build"), fanout=1)
     [qsat] = search.qsat(config, found)
     assert qsat is not None and 1 * FC < qsat < 100 * FC
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: on mux2_1 a_218_47 with A0=0 A1=1 S=0 and four loads, the playback at 25 fC "
+                   "stops at 157 ps, where the hold on gives a sensed sum below zero and the hold off one of 25 uA; the node-state "
+                   "is left out of the written models ([models] in cells.toml, signoff/pending)")
+def test_playback_of_mux2_1_a_218_47_at_25_fc_converges(config):
+    node_states = [node for node in config.node_states("mux2_1") if node.key == "a_218_47_A00A11S0"]
+    found = search.batch(config, "mux2_1", node_states, Path("build"))
+    [(hold, window)] = search.fit(config, found, search.qsat(config, found))
+    assert 0 < hold < 25 * FC and window > 0

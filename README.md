@@ -146,6 +146,10 @@ and a sense source on the output port, so one instance line of a kit cell is cha
     x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
     x1 a b c 0 0 vdd vdd y efset_nand3_1_Y_A0B1C1_cell qcoll=25 tstrike=100p
 
+A node-state named in the `[models]` table of `cells.toml` (as `CELL/KEY`) gets no pulse model or drop-in
+cell and is left out of the rail benches. Each one stands in `signoff/pending` with its reason; its critical
+charges in `results/` stand.
+
 ## Solver
 
 The own transient solver (`efset/solver.py`) reads the same testbench lines that ngspice runs
