@@ -160,7 +160,7 @@ Findings made while building
    * - F17
      - With every node-state of nand3_1 in one batch, a_109_47 (A=1 B=1 C=0) flipped Y at 12.075 fC with one load in the bisection, but the last run at that charge, with the other copies of its state at their own upper ends and so other time steps, stayed short of VDD/2, and the node was reported without a flip. The width run at the critical charge missed the crossing in the same way, so the fit had no point there.
      - Where the last run does not flip a copy at its upper end, the bisection run that flipped it gives the figures at the flip (search.qcrit). A width is zero where the output never passed VDD/2 (search.widths).
-     - tests/test_solver.py, test_a_flip_by_a_hair_at_the_upper_end_stands, which fails without the change; tests/test_proof.py, test_no_pulse_is_a_width_of_zero_and_the_fit_starts_there; the proof of every node-state in ``make run``.
+     - tests/test_solver.py, test_a_flip_by_a_hair_at_the_upper_end_stands, which failed without the change on the netlist before the capacitance repair (T1) and on the repaired netlist pins the figures of the same batch (whether it still fails without the change there was not tried); tests/test_proof.py, test_no_pulse_is_a_width_of_zero_and_the_fit_starts_there; the proof of every node-state in ``make run``.
    * - F18
      - A solver row without a flip up to 100 fC gave as the lower bracket end the last charge tried below 100 fC (65.74 fC on inv_8 Y with A=1 and four loads), where the ngspice rows give 100 fC.
      - The largest charge is the lower end where it was struck without a flip (search.qcrit).
