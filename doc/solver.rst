@@ -56,7 +56,7 @@ Critical charge against load
 
 The solver finds the critical charge of every node-state of the four combinational cells by bisection to 0.05 fC with one, two and four kit copies on the output, and takes the second definition and the collected charge at the upper end as the ngspice decks do. Where the output passes VDD/2 by a hair at the upper end, the last run at that charge can stay short of it, because the copies of a run share their time steps; the bisection run that flipped the copy then gives the figures at the flip (F17). results/CELL.qcrit.csv holds the solver's figures at each load (engine solver) and the ngspice figures with four loads (engine ngspice).
 
-The figures below come from ``make run`` at commit adcf8f9 (the files were written again at commit 69e51fd, which changed only the lower bracket end of the solver's rows without a flip, doc/method.rst). Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 52.90 fC with one load and not up to 100 fC with two or four. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
+The figures below come from the ``efset qcrit`` step of ``make run`` at commit 5320ac8, on the netlists with the repaired capacitance (doc/method.rst). Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 51.23 fC with one load and not up to 100 fC with two or four. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
 
 .. list-table::
    :header-rows: 1
@@ -70,30 +70,30 @@ The figures below come from ``make run`` at commit adcf8f9 (the files were writt
      - ngspice, four loads (fC)
    * - nand3_1
      - Y, A=1 B=0 C=1
-     - 5.98
-     - 7.32
-     - 9.99
-     - 10.18
+     - 5.26
+     - 6.60
+     - 9.27
+     - 9.45
    * - a211oi_2
      - Y, A1=0 A2=0 B1=0 C1=0
-     - 9.12
-     - 11.94
-     - 17.53
-     - 17.58
+     - 8.55
+     - 11.35
+     - 16.95
+     - 16.99
    * - mux2_1
-     - X, A0=0 A1=1 S=1
-     - 3.77
-     - 4.53
-     - 6.05
-     - 6.15
+     - X, A0=1 A1=1 S=0
+     - 3.58
+     - 4.35
+     - 5.85
+     - 5.97
    * - inv_8
      - Y, A=0
-     - 32.55
-     - 43.81
-     - 66.54
-     - 67.04
+     - 30.68
+     - 41.90
+     - 64.59
+     - 65.09
 
-With four loads the solver's critical charge is within 0.23 fC of ngspice on every node-state of nand3_1, 0.21 fC on a211oi_2, 0.14 fC on mux2_1 and 0.50 fC on inv_8 Y (0.75%). The plot shows nand3_1. It was made from those results by ``efset report`` at commit bd35122 (the command and commit are printed in its corner), which draws one for each cell in build/report/.
+With four loads the solver's critical charge is within 0.20 fC of ngspice on every node-state of nand3_1, 0.20 fC on a211oi_2, 0.14 fC on mux2_1 and 0.49 fC on inv_8 Y (0.76%). The plot shows nand3_1. It was made from those results by ``efset report`` at commit e2b5aa3 (the command and commit are printed in its corner), which draws one for each cell in build/report/.
 
 .. image:: load_nand3_1.png
 

@@ -117,11 +117,21 @@ def solver_side(config, short, node_states, fanout, folder=Path("build")):
     # no widths where the solver finds no flip up to the largest charge; its critical-charge line stands against
     # ngspice's there
     plans = [charges(figure.qcrit, qmax) if figure.flips else (np.zeros(0), np.zeros(0)) for figure in critical]
+    wanted = [list(training) + list(held) for training, held in plans]
     try:
-        runs = search.widths(config, batch, qsats, [list(training) + list(held) for training, held in plans])
-    except EfsetError as error:
-        return qsats, critical, plans, None, f"the solver failed on the widths: {' '.join(str(error).split())}"
-    return qsats, critical, plans, runs, ""
+        return qsats, critical, plans, search.widths(config, batch, qsats, wanted), ""
+    except EfsetError:
+        pass
+    # a failure takes the whole batch down, so each node-state is run alone and only those that fail lose their widths
+    runs, failures = [], []
+    for number, node in enumerate(node_states):
+        alone = search.batch(config, short, [node], folder, fanout)
+        try:
+            runs += search.widths(config, alone, [qsats[number]], [wanted[number]])
+        except EfsetError as error:
+            runs.append(None)
+            failures.append(f"{node.key}: {' '.join(str(error).split())}")
+    return qsats, critical, plans, runs, f"the solver failed on the widths of {'; '.join(failures)}" if failures else ""
 
 
 def _width_deck(config, short, node_states, fanout, charges_fc, folder, model_folder):
@@ -232,14 +242,15 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
             if plans is None:
                 continue
             training, held = plans[number]
-            model = None if runs is None else fit(training, runs[number][:TRAINING])
+            lost = runs is None or runs[number] is None
+            model = None if lost else fit(training, runs[number][:TRAINING])
             for step, charge in enumerate(held):
                 predicted = predict(model, charge)
                 other = measured[number][step]
                 if predicted is None and other is None:
                     continue
                 lines.append(Line(short, node.key, fanout, "width_ps", charge / FC, None if predicted is None else predicted / PS,
-                                  None if other is None else other / PS, keep, failure if runs is None else ""))
+                                  None if other is None else other / PS, keep, failure if lost else ""))
         return lines, (plans, runs)
 
     with ThreadPoolExecutor(len(LOADS)) as pool:
@@ -277,8 +288,18 @@ def write_widths(path, config, short, node_states, widths, command):
                      f" 0 where the output did not pass VDD/2, empty where it passed and did not return\n")
         writer = csv.writer(handle)
         writer.writerow(WIDTH_COLUMNS)
+        failed = []
         for fanout, (plans, runs) in sorted(widths.items()):
+            if plans is None or runs is None:
+                # the proof's lines of this load carry no solver figure, and so miss
+                failed.append(f"{fanout} loads")
+                continue
             for node, (training, held), found in zip(node_states, plans, runs):
+                if found is None:
+                    failed.append(f"{fanout} loads of {node.key}")
+                    continue
                 for kind, charges_, values in (("training", training, found[:TRAINING]), ("held_out", held, found[TRAINING:])):
                     for charge, width in zip(charges_, values):
                         writer.writerow([short, node.key, fanout, kind, f"{charge / FC:.4f}", "" if width is None else f"{width / PS:.3f}"])
+        for fanout in failed:
+            handle.write(f"# no widths with {fanout}: the solver failed on them (efset prove prints its error)\n")

@@ -239,3 +239,27 @@ def test_committed_proof_of_every_node_state_holds_on_what_is_written(config):
         left_out = f"{row['key']}@{row['fanout']}" in config.proof_left_out
         assert row["written"] == ("no" if left_out else "yes"), row
         assert row["ok"] == "yes" or left_out, row
+
+
+def test_widths_of_a_load_where_the_solver_failed_are_named_not_written(tmp_path):
+    config = cells.load()
+    node = config.node_states("inv_8")[0]
+    plans = [(np.array([10 * FC]), np.array([12 * FC]))]
+    runs = [[40 * PS, 45 * PS]]
+    path = tmp_path / "inv_8.pw.csv"
+    proof.write_widths(path, config, "inv_8", [node], {1: (plans, runs), 2: (plans, None), 4: (None, None)}, "efset prove")
+    lines = path.read_text().splitlines()
+    assert len(lines) == 5 and lines[2].startswith(f"inv_8,{node.key},1,training,10.0000,40.000")
+    assert lines[-2:] == ["# no widths with 2 loads: the solver failed on them (efset prove prints its error)",
+                          "# no widths with 4 loads: the solver failed on them (efset prove prints its error)"]
+
+
+def test_widths_of_one_node_state_where_the_solver_failed_are_named(tmp_path):
+    config = cells.load()
+    first, second = config.node_states("nand3_1")[:2]
+    plans = [(np.array([10 * FC]), np.array([12 * FC]))] * 2
+    path = tmp_path / "nand3_1.pw.csv"
+    proof.write_widths(path, config, "nand3_1", [first, second], {4: (plans, [None, [40 * PS]])}, "efset prove")
+    lines = path.read_text().splitlines()
+    assert lines[2].startswith(f"nand3_1,{second.key},4,training") and len(lines) == 4
+    assert lines[-1] == f"# no widths with 4 loads of {first.key}: the solver failed on them (efset prove prints its error)"
