@@ -49,7 +49,7 @@ FO4 proof
 
 ``efset fo4`` measures delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 with four kit copies on the output, in the solver and in ngspice on the same extracted netlist and testbench, and compares both with the kit's tt Liberty at the measured input slew and four times the pin capacitance, with thresholds and units read from the Liberty header. The results are in results/fo4.csv.
 
-``efset --workers 1 fo4`` at commit bd35122 found the solver within 0.59% of ngspice on delay (mux2_1 A0 to X rising with A1=0 S=0, 0.85 ps) and within 1.52% on slew (mux2_1 S to X rising with A0=1 A1=0) over the 36 arcs. Against the kit's Liberty, 27 arcs miss 10% on delay or slew, with ngspice missing them alike. They are left out of what is written ([fo4] in cells.toml) and listed in signoff/pending. Over the nine written arcs the median error is 5.15% on delay and 7.59% on slew. The solver took 20.0 s for the 36 arcs with its table load and ngspice 33.8 s on one worker with its model load.
+``efset --workers 1 fo4`` at commit d9824de, on the netlists with the repaired capacitance, found the solver within 0.58% of ngspice on delay (nand3_1 C to Y falling with A=1 B=1, 0.63 ps) and within 1.56% on slew (mux2_1 A0 to X rising with A1=0 S=0, 0.99 ps) over the 36 arcs. Against the kit's Liberty, 31 arcs miss 10% on delay or slew with the four copies, ngspice missing them alike. They are left out of what is written ([fo4] in cells.toml) and listed in signoff/pending. Over the five written arcs the median error is 7.82% on delay and 4.26% on slew. Over all 36 arcs the median error against the kit is 8.04% on delay and 13.08% on slew for the solver with the copies, 7.83% and 12.48% for ngspice with the copies, and 6.95% and 13.02% for ngspice with a lumped load of four kit pin capacitances in place of the copies, which is how the kit's table is read. The solver took 63.0 s for the 36 arcs with its table load and ngspice 93.4 s on one worker with its model load, with the other cores of the machine running the proof.
 
 Critical charge against load
 ----------------------------
