@@ -94,7 +94,7 @@ def test_device_charge_against_ngspice(config, shape, tmp_path, model, gate, geo
 
 @pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, reason="listed miss: on the repaired netlist the struck piece of a_109_47 at 25 fC is at 0.368 V in "
-                   "the solver against 0.407 V in ngspice at the first time checked, past the 10 mV allowed; the widths of the "
+                   "the solver against 0.407 V in ngspice at one of the times checked, past the 10 mV allowed; the widths of the "
                    "nand3_1 stack nodes are left out of the proof for the solver's failures there (signoff/pending)")
 def test_strike_on_a_stack_node_against_ngspice(config, tmp_path):
     # a_109_47 of nand3_1 (A=1 B=1 C=0) at 25 fC: the prompt takes it to its rail, the live hold keeps it there
