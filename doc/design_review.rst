@@ -165,6 +165,18 @@ Findings made while building
      - A solver row without a flip up to 100 fC gave as the lower bracket end the last charge tried below 100 fC (65.74 fC on inv_8 Y with A=1 and four loads), where the ngspice rows give 100 fC.
      - The largest charge is the lower end where it was struck without a flip (search.qcrit).
      - tests/test_solver.py, test_no_flip_up_to_the_largest_charge_has_it_as_the_lower_end, which fails without the change, and results/CELL.qcrit.csv written again at commit 69e51fd.
+   * - F19
+     - On the netlists with the repaired capacitance (T1), the solver's Q_sat search with its bracket doubled drove a211oi_2 Y (49 fC) and mux2_1 a_505_21 (12 fC) with one load past VDD + 1.2 V, the edge of the device tables, and ``efset qcrit`` stopped.
+     - The Q_sat bracket of the solver widens by a quarter at a time (search.widened), so the ungated prompt asks for at most a quarter more than Q_sat.
+     - tests/test_solver.py, test_qsat_search_with_one_load_stays_inside_the_tables on both node-states, and the widening rule on its own.
+   * - F20
+     - On the repaired netlists the solver does not converge on the pulse widths of the four stack node-states of nand3_1 (a_109_47 and a_193_47) at any load (a_109_47 with four loads converges up to 34.9 fC and stops at the same instant, 182 ps, at every charge from 41.6 fC up), nor on mux2_1 a_218_47 with A0=0 A1=1 S=0 at any load, nor on its playback at 25 fC with four loads. At the failing step of the last, the hold on gives a sensed sum below zero and the hold off gives one of 25 uA, so its pieces call for each other in turn, and ten halvings of the step do not settle it; trying the third piece of the hold (capped at the charge still owed) drove a device off its table. The solver's strike on a_109_47 at 25 fC also leaves ngspice by 39 mV on the struck piece. These pieces now carry mostly coupling capacitance (to Y, B and a_76_199) where ``extresist`` had given them capacitance to the substrate, and the hold compensates every sensed current, so what sets their voltage is the unsensed coupling to neighbours that swing. Whether this is the cause was not settled.
+     - Not mended. The proof runs each node-state alone where a batch fails, so only the failing ones lose their widths. Those node-states and loads are left out of what the proof gates ([proof] in cells.toml), and mux2_1 a_218_47_A00A11S0 is left out of the written models ([models] in cells.toml); each stands in signoff/pending.
+     - tests/test_solver.py, test_playback_of_mux2_1_a_218_47_at_25_fc_converges and test_strike_on_a_stack_node_against_ngspice, both listed misses; tests/test_proof.py on the widths file where the solver failed; results/proof.csv.
+   * - F21
+     - On the repaired netlists the proposed model leaves the rails on internal nodes in the ngspice playback of the rail benches at 25 fC (``signoff run`` at commit da439ac): nand3_1 internal low -0.997 V (-1.161 V with one load), a211oi_2 internal low -0.130 V and high 2.007 V, mux2_1 internal high 1.925 V, dlxtp_1 internal low -1.029 V and high 2.056 V. The hold compensates every sensed current on the struck net, so the struck piece is set by its unsensed wiring capacitance alone. Before the repair that was capacitance to the substrate; on the C-only extraction a stack node's wiring capacitance is mostly coupling to a neighbour that swings (a_109_47 of nand3_1 has 10.8 aF to Y and 1.0 aF to VGND), so the held node can follow that swing until its junction clamps it. That reading comes from the figures and the netlist; no probe was run to confirm it.
+     - Not mended: the model is as the EFSET architecture gives it. The rows that miss stand in signoff/pending with their figures. The fault hold_frozen targets nand3_1_internal_low, which now misses without the fault, so its catch no longer tells the fault apart; that is listed in signoff/pending too.
+     - The rail rows of ``signoff run``.
 
 Cases of the second review
 --------------------------

@@ -108,7 +108,7 @@ The form of the fit was changed twice after CI runs of the proof on the sample h
 
 tests/test_proof.py checks the fit off the training points, in the last interval, at two points against the closed-form value for p = 1 and p = 1/2, the exponent against its closed form and just past both ends of its range, and the held-out widths of a root-shaped and of a linear width within 2%.
 
-The plot shows the solver's widths of nand3_1 with four loads, made by ``efset report`` at commit bd35122 from the widths that results/nand3_1.pw.csv holds (the command and commit are printed in its corner).
+The plot shows the solver's widths of nand3_1 with four loads, made by ``efset report`` at commit 7db1da2 from the widths that results/nand3_1.pw.csv holds (the command and commit are printed in its corner).
 
 .. image:: width_nand3_1.png
 
@@ -117,7 +117,7 @@ Proof against ngspice
 
 ``efset prove`` runs the solver and ngspice on the same extracted netlist at one, two and four loads. The critical charge of the solver is compared with ngspice bisection (within 5% or 0.3 fC, whichever is larger), and the fitted width of the solver at each held-out charge with the width of the pulse model played back in ngspice at that charge (within 5% or 2 ps, whichever is larger). At each load the played model carries the solver's Q_sat at that load (build/proof/models/foN), so both engines play the same model. Both are accuracy gates, and a node-state that is left out of what is written is listed in the [proof] table of cells.toml and in signoff/pending. CI runs the proof on the sample of cells.toml (``efset prove --sample``), and ``make run`` proves every node-state into results/proof.csv.
 
-``make run`` proved every node-state of the four cells at the three loads; the critical-charge steps ran at commit adcf8f9 and the proof at commit bd35122 (``efset prove``, results/proof.csv, 1065 figures). ``efset prove`` was run again at commit a898bd2 after a change of code layout and of the file headers, with the ngspice runs from the runner's cache; every figure of results/proof.csv and results/CELL.pw.csv came out the same, and the files name that commit. Every critical charge is within its bound at every load: the solver and ngspice flip on the same node-states, and the worst difference is 0.148 fC on nand3_1 Y (A=1 B=0 C=1) with one load (5.98 against 6.13 fC), 0.48 of the bound. Of 870 held-out widths (those of the sample's node-states had been seen while the form of the fit was chosen), 11 miss their bound, all at the first held-out charge and all on mux2_1 (a_76_199 in five states and a_505_21 with A0=1 A1=0 S=0), by 5.0% to 8.3%. On these nodes the output already stays past VDD/2 for 1 to 23 ps at the critical charge and the width then grows steeply, and the fit is 1.0 to 1.7 times the bound away from the ngspice width. The 11 node-states and loads are left out of what the proof gates ([proof] left_out in cells.toml) and each stands in signoff/pending with its error. Over the 810 widths that are written the worst is 0.97 of the bound (mux2_1 a_505_21 with A0=1 A1=0 S=1 and two loads, 123.2 against 117.5 ps at 19.27 fC).
+``make run`` proved every node-state of the four cells at the three loads on the repaired netlists (``efset prove`` at commit 7db1da2, results/proof.csv, 1071 figures, with the ngspice runs of a first run at commit d9824de from the runner's cache). Every critical charge is within its bound at every load: the solver and ngspice flip on the same node-states, and the worst difference is 0.16 fC on nand3_1 Y (A=1 B=0 C=1) with two loads (6.60 against 6.75 fC), 0.47 of the bound. Of 876 held-out widths (those of the sample's node-states had been seen while the form of the fit was chosen), 90 have no solver figure, because the solver does not converge on the widths of the four stack node-states of nand3_1 and of mux2_1 a_218_47 with A0=0 A1=1 S=0 at any load (design review F20), and 13 miss their bound by -8.9% to +67% (mux2_1 a_76_199 and a_505_21 at the first held-out charge as before the repair, and nand3_1 Y with A=B=C=1 with two and four loads at larger charges). Those 25 node-states and loads are left out of what the proof gates ([proof] left_out in cells.toml) and each stands in signoff/pending with its error. Over the 734 widths that are written the worst is 0.95 of the bound (mux2_1 X with A0=1 A1=1 S=0 and one load, 8.01 against 6.12 ps at 4.17 fC).
 
 The named test of design review R13 is in tests/test_proof.py. On a211oi_2 with Y high it bisects the solver and ngspice and requires the solver's critical charge within 2 ps times the restoring current of the ngspice figure.
 

@@ -16,7 +16,7 @@ Both commands set up everything they need (a virtual environment in `.venv` with
 
 | command | does |
 |---|---|
-| `make run` | the main job on the six default cells: extraction, device tables with their ngspice playback check, Q_sat and critical charge of every struck node and state by ngspice bisection (FO4 load) and, for the four combinational cells, by the solver with one, two and four loads (`results/CELL.qcrit.csv`), the pulse models, the proof of the solver's critical charge and pulse width against ngspice on every node-state (`results/proof.csv`, `results/CELL.pw.csv`), the plots of `build/report/`, the FO4 proof (`results/fo4.csv`), the kit median (`results/kit_median.csv`) and the speed of the solver against ngspice over the map of the four combinational cells on two cores. Its steps were last run one by one on the repaired netlists, at commits 83bbd88 to d9824de, not in one timed piece: extraction 5 s and device tables 142 s on six cores; the ngspice bisections of `efset qcrit` 78 min on six cores while two more ran the kit median, with every ngspice run made afresh; `efset qcrit` again with those runs from the cache 10 min and the pulse models 4.4 min on eight cores; the proof PROOF_TIME; the FO4 proof 3.5 min; the kit median 21 min on two workers (`efset --workers 2 kitmedian`) |
+| `make run` | the main job on the six default cells: extraction, device tables with their ngspice playback check, Q_sat and critical charge of every struck node and state by ngspice bisection (FO4 load) and, for the four combinational cells, by the solver with one, two and four loads (`results/CELL.qcrit.csv`), the pulse models, the proof of the solver's critical charge and pulse width against ngspice on every node-state (`results/proof.csv`, `results/CELL.pw.csv`), the plots of `build/report/`, the FO4 proof (`results/fo4.csv`), the kit median (`results/kit_median.csv`) and the speed of the solver against ngspice over the map of the four combinational cells on two cores. Its steps were last run one by one on the repaired netlists, at commits 83bbd88 to d9824de, not in one timed piece: extraction 5 s and device tables 142 s on six cores; the ngspice bisections of `efset qcrit` 78 min on six cores while two more ran the kit median, with every ngspice run made afresh; `efset qcrit` again with those runs from the cache 10 min and the pulse models 4.4 min on eight cores; the proof 50 min on eight cores while four ran a trial of CI (ngspice runs of a211oi_2, mux2_1 and inv_8 afresh) and 26 min again with every ngspice run from the cache; the report 8 s; the FO4 proof 3.5 min; the kit median 21 min on two workers (`efset --workers 2 kitmedian`) |
 | `make test` | what the tests and the sign-off read (extraction, device tables, the pulse models, a fresh ngspice bisection of the sample of `cells.toml` against `results/`, the FO4 proof, and the proof on that sample at one, two and four loads), then the unit tests (`pytest -q`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
 
 `make unit` runs the unit tests alone on a tree that `make test` has built, and `make clean` removes
