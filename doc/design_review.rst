@@ -174,7 +174,7 @@ Findings made while building
      - Not mended. The proof runs each node-state alone where a batch fails, so only the failing ones lose their widths. Those node-states and loads are left out of what the proof gates ([proof] in cells.toml), and mux2_1 a_218_47_A00A11S0 is left out of the written models ([models] in cells.toml); each stands in signoff/pending.
      - tests/test_solver.py, test_playback_of_mux2_1_a_218_47_at_25_fc_converges and test_strike_on_a_stack_node_against_ngspice, both listed misses; tests/test_proof.py on the widths file where the solver failed; results/proof.csv.
    * - F21
-     - On the repaired netlists the proposed model leaves the rails on internal nodes in the ngspice playback of the rail benches at 25 fC (``signoff run`` at commit da439ac): nand3_1 internal low -0.997 V (-1.161 V with one load), a211oi_2 internal low -0.130 V and high 2.007 V, mux2_1 internal high 1.925 V, dlxtp_1 internal low -1.029 V and high 2.056 V. The hold compensates every sensed current on the struck net, so the struck piece is set by its unsensed wiring capacitance alone. Before the repair that was capacitance to the substrate; on the C-only extraction a stack node's wiring capacitance is mostly coupling to a neighbour that swings (a_109_47 of nand3_1 has 10.8 aF to Y and 1.0 aF to VGND), so the held node can follow that swing until its junction clamps it. That reading comes from the figures and the netlist; no probe was run to confirm it.
+     - On the repaired netlists the proposed model leaves the rails on internal nodes in the ngspice playback of the rail benches at 25 fC (``signoff run`` at commit da439ac): nand3_1 internal low -0.997 V (-1.161 V with one load), a211oi_2 internal low -0.130 V and high 2.007 V, mux2_1 internal high 1.925 V, dlxtp_1 internal low -1.029 V and high 2.056 V, dfxtp_1 internal low -1.082 V and high 1.993 V (16 of the 64 rows miss). The hold compensates every sensed current on the struck net, so the struck piece is set by its unsensed wiring capacitance alone. Before the repair that was capacitance to the substrate; on the C-only extraction a stack node's wiring capacitance is mostly coupling to a neighbour that swings (a_109_47 of nand3_1 has 10.8 aF to Y and 1.0 aF to VGND), so the held node can follow that swing until its junction clamps it. That reading comes from the figures and the netlist; no probe was run to confirm it.
      - Not mended: the model is as the EFSET architecture gives it. The rows that miss stand in signoff/pending with their figures. The fault hold_frozen targets nand3_1_internal_low, which now misses without the fault, so its catch no longer tells the fault apart; that is listed in signoff/pending too.
      - The rail rows of ``signoff run``.
 
