@@ -331,6 +331,855 @@ Extracted netlist
 
 Every strike and delay run uses the RC netlist that ``efset extract`` writes from Magic's extraction of the kit layout (README.md, Extraction). Its capacitors come from the C-only extraction of the same .ext file, because Magic's ``extresist`` counts the coupling of a port net twice and drops the substrate part of an internal net. The repair changed the total capacitance of Y of nand3_1 from 1.758 fF to 0.931 fF, A of nand3_1 from 0.587 fF to 0.348 fF, Y of inv_8 from 4.565 fF to 2.346 fF, mux2_1 a_505_21 from 0.624 fF to 0.837 fF and dfxtp_1 a_27_47 from 2.611 fF to 2.954 fF (``efset extract`` at commits d05b692 and 83bbd88, totals over every capacitor that touches a piece of the net).
 
+
+Figures moved by the repair
+---------------------------
+
+The Q_sat and critical charges of results/CELL.qcrit.csv on the repaired netlists (``efset qcrit`` at commit 5320ac8, with the ngspice runs made at commit 83bbd88) were compared with those on the netlists before the repair (the files of commit 69e51fd) by ``efset moves --base 69e51fd`` at commit 662b9ee. A figure counts as moved where it changed by more than 5% or 0.3 fC, whichever is larger, or was found on one side only. Of 648 figures (Q_sat and critical charge of every node-state, in ngspice with four loads and in the solver with one, two and four loads), 140 moved, in the 104 rows below, and 508 moved less. The output nodes moved with the capacitance they lost (nand3_1 Y from 10.08 fC to 9.35 fC with A=0 B=1 C=1), and the largest moves are on internal nets whose capacitance changed from substrate to coupling: a_193_47 of nand3_1 with A=1 B=0 C=0 fell from 27.13 fC to 16.85 fC, and the clock net a_27_47 of dfxtp_1 rose by up to 25.40 fC (CLK=1 D=0 stored=1) and no longer flips up to 100 fC with CLK=0 D=1 stored=0, where it flipped at 22.76 fC.
+
+.. list-table::
+   :header-rows: 1
+   * - Cell
+     - Node-state
+     - Engine, loads
+     - Q_sat before (fC)
+     - Q_sat after (fC)
+     - Critical charge before (fC)
+     - Critical charge after (fC)
+     - Moved
+   * - nand3_1
+     - Y_A=0 B=0 C=0
+     - ngspice, 4
+     - 21.94
+     - 20.79
+     - 13.20
+     - 12.49
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=0 C=0
+     - solver, 1
+     - 14.37
+     - 13.11
+     - 9.14
+     - 8.48
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=0 C=0
+     - solver, 2
+     - 16.94
+     - 15.72
+     - 10.43
+     - 9.77
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=0 C=0
+     - solver, 4
+     - 21.82
+     - 20.68
+     - 13.10
+     - 12.38
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=0 C=1
+     - ngspice, 4
+     - 20.20
+     - 19.01
+     - 11.67
+     - 10.92
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=0 C=1
+     - solver, 1
+     - 12.49
+     - 11.20
+     - 7.56
+     - 6.86
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=0 C=1
+     - solver, 2
+     - 15.10
+     - 13.84
+     - 8.85
+     - 8.17
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=0 C=1
+     - solver, 4
+     - 20.07
+     - 18.89
+     - 11.52
+     - 10.81
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=1 C=0
+     - ngspice, 4
+     - 20.20
+     - 19.01
+     - 11.67
+     - 10.92
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=1 C=0
+     - solver, 1
+     - 12.61
+     - 11.32
+     - 7.66
+     - 6.96
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=1 C=0
+     - solver, 2
+     - 15.22
+     - 13.97
+     - 9.00
+     - 8.30
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=1 C=0
+     - solver, 4
+     - 20.19
+     - 19.01
+     - 11.67
+     - 10.94
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=1 C=1
+     - ngspice, 4
+     - 18.40
+     - 17.18
+     - 10.08
+     - 9.35
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=1 C=1
+     - solver, 1
+     - 10.70
+     - 9.37
+     - 6.08
+     - 5.34
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=1 C=1
+     - solver, 2
+     - 13.35
+     - 12.06
+     - 7.41
+     - 6.68
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=0 B=1 C=1
+     - solver, 4
+     - 18.39
+     - 17.17
+     - 10.08
+     - 9.35
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=0 C=0
+     - ngspice, 4
+     - 21.91
+     - 20.70
+     - 11.72
+     - 11.00
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=0 C=0
+     - solver, 1
+     - 14.19
+     - 12.90
+     - 7.56
+     - 6.86
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=0 C=0
+     - solver, 2
+     - 16.81
+     - 15.54
+     - 8.90
+     - 8.19
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=0 C=0
+     - solver, 4
+     - 21.82
+     - 20.61
+     - 11.57
+     - 10.84
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=0 C=1
+     - ngspice, 4
+     - 20.12
+     - 18.87
+     - 10.18
+     - 9.45
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=0 C=1
+     - solver, 1
+     - 12.23
+     - 10.90
+     - 5.98
+     - 5.26
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=0 C=1
+     - solver, 2
+     - 14.91
+     - 13.60
+     - 7.32
+     - 6.60
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=0 C=1
+     - solver, 4
+     - 20.01
+     - 18.76
+     - 9.99
+     - 9.27
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=1 C=0
+     - ngspice, 4
+     - 20.31
+     - 19.08
+     - 10.18
+     - 9.43
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=1 C=0
+     - solver, 1
+     - 12.48
+     - 11.17
+     - 6.13
+     - 5.39
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=1 C=0
+     - solver, 2
+     - 15.16
+     - 13.86
+     - 7.46
+     - 6.73
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=1 C=0
+     - solver, 4
+     - 20.29
+     - 19.05
+     - 10.13
+     - 9.40
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=1 C=1
+     - ngspice, 4
+     - 17.60
+     - 16.46
+     - 11.27
+     - 10.52
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=1 C=1
+     - solver, 1
+     - 10.86
+     - 9.56
+     - 6.72
+     - 5.97
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=1 C=1
+     - solver, 2
+     - 13.22
+     - 11.97
+     - 8.26
+     - 7.49
+     - Q_sat, critical charge
+   * - nand3_1
+     - Y_A=1 B=1 C=1
+     - solver, 4
+     - 17.60
+     - 16.46
+     - 11.27
+     - 10.47
+     - Q_sat, critical charge
+   * - nand3_1
+     - a_109_47_A=1 B=1 C=0
+     - ngspice, 4
+     - 3.58
+     - 3.58
+     - 21.15
+     - 14.55
+     - critical charge
+   * - nand3_1
+     - a_109_47_A=1 B=1 C=0
+     - solver, 1
+     - 3.58
+     - 3.57
+     - 12.07
+     - 8.72
+     - critical charge
+   * - nand3_1
+     - a_109_47_A=1 B=1 C=0
+     - solver, 2
+     - 3.58
+     - 3.57
+     - 15.07
+     - 10.65
+     - critical charge
+   * - nand3_1
+     - a_109_47_A=1 B=1 C=0
+     - solver, 4
+     - 3.59
+     - 3.58
+     - 21.15
+     - 14.55
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=0
+     - ngspice, 4
+     - 5.05
+     - 5.03
+     - 27.12
+     - 16.85
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=0
+     - solver, 1
+     - 4.98
+     - 4.95
+     - 14.65
+     - 9.90
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=0
+     - solver, 2
+     - 5.01
+     - 4.99
+     - 18.70
+     - 12.15
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=0
+     - solver, 4
+     - 5.05
+     - 5.04
+     - 26.93
+     - 16.65
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=1
+     - ngspice, 4
+     - 5.03
+     - 5.01
+     - 14.07
+     - 12.05
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=1
+     - solver, 1
+     - 4.92
+     - 4.87
+     - 7.80
+     - 6.65
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=1
+     - solver, 2
+     - 4.98
+     - 4.94
+     - 9.80
+     - 8.40
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=1
+     - solver, 4
+     - 5.03
+     - 5.01
+     - 13.85
+     - 11.88
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=1 C=0
+     - ngspice, 4
+     - 6.14
+     - 6.13
+     - 15.55
+     - 13.65
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=1 C=0
+     - solver, 1
+     - 6.10
+     - 6.06
+     - 9.45
+     - 8.30
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=1 C=0
+     - solver, 2
+     - 6.13
+     - 6.10
+     - 11.45
+     - 10.10
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=1 C=0
+     - solver, 4
+     - 6.16
+     - 6.14
+     - 15.55
+     - 13.65
+     - critical charge
+   * - a211oi_2
+     - Y_A1=0 A2=0 B1=0 C1=0
+     - solver, 1
+     - 15.52
+     - 14.53
+     - 9.12
+     - 8.55
+     - Q_sat, critical charge
+   * - a211oi_2
+     - Y_A1=0 A2=1 B1=0 C1=0
+     - solver, 1
+     - 15.52
+     - 14.53
+     - 9.12
+     - 8.55
+     - Q_sat, critical charge
+   * - a211oi_2
+     - Y_A1=1 A2=0 B1=0 C1=0
+     - solver, 1
+     - 17.03
+     - 16.04
+     - 9.20
+     - 8.64
+     - Q_sat, critical charge
+   * - a211oi_2
+     - a_485_47_A1=1 A2=0 B1=0 C1=0
+     - solver, 1
+     - 7.82
+     - 7.76
+     - 12.20
+     - 11.31
+     - critical charge
+   * - a211oi_2
+     - a_485_47_A1=1 A2=0 B1=0 C1=0
+     - solver, 2
+     - 7.89
+     - 7.85
+     - 15.60
+     - 14.64
+     - critical charge
+   * - mux2_1
+     - X_A0=0 A1=1 S=1
+     - solver, 1
+     - 6.23
+     - 5.90
+     - 3.77
+     - 3.63
+     - Q_sat
+   * - mux2_1
+     - X_A0=1 A1=0 S=0
+     - solver, 1
+     - 6.23
+     - 5.90
+     - 3.77
+     - 3.63
+     - Q_sat
+   * - mux2_1
+     - X_A0=1 A1=1 S=0
+     - solver, 1
+     - 6.22
+     - 5.88
+     - 3.77
+     - 3.58
+     - Q_sat
+   * - mux2_1
+     - X_A0=1 A1=1 S=1
+     - solver, 1
+     - 6.22
+     - 5.88
+     - 3.77
+     - 3.58
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=0 A1=0 S=0
+     - ngspice, 4
+     - 4.46
+     - 4.81
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=0 A1=0 S=0
+     - solver, 1
+     - 4.48
+     - 4.84
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=0 A1=0 S=0
+     - solver, 2
+     - 4.48
+     - 4.84
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=0 A1=0 S=0
+     - solver, 4
+     - 4.48
+     - 4.84
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=0 A1=1 S=0
+     - ngspice, 4
+     - 4.42
+     - 4.77
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=0 A1=1 S=0
+     - solver, 1
+     - 4.43
+     - 4.79
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=0 A1=1 S=0
+     - solver, 2
+     - 4.43
+     - 4.79
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=0 A1=1 S=0
+     - solver, 4
+     - 4.43
+     - 4.79
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=1 A1=0 S=0
+     - ngspice, 4
+     - 4.43
+     - 4.78
+     - 17.40
+     - 17.84
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=1 A1=0 S=0
+     - solver, 1
+     - 4.46
+     - 4.81
+     - 16.03
+     - 16.43
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=1 A1=0 S=0
+     - solver, 2
+     - 4.46
+     - 4.81
+     - 16.52
+     - 16.95
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=1 A1=0 S=0
+     - solver, 4
+     - 4.46
+     - 4.81
+     - 17.33
+     - 17.79
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=1 A1=1 S=0
+     - ngspice, 4
+     - 4.45
+     - 4.80
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=1 A1=1 S=0
+     - solver, 1
+     - 4.46
+     - 4.81
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=1 A1=1 S=0
+     - solver, 2
+     - 4.46
+     - 4.81
+     - none
+     - none
+     - Q_sat
+   * - mux2_1
+     - a_505_21_A0=1 A1=1 S=0
+     - solver, 4
+     - 4.46
+     - 4.81
+     - none
+     - none
+     - Q_sat
+   * - inv_8
+     - Y_A=0
+     - solver, 1
+     - 46.94
+     - 44.52
+     - 32.55
+     - 30.68
+     - Q_sat, critical charge
+   * - dlxtp_1
+     - a_193_47_D=0 GATE=0 stored=1
+     - ngspice, 4
+     - 7.52
+     - 7.80
+     - 17.02
+     - 20.78
+     - critical charge
+   * - dlxtp_1
+     - a_27_47_D=0 GATE=0 stored=1
+     - ngspice, 4
+     - 7.68
+     - 7.85
+     - 13.24
+     - 19.60
+     - critical charge
+   * - dlxtp_1
+     - a_27_47_D=1 GATE=0 stored=0
+     - ngspice, 4
+     - 7.92
+     - 8.11
+     - 22.39
+     - none
+     - critical charge
+   * - dlxtp_1
+     - a_299_47_D=0 GATE=1 stored=0
+     - ngspice, 4
+     - 5.65
+     - 5.78
+     - 22.99
+     - 24.43
+     - critical charge
+   * - dlxtp_1
+     - a_299_47_D=1 GATE=1 stored=1
+     - ngspice, 4
+     - 7.15
+     - 7.29
+     - 19.46
+     - 20.70
+     - critical charge
+   * - dlxtp_1
+     - a_560_47_D=0 GATE=0 stored=1
+     - ngspice, 4
+     - 6.88
+     - 6.96
+     - 6.49
+     - 6.83
+     - critical charge
+   * - dlxtp_1
+     - a_560_47_D=0 GATE=1 stored=0
+     - ngspice, 4
+     - 7.46
+     - 7.60
+     - 11.95
+     - 16.06
+     - critical charge
+   * - dlxtp_1
+     - a_560_47_D=1 GATE=0 stored=0
+     - ngspice, 4
+     - 7.54
+     - 7.64
+     - 8.53
+     - 9.28
+     - critical charge
+   * - dlxtp_1
+     - a_560_47_D=1 GATE=1 stored=1
+     - ngspice, 4
+     - 6.99
+     - 7.03
+     - 7.75
+     - 8.61
+     - critical charge
+   * - dlxtp_1
+     - a_713_21_D=0 GATE=0 stored=1
+     - ngspice, 4
+     - 12.01
+     - 12.46
+     - 16.91
+     - 18.65
+     - critical charge
+   * - dlxtp_1
+     - a_713_21_D=0 GATE=1 stored=0
+     - ngspice, 4
+     - 9.47
+     - 9.79
+     - 16.37
+     - 17.47
+     - critical charge
+   * - dlxtp_1
+     - a_713_21_D=1 GATE=0 stored=0
+     - ngspice, 4
+     - 9.51
+     - 9.78
+     - 17.17
+     - 18.71
+     - critical charge
+   * - dlxtp_1
+     - a_713_21_D=1 GATE=1 stored=1
+     - ngspice, 4
+     - 11.88
+     - 12.35
+     - 17.97
+     - 19.25
+     - critical charge
+   * - dfxtp_1
+     - a_1059_315_CLK=0 D=0 stored=1
+     - ngspice, 4
+     - 12.74
+     - 13.24
+     - 16.36
+     - 17.63
+     - critical charge
+   * - dfxtp_1
+     - a_1059_315_CLK=0 D=1 stored=0
+     - ngspice, 4
+     - 9.99
+     - 10.26
+     - 15.90
+     - 17.01
+     - critical charge
+   * - dfxtp_1
+     - a_1059_315_CLK=1 D=0 stored=1
+     - ngspice, 4
+     - 12.59
+     - 13.12
+     - 16.73
+     - 17.73
+     - critical charge
+   * - dfxtp_1
+     - a_1059_315_CLK=1 D=1 stored=0
+     - ngspice, 4
+     - 9.93
+     - 10.24
+     - 14.97
+     - 15.76
+     - critical charge
+   * - dfxtp_1
+     - a_193_47_CLK=0 D=0 stored=1
+     - ngspice, 4
+     - 9.90
+     - 10.20
+     - 17.96
+     - 22.30
+     - critical charge
+   * - dfxtp_1
+     - a_193_47_CLK=1 D=0 stored=1
+     - ngspice, 4
+     - 8.47
+     - 8.56
+     - 24.20
+     - 29.28
+     - critical charge
+   * - dfxtp_1
+     - a_27_47_CLK=0 D=0 stored=1
+     - ngspice, 4
+     - 10.32
+     - 10.27
+     - 17.07
+     - 29.75
+     - critical charge
+   * - dfxtp_1
+     - a_27_47_CLK=0 D=1 stored=0
+     - ngspice, 4
+     - 10.80
+     - 10.74
+     - 22.76
+     - none
+     - critical charge
+   * - dfxtp_1
+     - a_27_47_CLK=1 D=0 stored=1
+     - ngspice, 4
+     - 11.62
+     - 11.59
+     - 29.48
+     - 54.88
+     - critical charge
+   * - dfxtp_1
+     - a_27_47_CLK=1 D=1 stored=0
+     - ngspice, 4
+     - 11.79
+     - 11.80
+     - 20.63
+     - 38.68
+     - critical charge
+   * - dfxtp_1
+     - a_466_413_CLK=1 D=0 stored=1
+     - ngspice, 4
+     - 7.35
+     - 7.45
+     - 7.91
+     - 8.45
+     - critical charge
+   * - dfxtp_1
+     - a_634_159_CLK=1 D=0 stored=1
+     - ngspice, 4
+     - 8.38
+     - 8.36
+     - 18.74
+     - 20.67
+     - critical charge
+   * - dfxtp_1
+     - a_634_159_CLK=1 D=1 stored=0
+     - ngspice, 4
+     - 11.24
+     - 11.54
+     - 21.50
+     - 24.85
+     - critical charge
+   * - dfxtp_1
+     - a_891_413_CLK=0 D=0 stored=1
+     - ngspice, 4
+     - 7.08
+     - 7.15
+     - 6.63
+     - 7.03
+     - critical charge
+   * - dfxtp_1
+     - a_891_413_CLK=0 D=1 stored=0
+     - ngspice, 4
+     - 7.58
+     - 7.66
+     - 8.52
+     - 9.24
+     - critical charge
+   * - dfxtp_1
+     - a_891_413_CLK=1 D=0 stored=1
+     - ngspice, 4
+     - 7.46
+     - 7.42
+     - 12.95
+     - 14.30
+     - critical charge
+   * - dfxtp_1
+     - a_891_413_CLK=1 D=1 stored=0
+     - ngspice, 4
+     - 7.95
+     - 8.08
+     - 14.02
+     - 18.80
+     - critical charge
+
 Kit median
 ----------
 
