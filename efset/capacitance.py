@@ -4,7 +4,7 @@ from collections import defaultdict
 from dataclasses import dataclass
 
 from .errors import EfsetError
-from .netlist import SUPPLIES, NetlistError, net_name, parse_subckt, subckt_text
+from .netlist import SUPPLIES, NetlistError, net_name, parse_subckt, pieces as net_pieces, subckt_text
 
 # totals of a net or a pair of nets may differ from the C-only extraction by this much, in farads
 TOLERANCE = 0.1e-18
@@ -75,18 +75,6 @@ def substrate(ext, cell):
     return found[0].rstrip("#")
 
 
-def _pieces(subckt):
-    found = defaultdict(set)
-    nodes = list(subckt.ports)
-    for device in subckt.devices:
-        nodes += [device.drain, device.gate, device.source, device.body]
-    for element in subckt.resistors + subckt.capacitors:
-        nodes += element.nodes
-    for node in nodes:
-        found[net_name(node)].add(node)
-    return {net: sorted(pieces) for net, pieces in found.items()}
-
-
 def _shares(net, pieces, weights):
     """How a capacitance of the net is split over its pieces, as (piece, fraction) pairs."""
     if net in SUPPLIES:
@@ -124,7 +112,7 @@ def repair(rc_text, c_text, res_ext, ext, cell):
         raise CapacitanceError(str(error)) from None
     ground = substrate(ext, cell)
     weights = piece_weights(res_ext)
-    pieces = _pieces(rc)
+    pieces = net_pieces(rc)
 
     pairs = defaultdict(float)
     for capacitor in reference.capacitors:

@@ -7,7 +7,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from efset.netlist import SUPPLIES, net_name, parse_subckt, subckt_text
+from efset.netlist import SUPPLIES, net_name, parse_subckt, pieces, subckt_text
 from . import capacitance
 from .errors import EfsetError
 from .progress import say
@@ -188,14 +188,7 @@ def join_rails(text, cell):
 
 def node_map(cell, ports, rc, lvs):
     """The node map of an RC netlist, checked device by device against the LVS netlist."""
-    nets = {}
-    nodes = list(rc.ports)
-    for device in rc.devices:
-        nodes += [device.drain, device.gate, device.source, device.body]
-    for element in rc.resistors + rc.capacitors:
-        nodes += element.nodes
-    for node in nodes:
-        nets.setdefault(net_name(node), set()).add(node)
+    nets = pieces(rc)
 
     reference = {device.name: device for device in lvs.devices}
     if len(reference) != len(rc.devices):
@@ -207,7 +200,7 @@ def node_map(cell, ports, rc, lvs):
     return {
         "cell": cell,
         "ports": list(ports),
-        "nets": {net: sorted(pieces) for net, pieces in nets.items()},
+        "nets": nets,
         "devices": devices,
         "device_order": [device.name for device in rc.devices],
     }

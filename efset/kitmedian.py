@@ -10,6 +10,7 @@ import numpy as np
 from . import bench, delay, extract, liberty
 from .errors import EfsetError, MissingInput
 from .files import replacing
+from .fo4 import percent
 from .models import commit
 from .netlist import parse_subckt
 from .progress import say
@@ -246,10 +247,6 @@ def jobs(config, shorts, arcs, folders, thresholds):
 # measurement
 def input_matches(measured, index):
     return abs(measured - index) <= max(INPUT_RELATIVE * index, INPUT_FLOOR)
-
-
-def percent(value, reference):
-    return (value - reference) / reference * 100
 
 
 @dataclass

@@ -80,6 +80,19 @@ class Subckt:
         return list(seen)
 
 
+def pieces(subckt):
+    """The pieces of every LVS net of a subcircuit, sorted: {net: [piece, ...]}."""
+    found = {}
+    nodes = list(subckt.ports)
+    for device in subckt.devices:
+        nodes += [device.drain, device.gate, device.source, device.body]
+    for element in subckt.resistors + subckt.capacitors:
+        nodes += element.nodes
+    for node in nodes:
+        found.setdefault(net_name(node), set()).add(node)
+    return {net: sorted(names) for net, names in found.items()}
+
+
 def _logical_lines(text):
     lines = []
     for raw in text.splitlines():

@@ -118,7 +118,7 @@ def test_bad_node_table_raises(tmp_path, pattern, replacement):
 @pytest.mark.parametrize("entry", ["a_76_199_A00A10S0@3", "a_76_199_A00A10S0", "nonode_A0@1", "a_560_47_D0GATE0S1@4"])
 def test_proof_left_out_naming_no_solved_node_state_and_load_raises(tmp_path, entry):
     # a load the proof does not run, no load, an unknown node-state, and a node-state of a cell the solver does not write
-    path = variant(tmp_path, r'^left_out = \["a_76_199_A00A10S0@1"', f'left_out = ["{entry}"')
+    path = variant(tmp_path, r'^left_out = \["[^"/]*@\d"', f'left_out = ["{entry}"')
     with pytest.raises(ConfigError, match=re.escape(f"[proof] left_out '{entry}'")):
         cells.load(path)
 
