@@ -164,7 +164,7 @@ def test_nand3_1_lumped_load_against_a_deck_by_hand(config, tmp_path):
     lumped = delay.measure(config, [arc], fo4.RAMP, delay.TT, runner, loads={"nand3_1": 9.204e-15}, stem="lumped")[arc]
 
     cell = config.cell("nand3_1")
-    deck = "\n".join(["* nand3_1 C to Y rising into 9.204 fF, written by hand", *config.kit.fet_models("tt"),
+    deck = "\n".join(["* nand3_1 C to Y rising into 9.204 fF, a deck written apart from the project's deck builder", *config.kit.fet_models("tt"),
                       f".temp {config.temp:g}", f".include {ROOT / 'build/extracted' / cell.name}.spice", "vdd vdd 0 1.8",
                       "va a 0 1.8", "vb b 0 1.8", "vc c 0 PWL(0 1.8 100p 1.8 200p 0)",
                       f"x1 a b c 0 0 vdd vdd y {cell.name}", "cy y 0 9.204f", ".control", "tran 1p 1.5n 0 1p",
