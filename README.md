@@ -20,7 +20,7 @@ Both commands set up everything they need (a virtual environment in `.venv` with
 | `make test` | what the tests and the sign-off read (extraction, device tables, the pulse models, a fresh ngspice bisection of the sample of `cells.toml` against `results/`, the FO4 proof, and the proof on that sample at one, two and four loads), then the unit tests (`pytest -q`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
 
 `make unit` runs the unit tests alone on a tree that `make test` has built, and `make clean` removes
-`build/`. `.ci/run` installs the Debian packages it uses (make, patch, git), sets `PDK_ROOT` to
+`build/`. `.ci/run` installs the Debian packages it uses (make, patch, git, util-linux for setarch), sets `PDK_ROOT` to
 `/opt/pdk` where it is not set, prints `signoff/pending`, fails when that list holds an accuracy gate, and
 calls `make test`.
 
