@@ -76,6 +76,8 @@ class Config:
     solved: list = field(default_factory=list)
     proof_left_out: list = field(default_factory=list)
     models_left_out: list = field(default_factory=list)
+    # loads on the output at which the solver finds critical charge and the proof compares it with ngspice
+    loads: tuple = (1, 2, 4)
 
     def cell(self, short):
         if short not in self.cells:
@@ -96,6 +98,27 @@ class Config:
 
 PULSE_KEYS = ("prompt_width_ps", "prompt_rise_ps", "edge_ps", "hold_fall_ps", "hold_reverse_ps", "messenger_rise_ps", "messenger_fall_ps",
               "rail_margin_mv", "strike_ns", "observe_ns", "playback_fc", "qcrit_resolution_fc", "qsat_resolution_fc", "qmax_fc")
+
+
+# the load of the written pulse models and of the ngspice bisection of efset qcrit
+MODEL_LOAD = 4
+
+
+def _loads(path, proof):
+    """[proof] loads: distinct whole numbers of loads, each at least one, among them the load of the models."""
+    if "loads" not in proof:
+        raise ConfigError(f"{path}: missing key [proof] loads")
+    loads = proof["loads"]
+    if not isinstance(loads, list) or not loads:
+        raise ConfigError(f"{path}: [proof] loads must be a list of one or more load counts, not {loads!r}")
+    for load in loads:
+        if isinstance(load, bool) or not isinstance(load, int) or load < 1:
+            raise ConfigError(f"{path}: [proof] loads has {load!r}; a load count is a whole number of at least one")
+    if len(set(loads)) != len(loads):
+        raise ConfigError(f"{path}: [proof] loads {loads} names a load count twice")
+    if MODEL_LOAD not in loads:
+        raise ConfigError(f"{path}: [proof] loads {loads} must hold {MODEL_LOAD}, the load of the models and of the ngspice bisection")
+    return tuple(sorted(loads))
 
 
 def load(path="cells.toml"):
@@ -126,7 +149,7 @@ def load(path="cells.toml"):
         proof = data.get("proof", {})
         config = Config(path, data["library"], number(data, "vdd", ""), number(data, "temp", ""), list(data["default"]), pulse, cells,
                         nodes, sample, left_out, list(proof.get("cells", [])), list(proof.get("left_out", [])),
-                        list(data.get("models", {}).get("left_out", [])))
+                        list(data.get("models", {}).get("left_out", [])), _loads(path, proof))
     except ConfigError:
         raise
     except KeyError as error:
@@ -143,8 +166,9 @@ def load(path="cells.toml"):
         config.cell(short)
     for entry in config.proof_left_out:
         key, _, fanout = entry.rpartition("@")
-        if fanout not in ("1", "2", "4") or not any(node.key == key and node.cell in config.solved for node in nodes):
-            raise ConfigError(f"{path}: [proof] left_out {entry!r} is no node-state of the solved cells at one, two or four loads")
+        if fanout not in {str(load) for load in config.loads} or not any(node.key == key and node.cell in config.solved for node in nodes):
+            raise ConfigError(f"{path}: [proof] left_out {entry!r} is no node-state of the solved cells at one of the loads"
+                              f" {list(config.loads)}")
     for entry in config.models_left_out:
         short, _, key = str(entry).partition("/")
         if not any(node.cell == short and node.key == key for node in nodes):

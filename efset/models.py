@@ -16,8 +16,6 @@ from .files import replacing, write_text
 from .progress import say
 
 FC = 1e-15
-# the fan-outs at which the solver finds critical charge
-LOADS = (1, 2, 4)
 # copies per bisection deck: the copies of a deck share its time steps, and a sequential cell's run time grows
 # much faster than their number
 CHUNK = {False: 4, True: 1}
@@ -262,9 +260,9 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
     if solved and short in config.solved:
         # one process per fan-out: the solver's step loop is Python between its compiled kernels, and threads
         # of it would queue on the interpreter
-        with ProcessPoolExecutor(min(len(LOADS), runner.workers), mp_context=get_context("spawn")) as pool:
-            jobs = [pool.submit(solve_critical, config, short, fanout, folder) for fanout in LOADS]
-            for fanout, job in zip(LOADS, jobs):
+        with ProcessPoolExecutor(min(len(config.loads), runner.workers), mp_context=get_context("spawn")) as pool:
+            jobs = [pool.submit(solve_critical, config, short, fanout, folder) for fanout in config.loads]
+            for fanout, job in zip(config.loads, jobs):
                 entries += [(node, "solver", fanout, qsat, figure) for node, (qsat, figure) in zip(node_states, job.result())]
                 say(f"{short}: solver critical charge of {len(node_states)} node-states with {fanout} loads done")
     write_qcrit(results / f"{short}.qcrit.csv", config, short, entries, command)

@@ -5,7 +5,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from . import waves
+from . import cells, waves
 from .errors import BadInput, MissingInput
 from .files import replacing
 
@@ -75,14 +75,14 @@ def load_figure(config, short, path, results=Path("results"), stamp=""):
     """Critical charge against the number of loads on the output, per node-state that flips, from the solver."""
     from . import models
 
-    table = {fanout: models.read_results(Path(results) / f"{short}.qcrit.csv", "solver", fanout) for fanout in models.LOADS}
+    table = {fanout: models.read_results(Path(results) / f"{short}.qcrit.csv", "solver", fanout) for fanout in config.loads}
     figure, axes = plt.subplots(figsize=(7, 4.5))
-    keys = sorted(key for key, row in table[4].items() if row["flips"] == "yes")
+    keys = sorted(key for key, row in table[cells.MODEL_LOAD].items() if row["flips"] == "yes")
     for number, key in enumerate(keys):
-        points = [(fanout, float(table[fanout][key]["qcrit_fc"])) for fanout in models.LOADS
+        points = [(fanout, float(table[fanout][key]["qcrit_fc"])) for fanout in config.loads
                   if key in table[fanout] and table[fanout][key]["flips"] == "yes"]
         axes.plot(*zip(*points), marker="o", color=plt.cm.tab20(number % 20), label=key)
-    axes.set_xticks(models.LOADS)
+    axes.set_xticks(config.loads)
     axes.set_xlabel("loads on the output")
     axes.set_ylabel("critical charge (fC)")
     axes.set_title(f"{config.cell(short).name}: critical charge against load (own solver)")

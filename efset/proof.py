@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import bench, dropin, inject, models, reference, search, strike
+from . import bench, cells, dropin, inject, models, reference, search, strike
 from .errors import EfsetError
 from .files import replacing, write_text
 from .netlist import parse_subckt
@@ -16,7 +16,6 @@ from .spice.runner import require
 
 FC = 1e-15
 PS = 1e-12
-LOADS = models.LOADS
 TRAINING = 12
 HELD_OUT = 6
 # bounds: the larger of a share of ngspice's figure and a floor
@@ -206,8 +205,9 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
 
     # the solver's side of every fan-out in processes of its own (its step loop is Python between compiled
     # kernels), then ngspice's on the runner's workers
-    with ProcessPoolExecutor(min(len(LOADS), runner.workers), mp_context=get_context("spawn")) as pool:
-        solved = dict(zip(LOADS, pool.map(solver_side, *zip(*[(config, short, node_states, fanout, folder) for fanout in LOADS]))))
+    loads = config.loads
+    with ProcessPoolExecutor(min(len(loads), runner.workers), mp_context=get_context("spawn")) as pool:
+        solved = dict(zip(loads, pool.map(solver_side, *zip(*[(config, short, node_states, fanout, folder) for fanout in loads]))))
 
     def one(fanout):
         qsats, critical, plans, runs, failure = solved[fanout]
@@ -218,7 +218,7 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
         # with four loads the decks are those of efset sample (replay, which plays the committed upper end again)
         # or of efset qcrit, so that the runner's cache serves them
         at = None
-        if fanout == 4 and replay and committed:
+        if fanout == cells.MODEL_LOAD and replay and committed:
             at = {copy.prefix: (float(committed[copy.node.key]["qcrit_fc"] or config.pulse["qmax_fc"])) * FC for copy in copies}
         ngspice_critical = models.in_chunks(lambda part, index: reference.qcrit(
             config, cell, part, shape, ngspice_qsats, runner, f"proof_qcrit_{short}_fo{fanout}_{index}", at=at), copies, size,
@@ -253,9 +253,9 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
                                   None if other is None else other / PS, keep, failure if lost else ""))
         return lines, (plans, runs)
 
-    with ThreadPoolExecutor(len(LOADS)) as pool:
-        done = list(pool.map(one, LOADS))
-    return [line for lines, _ in done for line in lines], {fanout: found for fanout, (_, found) in zip(LOADS, done)}
+    with ThreadPoolExecutor(len(loads)) as pool:
+        done = list(pool.map(one, loads))
+    return [line for lines, _ in done for line in lines], {fanout: found for fanout, (_, found) in zip(loads, done)}
 
 
 PROOF_COLUMNS = ["cell", "key", "fanout", "figure", "charge_fc", "solver", "ngspice", "allowed", "ok", "written"]

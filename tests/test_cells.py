@@ -137,3 +137,31 @@ def test_models_left_out_naming_no_node_state_raises(tmp_path, entry):
     path = variant(tmp_path, r'^left_out = \["mux2_1/a_218_47_A00A11S0"\]', f'left_out = ["{entry}"]')
     with pytest.raises(ConfigError, match=re.escape(f"[models] left_out '{entry}'")):
         cells.load(path)
+
+
+def test_loads_come_from_the_file(tmp_path):
+    assert cells.load(COMMITTED).loads == (1, 2, 4)
+    assert cells.load(variant(tmp_path, r"^loads = \[1, 2, 4\]$", "loads = [4, 1, 2]")).loads == (1, 2, 4)
+
+
+@pytest.mark.parametrize("replacement, message", [
+    ("loads = [0, 2, 4]", "a load count is a whole number of at least one"),
+    ("loads = [-1, 4]", "a load count is a whole number of at least one"),
+    ("loads = [1.5, 4]", "a load count is a whole number of at least one"),
+    ('loads = ["2", 4]', "a load count is a whole number of at least one"),
+    ("loads = []", "one or more load counts"),
+    ("loads = 4", "one or more load counts"),
+    ("loads = [4, 2, 4]", "names a load count twice"),
+    ("loads = [1, 2]", "must hold 4"),
+    ("spare = 1", r"missing key \[proof\] loads"),
+])
+def test_bad_loads_raise(tmp_path, replacement, message):
+    # a load count of zero was once planted in the code and passed the sample's proof
+    with pytest.raises(ConfigError, match=message):
+        cells.load(variant(tmp_path, r"^loads = \[1, 2, 4\]$", replacement))
+
+
+def test_proof_left_out_at_a_load_not_proved_raises(tmp_path):
+    path = variant(tmp_path, r"^loads = \[1, 2, 4\]$", "loads = [2, 4]")
+    with pytest.raises(ConfigError, match=r"at one of the loads \[2, 4\]"):
+        cells.load(path)

@@ -234,7 +234,7 @@ def test_committed_proof_of_every_node_state_holds_on_what_is_written(config):
     proved = {(row["key"], int(row["fanout"])) for row in rows if row["figure"] == "qcrit_fc"}
     for short in config.solved:
         for node in config.node_states(short):
-            assert {(node.key, fanout) for fanout in models.LOADS} <= proved, f"{short} {node.key} not proved at every load"
+            assert {(node.key, fanout) for fanout in config.loads} <= proved, f"{short} {node.key} not proved at every load"
     for row in rows:
         left_out = f"{row['key']}@{row['fanout']}" in config.proof_left_out
         assert row["written"] == ("no" if left_out else "yes"), row
