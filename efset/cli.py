@@ -2,10 +2,9 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
-from multiprocessing import get_context
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
-from . import cells, extract, models, nodes, rail
+from . import cells, extract, models, nodes, rail, stop
 from .errors import EfsetError, MissingInput, UnknownName
 from .progress import say
 from .spice.runner import Runner
@@ -114,6 +113,7 @@ def run_tables(config, shorts, runner, started):
 
 
 def main(argv=None):
+    stop.install()
     try:
         return _main(argv)
     except EfsetError as error:
@@ -186,7 +186,7 @@ def _main(argv=None):
             pool, work, extra = ThreadPoolExecutor(len(shorts)), models.build, {"runner": runner, "command": command}
         else:
             # one process a cell: the solver's step loop is Python between its compiled kernels
-            pool = ProcessPoolExecutor(min(len(shorts), runner.workers), mp_context=get_context("spawn"))
+            pool = stop.process_pool(min(len(shorts), runner.workers))
             work, extra = models.write_models, {}
         with pool:
             futures = {pool.submit(work, config, short, **extra): short for short in shorts}

@@ -266,7 +266,7 @@ def write(path, rows, command):
         handle.write(f"# written by `{command}` at commit {commit()}; solver and ngspice on the extracted netlist with "
                      f"an FO4 load of plain kit copies, ngspice again with a lumped load of four times the kit's pin "
                      f"capacitance (lumped_*), kit figures from the {CORNER} Liberty\n")
-        writer = csv.writer(handle)
+        writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
         for row in rows:
             writer.writerow([row.cell, row.arc, row.pin, row.edge, row.side, ps(row.input_slew),

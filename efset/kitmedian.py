@@ -346,7 +346,7 @@ def write(path, rows, command, folders):
                      f"{folders['nocontacts']}), ideal input ramp, lumped load, at the first, middle and last index of both "
                      f"axes of each table of the kit's {CORNER} Liberty; combinational arcs with the first sensitizing side "
                      f"vector of each pin and output edge\n")
-        writer = csv.writer(handle)
+        writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
         for row in rows:
             writer.writerow([row.cell, row.arc, row.related_pin, row.edge, f"{row.input_transition / PS:.4f}",

@@ -3,11 +3,10 @@ import math
 import subprocess
 import time
 from contextlib import contextmanager
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
-from multiprocessing import get_context
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from . import cells, dropin, inject, reference, strike
+from . import cells, dropin, inject, reference, stop, strike
 from .inject import seconds
 from .netlist import parse_subckt
 from .spice.runner import Runner, SpiceError, values
@@ -260,7 +259,7 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
     if solved and short in config.solved:
         # one process per fan-out: the solver's step loop is Python between its compiled kernels, and threads
         # of it would queue on the interpreter
-        with ProcessPoolExecutor(min(len(config.loads), runner.workers), mp_context=get_context("spawn")) as pool:
+        with stop.process_pool(min(len(config.loads), runner.workers)) as pool:
             jobs = [pool.submit(solve_critical, config, short, fanout, folder) for fanout in config.loads]
             for fanout, job in zip(config.loads, jobs):
                 entries += [(node, "solver", fanout, qsat, figure) for node, (qsat, figure) in zip(node_states, job.result())]

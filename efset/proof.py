@@ -1,14 +1,13 @@
 import csv
 import math
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import bench, cells, dropin, inject, models, reference, search, strike
+from . import bench, cells, dropin, inject, models, reference, search, stop, strike
 from .errors import EfsetError
 from .files import replacing, write_text
 from .netlist import parse_subckt
@@ -206,7 +205,7 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
     # the solver's side of every fan-out in processes of its own (its step loop is Python between compiled
     # kernels), then ngspice's on the runner's workers
     loads = config.loads
-    with ProcessPoolExecutor(min(len(loads), runner.workers), mp_context=get_context("spawn")) as pool:
+    with stop.process_pool(min(len(loads), runner.workers)) as pool:
         solved = dict(zip(loads, pool.map(solver_side, *zip(*[(config, short, node_states, fanout, folder) for fanout in loads]))))
 
     def one(fanout):

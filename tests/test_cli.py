@@ -35,7 +35,7 @@ def test_names_checked_before_any_work(capsys, monkeypatch):
     def no_work(*args, **kwargs):
         raise AssertionError("work started before every name was checked")
 
-    monkeypatch.setattr(cli, "ProcessPoolExecutor", no_work)
+    monkeypatch.setattr(cli.stop, "process_pool", no_work)
     monkeypatch.setattr(cli, "ThreadPoolExecutor", no_work)
     for command in ("models", "qcrit"):
         fails(capsys, [command, "nand3_1", "nokit_cell"], "nokit_cell")
