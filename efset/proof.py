@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import bench, cells, dropin, inject, models, reference, search, stop, strike
+from . import bench, cells, dropin, inject, models, reference, sample, search, stop, strike
 from .errors import EfsetError
 from .files import replacing, write_text
 from .netlist import parse_subckt
@@ -70,8 +70,12 @@ def bound(reference_value, share, floor):
     return max(share * abs(reference_value), floor)
 
 
-def agrees(solver_value, ngspice_value, share, floor):
-    """Whether two figures agree within the bound; a missing figure agrees only with a missing one."""
+def agrees(solver_value, ngspice_value, share, floor, failed=False):
+    """Whether two figures agree within the bound. A row where either engine failed is a miss; a missing figure
+    (no flip up to the largest charge, or no width, from a run to the end of the window) agrees only with a missing
+    one."""
+    if failed:
+        return False
     if solver_value is None or ngspice_value is None:
         return solver_value is None and ngspice_value is None
     return abs(solver_value - ngspice_value) <= bound(ngspice_value, share, floor) * (1 + 1e-9)
@@ -87,6 +91,7 @@ class Line:
     solver: float
     ngspice: float
     written: bool
+    # the error of an engine that failed on this row, which makes the row a miss
     note: str = ""
 
     @property
@@ -99,37 +104,43 @@ class Line:
     @property
     def ok(self):
         share, floor = (QCRIT_SHARE, QCRIT_FLOOR / FC) if self.figure == "qcrit_fc" else (WIDTH_SHARE, WIDTH_FLOOR / PS)
-        return agrees(self.solver, self.ngspice, share, floor)
+        return agrees(self.solver, self.ngspice, share, floor, failed=bool(self.note))
+
+
+def one_line(error):
+    return " ".join(str(error).split())
 
 
 def solver_side(config, short, node_states, fanout, folder=Path("build")):
     """The solver's Q_sat, critical charge, and widths at the training and held-out charges of each node-state,
-    and the solver's error where it could not find them (its figures are then None)."""
+    and per node-state the solver's error where it could not find them (its figures are then None), or ''."""
     try:
         batch = search.batch(config, short, node_states, folder, fanout)
         qsats = search.qsat(config, batch)
         critical = search.qcrit(config, batch, qsats)
     except EfsetError as error:
-        return None, None, None, None, f"the solver failed: {' '.join(str(error).split())}"
+        # one batch holds every node-state of the load, so each of them failed
+        return None, None, None, None, [f"the solver failed: {one_line(error)}"] * len(node_states)
     qmax = search.coulombs(config.pulse["qmax_fc"])
     # no widths where the solver finds no flip up to the largest charge; its critical-charge line stands against
     # ngspice's there
     plans = [charges(figure.qcrit, qmax) if figure.flips else (np.zeros(0), np.zeros(0)) for figure in critical]
     wanted = [list(training) + list(held) for training, held in plans]
     try:
-        return qsats, critical, plans, search.widths(config, batch, qsats, wanted), ""
+        return qsats, critical, plans, search.widths(config, batch, qsats, wanted), [""] * len(node_states)
     except EfsetError:
         pass
     # a failure takes the whole batch down, so each node-state is run alone and only those that fail lose their widths
-    runs, failures = [], []
+    runs, notes = [], []
     for number, node in enumerate(node_states):
-        alone = search.batch(config, short, [node], folder, fanout)
         try:
+            alone = search.batch(config, short, [node], folder, fanout)
             runs += search.widths(config, alone, [qsats[number]], [wanted[number]])
+            notes.append("")
         except EfsetError as error:
             runs.append(None)
-            failures.append(f"{node.key}: {' '.join(str(error).split())}")
-    return qsats, critical, plans, runs, f"the solver failed on the widths of {'; '.join(failures)}" if failures else ""
+            notes.append(f"the solver failed on the widths: {one_line(error)}")
+    return qsats, critical, plans, runs, notes
 
 
 def _width_deck(config, short, node_states, fanout, charges_fc, folder, model_folder):
@@ -188,8 +199,34 @@ def ngspice_widths(config, short, node_states, fanout, charges_fc, runner, model
     return found
 
 
+def lines_of(short, node_states, fanout, solved, bisected, measured, left_out=()):
+    """Lines of one load: the solver's side (from solver_side) against ngspice's critical charge of each node-state
+    (reference.Critical) and its widths (s) at the held-out charges, None where the solver's plans are None."""
+    _, critical, plans, runs, notes = solved
+    lines = []
+    for number, (node, theirs) in enumerate(zip(node_states, bisected)):
+        keep = f"{node.key}@{fanout}" not in left_out
+        mine = None if critical is None else critical[number]
+        lines.append(Line(short, node.key, fanout, "qcrit_fc", math.nan, mine.qcrit / FC if mine is not None and mine.flips else None,
+                          theirs.qcrit / FC if theirs.flips else None, keep, notes[number] if mine is None else ""))
+        if plans is None:
+            continue
+        training, held = plans[number]
+        lost = runs is None or runs[number] is None
+        model = None if lost else fit(training, runs[number][:TRAINING])
+        for step, charge in enumerate(held):
+            predicted = predict(model, charge)
+            other = measured[number][step]
+            # no fit, or a charge past the training widths that came back, is a completed run with no width
+            if predicted is None and other is None and not lost:
+                continue
+            lines.append(Line(short, node.key, fanout, "width_ps", charge / FC, None if predicted is None else predicted / PS,
+                              None if other is None else other / PS, keep, notes[number] if lost else ""))
+    return lines
+
+
 def prove(config, short, node_states, runner, folder=Path("build"), left_out=(), replay=False):
-    """Lines of the proof of one cell at one, two and four loads: the solver's critical charge against ngspice
+    """Lines of the proof of one cell at each load of cells.toml: the solver's critical charge against ngspice
     bisection, and the solver's fitted width at each held-out charge against the written model played back in
     ngspice. Also returns, per fan-out, the solver's training and held-out widths for results/CELL.pw.csv. The
     fan-outs run side by side."""
@@ -197,10 +234,12 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
     shape = inject.Shape.from_config(config.pulse)
     size = models.CHUNK[cell.sequential]
     path = Path("results") / f"{short}.qcrit.csv"
-    committed = models.read_results(path) if path.is_file() else {}
-    netlist = strike.extracted(cell, folder / "extracted")
+    committed = models.read_results(path, fanout=cells.MODEL_LOAD) if path.is_file() else {}
     if committed and any(node.key not in committed for node in node_states):
         committed = {}
+    upper = {node.key: sample.upper_end(path, node.key, committed[node.key], config.pulse["qmax_fc"])
+             for node in node_states} if replay and committed else {}
+    netlist = strike.extracted(cell, folder / "extracted")
 
     # the solver's side of every fan-out in processes of its own (its step loop is Python between compiled
     # kernels), then ngspice's on the runner's workers
@@ -209,7 +248,7 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
         solved = dict(zip(loads, pool.map(solver_side, *zip(*[(config, short, node_states, fanout, folder) for fanout in loads]))))
 
     def one(fanout):
-        qsats, critical, plans, runs, failure = solved[fanout]
+        qsats, _, plans, runs, _ = solved[fanout]
         copies = strike.copies(config, short, node_states, folder / "extracted", fanout)
         ngspice_qsats = models.in_chunks(lambda part, index: reference.qsat(
             config, cell, part, shape, runner, f"proof_qsat_{short}_fo{fanout}_{index}"), copies, size,
@@ -217,8 +256,8 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
         # with four loads the decks are those of efset sample (replay, which plays the committed upper end again)
         # or of efset qcrit, so that the runner's cache serves them
         at = None
-        if fanout == cells.MODEL_LOAD and replay and committed:
-            at = {copy.prefix: (float(committed[copy.node.key]["qcrit_fc"] or config.pulse["qmax_fc"])) * FC for copy in copies}
+        if fanout == cells.MODEL_LOAD and upper:
+            at = {copy.prefix: upper[copy.node.key] * FC for copy in copies}
         ngspice_critical = models.in_chunks(lambda part, index: reference.qcrit(
             config, cell, part, shape, ngspice_qsats, runner, f"proof_qcrit_{short}_fo{fanout}_{index}", at=at), copies, size,
             f"{short} ngspice critical charge with {fanout} loads")
@@ -231,25 +270,8 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
                            models.model_text(config, short, node, qsat, shape, netlist, fanout=fanout, writer="efset prove"))
             measured = ngspice_widths(config, short, node_states, fanout, [[charge / FC for charge in plan[1]] for plan in plans],
                                       runner, model_folder, folder)
-        lines = []
-        for number, (node, copy) in enumerate(zip(node_states, copies)):
-            theirs = ngspice_critical[copy.prefix]
-            keep = f"{node.key}@{fanout}" not in left_out
-            mine = None if critical is None else critical[number]
-            lines.append(Line(short, node.key, fanout, "qcrit_fc", math.nan, mine.qcrit / FC if mine is not None and mine.flips else None,
-                              theirs.qcrit / FC if theirs.flips else None, keep, failure if mine is None else ""))
-            if plans is None:
-                continue
-            training, held = plans[number]
-            lost = runs is None or runs[number] is None
-            model = None if lost else fit(training, runs[number][:TRAINING])
-            for step, charge in enumerate(held):
-                predicted = predict(model, charge)
-                other = measured[number][step]
-                if predicted is None and other is None:
-                    continue
-                lines.append(Line(short, node.key, fanout, "width_ps", charge / FC, None if predicted is None else predicted / PS,
-                                  None if other is None else other / PS, keep, failure if lost else ""))
+        lines = lines_of(short, node_states, fanout, solved[fanout], [ngspice_critical[copy.prefix] for copy in copies],
+                         measured, left_out)
         return lines, (plans, runs)
 
     with ThreadPoolExecutor(len(loads)) as pool:
@@ -257,7 +279,7 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
     return [line for lines, _ in done for line in lines], {fanout: found for fanout, (_, found) in zip(loads, done)}
 
 
-PROOF_COLUMNS = ["cell", "key", "fanout", "figure", "charge_fc", "solver", "ngspice", "allowed", "ok", "written"]
+PROOF_COLUMNS = ["cell", "key", "fanout", "figure", "charge_fc", "solver", "ngspice", "allowed", "ok", "written", "note"]
 
 
 def write(path, lines, command):
@@ -265,14 +287,16 @@ def write(path, lines, command):
         handle.write(f"# proof of the own solver against ngspice on the extracted netlists, written by `{command}` at commit"
                      f" {models.commit()}; qcrit_fc within 5% or 0.3 fC, width_ps (the PCHIP fit of the solver's training widths"
                      f" at the held-out charges, against the written model played back in ngspice) within 5% or 2 ps; the form of the fit"
-                     f" was chosen after the held-out widths of the sample had been seen (doc/solver.rst)\n")
-        writer = csv.writer(handle)
+                     f" was chosen after the held-out widths of the sample had been seen (doc/solver.rst); a figure missing from"
+                     f" both engines agrees where both ran to the end of the window, and a row whose note carries an engine's error"
+                     f" is a miss\n")
+        writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(PROOF_COLUMNS)
         for line in lines:
             show = lambda value: "" if value is None else f"{value:.4f}"
             writer.writerow([line.cell, line.key, line.fanout, line.figure, "" if math.isnan(line.charge_fc) else f"{line.charge_fc:.4f}",
                              show(line.solver), show(line.ngspice), show(line.limit), "yes" if line.ok else "no",
-                             "yes" if line.written else "no"])
+                             "yes" if line.written else "no", one_line(line.note)])
 
 
 WIDTH_COLUMNS = ["cell", "key", "fanout", "set", "charge_fc", "width_ps"]
@@ -285,7 +309,7 @@ def write_widths(path, config, short, node_states, widths, command):
                      f" {config.pulse['qmax_fc']:g} fC and {HELD_OUT} held-out charges midway, which the fit does not take (its form was"
                      f" chosen after the held-out widths of the sample had been seen, doc/solver.rst);"
                      f" 0 where the output did not pass VDD/2, empty where it passed and did not return\n")
-        writer = csv.writer(handle)
+        writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(WIDTH_COLUMNS)
         failed = []
         for fanout, (plans, runs) in sorted(widths.items()):

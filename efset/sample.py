@@ -1,8 +1,8 @@
 import math
 from pathlib import Path
 
-from . import inject, models, reference, strike
-from .errors import UnknownName
+from . import cells, inject, models, reference, strike
+from .errors import BadInput, UnknownName
 
 FC = 1e-15
 PS = 1e-12
@@ -36,25 +36,46 @@ def number(text):
     return float(text) if text else None
 
 
+def upper_end(path, key, row, qmax_fc):
+    """The committed upper end (fC) of a node-state's bracket: its critical charge where the row records a flip,
+    the largest charge where it records none."""
+    where = f"{path}: row {key} (engine {row['engine']}, fanout {row['fanout']})"
+    flips, qcrit = row["flips"], row["qcrit_fc"]
+    if flips == "no" and not qcrit:
+        return qmax_fc
+    if flips == "no":
+        raise BadInput(f"{where} records no flip and a qcrit_fc of {qcrit}; efset qcrit writes it")
+    if flips != "yes":
+        raise BadInput(f"{where}: flips {flips!r} is neither yes nor no; efset qcrit writes it")
+    if not qcrit:
+        raise BadInput(f"{where} records a flip and no qcrit_fc; efset qcrit writes it")
+    try:
+        return float(qcrit)
+    except ValueError:
+        raise BadInput(f"{where}: qcrit_fc {qcrit!r} is not a number; efset qcrit writes it") from None
+
+
 def check(config, short, keys, runner, results=Path("results"), folder=Path("build")):
     """Fresh ngspice bisection of the named node-states against the committed results, every column of
     results/CELL.qcrit.csv: rows of (key, column, committed, fresh, allowed, ok)."""
     cell = config.cell(short)
-    table = models.read_results(Path(results) / f"{short}.qcrit.csv")
+    path = Path(results) / f"{short}.qcrit.csv"
+    table = models.read_results(path, fanout=cells.MODEL_LOAD)
     chosen = [node for node in config.node_states(short) if node.key in keys]
     missing = set(keys) - {node.key for node in chosen}
     if missing or not keys:
         raise UnknownName(f"{short}: the sample names node-states that cells.toml lacks: {sorted(missing) or 'none given'}")
     for key in keys:
         if key not in table:
-            raise UnknownName(f"{results}/{short}.qcrit.csv has no row for {key}")
+            raise UnknownName(f"{path} has no row for {key}")
+    # the figures at the flip are taken at the committed upper end (the top of the range where none flipped)
+    upper = {key: upper_end(path, key, table[key], config.pulse["qmax_fc"]) for key in keys}
     shape = inject.Shape.from_config(config.pulse)
     copies = strike.copies(config, short, chosen, folder / "extracted")
     size = models.CHUNK[cell.sequential]
     qsats = models.in_chunks(lambda part, index: reference.qsat(config, cell, part, shape, runner, f"sample_qsat_{short}_{index}"),
                              copies, size, f"{short} sample Q_sat")
-    # the figures at the flip are taken at the committed upper end (the top of the range where none flipped)
-    at = {copy.prefix: (number(table[copy.node.key]["qcrit_fc"]) or config.pulse["qmax_fc"]) * FC for copy in copies}
+    at = {copy.prefix: upper[copy.node.key] * FC for copy in copies}
     found = models.in_chunks(lambda part, index: reference.qcrit(config, cell, part, shape, qsats, runner,
                                                                  f"sample_qcrit_{short}_{index}", at=at), copies, size,
                              f"{short} sample critical charge")

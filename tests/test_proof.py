@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from efset import cells, models, proof, search
+from efset import cells, models, proof, reference, search
+from efset.errors import BadInput, EfsetError
 
 FC = 1e-15
 PS = 1e-12
@@ -112,6 +113,157 @@ def test_a_missing_figure_agrees_only_with_a_missing_one(solver, ngspice):
     assert proof.Line("c", "k", 4, "qcrit_fc", math.nan, None, None, True).ok
 
 
+SOLVER_FAILED = "the solver failed: no convergence at 1.7e-10 s"
+NGSPICE_FAILED = "ngspice failed: deck proof_qcrit_nand3_1_fo4_0: no value printed for t_x0"
+
+
+@pytest.mark.parametrize("figure", ["qcrit_fc", "width_ps"])
+@pytest.mark.parametrize("solver, ngspice, note", [
+    # a failure against a completed run with no figure, either engine failing
+    (None, None, SOLVER_FAILED), (None, None, NGSPICE_FAILED),
+    # a value against a failure, in both orders
+    (None, 5.0, SOLVER_FAILED), (5.0, None, NGSPICE_FAILED),
+    (5.0, 5.0, SOLVER_FAILED),
+])
+def test_a_failed_run_is_a_miss(figure, solver, ngspice, note):
+    assert not proof.Line("c", "k", 4, figure, 10.0, solver, ngspice, True, note).ok
+
+
+@pytest.mark.parametrize("figure", ["qcrit_fc", "width_ps"])
+def test_two_completed_runs_without_a_figure_agree(figure):
+    assert proof.Line("c", "k", 4, figure, 10.0, None, None, True).ok
+
+
+def bisected(qcrit_fc):
+    """ngspice's critical charge of one node-state, no flip up to 100 fC where qcrit_fc is None."""
+    if qcrit_fc is None:
+        return reference.Critical(math.nan, 100 * FC, False, math.nan, math.nan, math.nan, 1 * FC)
+    return reference.Critical(qcrit_fc * FC, (qcrit_fc - 0.05) * FC, True, 20 * PS, 2 * FC, 3 * FC, 4 * FC)
+
+
+def solved(qcrit_fc):
+    if qcrit_fc is None:
+        return search.Critical(math.nan, 100 * FC, False, math.nan, math.nan, math.nan, 1 * FC)
+    return search.Critical(qcrit_fc * FC, (qcrit_fc - 0.05) * FC, True, 20 * PS, 2 * FC, 3 * FC, 4 * FC)
+
+
+def side(criticals, runs, notes):
+    """solver_side's answer for the given critical charges (fC or None), widths and notes."""
+    qmax = 100 * FC
+    plans = [proof.charges(figure.qcrit, qmax) if figure.flips else (np.zeros(0), np.zeros(0)) for figure in criticals]
+    return [None] * len(criticals), criticals, plans, runs, notes
+
+
+@pytest.fixture
+def pair(config):
+    return config.node_states("nand3_1")[:2]
+
+
+def test_a_failed_solver_batch_misses_on_every_node_state_with_its_note(pair):
+    # against an ngspice run without a flip and one with a flip
+    notes = [SOLVER_FAILED] * 2
+    lines = proof.lines_of("nand3_1", pair, 2, (None, None, None, None, notes), [bisected(None), bisected(6.0)], None)
+    assert [(line.key, line.figure, line.ok, line.note) for line in lines] == [
+        (pair[0].key, "qcrit_fc", False, SOLVER_FAILED), (pair[1].key, "qcrit_fc", False, SOLVER_FAILED)]
+
+
+@pytest.mark.parametrize("mine, theirs, ok", [(None, None, True), (None, 6.0, False), (6.0, None, False)])
+def test_a_critical_charge_without_a_flip_agrees_only_with_one_without(pair, mine, theirs, ok):
+    figure = solved(mine)
+    held = proof.HELD_OUT if figure.flips else 0
+    answer = side([figure], [[50 * PS] * (proof.TRAINING + held)], [""])
+    lines = proof.lines_of("nand3_1", pair[:1], 4, answer, [bisected(theirs)], [[50 * PS] * held])
+    assert lines[0].figure == "qcrit_fc" and lines[0].ok is ok and lines[0].note == ""
+
+
+def test_widths_the_solver_failed_on_miss_at_every_held_out_charge(pair):
+    note = "the solver failed on the widths: no convergence at 1.7e-10 s"
+    # ngspice gives no width at the first three held-out charges; each row is still written, and misses
+    answer = side([solved(6.0), solved(6.0)], [None, [50 * PS] * (proof.TRAINING + proof.HELD_OUT)], [note, ""])
+    measured = [[None] * 3 + [50 * PS] * 3, [50 * PS] * proof.HELD_OUT]
+    lines = proof.lines_of("nand3_1", pair, 1, answer, [bisected(6.0), bisected(6.0)], measured)
+    first = [line for line in lines if line.key == pair[0].key]
+    assert [line.figure for line in first] == ["qcrit_fc"] + ["width_ps"] * proof.HELD_OUT
+    assert first[0].ok and first[0].note == ""
+    assert all(not line.ok and line.note == note and line.solver is None for line in first[1:])
+    second = [line for line in lines if line.key == pair[1].key]
+    assert len(second) == 1 + proof.HELD_OUT and all(line.ok and line.note == "" for line in second)
+
+
+@pytest.mark.parametrize("other, rows", [(None, 0), (50 * PS, proof.HELD_OUT)])
+def test_no_fit_is_a_completed_run_with_no_width(pair, other, rows):
+    # no training width came back (the output did not return within the window): no row beside no width in
+    # ngspice, a miss without a note beside a width
+    answer = side([solved(6.0)], [[None] * (proof.TRAINING + proof.HELD_OUT)], [""])
+    lines = proof.lines_of("nand3_1", pair[:1], 4, answer, [bisected(6.0)], [[other] * proof.HELD_OUT])
+    widths = [line for line in lines if line.figure == "width_ps"]
+    assert len(widths) == rows and all(not line.ok and line.note == "" for line in widths)
+
+
+class Batch:
+    def __init__(self, node_states):
+        self.node_states = node_states
+
+
+def test_a_solver_failure_is_noted_on_the_node_states_it_took_down(monkeypatch, config, pair):
+    def broken(*arguments, **options):
+        raise EfsetError("no convergence\nat 1.7e-10 s")
+
+    monkeypatch.setattr(search, "batch", broken)
+    _, critical, plans, runs, notes = proof.solver_side(config, "nand3_1", pair, 1)
+    assert critical is plans is runs is None
+    assert notes == ["the solver failed: no convergence at 1.7e-10 s"] * 2
+
+
+@pytest.mark.parametrize("failing", [0, 1])
+def test_a_widths_failure_is_noted_on_its_node_state_alone(monkeypatch, config, pair, failing):
+    monkeypatch.setattr(search, "batch", lambda config, short, node_states, folder, fanout: Batch(node_states))
+    monkeypatch.setattr(search, "qsat", lambda config, batch: [None] * len(batch.node_states))
+    monkeypatch.setattr(search, "qcrit", lambda config, batch, qsats: [solved(6.0) for _ in batch.node_states])
+
+    def widths(config, batch, qsats, charges):
+        if len(batch.node_states) > 1 or batch.node_states[0] == pair[failing]:
+            raise EfsetError("no convergence at 1.7e-10 s")
+        return [[50 * PS] * len(charges[0])]
+
+    monkeypatch.setattr(search, "widths", widths)
+    _, critical, plans, runs, notes = proof.solver_side(config, "nand3_1", pair, 1)
+    assert runs[failing] is None and runs[1 - failing] == [50 * PS] * (proof.TRAINING + proof.HELD_OUT)
+    assert notes[failing] == "the solver failed on the widths: no convergence at 1.7e-10 s" and notes[1 - failing] == ""
+
+
+def test_proof_file_carries_the_note_on_one_line(tmp_path):
+    lines = [proof.Line("nand3_1", "Y_A0B1C1", 1, "qcrit_fc", math.nan, None, None, True, "the solver failed: a, b\nc"),
+             proof.Line("nand3_1", "Y_A0B1C1", 1, "qcrit_fc", math.nan, None, None, True)]
+    path = tmp_path / "proof.csv"
+    proof.write(path, lines, "efset prove")
+    rows = list(csv.DictReader([line for line in path.read_text().splitlines() if not line.startswith("#")]))
+    assert [(row["ok"], row["note"]) for row in rows] == [("no", "the solver failed: a, b c"), ("yes", "")]
+
+
+def test_written_proof_and_width_files_end_lines_in_lf(tmp_path, config):
+    proof.write(tmp_path / "proof.csv", [proof.Line("nand3_1", "Y_A0B1C1", 1, "qcrit_fc", math.nan, 6.0, 6.0, True)],
+                "efset prove")
+    node = config.node_states("inv_8")[0]
+    plans = [(np.array([10 * FC]), np.array([12 * FC]))]
+    proof.write_widths(tmp_path / "inv_8.pw.csv", config, "inv_8", [node], {1: (plans, [[40 * PS, 45 * PS]]), 2: (None, None)},
+                       "efset prove")
+    for name in ("proof.csv", "inv_8.pw.csv"):
+        data = (tmp_path / name).read_bytes()
+        assert b"\r" not in data and data.count(b"\n") >= 3, name
+
+
+def test_replay_of_a_committed_flip_without_a_critical_charge_fails(tmp_path, monkeypatch, config):
+    node = config.node_states("nand3_1")[0]
+    row = ["nand3_1", node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion, f"{node.volts:g}", "ngspice", "4",
+           "20.0000", "", "", "yes", "", "", "", ""]
+    (tmp_path / "results").mkdir()
+    (tmp_path / "results" / "nand3_1.qcrit.csv").write_text("# test\n" + ",".join(models.COLUMNS) + "\n" + ",".join(row) + "\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(BadInput, match=f"nand3_1.qcrit.csv: row {node.key} \\(engine ngspice, fanout 4\\) records a flip"):
+        proof.prove(config, "nand3_1", [node], runner=None, replay=True)
+
+
 def test_proof_file_round_trip(tmp_path):
     lines = [proof.Line("nand3_1", "Y_A0B1C1", 1, "qcrit_fc", math.nan, 6.08, 6.031, True),
              proof.Line("nand3_1", "Y_A0B1C1", 1, "width_ps", 6.905, 8.669, 8.745, False)]
@@ -120,7 +272,7 @@ def test_proof_file_round_trip(tmp_path):
     text = path.read_text().splitlines()
     assert text[0].startswith("# proof of the own solver") and "efset prove" in text[0]
     assert text[1].split(",") == proof.PROOF_COLUMNS
-    assert text[3].endswith(",yes,no")
+    assert text[3].endswith(",yes,no,")
 
 
 def test_results_with_a_bad_engine_fail(tmp_path):
@@ -239,6 +391,8 @@ def test_committed_proof_of_every_node_state_holds_on_what_is_written(config):
         left_out = f"{row['key']}@{row['fanout']}" in config.proof_left_out
         assert row["written"] == ("no" if left_out else "yes"), row
         assert row["ok"] == "yes" or left_out, row
+        # a row that carries an engine's error is a miss
+        assert not row["note"] or row["ok"] == "no", row
 
 
 def test_widths_of_a_load_where_the_solver_failed_are_named_not_written(tmp_path):

@@ -1,6 +1,7 @@
 import pytest
 
 from efset import cells, models, sample
+from efset.errors import BadInput
 
 
 @pytest.mark.parametrize("committed, fresh", [(10.0, 10.1), (10.1, 10.0)])
@@ -39,3 +40,37 @@ def test_unknown_sample_key_fails(tmp_path):
     config = cells.load()
     with pytest.raises(KeyError, match="Y_A9"):
         sample.check(config, "inv_8", ["Y_A9"], runner=None)
+
+
+def committed(tmp_path, flips, qcrit):
+    """results/nand3_1.qcrit.csv under tmp_path with an ngspice row of four loads for each sample node-state."""
+    config = cells.load()
+    keys = config.sample["nand3_1"]
+    rows = [",".join(models.COLUMNS)]
+    for node in config.node_states("nand3_1"):
+        if node.key in keys:
+            rows.append(",".join(["nand3_1", node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion,
+                                  f"{node.volts:g}", "ngspice", "4", "20.0000", qcrit, "", flips, "", "", "", ""]))
+    (tmp_path / "nand3_1.qcrit.csv").write_text("# test\n" + "\n".join(rows) + "\n")
+    return config, keys
+
+
+@pytest.mark.parametrize("flips, qcrit, upper", [("no", "", 100.0), ("yes", "6.5000", 6.5)])
+def test_upper_end_is_the_largest_charge_only_where_the_row_records_no_flip(tmp_path, flips, qcrit, upper):
+    config, keys = committed(tmp_path, flips, qcrit)
+    path = tmp_path / "nand3_1.qcrit.csv"
+    row = models.read_results(path)[keys[0]]
+    assert sample.upper_end(path, keys[0], row, config.pulse["qmax_fc"]) == upper
+
+
+@pytest.mark.parametrize("flips, qcrit, reason", [("yes", "", "records a flip and no qcrit_fc"),
+                                                  ("no", "6.5000", "records no flip and a qcrit_fc of 6.5000"),
+                                                  ("maybe", "", "flips 'maybe' is neither yes nor no"),
+                                                  ("yes", "six", "qcrit_fc 'six' is not a number")])
+def test_a_garbled_committed_upper_end_fails_naming_the_row(tmp_path, flips, qcrit, reason):
+    config, keys = committed(tmp_path, flips, qcrit)
+    # it fails before any deck is run: there is no runner
+    with pytest.raises(BadInput) as raised:
+        sample.check(config, "nand3_1", keys, runner=None, results=tmp_path)
+    message = str(raised.value)
+    assert f"nand3_1.qcrit.csv: row {keys[0]} (engine ngspice, fanout 4)" in message and reason in message
