@@ -121,56 +121,170 @@ def _loads(path, proof):
     return tuple(sorted(loads))
 
 
-def load(path="cells.toml"):
+def read(path):
+    """The text of a configuration file; a byte that is not UTF-8 is an error naming the file and its offset."""
     path = Path(path)
     if not path.is_file():
         raise ConfigError(f"{path} not found")
+    data = path.read_bytes()
     try:
-        data = tomllib.loads(path.read_text())
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise ConfigError(f"{path}: not UTF-8: byte {data[error.start]:#04x} at offset {error.start} (line {line})") from None
+
+
+def load(path="cells.toml"):
+    path = Path(path)
+    return parse(read(path), path)
+
+
+CELL_KEYS = ("inputs", "output", "function", "load_pin", "load_side", "clock", "clock_active", "edge", "data")
+NODE_KEYS = ("cell", "net", "kind", "stack", "state", "diffusion", "volts", "output_volts", "off")
+KINDS = ("output", "storage", "internal")
+
+
+def parse(text, path):
+    """The configuration in text, read from path, which every message names."""
+    try:
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
-    try:
-        def number(table, key, where):
-            try:
-                return float(table[key])
-            except (TypeError, ValueError):
-                raise ConfigError(f"{path}: {where}{key} is not a number: {table[key]!r}") from None
 
-        pulse = {key: number(data["pulse"], key, "pulse ") for key in PULSE_KEYS}
-        kit = Kit(data["library"])
-        cells = {}
-        for short, entry in data["cell"].items():
-            cells[short] = Cell(short, kit.cell(short), list(entry["inputs"]), entry["output"], entry["function"],
-                                entry["load_pin"], dict(entry["load_side"]), entry.get("clock", ""),
-                                int(entry.get("clock_active", 1)), bool(entry.get("edge", False)), entry.get("data", ""))
-        nodes = [NodeState(**entry) for entry in data.get("node", [])]
-        sample = {short: list(keys) for short, keys in data.get("sample", {}).items()}
-        left_out = {short: list(names) for short, names in data.get("fo4", {}).get("left_out", {}).items()}
-        proof = data.get("proof", {})
-        config = Config(path, data["library"], number(data, "vdd", ""), number(data, "temp", ""), list(data["default"]), pulse, cells,
-                        nodes, sample, left_out, list(proof.get("cells", [])), list(proof.get("left_out", [])),
-                        list(data.get("models", {}).get("left_out", [])), _loads(path, proof))
-    except ConfigError:
-        raise
-    except KeyError as error:
-        raise ConfigError(f"{path}: missing key {error}") from None
-    except ValueError as error:
-        raise ConfigError(f"{path}: {error}") from None
-    except TypeError as error:
-        raise ConfigError(f"{path}: bad node table: {error}") from None
+    # typed values
+    def fail(message):
+        return ConfigError(f"{path}: {message}")
+
+    def need(table, key, where=""):
+        if key not in table:
+            raise fail(f"missing key '{key}'{f' in {where}' if where else ''}")
+        return table[key]
+
+    def number(value, where):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise fail(f"{where} is not a number: {value!r}")
+        return float(value)
+
+    def text_of(value, where):
+        if not isinstance(value, str):
+            raise fail(f"{where} must be a string, not {value!r}")
+        return value
+
+    def names(value, where):
+        if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
+            raise fail(f"{where} must be a list of strings, not {value!r}")
+        return list(value)
+
+    def table(value, where):
+        if not isinstance(value, dict):
+            raise fail(f"{where} must be a table, not {value!r}")
+        return value
+
+    def level(value, where):
+        if isinstance(value, bool) or not isinstance(value, int) or value not in (0, 1):
+            raise fail(f"{where} must be 0 or 1, not {value!r}")
+        return value
+
+    library = text_of(need(data, "library"), "library")
+    pulse_table = table(need(data, "pulse"), "[pulse]")
+    pulse = {key: number(need(pulse_table, key, "[pulse]"), f"pulse {key}") for key in PULSE_KEYS}
+    vdd, temp = number(need(data, "vdd"), "vdd"), number(need(data, "temp"), "temp")
+    default = names(need(data, "default"), "default")
+    kit = Kit(library)
+
+    cells = {}
+    for short, entry in table(need(data, "cell"), "[cell]").items():
+        where = f"[cell.{short}]"
+        entry = table(entry, where)
+        unknown = [key for key in entry if key not in CELL_KEYS]
+        if unknown:
+            raise fail(f"{where} has unknown key '{unknown[0]}'")
+        inputs = names(need(entry, "inputs", where), f"{where} inputs")
+        if not inputs:
+            raise fail(f"{where} inputs must name at least one input")
+        load_side = {name: level(value, f"{where} load_side {name}")
+                     for name, value in table(need(entry, "load_side", where), f"{where} load_side").items()}
+        edge = entry.get("edge", False)
+        if not isinstance(edge, bool):
+            raise fail(f"{where} edge must be true or false, not {edge!r}")
+        cells[short] = Cell(short, kit.cell(short), inputs, text_of(need(entry, "output", where), f"{where} output"),
+                            text_of(need(entry, "function", where), f"{where} function"),
+                            text_of(need(entry, "load_pin", where), f"{where} load_pin"), load_side,
+                            text_of(entry.get("clock", ""), f"{where} clock"),
+                            level(entry.get("clock_active", 1), f"{where} clock_active"), edge,
+                            text_of(entry.get("data", ""), f"{where} data"))
+
+    node_list = data.get("node", [])
+    if not isinstance(node_list, list):
+        raise fail(f"node must be [[node]] tables, not {node_list!r}")
+    nodes = [_node_state(fail, number, index, entry) for index, entry in enumerate(node_list, 1)]
+
+    sample = {short: names(keys, f"[sample] {short}") for short, keys in table(data.get("sample", {}), "[sample]").items()}
+    fo4 = table(data.get("fo4", {}), "[fo4]")
+    left_out = {short: names(arcs, f"[fo4.left_out] {short}")
+                for short, arcs in table(fo4.get("left_out", {}), "[fo4.left_out]").items()}
+    proof = table(data.get("proof", {}), "[proof]")
+    models = table(data.get("models", {}), "[models]")
+    config = Config(path, library, vdd, temp, default, pulse, cells, nodes, sample, left_out,
+                    names(proof.get("cells", []), "[proof] cells"), names(proof.get("left_out", []), "[proof] left_out"),
+                    names(models.get("left_out", []), "[models] left_out"), _loads(path, proof))
+
+    # names against the cells and node tables
     for short in config.default:
         config.cell(short)
-    for node in nodes:
-        config.cell(node.cell)
+    seen = set()
+    for index, node in enumerate(nodes, 1):
+        cell = config.cell(node.cell)
+        words = [word.partition("=") for word in node.state.split()]
+        expected = [*cell.inputs, *(["stored"] if cell.sequential else [])]
+        if [name for name, _, _ in words] != expected or any(value not in ("0", "1") for _, _, value in words):
+            raise fail(f"bad node table {index} ({node.cell} {node.net}): state {node.state!r} must give"
+                       f" {' '.join(f'{name}=0|1' for name in expected)}")
+        if (node.cell, node.key) in seen:
+            raise fail(f"bad node table {index}: node-state {node.key} of {node.cell} stands twice")
+        seen.add((node.cell, node.key))
     for short in [*config.sample, *config.fo4_left_out, *config.solved]:
         config.cell(short)
+    for short, keys in config.sample.items():
+        for key in keys:
+            if (short, key) not in seen:
+                raise fail(f"[sample] {short} names {key!r}, no node-state of {short} in the node tables")
     for entry in config.proof_left_out:
         key, _, fanout = entry.rpartition("@")
         if fanout not in {str(load) for load in config.loads} or not any(node.key == key and node.cell in config.solved for node in nodes):
-            raise ConfigError(f"{path}: [proof] left_out {entry!r} is no node-state of the solved cells at one of the loads"
-                              f" {list(config.loads)}")
+            raise fail(f"[proof] left_out {entry!r} is no node-state of the solved cells at one of the loads {list(config.loads)}")
     for entry in config.models_left_out:
-        short, _, key = str(entry).partition("/")
-        if not any(node.cell == short and node.key == key for node in nodes):
-            raise ConfigError(f"{path}: [models] left_out {entry!r} is no CELL/node-state of the node tables")
+        short, _, key = entry.partition("/")
+        if (short, key) not in seen:
+            raise fail(f"[models] left_out {entry!r} is no CELL/node-state of the node tables")
     return config
+
+
+def _node_state(fail, number, index, entry):
+    """One [[node]] table, every key of its type."""
+    label = f"bad node table {index}"
+    if not isinstance(entry, dict):
+        raise fail(f"{label}: not a table: {entry!r}")
+    if isinstance(entry.get("cell"), str) and isinstance(entry.get("net"), str):
+        label += f" ({entry['cell']} {entry['net']})"
+    unknown = [key for key in entry if key not in NODE_KEYS]
+    if unknown:
+        raise fail(f"{label}: unknown key '{unknown[0]}'")
+    missing = [key for key in NODE_KEYS if key not in entry and key != "off"]
+    if missing:
+        raise fail(f"{label}: missing key '{missing[0]}'")
+    for key in ("cell", "net", "state"):
+        if not isinstance(entry[key], str) or not entry[key]:
+            raise fail(f"{label}: {key} must be a string, not {entry[key]!r}")
+    if entry["kind"] not in KINDS:
+        raise fail(f"{label}: kind must be one of {', '.join(KINDS)}, not {entry['kind']!r}")
+    if entry["diffusion"] not in ("n", "p"):
+        raise fail(f"{label}: diffusion must be 'n' or 'p', not {entry['diffusion']!r}")
+    if not isinstance(entry["stack"], bool):
+        raise fail(f"{label}: stack must be true or false, not {entry['stack']!r}")
+    off = entry.get("off", [])
+    if not isinstance(off, list) or not all(isinstance(gate, str) for gate in off):
+        raise fail(f"{label}: off must be a list of gate nets, not {off!r}")
+    volts, output_volts = (number(entry[key], f"{label}: {key}") for key in ("volts", "output_volts"))
+    return NodeState(entry["cell"], entry["net"], entry["kind"], entry["stack"], entry["state"], entry["diffusion"], volts,
+                     output_volts, list(off))

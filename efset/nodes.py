@@ -1,11 +1,12 @@
 import json
 import re
+import tomllib
 
-from . import bench
+from . import bench, cells
 from .netlist import SUPPLIES, net_name, parse_subckt
 from .spice.runner import Runner, SpiceError, values
-from .errors import BadInput
-from .files import write_text
+from .errors import BadInput, EfsetError
+from .files import replacing
 
 BEGIN = "# begin nodes (written by efset nodes)"
 END = "# end nodes"
@@ -171,34 +172,105 @@ def _print_values(text):
     return found
 
 
-def write(path, rows):
-    text = path.read_text()
-    if BEGIN not in text or END not in text:
-        raise BadInput(f"{path} has no '{BEGIN}' ... '{END}' section")
-    body = []
+FIELDS = ("cell", "net", "kind", "stack", "state", "diffusion", "off", "volts", "output_volts")
+
+
+def table_text(row):
+    lines = ["[[node]]"]
+    for key in FIELDS:
+        value = row[key]
+        if isinstance(value, bool):
+            lines.append(f"{key} = {'true' if value else 'false'}")
+        elif isinstance(value, (str, list)):
+            lines.append(f"{key} = {json.dumps(value)}")
+        else:
+            lines.append(f"{key} = {value!r}")
+    return "\n".join(lines) + "\n"
+
+
+def blocks(text, path):
+    """The file split at its node section: the text up to and with the begin marker, the comment and blank lines
+    that open the section, each [[node]] table as (cell, table lines, the blank and comment lines after it), and
+    the end marker with the rest of the file."""
+    lines = text.splitlines(keepends=True)
+    marks = [index for index, line in enumerate(lines) if line.startswith(("# begin node", "# end node"))]
+    if [lines[index].rstrip("\r\n") for index in marks] != [BEGIN, END]:
+        found = "; ".join(f"line {index + 1}: {lines[index].rstrip()!r}" for index in marks) or "neither"
+        raise BadInput(f"{path}: the node section must open with '{BEGIN}' and close with '{END}', each once ({found});"
+                       f" put the two marker lines back around the [[node]] tables")
+    begin, end = marks
+    loose = [index for index in [*range(begin), *range(end + 1, len(lines))] if lines[index].strip().startswith("[[node]]")]
+    if loose:
+        raise BadInput(f"{path}: line {loose[0] + 1} has a [[node]] table outside the node section ('{BEGIN}' ... '{END}')")
+    starts = [index for index in range(begin + 1, end) if lines[index].strip().startswith("[[node]]")]
+    bare = lambda line: not line.strip() or line.lstrip().startswith("#")
+    opening = lines[begin + 1:starts[0] if starts else end]
+    if not all(bare(line) for line in opening):
+        raise BadInput(f"{path}: the node section holds text before its first [[node]] table, at line {begin + 2}")
+    tables = []
+    for first, after in zip(starts, [*starts[1:], end]):
+        last = after
+        while last > first + 1 and bare(lines[last - 1]):
+            last -= 1
+        body = "".join(lines[first:last])
+        try:
+            cell = tomllib.loads(body)["node"][0].get("cell")
+        except (tomllib.TOMLDecodeError, KeyError, IndexError, TypeError) as error:
+            raise BadInput(f"{path}: the [[node]] table at line {first + 1} cannot be read: {error}") from None
+        if not isinstance(cell, str):
+            raise BadInput(f"{path}: the [[node]] table at line {first + 1} names no cell")
+        tables.append((cell, lines[first:last], lines[last:after]))
+    return "".join(lines[:begin + 1] + opening), tables, "".join(lines[end:])
+
+
+def rewrite(text, path, shorts, rows):
+    """The file text with the [[node]] tables of the cells in shorts replaced by rows, and every other byte as it
+    was. A named cell's new tables stand where its first table stood, with the lines that followed its last one;
+    comment lines after its other tables stay. A cell new to the section goes at its end, in the order named."""
+    head, tables, tail = blocks(text, path)
+    fresh = {short: [] for short in shorts}
     for row in rows:
-        body.append("[[node]]")
-        for key in ("cell", "net", "kind", "stack", "state", "diffusion", "off", "volts", "output_volts"):
-            value = row[key]
-            if isinstance(value, list):
-                body.append(f"{key} = {json.dumps(value)}")
-            elif isinstance(value, bool):
-                body.append(f"{key} = {'true' if value else 'false'}")
-            elif isinstance(value, str):
-                body.append(f'{key} = "{value}"')
-            else:
-                body.append(f"{key} = {value}")
-        body.append("")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    write_text(path, head + BEGIN + "\n" + "\n".join(body) + END + tail)
+        if row["cell"] not in fresh:
+            raise ValueError(f"node row of {row['cell']}, which is not among {shorts}")
+        fresh[row["cell"]].append(table_text(row))
+    last = {cell: index for index, (cell, _, _) in enumerate(tables)}
+    parts, placed = [head], set()
+    for index, (cell, body, after) in enumerate(tables):
+        if cell not in fresh:
+            parts += body + after
+            continue
+        if cell not in placed:
+            parts.append("\n".join(fresh[cell]))
+            placed.add(cell)
+        if index == last[cell] or any(line.lstrip().startswith("#") for line in after):
+            parts += after
+    added = ["\n".join(fresh[short]) for short in shorts if short not in placed and fresh[short]]
+    if added:
+        if tables and not "".join(parts).endswith("\n\n"):
+            parts.append("\n")
+        parts.append("\n".join(added))
+    return "".join(parts) + tail
+
+
+def write(path, shorts, rows):
+    """Rewrite the node tables of shorts in the file at path, whole or not at all: the new text must load."""
+    text = cells.read(path)
+    new = rewrite(text, path, shorts, rows)
+    try:
+        cells.parse(new, path)
+    except EfsetError as error:
+        message = str(error).removeprefix(f"{path}: ")
+        raise BadInput(f"{path} left as it was: with the new node tables of {', '.join(shorts)}, {message}") from None
+    # no newline translation: the lines written end in LF and the lines kept end as they did
+    with replacing(path, newline="", encoding="utf-8") as handle:
+        handle.write(new)
 
 
 def run(config, shorts, runner=None):
     runner = runner or Runner()
+    shorts = list(dict.fromkeys(shorts))
     rows = []
-    decks = [(short,) for short in shorts]
-    for short, in decks:
+    for short in shorts:
         rows += derive(config, short, runner)
-    write(config.path, rows)
+    write(config.path, shorts, rows)
     return rows

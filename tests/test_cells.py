@@ -165,3 +165,67 @@ def test_proof_left_out_at_a_load_not_proved_raises(tmp_path):
     path = variant(tmp_path, r"^loads = \[1, 2, 4\]$", "loads = [2, 4]")
     with pytest.raises(ConfigError, match=r"at one of the loads \[2, 4\]"):
         cells.load(path)
+
+
+def once(tmp_path, pattern, replacement):
+    """The committed file with the first match of pattern replaced, written under tmp_path."""
+    text, made = re.subn(pattern, replacement, COMMITTED.read_text(), count=1, flags=re.M)
+    assert made == 1, f"{pattern!r} did not match"
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    return path
+
+
+def test_file_not_utf8_names_the_file_and_offset(tmp_path):
+    data = COMMITTED.read_bytes()
+    at = data.index(b"of EFSET")
+    path = tmp_path / "cells.toml"
+    path.write_bytes(data[:at] + b"\xe9" + data[at:])
+    with pytest.raises(ConfigError, match=re.escape(f"{path}: not UTF-8: byte 0xe9 at offset {at} (line 1)")):
+        cells.load(path)
+
+
+@pytest.mark.parametrize("pattern, replacement, words", [
+    (r"^volts = 1\.8$", 'volts = "high"', "bad node table 1 (nand3_1 Y): volts is not a number: 'high'"),
+    (r"^output_volts = 1\.8$", "output_volts = true", "bad node table 1 (nand3_1 Y): output_volts is not a number"),
+    (r"^stack = false$", 'stack = "false"', "bad node table 1 (nand3_1 Y): stack must be true or false"),
+    (r'^off = \["A"\]$', 'off = "A"', "bad node table 1 (nand3_1 Y): off must be a list"),
+    (r'^state = "A=0 B=0 C=0"$', "state = 0", "bad node table 1 (nand3_1 Y): state must be a string"),
+    (r'^state = "A=0 B=0 C=0"$', 'state = "A0 B0 C0"', "bad node table 1 (nand3_1 Y): state 'A0 B0 C0'"),
+    (r'^state = "A=0 B=0 C=0"$', 'state = "A=0 B=0"', "bad node table 1 (nand3_1 Y): state 'A=0 B=0'"),
+    (r'^state = "A=0 B=0 C=0"$', 'state = "A=0 B=0 C=2"', "bad node table 1 (nand3_1 Y): state 'A=0 B=0 C=2'"),
+    (r'^state = "A=0 B=0 C=0"$', 'state = "A=0 B=0 C=1"', "node-state Y_A0B0C1 of nand3_1 stands twice"),
+    (r'^state = "CLK=0 D=1 stored=0"$', 'state = "CLK=0 D=1"', "state 'CLK=0 D=1' must give CLK=0|1 D=0|1 stored=0|1"),
+    (r'^diffusion = "n"$', 'diffusion = "x"', "bad node table 1 (nand3_1 Y): diffusion must be 'n' or 'p'"),
+    (r'^kind = "output"$', "kind = 1", "bad node table 1 (nand3_1 Y): kind must be one of"),
+    (r'^cell = "nand3_1"$', "cell = 3", "bad node table 1: cell must be a string"),
+    (r"(?s)^(default = [^\n]*\n)(.*)^# begin nodes.*", r"\1node = 1\n\2", "node must be [[node]] tables"),
+    (r'^nand3_1 = \["Y_A0B1C1", "a_109_47_A1B1C0"\]$', 'nand3_1 = "Y_A0B1C1"', "[sample] nand3_1 must be a list of strings"),
+    (r'^nand3_1 = \["Y_A0B1C1", "a_109_47_A1B1C0"\]$', "nand3_1 = 3", "[sample] nand3_1 must be a list of strings"),
+    (r'^nand3_1 = \["Y_A0B1C1", "a_109_47_A1B1C0"\]$', 'nand3_1 = ["Y_A9"]', "[sample] nand3_1 names 'Y_A9', no node-state"),
+    (r"(?s)^(default = [^\n]*\n)(.*)^\[sample\]$", r"\1sample = 1\n\2[spare]", "[sample] must be a table"),
+    (r'^inputs = \["A", "B", "C"\]$', 'inputs = "ABC"', "[cell.nand3_1] inputs must be a list of strings, not 'ABC'"),
+    (r'^inputs = \["A", "B", "C"\]$', "inputs = 3", "[cell.nand3_1] inputs must be a list of strings"),
+    (r'^inputs = \["A", "B", "C"\]$', "inputs = []", "[cell.nand3_1] inputs must name at least one input"),
+    (r'^output = "Y"$', "output = 1", "[cell.nand3_1] output must be a string"),
+    (r"^load_side = \{ B = 1, C = 1 \}$", "load_side = 1", "[cell.nand3_1] load_side must be a table"),
+    (r"^load_side = \{ B = 1, C = 1 \}$", 'load_side = { B = "1", C = 1 }', "[cell.nand3_1] load_side B must be 0 or 1"),
+    (r"^clock_active = 1$", 'clock_active = "1"', "[cell.dlxtp_1] clock_active must be 0 or 1"),
+    (r"^edge = true$", 'edge = "yes"', "[cell.dfxtp_1] edge must be true or false"),
+    (r"^edge = true$", "edje = true", "[cell.dfxtp_1] has unknown key 'edje'"),
+    (r"^\[cell\.inv_8\]$", "[cell]\ninv_8 = 1\n[spare]", "[cell.inv_8] must be a table"),
+    (r"^default = .*$", 'default = "nand3_1"', "default must be a list of strings"),
+    (r"^library = .*$", 'library = ["sky130_fd_sc_hd"]', "library must be a string"),
+    (r"^temp = 25$", "temp = { a = 1 }", "temp is not a number"),
+    (r'^left_out = \["mux2_1/a_218_47_A00A11S0"\]$', "left_out = [3]", "[models] left_out must be a list of strings"),
+    (r'^left_out = \["a_193_47_A1B0C0@1",.*$', "left_out = [1]", "[proof] left_out must be a list of strings"),
+    (r'^cells = \["nand3_1", "a211oi_2", "mux2_1", "inv_8"\]$', 'cells = "inv_8"', "[proof] cells must be a list of strings"),
+    (r"^\[fo4\.left_out\]$", "left_out = 1", "[fo4.left_out] must be a table"),
+    (r"^inv_8 = \[\"A_Y_fall\"\]$", 'inv_8 = "A_Y_fall"', "[fo4.left_out] inv_8 must be a list of strings"),
+])
+def test_value_of_the_wrong_type_names_the_file_and_key(tmp_path, pattern, replacement, words):
+    path = once(tmp_path, pattern, replacement)
+    with pytest.raises(ConfigError, match=re.escape(f"{path}: ")) as error:
+        cells.load(path)
+    assert words in str(error.value)
+    assert "\n" not in str(error.value)

@@ -1,13 +1,17 @@
+import dataclasses
+import re
 from pathlib import Path
 
 import pytest
 
-from efset import bench, cells
+from efset import bench, cells, nodes
+from efset.errors import BadInput
 from efset.kit import Kit
 from efset.netlist import net_name, parse_subckt
 from efset.nodes import topology
 
-CONFIG = cells.load(Path(__file__).resolve().parents[1] / "cells.toml")
+COMMITTED = Path(__file__).resolve().parents[1] / "cells.toml"
+CONFIG = cells.load(COMMITTED)
 
 
 @pytest.fixture(scope="module")
@@ -147,3 +151,106 @@ def test_write_sequence(short):
             latched = [end for _, end, value in edges(clock) if value == pytest.approx(latch_level)]
             assert latched
             assert min(start for start, _, _ in edges(data)) > latched[0]
+
+
+# the rewrite of the node tables
+CASES = Path(__file__).resolve().parent / "cases" / "nodes"
+TWO = CASES / "two_cells.toml"
+
+
+def rows_of(config, short, **changes):
+    return [dict(dataclasses.asdict(node), **changes) for node in config.node_states(short)]
+
+
+def tables_of(text, short):
+    _, tables, _ = nodes.blocks(text, "x.toml")
+    return ["".join(body + after) for cell, body, after in tables if cell == short]
+
+
+def test_rewrite_of_every_cell_with_its_own_rows_is_the_file():
+    text = COMMITTED.read_text()
+    for shorts in (["nand3_1"], ["dfxtp_1"], ["mux2_1", "inv_8"], CONFIG.default):
+        rows = [row for short in shorts for row in rows_of(CONFIG, short)]
+        assert nodes.rewrite(text, COMMITTED, shorts, rows) == text, shorts
+
+
+@pytest.mark.parametrize("named, other", [("inv_8", "nand3_1"), ("nand3_1", "inv_8")])
+def test_rewrite_of_one_cell_keeps_the_other_byte_for_byte(named, other):
+    text = TWO.read_text()
+    config = cells.load(TWO)
+    new = nodes.rewrite(text, TWO, [named], rows_of(config, named, volts=0.9))
+    assert tables_of(new, other) == tables_of(text, other)
+    assert new.count("# the inverter in both states\n") == 1
+    head, _, tail = text.partition(nodes.BEGIN)
+    assert new.startswith(head + nodes.BEGIN) and new.endswith(nodes.END + "\n")
+    written = cells.parse(new, TWO)
+    assert [node.volts for node in written.node_states(named)] == [0.9] * len(config.node_states(named))
+    assert [node.volts for node in written.node_states(other)] == [node.volts for node in config.node_states(other)]
+    assert [node.cell for node in written.nodes] == [node.cell for node in config.nodes]
+
+
+def test_rewrite_of_a_cell_new_to_the_section_goes_at_its_end():
+    config = cells.load(TWO)
+    text = nodes.rewrite(TWO.read_text(), TWO, ["inv_8"], [])
+    assert "inv_8" not in text.partition(nodes.BEGIN)[2]
+    new = nodes.rewrite(text, TWO, ["inv_8"], rows_of(config, "inv_8"))
+    assert [node.key for node in cells.parse(new, TWO).nodes] == ["Y_A0B1C1", "a_109_47_A1B1C0", "Y_A0", "Y_A1"]
+    assert "\n\n[[node]]\ncell = \"inv_8\"" in new
+
+
+@pytest.mark.parametrize("old, new", [
+    (nodes.BEGIN + "\n", ""),
+    (nodes.END + "\n", ""),
+    (nodes.BEGIN, "# begin nodes"),
+    (nodes.END, "# end node"),
+    (nodes.END, nodes.END + " "),
+    (nodes.BEGIN + "\n", nodes.BEGIN + "\n" + nodes.BEGIN + "\n"),
+    ("[cell.inv_8]", "[[node]]\ncell = \"inv_8\"\n\n[cell.inv_8]"),
+    (nodes.BEGIN + "\n", nodes.BEGIN + "\nvolts = 1\n"),
+])
+def test_garbled_node_section_names_the_file(old, new):
+    text = TWO.read_text()
+    assert old in text
+    with pytest.raises(BadInput, match=re.escape(str(TWO))):
+        nodes.rewrite(text.replace(old, new, 1), TWO, ["inv_8"], [])
+
+
+def test_markers_in_the_wrong_order_name_the_file():
+    text = TWO.read_text().replace(nodes.BEGIN, "@").replace(nodes.END, nodes.BEGIN).replace("@", nodes.END)
+    with pytest.raises(BadInput, match=re.escape(str(TWO))):
+        nodes.rewrite(text, TWO, ["inv_8"], [])
+
+
+@pytest.mark.parametrize("named, gone, entry", [
+    ("inv_8", "A=0", "[sample] inv_8 names 'Y_A0'"),
+    ("inv_8", "A=1", "[proof] left_out 'Y_A1@4'"),
+    ("nand3_1", "A=1 B=1 C=0", "[models] left_out 'nand3_1/a_109_47_A1B1C0'"),
+])
+def test_a_node_state_named_elsewhere_and_gone_leaves_the_file(tmp_path, named, gone, entry):
+    path = tmp_path / "cells.toml"
+    path.write_bytes(TWO.read_bytes())
+    rows = [row for row in rows_of(cells.load(path), named) if row["state"] != gone]
+    with pytest.raises(BadInput, match=re.escape(entry)) as error:
+        nodes.write(path, [named], rows)
+    assert str(path) in str(error.value) and "\n" not in str(error.value)
+    assert path.read_bytes() == TWO.read_bytes()
+    assert [item.name for item in tmp_path.iterdir()] == ["cells.toml"]
+
+
+def test_run_writes_the_named_cell_only_in_lf(tmp_path, monkeypatch):
+    path = tmp_path / "cells.toml"
+    path.write_bytes(TWO.read_bytes())
+    config = cells.load(path)
+    monkeypatch.setattr(nodes, "derive", lambda config, short, runner: rows_of(config, short, output_volts=0.5))
+    nodes.run(config, ["nand3_1", "nand3_1"], runner=object())
+    data = path.read_bytes()
+    assert b"\r" not in data
+    assert tables_of(data.decode(), "inv_8") == tables_of(TWO.read_text(), "inv_8")
+    assert {node.output_volts for node in cells.load(path).node_states("nand3_1")} == {0.5}
+
+
+def test_not_utf8_file_is_not_rewritten(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_bytes(TWO.read_bytes().replace(b"Two cells", b"Two \xe9 cells"))
+    with pytest.raises(cells.ConfigError, match=re.escape(str(path))):
+        nodes.write(path, ["inv_8"], [])
