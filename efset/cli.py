@@ -5,7 +5,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 from . import cells, extract, models, nodes, rail, stop
-from .errors import EfsetError, MissingInput, UnknownName
+from .errors import BadInput, EfsetError, MissingInput, UnknownName
 from .progress import say
 from .spice.runner import Runner
 
@@ -132,6 +132,8 @@ def _main(argv=None):
                        ("models", "pulse-model subcircuits from the Q_sat in results/")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*")
+    sub = commands.add_parser("list", help="node-states of the cells: key, net, state spelled out, class, stack, diffusion, struck device")
+    sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("sample", help="fresh ngspice bisection of the named sample against results/")
     sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("delivered", help="charge delivered just below the critical charge of each storage node")
@@ -170,6 +172,8 @@ def _main(argv=None):
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--base", required=True, help="the commit whose results/CELL.qcrit.csv are compared")
     args = parser.parse_args(argv)
+    if args.workers is not None and args.workers < 1:
+        raise BadInput(f"--workers {args.workers}: the number of ngspice processes must be at least 1")
 
     config = cells.load(args.config)
     runner = Runner(workers=args.workers)
@@ -193,6 +197,9 @@ def _main(argv=None):
             for future in as_completed(futures):
                 future.result()
                 say(f"{futures[future]}: {args.command} done after {time.time() - started:.0f} s")
+    elif args.command == "list":
+        from . import listing
+        return listing.main(config, _cells(config, args.cells, config.default))
     elif args.command == "sample":
         return run_sample(config, _cells(config, args.cells, config.sample), runner)
     elif args.command == "delivered":

@@ -25,7 +25,7 @@ def fails(capsys, argv, *words):
     return lines[0]
 
 
-@pytest.mark.parametrize("command", ["extract", "qcrit", "models", "tables", "sample", "prove", "fo4"])
+@pytest.mark.parametrize("command", ["extract", "qcrit", "models", "tables", "sample", "prove", "fo4", "list"])
 def test_cell_not_in_cells_toml(capsys, command):
     line = fails(capsys, [command, "nokit_cell"], "nokit_cell", "cells.toml")
     assert "efset nodes" not in line
@@ -79,3 +79,18 @@ def test_rail_without_its_inputs(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     fails(capsys, ["rail", "nand3_1"], "SIGNOFF_HEADER", "--header")
+
+
+@pytest.mark.parametrize("workers", ["0", "-3"])
+def test_workers_below_one_refused_before_any_work(capsys, monkeypatch, workers):
+    def no_work(*args, **kwargs):
+        raise AssertionError("work started with a worker count below one")
+
+    monkeypatch.setattr(cli.extract, "extract_all", no_work)
+    fails(capsys, ["--workers", workers, "extract"], "--workers", workers)
+
+
+def test_list_spells_out_a_key(capsys):
+    assert cli.main(["list", "inv_8"]) == 0
+    out = capsys.readouterr().out
+    assert "Y_A1" in out and "A=1" in out
