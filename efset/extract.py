@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from efset.netlist import SUPPLIES, net_name, parse_subckt, pieces, subckt_text
-from . import capacitance
+from . import capacitance, stop
 from .errors import EfsetError
 from .progress import say
 
@@ -276,8 +276,7 @@ def _run(command, cwd, cell, transcript):
     if shutil.which(tool) is None:
         raise ExtractError(f"{cell}: {tool} not found on PATH")
     try:
-        done = subprocess.run(command, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=TIMEOUT)
+        done = stop.run(command, cwd=cwd, timeout=TIMEOUT)
     except subprocess.TimeoutExpired:
         raise ExtractError(f"{cell}: {tool} did not finish within {TIMEOUT} s") from None
     output = done.stdout + done.stderr

@@ -1,23 +1,26 @@
 """Writing an output so that the earlier one stays whole until its replacement is complete."""
 import os
+import threading
 from contextlib import contextmanager
 from pathlib import Path
+
+from . import stop
 
 
 @contextmanager
 def replacing(path, mode="w", **options):
     """Open a temporary file beside path; on a clean exit it takes path's place in one rename, on an error it
-    is removed and path is left as it was."""
+    is removed and path is left as it was. An interrupt of the process (efset/stop.py) removes it too."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
     try:
-        with temporary.open(mode, **options) as handle:
+        with stop.open_temporary(temporary, mode, **options) as handle:
             yield handle
     except BaseException:
-        temporary.unlink(missing_ok=True)
+        stop.discard(temporary)
         raise
-    os.replace(temporary, path)
+    stop.replace(temporary, path)
 
 
 def write_text(path, text):

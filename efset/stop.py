@@ -1,10 +1,216 @@
+import os
+import signal
+import subprocess
+import sys
+import threading
+import time
+from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
-from multiprocessing import get_context
+from contextlib import contextmanager
+from multiprocessing import active_children, resource_tracker, util
+from multiprocessing.context import SpawnContext, SpawnProcess
+from pathlib import Path
+
+# polls of the guard and of the ended children before giving up on them
+TRIES = 60
+PAUSE = 0.05
+WORDS = {signal.SIGINT: "interrupted", signal.SIGTERM: "terminated"}
+
+# the guard makes starting a child or opening, renaming and removing a temporary file one step for the handler,
+# which takes it and keeps it until the process exits
+_guard = threading.Lock()
+_main_inside = False
+_pending = None
+_runs = {}
+_temporaries = set()
+_loud = False
 
 
 def install():
-    pass
+    """SIGINT and SIGTERM end the step: the runs and worker processes are ended, the temporary outputs removed,
+    one line goes to stderr and the exit status is 128 plus the signal's number (130 or 143)."""
+    global _loud
+    if threading.current_thread() is not threading.main_thread():
+        return
+    _loud = True
+    for number in WORDS:
+        signal.signal(number, _on_signal)
 
 
 def process_pool(workers):
-    return ProcessPoolExecutor(workers, mp_context=get_context("spawn"))
+    return ProcessPoolExecutor(workers, mp_context=_CONTEXT, initializer=_worker_started)
+
+
+def run(command, timeout=None, **options):
+    """subprocess.run with text output captured and stdin closed. The child runs in a session of its own, so that
+    a terminal's Ctrl-C reaches only efset, whose handler ends the child's process group."""
+    with _guarded():
+        process = subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                   text=True, start_new_session=True, **options)
+        _runs[process] = Path(command[0]).name
+    with process:
+        try:
+            out, err = process.communicate(timeout=timeout)
+        except BaseException:
+            _kill(process.pid)
+            process.wait()
+            raise
+        finally:
+            _runs.pop(process, None)
+    return subprocess.CompletedProcess(process.args, process.returncode, out, err)
+
+
+def open_temporary(path, mode="w", **options):
+    """A new file that the handler removes if the process is ended while it is registered."""
+    with _guarded():
+        handle = open(path, mode, **options)
+        _temporaries.add(Path(path))
+    return handle
+
+
+def replace(temporary, path):
+    with _guarded():
+        os.replace(temporary, path)
+        _temporaries.discard(Path(temporary))
+
+
+def discard(temporary):
+    with _guarded():
+        Path(temporary).unlink(missing_ok=True)
+        _temporaries.discard(Path(temporary))
+
+
+@contextmanager
+def _guarded():
+    # the handler runs on the main thread: while that thread holds the guard it only notes the signal, which is
+    # acted on once the guard is free
+    global _main_inside
+    main = threading.current_thread() is threading.main_thread()
+    if main:
+        _main_inside = True
+    try:
+        with _guard:
+            yield
+    finally:
+        if main:
+            _main_inside = False
+            if _pending is not None:
+                _end(_pending)
+
+
+def _on_signal(number, frame):
+    global _pending
+    if _main_inside:
+        _pending = number
+        return
+    _end(number)
+
+
+def _worker_started():
+    # a worker starts with SIGINT blocked (see _Worker); ignoring it also drops one that came meanwhile
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _on_signal)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
+
+
+def _kill(pid):
+    try:
+        os.killpg(pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        pass
+
+
+def _ended(pid):
+    try:
+        found, _ = os.waitpid(pid, os.WNOHANG)
+    except ChildProcessError:
+        return True
+    return found == pid
+
+
+def _end(number):
+    try:
+        _stop(number)
+    finally:
+        os._exit(128 + number)
+
+
+def _stop(number):
+    for each in WORDS:
+        signal.signal(each, signal.SIG_IGN)
+    # output of the other threads after this point would follow the closing line
+    for stream in (sys.stdout, sys.stderr):
+        try:
+            stream.flush()
+        except Exception:
+            pass
+    sys.stdout = sys.stderr = open(os.devnull, "w")
+    for _ in range(TRIES):
+        if _guard.acquire(blocking=False):
+            break
+        time.sleep(PAUSE)
+
+    ended = Counter()
+    killed = []
+    for process, name in list(_runs.items()):
+        if process.returncode is None and not _ended(process.pid):
+            _kill(process.pid)
+            killed.append(process.pid)
+            ended[name] += 1
+    workers = active_children()
+    for worker in workers:
+        worker.terminate()
+    for path in list(_temporaries):
+        try:
+            path.unlink(missing_ok=True)
+        except OSError:
+            pass
+    for _ in range(TRIES):
+        killed = [pid for pid in killed if not _ended(pid)]
+        if not killed and not any(worker.is_alive() for worker in workers):
+            break
+        time.sleep(PAUSE)
+    # a worker deep in a compiled kernel has not reached its handler
+    stuck = [worker for worker in workers if worker.is_alive()]
+    for worker in stuck:
+        worker.kill()
+    for _ in range(TRIES):
+        if not any(worker.is_alive() for worker in stuck):
+            break
+        time.sleep(PAUSE)
+
+    if _loud:
+        # without this the resource tracker warns of leaked semaphores of the process pools
+        util._run_finalizers(0)
+        os.write(2, f"efset: {WORDS[number]}; {_summary(ended, len(workers))} ended\n".encode())
+
+
+def _summary(ended, workers):
+    ended = {"ngspice": 0, **ended}
+    parts = [f"{count} {name} run{'' if count == 1 else 's'}"
+             for name, count in sorted(ended.items(), key=lambda pair: (pair[0] != "ngspice", pair[0]))]
+    if workers:
+        parts.append(f"{workers} worker process{'' if workers == 1 else 'es'}")
+    return ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else parts[0]
+
+
+class _Worker(SpawnProcess):
+    """A pool worker that starts with SIGINT blocked, so that a terminal's Ctrl-C before its initializer runs
+    prints no KeyboardInterrupt from it."""
+
+    def start(self):
+        # the tracker's first start unblocks SIGINT in the calling thread
+        resource_tracker.ensure_running()
+        with _guarded():
+            blocked = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+            try:
+                super().start()
+            finally:
+                signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
+
+
+class _Spawn(SpawnContext):
+    Process = _Worker
+
+
+_CONTEXT = _Spawn()

@@ -1,5 +1,9 @@
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
+from efset import stop
 from efset.files import replacing, write_text
 
 
@@ -20,3 +24,32 @@ def test_complete_write_replaces_and_makes_the_folder(tmp_path):
     write_text(path, "second\n")
     assert path.read_text() == "second\n"
     assert [p.name for p in path.parent.iterdir()] == ["out.csv"]
+
+
+def test_open_temporary_is_registered_until_renamed_or_removed(tmp_path):
+    path = tmp_path / "out.csv"
+    with replacing(path) as handle:
+        [temporary] = [p for p in tmp_path.iterdir()]
+        assert temporary.name.endswith(".tmp") and temporary in stop._temporaries
+        handle.write("row\n")
+    assert temporary not in stop._temporaries and path.read_text() == "row\n"
+    with pytest.raises(ValueError):
+        with replacing(path) as handle:
+            [temporary] = [p for p in tmp_path.iterdir() if p.name != "out.csv"]
+            raise ValueError
+    assert temporary not in stop._temporaries and not temporary.exists()
+
+
+def test_threads_writing_one_target_do_not_share_a_temporary(tmp_path):
+    path = tmp_path / "out.csv"
+    inside = threading.Barrier(2)
+
+    def write(text):
+        with replacing(path) as handle:
+            handle.write(text)
+            inside.wait(timeout=30)
+
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(write, ["first\n", "second\n"]))
+    assert path.read_text() in ("first\n", "second\n")
+    assert [p.name for p in tmp_path.iterdir()] == ["out.csv"]

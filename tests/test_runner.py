@@ -1,12 +1,15 @@
+import os
 import time
+from pathlib import Path
 
 import pytest
 
+from efset.errors import BadInput
 from efset.spice.runner import Runner, SpiceError, deck_key, included_files, ngspice_version, require, values
 
 
 def make_runner(tmp_path, **options):
-    return Runner(folder=tmp_path / "runs", cache=tmp_path / "cache", workers=1, **options)
+    return Runner(**{"folder": tmp_path / "runs", "cache": tmp_path / "cache", "workers": 1, **options})
 
 
 def deck(*body, control=("op", "let x = v(b)", "print x")):
@@ -140,6 +143,23 @@ def test_unreadable_instance_line_raises(tmp_path):
         make_runner(tmp_path).run("dropped", deck(*DIVIDER, "R2 b 0"))
 
 
+def working_in(pid, folder):
+    try:
+        return Path(os.readlink(f"/proc/{pid}/cwd")).is_relative_to(folder)
+    except OSError:
+        return False
+
+
+@pytest.mark.parametrize("workers", [0, -1])
+def test_workers_below_one_are_refused(tmp_path, workers):
+    with pytest.raises(BadInput, match=rf"^--workers {workers}: "):
+        make_runner(tmp_path, workers=workers)
+
+
+def test_one_worker_is_enough(tmp_path):
+    assert make_runner(tmp_path, workers=1).workers == 1
+
+
 @pytest.mark.ngspice
 def test_time_out_raises_and_frees_worker(tmp_path):
     runner = make_runner(tmp_path, timeout=1)
@@ -149,6 +169,7 @@ def test_time_out_raises_and_frees_worker(tmp_path):
         runner.run("slow", slow)
     assert time.monotonic() - start < 10
     assert not list((tmp_path / "cache").glob("*.out"))
+    assert [pid for pid in os.listdir("/proc") if pid.isdigit() and working_in(pid, tmp_path)] == []
 
     quick = runner.run("quick", deck(*DIVIDER))
     assert require(quick.text, ["x"], "quick")["x"] == pytest.approx(0.5)

@@ -4,11 +4,12 @@ import os
 import queue
 import re
 import subprocess
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
-from ..errors import EfsetError
+from .. import stop
+from ..errors import BadInput, EfsetError
+from ..files import replacing
 
 VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_][\w.\[\]()#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
 FAILURES = re.compile(
@@ -32,7 +33,7 @@ def cores():
 @functools.lru_cache(maxsize=None)
 def ngspice_version(program="ngspice"):
     try:
-        done = subprocess.run([program, "-v"], capture_output=True, text=True, timeout=60)
+        done = stop.run([program, "-v"], timeout=60)
     except FileNotFoundError:
         raise SpiceError(f"{program} is not installed") from None
     match = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
@@ -118,6 +119,8 @@ class Runner:
     def __init__(self, folder="build/runs", cache="build/cache/ngspice", workers=None, timeout=1800, program="ngspice"):
         self.folder = Path(folder)
         self.cache = None if cache is None else Path(cache)
+        if workers is not None and workers < 1:
+            raise BadInput(f"--workers {workers}: ngspice needs at least 1 worker")
         self.workers = workers or max(1, min(cores(), 8))
         self.timeout = timeout
         self.program = program
@@ -134,9 +137,8 @@ class Runner:
             return Result(name, stored.read_text(), True)
         text = self._in_slot(name, deck)
         self.cache.mkdir(parents=True, exist_ok=True)
-        temporary = stored.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-        temporary.write_text(text)
-        temporary.replace(stored)
+        with replacing(stored) as handle:
+            handle.write(text)
         return Result(name, text, False)
 
     def _in_slot(self, name, deck):
@@ -159,8 +161,7 @@ class Runner:
         path.write_text(deck)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
-            done = subprocess.run([self.program, "-b", path.name], cwd=slot, capture_output=True, text=True,
-                                  timeout=self.timeout, env=environment, stdin=subprocess.DEVNULL)
+            done = stop.run([self.program, "-b", path.name], cwd=slot, timeout=self.timeout, env=environment)
         except subprocess.TimeoutExpired:
             raise SpiceError(f"deck {name} ({path}) timed out after {self.timeout} s") from None
         except FileNotFoundError:
