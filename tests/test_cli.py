@@ -1,5 +1,6 @@
 """What a user meets on a bad command line or a bad input: one line naming the cell, node, file or setting at
 fault, exit status 1, no traceback."""
+import signal
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 @pytest.fixture(autouse=True)
 def in_root(monkeypatch):
     monkeypatch.chdir(ROOT)
+
+
+@pytest.fixture(autouse=True)
+def own_handlers():
+    # cli.main installs the interrupt handlers of a step, which must not outlive the test
+    kept = {number: signal.getsignal(number) for number in (signal.SIGINT, signal.SIGTERM)}
+    yield
+    for number, handler in kept.items():
+        signal.signal(number, handler)
 
 
 def fails(capsys, argv, *words):
