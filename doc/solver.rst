@@ -26,7 +26,7 @@ A pfet is evaluated in the nfet's sense, with its voltages and its currents and 
 Integration
 -----------
 
-Integration is trapezoidal on the node charges. After every breakpoint (each edge of a source and each corner of an injection waveform) the step is backward Euler with a length of 0.01 ps, and the step grows from there by the charge-based truncation error, with ngspice's trtol of 7, at most to 1 ps, the largest step of the ngspice decks. A step never crosses a breakpoint. Newton uses the derivatives of the tables, limits each node's change to 0.4 V per iteration, and stops on ngspice's vntol, reltol and abstol. The pieces of the rail gate and of the hold are kept fixed within a Newton solve until the converged values confirm them (finding F9 of the design review). Where the solutions on either side of a corner each call for the other piece, the step is taken as converged once the two agree within the tolerances (F16).
+Integration is trapezoidal on the node charges. After every breakpoint (each edge of a source and each corner of an injection waveform) the step is backward Euler with a length of 0.01 ps, and the step grows from there by the charge-based truncation error, with ngspice's trtol of 7, at most to 1 ps, the largest step of the ngspice decks. A step never crosses a breakpoint. Newton uses the derivatives of the tables and limits each node's change to 0.4 V per iteration. It stops when every node's update is at most vntol (1 uV) plus a tenth of reltol (1e-3) times the node voltage, and the injection's charge equation changes by at most 1e-5 of its scale. The relative part is ten times tighter than ngspice's own test, and the residual currents are not tested against abstol, because a converged update is already a node's residual current divided by its conductance. With ngspice's full reltol in place of the tenth, the solver's critical charges at four loads of the 32 node-states of nand3_1, inv_8 and a211oi_2 that the proof writes at that load came out the same to 0.1 aF (a probe script run at commit d98c3fe with the factor edited in a scratch copy, not committed). The widths were not compared in that probe. The pieces of the rail gate and of the hold are kept fixed within a Newton solve until the converged values confirm them (finding F9 of the design review). Where the solutions on either side of a corner each call for the other piece, the step is taken as converged once the two agree within the tolerances (F16).
 
 When Newton fails, the step is halved and retried by backward Euler. ngspice too falls back to first order after a failed step (and cuts the step to an eighth). Without that the trapezoidal rule rings on a node at rest after the step is cut, and a strike of 2.05 fC on Y of inv_8 (A=0) with four loads did not converge at 1.734 ns. A run that still does not converge after ten halvings fails with the time, the node and the residual.
 
