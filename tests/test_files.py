@@ -1,4 +1,5 @@
 import threading
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -53,3 +54,11 @@ def test_threads_writing_one_target_do_not_share_a_temporary(tmp_path):
         list(pool.map(write, ["first\n", "second\n"]))
     assert path.read_text() in ("first\n", "second\n")
     assert [p.name for p in tmp_path.iterdir()] == ["out.csv"]
+
+
+def test_committed_results_end_lines_in_lf():
+    folder = Path(__file__).resolve().parents[1] / "results"
+    written = sorted(folder.glob("*.csv"))
+    assert written, f"no CSV in {folder}"
+    for path in written:
+        assert b"\r" not in path.read_bytes(), f"{path} holds a carriage return"
