@@ -16,13 +16,30 @@ Both commands set up everything they need (a virtual environment in `.venv` with
 
 | command | does |
 |---|---|
-| `make run` | the main job on the six default cells: extraction, device tables with their ngspice playback check, Q_sat and critical charge of every struck node and state by ngspice bisection (FO4 load) and, for the four combinational cells, by the solver with one, two and four loads (`results/CELL.qcrit.csv`), the pulse models, the proof of the solver's critical charge and pulse width against ngspice on every node-state (`results/proof.csv`, `results/CELL.pw.csv`), the plots of `build/report/`, the FO4 proof (`results/fo4.csv`), the kit median (`results/kit_median.csv`) and the speed of the solver against ngspice over the map of the four combinational cells on two cores. Its steps were last run one by one on the repaired netlists, at commits 83bbd88 to d9824de, not in one timed piece: extraction 5 s and device tables 142 s on six cores; the ngspice bisections of `efset qcrit` 78 min on six cores while two more ran the kit median, with every ngspice run made afresh; `efset qcrit` again with those runs from the cache 10 min and the pulse models 4.4 min on eight cores; the proof 50 min on eight cores while four ran a trial of CI (ngspice runs of a211oi_2, mux2_1 and inv_8 afresh) and 26 min again with every ngspice run from the cache; the report 8 s; the FO4 proof 3.5 min; the kit median 21 min on two workers (`efset --workers 2 kitmedian`) |
+| `make run` | the main job on the six default cells: extraction, device tables with their ngspice playback check, Q_sat and critical charge of every struck node and state by ngspice bisection (FO4 load) and, for the four combinational cells, by the solver at the loads of `[proof] loads` (`results/CELL.qcrit.csv`), the pulse models, the proof of the solver's critical charge and pulse width against ngspice on every node-state (`results/proof.csv`, `results/CELL.pw.csv`), the plots of `build/report/`, the FO4 proof (`results/fo4.csv`), the kit median (`results/kit_median.csv`) and the speed of the solver against ngspice over the map of the four combinational cells on two cores (step times below) |
 | `make test` | what the tests and the sign-off read (extraction, device tables, the pulse models, a fresh ngspice bisection of the sample of `cells.toml` against `results/`, the FO4 proof, and the proof on that sample at one, two and four loads), then the unit tests (`pytest -q`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
 
-`make unit` runs the unit tests alone on a tree that `make test` has built, and `make clean` removes
-`build/`. `.ci/run` installs the Debian packages it uses (make, patch, git, util-linux for setarch), sets `PDK_ROOT` to
+`make .venv/bin/efset` sets up the virtual environment alone, `make unit` runs the unit tests alone on a
+tree that `make test` has built, and `make clean` removes `build/`. `.ci/run` installs the Debian packages it uses (make, patch, git, util-linux for setarch), sets `PDK_ROOT` to
 `/opt/pdk` where it is not set, prints `signoff/pending`, fails when that list holds an accuracy gate, and
 calls `make test`.
+
+`make run` has not been timed in one piece on the repaired netlists. Its steps were last run one by one, at
+commits 83bbd88 to d9824de, and took these times (the proof and its note column were written again later,
+see `results/proof.csv`):
+
+| step | time | how it was run |
+|---|---|---|
+| `efset extract` | 5 s | six cores |
+| `efset tables` | 142 s | six cores |
+| `efset qcrit` | 78 min | six cores, every ngspice run afresh, while two more cores ran the kit median |
+| `efset models` | 4.4 min | eight cores |
+| `efset prove` | 26 min | eight cores, every ngspice run from the cache of an earlier run of 50 min |
+| `efset report` | 8 s | |
+| `efset --workers 1 fo4` | 3.5 min | |
+| `efset --workers 2 kitmedian` | 21 min | two workers |
+
+The times in the table add up to 136 min (2 h 16 min). With the proof's ngspice runs made afresh, as in its first run of 50 min on eight cores while four more cores ran a trial of CI, they add up to 160 min.
 
 ## Needs
 
@@ -66,6 +83,8 @@ comparison; every other step uses the kit's tech file as it is.
 
 Every subcommand reads `cells.toml` (or `--config FILE`). `--workers N` sets the number of ngspice
 processes at once (default: the cores this process may use, at most 8; each ngspice run has one thread).
+Both options belong to `efset` itself and come before the subcommand (`efset --workers 2 qcrit nand3_1`);
+a worker count below 1 is refused before any work.
 Cell names are short kit names (`nand3_1`); every name given is checked against `cells.toml` before any
 work starts. An error that the project raises on purpose prints one line, `efset: ...`, naming the file,
 cell, node or setting at fault, and exits with status 1. Long steps print a progress line on stderr for
@@ -73,6 +92,7 @@ each finished part, with the node-states done over the total and the time.
 
 | subcommand | does |
 |---|---|
+| `efset list [CELL...]` | every node-state key of the cells with its net, its state spelled out, its node class, whether it is a stack node, the struck diffusion and the struck device of the node map (default: the six cells) |
 | `efset extract [CELL...]` | Magic extraction, netgen LVS and the node map of each cell (default: the six cells) |
 | `efset nodes [CELL...]` | the struck nodes and states from the kit netlist and ngspice operating points, written into `cells.toml` |
 | `efset tables [CELL...]` | channel, junction and overlap tables of every device size of the cells, with the ngspice playback check; fails when a table reaches 0.2% |
@@ -101,6 +121,15 @@ each finished part, with the node-states done over the total and the time.
 | flip-flop | sky130_fd_sc_hd__dfxtp_1 | Q, internal nets, master and slave storage nets |
 
 The kit has no cell named aoi211_2. Its AND-OR-INVERT 2-1-1 cell of drive 2 is a211oi_2, which is used.
+
+A node-state key names the struck net and the state of the cell at the strike, as `NET_TAG`. NET is the
+net's name in the kit netlist (`Y`, or an internal net such as `a_560_47`). TAG gives each input pin, in the
+order of the cell's `inputs` in `cells.toml`, followed at once by its value 0 or 1. For a latch or flip-flop
+it ends with `S` and the stored value. So `Y_A10A20B10C10` of a211oi_2 is net Y with A1=0 A2=0 B1=0 C1=0,
+and `a_560_47_D0GATE0S1` of dlxtp_1 is net a_560_47 with D=0 GATE=0 and a stored 1 (dlxtp_1 has no pin S).
+In mux2_1's `X_A00A10S0` the `S0` is the select pin S=0, and mux2_1 stores nothing. Pin names that end in a
+digit run into their values, so a key is read against the cell's inputs (`a_76_199_A01A10S1` is A0=1 A1=0
+S=1). `efset list CELL...` prints every key spelled out.
 
 A struck node is every net that has a source or drain on it and is neither a supply nor an input port.
 It is struck in each state where a diffusion on it is reverse-biased by more than VDD/2. The node
