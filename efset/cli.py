@@ -4,7 +4,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
-from . import cells, extract, models, nodes, rail, stop
+from . import cells, extract, inputs, models, nodes, rail, stop
 from .errors import BadInput, EfsetError, MissingInput, UnknownName
 from .progress import say
 from .spice.runner import Runner
@@ -180,11 +180,16 @@ def _main(argv=None):
     command = "efset " + " ".join(argv if argv is not None else sys.argv[1:])
     started = time.time()
     if args.command == "extract":
-        extract.extract_all(config.kit, _cells(config, args.cells, config.default))
+        shorts = _cells(config, args.cells, config.default)
+        inputs.check("extract", config, shorts)
+        extract.extract_all(config.kit, shorts)
     elif args.command == "nodes":
-        nodes.run(config, _cells(config, args.cells, config.default), runner)
+        shorts = _cells(config, args.cells, config.default)
+        inputs.check("nodes", config, shorts)
+        nodes.run(config, shorts, runner)
     elif args.command in ("qcrit", "models"):
         shorts = _cells(config, args.cells, config.sample)
+        inputs.check(args.command, config, shorts)
         if args.command == "qcrit":
             # the cells share the runner's workers
             pool, work, extra = ThreadPoolExecutor(len(shorts)), models.build, {"runner": runner, "command": command}
@@ -199,40 +204,58 @@ def _main(argv=None):
                 say(f"{futures[future]}: {args.command} done after {time.time() - started:.0f} s")
     elif args.command == "list":
         from . import listing
-        return listing.main(config, _cells(config, args.cells, config.default))
+        shorts = _cells(config, args.cells, config.default)
+        inputs.check("list", config, shorts)
+        return listing.main(config, shorts)
     elif args.command == "sample":
-        return run_sample(config, _cells(config, args.cells, config.sample), runner)
+        shorts = _cells(config, args.cells, config.sample)
+        inputs.check("sample", config, shorts)
+        return run_sample(config, shorts, runner)
     elif args.command == "delivered":
         from . import waves
+        shorts = _cells(config, args.cells, [])
+        inputs.check("delivered", config, shorts)
         print(f"{'cell':8} {'node-state':22} {'qcoll fC':>9} {'delivered fC':>12} {'error %':>8}")
-        for short in _cells(config, args.cells, []):
+        for short in shorts:
             for key, charge, delivered in waves.delivered_below(config, short):
                 print(f"{short:8} {key:22} {charge:9.4f} {delivered:12.4f} {abs(delivered - charge) / charge * 100:8.3f}")
     elif args.command == "tables":
-        return run_tables(config, _cells(config, args.cells, config.default), runner, started)
+        shorts = _cells(config, args.cells, config.default)
+        inputs.check("tables", config, shorts)
+        return run_tables(config, shorts, runner, started)
     elif args.command == "plot":
         from . import plot
         short = _cells(config, [args.cell], [])[0]
-        plot.strike_figure(config, short, _node(config, short, args.node), args.out, args.charge,
+        key = _node(config, short, args.node)
+        inputs.check("plot", config, [short], key=key, out=args.out, charge=args.charge)
+        plot.strike_figure(config, short, key, args.out, args.charge,
                            stamp=f"{command} at commit {models.commit()}")
     elif args.command == "fo4":
         from . import fo4
-        return fo4.main(config, _cells(config, args.cells, fo4.CELLS), command, reread=args.reread, left_out=config.fo4_left_out,
+        shorts = _cells(config, args.cells, fo4.CELLS)
+        inputs.check("fo4", config, shorts, reread=args.reread)
+        return fo4.main(config, shorts, command, reread=args.reread, left_out=config.fo4_left_out,
                         workers=runner.workers)
     elif args.command == "moves":
         from . import moves
-        return moves.main(_cells(config, args.cells, config.default), args.base)
+        shorts = _cells(config, args.cells, config.default)
+        inputs.check("moves", config, shorts, base=args.base)
+        return moves.main(shorts, args.base)
     elif args.command == "kitmedian":
         from . import kitmedian
-        return kitmedian.main(config, _cells(config, args.cells, kitmedian.CELLS), command, runner.workers, args.nocontacts)
+        shorts = _cells(config, args.cells, kitmedian.CELLS)
+        inputs.check("kitmedian", config, shorts, nocontacts=args.nocontacts)
+        return kitmedian.main(config, shorts, command, runner.workers, args.nocontacts)
     elif args.command == "prove":
         shorts = _cells(config, args.cells, config.solved)
         if args.node is not None and not any(args.node in {node.key for node in config.node_states(short)} for short in shorts):
             raise UnknownName(f"cells.toml has no node-state {args.node} of {', '.join(shorts)}")
+        inputs.check("prove", config, shorts, sample=args.sample, node=args.node)
         return run_prove(config, shorts, runner, command, args.sample, args.node)
     elif args.command == "benchmark":
         from . import benchmark
         shorts = _cells(config, args.cells, ["nand3_1"])
+        inputs.check("benchmark", config, shorts)
         print(f"{'cell':10} {'strikes':>7} {'solver s':>9} {'ngspice s':>10} {'ngspice/solver':>15} {'steps':>6} {'|dq| fC':>8} {'|v| V':>8}")
         totals = {"samples": 0, "solver_s": 0.0, "ngspice_s": 0.0}
         for short in shorts:
@@ -252,10 +275,9 @@ def _main(argv=None):
         from pathlib import Path
 
         from . import plot
-        stamp = f"{command} at commit {models.commit()}"
-        for short in _cells(config, args.cells, config.solved):
-            plot.width_figure(config, short, Path(args.out) / f"width_{short}.png", stamp=stamp)
-            plot.load_figure(config, short, Path(args.out) / f"load_{short}.png", stamp=stamp)
+        shorts = _cells(config, args.cells, config.solved)
+        inputs.check("report", config, shorts, out=args.out)
+        plot.report(config, shorts, Path(args.out), stamp=f"{command} at commit {models.commit()}")
     elif args.command == "rail":
         header = args.header or os.environ.get("SIGNOFF_HEADER")
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
@@ -263,6 +285,7 @@ def _main(argv=None):
             raise MissingInput("efset rail needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
         kinds = ("proposed",) if args.proposed_only else rail.KINDS
         _cells(config, [args.cell], [])
+        inputs.check("rail", config, [args.cell], header=header, netlist=netlist, kinds=kinds)
         for name, value in sorted(rail.run(args.cell, header, netlist, args.config, fanout=args.fanout, kinds=kinds).items()):
             print(f"{name} = {value:.6g}")
     return 0

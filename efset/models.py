@@ -87,7 +87,7 @@ def write_qcrit(path, config, short, entries, command):
         handle.write(f"# written by `{command}` at commit {commit()}: the own solver at each fan-out and ngspice at four, both by"
                      f" bisection to {pulse['qcrit_resolution_fc']:g} fC; qcrit_fc is the upper end, empty where no flip up to"
                      f" {pulse['qmax_fc']:g} fC\n")
-        writer = csv.writer(handle)
+        writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
 
         def fc(value):
@@ -101,22 +101,68 @@ def write_qcrit(path, config, short, entries, command):
                              "" if math.isnan(found.crossing) else f"{found.crossing / 1e-12:.2f}", fc(found.delivered)])
 
 
-def read_results(path, engine="ngspice", fanout=4):
-    """The committed critical-charge table of a cell, the rows of one engine and fan-out: {node-state key: row}."""
+# number columns of a results row; volts is never empty, the rest are empty where the figure was not found
+NUMBERS = ("volts", "qsat_fc", "qcrit_fc", "qcrit_low_fc", "second_fc", "collected_fc", "crossing_ps", "delivered_fc")
+CHOICES = {"stack": ("yes", "no"), "diffusion": ("n", "p"), "flips": ("yes", "no")}
+
+
+def read_rows(path):
+    """Every row of a cell's critical-charge table, each column of each row read: {(node-state key, engine,
+    fan-out): row}. A garbled, contradictory or repeated row is an error naming the file, the row and the column."""
     path = Path(path)
+    short = path.name.removesuffix(".qcrit.csv")
+    step = f"efset qcrit {short}" if path.name.endswith(".qcrit.csv") else "efset qcrit"
     if not path.is_file():
-        raise MissingInput(f"{path} not found; make run writes it")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    reader = csv.DictReader(lines)
+        raise MissingInput(f"{path} not found; run {step} (make run writes the committed one)")
+    numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1) if not line.startswith("#")]
+    reader = csv.DictReader([line for _, line in numbered])
     if reader.fieldnames != COLUMNS:
-        raise BadInput(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
-    rows = {}
-    for row in reader:
-        if row["engine"] not in ENGINES or not row["fanout"].isdigit():
-            raise BadInput(f"{path}: engine {row['engine']!r} and fan-out {row['fanout']!r} of {row['net']} are not readable")
-        if row["engine"] == engine and int(row["fanout"]) == fanout:
-            rows[f"{row['net']}_{cells.state_tag(row['state'])}"] = row
+        raise BadInput(f"{path}: columns {reader.fieldnames} are not {COLUMNS}; {step} writes it")
+    rows, lines = {}, {}
+    for (number, _), row in zip(numbered[1:], reader):
+        if None in row or None in row.values():
+            fields = sum(value is not None for name, value in row.items() if name is not None) + len(row.get(None, []))
+            raise BadInput(f"{path}, line {number}: {fields} fields for {len(COLUMNS)} columns; {step} writes it")
+        key = f"{row['net']}_{cells.state_tag(row['state'])}"
+        where = f"{path}: row {key} (engine {row['engine']}, fanout {row['fanout']})"
+
+        def fail(problem):
+            return BadInput(f"{where}{problem}, line {number}; {step} writes it")
+
+        if row["engine"] not in ENGINES:
+            raise fail(f": engine {row['engine']!r} is neither {' nor '.join(ENGINES)}")
+        if not (row["fanout"].isascii() and row["fanout"].isdigit()) or int(row["fanout"]) < 1:
+            raise fail(f": fanout {row['fanout']!r} is not a whole number of loads")
+        if path.name.endswith(".qcrit.csv") and row["cell"] != short:
+            raise fail(f": cell {row['cell']!r} is not {short}")
+        for column, allowed in CHOICES.items():
+            if row[column] not in allowed:
+                raise fail(f": {column} {row[column]!r} is neither {' nor '.join(allowed)}")
+        for column in NUMBERS:
+            text = row[column]
+            if not text and column != "volts":
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise fail(f": {column} {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise fail(f": {column} {text!r} is not finite")
+        if row["flips"] == "yes" and not row["qcrit_fc"]:
+            raise fail(" records a flip and no qcrit_fc")
+        if row["flips"] == "no" and row["qcrit_fc"]:
+            raise fail(f" records no flip and a qcrit_fc of {row['qcrit_fc']}")
+        index = (key, row["engine"], int(row["fanout"]))
+        if index in rows:
+            raise fail(f" repeats the row of line {lines[index]}")
+        rows[index], lines[index] = row, number
     return rows
+
+
+def read_results(path, engine="ngspice", fanout=4):
+    """The committed critical-charge table of a cell, the rows of one engine and fan-out: {node-state key: row}.
+    Every row of the file is read, of every engine and fan-out."""
+    return {key: row for (key, found, loads), row in read_rows(path).items() if found == engine and loads == fanout}
 
 
 def stored_qsat(row):

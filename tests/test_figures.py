@@ -1,10 +1,9 @@
-import csv
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from efset import bench, cells, waves
+from efset import bench, cells, models, waves
 from efset.spice.runner import Runner, values
 
 pytestmark = pytest.mark.ngspice
@@ -19,11 +18,8 @@ def config():
 
 
 def table(short):
-    path = Path("results") / f"{short}.qcrit.csv"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing; make run writes it")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    return {f"{row['net']}_{cells.state_tag(row['state'])}": row for row in csv.DictReader(lines)}
+    """The ngspice bisection's rows of the committed table, with the load of the written models."""
+    return models.read_results(Path("results") / f"{short}.qcrit.csv", "ngspice", cells.MODEL_LOAD)
 
 
 def played(config, tmp_path, short, key, charges, kinds=("proposed",)):
@@ -100,7 +96,7 @@ def test_mirror_nodes_of_mux2_1_share_the_second_definition():
 
 def test_no_negative_delivered_charge_in_the_results():
     for short in ("nand3_1", "inv_8", "a211oi_2", "mux2_1", "dlxtp_1", "dfxtp_1"):
-        for key, row in table(short).items():
+        for key, row in models.read_rows(Path("results") / f"{short}.qcrit.csv").items():
             assert float(row["delivered_fc"]) >= 0, f"{short} {key}"
 
 
