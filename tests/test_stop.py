@@ -196,13 +196,14 @@ def test_run_ends_the_process_group_on_time_out(tmp_path):
 
 @pytest.mark.ngspice
 def test_interrupt_of_efset_qcrit(tmp_path):
-    # a working copy that reads the extracted netlists of the repository and has a cache of its own, so that the
-    # bisection runs ngspice at once
+    # a working copy that reads the extracted netlists and device tables of the repository and has a cache of its
+    # own, so that the bisection runs ngspice at once
     if not (ROOT / "build" / "extracted" / "sky130_fd_sc_hd__inv_8.spice").is_file():
         pytest.fail("build/extracted has no inv_8 netlist; run efset extract")
     shutil.copy(ROOT / "cells.toml", tmp_path)
     (tmp_path / "build").mkdir()
     (tmp_path / "build" / "extracted").symlink_to(ROOT / "build" / "extracted")
+    (tmp_path / "build" / "tables").symlink_to(ROOT / "build" / "tables")
     process = subprocess.Popen([sys.executable, "-m", "efset", "--config", "cells.toml", "qcrit", "inv_8"], cwd=tmp_path,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
     try:
