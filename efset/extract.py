@@ -95,8 +95,10 @@ def extract_cell(kit, short_name, out_dir=Path("build/extracted"), contacts=True
     (staged / f"{cell}.spice").write_text(rc_text)
     run_lvs(cell, staged / f"{cell}.lvs.spice", kit.spice, kit.netgen_setup, staged / f"{cell}.lvs.log", work)
     (staged / f"{cell}.nodes.json").write_text(json.dumps(node_map(cell, kit_ports, rc, lvs), indent=1) + "\n")
-    for suffix in (".lvs.spice", ".c.spice", ".spice", ".lvs.log", ".nodes.json"):
-        os.replace(staged / f"{cell}{suffix}", out_dir / f"{cell}{suffix}")
+    # an interrupt must not leave a cell with some new files and some old
+    with stop.together():
+        for suffix in (".lvs.spice", ".c.spice", ".spice", ".lvs.log", ".nodes.json"):
+            os.replace(staged / f"{cell}{suffix}", out_dir / f"{cell}{suffix}")
     return out_dir / f"{cell}.nodes.json"
 
 

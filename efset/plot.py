@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 
-from . import cells, waves
+from . import cells, stop, waves
 from .errors import BadInput, MissingInput
 from .files import replacing
 
@@ -173,7 +173,7 @@ def report(config, shorts, out, results=Path("results"), stamp=""):
             path = out / f"{name}_{short}.png"
             drawn.append((path, _render(draw(config, short, results), stamp, path)))
     # each temporary takes its figure's place only once every one is written; an error removes them all
-    with ExitStack() as stack:
+    with stop.together(), ExitStack() as stack:
         for path, data in drawn:
             stack.enter_context(replacing(path, "wb")).write(data)
     return [path for path, _ in drawn]

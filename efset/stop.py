@@ -18,8 +18,8 @@ WORDS = {signal.SIGINT: "interrupted", signal.SIGTERM: "terminated"}
 
 # the guard makes starting a child or opening, renaming and removing a temporary file one step for the handler,
 # which takes it and keeps it until the process exits
-_guard = threading.Lock()
-_main_inside = False
+_guard = threading.RLock()
+_main_depth = 0
 _pending = None
 _runs = {}
 _temporaries = set()
@@ -83,24 +83,31 @@ def discard(temporary):
 @contextmanager
 def _guarded():
     # the handler runs on the main thread: while that thread holds the guard it only notes the signal, which is
-    # acted on once the guard is free
-    global _main_inside
+    # acted on once the outermost hold of the guard is let go
+    global _main_depth
     main = threading.current_thread() is threading.main_thread()
     if main:
-        _main_inside = True
+        _main_depth += 1
     try:
         with _guard:
             yield
     finally:
         if main:
-            _main_inside = False
-            if _pending is not None:
+            _main_depth -= 1
+            if _main_depth == 0 and _pending is not None:
                 _end(_pending)
+
+
+@contextmanager
+def together():
+    """Several renames that an interrupt must not split: a signal meanwhile is acted on after the last."""
+    with _guarded():
+        yield
 
 
 def _on_signal(number, frame):
     global _pending
-    if _main_inside:
+    if _main_depth:
         _pending = number
         return
     _end(number)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from efset import stop
+from efset import files, stop
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = ROOT / "tests" / "cases" / "stop" / "step.py"
@@ -234,3 +234,20 @@ def test_signal_inside_the_guard_waits_for_its_end():
             "print('after', flush=True)\n")
     done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=60)
     assert (done.returncode, done.stdout, done.stderr) == (130, "inside\n", "efset: interrupted; 0 ngspice runs ended\n")
+
+
+def test_a_signal_inside_together_waits_for_the_last_rename(tmp_path, monkeypatch):
+    ended = []
+    monkeypatch.setattr(stop, "_end", ended.append)
+    monkeypatch.setattr(stop, "_pending", None)
+    first, second = tmp_path / "first", tmp_path / "second"
+    with stop.together():
+        with files.replacing(first) as handle:
+            handle.write("new")
+        stop._on_signal(signal.SIGINT, None)
+        assert ended == []
+        with files.replacing(second) as handle:
+            handle.write("new")
+        assert ended == []
+    assert ended == [signal.SIGINT]
+    assert first.read_text() == second.read_text() == "new"
