@@ -278,8 +278,73 @@ The third review measured the parts that were built and found faults under them 
      - Magic's ``extresist`` moves each coupling capacitor to the substrate on both of its nets, and ``ext2spice`` keeps the coupling capacitor too where a piece keeps the net's name. Y of nand3_1 carried 1.76 fF against 0.93 fF in the C-only extraction of the same .ext, inv_8 Y 4.57 fF against 2.35 fF, while internal nets lost their substrate part (mux2_1 a_505_21 0.62 fF against 0.84 fF, dfxtp_1 a_27_47 2.61 fF against 2.95 fF). One of four repeated extractions also wrote one capacitor of dfxtp_1 in its last digit differently.
      - The RC netlist takes its capacitors from the C-only extraction (efset/capacitance.py). Each net's capacitance to the substrate is spread over its pieces in proportion to the grounded capacitance that ``extresist`` gave them, and each coupling capacitor is placed once. ``efset extract`` fails on any net or pair of nets whose total differs from the C-only netlist by more than 0.1 aF, and on a negative capacitor. Magic runs with address randomisation off, which makes the .ext file and ``extresist``'s sums the same in every run.
      - tests/test_extract.py: the net and pair totals of all six cells against their C-only netlists, no negative capacitor, every signal piece with some capacitance, Y and A of nand3_1 at 0.931 fF and 0.348 fF, two extractions byte for byte, a planted doubled coupling (tests/cases/extract/nand3_1_doubled.spice) and a total moved 0.11 aF that must fail, and one moved 0.09 aF that must pass. ``make run`` on the repaired netlists wrote every file of results/ again, and doc/method.rst lists the figures that moved.
+   * - T2
+     - serious
+     - In the proof a solver run that failed gave no figure, and ``agrees(None, None)`` was true, so a failed run on a node-state that ngspice does not flip counted as agreement. Planted faults in the solver showed it on inv_8 Y with A = 1 at two and four loads. results/proof.csv had no column for the failure, so such a row read ok.
+     - A row where either engine failed is a miss. Two missing figures agree only where both runs went to the end of the window without a flip (critical charge), or where the solver's run completed with no fit and ngspice measured no width (width). The solver's error is kept per node-state: a failed critical-charge batch marks every node-state of that load, and a width failure only the node-state that failed when each is run alone. results/proof.csv has a ``note`` column with each failure, and a written row with a note fails the proof.
+     - tests/test_proof.py: a failed solver run against a no-flip ngspice run and a failed ngspice run against a no-flip solver run are both misses, a value against a failure misses in both orders, two completed no-flip runs agree, the rows of a failed batch and of one failed width carry their notes, and the note reads back through the CSV reader. ``efset prove`` wrote results/proof.csv again with the note column.
    * - T4
      - serious
      - The FO4 testbench drives four kit copies while the kit's Liberty is read at four pin capacitances as a lumped load. On nand3_1 the copies gave the same output slew as that lumped load but a delay 10% to 20% shorter, so the FO4 delay errors looked better than a like-for-like comparison, and the summary gave medians over the written arcs only.
      - ``efset fo4`` also measures every arc in ngspice with a capacitor of four kit pin capacitances in place of the copies (same ramp, side inputs and thresholds) and writes its delay, slew and errors against the kit beside those of the copies in results/fo4.csv. The medians over all 36 arcs, written or left out, are printed and written as the last lines of the file, for the copies in the solver and in ngspice and for the lumped load. The gates are unchanged.
      - tests/test_fo4.py: the medians over every arc with unequal errors in both orders, the results file read back with its new columns, one-line errors for a garbled or missing column, and the lumped-load delay of one nand3_1 arc against a deck written apart from the project's deck builder. results/fo4.csv written by ``efset --workers 1 fo4`` on the repaired netlists.
+
+Repairs of the third review
+---------------------------
+
+A new user's trial of the commands (README only, HOME empty, one cell at a time) and a reading of the code found the faults below. The first of them is T2 above. No figure of results/ moved. The committed CSV files were written again with LF line endings only, and results/proof.csv gained its note column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 32 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2
+     - serious
+     - efset/proof.py and efset/sample.py took ``qmax_fc`` wherever a committed critical charge was missing, so a row that records a flip but lost its charge was replayed at 100 fC.
+     - The upper end is taken from a row only where that row records no flip. A flip row with no critical charge, a no-flip row with one, and a garbled charge are errors that name the file and the row (node-state, engine, load).
+     - tests/test_sample.py and tests/test_proof.py, with the committed upper ends in both good cases and the four bad rows, each failing before any ngspice run.
+   * - R3
+     - serious
+     - ``efset nodes nand3_1`` wrote cells.toml with the node tables of nand3_1 alone. The 117 node-states of the five other cells were lost with exit status 0, and every command then failed on ``[proof] left_out``.
+     - The node section is rewritten for the named cells only, in the order already in the file, and every other byte is kept. The new text is loaded before it replaces the file, so a rewrite that would leave ``[sample]``, ``[proof] left_out`` or ``[models] left_out`` naming a lost node-state fails with one line and leaves the file as it was. A missing or garbled section marker is an error.
+     - tests/test_nodes.py: one cell named out of two in both orders, every cell rewritten with its own rows giving the committed file back, the marker cases, and a lost node-state that must fail.
+   * - R4
+     - serious
+     - Inputs were checked late. ``efset qcrit inv_8`` bisected in ngspice for 127 s before it found the device tables missing, ``efset models`` worked 25 s before a bad results row, and ``efset plot`` with no models failed inside ngspice on an include file with no word of ``efset models``.
+     - efset/inputs.py checks every file a subcommand reads before its first run. Results files are read through their readers, netlists and node maps are parsed, and each message names the file and the subcommand that writes it.
+     - tests/test_inputs.py, with ngspice, Magic and netgen replaced by a stand-in that fails if started: qcrit without tables, models with a bad row, plot without models, prove, sample, report, rail, nodes and fo4, and a check for every subcommand.
+   * - R5
+     - serious
+     - SIGINT to the process did nothing. SIGINT to its process group printed two KeyboardInterrupt tracebacks, and one more deck ran 2.5 minutes after the signal. ``--workers -3`` hung until SIGTERM after 10 minutes, and ``--workers -3 extract`` ran.
+     - ngspice, Magic and netgen run in sessions of their own and are recorded by pid. SIGINT and SIGTERM end them and the pool workers, remove every open temporary file, print one line and exit with status 130 (143 for SIGTERM). Pool workers ignore SIGINT. The renames of a cell's extracted files and of the report's figures are not split by a signal. ``--workers`` below one is refused before any work.
+     - tests/test_stop.py: a step with two ngspice runs and two half-written outputs stopped by SIGINT to the process, SIGINT to its group and SIGTERM, each ending within 5 s with no run, worker or temporary file left; ``efset qcrit inv_8`` stopped by a group SIGINT; tests/test_cli.py and tests/test_runner.py for the worker count.
+   * - R6
+     - moderate
+     - Tracebacks for ``report --out`` on an unwritable folder or under a file, a cells.toml that is not UTF-8, and a garbled number in results/CELL.qcrit.csv (the width figure had been written, the load figure not). A duplicate row was plotted silently. ``plot --charge -5`` drew the struck piece at +11 V, ``--charge 0`` plotted 25 fC under a stamp of 0, ``--charge 1e6`` ran past 300 s, and nan and inf reached ngspice.
+     - One line naming the file, row, column or option for each. Every row of a results file is read and checked, and a repeated node-state row is an error. A charge must lie in (0, qmax_fc]. ``efset report`` draws every figure before it writes any. cells.toml values of the wrong type are errors naming the key.
+     - tests/test_plot.py (charges just past each limit, nan, inf, the report all or none), tests/test_inputs.py (garbled, repeated and contradictory rows), tests/test_cells.py (a Latin-1 byte and 36 values of the wrong type).
+   * - R7
+     - minor
+     - results/*.csv mixed CRLF data rows with LF comment lines.
+     - Every CSV writer ends lines in LF. The committed files had their carriage returns removed, with no other byte changed, and the proof files were written again.
+     - tests/test_files.py (no carriage return in any committed CSV) and a test per writer.
+   * - R8
+     - minor
+     - Node-state keys were hard to read (``Y_A10A20B10C10`` is A1=0 A2=0 B1=0 C1=0, and the S1 of ``a_560_47_D0GATE0S1`` is the stored 1, beside the pin S of mux2_1), and README did not say how to list them.
+     - ``efset list [CELL...]`` prints each key with its net, its state spelled out, its node class, stack, struck diffusion and struck device. README explains the key.
+     - tests/test_listing.py (both keys, the stored value against the pin S of mux2_1, the device with and without a node map, an unknown cell).
+   * - R9
+     - minor
+     - doc/solver.rst said that Newton stops on ngspice's vntol, reltol and abstol, while ``_moved`` in efset/solver.py uses a tenth of reltol and never tests abstol.
+     - The page now says what the code does. With the full reltol, the solver's critical charges at four loads of the 32 node-states of nand3_1, inv_8 and a211oi_2 that the proof writes came out the same to 0.1 aF.
+     - doc/solver.rst (probe at commit d98c3fe, not committed).
+   * - R10
+     - serious
+     - Planting ``LOADS = (0, 2, 4)`` in efset/models.py still passed ``efset prove inv_8 --sample``, and only the test that compares the committed proof file caught it.
+     - The loads are ``[proof] loads`` in cells.toml. A load count under one, a repeated one, or a list without 4 (the load of the models and of the ngspice bisection) is an error naming the file.
+     - tests/test_cells.py, with the cases just past each limit.

@@ -105,9 +105,32 @@ each finished part, with the node-states done over the total and the time.
 | `efset kitmedian [CELL...] [--nocontacts DIR]` | delay and output transition of every delay arc of the kit's tt Liberty in ngspice at the 3x3 points of its tables, on the extracted netlists and on netlists extracted with the diffusion contacts near zero ohms; writes `results/kit_median.csv` (default: the six cells) |
 | `efset moves --base REV [CELL...]` | the Q_sat and critical charges of `results/CELL.qcrit.csv` that moved by more than 5% or 0.3 fC against commit REV, as a reStructuredText table, and the count of those that moved less |
 | `efset benchmark [CELL...]` | the same strikes in the solver and in ngspice, one core each, with the ratio, the map's wall time, and the dense against the pattern solve |
-| `efset plot CELL KEY --out FILE [--charge FC]` | waveforms of the three models on one node-state |
+| `efset plot CELL KEY --out FILE [--charge FC]` | waveforms of the three models on one node-state at a charge in (0, qmax_fc] (default: the playback charge) |
 | `efset delivered CELL...` | charge delivered just below the critical charge of each storage node |
 | `efset rail CELL` | the sign-off's rail bench: playback of the written models at 25 fC (reads `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` or `--header` and `--netlist`) |
+
+### Bad input
+
+Before its first run, each subcommand reads every file it needs (the kit's model and cell files under
+`PDK_ROOT`, the extracted netlists and node maps, the device tables, the results files through their
+readers, the pulse models and the files its options name) and stops with one line that names the file and
+the subcommand that writes it, such as `run efset tables`. No ngspice, Magic or netgen run starts before that.
+
+| input | what efset does |
+|---|---|
+| `cells.toml` missing, not UTF-8, not TOML, a key missing or a value of the wrong type | one line naming the file and key; nothing runs |
+| a cell or node-state not in `cells.toml` | one line naming it |
+| `--workers` below 1 | refused before `cells.toml` is read |
+| `[proof] loads` empty, with a count under 1, a count twice, or without 4 | one line naming the file |
+| a row of `results/CELL.qcrit.csv` with a garbled number, a wrong field count, a flip without a critical charge (or the reverse), or a node-state repeated for one engine and load | one line naming the file, line, row and column; every row is checked, not only those the step uses |
+| `plot --charge` outside (0, qmax_fc], nan or inf | one line naming the option and the range |
+| `report --out` or `plot --out` under a file or in a folder that cannot be written | one line naming the option and path, before any figure is drawn |
+| `efset nodes CELL` whose new tables would leave `[sample]`, `[proof] left_out` or `[models] left_out` naming a lost node-state | one line naming the entry; `cells.toml` is left as it was |
+
+`efset nodes CELL...` rewrites only the node tables of the cells named and keeps every other byte of
+`cells.toml`. `efset report` draws all its figures before it writes any. Ctrl-C (SIGINT) or SIGTERM ends a
+step within a few seconds: its ngspice, Magic and netgen runs and its worker processes are ended, no
+temporary or half-written output is left, one line is printed, and the exit status is 130 (143 for SIGTERM).
 
 ## Cells
 
