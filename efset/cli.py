@@ -119,6 +119,10 @@ def main(argv=None):
     except EfsetError as error:
         print(f"efset: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
+    except BrokenPipeError:
+        # the reader of stdout has gone (efset list | head); the rest of the output has nowhere to go
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        return 141
 
 
 def _main(argv=None):

@@ -1,5 +1,6 @@
 """What a user meets on a bad command line or a bad input: one line naming the cell, node, file or setting at
 fault, exit status 1, no traceback."""
+import os
 import signal
 from pathlib import Path
 
@@ -104,3 +105,17 @@ def test_list_spells_out_a_key(capsys):
     assert cli.main(["list", "inv_8"]) == 0
     out = capsys.readouterr().out
     assert "Y_A1" in out and "A=1" in out
+
+
+def test_list_into_a_closed_pipe_prints_no_traceback():
+    import subprocess
+    import sys
+    # the reading end is closed before efset starts, so its first write meets a broken pipe
+    reading, writing = os.pipe()
+    os.close(reading)
+    try:
+        done = subprocess.run([sys.executable, "-m", "efset", "list"], cwd=ROOT, stdout=writing, stderr=subprocess.PIPE, timeout=120)
+    finally:
+        os.close(writing)
+    assert done.returncode == 141
+    assert b"Traceback" not in done.stderr and b"Exception ignored" not in done.stderr
