@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from . import cells, extract, inputs, models, nodes, rail, stop
 from .errors import BadInput, EfsetError, MissingInput, UnknownName
 from .progress import say
-from .spice.runner import Runner
+from .spice.runner import COUNTS as runner_counts_total, Runner
 
 def _cells(config, names, default):
     """The cells named on the command line, or the default ones, each checked against cells.toml before any work
@@ -112,10 +112,18 @@ def run_tables(config, shorts, runner, started):
     return 0
 
 
+def runner_counts():
+    return {"made": runner_counts_total["made"], "cached": runner_counts_total["cached"]}
+
+
 def main(argv=None):
     stop.install()
     try:
-        return _main(argv)
+        status = _main(argv)
+        counts = runner_counts()
+        if sum(counts.values()):
+            say(f"ngspice runs: {counts['made']} made, {counts['cached']} taken from the cache")
+        return status
     except EfsetError as error:
         print(f"efset: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -38,6 +38,18 @@ def test_second_identical_run_is_cache_hit(tmp_path):
 
 
 @pytest.mark.ngspice
+def test_runs_made_and_taken_from_the_cache_are_counted(tmp_path, monkeypatch):
+    from efset.spice import runner as module
+    monkeypatch.setattr(module, "COUNTS", module.Counter())
+    runner = make_runner(tmp_path)
+    runner.run("divider", deck(*DIVIDER))
+    runner.run("divider", deck(*DIVIDER))
+    runner.run("divider", deck(*DIVIDER, "R2 b 0 1k"))
+    make_runner(tmp_path, cache=None).run("divider", deck(*DIVIDER))
+    assert module.COUNTS == {"made": 3, "cached": 1}
+
+
+@pytest.mark.ngspice
 def test_without_cache_every_run_simulates(tmp_path):
     runner = Runner(folder=tmp_path / "runs", cache=None, workers=1)
     first = runner.run("divider", deck(*DIVIDER))

@@ -4,9 +4,12 @@ import os
 import queue
 import re
 import subprocess
+import threading
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
 from .. import stop
 from ..errors import BadInput, EfsetError
 from ..files import replacing
@@ -113,6 +116,16 @@ class Result:
     cached: bool
 
 
+# ngspice runs of this process: made, and taken from the cache
+COUNTS = Counter()
+_counting = threading.Lock()
+
+
+def _count(kind):
+    with _counting:
+        COUNTS[kind] += 1
+
+
 class Runner:
     """ngspice in batch mode, one process and one run folder per worker, results cached by deck hash."""
 
@@ -130,12 +143,16 @@ class Runner:
 
     def run(self, name, deck):
         if self.cache is None:
-            return Result(name, self._in_slot(name, deck), False)
+            text = self._in_slot(name, deck)
+            _count("made")
+            return Result(name, text, False)
         key = deck_key(deck, program=self.program)
         stored = self.cache / f"{key}.out"
         if stored.is_file():
+            _count("cached")
             return Result(name, stored.read_text(), True)
         text = self._in_slot(name, deck)
+        _count("made")
         self.cache.mkdir(parents=True, exist_ok=True)
         with replacing(stored) as handle:
             handle.write(text)
