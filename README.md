@@ -176,8 +176,8 @@ when it is complete, so a failed step leaves the earlier outputs as they were. F
 | `build/runs/`, `build/cache/ngspice/` | ngspice run folders, one per worker, and the output of every deck by the hash of its text, the model files and the ngspice version |
 | `build/signoff/efset_hd/` | the sign-off report |
 | `results/CELL.qcrit.csv` | Q_sat, critical charge and its bracket, the second definition (restoring charge of the struck net up to the flip), the collected charge up to the flip, the crossing time and the delivered charge per node and state, by engine (ngspice with four loads, the solver with one, two and four) |
-| `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 held-out charges of each node-state and load (the fit does not take the held-out ones, but its form was chosen after those of the sample had been seen, doc/solver.rst) |
-| `results/proof.csv` | critical charge and held-out pulse width of the solver against ngspice at one, two and four loads, with the bound of each |
+| `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 test charges of each node-state and load (set `training` or `held_out`). The fit does not take the test charges, but its form was chosen after the ngspice widths of the sample at those charges had been seen (*Own transient solver*, Pulse width) |
+| `results/proof.csv` | critical charge and pulse width at the test charges of the solver against ngspice at each load of `[proof] loads`, with the bound of each and a note carrying the error of an engine that failed |
 | `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors; beside them the ngspice delay and slew with a lumped load of four times the kit pin capacitance in place of the four copies (`lumped_delay_ps`, `lumped_slew_ps`) and their errors against the kit, and, as its last two comment lines, the median error against the kit over all arcs, written or left out, for the copies in the solver and in ngspice and for the lumped load |
 | `results/kit_median.csv` | delay and output transition of every arc of the six cells at the 3x3 points of the kit's tt tables (ideal ramp, lumped load), on the extracted netlists with and without the diffusion contact resistance, with the errors against the kit and their medians |
 
@@ -214,7 +214,7 @@ backward-Euler step after each breakpoint, the step is at most 1 ps as in the ng
 charge-based truncation error, and Newton iterations keep the pieces of the rail gate and of the hold fixed
 until the converged values confirm them. The three injection models are built in. The samples of a batch
 share their time steps; each latch and flip-flop state is simulated once up to its strike and the other runs
-start from that snapshot. doc/solver.rst gives the proof against ngspice and the measured speed.
+start from that snapshot. *Own transient solver* (doc/) gives the proof against ngspice and the measured speed.
 
 `efset fo4` compares the solver's FO4 delays and slews with ngspice on the same testbench (each within 5% or
 2 ps) and with the kit's tt Liberty (median at most 10% over the written arcs); the arcs left out of what is
@@ -274,7 +274,7 @@ a clean-clone run of `.ci/run` at commit 6f53e10 on two cores of this machine (`
 The run at 9ff9b81 took 43.4 minutes on eight cores, so CI on two cores with the other cores busy is well past
 the 45-minute bound of the EFSET architecture; that run was not made. The pulse models, the sample's bisection
 and its proof each took longer on the repaired netlists than before: the proof of the sample runs each
-node-state alone where a batch of the solver fails (doc/design_review.rst, F20), and the unit tests gained the
+node-state alone where a batch of the solver fails (*Design review findings*, F20), and the unit tests gained the
 kit median and extraction tests. Bringing CI back under 45 minutes on two busy cores is the subject of the
 solver's speed issue.
 
