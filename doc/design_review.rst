@@ -34,7 +34,7 @@ Findings of the design review
      - blocker
      - A solver in plain numpy would take 12 to 24 min on two cores for all node-states.
      - Device evaluation, assembly and the Newton loop are compiled with numba (efset/solver.py), a device whose voltages moved less than 0.1 uV keeps its last table values, the bisection starts from a bracket set by node capacitance, and the runs of a latch or flip-flop state start from one snapshot taken just before the strike.
-     - ``efset benchmark nand3_1 inv_8`` at commit e40bce4 runs the same strikes in the solver and in ngspice on one core each, model and table loads included: 4.60 times faster on the 12 node-states of nand3_1 (10.1 s against 46.6 s) and 4.19 times on the 2 of inv_8, with the same delivered charge to 0.015 fC and the same extremes of the struck piece to 9 mV. ``efset fo4`` at the same commit found the solver 3.31 times faster than ngspice on the 36 FO4 arcs. Over the whole map of the four combinational cells (65 strikes) ``efset benchmark`` at commit bd35122 measured 35.9 s in the solver against 119.9 s in ngspice, 3.34 times faster (doc/solver.rst).
+     - ``efset benchmark nand3_1 inv_8`` at commit e40bce4 runs the same strikes in the solver and in ngspice on one core each, model and table loads included: 4.60 times faster on the 12 node-states of nand3_1 (10.1 s against 46.6 s) and 4.19 times on the 2 of inv_8, with the same delivered charge to 0.015 fC and the same extremes of the struck piece to 9 mV. ``efset fo4`` at the same commit found the solver 3.31 times faster than ngspice on the 36 FO4 arcs. Over the whole map of the four combinational cells (65 strikes) ``efset benchmark`` at commit bd35122 measured 35.9 s in the solver against 119.9 s in ngspice, 3.34 times faster (*Own transient solver*, Speed).
    * - R5
      - blocker
      - The budget left out several passes, and proving all node-states in ngspice costs 64 to 121 CPU-minutes.
@@ -147,7 +147,7 @@ Findings made while building
      - ``efset prove inv_8 --node Y_A1`` and the proof of every node-state in ``make run`` (results/proof.csv).
    * - F14
      - The PCHIP fit of the width against log(Qcoll) fell short between the first two training charges, where the width rises from about zero at the critical charge as a power of the charge above it. In a CI run of the proof on the sample, mux2_1 a_76_199 (A0=1 A1=0 S=1) with one load gave 109.5 ps at the first held-out charge against 126.3 ps from ngspice. A fit of the squared width, tried next, gave 11.2 ps on a211oi_2 Y (A1=0 A2=0 B1=0 C1=0) against 8.5 ps in the next CI run.
-     - The cubic is fitted to the width raised to 1/p, with the exponent p of the width above the critical charge taken from the second and third training widths and kept between 1/2 and 1 (proof.power and proof.fit). The form was chosen after those held-out misses had been seen, and then compared with the other two on solver widths alone, which doc/solver.rst states with the counts.
+     - The cubic is fitted to the width raised to 1/p, with the exponent p of the width above the critical charge taken from the second and third training widths and kept between 1/2 and 1 (proof.power and proof.fit). The form was chosen after those held-out misses had been seen, and then compared with the other two on solver widths alone, with the counts given below this table.
      - tests/test_proof.py, the exponent against its closed form and past both ends of its range, the fit of a root-shaped and of a linear width, and the two-point values worked out in closed form; ``efset prove`` on every node-state.
    * - F15
      - A non-number in cells.toml printed "cells.toml: cells.toml:", and every bad input of the command line ended in a traceback.
@@ -177,6 +177,12 @@ Findings made while building
      - On the repaired netlists the proposed model leaves the rails on internal nodes in the ngspice playback of the rail benches at 25 fC (``signoff run`` at commit da439ac): nand3_1 internal low -0.997 V (-1.161 V with one load), a211oi_2 internal low -0.130 V and high 2.007 V, mux2_1 internal high 1.925 V, dlxtp_1 internal low -1.029 V and high 2.056 V, dfxtp_1 internal low -1.082 V and high 1.993 V (16 of the 64 rows miss). The hold compensates every sensed current on the struck net, so the struck piece is set by its unsensed wiring capacitance alone. Before the repair that was capacitance to the substrate; on the C-only extraction a stack node's wiring capacitance is mostly coupling to a neighbour that swings (a_109_47 of nand3_1 has 10.8 aF to Y and 1.0 aF to VGND), so the held node can follow that swing until its junction clamps it. That reading comes from the figures and the netlist; no probe was run to confirm it.
      - Not mended: the model is as the EFSET architecture gives it. The rows that miss stand in signoff/pending with their figures. The fault hold_frozen targets nand3_1_internal_low, which now misses without the fault, so its catch no longer tells the fault apart; that is listed in signoff/pending too.
      - The rail rows of ``signoff run``.
+
+The width fit of F14 reached its form in three steps. Its test charges are the six charges between training charges that the fit does not take (*Own transient solver*, Pulse width). The plain PCHIP of the width came first, and a CI run of the proof on the sample gave 109.5 ps on mux2_1 a_76_199 (A0=1 A1=0 S=1) with one load at the first test charge against 126.3 ps from ngspice. A fit of the squared width was tried next, and the next CI run gave 11.2 ps on a211oi_2 Y (A1=0 A2=0 B1=0 C1=0) with one load against 8.5 ps. The three forms were then compared on solver widths alone, at eight charges inside the first interval of every node-state of nand3_1, a211oi_2 and mux2_1 with one and four loads (97 node-states and loads that flip and return, a probe run at commit 520a85c with the corner convergence of F16 in place, not kept in the tree). At the midpoint of the first interval, which is the first test charge, the error of the fit against the solver's own width passed the width bound in 28 of them with the plain width, in 7 with the squared width and in 4 with the exponent from the training widths (at most 1.58 times the bound, on mux2_1 a_76_199 with A0=0 A1=0 S=0 and one load). Over all eight charges the counts were 30, 14 and 14. The first interval is the hard one, because the width rises from about zero at the critical charge. The exponent form was kept (commit 6f53e10). On the repaired netlists the widths of mux2_1 a_76_199 and a_505_21 at the first test charge still miss, as they did before the repair, and those node-states and loads are left out of what the proof gates.
+
+The ngspice runs behind results/CELL.qcrit.csv were made afresh on the repaired netlists by the qcrit step of ``make run`` at commit 83bbd88 (78 min on six cores of this machine while two others ran the kit median). That step then stopped on the solver's Q_sat search of mux2_1 with one load, whose bracket was doubled past the device tables (F19). With the bracket widened by a quarter at a time, the step ran again at commit 5320ac8 with the ngspice runs read from the runner's cache (10 min on eight cores) and wrote the committed files.
+
+The committed strike figure of *Strike method* (``efset plot`` at commit bbf1c54) and the rail figures quoted beside it (``efset rail nand3_1`` at commit 600df0f) were made on the netlist before the capacitance repair (T1), and the page says so beside each. The page had given the peak of the Messenger source at 25 fC as about 1.07 mA. Its closed form with the settings of cells.toml gives 0.97 mA (an amplitude of 1.39 mA times 0.697, 5.1 ps after the strike), as the strike figure shows, and the page now gives that. *Own transient solver* had named commit e2b5aa3 for its plot of critical charge against load, while the plot committed in 8267ee8 prints commit 7db1da2 in its corner, which the page now gives.
 
 Cases of the second review
 --------------------------
@@ -236,7 +242,7 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - ``efset fo4`` compares every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver with ngspice on the same extracted netlist and FO4 testbench (worst 0.59% on delay and 1.52% on slew, ``efset fo4`` at commit e40bce4) and with the kit's tt Liberty at the measured input slew and four times the load pin's capacitance. Measured against the kit, 27 of the 36 arcs miss 10% on delay or slew (ngspice misses them alike; the nand3_1 slews are 17% to 29% slower than the kit's). They are left out of what is written by the [fo4] table of cells.toml and listed in signoff/pending with their errors; over the nine written arcs the medians are 5.15% (delay) and 7.59% (slew). The 10% bound is kept for every class of arcs.
    * - C8
      - Built
-     - The solver's critical charge at one, two and four loads in results/CELL.qcrit.csv, proved against ngspice bisection at each load by ``efset prove`` (results/proof.csv). doc/solver.rst gives the figures and a plot of critical charge against load.
+     - The solver's critical charge at one, two and four loads in results/CELL.qcrit.csv, proved against ngspice bisection at each load by ``efset prove`` (results/proof.csv). *Own transient solver*, section Critical charge against load, gives the figures and a plot of critical charge against load.
    * - C9
      - Built
      - A drop-in cell per node-state and model (efset_CELL_NODE_STATE_cell) in build/models. tests/test_dropin.py places one in a deck written from the kit netlist of nand3_1 with four loads and finds Qcoll delivered within 0.5% with every struck piece inside the rails. The rail benches play back the drop-in cells and check that their netlist is the one signoff names.
@@ -259,6 +265,8 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - Built
      - The hold carries Qcoll less the charge delivered so far, the prompt's included. The rows CELL_fo1_charge bound the delivered charge with one load, where the rail gate cuts the prompt short.
 
+The hold in the collecting direction (C4) and the off-device strike rule (C6) came in at commit bbf1c54. Against the run before them (commit 836f037, with the hold that kept its sign and the largest-area strike rule, on the netlists before the capacitance repair), one critical charge moved by more than 0.3 fC or 5%. On a_109_47 of nand3_1 (A=1 B=1 C=0) it rose from 20.83 fC to 21.15 fC (+0.33 fC, 1.6%), and Q_sat fell from 3.63 fC to 3.58 fC, because the strike went on the drain of the C nfet, which is off, instead of the source of the B nfet (both terminals have 0.08775 um2). Fourteen other node-states of mux2_1, dlxtp_1 and dfxtp_1 changed their struck device under the same rule, and none of their critical charges moved by more than 0.3 fC. The latch and flip-flop thresholds did not move with the collecting-direction hold either, because the reversed hold of the old model acted only after the stored state had flipped. It changed the delivered charge of a flipping strike (no longer negative anywhere in results/) but not where the flip begins.
+
 Findings of the third review
 ----------------------------
 
@@ -277,7 +285,7 @@ The third review measured the parts that were built and found faults under them 
      - blocker
      - Magic's ``extresist`` moves each coupling capacitor to the substrate on both of its nets, and ``ext2spice`` keeps the coupling capacitor too where a piece keeps the net's name. Y of nand3_1 carried 1.76 fF against 0.93 fF in the C-only extraction of the same .ext, inv_8 Y 4.57 fF against 2.35 fF, while internal nets lost their substrate part (mux2_1 a_505_21 0.62 fF against 0.84 fF, dfxtp_1 a_27_47 2.61 fF against 2.95 fF). One of four repeated extractions also wrote one capacitor of dfxtp_1 in its last digit differently.
      - The RC netlist takes its capacitors from the C-only extraction (efset/capacitance.py). Each net's capacitance to the substrate is spread over its pieces in proportion to the grounded capacitance that ``extresist`` gave them, and each coupling capacitor is placed once. ``efset extract`` fails on any net or pair of nets whose total differs from the C-only netlist by more than 0.1 aF, and on a negative capacitor. Magic runs with address randomisation off, which makes the .ext file and ``extresist``'s sums the same in every run.
-     - tests/test_extract.py: the net and pair totals of all six cells against their C-only netlists, no negative capacitor, every signal piece with some capacitance, Y and A of nand3_1 at 0.931 fF and 0.348 fF, two extractions byte for byte, a planted doubled coupling (tests/cases/extract/nand3_1_doubled.spice) and a total moved 0.11 aF that must fail, and one moved 0.09 aF that must pass. ``make run`` on the repaired netlists wrote every file of results/ again, and doc/method.rst lists the figures that moved.
+     - tests/test_extract.py: the net and pair totals of all six cells against their C-only netlists, no negative capacitor, every signal piece with some capacitance, Y and A of nand3_1 at 0.931 fF and 0.348 fF, two extractions byte for byte, a planted doubled coupling (tests/cases/extract/nand3_1_doubled.spice) and a total moved 0.11 aF that must fail, and one moved 0.09 aF that must pass. ``make run`` on the repaired netlists wrote every file of results/ again, and *Strike method*, section Figures moved by the repair, lists the figures that moved.
    * - T2
      - serious
      - In the proof a solver run that failed gave no figure, and ``agrees(None, None)`` was true, so a failed run on a node-state that ngspice does not flip counted as agreement. Planted faults in the solver showed it on inv_8 Y with A = 1 at two and four loads. results/proof.csv had no column for the failure, so such a row read ok.
@@ -330,7 +338,7 @@ A new user's trial of the commands (README only, HOME empty, one cell at a time)
      - tests/test_plot.py (charges just past each limit, nan, inf, the report all or none), tests/test_inputs.py (garbled, repeated and contradictory rows), tests/test_cells.py (a Latin-1 byte and 36 values of the wrong type).
    * - R7
      - minor
-     - results/*.csv mixed CRLF data rows with LF comment lines.
+     - ``results/*.csv`` mixed CRLF data rows with LF comment lines.
      - Every CSV writer ends lines in LF. The committed files had their carriage returns removed, with no other byte changed, and the proof files were written again.
      - tests/test_files.py (no carriage return in any committed CSV) and a test per writer.
    * - R8
@@ -340,9 +348,9 @@ A new user's trial of the commands (README only, HOME empty, one cell at a time)
      - tests/test_listing.py (both keys, the stored value against the pin S of mux2_1, the device with and without a node map, an unknown cell).
    * - R9
      - minor
-     - doc/solver.rst said that Newton stops on ngspice's vntol, reltol and abstol, while ``_moved`` in efset/solver.py uses a tenth of reltol and never tests abstol.
+     - *Own transient solver* said that Newton stops on ngspice's vntol, reltol and abstol, while ``_moved`` in efset/solver.py uses a tenth of reltol and never tests abstol.
      - The page now says what the code does. With the full reltol, the solver's critical charges at four loads of the 32 node-states of nand3_1, inv_8 and a211oi_2 that the proof writes came out the same to 0.1 aF.
-     - doc/solver.rst (probe at commit d98c3fe, not committed).
+     - *Own transient solver*, section Integration (probe at commit d98c3fe, not committed).
    * - R10
      - serious
      - Planting ``LOADS = (0, 2, 4)`` in efset/models.py still passed ``efset prove inv_8 --sample``, and only the test that compares the committed proof file caught it.

@@ -1,7 +1,18 @@
-Injection models
-================
+Strike method
+=============
 
-A particle strike is modelled as current drawn from the struck piece of the extracted net into the body rail of the struck diffusion (VNB for an n-diffusion, VPB for a p-diffusion). The testbench ties the body ports to ideal rails. Three models are implemented in efset/inject.py and follow *Modelling the impact of radiation-induced transient effects on CMOS logic gates* (a Portuguese text, cited here by the English translation of its title), called the method document below. In each model the injected current flows through a zero-volt source whose current is integrated on a 1 fF counter node, so the delivered charge can be read in fC at any time.
+A particle strike is modelled as a current drawn from one piece of the struck net into the body rail of the struck diffusion (VNB for an n-diffusion, VPB for a p-diffusion). The current follows *Modelling the impact of radiation-induced transient effects on CMOS logic gates* (a Portuguese text, cited here by the English translation of its title), called the method document below. Its proposed model has a prompt, which saturates once the struck node reaches its rail, and a hold, whose amplitude follows the currents at the struck node until the collected charge Qcoll has been delivered. The models of Messenger and Black are run beside it for comparison. The critical charge of every struck node and state is found with the proposed model, and the model of each node-state is written as a SPICE subcircuit and as a drop-in cell that replaces one kit cell.
+
+Every strike runs on the RC netlist of the extraction (see Extracted netlist below) at tt, 1.8 V and 25 C. The inputs are ideal sources, the rails and body ports are ideal, and the output drives four plain kit copies of the cell (the FO4 load) unless another load count is given. In each model the injected current flows through a zero-volt source whose current is integrated on a 1 fF counter node, so the delivered charge can be read in fC at any time.
+
+Struck nodes and strike site
+----------------------------
+
+Every net that carries a diffusion and is neither a supply nor an input port is a struck node. It is struck in every state in which a diffusion on it is reverse-biased by more than VDD/2, and the strike pulls it toward the body rail of that diffusion. ``efset nodes`` writes the node tables of cells.toml under this rule from the kit netlist and ngspice operating points, with the devices that are off in each state. A combinational state is an input vector, and the strike comes 0.1 ns into the run.
+
+The strike goes on the diffusion terminal of a device of the struck type that lands on the struck net, whether SPICE calls it the drain or the source. Where several such devices share the net, a device that is off in the state is struck where there is one, because the drain of the off transistor is the junction that a strike discharges against the restoring current. Among those the largest terminal area wins, and a tie goes to the device listed first in the RC netlist. On a_109_47 of nand3_1 (A=1 B=1 C=0) the drain of the C nfet and the source of the B nfet both have 0.08775 um2, and the C nfet, which is off, is struck.
+
+A latch or flip-flop reaches its stored state through a real write on the testbench. The data input is set to the stored value, the clock pulses (or, for a transparent latch, opens and stays open), and the data input is then set back to the other value where the clock no longer passes it. Edges take 20 ps, and the strike comes 1 ns after the last edge. The states of a sequential cell are the stored value with each clock level.
 
 Double exponential source
 -------------------------
@@ -22,11 +33,11 @@ Its charge over all time has the closed form
 
    Q = I_p \left(t_{d2} - t_{d1} - \tau_r + \tau_f\right)
 
-which inject.exp_area gives per unit amplitude. The amplitude of a source is its charge divided by that area. tests/test_inject.py compares the charge integrated in ngspice with this closed form, and with the partial charge of inject.exp_charge at points inside the pulse, for the prompt, the Messenger source and the Black hold, within 0.2%.
+and the amplitude of a source is its charge divided by the charge of the unit waveform. tests/test_inject.py compares the charge integrated in ngspice with this closed form, and with the closed-form partial charge at points inside the pulse, for the prompt, the Messenger source and the Black hold, within 0.2%.
 
 Eq. (1) of the method document (section 2) prints the branch for t > td2 as Ip(1 - exp(-(t - td2)/τf)), without the first term. Read as printed, the current drops to zero at td2 and rises again toward Ip. The SPICE form is implemented instead, and its current returns to zero after td2.
 
-The three models
+Injection models
 ----------------
 
 .. list-table::
@@ -36,64 +47,96 @@ The three models
    * - Model
      - Sources
      - Charge
+   * - Proposed
+     - A prompt and a live hold.
+     - The prompt carries min(Qcoll, Q_sat) and the hold carries the rest.
    * - Messenger
      - One EXP source with td2 = td1, τr 2 ps and τf 20 ps.
      - Qcoll, in about the time of the proposed prompt.
    * - Black
      - The proposed prompt, and a hold of constant amplitude over the window of the proposed hold.
      - The hold amplitude is the mean amplitude Ip,h of the proposed hold, so both models deliver the same hold charge.
-   * - Proposed
-     - A prompt and a live hold.
-     - The prompt carries min(Qcoll, Q_sat) and the hold carries the rest.
 
 Black takes its hold charge and window from a playback of the proposed model at 25 fC, so the comparison isolates one difference, a constant hold against a hold driven by the node.
 
 Proposed model
 --------------
 
-The pulse shape is set in the [pulse] table of cells.toml.
+The pulse shape and the search limits are set in the [pulse] table of cells.toml.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 45
+   :widths: 28 22 12 38
 
-   * - Parameter
+   * - Setting
+     - Key
      - Value
-     - Origin
+     - Origin or use
    * - Prompt width, td2 - td1
+     - prompt_width_ps
      - 20 ps
      - The project's choice. No source is claimed.
    * - Prompt rise τr
+     - prompt_rise_ps
      - 2 ps
      - The project's choice. No source is claimed.
    * - Prompt fall τf and hold rise τr
+     - edge_ps
      - 0.01 ps
      - Stands for zero, as section 2 of the method document asks.
    * - Hold fall τf,h
+     - hold_fall_ps
      - 2 ps
      - Closes the hold window.
+   * - Reverse limit
+     - hold_reverse_ps
+     - 50 ps
+     - Time in all that the sensed sum may point away from collection before the hold shuts for good.
+   * - Messenger rise and fall
+     - messenger_rise_ps, messenger_fall_ps
+     - 2 ps, 20 ps
+     - The Messenger source.
    * - Rail margin
+     - rail_margin_mv
      - 5 mV
      - Distance from the rail at which the rail counts as reached.
+   * - Strike time
+     - strike_ns
+     - 0.1 ns
+     - Strike on a combinational cell.
    * - Observation window
+     - observe_ns
      - 2 ns
      - Time after the strike over which each strike is judged.
+   * - Playback charge
+     - playback_fc
+     - 25 fC
+     - Charge of the rail benches and of the playback that sets Black's hold.
+   * - Q_sat resolution
+     - qsat_resolution_fc
+     - 0.01 fC
+     - Width of the final Q_sat bracket.
+   * - Critical-charge resolution
+     - qcrit_resolution_fc
+     - 0.05 fC
+     - Width of the final critical-charge bracket.
    * - Largest charge
+     - qmax_fc
      - 100 fC
      - Upper limit of the Q_sat and critical-charge searches.
 
 The method document takes the prompt width from mixed-mode simulation or measurement, and neither exists for sky130 here. The hold opens at the end of the prompt.
 
-Q_sat is the prompt charge at which the struck piece first comes within the rail margin of its rail. It is found by ngspice bisection to 0.01 fC on the ungated prompt alone, on the extracted netlist with its FO4 load, and the upper end is kept. Where the rail is not reached at the largest charge, no Q_sat is stored and the prompt carries all of Qcoll. In the model the prompt is gated by the distance of the struck piece to its rail, linearly from full current at the rail margin to none at the rail, so a load lighter than the FO4 cannot drive the node past its rail with the prompt.
+Q_sat is the prompt charge at which the struck piece first comes within the rail margin of its rail. It is found by bisection to the Q_sat resolution on the ungated prompt alone, on the extracted netlist with its FO4 load, and the upper end is kept. The solver finds its own Q_sat the same way at each load it runs (*Own transient solver*, Injection and Q_sat). Where the rail is not reached at the largest charge, no Q_sat is stored and the prompt carries all of Qcoll. In the model the prompt is gated by the distance of the struck piece to its rail, linearly from full current at the rail margin to none at the rail, so a load lighter than the FO4 cannot drive the node past its rail with the prompt.
 
 The hold follows the sum of the terminal currents on the struck net, sensed by zero-volt sources. The sum contains each device terminal on the net, the terminal of the struck device included, and on an output net the current into the fan-out load. Only the wiring capacitance is left out. This is the sum of the currents that enter and leave the struck node in section 2 of the method document. The hold flows only in the collecting direction, toward the body rail of the struck diffusion, and is zero while the sum points the other way, because a reverse-biased junction collects carriers one way only. The hold current is this clipped sum, cut to the remaining charge (Qcoll less the charge delivered so far, the prompt's included) divided by τf,h, so the hold decays with that time constant once little charge remains and the delivered charge converges on Qcoll. Charge that the rail gate keeps from the prompt is therefore delivered by the hold. A window node only observes the hold and marks td2,h where the cut takes over. Ip,h is taken as the mean amplitude of the hold over its window, so Eq. (2), Q_hold = Ip,h (τf,h + (td2,h - td1,h)), and Eq. (3), Qcoll = Q_prompt + Q_hold, hold for the charge actually delivered. tests/test_inject.py drives the hold from a fixed sensed current and checks that the prompt carries min(Qcoll, Q_sat) and that Qcoll is delivered within 0.5%.
 
-Once a stored state has flipped, the restoring current of the struck node reverses, and a later edge can drive the node back so that the sum points the collecting way again. A timer in the model counts the time during which the sum points away from collection while more than a thousandth of Qcoll is still owed, and once it reaches 50 ps (hold_reverse_ps in cells.toml) the hold stays shut to the end of the observation window. Such a strike has flipped a stored state, and the charge left undelivered is reported beside it. Without the timer a hold that had stopped at a flip would open again when the latch is written back and pin the node at its rail, an upset that no particle caused. tests/test_inject.py reverses the sensed current for 40 ps and for 60 ps (the hold resumes in the first case and stays shut in the second), and tests/test_dropin.py writes dlxtp_1 back 0.5 ns after a strike on a_560_47 that flipped it and finds no charge delivered after the rewrite.
+Once a stored state has flipped, the restoring current of the struck node reverses, and a later edge can drive the node back so that the sum points the collecting way again. A timer in the model counts the time during which the sum points away from collection while more than a thousandth of Qcoll is still owed. Once it reaches the reverse limit, the hold stays shut to the end of the observation window. Such a strike has flipped a stored state, and the charge left undelivered is reported beside it. Without the timer a hold that had stopped at a flip would open again when the latch is written back and pin the node at its rail, an upset that no particle caused. tests/test_inject.py reverses the sensed current for 40 ps and for 60 ps (the hold resumes in the first case and stays shut in the second), and tests/test_dropin.py writes dlxtp_1 back 0.5 ns after a strike on a_560_47 that flipped it and finds no charge delivered after the rewrite.
 
 Written pulse model
 -------------------
 
-The proposed model of each node and state is written to build/models/CELL/NODE_STATE.spice as subcircuit efset_CELL_NODE_STATE (for example efset_nand3_1_a_109_47_A1B1C0), with its Q_sat as a literal. The Messenger and Black models of the same node are written beside it as efset_CELL_NODE_STATE_messenger and efset_CELL_NODE_STATE_black with the same ports and parameters.
+``efset models`` writes the proposed model of each node and state to build/models/CELL/NODE_STATE.spice as subcircuit efset_CELL_NODE_STATE (for example efset_nand3_1_a_109_47_A1B1C0). Its Q_sat is found by the solver with the FO4 load and written as a literal, and the file header names the Q_sat of the ngspice bisection beside it. The Messenger and Black models of the same node are written beside it as efset_CELL_NODE_STATE_messenger and efset_CELL_NODE_STATE_black with the same ports and parameters. A node-state named in the [models] table of cells.toml is left out of what is written and stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -126,28 +169,86 @@ The bare model needs the sense sources of the struck net and some unsensed capac
    * x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
    x1 a b c 0 0 vdd vdd y efset_nand3_1_Y_A0B1C1_cell qcoll=25 tstrike=100p
 
-tests/test_dropin.py does exactly this in a deck written from the kit netlist of nand3_1 with four kit loads, and finds 25 fC delivered within 0.5% with every struck piece inside the rails.
+tests/test_dropin.py does this in a deck written from the kit netlist of nand3_1 with four kit loads, and finds 25 fC delivered within 0.5% with every struck piece inside the rails.
 
-The rail benches play the drop-in cells back in ngspice (models.playback_deck), at 25 fC and with the FO4 load, and again with one load for the proposed model alone (rows rail_CELL_fo1). They check first that the netlist that signoff names is the one the drop-in cells were written from. They print the lowest and highest voltage on any piece of a struck net per node class, and the worst difference between the delivered charge and Qcoll. For the latch and the flip-flop a strike that leaves the stored state flipped at the end of the window is counted apart, with its undelivered charge printed as undelivered_fc. Each storage node-state that flips is also played back at the lower end of its critical-charge bracket, and charge_error_pct is the worst over those strikes and the strikes at 25 fC that leave the stored state alone.
+Rail benches
+------------
 
-Latch and flip-flop
--------------------
+The rail benches of ``signoff run`` play the drop-in cells back in ngspice at the playback charge with the FO4 load, and again with one load for the proposed model alone (rows rail_CELL_fo1). They check first that the netlist that signoff names is the one the drop-in cells were written from. They print the lowest and highest voltage on any piece of a struck net per node class, and the worst difference between the delivered charge and Qcoll. For the latch and the flip-flop a strike that leaves the stored state flipped at the end of the window is counted apart, with its undelivered charge printed as undelivered_fc. Each storage node-state that flips is also played back at the lower end of its critical-charge bracket, and charge_error_pct is the worst over those strikes and the strikes at the playback charge that leave the stored state alone. The Messenger and Black figures (messenger_output_low_v, black_internal_low_v and the like) are stretch rows in signoff/efset_hd.toml.
 
-A stored state is reached through a real write on the testbench. The data input is set to the stored value, the clock pulses (or, for a transparent latch, opens and stays open), and the data input is then set back to the other value where the clock no longer passes it. The strike comes 1 ns after the last edge, and the states are the stored value with each clock level. Edges take 20 ps.
+On the repaired netlists the proposed model leaves the rails on internal nodes of five cells, in 16 of the 64 rail rows (``signoff run`` at commit da439ac). The rows below miss the bounds of -0.05 V and 1.85 V, and each stands in signoff/pending. The other 48 rows are met. A likely cause, read from the figures and the netlist and not probed, is that the hold compensates every sensed current, so the held piece is set by its unsensed wiring capacitance alone. On the repaired netlist that is mostly coupling to a neighbour that swings (a_109_47 of nand3_1 has 10.8 aF to Y and 1.0 aF to VGND).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Cell
+     - Row
+     - FO4 load (V)
+     - One load (V)
+   * - nand3_1
+     - internal low
+     - -0.997
+     - -1.161
+   * - a211oi_2
+     - internal low
+     - -0.130
+     - -0.157
+   * - a211oi_2
+     - internal high
+     - 2.007
+     - 2.027
+   * - mux2_1
+     - internal high
+     - 1.925
+     - 1.924
+   * - dlxtp_1
+     - internal low
+     - -1.029
+     - -1.029
+   * - dlxtp_1
+     - internal high
+     - 2.056
+     - 2.056
+   * - dfxtp_1
+     - internal low
+     - -1.082
+     - -1.081
+   * - dfxtp_1
+     - internal high
+     - 1.993
+     - 1.993
 
 Critical charge
 ---------------
 
-The critical charge of a node and state is the least Qcoll at which the proposed model moves the output port past VDD/2 within the observation window. It is found by ngspice bisection until the bracket is 0.05 fC wide, and the upper end is reported. The first bracket is set from the extracted capacitance of the struck net times VDD/2, checked at both ends, and widened by doubling up to the largest charge. A node that does not flip there is reported without a number. The node-states of a combinational cell are bisected together as independent testbench copies, four to a deck. Those of the latch and the flip-flop are bisected one to a deck, because the copies of a deck share its time steps and a sequential cell's run time grows much faster than the number of copies.
+The critical charge of a node and state is the least Qcoll at which the proposed model moves the output port past VDD/2 within the observation window. It is found by bisection until the bracket is as wide as the critical-charge resolution, and the upper end is reported. The first bracket is set from the extracted capacitance of the struck net times VDD/2, checked at both ends, and widened by doubling up to the largest charge. A node that does not flip there is reported without a number. In ngspice the node-states of a combinational cell are bisected together as independent testbench copies, four to a deck. Those of the latch and the flip-flop are bisected one to a deck, because the copies of a deck share its time steps and a sequential cell's run time grows much faster than the number of copies. The ngspice figures are found with the FO4 load, and the solver's with one, two and four loads (*Own transient solver*, Critical charge against load).
 
-At the reported charge a second definition is taken. The drain and source currents of every device on the struck net, the struck device included and the load pins left out, are integrated from the strike to the instant the output crosses VDD/2. This restoring charge belongs to the node and not to the device that the strike rule picked. The injected current is integrated over the same window and reported as the collected charge. Both stand beside the first definition in results/CELL.qcrit.csv. Where the hold drives the flip, the three figures agree closely (a_109_47 of nand3_1, A=1 B=1 C=0: 14.54 fC restoring and 14.55 fC collected against 14.55 fC by bisection). Where the prompt flips the output, the restoring charge is smaller by the charge that moved the node's capacitance (3.14 fC against 9.35 fC on Y of nand3_1 with A=0 B=1 C=1).
-
-Where several devices of the struck diffusion type share the struck net, a device that is off in the state is struck where there is one, because the drain of the off transistor is the junction that a strike discharges against the restoring current. Among those the largest terminal area wins, and a tie goes to the device listed first in the RC netlist. The off gates of each node-state are written into cells.toml by ``efset nodes``.
+At the reported charge a second definition is taken. The drain and source currents of every device on the struck net, the struck device included and the load pins left out, are integrated from the strike to the instant the output crosses VDD/2. This restoring charge belongs to the node and not to the device that the strike rule picked. The injected current is integrated over the same window and reported as the collected charge. Where the hold drives the flip, the three figures agree closely (14.54 fC restoring and 14.55 fC collected against 14.55 fC by bisection on a_109_47 of nand3_1 with A=1 B=1 C=0). Where the prompt flips the output, the restoring charge is smaller by the charge that moved the node's capacitance (3.14 fC against 9.35 fC on Y of nand3_1 with A=0 B=1 C=1).
 
 Results
 -------
 
-The critical charges of the six cells are in results/CELL.qcrit.csv, on the extracted netlists with the repaired capacitance at tt, 1.8 V and 25 C. They were written by the ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` step of ``make run`` at commit 5320ac8, with the ngspice runs read from the runner's cache (10 min on eight cores). Those ngspice runs had been made afresh by the same step at commit 83bbd88 (78 min on six cores of this machine while two others ran the kit median), which then stopped on the solver's Q_sat search of mux2_1 with one load, whose bracket was doubled past the device tables (doc/solver.rst). The ngspice figures are found with the FO4 load; the solver's figures with one, two and four loads stand beside them and are described in doc/solver.rst. The table gives the least critical charge of each listed node over its states.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 14 26
+
+   * - File
+     - Written by
+     - At commit
+     - Committed in
+   * - results/CELL.qcrit.csv
+     - ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` (a step of ``make run``), with the ngspice runs read from the runner's cache of the same step at commit 83bbd88
+     - 5320ac8
+     - da439ac, line endings in 6c68520
+   * - results/kit_median.csv
+     - ``efset --workers 2 kitmedian``
+     - 8c96120
+     - 85d298a, line endings in 6c68520
+
+Commit 6c68520 removed the carriage returns of these files and changed no other byte.
+
+The critical charges of the six cells are in results/CELL.qcrit.csv, with Q_sat, both definitions and the collected charge of every node-state in ngspice and in the solver. The table gives the least critical charge in ngspice of each listed node and struck diffusion over its states.
 
 .. list-table::
    :header-rows: 1
@@ -316,29 +417,59 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, on the extr
      - 10.27
      - 29.75
 
-The hold in the collecting direction and the off-device strike rule came in at commit bbf1c54. Against the run before them (commit 836f037, with the hold that kept its sign and the largest-area strike rule) one critical charge moved by more than 0.3 fC or 5%. On a_109_47 of nand3_1 (A=1 B=1 C=0) it rose from 20.83 fC to 21.15 fC (+0.33 fC, 1.6%), and Q_sat fell from 3.63 fC to 3.58 fC, because the strike now goes on the drain of the C nfet, which is off, instead of the source of the B nfet (both terminals have 0.08775 um2). Fourteen other node-states of mux2_1, dlxtp_1 and dfxtp_1 changed their struck device under the same rule, and none of their critical charges moved by more than 0.3 fC. The latch and flip-flop thresholds did not move with the collecting-direction hold either: the reversed hold of the old model acted only after the stored state had flipped, so it changed the delivered charge of a flipping strike (no longer negative anywhere in results/) but not where the flip begins.
-
 A strike on Y of nand3_1 flips the output within the prompt (the output crosses VDD/2 about 20 ps after the strike), so the hold plays no part in those thresholds. On the stack nodes the prompt saturates at a few fC and the hold carries the charge that flips Y, which is where the live hold matters.
 
-The figure below shows the three models on a_109_47 of nand3_1 at 25 fC. It was made by ``efset plot nand3_1 a_109_47_A1B1C0 --out doc/strike_nand3_1_a_109_47.png`` at commit bbf1c54 (the command and commit are printed in its corner), with the drop-in cells. The Messenger source drives the struck piece to -0.97 V. The proposed model holds it within 10 mV of 0 V from the end of the prompt to about 150 ps after the strike. Black's constant hold stays close to the live one here (lowest -0.027 V), because the restoring current of the B nfet changes little while a_193_47 discharges.
+Strike waveforms
+~~~~~~~~~~~~~~~~
+
+The figure below shows the three models on a_109_47 of nand3_1 at 25 fC, with the drop-in cells, on the netlist before the capacitance repair. It was made by ``efset plot nand3_1 a_109_47_A1B1C0 --out doc/strike_nand3_1_a_109_47.png`` at commit bbf1c54, as printed in its corner. The Messenger source drives the struck piece to -0.97 V. The proposed model holds it within 10 mV of 0 V from the end of the prompt to about 150 ps after the strike. Black's constant hold stays close to the live one here (lowest -0.027 V), because the restoring current of the B nfet changes little while a_193_47 discharges.
 
 .. image:: strike_nand3_1_a_109_47.png
 
-At 25 fC on the output node Y of nand3_1 the Messenger source does not leave the rails in this testbench. Its peak current (about 1.07 mA) meets the restoring pfets and the FO4 input capacitance, and Y falls no lower than 0.22 V (A=0 B=1 C=1, one pfet on). This was read from the rail playback of ``efset rail nand3_1`` at commit 600df0f, which also gives -0.97 V for Messenger and -0.068 V for Black as the lowest voltage on the internal nodes of nand3_1. The rail benches print these figures (messenger_output_low_v, black_internal_low_v) as stretch rows in signoff/efset_hd.toml.
+The rail playback of ``efset rail nand3_1`` at commit 600df0f, also on the netlist before the capacitance repair, gives the figures below at 25 fC. On the output node Y the Messenger source does not leave the rails, because its peak current (0.97 mA, as in the figure above) meets the restoring pfets and the FO4 input capacitance, and Y falls no lower than 0.22 V (A=0 B=1 C=1, one pfet on). The lowest voltage on the internal nodes of nand3_1 is -0.97 V for Messenger and -0.068 V for Black.
 
 Extracted netlist
-=================
+-----------------
 
-Every strike and delay run uses the RC netlist that ``efset extract`` writes from Magic's extraction of the kit layout (README.md, Extraction). Its capacitors come from the C-only extraction of the same .ext file, because Magic's ``extresist`` counts the coupling of a port net twice and drops the substrate part of an internal net. The repair changed the total capacitance of Y of nand3_1 from 1.758 fF to 0.931 fF, A of nand3_1 from 0.587 fF to 0.348 fF, Y of inv_8 from 4.565 fF to 2.346 fF, mux2_1 a_505_21 from 0.624 fF to 0.837 fF and dfxtp_1 a_27_47 from 2.611 fF to 2.954 fF (``efset extract`` at commits d05b692 and 83bbd88, totals over every capacitor that touches a piece of the net).
+Every strike and delay run uses the RC netlist that ``efset extract`` writes from Magic's extraction of the kit layout (the README, section Extraction). Its capacitors come from the C-only extraction of the same .ext file, because Magic's ``extresist`` counts the coupling of a port net twice and drops the substrate part of an internal net. The table gives the total capacitance over every capacitor that touches a piece of the net, in the netlist of ``extresist`` (``efset extract`` at commit d05b692) and in the repaired one (``efset extract`` at commit 83bbd88).
 
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Cell
+     - Net
+     - ``extresist`` (fF)
+     - Repaired (fF)
+   * - nand3_1
+     - Y
+     - 1.758
+     - 0.931
+   * - nand3_1
+     - A
+     - 0.587
+     - 0.348
+   * - inv_8
+     - Y
+     - 4.565
+     - 2.346
+   * - mux2_1
+     - a_505_21
+     - 0.624
+     - 0.837
+   * - dfxtp_1
+     - a_27_47
+     - 2.611
+     - 2.954
 
 Figures moved by the repair
 ---------------------------
 
-The Q_sat and critical charges of results/CELL.qcrit.csv on the repaired netlists (``efset qcrit`` at commit 5320ac8, with the ngspice runs made at commit 83bbd88) were compared with those on the netlists before the repair (the files of commit 69e51fd) by ``efset moves --base 69e51fd`` at commit 662b9ee. A figure counts as moved where it changed by more than 5% or 0.3 fC, whichever is larger, or was found on one side only. Of 648 figures (Q_sat and critical charge of every node-state, in ngspice with four loads and in the solver with one, two and four loads), 140 moved, in the 104 rows below, and 508 moved less. The output nodes moved with the capacitance they lost (nand3_1 Y from 10.08 fC to 9.35 fC with A=0 B=1 C=1), and the largest moves are on internal nets whose capacitance changed from substrate to coupling: a_193_47 of nand3_1 with A=1 B=0 C=0 fell from 27.13 fC to 16.85 fC, and the clock net a_27_47 of dfxtp_1 rose by up to 25.40 fC (CLK=1 D=0 stored=1) and no longer flips up to 100 fC with CLK=0 D=1 stored=0, where it flipped at 22.76 fC.
+``efset moves --base 69e51fd`` at commit 662b9ee compares the Q_sat and critical charges of results/CELL.qcrit.csv on the repaired netlists with those of commit 69e51fd, on the netlists before the repair. A figure counts as moved where it changed by more than 5% or 0.3 fC, whichever is larger, or was found on one side only. Of 648 figures (Q_sat and critical charge of every node-state, in ngspice with four loads and in the solver with one, two and four loads), 140 moved, in the 104 rows below, and 508 moved less. The output nodes moved with the capacitance they lost (nand3_1 Y from 10.08 fC to 9.35 fC with A=0 B=1 C=1), and the largest moves are on internal nets whose capacitance changed from substrate to coupling. a_193_47 of nand3_1 with A=1 B=0 C=0 fell from 27.13 fC to 16.85 fC, and the clock net a_27_47 of dfxtp_1 rose by up to 25.40 fC (CLK=1 D=0 stored=1) and no longer flips up to 100 fC with CLK=0 D=1 stored=0, where it flipped at 22.76 fC.
 
 .. list-table::
    :header-rows: 1
+
    * - Cell
      - Node-state
      - Engine, loads
@@ -1183,7 +1314,7 @@ The Q_sat and critical charges of results/CELL.qcrit.csv on the repaired netlist
 Kit median
 ----------
 
-``efset --workers 2 kitmedian`` at commit 8c96120 measured the 30 delay arcs of the kit's tt Liberty for the six cells in ngspice, each at nine points of its tables (first, middle and last input transition times first, middle and last load), with an ideal ramp and a lumped load. results/kit_median.csv holds every point. The medians of the error against the kit over the 270 points are below, on the extracted netlist and on the same extraction with Magic's resistance of each diffusion contact (185 ohm n, 585 ohm p) set near zero in a copy of the tech file.
+``efset kitmedian`` measures in ngspice the 30 delay arcs of the kit's tt Liberty for the six cells, each at nine points of its tables (first, middle and last input transition times first, middle and last load), with an ideal ramp and a lumped load. It runs on the extracted netlist and on the same extraction with Magic's resistance of each diffusion contact (185 ohm n, 585 ohm p) set near zero in a copy of the tech file. results/kit_median.csv holds every point. The table gives the medians of the error against the kit over the 270 points.
 
 .. list-table::
    :header-rows: 1
@@ -1202,4 +1333,4 @@ Kit median
      - 9.24%
      - 8.03%
 
-The contacts take 1.21 points of the 9.24% median, about an eighth of the gap. The model card also gives each device a drain and source resistance through nrd and nrs, and whether Magic's contact resistance counts the same resistance twice is not settled here, so the contacts stay in the netlist. By cell, the median over both figures runs from 3.76% (inv_8) to 11.58% (nand3_1) with the contacts and from 3.96% (a211oi_2) to 11.30% (nand3_1) without them. The nand3_1 output transitions are up to 26.8% longer than the kit's (median 13.05%), which is also where its FO4 arcs miss (doc/solver.rst).
+The contacts take 1.21 points of the 9.24% median, about an eighth of the gap. The model card also gives each device a drain and source resistance through nrd and nrs, and whether Magic's contact resistance counts the same resistance twice is not settled here, so the contacts stay in the netlist. By cell, the median over both figures runs from 3.76% (inv_8) to 11.58% (nand3_1) with the contacts and from 3.96% (a211oi_2) to 11.30% (nand3_1) without them. The nand3_1 output transitions are up to 26.8% longer than the kit's (median 13.05%), which is also where its FO4 arcs miss (*Own transient solver*, FO4 proof).

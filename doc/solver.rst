@@ -1,7 +1,7 @@
 Own transient solver
 ====================
 
-The solver (efset/solver.py) simulates the same testbench lines that ngspice runs. efset/circuit.py reads them, folds each zero-volt sense source into a short that keeps an ammeter on its terminals, and replaces each transistor by its device tables. The circuit is solved by modified nodal analysis over the RC netlist of the extraction, with the supply and input sources as fixed nodes.
+The solver simulates the same testbench lines that ngspice runs, with each transistor replaced by device tables built from ngspice. It reads the deck, folds each zero-volt sense source into a short that keeps an ammeter on its terminals, and solves the circuit by modified nodal analysis over the RC netlist of the extraction, with the supply and input sources as fixed nodes. The injection models of *Strike method* are built in. The solver finds Q_sat, critical charge and pulse widths at one, two and four loads, and FO4 delay and slew, and ``efset prove`` and ``efset fo4`` compare its figures with ngspice on the same extracted netlist and testbench. Finding ids (F9, R13 and the like) refer to *Design review findings*.
 
 Devices
 -------
@@ -21,16 +21,53 @@ Each transistor is made of four parts, all measured in ngspice by ``efset tables
    * - Overlap
      - The gate-drain and gate-source overlap capacitance of the device size, measured once from the gate current of a ramp, because BSIM4 in ngspice reports its terminal charges without it.
 
-A pfet is evaluated in the nfet's sense, with its voltages and its currents and charges turned by the sign. The tables are interpolated by cubic Hermite pieces in each axis, with the slope at each knot taken from the parabola through three knots (efset/interp.py), so currents and their derivatives are continuous for Newton.
+A pfet is evaluated in the nfet's sense, with its voltages and its currents and charges turned by the sign. The tables are interpolated by cubic Hermite pieces in each axis, with the slope at each knot taken from the parabola through three knots, so currents and their derivatives are continuous for Newton. In a transient step a device whose voltages moved less than 0.1 uV since its last lookup keeps the values found there.
 
 Integration
 -----------
 
-Integration is trapezoidal on the node charges. After every breakpoint (each edge of a source and each corner of an injection waveform) the step is backward Euler with a length of 0.01 ps, and the step grows from there by the charge-based truncation error, with ngspice's trtol of 7, at most to 1 ps, the largest step of the ngspice decks. A step never crosses a breakpoint. Newton uses the derivatives of the tables and limits each node's change to 0.4 V per iteration. It stops when every node's update is at most vntol (1 uV) plus a tenth of reltol (1e-3) times the node voltage, and the injection's charge equation changes by at most 1e-5 of its scale. The relative part is ten times tighter than ngspice's own test, and the residual currents are not tested against abstol, because a converged update is already a node's residual current divided by its conductance. With ngspice's full reltol in place of the tenth, the solver's critical charges at four loads of the 32 node-states of nand3_1, inv_8 and a211oi_2 that the proof writes at that load came out the same to 0.1 aF (a probe script run at commit d98c3fe with the factor edited in a scratch copy, not committed). The widths were not compared in that probe. The pieces of the rail gate and of the hold are kept fixed within a Newton solve until the converged values confirm them (finding F9 of the design review). Where the solutions on either side of a corner each call for the other piece, the step is taken as converged once the two agree within the tolerances (F16).
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
 
-When Newton fails, the step is halved and retried by backward Euler. ngspice too falls back to first order after a failed step (and cuts the step to an eighth). Without that the trapezoidal rule rings on a node at rest after the step is cut, and a strike of 2.05 fC on Y of inv_8 (A=0) with four loads did not converge at 1.734 ns. A run that still does not converge after ten halvings fails with the time, the node and the residual.
+   * - Setting
+     - Value
+     - ngspice
+   * - First step after a breakpoint (backward Euler)
+     - 0.01 ps
+     -
+   * - Truncation error factor (trtol)
+     - 7
+     - 7
+   * - Largest step
+     - 1 ps
+     - 1 ps in the decks
+   * - Newton limit per iteration and node
+     - 0.4 V
+     -
+   * - Newton stop, absolute (vntol)
+     - 1 uV
+     - 1 uV
+   * - Newton stop, relative
+     - 1e-4
+     - reltol 1e-3
+   * - Newton stop, injection charge equation
+     - 1e-5 of its scale
+     -
+   * - Halvings of a failed step
+     - 10
+     -
+   * - Pivot below which the dense solve takes over
+     - 1e-15 S
+     -
 
-The linear solve of each Newton iteration eliminates over the filled pattern of the Jacobian in a fixed minimum-degree order, compiled with numba together with the device evaluation and the assembly. It was faster than the pivoting dense solve on every testbench of the six cells (finding F10), so the dense solve is used only for the operating point and for a pivot under 1e-15 S.
+Integration is trapezoidal on the node charges. After every breakpoint (each edge of a source and each corner of an injection waveform) the step is backward Euler with the first step length, and the step grows from there by the charge-based truncation error, at most to the largest step of the ngspice decks. A step never crosses a breakpoint. Newton uses the derivatives of the tables and limits each node's change per iteration. It stops when every node's update is at most vntol plus the relative factor times the node voltage, and the injection's charge equation changes by at most its own tolerance. The residual currents are not tested against abstol, because a converged update is already a node's residual current divided by its conductance. With ngspice's reltol in place of the relative factor, the solver's critical charges at four loads of the 32 node-states of nand3_1, inv_8 and a211oi_2 that the proof writes at that load came out the same to 0.1 aF (a probe script run at commit d98c3fe with the factor edited in a scratch copy, not committed). The widths were not compared in that probe.
+
+The pieces of the rail gate and of the hold are kept fixed within a Newton solve until the converged values confirm them (F9). Where the solutions on either side of a corner each call for the other piece, the step is taken as converged once the two agree within the tolerances (F16).
+
+When Newton fails, the step is halved and retried by backward Euler, because the trapezoidal rule rings on a node at rest after the step is cut (F12). ngspice too falls back to first order after a failed step (and cuts the step to an eighth). A run that still does not converge after the last halving fails with the time, the node and the residual.
+
+The linear solve of each Newton iteration eliminates over the filled pattern of the Jacobian in a fixed minimum-degree order, compiled with numba together with the device evaluation and the assembly. It is faster than the pivoting dense solve on every testbench of the six cells (F10), so the dense solve is used only for the operating point and where a pivot of the elimination falls below its limit.
 
 Batches
 -------
@@ -42,21 +79,86 @@ A batch that only asks whether the output flipped, or where it crossed VDD/2 and
 Injection and Q_sat
 -------------------
 
-The three injection models of efset/inject.py are built into the solver: the Messenger double exponential, the Black constant hold, and the proposed prompt with its rail gate and its sensed hold, the hold shut for good after 50 ps pointing away. The solver finds Q_sat as the ngspice decks do, by bisection to 0.01 fC on the ungated prompt alone, and ``efset models`` writes the pulse models with the solver's Q_sat. Its first bracket is widened by a quarter at a time rather than doubled. The ungated prompt past Q_sat forward-biases the struck junction, and a doubled bracket asked for up to twice Q_sat, which drove pieces of a211oi_2 Y (49 fC) and mux2_1 a_505_21 (12 fC) with one load past VDD + 1.2 V, the edge of the device tables, on the repaired netlists. tests/test_solver.py runs the Q_sat search of both node-states with one load. The solver reads every charge through one reader (search.coulombs, in fC). The ngspice reference decks carry their charges as SPICE literals and do not use it, so a wrong unit in that reader shows as a proof failure (fault pc_for_fc).
+The solver carries the three injection models: the Messenger double exponential, the Black constant hold, and the proposed prompt with its rail gate and its sensed hold, the hold shut for good after the reverse limit. It finds Q_sat as the ngspice decks do, by bisection on the ungated prompt alone, with the load of the run, and ``efset models`` writes the pulse models with the solver's Q_sat at the FO4 load. The first Q_sat bracket is widened by a quarter at a time, because the ungated prompt past Q_sat forward-biases the struck junction. A bracket of twice Q_sat drives pieces of a211oi_2 Y (49 fC) and mux2_1 a_505_21 (12 fC) with one load past VDD + 1.2 V, the edge of the device tables (F19). tests/test_solver.py runs the Q_sat search of both node-states with one load.
+
+The solver reads every charge through one reader, in fC. The ngspice reference decks carry their charges as SPICE literals and do not use it, so a wrong unit in that reader shows as a proof failure (fault pc_for_fc).
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 14 26
+
+   * - File
+     - Written by
+     - At commit
+     - Committed in
+   * - results/fo4.csv
+     - ``efset --workers 1 fo4``
+     - d9824de
+     - da439ac, line endings in 6c68520
+   * - results/proof.csv and results/CELL.pw.csv
+     - ``efset prove`` (a step of ``make run``), in a working copy whose runner cache held the ngspice runs of the proof at 7db1da2 (the figures are those of 7db1da2, with the note column added)
+     - 5ed2afa
+     - f595663
+
+The solver's critical charges stand in results/CELL.qcrit.csv beside those of ngspice (*Strike method*, Results). The speed figures of ``efset benchmark`` are not kept in a file, and the commit of their run is given with them below. Every figure on this page was found on the netlists with the repaired capacitance (*Strike method*, Extracted netlist), except the speed figures.
 
 FO4 proof
 ---------
 
-``efset fo4`` measures delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 with four kit copies on the output, in the solver and in ngspice on the same extracted netlist and testbench, and compares both with the kit's tt Liberty at the measured input slew and four times the pin capacitance, with thresholds and units read from the Liberty header. The results are in results/fo4.csv.
+``efset fo4`` measures delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 with four kit copies on the output, in the solver and in ngspice on the same extracted netlist and testbench. It compares both with the kit's tt Liberty at the measured input slew and four times the pin capacitance, with thresholds and units read from the Liberty header. ngspice also measures each arc with a lumped capacitor of four kit pin capacitances in place of the copies, which is how the kit's table is read.
 
-``efset --workers 1 fo4`` at commit d9824de, on the netlists with the repaired capacitance, found the solver within 0.58% of ngspice on delay (nand3_1 C to Y falling with A=1 B=1, 0.63 ps) and within 1.56% on slew (mux2_1 A0 to X rising with A1=0 S=0, 0.99 ps) over the 36 arcs. Against the kit's Liberty, 31 arcs miss 10% on delay or slew with the four copies, ngspice missing them alike. They are left out of what is written ([fo4] in cells.toml) and listed in signoff/pending. Over the five written arcs the median error is 7.82% on delay and 4.26% on slew. Over all 36 arcs the median error against the kit is 8.04% on delay and 13.08% on slew for the solver with the copies, 7.83% and 12.48% for ngspice with the copies, and 6.95% and 13.02% for ngspice with a lumped load of four kit pin capacitances in place of the copies, which is how the kit's table is read. The solver took 63.0 s for the 36 arcs with its table load and ngspice 93.4 s on one worker with its model load, with the other cores of the machine running the proof.
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Figure
+     - Compared with
+     - Bound
+   * - Solver delay and slew, every arc
+     - ngspice, same testbench
+     - 5% or 2 ps, whichever is larger
+   * - Solver delay and slew, written arcs
+     - Kit's tt Liberty
+     - median 10%
+   * - Every arc, written or left out
+     - Kit's tt Liberty
+     - median reported, not bounded
+
+An arc whose delay or slew in the solver misses the kit by more than 10% is left out of what is written ([fo4] in cells.toml) and listed in signoff/pending with its errors.
+
+Over the 36 arcs the solver is within 0.58% of ngspice on delay (nand3_1 C to Y falling with A=1 B=1, 0.63 ps) and within 1.56% on slew (mux2_1 A0 to X rising with A1=0 S=0, 0.99 ps). Against the kit, 31 arcs miss 10% on delay or slew in the solver and are left out, and five are written. ngspice with the copies misses 31 arcs as well, 29 of them the same. It misses nand3_1 B to Y rising (slew +10.64%) and inv_8 A to Y rising (delay -10.16%), which the solver meets, and it meets mux2_1 A1 to X rising with A0=1 S=1 and S to X rising with A0=1 A1=0, where the solver's slew misses by -10.55% and -10.96%. The medians of the error against the kit are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Arcs, engine and load
+     - Delay
+     - Slew
+   * - Five written arcs, solver with the copies
+     - 7.82%
+     - 4.26%
+   * - All 36 arcs, solver with the copies
+     - 8.04%
+     - 13.08%
+   * - All 36 arcs, ngspice with the copies
+     - 7.83%
+     - 12.48%
+   * - All 36 arcs, ngspice with the lumped load
+     - 6.95%
+     - 13.02%
+
+The solver took 63.0 s for the 36 arcs with its table load and ngspice 93.4 s on one worker with its model load, with the other cores of the machine running the proof.
 
 Critical charge against load
 ----------------------------
 
-The solver finds the critical charge of every node-state of the four combinational cells by bisection to 0.05 fC with one, two and four kit copies on the output, and takes the second definition and the collected charge at the upper end as the ngspice decks do. Where the output passes VDD/2 by a hair at the upper end, the last run at that charge can stay short of it, because the copies of a run share their time steps; the bisection run that flipped the copy then gives the figures at the flip (F17). results/CELL.qcrit.csv holds the solver's figures at each load (engine solver) and the ngspice figures with four loads (engine ngspice).
+The solver finds the critical charge of every node-state of the four combinational cells by bisection to the critical-charge resolution with one, two and four kit copies on the output, with Q_sat found again at each load. It takes the second definition and the collected charge at the upper end as the ngspice decks do. Where the output passes VDD/2 by a hair at the upper end, the last run at that charge can stay short of it, because the copies of a run share their time steps. The bisection run that flipped the copy then gives the figures at the flip (F17). The loads are the [proof] loads of cells.toml, and the models' load of four must be among them.
 
-The figures below come from the ``efset qcrit`` step of ``make run`` at commit 5320ac8, on the netlists with the repaired capacitance (doc/method.rst). Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 51.23 fC with one load and not up to 100 fC with two or four. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
+Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 51.23 fC with one load and not up to 100 fC with two or four. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
 
 .. list-table::
    :header-rows: 1
@@ -93,40 +195,73 @@ The figures below come from the ``efset qcrit`` step of ``make run`` at commit 5
      - 64.59
      - 65.09
 
-With four loads the solver's critical charge is within 0.20 fC of ngspice on every node-state of nand3_1, 0.20 fC on a211oi_2, 0.14 fC on mux2_1 and 0.49 fC on inv_8 Y (0.76%). The plot shows nand3_1. It was made from those results by ``efset report`` at commit e2b5aa3 (the command and commit are printed in its corner), which draws one for each cell in build/report/.
+With four loads the solver's critical charge is within 0.20 fC of ngspice on every node-state of nand3_1, 0.20 fC on a211oi_2, 0.14 fC on mux2_1 and 0.49 fC on inv_8 Y (0.76%). The plot shows nand3_1. It was made from the committed results by ``efset report`` at commit 7db1da2, as printed in its corner, which draws one for each cell in build/report/.
 
 .. image:: load_nand3_1.png
 
 Pulse width
 -----------
 
-Where the output returns, the pulse width is the time between its two VDD/2 crossings. It is found at 12 training charges per node-state and load, evenly spaced in log(Qcoll) from the critical charge to 100 fC, and at 6 held-out charges midway (in log) between the first and second, the third and fourth training charge, and so on. The widths are fitted by a monotone cubic (PCHIP, scipy) against log(Qcoll) through the training points where the output returned, and the held-out charges are never given to the fit, although the form of the fit was chosen after those of the sample had been seen (below). results/CELL.pw.csv holds the training and held-out widths of the solver.
+Where the output returns, the pulse width is the time between its two VDD/2 crossings. It is found at 12 training charges per node-state and load, evenly spaced in log(Qcoll) from the critical charge to 100 fC, and at 6 test charges midway (in log) between the first and second, the third and fourth training charge, and so on. results/CELL.pw.csv holds the solver's widths at both sets of charges, named in its set column.
 
-Just above the critical charge the width grows as a power p of the charge above it. p is near 1/2 where the output turns back about a smooth extremum close to VDD/2 (mux2_1 a_76_199), and near 1 where the output is held past VDD/2 while the hold delivers the excess charge (a211oi_2 Y). The cubic is therefore fitted to the width raised to 1/p, a quantity close to linear in the charge there, and the prediction is raised to p again. p is taken from the second and third training widths, w2 / w1 = ((Q2 - Q0) / (Q1 - Q0))^p with Q0 the critical charge, and kept between 1/2 and 1. It is 1 where either of those widths is missing, which leaves the plain PCHIP of the width.
+The widths are fitted by a monotone cubic (PCHIP, scipy) against log(Qcoll) through the training points where the output returned. Just above the critical charge the width grows as a power p of the charge above it. p is near 1/2 where the output turns back about a smooth extremum close to VDD/2 (mux2_1 a_76_199), and near 1 where the output is held past VDD/2 while the hold delivers the excess charge (a211oi_2 Y). The cubic is therefore fitted to the width raised to 1/p, a quantity close to linear in the charge there, and the prediction is raised to p again. p is taken from the second and third training widths, w2 / w1 = ((Q2 - Q0) / (Q1 - Q0))^p with Q0 the critical charge, and kept between 1/2 and 1. It is 1 where either of those widths is missing, which leaves the plain PCHIP of the width.
 
-The form of the fit was changed twice after CI runs of the proof on the sample had failed on the first held-out charge, so the held-out charges of the sample were seen while the form was chosen, although no fit takes a held-out value. The plain fit of the width gave 109.5 ps on mux2_1 a_76_199 (A0=1 A1=0 S=1) with one load against 126.3 ps from ngspice, and a fit of the squared width then gave 11.2 ps on a211oi_2 Y (A1=0 A2=0 B1=0 C1=0) with one load against 8.5 ps. The three forms were then compared on solver widths alone, at eight charges inside the first interval of every node-state of nand3_1, a211oi_2 and mux2_1 with one and four loads (97 node-states and loads that flip and return, a probe run at commit 520a85c with the solver fix of this page, not kept in the tree). At the midpoint of the first interval the error of the fit against the solver's own width passed the width bound in 28 of them with the plain width, in 7 with the squared width and in 4 with the exponent from the training widths (at most 1.58 times the bound, on mux2_1 a_76_199 with A0=0 A1=0 S=0 and one load). Over all eight charges the counts were 30, 14 and 14. The first interval is the hard one, because the width rises from about zero at the critical charge.
+No fit takes a width at a test charge, but the form of the fit was chosen after the ngspice widths at the test charges of the sample had been seen, and after it had been compared with two other forms on the solver's own widths inside the first interval of every node-state of nand3_1, a211oi_2 and mux2_1 with one and four loads (F14).
 
-tests/test_proof.py checks the fit off the training points, in the last interval, at two points against the closed-form value for p = 1 and p = 1/2, the exponent against its closed form and just past both ends of its range, and the held-out widths of a root-shaped and of a linear width within 2%.
+tests/test_proof.py checks the fit off the training points, in the last interval, at two points against the closed-form value for p = 1 and p = 1/2, the exponent against its closed form and just past both ends of its range, and the widths at the test charges of a root-shaped and of a linear width within 2%.
 
-The plot shows the solver's widths of nand3_1 with four loads, made by ``efset report`` at commit 7db1da2 from the widths that results/nand3_1.pw.csv holds (the command and commit are printed in its corner).
+The plot shows the solver's widths of nand3_1 with four loads from results/nand3_1.pw.csv. It was made by ``efset report`` at commit 7db1da2, as printed in its corner.
 
 .. image:: width_nand3_1.png
 
 Proof against ngspice
 ---------------------
 
-``efset prove`` runs the solver and ngspice on the same extracted netlist at one, two and four loads. The critical charge of the solver is compared with ngspice bisection (within 5% or 0.3 fC, whichever is larger), and the fitted width of the solver at each held-out charge with the width of the pulse model played back in ngspice at that charge (within 5% or 2 ps, whichever is larger). At each load the played model carries the solver's Q_sat at that load (build/proof/models/foN), so both engines play the same model. Both are accuracy gates, and a node-state that is left out of what is written is listed in the [proof] table of cells.toml and in signoff/pending. CI runs the proof on the sample of cells.toml (``efset prove --sample``), and ``make run`` proves every node-state into results/proof.csv.
+``efset prove`` runs the solver and ngspice on the same extracted netlist at each load. At each load the played model carries the solver's Q_sat at that load (build/proof/models/foN), so both engines play the same model.
 
-``make run`` proved every node-state of the four cells at the three loads on the repaired netlists (``efset prove`` at commit 7db1da2, results/proof.csv, 1071 figures, with the ngspice runs of a first run at commit d9824de from the runner's cache). Every critical charge is within its bound at every load: the solver and ngspice flip on the same node-states, and the worst difference is 0.16 fC on nand3_1 Y (A=1 B=0 C=1) with two loads (6.60 against 6.75 fC), 0.47 of the bound. Of 876 held-out widths (those of the sample's node-states had been seen while the form of the fit was chosen), 90 have no solver figure, because the solver does not converge on the widths of the four stack node-states of nand3_1 and of mux2_1 a_218_47 with A0=0 A1=1 S=0 at any load (design review F20), and 13 miss their bound by -8.9% to +67% (mux2_1 a_76_199 and a_505_21 at the first held-out charge as before the repair, and nand3_1 Y with A=B=C=1 with two and four loads at larger charges). Those 25 node-states and loads are left out of what the proof gates ([proof] left_out in cells.toml) and each stands in signoff/pending with its error. Over the 734 widths that are written the worst is 0.95 of the bound (mux2_1 X with A0=1 A1=1 S=0 and one load, 8.01 against 6.12 ps at 4.17 fC).
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
 
-The named test of design review R13 is in tests/test_proof.py. On a211oi_2 with Y high it bisects the solver and ngspice and requires the solver's critical charge within 2 ps times the restoring current of the ngspice figure.
+   * - Figure
+     - Compared with
+     - Bound
+   * - Critical charge
+     - ngspice bisection on the same netlist and load
+     - 5% or 0.3 fC, whichever is larger
+   * - Pulse width at each test charge, from the solver's fit
+     - the pulse model played back in ngspice at that charge
+     - 5% or 2 ps, whichever is larger
+
+Both are accuracy gates. A run that failed in either engine is a miss, and two missing figures agree only where both runs went to the end of the window without a flip. A node-state and load that is left out of what is written is named in [proof] left_out of cells.toml and stands in signoff/pending with its error. CI runs the proof on the sample of cells.toml (``efset prove --sample``), and ``make run`` proves every node-state into results/proof.csv. tests/test_proof.py also holds the test of finding R13: on a211oi_2 with Y high it bisects the solver and ngspice and requires the solver's critical charge within 2 ps times the restoring current of the ngspice figure.
+
+The proof of every node-state of the four cells at the three loads gave these results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Result
+   * - Figures in results/proof.csv
+     - 1071, of which 195 critical charges and 876 widths at test charges
+   * - Critical charge
+     - Every one within its bound at every load. The solver and ngspice flip on the same node-states. The worst is nand3_1 Y (A=1 B=0 C=1) with two loads, 6.60 against 6.75 fC, 0.47 of the bound.
+   * - Widths without a solver figure
+     - 90, because the solver does not converge on the widths of the four stack node-states of nand3_1 and of mux2_1 a_218_47 with A0=0 A1=1 S=0 at any load (F20)
+   * - Widths that miss
+     - 13, with errors from -8.9% to +67% (mux2_1 a_76_199 and a_505_21 at the first test charge, and nand3_1 Y with A=B=C=1 with two and four loads at larger charges)
+   * - Node-states and loads left out
+     - 25, every one with a width that is missing or misses its bound
+   * - Widths written
+     - 734, the worst of them 0.95 of the bound (mux2_1 X with A0=1 A1=1 S=0 and one load, 8.01 against 6.12 ps at 4.17 fC)
 
 Speed
 -----
 
 ``efset benchmark`` runs one batch of strikes (every node-state of a cell at 25 fC with the proposed model) in the solver and in ngspice, one core each, with the model and table loads included, and prints the ratio.
 
-``efset benchmark nand3_1 inv_8 a211oi_2 mux2_1`` in the same run, on two cores (taskset), struck the whole map of the four cells (65 node-states at 25 fC).
+``efset benchmark nand3_1 inv_8 a211oi_2 mux2_1`` at commit bd35122, on the netlists before the capacitance repair and on two cores (taskset), struck the whole map of the four cells (65 node-states at 25 fC).
 
 .. list-table::
    :header-rows: 1
@@ -169,4 +304,4 @@ Speed
      - 3.34
      -
 
-The differences are those of the delivered charge and of the lowest and highest voltage of the struck piece. The wall time of the map was 156 s on the two cores, with the solver and ngspice run one after the other on one core each. The same run compared one solve of the pattern elimination with the pivoting dense one on each testbench's Jacobian (nand3_1, 33 unknowns: 2.4 against 4.3 us; a211oi_2, 90 unknowns: 8.5 against 35.1 us).
+The differences are those of the delivered charge and of the lowest and highest voltage of the struck piece. The wall time of the map was 156 s on the two cores, with the solver and ngspice run one after the other on one core each. The same run compared one solve of the pattern elimination with the pivoting dense one on each testbench's Jacobian (2.4 against 4.3 us on nand3_1 with 33 unknowns, 8.5 against 35.1 us on a211oi_2 with 90 unknowns).
