@@ -2,6 +2,7 @@ import itertools
 import re
 
 from .netlist import SUPPLIES, net_name
+from .spice import render
 
 RAILS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 BODY = {"n": "VNB", "p": "VPB"}
@@ -15,10 +16,20 @@ def node(prefix, name):
     return f"{prefix}_{name.replace('.', '_').replace('#', '')}"
 
 
+def lines(text):
+    """The lines of a rendered deck or block, without their newlines."""
+    return text.removesuffix("\n").split("\n")
+
+
+# the solver's batch flattens the same cell once per node-state, so a line is filled without the general renderer
+def part(name, /, **fields):
+    return render.filler("testbench", name)(**fields)
+
+
 def header(config, title):
     kit = config.kit
-    return [f"* {title}", *kit.fet_models("tt"), f".temp {config.temp:g}", f".include {kit.spice}",
-            f"vdd vdd 0 {config.vdd:g}"]
+    return lines(render.render("testbench", title=title, models="\n".join(kit.fet_models("tt")), temp=f"{config.temp:g}",
+                               spice=kit.spice, vdd=f"{config.vdd:g}"))
 
 
 def flatten(subckt, prefix, ports, rename=None):
@@ -32,21 +43,22 @@ def flatten(subckt, prefix, ports, rename=None):
     def place(name):
         return mapping.get(name, node(prefix, name))
 
-    lines = []
+    found = []
     for device in subckt.devices:
-        terminals = [rename.get((device.name, terminal), place(getattr(device, terminal)))
-                     for terminal in ("drain", "gate", "source", "body")]
-        params = " ".join(f"{key}={value:g}" for key, value in device.params.items())
-        lines.append(f"X{prefix}_{device.name[1:]} {' '.join(terminals)} {device.model} {params}")
-    for element in subckt.resistors:
-        a, b = (place(name) for name in element.nodes)
-        if a != b:
-            lines.append(f"R{prefix}_{element.name[1:]} {a} {b} {element.value:g}")
-    for element in subckt.capacitors:
-        a, b = (place(name) for name in element.nodes)
-        if a != b:
-            lines.append(f"C{prefix}_{element.name[1:]} {a} {b} {element.value:g}")
-    return lines
+        terminals = {terminal: rename.get((device.name, terminal), place(getattr(device, terminal)))
+                     for terminal in ("drain", "gate", "source", "body")}
+        found.append(part("device", prefix=prefix, element=device.name[1:], model=device.model, params=parameters(device),
+                          **terminals))
+    for kind, elements in (("resistor", subckt.resistors), ("capacitor", subckt.capacitors)):
+        for element in elements:
+            a, b = (place(name) for name in element.nodes)
+            if a != b:
+                found.append(part(kind, prefix=prefix, element=element.name[1:], a=a, b=b, value=f"{element.value:g}"))
+    return found
+
+
+def parameters(device):
+    return " ".join(f"{key}={value:g}" for key, value in device.params.items())
 
 
 def port_nodes(cell, prefix, subckt):
@@ -103,7 +115,8 @@ def write_sequence(cell, inputs, stored, vdd):
     for name in cell.inputs:
         if name not in waves:
             waves[name] = [(0, inputs[name])]
-    text = {name: "PWL(" + " ".join(f"{t:.4g} {value * vdd:g}" for t, value in points) + ")" for name, points in waves.items()}
+    text = {name: part("pwl", points=" ".join(f"{t:.4g} {value * vdd:g}" for t, value in points))
+            for name, points in waves.items()}
     return text, (last + 1e-9) * 1e9
 
 
@@ -111,13 +124,13 @@ def sources(prefix, cell, inputs, vdd, stored=None):
     """Input sources of one copy and its strike time in ns (None for a static vector)."""
     if cell.sequential:
         waves, strike = write_sequence(cell, inputs, stored, vdd)
-        return [f"V{prefix}_{name} {prefix}_{name} 0 {waves[name]}" for name in cell.inputs], strike
-    return [f"V{prefix}_{name} {prefix}_{name} 0 {inputs[name] * vdd:g}" for name in cell.inputs], None
+        return [part("input", prefix=prefix, pin=name, value=waves[name]) for name in cell.inputs], strike
+    return [part("input", prefix=prefix, pin=name, value=f"{inputs[name] * vdd:g}") for name in cell.inputs], None
 
 
 def loads(prefix, cell, kit_ports, out_node, vdd, sense=True, fanout=4):
     """Plain kit copies (four by default) with the driven pin on the output; returns lines and sense source names."""
-    lines, senses = [], []
+    found, senses = [], []
     for index in range(fanout):
         pins = []
         for port in kit_ports:
@@ -126,15 +139,15 @@ def loads(prefix, cell, kit_ports, out_node, vdd, sense=True, fanout=4):
             elif port == cell.load_pin:
                 pin = f"{prefix}__load{index}" if sense else out_node
                 if sense:
-                    lines.append(f"V{prefix}_sl{index} {out_node} {pin} 0")
                     senses.append(f"V{prefix}_sl{index}")
+                    found.append(part("sense", source=senses[-1], outer=out_node, inner=pin))
                 pins.append(pin)
             elif port in cell.load_side:
                 pins.append("vdd" if cell.load_side[port] else "0")
             else:
                 pins.append(f"{prefix}__lout{index}")
-        lines.append(f"X{prefix}_load{index} {' '.join(pins)} {cell.name}")
-    return lines, senses
+        found.append(part("load", prefix=prefix, index=index, pins=" ".join(pins), cell=cell.name))
+    return found, senses
 
 
 def safe(name):

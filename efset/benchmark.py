@@ -3,34 +3,30 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, inject, models, reference, search, solver
+from . import inject, models, reference, search, solver
 from .inject import seconds
+from .spice import render
 from .spice.runner import Runner, require
 
 FC = 1e-15
 
 
 def ngspice_deck(config, cell, copies, charge_fc, qsats, shape):
-    """The proposed model at one charge on every copy, as the bisection decks strike them; the delivered charge and
-    the lowest and highest voltage of each struck piece are printed."""
-    lines = bench.header(config, f"benchmark strikes of {cell.name} at {charge_fc:g} fC")
-    for copy in copies:
-        lines += copy.lines + reference.proposed_lines(copy, shape, f"{charge_fc:g}f", qsats[copy.prefix])
-    stop = max(copy.t0 for copy in copies) + config.pulse["observe_ns"] * 1e-9 + reference.TAIL
-    control = [".control", f"tran 1p {seconds(stop)} 0 1p"]
-    for copy in copies:
-        end = seconds(copy.t0 + config.pulse["observe_ns"] * 1e-9)
-        control += [f"meas tran dq_{copy.prefix} find v({copy.prefix}__dq) at={end}",
-                    f"meas tran lo_{copy.prefix} min v({copy.piece}) from={seconds(copy.t0)} to={end}",
-                    f"meas tran hi_{copy.prefix} max v({copy.piece}) from={seconds(copy.t0)} to={end}"]
-    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+    """The proposed model at one charge on every copy, as the bisection decks strike them."""
+    observe = config.pulse["observe_ns"] * 1e-9
+    rows = [dict(lines="\n".join(copy.lines),
+                 proposed="\n".join(reference.proposed_lines(copy, shape, f"{charge_fc:g}f", qsats[copy.prefix])))
+            for copy in copies]
+    stop = max(copy.t0 for copy in copies) + observe + reference.TAIL
+    measures = [dict(prefix=copy.prefix, piece=copy.piece, start=seconds(copy.t0), end=seconds(copy.t0 + observe))
+                for copy in copies]
+    return render.render("benchmark", cell=cell.name, charge=f"{charge_fc:g}", **reference.kit_fields(config), copies=rows,
+                         stop=seconds(stop), measures=measures)
 
 
 def run(config, short, charge_fc=None, folder=Path("build"), results=Path("results"), work=Path("build/runs/benchmark")):
-    """The same batch of strikes, every node-state of a cell at the playback charge with the proposed model and the
-    Q_sat of results/, in the own solver and in ngspice, each on one core with its load and set-up included.
-    Returns the wall times and the largest differences in delivered charge (fC) and in the struck piece's
-    extremes (V)."""
+    """The same strikes in the own solver and in ngspice, each on one core with its set-up included: the wall times
+    and the largest differences in delivered charge (fC) and in the struck piece's extremes (V)."""
     from . import strike
 
     charge_fc = charge_fc or config.pulse["playback_fc"]
@@ -70,9 +66,8 @@ def run(config, short, charge_fc=None, folder=Path("build"), results=Path("resul
 
 
 def crossover(config, shorts, folder=Path("build"), repeats=200):
-    """Time per solve of the pivoting dense elimination and of the fixed-order elimination over the filled pattern,
-    on the Jacobian pattern of each cell's testbench (diagonally dominant values, as the charge terms make them in
-    a transient step): {cell: (unknowns, dense s, pattern s)}."""
+    """Time per solve of the dense and of the pattern elimination on each cell's Jacobian pattern:
+    {cell: (unknowns, dense s, pattern s)}."""
     found = {}
     random = np.random.default_rng(11)
     for short in shorts:
@@ -87,6 +82,7 @@ def crossover(config, shorts, folder=Path("build"), repeats=200):
             if a < size - 1 and b < size - 1 and a != b:
                 matrix[a, b] -= random.uniform(0, 1e-4)
                 edges.append((a, b))
+        # diagonally dominant, as the charge terms make it in a transient step
         matrix[np.arange(size), np.arange(size)] = np.abs(matrix).sum(axis=1) + 1e-3
         rhs = random.normal(size=size)
         order, starts, reached = solver.elimination(size, edges)

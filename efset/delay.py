@@ -8,12 +8,13 @@ from dataclasses import dataclass
 from . import bench, strike
 from .inject import seconds
 from .netlist import parse_subckt
+from .spice import render
 from .spice.runner import Runner, SpiceError, require
 from .errors import EfsetError
 
 START = 100e-12
-# the slowest FO4 arc of the four cells (a211oi_2, Y rising from A2) passes 80% of VDD 0.6 ns and 99% 1.1 ns after
-# a 100 ps ramp ends; 1.5 ns leaves it settled at the end of the run, where every output is checked
+# every output is checked at the end of the run; by then the slowest FO4 arc of the four cells (a211oi_2, Y rising
+# from A2) has settled with a margin
 SETTLE = 1.5e-9
 # the run goes a little past the check, as a measure at the very last time point can miss
 TAIL = 10e-12
@@ -166,7 +167,7 @@ def evaluate(tree, values):
     return evaluate(tree[1], values) | evaluate(tree[2], values)
 
 
-# arcs
+# timing arcs
 @dataclass(frozen=True)
 class Arc:
     """A timing arc: the output edge caused by one input pin with the other inputs held at side values."""
@@ -221,7 +222,7 @@ def slowest(arcs, delays):
     return chosen
 
 
-# testbench
+# delay testbench
 @dataclass
 class Bench:
     """The testbench elements of one arc in a many-copy deck; times in seconds."""
@@ -240,32 +241,37 @@ class Bench:
 
 
 def lumped_load(prefix, output, capacitance):
-    return f"C{prefix}_load {output} 0 {capacitance:.10g}"
+    return render.block("delay", "lumped", prefix=prefix, output=output, capacitance=f"{capacitance:.10g}")
+
+
+def source(prefix, pin, wave):
+    """The source of an input pin of copy prefix; wave is its DC level or PWL text."""
+    return render.block("delay", "source", prefix=prefix, pin=pin, wave=wave)
 
 
 def testbench(config, cell, subckt, arc, index, ramp, fanout=4, lumped=None):
-    """Copy c{index} of an arc: a ramp of `ramp` seconds from 0 to VDD or back on the pin from START, side
-    inputs at DC, the flattened extracted cell and its fan-out of plain kit copies, or a capacitor of
-    `lumped` farads in their place."""
+    """Copy c{index} of an arc: a ramp of `ramp` seconds on the pin from START, side inputs at DC, the flattened
+    extracted cell and its fan-out of plain kit copies, or a capacitor of `lumped` farads in their place."""
     if arc.cell != cell.short:
         raise ArcError(f"arc {arc.name} of {arc.cell} placed on a bench of {cell.short}")
     prefix = f"c{index}"
     vdd = config.vdd
-    source = f"{prefix}_{arc.pin}"
     output = f"{prefix}_{cell.output}"
     first, last = (0, vdd) if arc.input_edge == "rise" else (vdd, 0)
-    lines = [f"V{prefix}_{arc.pin} {source} 0 PWL(0 {first:g} {seconds(START)} {first:g} {seconds(START + ramp)} {last:g})"]
-    lines += [f"V{prefix}_{name} {prefix}_{name} 0 {value * vdd:g}" for name, value in arc.side]
+    ramped = render.block("delay", "ramp", first=f"{first:g}", start=seconds(START), end=seconds(START + ramp),
+                          last=f"{last:g}")
+    lines = [source(prefix, arc.pin, ramped)]
+    lines += [source(prefix, name, f"{value * vdd:g}") for name, value in arc.side]
     lines += bench.flatten(subckt, prefix, bench.port_nodes(cell, prefix, subckt))
     if lumped is None:
         loads, _ = bench.loads(prefix, cell, subckt.ports, output, vdd, sense=False, fanout=fanout)
         lines += loads
     else:
         lines.append(lumped_load(prefix, output, lumped))
-    return Bench(arc, prefix, lines, source, output, arc.input_edge, arc.edge, START, ramp)
+    return Bench(arc, prefix, lines, f"{prefix}_{arc.pin}", output, arc.input_edge, arc.edge, START, ramp)
 
 
-# measurement
+# measured timing
 @dataclass
 class Timing:
     """Delay, output transition and input transition of an arc in seconds, transitions divided by the derate."""
@@ -275,33 +281,22 @@ class Timing:
 
 
 def measures(copy, thresholds, vdd, check):
-    p = copy.prefix
     out_edge, in_edge = copy.output_edge, copy.input_edge
     levels = (thresholds.output(out_edge), *thresholds.slew_levels(out_edge))
-    if out_edge == "rise":
-        before, after = f"lt {min(levels) * vdd:.6g}", f"gt {max(levels) * vdd:.6g}"
-    else:
-        before, after = f"gt {max(levels) * vdd:.6g}", f"lt {min(levels) * vdd:.6g}"
+    low, high = f"{min(levels) * vdd:.6g}", f"{max(levels) * vdd:.6g}"
+    before, after = (("lt", low), ("gt", high)) if out_edge == "rise" else (("gt", high), ("lt", low))
+    volts = lambda level: f"{level * vdd:.6g}"
     out_first, out_second = thresholds.slew_levels(out_edge)
     in_first, in_second = thresholds.slew_levels(in_edge)
-
-    late = "" if copy.after is None else f" td={seconds(copy.after)}"
-
-    def cross(node, level, edge):
-        return f"v({node}) val={level * vdd:.6g}{late} {edge}=1"
-
     # the output must pass every threshold before the measures run, so a stuck output is named rather than
     # left to a failed measure
-    return [f"meas tran y0_{p} find v({copy.output}) at={seconds(copy.start)}",
-            f"meas tran y1_{p} find v({copy.output}) at={seconds(check)}",
-            f"let ok_{p} = (y0_{p} {before}) * (y1_{p} {after})",
-            f"if ok_{p} eq 1",
-            f"meas tran delay_{p} trig {cross(copy.input, thresholds.input(in_edge), in_edge)} "
-            f"targ {cross(copy.output, thresholds.output(out_edge), out_edge)}",
-            f"meas tran slew_{p} trig {cross(copy.output, out_first, out_edge)} targ {cross(copy.output, out_second, out_edge)}",
-            f"meas tran input_slew_{p} trig {cross(copy.input, in_first, in_edge)} targ {cross(copy.input, in_second, in_edge)}",
-            "end",
-            f"print ok_{p}"]
+    text = render.block("delay", "measures", prefix=copy.prefix, input=copy.input, output=copy.output,
+                        start_test=before[0], start_level=before[1], check_test=after[0], check_level=after[1],
+                        start=seconds(copy.start), check=seconds(check), input_edge=in_edge, output_edge=out_edge,
+                        input_level=volts(thresholds.input(in_edge)), output_level=volts(thresholds.output(out_edge)),
+                        output_first=volts(out_first), output_second=volts(out_second), input_first=volts(in_first),
+                        input_second=volts(in_second), late=[] if copy.after is None else [{"after": seconds(copy.after)}])
+    return text.split("\n")
 
 
 def check_time(benches, settle=SETTLE):
@@ -312,19 +307,22 @@ def deck(config, title, benches, thresholds, settle=SETTLE, raw=None):
     """A deck measuring every bench; raw names a file the inputs and outputs are written to."""
     thresholds = Thresholds.of(thresholds)
     check = check_time(benches, settle)
-    lines = bench.header(config, title)
-    for copy in benches:
-        lines += copy.lines
-    control = [".control", f"tran 1p {seconds(check + TAIL)} 0 1p"]
+    write = []
     if raw:
-        control.append(f"write {raw} " + " ".join(f"v({node})" for copy in benches for node in (copy.input, copy.output)))
-    for copy in benches:
-        control += measures(copy, thresholds, config.vdd, check)
-    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+        nodes = [node for copy in benches for node in (copy.input, copy.output)]
+        vectors = " ".join(render.block("delay", "vector", node=node) for node in nodes)
+        write.append({"raw": raw, "vectors": vectors})
+    kit = config.kit
+    lines = [line for copy in benches for line in copy.lines]
+    checks = [line for copy in benches for line in measures(copy, thresholds, config.vdd, check)]
+    return render.render("delay", title=title, models="\n".join(kit.fet_models("tt")), temp=f"{config.temp:g}",
+                         spice=kit.spice, vdd=f"{config.vdd:g}", benches="\n".join(lines), stop=seconds(check + TAIL),
+                         write=write, measures="\n".join(checks))
 
 
 def read(text, name, benches, thresholds, settle=SETTLE):
     thresholds = Thresholds.of(thresholds)
+    # stuck outputs first
     flags = require(text, [f"ok_{copy.prefix}" for copy in benches], name)
     for copy in benches:
         if flags[f"ok_{copy.prefix}"] < 0.5:

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from . import bench, inject, strike
 from .netlist import parse_subckt
+from .spice import render
 
 BODY = {"n": "VNB", "p": "VPB"}
 MODEL = "xpulse"
@@ -17,37 +18,30 @@ def cell_name(model):
 
 
 def text(config, cell, subckt, nodes, node, model):
-    """The drop-in cell of one node-state: the extracted netlist of the cell with the sense sources of the
-    struck net, the pulse model `model` on the struck piece, and a zero-volt source on the output port that
-    senses the current into whatever the user connects. Its ports are the kit cell's, in the kit's order."""
+    """The drop-in cell of one node-state: the extracted cell with its sense sources, the pulse model `model` on
+    the struck piece and a sense source on the output port; its ports are the kit cell's, in the kit's order."""
     inside = f"{cell.output}__in"
 
     def place(piece):
         return inside if piece == cell.output else local(piece)
 
     sensed = strike.sensing(nodes, node, lambda tag: (f"Vsense_{tag}", f"sense__{tag}"), place)
-    lines = [f".subckt {cell_name(model)} {' '.join(subckt.ports)} qcoll=25 tstrike=1e-10"]
-    lines += [f"{source} {outer} {inner} 0" for source, outer, inner in sensed.sources]
-    senses = [source for source, _, _ in sensed.sources]
-    lines.append(f"Vsense_out {inside} {cell.output} 0")
-    if node.net == cell.output:
-        senses.append("Vsense_out")
-
+    senses = [source for source, _, _ in sensed.sources] + (["Vsense_out"] if node.net == cell.output else [])
+    devices = []
     for device in subckt.devices:
-        terminals = [sensed.rename.get((device.name, terminal), place(getattr(device, terminal)))
-                     for terminal in ("drain", "gate", "source", "body")]
-        params = " ".join(f"{key}={value:g}" for key, value in device.params.items())
-        lines.append(f"{device.name} {' '.join(terminals)} {device.model} {params}")
+        terminals = {terminal: sensed.rename.get((device.name, terminal), place(getattr(device, terminal)))
+                     for terminal in ("drain", "gate", "source", "body")}
+        devices.append(dict(element=device.name, model=device.model, params=bench.parameters(device), **terminals))
+    elements = []
     for element in subckt.resistors + subckt.capacitors:
         a, b = (place(name) for name in element.nodes)
         if a != b:
-            lines.append(f"{element.name} {a} {b} {element.value:g}")
-
-    sign = -1 if node.diffusion == "n" else 1
-    lines.append(f"Bsense isense__ 0 V = {sign}*1e3*({' + '.join(f'i({name})' for name in senses)})")
-    lines.append(f"{MODEL} {place(sensed.site.piece)} {BODY[node.diffusion]} isense__ {model} qcoll={{qcoll}} tstrike={{tstrike}}")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+            elements.append(dict(element=element.name, a=a, b=b, value=f"{element.value:g}"))
+    return render.render("dropin", subckt=cell_name(model), ports=" ".join(subckt.ports), inside=inside, output=cell.output,
+                         senses=[dict(source=source, outer=outer, inner=inner) for source, outer, inner in sensed.sources],
+                         devices=devices, elements=elements, sign=-1 if node.diffusion == "n" else 1,
+                         total=" + ".join(render.block("dropin", "current", source=name) for name in senses), pulse=MODEL,
+                         struck=place(sensed.site.piece), body=BODY[node.diffusion], model=model)
 
 
 @dataclass
@@ -95,7 +89,8 @@ def place(config, cell, subckt, nodes, node, index, kind, model, charge_fc, fano
     t0 = (strike_ns if strike_ns is not None else config.pulse["strike_ns"]) * strike.NS
     ports = bench.port_nodes(cell, prefix, subckt)
     lines = list(source_lines)
-    lines.append(f"X{prefix}_dut {' '.join(ports)} {cell_name(model)} qcoll={charge_fc:g} tstrike={inject.seconds(t0)}")
+    lines.append(render.block("dropin", "instance", prefix=prefix, ports=" ".join(ports), cell=cell_name(model),
+                              charge=f"{charge_fc:g}", t0=inject.seconds(t0)))
     output = f"{prefix}_{cell.output}"
     load_lines, _ = bench.loads(prefix, cell, subckt.ports, output, config.vdd, sense=False, fanout=fanout)
     lines += load_lines

@@ -11,6 +11,7 @@ import numpy as np
 from . import circuit, delay, inject, liberty, solver, strike
 from .models import commit
 from .netlist import parse_subckt
+from .spice import render
 from .spice.runner import Runner
 from .errors import EfsetError
 from .progress import say
@@ -33,7 +34,7 @@ COLUMNS = ["cell", "arc", "pin", "edge", "side", "input_slew_ps",
            "solver_slew_ps", "ngspice_slew_ps", "kit_slew_ps", "slew_error_pct", "kit_slew_error_pct",
            "lumped_slew_ps", "lumped_kit_slew_error_pct", "written"]
 FIGURES = ("delay", "slew")
-# the figures set beside the kit over every arc: (source, what it is)
+# figures set beside the kit
 SOURCES = (("solver", "copies (solver)"), ("ngspice", "copies (ngspice)"), ("lumped", "lumped load (ngspice)"))
 
 
@@ -70,7 +71,7 @@ class Row:
     ngspice_slew: float
     kit_slew: float
     written: bool
-    # ngspice with a capacitor of the kit's FO4 load in place of the copies
+    # ngspice with the lumped load
     lumped_delay: float = math.nan
     lumped_slew: float = math.nan
 
@@ -136,7 +137,7 @@ def kit_library(config, shorts, path=None):
     return liberty.read(path or config.kit.liberty(CORNER), [config.cell(short).name for short in shorts])
 
 
-# solver
+# solver timings
 def crossing(times, wave, level, edge):
     """First time the wave passes level in the direction of edge, linear between samples; None if it never does."""
     past = wave > level if edge == "rise" else wave < level
@@ -172,8 +173,8 @@ def solver_timings(config, short, arcs, ramp=RAMP, thresholds=delay.TT, folder="
     subckt = parse_subckt(text, cell.name)
     # every bench is copy 0: the batch needs circuits with the same node names
     benches = [delay.testbench(config, cell, subckt, arc, 0, ramp) for arc in arcs]
-    circuits = [circuit.read("\n".join([f"vdd vdd 0 {config.vdd:g}", *bench.lines]), config.kit.spice, f"{short} {bench.arc.name}")
-                for bench in benches]
+    circuits = [circuit.read(render.block("delay", "circuit", vdd=f"{config.vdd:g}", elements="\n".join(bench.lines)),
+                             config.kit.spice, f"{short} {bench.arc.name}") for bench in benches]
     engine = solver.for_circuits(circuits, config.vdd, tables)
     shape = solver.Shape.of(inject.Shape.from_config(config.pulse))
     stop = delay.check_time(benches) + delay.TAIL
@@ -182,7 +183,7 @@ def solver_timings(config, short, arcs, ramp=RAMP, thresholds=delay.TT, folder="
             for b, bench in enumerate(benches)}
 
 
-# run
+# ngspice and solver runs
 def side_text(arc):
     return " ".join(f"{name}={value}" for name, value in arc.side)
 
@@ -224,6 +225,7 @@ def run(config, shorts=CELLS, left_out=None, ramp=RAMP, liberty_path=None, runne
     ngspice_wall = time.perf_counter() - started
     say(f"ngspice FO4 decks of {len(shorts)} cells done after {ngspice_wall:.0f} s; the own solver next")
 
+    # own solver
     started = time.perf_counter()
     own = {}
     for short in shorts:
@@ -238,6 +240,7 @@ def run(config, shorts=CELLS, left_out=None, ramp=RAMP, liberty_path=None, runne
                            loads=loads, stem="lumped")
     say(f"ngspice decks with the lumped load of {len(shorts)} cells done")
 
+    # rows with the kit figures
     rows = []
     missing = delay.Timing(math.nan, math.nan, math.nan)
     for short in shorts:
@@ -324,7 +327,7 @@ def read(path):
     return rows
 
 
-# gates
+# pass gates
 @dataclass
 class Gate:
     summary: str
@@ -378,7 +381,7 @@ def gates(rows):
     return [ngspice_gate(rows, name) for name in FIGURES] + [kit_gate(rows, name) for name in FIGURES]
 
 
-# report
+# printed report
 def table(rows):
     head = (f"{'cell':9} {'arc':22} {'in ps':>6} | {'delay ps: solver':>16} {'ngspice':>8} {'kit':>8} {'ng %':>7} {'kit %':>7}"
             f" {'lumped':>8} {'kit %':>7} | {'slew ps: solver':>15} {'ngspice':>8} {'kit':>8} {'ng %':>7} {'kit %':>7}"
@@ -407,6 +410,7 @@ def main(config, shorts, command, reread=False, path=None, left_out=None, worker
         walls = walls if workers == 1 else None
         write(path, rows, command)
 
+    # written and left-out arcs
     written = [row for row in rows if row.written]
     apart = [row for row in rows if not row.written]
     print("\n".join(table(written)))
@@ -415,6 +419,7 @@ def main(config, shorts, command, reread=False, path=None, left_out=None, worker
         print("\n".join(table(apart)[1:]))
     print(f"* past the bound max({RELATIVE * 100:g}% of ngspice, {FLOOR / PS:g} ps); errors are solver against ngspice, "
           f"solver against the kit and the lumped load in ngspice against the kit, signed")
+    # gates and medians
     found = gates(rows)
     for gate in found:
         print(gate.summary)

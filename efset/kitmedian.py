@@ -14,6 +14,7 @@ from .fo4 import percent
 from .models import commit
 from .netlist import parse_subckt
 from .progress import say
+from .spice import render
 from .spice.runner import Runner
 
 CELLS = ("nand3_1", "a211oi_2", "mux2_1", "inv_8", "dlxtp_1", "dfxtp_1")
@@ -108,7 +109,7 @@ def measured_arc(cell, output, related, timing, edge, where):
     kind, sense = timing.timing_type, timing.timing_sense
     if not cell.sequential:
         if kind == "combinational" and sense in ("positive_unate", "negative_unate"):
-            # the first sensitizing side vector of the pin and output edge
+            # first sensitizing side vector
             for arc in delay.arcs(cell):
                 if arc.pin == related and arc.edge == edge and arc.sense == sense:
                     return arc, "combinational", arc.input_edge
@@ -156,7 +157,7 @@ def kit_arcs(config, library, short):
     return arcs
 
 
-# testbench
+# arc testbench
 def ramp_time(input_transition, thresholds, edge):
     """Rail-to-rail time of the ideal ramp whose 20-80% time, divided by the derate, is input_transition."""
     return input_transition * thresholds.slew_derate / (thresholds.upper(edge) - thresholds.lower(edge))
@@ -178,8 +179,10 @@ def sequential_bench(config, cell, subckt, kit_arc, index, ramp, load, wait):
     waves, strike_ns = bench.write_sequence(cell, inputs, 1 - final, vdd)
     start = strike_ns * NS + wait
     first = inputs[arc.pin]
-    waves[arc.pin] = waves[arc.pin][:-1] + f" {start:.10g} {first * vdd:g} {start + ramp:.10g} {(1 - first) * vdd:g})"
-    lines = [f"V{prefix}_{name} {prefix}_{name} 0 {waves[name]}" for name in cell.inputs]
+    # the written wave of the pin, its closing parenthesis taken off, goes on with the ramp
+    waves[arc.pin] = render.block("delay", "ramp_after", wave=waves[arc.pin][:-1], start=f"{start:.10g}",
+                                  first=f"{first * vdd:g}", end=f"{start + ramp:.10g}", last=f"{(1 - first) * vdd:g}")
+    lines = [delay.source(prefix, name, waves[name]) for name in cell.inputs]
     lines += bench.flatten(subckt, prefix, bench.port_nodes(cell, prefix, subckt))
     output = f"{prefix}_{cell.output}"
     lines.append(delay.lumped_load(prefix, output, load))
@@ -244,7 +247,7 @@ def jobs(config, shorts, arcs, folders, thresholds):
     return found
 
 
-# measurement
+# measured timing
 def input_matches(measured, index):
     return abs(measured - index) <= max(INPUT_RELATIVE * index, INPUT_FLOOR)
 
@@ -303,7 +306,7 @@ def run(config, shorts, folders, runner, liberty_path=None):
     found = jobs(config, shorts, arcs, folders, thresholds)
     timings = simulate(runner, found, thresholds)
 
-    # rows by cell, then arc as the Liberty lists them, then point
+    # rows in Liberty order
     rows = {}
     for short in shorts:
         for kit_arc in arcs[short]:
@@ -379,6 +382,8 @@ def main(config, shorts, command, workers, nocontacts=None, path=None):
     rows = run(config, shorts, folders, runner)
     path = Path(path or RESULTS)
     write(path, rows, command, folders)
+
+    # medians per cell
     print(f"{'cell':9} {'points':>6} | {'median |error| %: delay':>23} {'transition':>10} {'both':>6} "
           f"| {'nocontacts: delay':>17} {'transition':>10} {'both':>6}")
     for short in shorts:

@@ -351,7 +351,7 @@ def read(path, cells):
 
 def _find_cell(text, name):
     # searching for the cell's head spares tokenizing the whole file; re finds a pattern that opens with a
-    # literal fast but a leading \b makes it twenty times slower, so the character before is checked here
+    # literal fast, which a leading \b would undo, so the character before is checked here
     for match in re.finditer(rf'cell\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text):
         if match.start() == 0 or not (text[match.start() - 1].isalnum() or text[match.start() - 1] == "_"):
             return match.start()

@@ -9,14 +9,14 @@ from pathlib import Path
 from . import cells, dropin, inject, reference, stop, strike
 from .inject import seconds
 from .netlist import parse_subckt
+from .spice import render
 from .spice.runner import Runner, SpiceError, values
 from .errors import BadInput, MissingInput, UnknownName
 from .files import replacing, write_text
 from .progress import say
 
 FC = 1e-15
-# copies per bisection deck: the copies of a deck share its time steps, and a sequential cell's run time grows
-# much faster than their number
+# copies per bisection deck: copies share its time steps, and a sequential run grows much faster than their number
 CHUNK = {False: 4, True: 1}
 
 
@@ -177,75 +177,65 @@ def proposed_text(config, short, node, qsat, shape):
 
 
 def model_text(config, short, node, qsat, shape, netlist, black=None, bisected=None, fanout=4, writer="efset models"):
-    """The pulse models of one node-state and a drop-in cell for each, built on the extracted netlist text.
-    bisected is the ngspice bisection's Q_sat, named beside the solver's; fanout is the load that qsat was
-    found with."""
+    """The pulse models of one node-state and a drop-in cell for each; bisected is the ngspice bisection's Q_sat,
+    named beside the solver's, and fanout the load that qsat was found with."""
     cell = config.cell(short)
     subckt = parse_subckt(netlist[0], cell.name)
 
-    def charge(value):
-        return "not reached up to the largest charge" if value is None else f"{value / FC:.4f} fC"
+    def part(name, **fields):
+        return render.block("pulse_model", name, **fields)
 
-    head = [f"* pulse models of {cell.name} {node.net}, state {node.state}, {node.diffusion} diffusion, tt {config.vdd:g} V {config.temp:g} C",
-            f"* written by {writer}; Q_sat {charge(qsat)} from the own solver on the extracted netlist with"
-            f" {'FO4 load' if fanout == 4 else f'{fanout} kit loads'}"
-            + ("" if bisected is None else f" (ngspice bisection: {charge(bisected)})"),
-            f"* prompt {shape.width / 1e-12:g} ps wide, {shape.rise / 1e-12:g} ps rise (the project's choice); hold closes over"
-            f" {shape.hold_fall / 1e-12:g} ps, and for good once the sensed sum has pointed away for {shape.reverse_limit / 1e-12:g} ps",
-            "* model ports: struck piece, body rail, sensed restoring current (1 V per mA); qcoll in fC, tstrike in s",
-            f"* {dropin.cell_name(model_name(short, node))} and its kin replace one {cell.name} (same ports, same order)"]
-    text = head + [f".subckt {model_name(short, node)} piece body isense qcoll=25 tstrike=1e-10"]
-    text += proposed_text(config, short, node, qsat, shape) + [".ends", ""]
-    text += [f".subckt {model_name(short, node, 'messenger')} piece body isense qcoll=25 tstrike=1e-10"]
-    text += inject.messenger("m", "piece", "body", node.diffusion, "{qcoll*1e-15}", "tstrike", shape) + [".ends", ""]
+    def charge(value):
+        return part("unreached") if value is None else part("reached", charge=f"{value / FC:.4f}")
+
     kinds = ["proposed", "messenger"]
+    blacks = []
     if black is not None:
         hold_charge, hold_end = black
-        text += [f"* Black: the same prompt and a constant hold carrying {hold_charge / FC:.4f} fC until"
-                 f" {hold_end / 1e-12:.2f} ps after the strike, as the proposed hold did in the solver at the playback charge"]
-        text += [f".subckt {model_name(short, node, 'black')} piece body isense qcoll=25 tstrike=1e-10"]
-        text += inject.black("m", "piece", "body", node.diffusion, "{qcoll*1e-15}",
-                             None if qsat is None else reference.literal(qsat), "tstrike", shape,
-                             f"{hold_charge:.6g}", hold_end) + [".ends", ""]
+        lines = inject.black("m", "piece", "body", node.diffusion, "{qcoll*1e-15}",
+                             None if qsat is None else reference.literal(qsat), "tstrike", shape, f"{hold_charge:.6g}", hold_end)
+        blacks.append(dict(charge=f"{hold_charge / FC:.4f}", end=f"{hold_end / 1e-12:.2f}", model=model_name(short, node, "black"),
+                           lines="\n".join(lines)))
         kinds.append("black")
-    for kind in kinds:
-        text.append(dropin.text(config, cell, subckt, netlist[1], node, model_name(short, node, kind)))
-    return "\n".join(text) + "\n"
+    cells = [dropin.text(config, cell, subckt, netlist[1], node, model_name(short, node, kind)) for kind in kinds]
+    return render.render(
+        "pulse_model", cell=cell.name, net=node.net, state=node.state, diffusion=node.diffusion, vdd=f"{config.vdd:g}",
+        temp=f"{config.temp:g}", writer=writer, qsat=charge(qsat),
+        load=part("fo4") if fanout == 4 else part("loads", fanout=fanout),
+        bisected="" if bisected is None else part("bisected", qsat=charge(bisected)), width=f"{shape.width / 1e-12:g}",
+        rise=f"{shape.rise / 1e-12:g}", fall=f"{shape.hold_fall / 1e-12:g}", reverse=f"{shape.reverse_limit / 1e-12:g}",
+        dropin=dropin.cell_name(model_name(short, node)), proposed=model_name(short, node),
+        proposed_lines="\n".join(proposed_text(config, short, node, qsat, shape)),
+        messenger=model_name(short, node, "messenger"),
+        messenger_lines="\n".join(inject.messenger("m", "piece", "body", node.diffusion, "{qcoll*1e-15}", "tstrike", shape)),
+        black=blacks, cells="\n".join(cells))
 
 
 def playback_deck(config, short, subckt_text, nodes, node_states, model_folder, charges, kinds, header, observe, save=None,
                   fanout=4):
-    """One drop-in cell per node-state and model kind, each struck by its written model. charges is one charge in
-    fC for all, or {node key: charge}. save(copies) may name vectors that are written to playback.raw in the run
-    folder."""
+    """One drop-in cell per node-state and model kind, each struck by its written model at charges (fC, one for all or
+    {node key: charge}); save(copies) may name vectors to write to playback.raw in the run folder."""
     cell = config.cell(short)
     subckt = parse_subckt(subckt_text, cell.name)
-    lines = list(header)
     copies = []
-    index = 0
-    for node in node_states:
-        lines.append(f".include {(Path(model_folder) / f'{node.key}.spice').resolve()}")
     for kind in kinds:
         for node in node_states:
             charge = charges[node.key] if isinstance(charges, dict) else charges
-            copy = dropin.place(config, cell, subckt, nodes, node, index, kind, model_name(short, node, kind), charge, fanout)
-            index += 1
-            copies.append((kind, copy))
-            lines += copy.lines
-    stop = max(copy.t0 for _, copy in copies) + observe + reference.TAIL
-    control = [".control", f"tran 1p {seconds(stop)} 0 1p"]
-    if save:
-        control.append(f"write playback.raw {' '.join(save(copies))}")
+            copies.append((kind, dropin.place(config, cell, subckt, nodes, node, len(copies), kind, model_name(short, node, kind),
+                                              charge, fanout)))
+    measures = []
     for kind, copy in copies:
-        p, end = copy.prefix, seconds(copy.t0 + observe)
-        window = f"from={seconds(copy.t0)} to={end}"
-        for number, piece in enumerate(copy.pieces):
-            control += [f"meas tran lo_{p}_{number} min v({piece}) {window}", f"meas tran hi_{p}_{number} max v({piece}) {window}"]
-        control += [f"meas tran dq_{p} find {copy.counter} at={end}", f"meas tran qe_{p} find v({copy.output}) at={end}"]
-        if kind == "proposed":
-            control.append(f"meas tran rv_{p} find {copy.reverse} at={end}")
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n", copies
+        p, start, end = copy.prefix, seconds(copy.t0), seconds(copy.t0 + observe)
+        measures.append(dict(prefix=p, counter=copy.counter, output=copy.output, end=end,
+                             pieces=[dict(prefix=p, number=number, piece=piece, start=start, end=end)
+                                     for number, piece in enumerate(copy.pieces)],
+                             reverse=[dict(prefix=p, vector=copy.reverse, end=end)] if kind == "proposed" else []))
+    deck = render.render("playback", header="\n".join(header),
+                         includes=[dict(path=(Path(model_folder) / f"{node.key}.spice").resolve()) for node in node_states],
+                         copies="\n".join(line for _, copy in copies for line in copy.lines),
+                         stop=seconds(max(copy.t0 for _, copy in copies) + observe + reference.TAIL),
+                         write=[dict(vectors=" ".join(save(copies)))] if save else [], measures=measures)
+    return deck, copies
 
 
 def read_playback(text, copies, name, reverse_limit=None):
@@ -315,9 +305,8 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
 
 
 def write_models(config, short, folder=Path("build"), results=Path("results")):
-    """Pulse models and drop-in cells with the own solver's Q_sat, and Black's constant hold from the solver's
-    proposed model at the playback charge. The Q_sat of the committed ngspice bisection is written beside the
-    solver's in build/models/CELL/qsat.csv."""
+    """Pulse models and drop-in cells with the own solver's Q_sat and Black's constant hold from its proposed model at
+    the playback charge; build/models/CELL/qsat.csv holds the solver's Q_sat beside the committed ngspice bisection's."""
     from . import search
 
     cell = config.cell(short)

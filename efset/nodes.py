@@ -4,6 +4,7 @@ import tomllib
 
 from . import bench, cells
 from .netlist import SUPPLIES, net_name, parse_subckt
+from .spice import render
 from .spice.runner import Runner, SpiceError, values
 from .errors import BadInput, EfsetError
 from .files import replacing
@@ -30,6 +31,7 @@ def topology(subckt, cell):
         ends = [net for net in ends if net not in SUPPLIES]
         if len(ends) == 2:
             parent[find(ends[0])] = find(ends[1])
+    # gate edges between groups
     group_of_device = {}
     for device in subckt.devices:
         ends = [net_name(device.drain), net_name(device.source)]
@@ -54,6 +56,7 @@ def topology(subckt, cell):
                     stack.append(nxt)
         return False
 
+    # nets of a cross-coupled loop
     storage = set()
     for device in subckt.devices:
         gate = net_name(device.gate)
@@ -62,6 +65,7 @@ def topology(subckt, cell):
             if source_group != target_group and reaches(target_group, source_group):
                 storage.add(gate)
 
+    # class of each net
     gates = {net_name(device.gate) for device in subckt.devices}
     inputs = set(cell.inputs)
     result = {}
@@ -106,8 +110,7 @@ def off_gates(subckt, net, polarity, volts, vdd):
 
 def operating_deck(config, cell, subckt):
     """One copy of the plain testbench per state; node voltages at the strike instant."""
-    lines = bench.header(config, f"node voltages of {cell.name} in every state")
-    prints, stop = [], 0.0
+    lines, prints, stop = [], [], 0.0
     for index, (inputs, stored) in enumerate(states(cell)):
         prefix = f"c{index}"
         source_lines, strike = bench.sources(prefix, cell, inputs, config.vdd, stored)
@@ -119,20 +122,18 @@ def operating_deck(config, cell, subckt):
         prints.append((prefix, strike))
         stop = max(stop, strike or 0.0)
     printed = printed_nets(subckt, cell)
-    control = [".control"]
+    probes = [(strike, {"name": f"{prefix}__{bench.safe(net)}", "node": bench.node(prefix, net)})
+              for prefix, strike in prints for net in printed]
+    # transient after the write, or operating point
     if cell.sequential:
-        control.append(f"tran 1p {stop + 0.05:.4g}n")
-        for prefix, strike in prints:
-            for net in printed:
-                control.append(f"meas tran {prefix}__{bench.safe(net)} find v({bench.node(prefix, net)}) at={strike:.4g}n")
+        measures = [{**probe, "strike": f"{strike:.4g}"} for strike, probe in probes]
+        tran = [{"stop": f"{stop + 0.05:.4g}", "measures": measures}]
+        op = []
     else:
-        control.append("op")
-        for prefix, _ in prints:
-            for net in printed:
-                name = f"{prefix}__{bench.safe(net)}"
-                control += [f"let {name} = v({bench.node(prefix, net)})", f"print {name}"]
-    control += [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+        tran, op = [], [{"prints": [probe for _, probe in probes]}]
+    return render.render("node_voltages", cell=cell.name, models="\n".join(config.kit.fet_models("tt")),
+                         temp=f"{config.temp:g}", spice=config.kit.spice, vdd=f"{config.vdd:g}", copies="\n".join(lines),
+                         tran=tran, op=op)
 
 
 def derive(config, short, runner):
@@ -189,9 +190,8 @@ def table_text(row):
 
 
 def blocks(text, path):
-    """The file split at its node section: the text up to and with the begin marker, the comment and blank lines
-    that open the section, each [[node]] table as (cell, table lines, the blank and comment lines after it), and
-    the end marker with the rest of the file."""
+    """The file split at its node section: (head with the begin marker and the section's opening comments,
+    [(cell, table lines, the blank and comment lines after it)], the end marker with the rest)."""
     lines = text.splitlines(keepends=True)
     marks = [index for index, line in enumerate(lines) if line.startswith(("# begin node", "# end node"))]
     if [lines[index].rstrip("\r\n") for index in marks] != [BEGIN, END]:
@@ -224,9 +224,8 @@ def blocks(text, path):
 
 
 def rewrite(text, path, shorts, rows):
-    """The file text with the [[node]] tables of the cells in shorts replaced by rows, and every other byte as it
-    was. A named cell's new tables stand where its first table stood, with the lines that followed its last one;
-    comment lines after its other tables stay. A cell new to the section goes at its end, in the order named."""
+    """The file text with the [[node]] tables of the cells in shorts replaced by rows, every other byte as it was.
+    A named cell's new tables stand where its first one stood; new cells go at the end, in the order named."""
     head, tables, tail = blocks(text, path)
     fresh = {short: [] for short in shorts}
     for row in rows:
@@ -242,6 +241,7 @@ def rewrite(text, path, shorts, rows):
         if cell not in placed:
             parts.append("\n".join(fresh[cell]))
             placed.add(cell)
+        # the lines after a replaced cell's last table stay, and so do comment lines after its other tables
         if index == last[cell] or any(line.lstrip().startswith("#") for line in after):
             parts += after
     added = ["\n".join(fresh[short]) for short in shorts if short not in placed and fresh[short]]

@@ -7,10 +7,11 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from . import bench, cells, dropin, inject, models, reference, sample, search, stop, strike
+from . import cells, dropin, inject, models, reference, sample, search, stop, strike
 from .errors import EfsetError
 from .files import replacing, write_text
 from .netlist import parse_subckt
+from .spice import render
 from .spice.runner import require
 
 FC = 1e-15
@@ -28,16 +29,15 @@ class ProofError(EfsetError, RuntimeError):
 
 def charges(qcrit, qmax):
     """Twelve training charges evenly in log(Qcoll) from the critical charge to the largest charge, and six held-out
-    charges midway (in log) between the first and second, third and fourth, and so on."""
+    charges midway in log between the first and second, third and fourth, and so on."""
     training = np.geomspace(qcrit, qmax, TRAINING)
     held = np.sqrt(training[0:2 * HELD_OUT:2] * training[1:2 * HELD_OUT:2])
     return training, held
 
 
 def power(training, widths):
-    """The exponent p of the width against the charge above the critical charge (the first training charge),
-    w ~ (Qcoll - Q0)^p, from the second and third training points, kept between 1/2 and 1; 1 where either of them
-    did not return."""
+    """The exponent p of w ~ (Qcoll - Q0)^p from the second and third training points, kept between 1/2 and 1;
+    1 where either of them did not return."""
     if len(training) < 3 or widths[1] is None or widths[2] is None or not 0 < widths[1] < widths[2]:
         return 1.0
     found = math.log(widths[2] / widths[1]) / math.log((training[2] - training[0]) / (training[1] - training[0]))
@@ -45,11 +45,8 @@ def power(training, widths):
 
 
 def fit(training, widths, exponent=None):
-    """A monotone cubic (PCHIP) against log(Qcoll) through the training points where the output returned, or None
-    where fewer than two returned. The cubic is of the width to the power 1/p, with p from power() unless given.
-    Just above the critical charge the width grows as (Qcoll - Qcrit)^p, with p near 1/2 where the output turns
-    back about a smooth extremum near VDD/2 and near 1 where it is held past VDD/2 while the excess charge is
-    delivered, and the cubic is then of a quantity close to linear in the charge."""
+    """A monotone cubic (PCHIP) of the width to the power 1/p against log(Qcoll) through the training points where
+    the output returned, or None where fewer than two returned; p from power() unless given."""
     exponent = power(training, widths) if exponent is None else exponent
     points = [(math.log(charge), width ** (1.0 / exponent)) for charge, width in zip(training, widths) if width is not None]
     if len(points) < 2:
@@ -71,9 +68,8 @@ def bound(reference_value, share, floor):
 
 
 def agrees(solver_value, ngspice_value, share, floor, failed=False):
-    """Whether two figures agree within the bound. A row where either engine failed is a miss; a missing figure
-    (no flip up to the largest charge, or no width, from a run to the end of the window) agrees only with a missing
-    one."""
+    """Whether two figures agree within the bound; a missing figure agrees only with a missing one, and a row where
+    either engine failed is a miss."""
     if failed:
         return False
     if solver_value is None or ngspice_value is None:
@@ -112,8 +108,8 @@ def one_line(error):
 
 
 def solver_side(config, short, node_states, fanout, folder=Path("build")):
-    """The solver's Q_sat, critical charge, and widths at the training and held-out charges of each node-state,
-    and per node-state the solver's error where it could not find them (its figures are then None), or ''."""
+    """The solver's Q_sat, critical charge and widths at the training and held-out charges of each node-state, and
+    per node-state the solver's error where it could not find them, or ''."""
     try:
         batch = search.batch(config, short, node_states, folder, fanout)
         qsats = search.qsat(config, batch)
@@ -144,42 +140,32 @@ def solver_side(config, short, node_states, fanout, folder=Path("build")):
 
 
 def _width_deck(config, short, node_states, fanout, charges_fc, folder, model_folder):
-    """The written drop-in cells struck at the given charges (fC), with the two VDD/2 crossings of each output
-    measured where the output crossed and came back by the end of the window."""
+    """The written drop-in cells struck at the given charges (fC), with the two VDD/2 crossings of each output."""
     cell = config.cell(short)
     text, nodes = strike.extracted(cell, folder / "extracted")
     subckt = parse_subckt(text, cell.name)
-    lines = bench.header(config, f"pulse widths of {cell.name} with {fanout} loads")
-    for key in dict.fromkeys(node.key for node in node_states):
-        lines.append(f".include {(Path(model_folder) / f'{key}.spice').resolve()}")
+    keys = dict.fromkeys(node.key for node in node_states)
+    includes = [dict(path=(Path(model_folder) / f"{key}.spice").resolve()) for key in keys]
     placed = []
     for index, (node, charge) in enumerate(zip(node_states, charges_fc)):
-        copy = dropin.place(config, cell, subckt, nodes, node, index, "proposed", models.model_name(short, node), charge, fanout)
-        placed.append(copy)
-        lines += copy.lines
+        placed.append(dropin.place(config, cell, subckt, nodes, node, index, "proposed", models.model_name(short, node), charge,
+                                   fanout))
     observe = config.pulse["observe_ns"] * 1e-9
     stop = max(copy.t0 for copy in placed) + observe + reference.TAIL
-    half = config.vdd / 2
-    control = [".control", f"tran 1p {inject.seconds(stop)} 0 1p"]
+    # a crossing that is not there would fail its measure, so each is taken only where it exists
+    widths = []
     for copy in placed:
-        p, out = copy.prefix, f"v({copy.output})"
-        start, end = inject.seconds(copy.t0), inject.seconds(copy.t0 + observe)
-        away, back = ("fall", "rise") if copy.output_high else ("rise", "fall")
-        test, sense = ("min", "lt") if copy.output_high else ("max", "gt")
-        returned = "gt" if copy.output_high else "lt"
-        # a crossing that is not there would fail its measure, so each is taken only where it exists
-        control += [f"meas tran wo_{p} {test} {out} from={start} to={end}", f"meas tran we_{p} find {out} at={end}",
-                    f"let wf_{p} = wo_{p} {sense} {half:g}", f"let wr_{p} = we_{p} {returned} {half:g}",
-                    f"if wf_{p} eq 1", f"if wr_{p} eq 1",
-                    f"meas tran w1_{p} when {out}={half:g} {away}=1 td={start}",
-                    f"meas tran w2_{p} when {out}={half:g} {back}=1 td={start}",
-                    "end", "end", f"print wf_{p} wr_{p}"]
-    return "\n".join(lines + control + [".endc", ".end"]) + "\n", placed
+        fields = dict(prefix=copy.prefix, output=copy.output, start=inject.seconds(copy.t0),
+                      end=inject.seconds(copy.t0 + observe), half=f"{config.vdd / 2:g}")
+        widths.append(dict(prefix=copy.prefix, falling=[fields] if copy.output_high else [],
+                           rising=[] if copy.output_high else [fields]))
+    deck = render.render("width", cell=cell.name, fanout=fanout, **reference.kit_fields(config), pulse_models=includes,
+                         copies=[dict(lines="\n".join(copy.lines)) for copy in placed], stop=inject.seconds(stop), widths=widths)
+    return deck, placed
 
 
 def ngspice_widths(config, short, node_states, fanout, charges_fc, runner, model_folder, folder=Path("build"), per_deck=6):
-    """Widths (s) of the pulse models in model_folder played back in ngspice at each node-state's charges (fC), the
-    decks in parallel on the runner's workers."""
+    """Widths (s) of the pulse models in model_folder played back in ngspice at each node-state's charges (fC)."""
     flat = [(number, step) for number, charges_ in enumerate(charges_fc) for step in range(len(charges_))]
     found = [[None] * len(charges_) for charges_ in charges_fc]
     decks = []
@@ -201,7 +187,7 @@ def ngspice_widths(config, short, node_states, fanout, charges_fc, runner, model
 
 def lines_of(short, node_states, fanout, solved, bisected, measured, left_out=()):
     """Lines of one load: the solver's side (from solver_side) against ngspice's critical charge of each node-state
-    (reference.Critical) and its widths (s) at the held-out charges, None where the solver's plans are None."""
+    (reference.Critical) and its widths (s) at the held-out charges."""
     _, critical, plans, runs, notes = solved
     lines = []
     for number, (node, theirs) in enumerate(zip(node_states, bisected)):
@@ -226,10 +212,8 @@ def lines_of(short, node_states, fanout, solved, bisected, measured, left_out=()
 
 
 def prove(config, short, node_states, runner, folder=Path("build"), left_out=(), replay=False):
-    """Lines of the proof of one cell at each load of cells.toml: the solver's critical charge against ngspice
-    bisection, and the solver's fitted width at each held-out charge against the written model played back in
-    ngspice. Also returns, per fan-out, the solver's training and held-out widths for results/CELL.pw.csv. The
-    fan-outs run side by side."""
+    """Lines of the proof of one cell at each load of cells.toml, and per fan-out the solver's training and held-out
+    widths for results/CELL.pw.csv."""
     cell = config.cell(short)
     shape = inject.Shape.from_config(config.pulse)
     size = models.CHUNK[cell.sequential]
@@ -241,8 +225,7 @@ def prove(config, short, node_states, runner, folder=Path("build"), left_out=(),
              for node in node_states} if replay and committed else {}
     netlist = strike.extracted(cell, folder / "extracted")
 
-    # the solver's side of every fan-out in processes of its own (its step loop is Python between compiled
-    # kernels), then ngspice's on the runner's workers
+    # the solver's side in processes, as its step loop is Python between compiled kernels
     loads = config.loads
     with stop.process_pool(min(len(loads), runner.workers)) as pool:
         solved = dict(zip(loads, pool.map(solver_side, *zip(*[(config, short, node_states, fanout, folder) for fanout in loads]))))

@@ -3,12 +3,12 @@ from pathlib import Path
 
 from . import cells, dropin, inject, models, nodemap
 from .netlist import read_expanded
+from .spice import render
 from .spice.runner import Runner, cores
 from .errors import EfsetError
 
-# copies per ngspice run; the runs of a cell go in parallel. The copies of one deck share its time steps, and
-# the run time grows faster than their number: one dlxtp_1 copy took 5 s after the model load, three 27 s and
-# seven 200 s.
+# copies per ngspice run: the copies of one deck share its time steps, so a run's time grows faster than their
+# number
 COPIES = {False: 6, True: 3}
 KINDS = ("proposed", "messenger", "black")
 
@@ -23,9 +23,8 @@ def flipped(config, row):
 
 
 def figures(config, short, rows, below=()):
-    """Worst low and high voltage per node class and model kind at the playback charge, and the worst charge error
-    of the proposed model over the strikes that leave no stored state flipped and over the rows of `below`, each
-    played back at its own charge (the lower end of a storage node's critical-charge bracket)."""
+    """Worst low and high voltage per node class and model kind, and the worst charge error of the proposed model
+    over the strikes that leave no stored state flipped and over the rows of `below`, each at its own charge."""
     charge = config.pulse["playback_fc"]
     found = {}
     for row in rows:
@@ -68,6 +67,13 @@ def below_charges(config, short, results=Path("results")):
     return charges
 
 
+def _header(config, cell, charge, fanout, header_path):
+    """The opening lines of a rail deck, VDD being the signoff header's parameter."""
+    deck = render.render("rail", cell=cell.name, charge=f"{charge:g}", fanout=fanout, header=Path(header_path).resolve(),
+                         spice=config.kit.spice)
+    return deck.removesuffix("\n").split("\n")
+
+
 def run(short, header_path, netlist_path, config_path="cells.toml", folder=Path("build"), work=None, fanout=4,
         kinds=KINDS, results=Path("results")):
     config = cells.load(config_path)
@@ -87,9 +93,7 @@ def run(short, header_path, netlist_path, config_path="cells.toml", folder=Path(
     if not node_states:
         raise RailError(f"cells.toml lists no struck node of {short} whose model is written")
     charge = config.pulse["playback_fc"]
-    header = [f"* rail playback of {cell.name} at {charge:g} fC with a fan-out of {fanout}",
-              f".include {header_path.resolve()}",
-              f".include {config.kit.spice}", "vdd vdd 0 {vdd}"]
+    header = _header(config, cell, charge, fanout, header_path)
     observe = config.pulse["observe_ns"] * 1e-9
     models_folder = folder / "models" / short
     parts = []

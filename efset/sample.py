@@ -9,12 +9,11 @@ PS = 1e-12
 # Copies of one deck share ngspice's time steps, so a node-state bisected beside other copies can end one
 # resolution step away from the same node-state bisected alone.
 STEPS = 2
-# Allowed difference (absolute, relative) of the figures taken at a fixed charge: the committed upper end of the
-# bracket is played again in the fresh deck, so only the grouping of the copies, and with it the time steps,
-# differs. The larger of the two applies.
+# Allowed difference (absolute, relative; the larger applies) of the figures taken at a fixed charge: the committed
+# upper end is played again, so only the grouping of the copies, and with it the time steps, differs.
 AT_CHARGE = {"second_fc": (0.05, 0.01), "collected_fc": (0.05, 0.01), "crossing_ps": (1.0, 0.01),
              "delivered_fc": (0.0, 0.005)}
-# columns that name the node-state and its operating point, which must be equal
+# node-state columns, equal or a miss
 IDENTITY = ("kind", "stack", "diffusion", "volts")
 
 

@@ -20,9 +20,8 @@ def coulombs(fc):
 
 @dataclass
 class Batch:
-    """The node-states of one cell as solver samples: one testbench copy each, all with the same prefix so that
-    they share one topology, the solver with the tables they need, and per input state the samples of that
-    state and the snapshot of the batch just before their strike."""
+    """The node-states of one cell as solver samples, one testbench copy each with the same prefix so that they
+    share one topology; groups holds per input state its samples and their snapshot just before the strike."""
     copies: list
     circuits: list
     solver: object
@@ -57,9 +56,8 @@ def strikes(batch, kind, charges, qsats=None, samples=None):
 
 
 def snapshots(batch):
-    """For each input state, its samples and the state of the whole batch just before their strike. Copies of
-    one state share their inputs and so their waveforms up to the strike (the sense sources change nothing),
-    so one copy of each state is simulated and its state handed to the others."""
+    """For each input state, its samples and the state of the batch just before their strike. Copies of one state
+    share their waveforms up to the strike, so one copy of each is simulated and its state handed to the others."""
     groups = {}
     for number, copy in enumerate(batch.copies):
         groups.setdefault(copy.node.state, []).append(number)
@@ -82,8 +80,8 @@ def _run(batch, members, start, kind, charges, stop, qsats=None):
 
 
 # The prompt of the Q_sat search is not gated at the rail, so a charge past Q_sat forward-biases the struck
-# junction. Doubling the bracket asked for up to twice Q_sat, which took a211oi_2 Y (49 fC, one load) and mux2_1
-# a_505_21 (12 fC) past VDD + 1.2 V, the edge of the device tables; a quarter more keeps the excess small.
+# junction; doubling the bracket took some nodes past VDD + 1.2 V, the edge of the device tables, and a quarter
+# more at a time keeps the excess small.
 QSAT_GROWTH = 1.25
 
 
@@ -93,9 +91,8 @@ def widened(high, qmax):
 
 
 def qsat(config, batch):
-    """Q_sat per copy in C, or None where the struck piece does not reach its rail at the largest charge: the
-    prompt charge at which the piece first comes within the rail margin, by bisection on the prompt alone. Only
-    the copies whose bracket is still open are run again."""
+    """Q_sat per copy in C by bisection on the prompt alone, or None where the struck piece does not reach its rail
+    at the largest charge; only the copies whose bracket is still open are run again."""
     pulse = config.pulse
     qmax, resolution = coulombs(pulse["qmax_fc"]), coulombs(pulse["qsat_resolution_fc"])
     margin, width = batch.shape.margin, batch.shape.width
@@ -148,8 +145,8 @@ def qsat(config, batch):
 
 
 def fit(config, batch, qsats):
-    """Black's constant hold of each copy from the proposed model at the playback charge: (hold charge in C,
-    window length in s from the strike), as the proposed hold delivered and closed."""
+    """Black's constant hold of each copy, as the proposed hold at the playback charge delivered and closed:
+    (hold charge in C, window length in s from the strike)."""
     charge = coulombs(config.pulse["playback_fc"])
     observe = config.pulse["observe_ns"] * 1e-9
     shape = batch.shape
@@ -179,9 +176,8 @@ def fit(config, batch, qsats):
 
 @dataclass
 class Critical:
-    """The critical charge of one copy by the solver, in C and s: the upper and lower end of the bracket, whether the
-    output flipped at the upper end, and there the crossing time after the strike, the restoring and the collected
-    charge up to the crossing and the charge delivered by the end of the window."""
+    """The critical charge of one copy by the solver, in C and s, with the figures at the flip: the crossing after
+    the strike, the restoring and collected charge up to it and the charge delivered by the end of the window."""
     qcrit: float
     low: float
     flips: bool
@@ -192,10 +188,8 @@ class Critical:
 
 
 class Settled:
-    """The end of a batch run whose answer is known: every sample's output has passed VDD/2 within its observation
-    window (back=False, for the flips of the bisection), or has passed it and come back (back=True, for the
-    widths). The sides are taken with the strict comparisons of flipped and waves.crossing, so the answers from
-    a run that ends here are those of the whole run."""
+    """The end of a batch run whose answer is known: every output has passed VDD/2 in its window (back=False), or
+    passed it and come back (back=True), by the strict comparisons of flipped and waves.crossing."""
 
     def __init__(self, config, copies, back):
         self.half, self.back = config.vdd / 2, back
@@ -231,16 +225,14 @@ def flipped(config, copy, time, wave):
 
 
 def _at_flip(config, copy, run, row):
-    """Crossing time after the strike, restoring charge and collected charge up to the crossing, of one flipped row."""
+    """Crossing time after the strike, and restoring and collected charge up to it, of one flipped row."""
     when = crossing(run.time, run.volts[row, 0], config.vdd / 2, copy.t0, copy.output_high)
     return when - copy.t0, integral(run.time, run.restoring[row], copy.t0, when), integral(run.time, run.injected[row], copy.t0, when)
 
 
 def qcrit(config, batch, qsats):
-    """Critical charge of every copy with the proposed model, by bisection to the configured resolution, as the
-    ngspice decks find it: the bracket starts from the node capacitance times VDD/2, its lower end is checked, the
-    upper end is doubled up to the largest charge, and the figures at the flip come from a last run at the upper
-    end, or from the bisection run that flipped the copy at that charge where the last run does not."""
+    """Critical charge of every copy with the proposed model, by the bisection of the ngspice decks; the figures at
+    the flip come from a last run at the upper end, or from the bisection run that flipped there."""
     pulse = config.pulse
     qmax, resolution = coulombs(pulse["qmax_fc"]), coulombs(pulse["qcrit_resolution_fc"])
     observe = pulse["observe_ns"] * 1e-9
@@ -306,10 +298,8 @@ def qcrit(config, batch, qsats):
 
 
 def widths(config, batch, qsats, charges):
-    """Pulse width of every copy at each of its charges (C): the time between the two VDD/2 crossings of the
-    output, zero where the output never crossed, or None where it crossed and did not return within the window
-    (a stored state flipped). charges is a list per copy; a copy with fewer charges, or none, sits out the runs
-    past its last."""
+    """Pulse width of every copy at each of its charges (a list per copy, in C): 0 where the output never crossed
+    VDD/2, None where it crossed and did not return within the window."""
     observe = config.pulse["observe_ns"] * 1e-9
     half = config.vdd / 2
     found = [[None] * len(charges[number]) for number in range(len(batch.copies))]

@@ -74,7 +74,7 @@ def extracted(cell, folder="build/extracted"):
 def build_copy(config, cell, subckt, nodes, node, index, fanout=4):
     prefix = f"c{index}"
     sensed = sensing(nodes, node, lambda tag: (f"V{prefix}_{tag}", f"{prefix}__{tag}"), lambda piece: bench.node(prefix, piece))
-    lines = [f"{source} {outer} {inner} 0" for source, outer, inner in sensed.sources]
+    lines = [bench.part("sense", source=source, outer=outer, inner=inner) for source, outer, inner in sensed.sources]
     senses = [source for source, _, _ in sensed.sources]
 
     inputs = node.inputs()

@@ -9,6 +9,7 @@ from spicelib import RawRead
 
 from .interp import Table, curve
 from .netlist import parse_subckt
+from .spice import render
 from .spice.runner import Runner, SpiceError, deck_key, require, values
 from .errors import EfsetError
 from .files import replacing, write_text
@@ -96,10 +97,11 @@ def geometries(config, shorts, folder=Path("build/extracted")):
         if not path.is_file():
             raise TableError(f"{path} not found; run efset extract first")
         subckt = parse_subckt(path.read_text(), cell.name)
-        lines = [f"vdd vdd 0 {config.vdd:g}", *(f"V{name} c0_{name} 0 0" for name in cell.inputs)]
-        lines += bench.flatten(subckt, "c0", bench.port_nodes(cell, "c0", subckt))
-        lines += bench.loads("c0", cell, subckt.ports, f"c0_{cell.output}", config.vdd, sense=False)[0]
-        found_channels, found_junctions = circuit.read("\n".join(lines), config.kit.spice, f"testbench of {short}").geometries()
+        flat = bench.flatten(subckt, "c0", bench.port_nodes(cell, "c0", subckt))
+        loads = bench.loads("c0", cell, subckt.ports, f"c0_{cell.output}", config.vdd, sense=False)[0]
+        text = render.block("table_testbench", "testbench", vdd=f"{config.vdd:g}", cell="\n".join(flat),
+                            inputs=[{"pin": name} for name in cell.inputs], loads="\n".join(loads))
+        found_channels, found_junctions = circuit.read(text, config.kit.spice, f"testbench of {short}").geometries()
         for model, width, length in found_channels:
             channels.add(Channel(model, width, length))
         for model, width, length, area, perimeter in found_junctions:
@@ -107,25 +109,28 @@ def geometries(config, shorts, folder=Path("build/extracted")):
     return sorted(channels, key=lambda item: item.name), sorted(junctions, key=lambda item: item.name)
 
 
+def _kit(config):
+    return {"models": "\n".join(config.kit.fet_models("tt")), "temp": f"{config.temp:g}"}
+
+
+def _device(channel):
+    return {"device": channel.name, "model": channel.model, "width": f"{channel.width:g}", "length": f"{channel.length:g}"}
+
+
 def header(config, title):
-    return [f"* {title}", *config.kit.fet_models("tt"), f".temp {config.temp:g}"]
+    return render.render("table_header", title=title, **_kit(config)).splitlines()
 
 
 def channel_deck(config, channel):
     source, gate, drain = knots(config)
     sign = channel.sign
-    lines = header(config, f"channel table of {channel.name}") + [
-        "vd d 0 0", "vg g 0 0", "vs s 0 0", "vb b 0 0",
-        f"x1 d g s b {channel.model} w={channel.width:g} l={channel.length:g} ad=0 as=0 pd=0 ps=0",
-        ".control",
-        "save vd#branch vs#branch " + " ".join(f"@{channel.instance}[{name}]" for name in ("qg", "qd", "qs", "qb"))]
-    sweep = f"{sign * gate[0]:g} {sign * gate[-1]:g} {sign * STEP:g}"
-    for index, volts in enumerate(source):
-        lines.append(f"alter vs dc = {sign * volts:.6g}")
-        for part, (first, last, step, _) in enumerate(_ranges(drain)):
-            lines += [f"dc vg {sweep} vd {sign * first:g} {sign * last:g} {sign * step:g}",
-                      f"write {channel.name}_s{index}_{part}.raw", "destroy all"]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+    sweep = {"gate_first": f"{sign * gate[0]:g}", "gate_last": f"{sign * gate[-1]:g}", "gate_step": f"{sign * STEP:g}"}
+    sources = [{"volts": f"{sign * volts:.6g}",
+                "sweeps": [{**sweep, "first": f"{sign * first:g}", "last": f"{sign * last:g}", "step": f"{sign * step:g}",
+                            "device": channel.name, "index": index, "part": part}
+                           for part, (first, last, step, _) in enumerate(_ranges(drain))]}
+               for index, volts in enumerate(source)]
+    return render.render("table_channel", **_kit(config), **_device(channel), instance=channel.instance, sources=sources)
 
 
 def _read_slice(path, channel, gates, drains):
@@ -155,6 +160,7 @@ def build_channel(config, channel, runner, out):
     stamp = out / f"{channel.name}.key"
     if path.is_file() and stamp.is_file() and stamp.read_text() == key:
         return Table.load(path)
+    # fresh sweep in a folder of its own
     slot = runner.folder / f"table_{channel.name}"
     run = Runner(folder=slot, cache=None, workers=1, timeout=runner.timeout)
     run.run(f"channel_{channel.name}", deck)
@@ -174,26 +180,18 @@ def build_channel(config, channel, runner, out):
 
 
 def overlap_deck(config, channel):
-    """The device held off (gate at the body), drain and source 0.5 V from the body, and in each of two copies
-    the drain or the source ramped by 0.1 V over 1 ns, so that the gate current gives that terminal's
-    capacitance to the gate."""
+    """The device held off, drain and source 0.5 V from the body, and in one copy the drain, in the other the
+    source ramped by 0.1 V over 1 ns: the gate current gives that terminal's capacitance to the gate."""
     sign = channel.sign
-    ramp = f"PWL(0 {sign * 0.5:g} 1n {sign * 0.6:g})"
-    lines = header(config, f"overlap capacitance of {channel.name}") + ["vb b 0 0"]
-    for index, ramped in enumerate(("drain", "source")):
-        drain = ramp if ramped == "drain" else f"{sign * 0.5:g}"
-        source = ramp if ramped == "source" else f"{sign * 0.5:g}"
-        lines += [f"vd{index} d{index} 0 {drain}", f"vg{index} g{index} 0 0", f"vs{index} s{index} 0 {source}",
-                  f"x{index} d{index} g{index} s{index} b {channel.model} w={channel.width:g} l={channel.length:g} ad=0 as=0 pd=0 ps=0"]
-    lines += [".control", "tran 1p 1n 0 1p", "meas tran ig0 find i(vg0) at=0.5n", "meas tran ig1 find i(vg1) at=0.5n", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return render.render("table_overlap", **_kit(config), **_device(channel), held=f"{sign * 0.5:g}",
+                         ramped=f"{sign * 0.6:g}")
 
 
 def overlap(config, channel, table, runner):
-    """Gate-drain and gate-source overlap capacitance in F. BSIM4 reports its terminal charges without the overlap
-    and fringe charges, which are linear here (cgdl and cgsl are zero in the kit's models), so they are measured
-    once from the gate current of a ramp and taken as two fixed capacitors; the intrinsic part, from the
-    channel table, is taken off."""
+    """Gate-drain and gate-source overlap capacitance in F: the gate current of a ramp less the intrinsic part of
+    the channel table."""
+    # BSIM4 reports its terminal charges without the overlap and fringe charges; these are linear here (cgdl and
+    # cgsl are zero in the kit's models), so two fixed capacitors stand for them
     name = f"overlap_{channel.name}"
     found = require(runner.run(name, overlap_deck(config, channel)).text, ["ig0", "ig1"], name)
     slope = channel.sign * 0.1 / 1e-9
@@ -226,17 +224,11 @@ def playback_points(config, count=80):
 
 def playback_deck(config, channel, points):
     sign = channel.sign
-    lines = header(config, f"playback of {channel.name}") + ["vb b 0 0"]
-    for index, (source, gate, drain) in enumerate(points):
-        lines += [f"vd{index} d{index} 0 {sign * drain:.6g}", f"vg{index} g{index} 0 {sign * gate:.6g}",
-                  f"vs{index} s{index} 0 {sign * source:.6g}",
-                  f"x{index} d{index} g{index} s{index} b {channel.model} w={channel.width:g} l={channel.length:g} ad=0 as=0 pd=0 ps=0"]
-    lines += [".control", "op"]
-    for index in range(len(points)):
-        lines += [f"let id_{index} = -i(vd{index})", f"let is_{index} = -i(vs{index})"]
-        lines += [f"let {name}_{index} = @m.x{index}.m{channel.model}[{name}]" for name in ("qg", "qd", "qs", "qb")]
-        lines.append("print " + " ".join(f"{name}_{index}" for name in QUANTITIES))
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+    device = _device(channel)
+    copies = [{**device, "index": index, "drain": f"{sign * drain:.6g}", "gate": f"{sign * gate:.6g}",
+               "source": f"{sign * source:.6g}"} for index, (source, gate, drain) in enumerate(points)]
+    prints = [{"index": index, "model": channel.model} for index in range(len(points))]
+    return render.render("table_playback", **_kit(config), **device, copies=copies, prints=prints)
 
 
 def on_scales(config, table):
@@ -261,6 +253,7 @@ def playback(config, channel, table, runner):
             if key not in found:
                 raise SpiceError(f"deck {name}: no value printed for {key}")
             fresh[index, column] = found[key]
+    # errors against the on-state scales
     interpolated, _ = table.evaluate(points)
     current, charge = on_scales(config, table)
     scale = np.array([current, current, charge, charge, charge, charge])
@@ -276,6 +269,7 @@ def build(config, shorts, runner=None, out=Path("build/tables"), folder=Path("bu
     runner = runner or Runner()
     channels, junctions = geometries(config, shorts, folder)
 
+    # channel tables
     def built(channel):
         table = build_channel(config, channel, runner, out)
         say(f"channel table {channel.name} ready")
@@ -285,6 +279,7 @@ def build(config, shorts, runner=None, out=Path("build/tables"), folder=Path("bu
         list(pool.map(built, channels))
     say(f"{len(channels)} channel tables ready; overlaps, playback and junction tables next")
 
+    # overlaps, playback and junction tables
     def check(channel):
         try:
             table = load(channel, out)
@@ -324,29 +319,27 @@ def junction_deck(config, channel, geometries, side):
     source, gate and the other terminal at the body. The first device has no junction area."""
     terminal = knots(config)[0]
     sign = channel.sign
-    lines = header(config, f"junction tables of {channel.name}, {side} side") + ["vj j 0 0", "vb b 0 0"]
-    for index, (area, perimeter) in enumerate([(0.0, 0.0), *geometries]):
-        geometry = f"ad={area:g} pd={perimeter:g} as=0 ps=0" if side == "drain" else f"as={area:g} ps={perimeter:g} ad=0 pd=0"
-        terminals = f"t{index} b b b" if side == "drain" else f"b b t{index} b"
-        lines += [f"vt{index} j t{index} 0",
-                  f"x{index} {terminals} {channel.model} w={channel.width:g} l={channel.length:g} {geometry}"]
+    device = _device(channel)
+    devices = [{**device, "index": index, "area": f"{area:g}", "perimeter": f"{perimeter:g}"}
+               for index, (area, perimeter) in enumerate([(0.0, 0.0), *geometries])]
     capacitance = "capbd" if side == "drain" else "capbs"
-    lines += [".control",
-              "save " + " ".join(f"vt{index}#branch @m.x{index}.m{channel.model}[{capacitance}]" for index in range(len(geometries) + 1)),
-              f"dc vj {sign * terminal[0]:g} {sign * terminal[-1]:g} {sign * SWEEP:g}",
-              "write junctions.raw", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    saves = " ".join(render.block("table_junction", "save", index=index, model=channel.model, capacitance=capacitance)
+                     for index in range(len(devices)))
+    return render.render("table_junction", **_kit(config), **device, side=side, drain=devices if side == "drain" else [],
+                         source=devices if side == "source" else [], saves=saves, first=f"{sign * terminal[0]:g}",
+                         last=f"{sign * terminal[-1]:g}", step=f"{sign * SWEEP:g}")
 
 
 def _junction_sweep(config, channel, geometries, side, runner):
-    """(voltage, current, charge) of each geometry's junction on the fine sweep. The current is the difference to
-    the device with no junction area, whose current the channel table holds already; the charge is the whole
-    junction's, as BSIM4 reports no junction charge among the terminal charges of the channel table. The
-    geometry (0, 0) stands for the junction along the gate edge alone, with no current of its own."""
+    """(voltage, current, charge) of each geometry's junction on the fine sweep; the current less that of the
+    device with no junction area, which the channel table holds already, and the whole junction's charge."""
+    # BSIM4 reports no junction charge among the terminal charges of the channel table; the geometry (0, 0)
+    # stands for the junction along the gate edge alone, with no current of its own
     terminal = knots(config)[0]
     fine = int(round((terminal[-1] - terminal[0]) / SWEEP)) + 1
     swept = [geometry for geometry in geometries if geometry != (0.0, 0.0)]
     name = f"junction_{channel.name}_{side}"
+    # sweep in a folder of its own
     run = Runner(folder=runner.folder / name, cache=None, workers=1, timeout=runner.timeout)
     run.run(name, junction_deck(config, channel, swept, side))
     path = run.folder / "worker0" / "junctions.raw"
@@ -362,6 +355,7 @@ def _junction_sweep(config, channel, geometries, side, runner):
             raise TableError(f"{path}: {key} has {wave.size} points, not {fine}")
         return wave
 
+    # waves by geometry
     voltage = terminal[0] + np.arange(fine) * SWEEP
     zero = int(round(-terminal[0] / SWEEP))
     reference_current = trace("i(vt0)")
@@ -381,9 +375,8 @@ def _junction_sweep(config, channel, geometries, side, runner):
 
 
 def build_junctions(config, channel, junctions, runner, out):
-    """One-axis tables of junction current and charge per terminal geometry, from the drain side; the playback
-    takes the same geometries on the source side at every midpoint between knots, so a difference between
-    the two junctions shows there too."""
+    """One-axis tables of junction current and charge per terminal geometry from the drain side, played back
+    against the source side at every midpoint between knots, so that a difference between the two shows."""
     terminal = knots(config)[0]
     geometries = [(junction.area, junction.perimeter) for junction in junctions]
     drain = _junction_sweep(config, channel, geometries, "drain", runner)
@@ -397,6 +390,7 @@ def build_junctions(config, channel, junctions, runner, out):
         with replacing(out / f"{junction.name}.npz", "wb") as handle:
             np.savez(handle, knots=terminal, current=current[at_knots], charge=charge[at_knots],
                      device=junction.name)
+        # playback at the midpoints
         current_at, _ = curve(terminal, current[at_knots], voltage[middles], junction.name)
         charge_at, _ = curve(terminal, charge[at_knots], voltage[middles], junction.name)
         report[junction.name] = (float(np.max(np.abs(current_at - fresh[1][middles])) / scale_current * 100),

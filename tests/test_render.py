@@ -47,3 +47,28 @@ def test_one_block_alone():
     assert render.block("batch", "probes", CASES, node="y") == ".probe v(y)"
     with pytest.raises(BadInput, match=r"batch.sp: no block nonblock"):
         render.block("batch", "nonblock", CASES)
+
+
+def test_fields_may_bear_the_names_of_the_parameters(tmp_path):
+    (tmp_path / "named.sp").write_text("* ${name} ${folder} ${part}\n.end\n")
+    assert render.render("named", tmp_path, name="a", folder="b", part="c") == "* a b c\n.end\n"
+
+
+def test_a_doubled_dollar_is_one_dollar(tmp_path):
+    (tmp_path / "dollar.sp").write_text("* cost $$5\n* ${item} $$\n.end\n")
+    assert render.render("dollar", tmp_path, item="x") == "* cost $5\n* x $\n.end\n"
+
+
+def test_a_lone_dollar_fails_naming_the_line(tmp_path):
+    (tmp_path / "stray.sp").write_text("* cost $ 5\n.end\n")
+    with pytest.raises(BadInput, match=r"stray.sp: a '\$' that starts no field in '\* cost \$ 5'"):
+        render.render("stray", tmp_path)
+
+
+def test_filler_of_a_one_line_block():
+    fill = render.filler("batch", "probes", CASES)
+    assert fill(node="y") == render.block("batch", "probes", CASES, node="y") == ".probe v(y)"
+    with pytest.raises(BadInput, match=r"block probes: field node has no value"):
+        fill(other="y")
+    with pytest.raises(BadInput, match=r"block copies is not one line"):
+        render.filler("batch", "copies", CASES)

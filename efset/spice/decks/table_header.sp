@@ -1,0 +1,3 @@
+* ${title}
+${models}
+.temp ${temp}
