@@ -4,9 +4,13 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
-from . import cells, extract, inputs, models, nodes, rail, stop
+from . import cells, inputs, stop
 from .errors import BadInput, EfsetError, MissingInput, UnknownName
+from .extract import layout
+from .files import commit
 from .progress import say
+from .qcrit import critical, rail
+from .spice import operating
 from .spice.runner import COUNTS as runner_counts_total, Runner
 
 def _cells(config, names, default):
@@ -26,7 +30,7 @@ def _node(config, short, key):
 
 
 def run_sample(config, shorts, runner):
-    from . import sample
+    from .qcrit import sample
     failed = 0
     # the cells share the runner's workers
     with ThreadPoolExecutor(len(shorts)) as pool:
@@ -47,7 +51,7 @@ def run_sample(config, shorts, runner):
 def run_prove(config, shorts, runner, command, sample=False, node=None):
     from pathlib import Path
 
-    from . import proof
+    from .qcrit import proof
     lines = []
     whole = not sample and node is None
     for short in shorts:
@@ -88,8 +92,10 @@ def run_prove(config, shorts, runner, command, sample=False, node=None):
 def run_tables(config, shorts, runner, started):
     import resource
 
-    from . import tables
-    channel_report, junction_report, overlap_report = tables.build(config, shorts, runner)
+    from .solver import circuit
+    from .tables import tables
+    channels, junctions = circuit.geometries(config, shorts)
+    channel_report, junction_report, overlap_report = tables.build(config, channels, junctions, runner)
     print(f"{'table':44} {'quantity':8} {'worst %':>8}  where (s, g, d in V toward the body)")
     for name, result in channel_report.items():
         for quantity, (error, where) in result.items():
@@ -194,21 +200,21 @@ def _main(argv=None):
     if args.command == "extract":
         shorts = _cells(config, args.cells, config.default)
         inputs.check("extract", config, shorts)
-        extract.extract_all(config.kit, shorts)
+        layout.extract_all(config.kit, shorts)
     elif args.command == "nodes":
         shorts = _cells(config, args.cells, config.default)
         inputs.check("nodes", config, shorts)
-        nodes.run(config, shorts, runner)
+        operating.run(config, shorts, runner)
     elif args.command in ("qcrit", "models"):
         shorts = _cells(config, args.cells, config.sample)
         inputs.check(args.command, config, shorts)
         if args.command == "qcrit":
             # the cells share the runner's workers
-            pool, work, extra = ThreadPoolExecutor(len(shorts)), models.build, {"runner": runner, "command": command}
+            pool, work, extra = ThreadPoolExecutor(len(shorts)), critical.build, {"runner": runner, "command": command}
         else:
             # one process a cell: the solver's step loop is Python between its compiled kernels
             pool = stop.process_pool(min(len(shorts), runner.workers))
-            work, extra = models.write_models, {}
+            work, extra = critical.write_models, {}
         with pool:
             futures = {pool.submit(work, config, short, **extra): short for short in shorts}
             for future in as_completed(futures):
@@ -224,37 +230,36 @@ def _main(argv=None):
         inputs.check("sample", config, shorts)
         return run_sample(config, shorts, runner)
     elif args.command == "delivered":
-        from . import waves
         shorts = _cells(config, args.cells, [])
         inputs.check("delivered", config, shorts)
         print(f"{'cell':8} {'node-state':22} {'qcoll fC':>9} {'delivered fC':>12} {'error %':>8}")
         for short in shorts:
-            for key, charge, delivered in waves.delivered_below(config, short):
+            for key, charge, delivered in critical.delivered_below(config, short):
                 print(f"{short:8} {key:22} {charge:9.4f} {delivered:12.4f} {abs(delivered - charge) / charge * 100:8.3f}")
     elif args.command == "tables":
         shorts = _cells(config, args.cells, config.default)
         inputs.check("tables", config, shorts)
         return run_tables(config, shorts, runner, started)
     elif args.command == "plot":
-        from . import plot
+        from .report import plot
         short = _cells(config, [args.cell], [])[0]
         key = _node(config, short, args.node)
         inputs.check("plot", config, [short], key=key, out=args.out, charge=args.charge)
         plot.strike_figure(config, short, key, args.out, args.charge,
-                           stamp=f"{command} at commit {models.commit()}")
+                           stamp=f"{command} at commit {commit()}")
     elif args.command == "fo4":
-        from . import fo4
+        from .timing import fo4
         shorts = _cells(config, args.cells, fo4.CELLS)
         inputs.check("fo4", config, shorts, reread=args.reread)
         return fo4.main(config, shorts, command, reread=args.reread, left_out=config.fo4_left_out,
                         workers=runner.workers)
     elif args.command == "moves":
-        from . import moves
+        from .qcrit import moves
         shorts = _cells(config, args.cells, config.default)
         inputs.check("moves", config, shorts, base=args.base)
         return moves.main(shorts, args.base)
     elif args.command == "kitmedian":
-        from . import kitmedian
+        from .timing import kitmedian
         shorts = _cells(config, args.cells, kitmedian.CELLS)
         inputs.check("kitmedian", config, shorts, nocontacts=args.nocontacts)
         return kitmedian.main(config, shorts, command, runner.workers, args.nocontacts)
@@ -265,7 +270,7 @@ def _main(argv=None):
         inputs.check("prove", config, shorts, sample=args.sample, node=args.node)
         return run_prove(config, shorts, runner, command, args.sample, args.node)
     elif args.command == "benchmark":
-        from . import benchmark
+        from .report import benchmark
         shorts = _cells(config, args.cells, ["nand3_1"])
         inputs.check("benchmark", config, shorts)
         print(f"{'cell':10} {'strikes':>7} {'solver s':>9} {'ngspice s':>10} {'ngspice/solver':>15} {'steps':>6} {'|dq| fC':>8} {'|v| V':>8}")
@@ -286,10 +291,10 @@ def _main(argv=None):
     elif args.command == "report":
         from pathlib import Path
 
-        from . import plot
+        from .report import plot
         shorts = _cells(config, args.cells, config.solved)
         inputs.check("report", config, shorts, out=args.out)
-        plot.report(config, shorts, Path(args.out), stamp=f"{command} at commit {models.commit()}")
+        plot.report(config, shorts, Path(args.out), stamp=f"{command} at commit {commit()}")
     elif args.command == "rail":
         header = args.header or os.environ.get("SIGNOFF_HEADER")
         netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")

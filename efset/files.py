@@ -1,5 +1,6 @@
 """Writing an output so that the earlier one stays whole until its replacement is complete."""
 import os
+import subprocess
 import threading
 from contextlib import contextmanager
 from pathlib import Path
@@ -27,3 +28,17 @@ def write_text(path, text):
     with replacing(path) as handle:
         handle.write(text)
     return Path(path)
+
+
+def commit():
+    """The commit that a written figure comes from, with '+changes' when tracked files differ from it."""
+    try:
+        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, timeout=30)
+        # the outputs a run writes itself do not count as changes to the code that wrote them
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!results", ":!doc"],
+                                 capture_output=True, text=True, timeout=30)
+    except FileNotFoundError:
+        return "unknown"
+    if not done.stdout.strip():
+        return "unknown"
+    return done.stdout.strip() + ("+changes" if changed.stdout.strip() else "")

@@ -3,10 +3,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, cells, dropin, models
+from . import cells
 from .errors import BadInput, EfsetError, MissingInput, UnknownName
 from .kit import KitError
+from .qcrit import critical
+from .spice import bench
 from .spice.runner import SpiceError, included_files
+from .strike import dropin, pulse
 
 
 def check(step, config, shorts, folder=Path("build"), results=Path("results"), **options):
@@ -43,8 +46,8 @@ def kit(config, extraction=(), liberty=None, contacts=True):
 def extracted(config, shorts, folder, netlists=None):
     """The extracted netlist and node map of each cell, as efset extract writes them into folder/extracted (or
     the netlists alone in another folder)."""
-    from .netlist import parse_subckt
-    from . import nodemap
+    from .extract import nodemap
+    from .extract.netlist import parse_subckt
 
     where = Path(netlists) if netlists is not None else folder / "extracted"
     for short in shorts:
@@ -64,12 +67,13 @@ def extracted(config, shorts, folder, netlists=None):
 def device_tables(config, shorts, folder):
     """The channel, overlap and junction tables of every device of the cells' testbenches, as efset tables
     writes them into folder/tables."""
-    from . import tables
+    from .solver import circuit
+    from .tables import tables
 
     out = folder / "tables"
     for short in shorts:
         step = "efset tables" if short in config.default else f"efset tables {short}"
-        channels, junctions = tables.geometries(config, [short], folder / "extracted")
+        channels, junctions = circuit.geometries(config, [short], folder / "extracted")
         paths = [out / f"{channel.name}{suffix}" for channel in channels for suffix in (".npz", ".overlap.json")]
         paths += [out / f"{junction.name}.npz" for junction in junctions]
         missing = [path for path in paths if not path.is_file()]
@@ -94,7 +98,7 @@ def critical_rows(config, short, results, keys, engine="ngspice", fanout=cells.M
     """The rows of results/CELL.qcrit.csv of one engine and load, every row of the file read, with a row for each
     node-state key."""
     path = results / f"{short}.qcrit.csv"
-    rows = models.read_results(path, engine, fanout)
+    rows = critical.read_results(path, engine, fanout)
     for key in keys:
         if key not in rows:
             raise BadInput(f"{path} has no row {key} (engine {engine}, fanout {fanout}); rerun efset qcrit {short}")
@@ -130,7 +134,7 @@ def pulse_models(config, short, node_states, folder, kinds=("proposed", "messeng
         defined = {line.split()[1] for line in path.read_text().splitlines()
                    if line.lower().startswith(".subckt") and len(line.split()) > 1}
         for kind in kinds:
-            for name in (models.model_name(short, node, kind), dropin.cell_name(models.model_name(short, node, kind))):
+            for name in (pulse.model_name(short, node, kind), dropin.cell_name(pulse.model_name(short, node, kind))):
                 if name not in defined:
                     raise BadInput(f"{path} has no subcircuit {name}; rerun efset models {short}")
 
@@ -156,7 +160,7 @@ def extract(config, shorts, folder, results):
 
 
 def nodes(config, shorts, folder, results):
-    from . import nodes as step
+    from .extract import nodes as step
 
     kit(config)
     step.blocks(cells.read(config.path), config.path)
@@ -164,7 +168,7 @@ def nodes(config, shorts, folder, results):
 
 def listing(config, shorts, folder, results):
     """The node maps of efset extract where there are any; a cell without one is listed without its struck devices."""
-    from . import nodemap
+    from .extract import nodemap
 
     for short in shorts:
         path = folder / "extracted" / f"{config.cell(short).name}.nodes.json"
@@ -222,7 +226,7 @@ def tables_step(config, shorts, folder, results):
 
 def plot(config, shorts, folder, results, key, out, charge=None):
     """key: the node-state; out: the figure's path (--out); charge: --charge in fC or None."""
-    from . import plot as figures
+    from .report import plot as figures
 
     figures.charge_option(config, charge)
     figures.figure_format("--out", out)
@@ -251,7 +255,7 @@ def prove(config, shorts, folder, results, sample=False, node=None):
     for short in chosen:
         # the committed table is read where there is one: --sample plays its upper ends again
         if (results / f"{short}.qcrit.csv").is_file():
-            models.read_rows(results / f"{short}.qcrit.csv")
+            critical.read_rows(results / f"{short}.qcrit.csv")
     device_tables(config, chosen, folder)
 
 
@@ -265,15 +269,15 @@ def benchmark(config, shorts, folder, results):
 
 def report(config, shorts, folder, results, out):
     """out: the folder of the figures (--out)."""
-    from . import plot as figures
+    from .report import plot as figures
 
     writable("--out", out)
     for short in shorts:
         figures.read_widths(results / f"{short}.pw.csv")
         path = results / f"{short}.qcrit.csv"
-        models.read_rows(path)
+        critical.read_rows(path)
         for fanout in config.loads:
-            if not models.read_results(path, "solver", fanout):
+            if not critical.read_results(path, "solver", fanout):
                 raise BadInput(f"{path} has no solver rows with {fanout} loads; run efset qcrit {short} (the solver serves"
                                f" the cells of [proof] cells in {config.path})")
 
@@ -281,7 +285,7 @@ def report(config, shorts, folder, results, out):
 def rail(config, shorts, folder, results, header, netlist, kinds=("proposed", "messenger", "black")):
     """header, netlist: the signoff bench's files (--header, --netlist or SIGNOFF_HEADER, SIGNOFF_NETLIST);
     kinds: the model kinds played (proposed alone with --proposed-only)."""
-    from .netlist import read_expanded
+    from .extract.netlist import read_expanded
 
     if not Path(header).is_file():
         raise MissingInput(f"signoff header {header} (--header or SIGNOFF_HEADER) not found")
@@ -302,7 +306,7 @@ def rail(config, shorts, folder, results, header, netlist, kinds=("proposed", "m
 
 def fo4(config, shorts, folder, results, reread=False):
     """reread: --reread, which reads results/fo4.csv and simulates nothing."""
-    from . import fo4 as step
+    from .timing import fo4 as step
 
     if reread:
         step.read(results / "fo4.csv")
@@ -315,7 +319,7 @@ def fo4(config, shorts, folder, results, reread=False):
 def kitmedian(config, shorts, folder, results, nocontacts=None):
     """nocontacts: --nocontacts, a folder of netlists extracted with the contacts near zero; without it they are
     extracted afresh."""
-    from . import kitmedian as step
+    from .timing import kitmedian as step
 
     kit(config, liberty=step.CORNER)
     extracted(config, shorts, folder)
@@ -328,7 +332,7 @@ def kitmedian(config, shorts, folder, results, nocontacts=None):
 def moves(config, shorts, folder, results, base=None):
     """base: --base, the commit compared with."""
     for short in shorts:
-        models.read_rows(results / f"{short}.qcrit.csv")
+        critical.read_rows(results / f"{short}.qcrit.csv")
 
 
 STEPS = {"extract": extract, "nodes": nodes, "qcrit": qcrit, "models": models_step, "list": listing, "sample": sample,

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import nodemap
+from .extract import nodemap
 from .errors import UnknownName
 
 EXTRACTED = Path("build/extracted")

@@ -97,7 +97,7 @@ def test_workers_below_one_refused_before_any_work(capsys, monkeypatch, workers)
     def no_work(*args, **kwargs):
         raise AssertionError("work started with a worker count below one")
 
-    monkeypatch.setattr(cli.extract, "extract_all", no_work)
+    monkeypatch.setattr(cli.layout, "extract_all", no_work)
     fails(capsys, ["--workers", workers, "extract"], "--workers", workers)
 
 

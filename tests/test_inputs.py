@@ -5,7 +5,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from efset import cells, cli, inputs, models
+from efset import cells, cli, inputs
+from efset.qcrit import critical
 from efset.errors import BadInput, MissingInput
 from efset.spice.runner import Runner
 
@@ -53,7 +54,7 @@ def replace_line(path, start, column, text):
     lines = path.read_text().splitlines()
     number = next(index for index, line in enumerate(lines) if line.startswith(start))
     fields = lines[number].split(",")
-    fields[models.COLUMNS.index(column)] = text
+    fields[critical.COLUMNS.index(column)] = text
     lines[number] = ",".join(fields)
     path.write_text("\n".join(lines) + "\n")
 
@@ -204,7 +205,7 @@ def test_nodes_without_its_section_markers(config, tree, no_runs):
 # the critical-charge table
 def test_every_committed_table_reads():
     for path in sorted((ROOT / "results").glob("*.qcrit.csv")):
-        assert models.read_rows(path), path
+        assert critical.read_rows(path), path
 
 
 @pytest.mark.parametrize("column, text, reason", [("qcrit_fc", "1.2.3", "qcrit_fc '1.2.3' is not a number"),
@@ -219,7 +220,7 @@ def test_a_garbled_row_of_any_engine_and_load_fails(tmp_path, column, text, reas
     shutil.copy(CASES / "results" / "inv_8.qcrit.csv", path)
     replace_line(path, "inv_8,Y,output,no,A=0,n,1.8,solver,2,", column, text)
     with pytest.raises(BadInput) as raised:
-        models.read_results(path, "ngspice", 4)
+        critical.read_results(path, "ngspice", 4)
     message = str(raised.value)
     engine, fanout = {"engine": ("spice", "2"), "fanout": ("solver", "0")}.get(column, ("solver", "2"))
     assert message.startswith(f"{path}: row Y_A0 (engine {engine}, fanout {fanout})") and reason in message
@@ -232,7 +233,7 @@ def test_a_repeated_row_fails_naming_both_lines(tmp_path):
     row = next(line for line in lines if ",solver,4," in line)
     path.write_text("\n".join(lines + [row.replace(",yes,", ",yes,", 1)]) + "\n")
     with pytest.raises(BadInput, match=r"\(engine solver, fanout 4\) repeats the row of line 10, line 12;"):
-        models.read_results(path, "ngspice", 4)
+        critical.read_results(path, "ngspice", 4)
 
 
 @pytest.mark.parametrize("extra", [",", ""])
@@ -241,9 +242,9 @@ def test_a_row_with_a_field_too_many_or_too_few(tmp_path, extra):
     lines = (CASES / "results" / "inv_8.qcrit.csv").read_text().splitlines()
     lines[4] = lines[4] + extra if extra else lines[4].rsplit(",", 1)[0]
     path.write_text("\n".join(lines) + "\n")
-    count = len(models.COLUMNS) + (1 if extra else -1)
-    with pytest.raises(BadInput, match=f"line 5: {count} fields for {len(models.COLUMNS)} columns"):
-        models.read_results(path)
+    count = len(critical.COLUMNS) + (1 if extra else -1)
+    with pytest.raises(BadInput, match=f"line 5: {count} fields for {len(critical.COLUMNS)} columns"):
+        critical.read_results(path)
 
 
 @pytest.mark.parametrize("flips, qcrit, reason", [("yes", "", "records a flip and no qcrit_fc"),
@@ -254,7 +255,7 @@ def test_a_row_at_odds_with_itself(tmp_path, flips, qcrit, reason):
     replace_line(path, "inv_8,Y,output,no,A=0,n,1.8,ngspice,4,", "flips", flips)
     replace_line(path, "inv_8,Y,output,no,A=0,n,1.8,ngspice,4,", "qcrit_fc", qcrit)
     with pytest.raises(BadInput, match=reason):
-        models.read_results(path, "solver", 1)
+        critical.read_results(path, "solver", 1)
 
 
 def test_written_table_ends_lines_in_line_feeds_and_reads_back(tmp_path, config):
@@ -264,9 +265,9 @@ def test_written_table_ends_lines_in_line_feeds_and_reads_back(tmp_path, config)
     solved = SimpleNamespace(qcrit=float("nan"), low=100e-15, flips=False, second=float("nan"), collected=float("nan"),
                              crossing=float("nan"), delivered=25e-15)
     path = tmp_path / "inv_8.qcrit.csv"
-    models.write_qcrit(path, config, "inv_8", [(node, "ngspice", 4, 20e-15, bisected), (node, "solver", 1, None, solved)], "efset qcrit")
+    critical.write_qcrit(path, config, "inv_8", [(node, "ngspice", 4, 20e-15, bisected), (node, "solver", 1, None, solved)], "efset qcrit")
     assert b"\r" not in path.read_bytes()
-    rows = models.read_rows(path)
+    rows = critical.read_rows(path)
     assert rows[(node.key, "ngspice", 4)]["qcrit_fc"] == "6.5000" and rows[(node.key, "solver", 1)]["flips"] == "no"
 
 

@@ -1,6 +1,9 @@
 import pytest
 
-from efset import bench, cells, inject, reference, strike
+from efset import cells
+from efset.qcrit import reference
+from efset.spice import bench
+from efset.strike import inject, strike
 from efset.kit import Kit, KitError
 from efset.spice.runner import Runner, require
 

@@ -1,0 +1,109 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+from .netlist import net_name
+from ..errors import EfsetError
+
+KEYS = ("cell", "ports", "nets", "devices", "device_order")
+DEVICE_KEYS = ("model", "w", "l", "ad", "as", "pd", "ps", "drain", "gate", "source", "body", "polarity")
+TERMINALS = ("drain", "gate", "source", "body")
+AREA = {"drain": "ad", "source": "as"}
+
+
+class NodeMapError(EfsetError, ValueError):
+    pass
+
+
+class Terminal(NamedTuple):
+    device: str
+    terminal: str
+    piece: str
+    polarity: str
+
+
+class Site(NamedTuple):
+    device: str
+    terminal: str
+    piece: str
+
+
+@dataclass
+class NodeMap:
+    cell: str
+    ports: list
+    nets: dict
+    devices: dict
+    device_order: list
+
+    @classmethod
+    def from_dict(cls, data, source="node map"):
+        if not isinstance(data, dict):
+            raise NodeMapError(f"{source}: not a node map")
+        missing = [key for key in KEYS if key not in data]
+        if missing:
+            raise NodeMapError(f"{source}: missing key {', '.join(missing)}")
+        for name, device in data["devices"].items():
+            missing = [key for key in DEVICE_KEYS if key not in device]
+            if missing:
+                raise NodeMapError(f"{source}: device {name} is missing key {', '.join(missing)}")
+        if sorted(data["device_order"]) != sorted(data["devices"]):
+            raise NodeMapError(f"{source}: device_order does not list the devices exactly once each")
+        return cls(*(data[key] for key in KEYS))
+
+    def pieces(self, net):
+        if net not in self.nets:
+            raise NodeMapError(f"{self.cell}: no net {net}")
+        return list(self.nets[net])
+
+    def device(self, name):
+        if name not in self.devices:
+            raise NodeMapError(f"{self.cell}: no device {name}")
+        return self.devices[name]
+
+    def terminals(self, net):
+        """Every device terminal on a piece of net, in RC-netlist order."""
+        pieces = set(self.pieces(net))
+        found = []
+        for name in self.device_order:
+            device = self.devices[name]
+            for terminal in TERMINALS:
+                if device[terminal] in pieces:
+                    found.append(Terminal(name, terminal, device[terminal], device["polarity"]))
+        return found
+
+    def diffusions(self, net):
+        return [terminal for terminal in self.terminals(net) if terminal.terminal in AREA]
+
+    def strike_site(self, net, polarity, off=()):
+        """The diffusion of the given polarity on net to strike. A device whose gate net is in off is taken where
+        there is one, since an off drain is the junction a strike discharges against the restoring current; then the
+        largest area wins, and a tie goes to the device listed first."""
+        if polarity not in ("n", "p"):
+            raise NodeMapError(f"polarity must be 'n' or 'p', not {polarity!r}")
+        candidates = [terminal for terminal in self.diffusions(net) if terminal.polarity == polarity]
+        if not candidates:
+            raise NodeMapError(f"{self.cell}: no {polarity}-type diffusion on net {net}")
+        held_off = [terminal for terminal in candidates if net_name(self.devices[terminal.device]["gate"]) in off]
+        # max keeps the first of equal areas, and candidates come in RC-netlist order
+        best = max(held_off or candidates, key=self.area)
+        return Site(best.device, best.terminal, best.piece)
+
+    def area(self, terminal):
+        return self.devices[terminal.device][AREA[terminal.terminal]]
+
+    def sensed_terminals(self, net, struck_device):
+        self.device(struck_device)
+        return [terminal for terminal in self.terminals(net) if terminal.device != struck_device]
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise NodeMapError(f"node map {path} not found")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise NodeMapError(f"node map {path} is not valid JSON: {error}") from None
+    return NodeMap.from_dict(data, str(path))
