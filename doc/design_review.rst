@@ -24,16 +24,16 @@ Findings of the design review
      - blocker
      - Channel axes from -1.0 V to 2.8 V taken from the body cannot hold an on pfet (Vg - Vb = -1.8 V in inv_8 with A = 0).
      - The pfet axes are taken toward the body, and both polarities span -1.2 V to VDD + 1.2 V.
-     - efset/tables.py builds the pfet tables toward the body. tests/test_tables.py finds the pfet_01v8_hvt table of W = 1 on (drain current out of the drain) at gate and drain 1.8 V below the body, and the playback of ``efset tables`` covers both polarities.
+     - efset/tables/tables.py builds the pfet tables toward the body. tests/tables/test_tables.py finds the pfet_01v8_hvt table of W = 1 on (drain current out of the drain) at gate and drain 1.8 V below the body, and the playback of ``efset tables`` covers both polarities.
    * - R3
      - blocker
      - netgen cannot match the RC netlist with the kit SPICE, because each resistor splits a net.
-     - efset/extract.py writes two netlists from one .ext file, a devices-only netlist for LVS and an RC netlist for simulation, joined by the node map.
+     - efset/extract/layout.py writes two netlists from one .ext file, a devices-only netlist for LVS and an RC netlist for simulation, joined by the node map.
      - tests/test_extract.py, in which netgen matches all six cells uniquely with the kit SPICE. The LVS log of each cell is kept in build/extracted.
    * - R4
      - blocker
      - A solver in plain numpy would take 12 to 24 min on two cores for all node-states.
-     - Device evaluation, assembly and the Newton loop are compiled with numba (efset/solver.py), a device whose voltages moved less than 0.1 uV keeps its last table values, the bisection starts from a bracket set by node capacitance, and the runs of a latch or flip-flop state start from one snapshot taken just before the strike.
+     - Device evaluation, assembly and the Newton loop are compiled with numba (efset/solver/transient.py), a device whose voltages moved less than 0.1 uV keeps its last table values, the bisection starts from a bracket set by node capacitance, and the runs of a latch or flip-flop state start from one snapshot taken just before the strike.
      - ``efset benchmark nand3_1 inv_8`` at commit e40bce4 runs the same strikes in the solver and in ngspice on one core each, model and table loads included: 4.60 times faster on the 12 node-states of nand3_1 (10.1 s against 46.6 s) and 4.19 times on the 2 of inv_8, with the same delivered charge to 0.015 fC and the same extremes of the struck piece to 9 mV. ``efset fo4`` at the same commit found the solver 3.31 times faster than ngspice on the 36 FO4 arcs. Over the whole map of the four combinational cells (65 strikes) ``efset benchmark`` at commit bd35122 measured 35.9 s in the solver against 119.9 s in ngspice, 3.34 times faster (*Own transient solver*, Speed).
    * - R5
      - blocker
@@ -284,7 +284,7 @@ The third review measured the parts that were built and found faults under them 
    * - T1
      - blocker
      - Magic's ``extresist`` moves each coupling capacitor to the substrate on both of its nets, and ``ext2spice`` keeps the coupling capacitor too where a piece keeps the net's name. Y of nand3_1 carried 1.76 fF against 0.93 fF in the C-only extraction of the same .ext, inv_8 Y 4.57 fF against 2.35 fF, while internal nets lost their substrate part (mux2_1 a_505_21 0.62 fF against 0.84 fF, dfxtp_1 a_27_47 2.61 fF against 2.95 fF). One of four repeated extractions also wrote one capacitor of dfxtp_1 in its last digit differently.
-     - The RC netlist takes its capacitors from the C-only extraction (efset/capacitance.py). Each net's capacitance to the substrate is spread over its pieces in proportion to the grounded capacitance that ``extresist`` gave them, and each coupling capacitor is placed once. ``efset extract`` fails on any net or pair of nets whose total differs from the C-only netlist by more than 0.1 aF, and on a negative capacitor. Magic runs with address randomisation off, which makes the .ext file and ``extresist``'s sums the same in every run.
+     - The RC netlist takes its capacitors from the C-only extraction (efset/extract/capacitance.py). Each net's capacitance to the substrate is spread over its pieces in proportion to the grounded capacitance that ``extresist`` gave them, and each coupling capacitor is placed once. ``efset extract`` fails on any net or pair of nets whose total differs from the C-only netlist by more than 0.1 aF, and on a negative capacitor. Magic runs with address randomisation off, which makes the .ext file and ``extresist``'s sums the same in every run.
      - tests/test_extract.py: the net and pair totals of all six cells against their C-only netlists, no negative capacitor, every signal piece with some capacitance, Y and A of nand3_1 at 0.931 fF and 0.348 fF, two extractions byte for byte, a planted doubled coupling (tests/cases/extract/nand3_1_doubled.spice) and a total moved 0.11 aF that must fail, and one moved 0.09 aF that must pass. ``make run`` on the repaired netlists wrote every file of results/ again, and *Strike method*, section Figures moved by the repair, lists the figures that moved.
    * - T2
      - serious
@@ -348,7 +348,7 @@ A new user's trial of the commands (README only, HOME empty, one cell at a time)
      - tests/test_listing.py (both keys, the stored value against the pin S of mux2_1, the device with and without a node map, an unknown cell).
    * - R9
      - minor
-     - *Own transient solver* said that Newton stops on ngspice's vntol, reltol and abstol, while ``_moved`` in efset/solver.py uses a tenth of reltol and never tests abstol.
+     - *Own transient solver* said that Newton stops on ngspice's vntol, reltol and abstol, while ``_moved`` in efset/solver/transient.py uses a tenth of reltol and never tests abstol.
      - The page now says what the code does. With the full reltol, the solver's critical charges at four loads of the 32 node-states of nand3_1, inv_8 and a211oi_2 that the proof writes came out the same to 0.1 aF.
      - *Own transient solver*, section Integration (probe at commit d98c3fe, not committed).
    * - R10

@@ -132,6 +132,28 @@ the subcommand that writes it, such as `run efset tables`. No ngspice, Magic or 
 step within a few seconds: its ngspice, Magic and netgen runs and its worker processes are ended, no
 temporary or half-written output is left, one line is printed, and the exit status is 130 (143 for SIGTERM).
 
+## Package
+
+The package is split by step, and each step imports only the steps before it.
+
+| folder | holds |
+|---|---|
+| `efset/` | the command line (`cli`), the input checks run before a step (`inputs`), `efset list` (`listing`), `cells.toml` (`cells`), the PDK (`kit`), whole-or-nothing writes and the commit stamp (`files`), interrupts and process pools (`stop`), progress lines, errors |
+| `efset/extract/` | Magic extraction and netgen LVS (`layout`), the capacitance repair, the netlist reader, the node map, the node rule and the rewrite of the node tables |
+| `efset/spice/` | the ngspice runner and its cache, the deck renderer with `decks/*.sp`, the testbench lines, the operating points of `efset nodes` |
+| `efset/tables/` | device table sweeps with the playback check, table interpolation |
+| `efset/solver/` | the solver's netlist reader and the transient solver |
+| `efset/strike/` | injection models, strike copies, drop-in cells, pulse-model text and playback decks, played-back waveforms, waveform measures |
+| `efset/qcrit/` | ngspice and solver bisection, the critical-charge tables and written models, the proof, the sample, the rail bench, the moves |
+| `efset/timing/` | delay testbench, FO4 proof, Liberty reader, kit median |
+| `efset/report/` | the plots and the benchmark |
+
+Every ngspice deck is a template in `efset/spice/decks/` that opens with its title line and the kit's models.
+A field is written `${name}`, and a part that repeats (a testbench copy, the lines of one copy in a bisection)
+is a block between `*@block NAME` and `*@end` at the end of the file, filled once per copy. Python computes
+the values and picks the blocks, and the renderer (`efset/spice/render.py`) fills them. Every command
+prints on stderr how many ngspice runs it made and how many it took from the cache.
+
 ## Cells
 
 | cell | kit name | struck nodes |
@@ -204,8 +226,8 @@ charges in `results/` stand.
 
 ## Solver
 
-The own transient solver (`efset/solver.py`) reads the same testbench lines that ngspice runs
-(`efset/circuit.py`), folds the zero-volt sense sources into shorts, and replaces each transistor by its
+The own transient solver (`efset/solver/transient.py`) reads the same testbench lines that ngspice runs
+(`efset/solver/circuit.py`), folds the zero-volt sense sources into shorts, and replaces each transistor by its
 device tables: the channel table (BSIM4's currents and terminal charges), the junction tables of its drain
 and source (a terminal with no area keeps the junction along the gate edge) and its gate-drain and
 gate-source overlap capacitance, which BSIM4 reports apart from its terminal charges and which `efset tables`
