@@ -39,7 +39,7 @@ class NodeState:
     diffusion: str
     volts: float
     output_volts: float
-    # gate nets of the struck diffusion type's devices on this net that hold those devices off in the state
+    # gate nets that hold the struck diffusion's devices on this net off
     off: list = field(default_factory=list)
 
     @property
@@ -76,7 +76,7 @@ class Config:
     solved: list = field(default_factory=list)
     proof_left_out: list = field(default_factory=list)
     models_left_out: list = field(default_factory=list)
-    # loads on the output at which the solver finds critical charge and the proof compares it with ngspice
+    # output loads of the solver and the proof
     loads: tuple = (1, 2, 4)
 
     def cell(self, short):
@@ -100,7 +100,7 @@ PULSE_KEYS = ("prompt_width_ps", "prompt_rise_ps", "edge_ps", "hold_fall_ps", "h
               "rail_margin_mv", "strike_ns", "observe_ns", "playback_fc", "qcrit_resolution_fc", "qsat_resolution_fc", "qmax_fc")
 
 
-# the load of the written pulse models and of the ngspice bisection of efset qcrit
+# load of the written models and the ngspice bisection
 MODEL_LOAD = 4
 
 

@@ -14,8 +14,7 @@ from .spice import operating
 from .spice.runner import COUNTS as runner_counts_total, Runner
 
 def _cells(config, names, default):
-    """The cells named on the command line, or the default ones, each checked against cells.toml before any work
-    starts."""
+    """The named cells, or the default ones, each checked against cells.toml before any work starts."""
     chosen = list(names or default)
     for short in chosen:
         config.cell(short)
@@ -106,7 +105,7 @@ def run_tables(config, shorts, runner, started):
     worst_charge = max(pair[1] for pair in junction_report.values())
     print(f"{len(junction_report)} junction tables: worst current {worst_current:.4f}%, worst charge {worst_charge:.4f}% (source side against the drain-side tables)")
     own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
-    # children's peak is not printed: a child forked from this process counts its parent's pages until exec
+    # no children's peak: a forked child counts its parent's pages until exec
     print(f"table step: {time.time() - started:.0f} s on {runner.workers} ngspice workers, peak memory of the Python process {own:.0f} MB")
     failed = tables.failures(channel_report, junction_report)
     if failed:
@@ -134,7 +133,7 @@ def main(argv=None):
         print(f"efset: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     except BrokenPipeError:
-        # the reader of stdout has gone (efset list | head); the rest of the output has nowhere to go
+        # the reader of stdout has gone (efset list | head)
         os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
         return 141
 

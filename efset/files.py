@@ -1,4 +1,3 @@
-"""Writing an output so that the earlier one stays whole until its replacement is complete."""
 import os
 import subprocess
 import threading
@@ -10,8 +9,7 @@ from . import stop
 
 @contextmanager
 def replacing(path, mode="w", **options):
-    """Open a temporary file beside path; on a clean exit it takes path's place in one rename, on an error it
-    is removed and path is left as it was. An interrupt of the process (efset/stop.py) removes it too."""
+    """A temporary file beside path: renamed over path on a clean exit, removed on an error or an interrupt."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
@@ -34,7 +32,7 @@ def commit():
     """The commit that a written figure comes from, with '+changes' when tracked files differ from it."""
     try:
         done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, timeout=30)
-        # the outputs a run writes itself do not count as changes to the code that wrote them
+        # a run's own outputs are no change to the code
         changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!results", ":!doc"],
                                  capture_output=True, text=True, timeout=30)
     except FileNotFoundError:

@@ -13,8 +13,7 @@ from .strike import dropin, pulse
 
 
 def check(step, config, shorts, folder=Path("build"), results=Path("results"), **options):
-    """Every file that `efset STEP` reads for the cells, read before its first run: MissingInput or BadInput naming
-    the file and the step that writes it. options are those of the step's command line (see each step below)."""
+    """Read every input of `efset STEP` for the cells before its first run; options are its command-line options."""
     if step not in STEPS:
         raise UnknownName(f"efset {step} has no input check")
     STEPS[step](config, list(shorts), Path(folder), Path(results), **options)
@@ -22,13 +21,12 @@ def check(step, config, shorts, folder=Path("build"), results=Path("results"), *
 
 # the kit
 def kit(config, extraction=(), liberty=None, contacts=True):
-    """The kit's models and cell netlists with every file they include; for extraction, the layouts of the cells
-    named and Magic's and netgen's set-up (and Magic's tech file where the contacts are set near zero); the
-    Liberty of a corner where one is named."""
+    """The kit's models and netlists with their includes, the layouts and Magic's and netgen's set-up for
+    extraction, and the Liberty of a named corner."""
     try:
         found = config.kit
         included_files("\n".join(bench.header(config, "kit files")))
-        # each of these raises KitError where its file is missing
+        # each raises KitError on a missing file
         for short in extraction:
             found.mag(short)
         if extraction:
@@ -44,8 +42,7 @@ def kit(config, extraction=(), liberty=None, contacts=True):
 
 # outputs of the steps
 def extracted(config, shorts, folder, netlists=None):
-    """The extracted netlist and node map of each cell, as efset extract writes them into folder/extracted (or
-    the netlists alone in another folder)."""
+    """The netlist and node map of each cell in folder/extracted, or the netlists alone in netlists."""
     from .extract import nodemap
     from .extract.netlist import parse_subckt
 
@@ -65,8 +62,7 @@ def extracted(config, shorts, folder, netlists=None):
 
 
 def device_tables(config, shorts, folder):
-    """The channel, overlap and junction tables of every device of the cells' testbenches, as efset tables
-    writes them into folder/tables."""
+    """The channel, overlap and junction tables of the cells' devices in folder/tables."""
     from .solver import circuit
     from .tables import tables
 
@@ -95,8 +91,7 @@ def device_tables(config, shorts, folder):
 
 
 def critical_rows(config, short, results, keys, engine="ngspice", fanout=cells.MODEL_LOAD):
-    """The rows of results/CELL.qcrit.csv of one engine and load, every row of the file read, with a row for each
-    node-state key."""
+    """The rows of results/CELL.qcrit.csv of one engine and load, with one for each key."""
     path = results / f"{short}.qcrit.csv"
     rows = critical.read_results(path, engine, fanout)
     for key in keys:

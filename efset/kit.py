@@ -49,10 +49,8 @@ class Kit:
         return self._exists(self.root / "libs.tech" / "combined" / "sky130.lib.spice")
 
     def fet_models(self, corner="tt"):
-        """The lines of the combined library's section of a corner that the cells' transistors need: its switch
-        parameters, the FET, resistor and capacitor parameters, the global and FET models, and the special nfet.
-        The section's BJT, diode, resistor, capacitor and legacy models take about 7 s of every ngspice run to
-        load and serve no device of these cells; loaded alone, the FETs give the same values."""
+        """The parts of a corner's combined section that the cells' transistors need. The BJT, diode, resistor,
+        capacitor and legacy models are slow to load and serve no device here; leaving them out changes no value."""
         combined = self.root / "libs.tech" / "combined"
         primitives = self.root / "libs.ref" / "sky130_fd_pr" / "spice"
         files = [combined / "continuous" / f"parameters_fet_{corner}.spice", combined / "continuous" / "parameters_res_nom.spice",

@@ -14,9 +14,8 @@ def struck(nodes, node):
 
 
 def lines(config, shorts=(), folder=EXTRACTED):
-    """One row for each node-state of the named cells (the default cells when none are named), the columns aligned
-    under one header line. The struck device comes from the node map of efset extract; where a cell has none it is
-    '-', and a line above the header says so."""
+    """Aligned rows of the node-states of the named cells (or the default cells) under one header line; the struck
+    device is '-' for a cell without a node map."""
     shorts = list(shorts) or list(config.default)
     for short in shorts:
         if short not in config.cells:

@@ -1,4 +1,3 @@
-"""One line on stderr per finished piece of a long step, so that a run of many minutes shows where it is."""
 import sys
 import time
 

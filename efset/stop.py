@@ -11,13 +11,13 @@ from multiprocessing import active_children, resource_tracker, util
 from multiprocessing.context import SpawnContext, SpawnProcess
 from pathlib import Path
 
-# polls of the guard and of the ended children before giving up on them
+# polls before giving up
 TRIES = 60
 PAUSE = 0.05
 WORDS = {signal.SIGINT: "interrupted", signal.SIGTERM: "terminated"}
 
-# the guard makes starting a child or opening, renaming and removing a temporary file one step for the handler,
-# which takes it and keeps it until the process exits
+# the handler takes the guard and keeps it until exit, so it never sees half a child start or half a temporary
+# file change
 _guard = threading.RLock()
 _main_depth = 0
 _pending = None
@@ -27,8 +27,7 @@ _loud = False
 
 
 def install():
-    """SIGINT and SIGTERM end the step: the runs and worker processes are ended, the temporary outputs removed,
-    one line goes to stderr and the exit status is 128 plus the signal's number (130 or 143)."""
+    """End the step on SIGINT or SIGTERM with one line on stderr and exit status 128 plus the signal."""
     global _loud
     if threading.current_thread() is not threading.main_thread():
         return
@@ -42,8 +41,8 @@ def process_pool(workers):
 
 
 def run(command, timeout=None, **options):
-    """subprocess.run with text output captured and stdin closed. The child runs in a session of its own, so that
-    a terminal's Ctrl-C reaches only efset, whose handler ends the child's process group."""
+    """subprocess.run in a session of its own, so a terminal's Ctrl-C reaches only efset, which ends the child's
+    process group."""
     with _guarded():
         process = subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                    text=True, start_new_session=True, **options)
@@ -82,8 +81,7 @@ def discard(temporary):
 
 @contextmanager
 def _guarded():
-    # the handler runs on the main thread: while that thread holds the guard it only notes the signal, which is
-    # acted on once the outermost hold of the guard is let go
+    # a signal while the main thread holds the guard is only noted, and acted on at the outermost release
     global _main_depth
     main = threading.current_thread() is threading.main_thread()
     if main:
@@ -202,8 +200,7 @@ def _summary(ended, workers):
 
 
 class _Worker(SpawnProcess):
-    """A pool worker that starts with SIGINT blocked, so that a terminal's Ctrl-C before its initializer runs
-    prints no KeyboardInterrupt from it."""
+    """A pool worker started with SIGINT blocked, so a Ctrl-C before its initializer prints no KeyboardInterrupt."""
 
     def start(self):
         # the tracker's first start unblocks SIGINT in the calling thread

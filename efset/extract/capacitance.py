@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from ..errors import EfsetError
 from .netlist import SUPPLIES, NetlistError, net_name, parse_subckt, pieces as net_pieces, subckt_text
 
-# totals of a net or a pair of nets may differ from the C-only extraction by this much, in farads
+# allowed gap to the C-only extraction, in farads
 TOLERANCE = 0.1e-18
 
 

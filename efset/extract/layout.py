@@ -17,12 +17,11 @@ TIMEOUT = 300
 MATCH = "Circuits match uniquely."
 TERMINALS = ("drain", "gate", "source", "body")
 AREAS = ("ad", "as", "pd", "ps")
-# diffusion contact lines of the tech file's extract section, in milliohms per contact
+# diffusion contacts of the tech file's extract section, milliohms each
 DIFFUSION_CONTACT = re.compile(r"^(\s*contact\s+(?:mv)?[np]d\w*c\b[\w,]*\s+)\d+", re.M)
 NEAR_ZERO_MILLIOHMS = 1
 
-# ext2spice lvs turns every parasitic off, so the second pass has to turn
-# capacitance and the extresist network back on after it.
+# ext2spice lvs turns every parasitic off, so the later passes turn them back on
 MAGIC_SCRIPT = """\
 load {cell}
 select top cell
@@ -52,8 +51,8 @@ class ExtractError(EfsetError, RuntimeError):
 
 
 def extract_cell(kit, short_name, out_dir=Path("build/extracted"), contacts=True):
-    """Extract one kit cell into out_dir; returns the path of its node map. With contacts False, Magic's resistance
-    of each diffusion contact is set near zero in a copy of the tech file."""
+    """Extract one kit cell into out_dir and return its node map's path; contacts=False sets every diffusion
+    contact near zero ohms."""
     cell = kit.cell(short_name)
     mag = kit.mag(short_name)
     kit_ports = parse_subckt(kit.spice.read_text(), cell).ports
@@ -67,8 +66,8 @@ def extract_cell(kit, short_name, out_dir=Path("build/extracted"), contacts=True
     (work / "script.tcl").write_text(MAGIC_SCRIPT.format(cell=cell))
     magicrc = kit.magicrc if contacts else _without_contacts(kit, work)
 
-    # Magic orders its hash tables by address, so the .ext order and extresist's sums change from run to run
-    # under address randomisation; with it off two runs write the same bytes
+    # setarch -R: Magic orders its hash tables by address, so only without address randomisation do two runs
+    # write the same bytes
     if shutil.which("magic") is None:
         raise ExtractError(f"{cell}: magic not found on PATH")
     command = ["setarch", os.uname().machine, "-R", "magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "script.tcl"]
@@ -87,8 +86,7 @@ def extract_cell(kit, short_name, out_dir=Path("build/extracted"), contacts=True
         raise ExtractError(f"{cell}: the devices-only netlist carries resistors or capacitors")
     rc = parse_subckt(rc_text, cell)
 
-    # every output is first written in the work folder; the earlier outputs in
-    # out_dir are replaced only once the whole extraction and LVS have passed
+    # staged until extraction and LVS pass
     staged = work / "out"
     staged.mkdir()
     (staged / f"{cell}.lvs.spice").write_text(lvs_text)
@@ -172,14 +170,11 @@ def join_rails(text, cell):
         renamed, nodes = _renamed(words)
         if kind == "R" and nodes[0] == nodes[1] and nodes[0] in SUPPLIES:
             continue
-        # a capacitor between two pieces of one rail now has both ends on the
-        # same net and stores no charge, so it is dropped as well
+        # a capacitor within one rail stores no charge
         if kind == "C" and nodes[0] == nodes[1]:
             continue
         kept.append(" ".join(renamed))
-    # Magic writes the coupling capacitors in an order that changes from run to run; in a fixed order (by their
-    # nodes, then value) and numbered again, the same layout gives the same netlist, so the decks built on it and
-    # the solver's sums are the same in every run
+    # Magic's capacitor order varies from run to run; sorted and renumbered, one layout always gives one netlist
     capacitors = sorted((statement for statement in kept if statement[0].upper() == "C"), key=lambda s: s.split()[1:])
     if capacitors:
         first = next(index for index, statement in enumerate(kept) if statement[0].upper() == "C")

@@ -77,9 +77,8 @@ class NodeMap:
         return [terminal for terminal in self.terminals(net) if terminal.terminal in AREA]
 
     def strike_site(self, net, polarity, off=()):
-        """The diffusion of the given polarity on net to strike. A device whose gate net is in off is taken where
-        there is one, since an off drain is the junction a strike discharges against the restoring current; then the
-        largest area wins, and a tie goes to the device listed first."""
+        """The diffusion of the polarity on net to strike: one whose gate net is in off where there is one (an off
+        drain is discharged against the restoring current), then the largest area, then the first listed."""
         if polarity not in ("n", "p"):
             raise NodeMapError(f"polarity must be 'n' or 'p', not {polarity!r}")
         candidates = [terminal for terminal in self.diffusions(net) if terminal.polarity == polarity]

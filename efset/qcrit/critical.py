@@ -15,7 +15,7 @@ from ..strike import inject, strike
 from ..strike.pulse import model_text
 
 FC = 1e-15
-# copies per bisection deck: copies share its time steps, and a sequential run grows much faster than their number
+# copies per bisection deck: they share its time steps, and a sequential deck slows sharply with more
 CHUNK = {False: 4, True: 1}
 
 
@@ -24,8 +24,7 @@ def chunks(items, size):
 
 
 def in_chunks(search, copies, size, label=None):
-    """Run search(part, number) on the copies, size to a deck, with the decks in parallel; merge the results.
-    With a label, each finished deck prints the node-states done over the total and the time since the start."""
+    """Run search(part, number) on the copies, size to a deck and the decks in parallel, and merge the results."""
     parts = chunks(copies, size)
     merged = {}
     started, done = time.time(), 0
@@ -81,14 +80,13 @@ def write_qcrit(path, config, short, entries, command):
                              "" if math.isnan(found.crossing) else f"{found.crossing / 1e-12:.2f}", fc(found.delivered)])
 
 
-# number columns of a results row; volts is never empty, the rest are empty where the figure was not found
+# number columns; all but volts may be empty
 NUMBERS = ("volts", "qsat_fc", "qcrit_fc", "qcrit_low_fc", "second_fc", "collected_fc", "crossing_ps", "delivered_fc")
 CHOICES = {"stack": ("yes", "no"), "diffusion": ("n", "p"), "flips": ("yes", "no")}
 
 
 def read_rows(path):
-    """Every row of a cell's critical-charge table, each column of each row read: {(node-state key, engine,
-    fan-out): row}. A garbled, contradictory or repeated row is an error naming the file, the row and the column."""
+    """Every row of a cell's critical-charge table, each column checked: {(node-state key, engine, fan-out): row}."""
     path = Path(path)
     short = path.name.removesuffix(".qcrit.csv")
     step = f"efset qcrit {short}" if path.name.endswith(".qcrit.csv") else "efset qcrit"
@@ -140,8 +138,8 @@ def read_rows(path):
 
 
 def read_results(path, engine="ngspice", fanout=4):
-    """The committed critical-charge table of a cell, the rows of one engine and fan-out: {node-state key: row}.
-    Every row of the file is read, of every engine and fan-out."""
+    """The rows of one engine and fan-out of a cell's critical-charge table, {node-state key: row}; every row is
+    checked."""
     return {key: row for (key, found, loads), row in read_rows(path).items() if found == engine and loads == fanout}
 
 
@@ -186,8 +184,7 @@ def build(config, short, runner=None, folder=Path("build"), results=Path("result
     found = search_qcrit(config, short, copies, qsats, runner)
     entries = [(copy.node, "ngspice", 4, qsats[copy.prefix], found[copy.prefix]) for copy in copies]
     if solved and short in config.solved:
-        # one process per fan-out: the solver's step loop is Python between its compiled kernels, and threads
-        # of it would queue on the interpreter
+        # one process per fan-out: threads of the solver's Python step loop would queue on the interpreter
         with stop.process_pool(min(len(config.loads), runner.workers)) as pool:
             jobs = [pool.submit(solve_critical, config, short, fanout, folder) for fanout in config.loads]
             for fanout, job in zip(config.loads, jobs):

@@ -7,7 +7,7 @@ from pathlib import Path
 from .critical import COLUMNS
 from ..errors import EfsetError
 
-# a figure has moved when it changed by more than the larger of these, as the proof's critical-charge bound
+# moved: past the larger of these, as the proof's critical-charge bound
 RELATIVE = 0.05
 FLOOR_FC = 0.3
 FIGURES = (("qsat_fc", "Q_sat"), ("qcrit_fc", "critical charge"))

@@ -65,9 +65,8 @@ def strike_figure(config, short, key, path, charge_fc=None, folder=Path("build")
 
 
 def read_widths(path):
-    """The rows of a cell's pulse-width file, each number read: [{key, fanout, set, charge_fc, width_ps}] with
-    width_ps None where the output passed VDD/2 and did not return. A garbled or repeated row is an error naming
-    the file, the row and the column."""
+    """The rows of a cell's pulse-width file, each number read: [{key, fanout, set, charge_fc, width_ps}], with
+    width_ps None where the output passed VDD/2 and did not return."""
     from ..qcrit import proof
 
     path = Path(path)
@@ -165,8 +164,7 @@ def load_figure(config, short, path, results=Path("results"), stamp=""):
 
 
 def report(config, shorts, out, results=Path("results"), stamp=""):
-    """The width and load figures of the cells in the folder out, all or none: every figure is drawn before the
-    first is put in place, and an error on the way leaves the earlier figures as they were."""
+    """The width and load figures of the cells in the folder out, written all or none."""
     out = Path(out)
     drawn = []
     for short in shorts:

@@ -288,8 +288,8 @@ def _natural(name):
 
 
 def geometries(config, shorts, folder=Path("build/extracted")):
-    """Channel and junction geometries of every device of the cells' testbenches, the extracted cell with its
-    fan-out load of kit cells, as this reader reports them: what the table step builds tables for."""
+    """Channel and junction geometries of every device of the cells' testbenches with their loads, as the table
+    step builds them."""
     channels, junctions = set(), set()
     for short in shorts:
         cell = config.cell(short)

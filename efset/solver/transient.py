@@ -21,11 +21,10 @@ CHGTOL = 1e-14
 TRTOL = 7.0
 DQ_TOL = 1e-5
 GMIN = 1e-12
-# unknowns above which the transient solves eliminate over the filled pattern in a fixed order; efset benchmark
-# found that elimination faster than the pivoting dense one on every cell, from nand3_1's 33 unknowns up
-# (6.5 against 11.7 us a solve at commit e40bce4)
+# unknowns above which the fixed-order elimination replaces the pivoting dense solve; 0 because efset benchmark
+# finds it faster on every cell
 CROSSOVER = 0
-# a device whose voltages moved less than this since its last table lookup keeps the values found there
+# volts a device may move and keep the values of its last table lookup
 BYPASS = 1e-7
 
 
@@ -95,11 +94,9 @@ def _junction(knots, samples, index, u, weight, slope):
 @njit(cache=True, nogil=True)
 def _devices(v, nodes, signs, tables, drains, sources, overlaps, values, source_knots, gate_knots, drain_knots,
              junction_knots, junctions, current, charge, dcurrent, dcharge, cache, bypass):
-    """Terminal currents and charges of every device of one sample, with their derivatives on the four terminal
-    nodes (drain, gate, source, body). Returns the device that left its table, or -1. cache holds per device the
-    last (us, ug, ud) and the table values there; a device whose voltages moved less than BYPASS is not
-    looked up again. The operating point is found with no bypass, as a stale current moves a node that
-    only leakage holds."""
+    """Terminal currents and charges of every device of one sample with their derivatives on drain, gate, source
+    and body; returns the device that left its table, or -1. The operating point takes no bypass, as a stale
+    current moves a node that only leakage holds."""
     out = np.empty(values.shape[1])
     grad = np.empty((values.shape[1], 3))
     weight = np.empty((3, 4))
@@ -556,8 +553,7 @@ def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit
             report[b, 6] = branches[0]
             report[b, 7] = branches[1]
             if settled and iteration > 0:
-                # the pieces of the gate and the hold were kept through the iterations; where the converged
-                # values call for others, iterate again with those
+                # the pieces were held through the iterations; iterate again where the result calls for others
                 outside, injected, amplitude = _assemble(
                     b, v[b], y[b], unknowns, time, alpha, beta, h_charge, gmin, nodes, signs, tables, drains, sources,
                     overlaps, values, source_knots, gate_knots, drain_knots, junction_knots, junctions, res_a, res_b, res_g, cap_a,
@@ -804,12 +800,9 @@ class Solver:
 
     def run(self, circuits, strikes, stop, probes, shape, breakpoints=(), gmin_steps=(1e-3, 1e-5, 1e-7, 1e-9, 1e-11),
             start=None, snapshot=None, until=None):
-        """Simulate a batch: circuits of one topology (one per sample, differing in their sources), one Strike
-        (or None) per sample, probe node names per sample. Returns a Run. With snapshot (a time), the Run keeps the
-        whole state at that time, and a later run of the same circuits with start set to it goes on from there
-        instead of from the operating point; the strikes may differ as long as none has begun. With until, a
-        function of the time and the probe voltages (samples x probes) after each step, the run ends at the
-        first step where it returns true; the steps up to there are those of the whole run."""
+        """Simulate circuits of one topology with one Strike (or None) and probe names per sample; returns a Run.
+        snapshot (a time) keeps the state there for a later run to start from; until(time, volts) ends the run at
+        the first step where it is true, with the steps of the whole run up to there."""
         base = circuits[0]
         for circuit in circuits[1:]:
             if circuit.names != base.names or circuit.unknowns != base.unknowns or len(circuit.devices) != len(base.devices):
@@ -949,9 +942,8 @@ class Solver:
             if any(strike is not None and strike.t0 <= start.time for strike in strikes):
                 raise SolverError(f"a strike begins before the snapshot at {start.time:.6g} s")
             return self._go(start.copy(), circuits, stop, probes, shape, marks, snapshot, locals())
-        # operating point: gmin stepping down to the floor; where that fails (a latch started at mid-rail sits
-        # near its unstable point), a pseudo transient from every unknown node at ground, with the sources held
-        # at their values at 0 s, settles the loops into one of their states first
+        # operating point by gmin stepping; where that fails (a latch from mid-rail sits near its unstable point),
+        # a pseudo transient from ground with the sources at their 0 s values settles the loops first
         ok = False
         for gmin in (*gmin_steps, GMIN):
             ok = newton(0.0, 0.0, 0.0, 0.0, gmin, 200)
@@ -1031,7 +1023,7 @@ class Solver:
             halvings = 0
             while True:
                 t_new = t + h
-                # linear predictor from the last two points, so that the charge currents start near their values
+                # linear predictor from the last two points
                 if not first and previous is not None:
                     slope = h / (t - previous[0])
                     v[:, :unknowns] = saved_v[:, :unknowns] + slope * (saved_v[:, :unknowns] - previous[1])
@@ -1048,9 +1040,8 @@ class Solver:
                 v[:], y[:] = saved_v, saved_y
                 h /= 2.0
                 rejected += 1
-                # as ngspice does after a failed step, the retry is of first order (backward Euler), which keeps
-                # none of the last step's charge currents: a trapezoidal step carries them on, and where they
-                # alternate from step to step (trapezoidal ringing on a node at rest) halving alone does not help
+                # retry with backward Euler, as ngspice does: halving alone does not stop trapezoidal ringing on a
+                # node at rest, as a trapezoidal step carries the last charge currents on
                 first = True
             now = self._state(v, y, unknowns, t_new, alpha, beta, h_charge, arrays, state, kinds, shape_array, params,
                               alive, sense_dev, sense_slot, sense_count, cache, rest_dev, rest_slot, rest_count)

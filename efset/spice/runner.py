@@ -116,7 +116,7 @@ class Result:
     cached: bool
 
 
-# ngspice runs of this process: made, and taken from the cache
+# ngspice runs made and cached
 COUNTS = Counter()
 _counting = threading.Lock()
 
