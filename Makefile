@@ -4,8 +4,6 @@ BIN := $(VENV)/bin
 # cells whose models the sign-off plays back, and the cells that make run bisects
 CELLS ?= nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1
 ALL ?= $(CELLS)
-# the first two cores this make may use, for the benchmark's two-core wall time
-TWO = $(shell $(PYTHON) -c 'import os; print(",".join(map(str, sorted(os.sched_getaffinity(0))[:2])))')
 
 .PHONY: run test build unit signoff clean
 
@@ -21,7 +19,7 @@ $(BIN)/efset: pyproject.toml
 # main job: extraction of the six cells, device tables with their playback check, Q_sat and critical charge by
 # ngspice bisection and by the solver, the pulse models, the proof of every node-state, the report plots, the FO4
 # proof, the kit median of every arc in ngspice with and without the diffusion contacts, and the speed of the
-# solver against ngspice over the map of the four combinational cells on two cores
+# solver against ngspice over the map of the four combinational cells, one core each
 run: $(BIN)/efset
 	$(call step,$(BIN)/efset extract)
 	$(call step,$(BIN)/efset tables)
@@ -31,7 +29,7 @@ run: $(BIN)/efset
 	$(call step,$(BIN)/efset report)
 	$(call step,$(BIN)/efset --workers 1 fo4)
 	$(call step,$(BIN)/efset kitmedian)
-	$(call step,taskset -c $(TWO) $(BIN)/efset benchmark nand3_1 inv_8 a211oi_2 mux2_1)
+	$(call step,$(BIN)/efset benchmark)
 
 # what the tests and the sign-off read: extraction, device tables, the pulse models with the solver's Q_sat, a
 # named sample bisected afresh in ngspice against the committed results, the FO4 proof of the solver, and the

@@ -166,8 +166,10 @@ def _main(argv=None):
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--sample", action="store_true", help="the sample of cells.toml only, into build/proof")
     sub.add_argument("--node", default=None, help="one node-state key only, into build/proof")
-    sub = commands.add_parser("benchmark", help="the same strikes in the own solver and in ngspice, one core each, and the solve crossover")
+    sub = commands.add_parser("benchmark", help="wall time of the map's Q_sat, critical charge and widths in the own solver and in"
+                              " ngspice, one core each, and the solve crossover")
     sub.add_argument("cells", nargs="*")
+    sub.add_argument("--out", default="results/benchmark.csv", help="the table written (default results/benchmark.csv)")
     sub = commands.add_parser("report", help="plots of pulse width against Qcoll and of critical charge against load")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--out", default="build/report")
@@ -269,24 +271,12 @@ def _main(argv=None):
         inputs.check("prove", config, shorts, sample=args.sample, node=args.node)
         return run_prove(config, shorts, runner, command, args.sample, args.node)
     elif args.command == "benchmark":
+        from pathlib import Path
+
         from .report import benchmark
-        shorts = _cells(config, args.cells, ["nand3_1"])
+        shorts = _cells(config, args.cells, config.solved)
         inputs.check("benchmark", config, shorts)
-        print(f"{'cell':10} {'strikes':>7} {'solver s':>9} {'ngspice s':>10} {'ngspice/solver':>15} {'steps':>6} {'|dq| fC':>8} {'|v| V':>8}")
-        totals = {"samples": 0, "solver_s": 0.0, "ngspice_s": 0.0}
-        for short in shorts:
-            found = benchmark.run(config, short)
-            print(f"{short:10} {found['samples']:7d} {found['solver_s']:9.1f} {found['ngspice_s']:10.1f} {found['ratio']:15.2f}"
-                  f" {found['steps']:6d} {found['charge_fc']:8.4f} {found['extreme_v']:8.4f}")
-            for key in totals:
-                totals[key] += found[key]
-        print(f"{'map':10} {totals['samples']:7d} {totals['solver_s']:9.1f} {totals['ngspice_s']:10.1f}"
-              f" {totals['ngspice_s'] / totals['solver_s']:15.2f}")
-        print(f"wall time of the map: {time.time() - started:.0f} s on {len(os.sched_getaffinity(0))} cores"
-              f" ({', '.join(shorts)}; the solver and ngspice one after the other, one core each)")
-        print(f"{'cell':10} {'unknowns':>8} {'dense us':>9} {'pattern us':>11}")
-        for short, (size, dense, pattern) in benchmark.crossover(config, shorts).items():
-            print(f"{short:10} {size:8d} {dense * 1e6:9.1f} {pattern * 1e6:11.1f}")
+        return benchmark.main(config, shorts, command, Path(args.out))
     elif args.command == "report":
         from pathlib import Path
 

@@ -257,8 +257,6 @@ def prove(config, shorts, folder, results, sample=False, node=None):
 def benchmark(config, shorts, folder, results):
     kit(config)
     extracted(config, shorts, folder)
-    for short in shorts:
-        critical_rows(config, short, results, [node.key for node in config.node_states(short)])
     device_tables(config, shorts, folder)
 
 

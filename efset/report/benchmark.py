@@ -1,70 +1,153 @@
+import csv
+import os
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
-from ..qcrit import critical, reference, search
+from .. import cells
+from ..errors import BadInput, EfsetError, UnknownName
+from ..files import commit, replacing, write_text
+from ..progress import say
+from ..qcrit import critical, proof, search
 from ..solver import transient
-from ..spice import render
-from ..spice.runner import Runner, require
-from ..strike import inject
-from ..strike.inject import seconds
+from ..spice.runner import Runner
+from ..strike import inject, pulse, strike
 
 FC = 1e-15
+COLUMNS = ["cell", "node_states", "solver_s", "ngspice_s", "ratio"]
 
 
-def ngspice_deck(config, cell, copies, charge_fc, qsats, shape):
-    """The proposed model at one charge on every copy, as the bisection decks strike them."""
-    observe = config.pulse["observe_ns"] * 1e-9
-    rows = [dict(lines="\n".join(copy.lines),
-                 proposed="\n".join(reference.proposed_lines(copy, shape, f"{charge_fc:g}f", qsats[copy.prefix])))
-            for copy in copies]
-    stop = max(copy.t0 for copy in copies) + observe + inject.TAIL
-    measures = [dict(prefix=copy.prefix, piece=copy.piece, start=seconds(copy.t0), end=seconds(copy.t0 + observe))
-                for copy in copies]
-    return render.render("benchmark", cell=cell.name, charge=f"{charge_fc:g}", **reference.kit_fields(config), copies=rows,
-                         stop=seconds(stop), measures=measures)
+class BenchmarkError(EfsetError, RuntimeError):
+    pass
 
 
-def run(config, short, charge_fc=None, folder=Path("build"), results=Path("results"), work=Path("build/runs/benchmark")):
-    """The same strikes in the own solver and in ngspice, each on one core with its set-up included: the wall times
-    and the largest differences in delivered charge (fC) and in the struck piece's extremes (V)."""
-    from ..strike import strike
+def check(config, shorts):
+    """Each cell one that the own solver serves, with node-states, before any work starts."""
+    for short in shorts:
+        if short not in config.solved:
+            raise UnknownName(f"efset benchmark: the own solver does not serve {short}; [proof] cells of cells.toml lists"
+                              f" {', '.join(config.solved)}")
+        if not config.node_states(short):
+            raise BadInput(f"cells.toml lists no struck node of {short}; run efset nodes")
 
-    charge_fc = charge_fc or config.pulse["playback_fc"]
-    cell = config.cell(short)
-    node_states = config.node_states(short)
-    table = critical.read_results(Path(results) / f"{short}.qcrit.csv")
-    qsats = [critical.stored_qsat(table[node.key]) for node in node_states]
-    shape = inject.Shape.from_config(config.pulse)
 
+@contextmanager
+def one_core():
+    """This thread, the threads it starts and their ngspice runs held to the first core the process may use; the
+    solver's compiled kernels are serial, so this also holds the solver to one core."""
+    allowed = os.sched_getaffinity(0)
+    core = min(allowed)
+    os.sched_setaffinity(0, {core})
+    try:
+        yield core
+    finally:
+        os.sched_setaffinity(0, allowed)
+
+
+def solver_seconds(config, short, node_states, folder=Path("build")):
+    """Wall time of the solver's part of the map on one cell with four loads, as efset prove runs it
+    (proof.solver_side, with the netlist and table loads): Q_sat, the critical charge of every node-state, and the
+    widths at the training and held-out charges of each that flips; with the charges (C) of each node-state, empty
+    where the solver finds no flip, and the number of node-states whose widths the solver failed on."""
     started = time.perf_counter()
-    found = search.batch(config, short, node_states, folder, snapshot=False)
-    strikes = search.strikes(found, "proposed", [search.coulombs(charge_fc)] * len(node_states), qsats)
-    stop = max(copy.t0 for copy in found.copies) + config.pulse["observe_ns"] * 1e-9
-    run = found.solver.run(found.circuits, strikes, stop, [[copy.piece] for copy in found.copies], found.shape)
-    solver_wall = time.perf_counter() - started
+    _, found, plans, _, notes = proof.solver_side(config, short, node_states, cells.MODEL_LOAD, folder)
+    seconds = time.perf_counter() - started
+    if found is None:
+        raise BenchmarkError(f"efset benchmark {short}: {notes[0]}")
+    return seconds, [list(training) + list(held) for training, held in plans], sum(bool(note) for note in notes)
 
+
+def ngspice_seconds(config, short, node_states, charges, folder=Path("build"), work=Path("build/runs/benchmark")):
+    """Wall time of the same work in ngspice with one worker and no cache, from the netlist read on: Q_sat and the
+    critical charge of every node-state by the bisection decks of efset qcrit, then the widths: the pulse model of
+    each node-state with charges, with ngspice's Q_sat, written to work/models and struck on the extracted netlist
+    with four loads at each of its charges (C) by the width decks of efset prove."""
     started = time.perf_counter()
-    copies = strike.copies(config, short, node_states, folder / "extracted")
-    by_prefix = {copy.prefix: qsat for copy, qsat in zip(copies, qsats)}
     runner = Runner(folder=work, cache=None, workers=1)
-    size = critical.CHUNK[cell.sequential]
-    spice = {}
-    for number, part in enumerate(critical.chunks(copies, size)):
-        name = f"benchmark_{short}_{number}"
-        text = runner.run(name, ngspice_deck(config, cell, part, charge_fc, by_prefix, shape)).text
-        spice |= require(text, [f"{kind}_{copy.prefix}" for copy in part for kind in ("dq", "lo", "hi")], name)
-    ngspice_wall = time.perf_counter() - started
+    cell = config.cell(short)
+    copies = strike.copies(config, short, node_states, folder / "extracted")
+    qsats = critical.search_qsat(config, short, copies, runner)
+    critical.search_qcrit(config, short, copies, qsats, runner)
+    shape = inject.Shape.from_config(config.pulse)
+    netlist = strike.extracted(cell, folder / "extracted")
+    models = work / "models"
+    for copy, wanted in zip(copies, charges):
+        if wanted:
+            write_text(models / f"{copy.node.key}.spice", pulse.model_text(config, short, copy.node, qsats[copy.prefix], shape,
+                                                                           netlist, writer="efset benchmark"))
+    proof.ngspice_widths(config, short, node_states, cells.MODEL_LOAD, [[charge / FC for charge in wanted] for wanted in charges],
+                         runner, models, folder)
+    return time.perf_counter() - started
 
-    charge = extreme = 0.0
-    for row, copy in enumerate(copies):
-        inside = run.time >= copy.t0
-        wave = run.volts[row, 0][inside]
-        charge = max(charge, abs(run.delivered[row, -1] - spice[f"dq_{copy.prefix}"]))
-        extreme = max(extreme, abs(wave.min() - spice[f"lo_{copy.prefix}"]), abs(wave.max() - spice[f"hi_{copy.prefix}"]))
-    return dict(samples=len(copies), solver_s=solver_wall, ngspice_s=ngspice_wall, ratio=ngspice_wall / solver_wall,
-                steps=run.steps, charge_fc=charge, extreme_v=extreme)
+
+def measure(config, shorts, folder=Path("build"), work=Path("build/runs/benchmark")):
+    """(cell, node-states, solver s, ngspice s) of each cell: its solver work, then the same node-states and charges
+    in ngspice, one after the other on one core. The first cell's solver time holds the load of the solver's compiled
+    kernels from numba's cache."""
+    rows = []
+    with one_core() as core:
+        for short in shorts:
+            node_states = config.node_states(short)
+            say(f"benchmark of {short}: the solver on core {core}")
+            solver_s, charges, failed = solver_seconds(config, short, node_states, folder)
+            if failed:
+                say(f"benchmark of {short}: the solver failed on the widths of {failed} node-states, as in efset prove;"
+                    f" its time up to each failure is counted")
+            say(f"benchmark of {short}: ngspice on core {core}")
+            ngspice_s = ngspice_seconds(config, short, node_states, charges, folder, Path(work) / short)
+            rows.append((short, len(node_states), solver_s, ngspice_s))
+    return rows
+
+
+def with_ratios(rows):
+    """The rows with ngspice_s / solver_s, and a last row `map` with the sums and the ratio of the sums."""
+    total = ("map", sum(row[1] for row in rows), sum(row[2] for row in rows), sum(row[3] for row in rows))
+    found = []
+    for short, count, solver_s, ngspice_s in [*rows, total]:
+        if not solver_s > 0:
+            raise BenchmarkError(f"efset benchmark: the solver time of {short} is {solver_s:g} s, which gives no ratio")
+        found.append((short, count, solver_s, ngspice_s, ngspice_s / solver_s))
+    return found
+
+
+def write(path, rows, config, command):
+    """results/benchmark.csv from the rows of measure(); the rows with ratios."""
+    found = with_ratios(rows)
+    settings = config.pulse
+    with replacing(path, newline="") as handle:
+        handle.write(f"# written by `{command}` at commit {commit()}: wall seconds of the map's own work on each cell in the"
+                     f" own solver and in ngspice, one after the other on one core each, with the netlist, model and table"
+                     f" loads: Q_sat and the critical charge of every node-state by bisection to"
+                     f" {settings['qcrit_resolution_fc']:g} fC, and the pulse widths at the {proof.TRAINING} training and"
+                     f" {proof.HELD_OUT} held-out charges of each node-state the solver finds a flip of, all with"
+                     f" {cells.MODEL_LOAD} loads; ngspice without its cache; ratio is ngspice_s / solver_s, and map holds the"
+                     f" sums\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(COLUMNS)
+        for short, count, solver_s, ngspice_s, ratio in found:
+            writer.writerow([short, count, f"{solver_s:.2f}", f"{ngspice_s:.2f}", f"{ratio:.2f}"])
+    return found
+
+
+def table(found):
+    lines = [f"{'cell':10} {'node-states':>11} {'solver s':>9} {'ngspice s':>10} {'ngspice/solver':>15}"]
+    lines += [f"{short:10} {count:11d} {solver_s:9.2f} {ngspice_s:10.2f} {ratio:15.2f}"
+              for short, count, solver_s, ngspice_s, ratio in found]
+    return "\n".join(lines)
+
+
+def main(config, shorts, command, out=Path("results/benchmark.csv"), folder=Path("build"), work=Path("build/runs/benchmark")):
+    check(config, shorts)
+    started = time.perf_counter()
+    found = write(out, measure(config, shorts, folder, work), config, command)
+    print(table(found))
+    print(f"{out} written; {time.perf_counter() - started:.0f} s for {', '.join(shorts)}")
+    print(f"{'cell':10} {'unknowns':>8} {'dense us':>9} {'pattern us':>11}")
+    for short, (size, dense, pattern) in crossover(config, shorts, folder).items():
+        print(f"{short:10} {size:8d} {dense * 1e6:9.1f} {pattern * 1e6:11.1f}")
+    return 0
 
 
 def crossover(config, shorts, folder=Path("build"), repeats=200):

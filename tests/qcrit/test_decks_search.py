@@ -7,7 +7,6 @@ import pytest
 from efset import cells
 from efset.extract import nodemap
 from efset.qcrit import proof, rail, reference
-from efset.report import benchmark
 from efset.strike import inject, pulse, strike
 from efset.cells import NodeState
 from efset.errors import BadInput
@@ -85,10 +84,6 @@ def test_width_deck(config):
     same(deck, "width_nand3_1")
 
 
-def test_benchmark_deck(config, shape):
-    copies, qsats = gates(config)
-    same(benchmark.ngspice_deck(config, config.cell("nand3_1"), copies, 25.0, qsats, shape), "benchmark_nand3_1")
-
 
 def playback(config, short, folder, node_states, charges, kinds):
     cell = config.cell(short)
@@ -111,7 +106,6 @@ def test_rail_decks(config):
     ("bisection", dict(cell="x", models="m", temp="25", spice="s", vdd="1.8", copies=[], search="", replay=[]), "figures"),
     ("width", dict(cell="x", fanout=4, models="m", temp="25", spice="s", vdd="1.8", pulse_models=[], copies=[], widths=[]),
      "stop"),
-    ("benchmark", dict(cell="x", charge="25", models="m", temp="25", spice="s", vdd="1.8", copies=[], measures=[]), "stop"),
     ("rail", dict(cell="x", charge="25", fanout=4, header="h"), "spice"),
 ])
 def test_missing_field_names_template_and_field(template, fields, missing):

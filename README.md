@@ -16,7 +16,7 @@ Both commands set up everything they need (a virtual environment in `.venv` with
 
 | command | does |
 |---|---|
-| `make run` | the main job on the six default cells: extraction, device tables with their ngspice playback check, Q_sat and critical charge of every struck node and state by ngspice bisection (FO4 load) and, for the four combinational cells, by the solver at the loads of `[proof] loads` (`results/CELL.qcrit.csv`), the pulse models, the proof of the solver's critical charge and pulse width against ngspice on every node-state (`results/proof.csv`, `results/CELL.pw.csv`), the plots of `build/report/`, the FO4 proof (`results/fo4.csv`), the kit median (`results/kit_median.csv`) and the speed of the solver against ngspice over the map of the four combinational cells on two cores (step times below) |
+| `make run` | the main job on the six default cells: extraction, device tables with their ngspice playback check, Q_sat and critical charge of every struck node and state by ngspice bisection (FO4 load) and, for the four combinational cells, by the solver at the loads of `[proof] loads` (`results/CELL.qcrit.csv`), the pulse models, the proof of the solver's critical charge and pulse width against ngspice on every node-state (`results/proof.csv`, `results/CELL.pw.csv`), the plots of `build/report/`, the FO4 proof (`results/fo4.csv`), the kit median (`results/kit_median.csv`) and the speed of the solver against ngspice over the map of the four combinational cells (`results/benchmark.csv`; step times below) |
 | `make test` | what the tests and the sign-off read (extraction, device tables, the pulse models, a fresh ngspice bisection of the sample of `cells.toml` against `results/`, the FO4 proof, and the proof on that sample at one, two and four loads), then the unit tests (`pytest -q`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
 
 `make .venv/bin/efset` sets up the virtual environment alone, `make unit` runs the unit tests alone on a
@@ -50,7 +50,7 @@ The times in the table add up to 136 min (2 h 16 min). With the proof's ngspice 
 | netgen | LVS of the devices-only extraction against the kit SPICE |
 | `signoff` | the project's sign-off, installed on the machine. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on `signoff/pending` |
 | Python 3.11 with venv | numpy, numba, scipy, spicelib and matplotlib, and pytest for the tests, from the package registry: numba compiles the solver's kernels, scipy gives the PCHIP fit of the pulse widths, spicelib reads ngspice's raw files, matplotlib draws the figures |
-| make, git, taskset, setarch | the two commands; the commit that every results file names; the two-core benchmark; Magic without address randomisation |
+| make, git, setarch | the two commands; the commit that every results file names; Magic without address randomisation |
 | `PDK_ROOT` | the folder that holds `sky130A`. It is required and has no default, because Magic's set-up reads it too; efset stops with one line when it is unset or holds no sky130A |
 
 The flow's `make lvs` is not used, because it fails on this kit's cell netlists; Magic and netgen are run
@@ -104,7 +104,7 @@ each finished part, with the node-states done over the total and the time.
 | `efset fo4 [CELL...] [--reread]` | FO4 delay and slew of every arc from the solver, from ngspice and from the kit's tt Liberty, and from ngspice with a lumped load of four kit pin capacitances; writes `results/fo4.csv` |
 | `efset kitmedian [CELL...] [--nocontacts DIR]` | delay and output transition of every delay arc of the kit's tt Liberty in ngspice at the 3x3 points of its tables, on the extracted netlists and on netlists extracted with the diffusion contacts near zero ohms; writes `results/kit_median.csv` (default: the six cells) |
 | `efset moves --base REV [CELL...]` | the Q_sat and critical charges of `results/CELL.qcrit.csv` that moved by more than 5% or 0.3 fC against commit REV, as a reStructuredText table, and the count of those that moved less |
-| `efset benchmark [CELL...]` | the same strikes in the solver and in ngspice, one core each, with the ratio, the map's wall time, and the dense against the pattern solve |
+| `efset benchmark [CELL...] [--out FILE]` | wall time of the map's own work on each cell (Q_sat, the critical charge of every node-state by bisection to 0.05 fC, and the pulse widths at the proof's 12 training and 6 test charges of each node-state that flips, all with four loads) in the solver and in ngspice, one core each, with netlist, model and table loads and no ngspice cache; writes `results/benchmark.csv` with the ratio per cell and over the map (default: the cells the solver serves), and prints the dense against the pattern solve |
 | `efset plot CELL KEY --out FILE [--charge FC]` | waveforms of the three models on one node-state at a charge in (0, qmax_fc] (default: the playback charge) |
 | `efset delivered CELL...` | charge delivered just below the critical charge of each storage node |
 | `efset rail CELL` | the sign-off's rail bench: playback of the written models at 25 fC (reads `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` or `--header` and `--netlist`) |
