@@ -10,6 +10,8 @@ from ..strike import inject, strike
 from ..strike.measures import crossing, integral
 
 FC = 1e-15
+# a sample whose injection is over and whose nodes are back within this of where its run began is decided
+REST_V = 10e-3
 # a state's snapshot is taken this long before its strike
 LEAD = 5e-12
 
@@ -189,8 +191,9 @@ class Critical:
 
 
 class Settled:
-    """The end of a batch run whose answer is known: every output has passed VDD/2 in its window (back=False), or
-    passed it and come back (back=True), by the strict comparisons of flipped and measures.crossing."""
+    """Which samples of a batch run have their answer: the output has passed VDD/2 in its window (back=False), or
+    passed it and come back (back=True), by the strict comparisons of flipped and measures.crossing; or the
+    injection is over and every node is back within REST_V of where the run began, so no flip can follow."""
 
     def __init__(self, config, copies, back):
         self.half, self.back = config.vdd / 2, back
@@ -200,13 +203,17 @@ class Settled:
         self.crossed = np.zeros(len(copies), dtype=bool)
         self.returned = np.zeros(len(copies), dtype=bool)
 
-    def __call__(self, time, volts):
-        wave = volts[:, 0]
+    def __call__(self, time, probes, volts=None, rest=None, ended=None):
+        wave = probes[:, 0]
         past = np.where(self.high, wave < self.half, wave > self.half)
         again = np.where(self.high, wave > self.half, wave < self.half)
         self.returned |= self.crossed & again
         self.crossed |= past & (time >= self.t0) & (time <= self.end)
-        return bool(np.all(self.returned if self.back else self.crossed))
+        decided = self.returned if self.back else self.crossed
+        if volts is not None:
+            quiet = np.max(np.abs(volts - rest), axis=1) < REST_V
+            decided = decided | (ended & quiet & ~self.crossed)
+        return decided
 
 
 def _strike_runs(config, batch, members, start, charges, qsats, until=None):

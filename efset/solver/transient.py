@@ -448,8 +448,9 @@ def _moved(change, value):
 def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit, nodes, signs, tables, drains, sources,
             overlaps, values, source_knots, gate_knots, drain_knots, junction_knots, junctions, res_a, res_b, res_g, cap_a, cap_b,
             cap_c, charge_prev, iq_prev, cap_prev, capiq_prev, inj_prev, dq_prev, kinds, shape, params, alive, sense_dev,
-            sense_slot, sense_count, cache, order, starts, reached, done, report):
-    """Newton iterations on every sample at one time point. done[b] is set where the sample converged; report
+            sense_slot, sense_count, cache, order, starts, reached, done, report, frozen):
+    """Newton iterations on every sample at one time point, a frozen one left as it is. done[b] is set where the
+    sample converged; report
     holds, per sample, the iterations used, the node of the largest update and that update, a device out of its
     table (or -1) and the largest residual current."""
     samples = v.shape[0]
@@ -469,9 +470,12 @@ def _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, limit
     # the dq row counts in fC; over h_charge it weighs like a current
     weight = FC / h_charge if h_charge > 0.0 else 1e-15
     for b in range(samples):
-        done[b] = False
         report[b, 0] = 0.0
         report[b, 3] = -1.0
+        if frozen[b]:
+            done[b] = True
+            continue
+        done[b] = False
         previous = np.inf
         backtracks = 0
         switches = 0
@@ -801,8 +805,9 @@ class Solver:
     def run(self, circuits, strikes, stop, probes, shape, breakpoints=(), gmin_steps=(1e-3, 1e-5, 1e-7, 1e-9, 1e-11),
             start=None, snapshot=None, until=None):
         """Simulate circuits of one topology with one Strike (or None) and probe names per sample; returns a Run.
-        snapshot (a time) keeps the state there for a later run to start from; until(time, volts) ends the run at
-        the first step where it is true, with the steps of the whole run up to there."""
+        snapshot (a time) keeps the state there for a later run to start from. until(time, probes, volts, rest,
+        ended) gives per sample whether its answer is decided (rest: the node voltages where the run began; ended:
+        whether its injection is over); a decided sample is frozen, and the run ends once every sample is."""
         base = circuits[0]
         for circuit in circuits[1:]:
             if circuit.names != base.names or circuit.unknowns != base.unknowns or len(circuit.devices) != len(base.devices):
@@ -899,6 +904,8 @@ class Solver:
         arrays = (nodes, signs, tables, drains, sources, overlaps, self.values, self.source_knots, self.gate_knots,
                   self.drain_knots, self.junction_knots, self.junctions, res_a, res_b, res_g, cap_a, cap_b, cap_c)
         done = np.zeros(samples, dtype=np.bool_)
+        # a sample whose answer is decided is frozen: it leaves the Newton solve, the predictor and the step control
+        frozen = np.zeros(samples, dtype=np.bool_)
         report = np.zeros((samples, 8))
         cache = np.zeros((samples, devices, 44))
 
@@ -921,7 +928,7 @@ class Solver:
         def newton(time, alpha, beta, h_charge, gmin, iterations):
             _newton(v, y, unknowns, time, alpha, beta, h_charge, gmin, iterations, LIMIT_V, *arrays, state["charge"],
                     state["iq"], state["cap"], state["capiq"], state["inj"], state["dq"], kinds, shape_array, params,
-                    alive, sense_dev, sense_slot, sense_count, cache, order, starts, reached, done, report)
+                    alive, sense_dev, sense_slot, sense_count, cache, order, starts, reached, done, report, frozen)
             return bool(np.all(done))
 
         def failure(time):
@@ -986,10 +993,11 @@ class Solver:
 
     def _go(self, begun, circuits, stop, probes, shape, marks, snapshot, scope):
         (base, samples, unknowns, arrays, kinds, shape_array, params, sense_dev, sense_slot, sense_count, rest_dev,
-         rest_slot, rest_count, probe_index, driven, done, report, newton, failure) = (
+         rest_slot, rest_count, probe_index, driven, done, report, newton, failure, frozen) = (
             scope[name] for name in ("base", "samples", "unknowns", "arrays", "kinds", "shape_array", "params",
                                      "sense_dev", "sense_slot", "sense_count", "rest_dev", "rest_slot", "rest_count",
-                                     "probe_index", "driven", "done", "report", "newton", "failure"))
+                                     "probe_index", "driven", "done", "report", "newton", "failure", "frozen"))
+        frozen[:] = False
         until = scope["until"]
         v, y, state, alive, reverse, reverse_rate = begun.v, begun.y, begun.state, begun.alive, begun.reverse, begun.rate
         cache = state["cache"]
@@ -1001,6 +1009,7 @@ class Solver:
         for key in ("charge", "iq", "cap", "capiq", "inj", "dq"):
             scope["state"][key][:] = state[key]
         v, y, cache, alive, state = scope["v"], scope["y"], scope["cache"], scope["alive"], scope["state"]
+        rest = v.copy()
         now = self._state(v, y, unknowns, begun.time, 0.0, 0.0, 0.0, arrays, state, kinds, shape_array, params, alive,
                           sense_dev, sense_slot, sense_count, cache, rest_dev, rest_slot, rest_count)
         times, volts, injected, delivered, restoring, amplitude = [begun.time], [v[np.arange(samples)[:, None], probe_index].copy()], \
@@ -1028,6 +1037,7 @@ class Solver:
                     slope = h / (t - previous[0])
                     v[:, :unknowns] = saved_v[:, :unknowns] + slope * (saved_v[:, :unknowns] - previous[1])
                     y[:] = saved_y + slope * (saved_y - previous[2])
+                    v[frozen], y[frozen] = saved_v[frozen], saved_y[frozen]
                 else:
                     v[:], y[:] = saved_v, saved_y
                 v[:, unknowns:] = driven(t_new)
@@ -1056,7 +1066,7 @@ class Solver:
                 current = np.maximum(np.abs(d01), np.abs(d12))
                 tolerance = np.maximum(RELTOL * current + ABSTOL, RELTOL * np.maximum(np.maximum(np.abs(q0), np.abs(q1)), CHGTOL) / h)
                 error = np.abs(dd3) * h ** 3 / 2.0
-                ratio = float(np.max(error / (TRTOL * tolerance * h)))
+                ratio = float(np.max((error / (TRTOL * tolerance * h))[~frozen])) if not np.all(frozen) else 0.0
                 if not math.isfinite(ratio):
                     raise SolverError(f"truncation error not finite at {t_new:.6g} s")
                 if ratio > 1.0 and h > self.first * 1.01:
@@ -1089,8 +1099,13 @@ class Solver:
             if at_mark and snapshot is not None and abs(t - snapshot) <= 1e-18 + 1e-12 * t:
                 state["cache"] = cache
                 saved = Snapshot(t, v, y, state, alive, reverse, reverse_rate, now["node_charge"]).copy()
-            if until is not None and (snapshot is None or saved is not None) and until(t, volts[-1]):
-                break
+            if until is not None and (snapshot is None or saved is not None):
+                prompt_over = t >= params[:, 5] + shape.width + shape.edge
+                ended = (kinds == NONE) | (prompt_over & ((alive == 0.0) | ~owed))
+                decided = np.asarray(until(t, volts[-1], v, rest, ended), dtype=np.bool_)
+                if np.all(decided):
+                    break
+                frozen |= decided
             if at_mark:
                 first, h = True, self.first
                 history = [(t, now["node_charge"].copy())]

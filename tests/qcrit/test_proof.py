@@ -319,32 +319,55 @@ def test_settled_needs_a_strict_pass_inside_the_window(config, high):
     far = half - 0.01 if high else half + 0.01
     near = half + 0.01 if high else half - 0.01
     flips = search.Settled(config, [Copy(0.0, high)], back=False)
-    assert not flips(-1e-12, np.array([[far]]))           # before the strike
-    assert not flips(1e-12, np.array([[half]]))           # on VDD/2 is no pass
-    assert not flips(end + 1e-12, np.array([[far]]))      # after the window
-    assert flips(1e-12, np.array([[far]]))
+    assert not flips(-1e-12, np.array([[far]])).any()           # before the strike
+    assert not flips(1e-12, np.array([[half]])).any()           # on VDD/2 is no pass
+    assert not flips(end + 1e-12, np.array([[far]])).any()      # after the window
+    assert flips(1e-12, np.array([[far]])).all()
     back = search.Settled(config, [Copy(0.0, high)], back=True)
-    assert not back(1e-12, np.array([[far]]))
-    assert not back(2e-12, np.array([[half]]))
-    assert back(3e-12, np.array([[near]]))
+    assert not back(1e-12, np.array([[far]])).any()
+    assert not back(2e-12, np.array([[half]])).any()
+    assert back(3e-12, np.array([[near]])).all()
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_settled_waits_for_every_sample(config, order):
+def test_settled_decides_each_sample(config, order):
     half = config.vdd / 2
     copies = [Copy(0.0, True), Copy(0.0, False)]
     copies = [copies[k] for k in order]
     rows = {True: half - 0.1, False: half + 0.1}
     settled = search.Settled(config, copies, back=False)
     first = np.array([[rows[copy.output_high] if k == 0 else half] for k, copy in enumerate(copies)])
-    assert not settled(1e-12, first)
+    assert list(settled(1e-12, first)) == [True, False]
     both = np.array([[rows[copy.output_high]] for copy in copies])
-    assert settled(2e-12, both)
+    assert settled(2e-12, both).all()
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_quiet_sample_is_decided_only_once_its_injection_is_over(config, order):
+    # two samples that never pass VDD/2: one back within REST_V of where the run began, one 11 mV away
+    half = config.vdd / 2
+    copies = [Copy(0.0, True), Copy(0.0, True)]
+    settled = search.Settled(config, copies, back=False)
+    rest = np.array([[1.8, 0.0], [1.8, 0.0]])
+    away = [search.REST_V * 0.9, search.REST_V * 1.1]
+    away = [away[k] for k in order]
+    volts = rest - np.array([[0.0, away[0]], [0.0, away[1]]])
+    probes = np.array([[half + 0.5], [half + 0.5]])
+    assert not settled(1e-12, probes, volts, rest, np.array([False, False])).any()
+    assert list(settled(2e-12, probes, volts, rest, np.array([True, True]))) == [away[0] < search.REST_V, away[1] < search.REST_V]
+
+
+def test_a_sample_that_passed_is_not_decided_by_being_quiet(config):
+    half = config.vdd / 2
+    settled = search.Settled(config, [Copy(0.0, True)], back=True)
+    rest = np.array([[1.8]])
+    assert not settled(1e-12, np.array([[half - 0.1]]), rest, rest, np.array([True])).any()
+    assert settled(2e-12, np.array([[half + 0.1]]), rest, rest, np.array([True])).all()
 
 
 def test_runs_that_end_when_settled_give_the_whole_runs_figures(config):
-    """Widths of two nand3_1 node-states from a run that ends once settled, against the same run to the end of the
-    window (no Q_sat, so the prompt carries the charge)."""
+    """Widths of two nand3_1 node-states from a run whose samples leave once decided, against the same run to the
+    end of the window (no Q_sat, so the prompt carries the charge): within a tenth of the proof's width bound."""
     node_states = [node for node in config.node_states("nand3_1") if node.key in ("Y_A0B1C1", "a_109_47_A1B1C0")]
     batch = search.batch(config, "nand3_1", node_states)
     members, start = batch.groups[0]
@@ -354,16 +377,14 @@ def test_runs_that_end_when_settled_give_the_whole_runs_figures(config):
     ended = search._strike_runs(config, batch, members, start, charges, qsats,
                                 search.Settled(config, [batch.copies[n] for n in members], back=True))
     assert ended.time[-1] < whole.time[-1] - 1e-9
-    count = len(ended.time)
-    assert np.array_equal(ended.time, whole.time[:count])
-    assert np.array_equal(ended.volts, whole.volts[..., :count])
     for row, number in enumerate(members):
         copy = batch.copies[number]
         widths = []
         for run in (whole, ended):
             first = search.crossing(run.time, run.volts[row, 0], config.vdd / 2, copy.t0, copy.output_high)
             widths.append(search.crossing(run.time, run.volts[row, 0], config.vdd / 2, first, not copy.output_high) - first)
-        assert widths[0] == widths[1] > 0
+        assert widths[0] > 0
+        assert abs(widths[1] - widths[0]) <= 0.1 * proof.bound(widths[0], proof.WIDTH_SHARE, proof.WIDTH_FLOOR)
 
 
 def test_no_pulse_is_a_width_of_zero_and_the_fit_starts_there(config):

@@ -244,13 +244,15 @@ def test_a_hold_on_the_corner_of_its_pieces_converges(config):
 def test_a_flip_by_a_hair_at_the_upper_end_stands(config):
     # nand3_1 a_109_47 (A=1 B=1 C=0) with one load: before the capacitance repair the bisection flipped the output
     # at 12.075 fC, and the last run at that charge, with the other copies of the state at their own upper ends,
-    # stayed short of VDD/2; on the repaired netlist the same batch gives the figures below
+    # stayed short of VDD/2; on the repaired netlist the same batch gives the figures below. The second definition
+    # comes from the bisection run that flipped, whose steps follow only the copies not yet decided (8.77 fC while
+    # every copy ran to the end of that run)
     chosen = [node for node in config.node_states("nand3_1") if node.state == "A=1 B=1 C=0"]
     found = search.batch(config, "nand3_1", chosen, fanout=1)
     figures = dict(zip([node.key for node in chosen], search.qcrit(config, found, search.qsat(config, found))))
     stack = figures["a_109_47_A1B1C0"]
     assert stack.flips and stack.qcrit / FC == pytest.approx(8.725, abs=0.03)
-    assert stack.second / FC == pytest.approx(8.77, abs=0.05) and 30 * PS < stack.crossing < 70 * PS
+    assert stack.second / FC == pytest.approx(8.685, abs=0.05) and 30 * PS < stack.crossing < 70 * PS
 
 
 def test_no_flip_up_to_the_largest_charge_has_it_as_the_lower_end(config):
