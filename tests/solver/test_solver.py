@@ -246,7 +246,7 @@ def test_a_flip_by_a_hair_at_the_upper_end_stands(config):
     # at 12.075 fC, and the last run at that charge, with the other copies of the state at their own upper ends,
     # stayed short of VDD/2; on the repaired netlist the same batch gives the figures below. The second definition
     # comes from the bisection run that flipped, whose steps follow only the copies not yet decided (8.77 fC while
-    # every copy ran to the end of that run)
+    # the steps followed every copy of that run)
     chosen = [node for node in config.node_states("nand3_1") if node.state == "A=1 B=1 C=0"]
     found = search.batch(config, "nand3_1", chosen, fanout=1)
     figures = dict(zip([node.key for node in chosen], search.qcrit(config, found, search.qsat(config, found))))
