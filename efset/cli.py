@@ -170,6 +170,7 @@ def _main(argv=None):
                               " ngspice, one core each, and the solve crossover")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--out", default="results/benchmark.csv", help="the table written (default results/benchmark.csv)")
+    sub.add_argument("--jobs", type=int, default=1, help="cells measured at once, each process on a core of its own (default 1)")
     sub = commands.add_parser("report", help="plots of pulse width against Qcoll and of critical charge against load")
     sub.add_argument("cells", nargs="*")
     sub.add_argument("--out", default="build/report")
@@ -276,7 +277,7 @@ def _main(argv=None):
         from .report import benchmark
         shorts = _cells(config, args.cells, config.solved)
         inputs.check("benchmark", config, shorts)
-        return benchmark.main(config, shorts, command, Path(args.out))
+        return benchmark.main(config, shorts, command, Path(args.out), jobs=args.jobs)
     elif args.command == "report":
         from pathlib import Path
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import cells
+from .. import cells, stop
 from ..errors import BadInput, EfsetError, UnknownName
 from ..files import commit, replacing, write_text
 from ..progress import say
@@ -34,11 +34,11 @@ def check(config, shorts):
 
 
 @contextmanager
-def one_core():
-    """This thread, the threads it starts and their ngspice runs held to the first core the process may use; the
-    solver's compiled kernels are serial, so this also holds the solver to one core."""
+def one_core(core=None):
+    """This thread, the threads it starts and their ngspice runs held to one core (default: the first the process
+    may use); the solver's compiled kernels are serial, so this also holds the solver to one core."""
     allowed = os.sched_getaffinity(0)
-    core = min(allowed)
+    core = min(allowed) if core is None else core
     os.sched_setaffinity(0, {core})
     try:
         yield core
@@ -82,12 +82,26 @@ def ngspice_seconds(config, short, node_states, charges, folder=Path("build"), w
     return time.perf_counter() - started
 
 
-def measure(config, shorts, folder=Path("build"), work=Path("build/runs/benchmark")):
+def measure(config, shorts, folder=Path("build"), work=Path("build/runs/benchmark"), jobs=1):
     """(cell, node-states, solver s, ngspice s) of each cell: its solver work, then the same node-states and charges
-    in ngspice, one after the other on one core. The first cell's solver time holds the load of the solver's compiled
-    kernels from numba's cache."""
+    in ngspice, one after the other on one core. With jobs above one, the cells are dealt in turn to that many
+    processes, each held to a core of its own. The first cell of a process has the load of the solver's compiled
+    kernels from numba's cache in its solver time."""
+    allowed = sorted(os.sched_getaffinity(0))
+    if jobs < 1 or jobs > len(allowed):
+        raise BadInput(f"efset benchmark --jobs {jobs}: from 1 to the {len(allowed)} cores this process may use")
+    if jobs == 1:
+        return measure_on(config, shorts, allowed[0], folder, work)
+    dealt = [shorts[number::jobs] for number in range(jobs)]
+    with stop.process_pool(jobs) as pool:
+        parts = [pool.submit(measure_on, config, part, core, folder, work) for part, core in zip(dealt, allowed) if part]
+        found = {row[0]: row for part in parts for row in part.result()}
+    return [found[short] for short in shorts]
+
+
+def measure_on(config, shorts, core, folder=Path("build"), work=Path("build/runs/benchmark")):
     rows = []
-    with one_core() as core:
+    with one_core(core):
         for short in shorts:
             node_states = config.node_states(short)
             say(f"benchmark of {short}: the solver on core {core}")
@@ -138,10 +152,11 @@ def table(found):
     return "\n".join(lines)
 
 
-def main(config, shorts, command, out=Path("results/benchmark.csv"), folder=Path("build"), work=Path("build/runs/benchmark")):
+def main(config, shorts, command, out=Path("results/benchmark.csv"), folder=Path("build"), work=Path("build/runs/benchmark"),
+         jobs=1):
     check(config, shorts)
     started = time.perf_counter()
-    found = write(out, measure(config, shorts, folder, work), config, command)
+    found = write(out, measure(config, shorts, folder, work, jobs), config, command)
     print(table(found))
     print(f"{out} written; {time.perf_counter() - started:.0f} s for {', '.join(shorts)}")
     print(f"{'cell':10} {'unknowns':>8} {'dense us':>9} {'pattern us':>11}")

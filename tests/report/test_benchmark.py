@@ -3,7 +3,7 @@ import os
 import pytest
 
 from efset import cells
-from efset.errors import UnknownName
+from efset.errors import BadInput, UnknownName
 from efset.report import benchmark
 
 COMMAND = "efset benchmark inv_8 nand3_1"
@@ -72,3 +72,19 @@ def test_a_cell_the_solver_does_not_serve_fails_before_any_work(config, tmp_path
     with pytest.raises(UnknownName, match="does not serve dlxtp_1"):
         benchmark.main(config, ["inv_8", "dlxtp_1"], COMMAND, tmp_path / "benchmark.csv")
     assert given == [] and not (tmp_path / "benchmark.csv").exists()
+
+
+@pytest.mark.parametrize("jobs", [0, len(os.sched_getaffinity(0)) + 1])
+def test_jobs_past_the_cores_are_refused_before_any_work(config, tmp_path, monkeypatch, jobs):
+    given = stand_ins(monkeypatch, {"inv_8": (3.0, 7.5)})
+    with pytest.raises(BadInput, match=rf"--jobs {jobs}: from 1 to the"):
+        benchmark.main(config, ["inv_8"], COMMAND, tmp_path / "benchmark.csv", jobs=jobs)
+    assert given == [] and not (tmp_path / "benchmark.csv").exists()
+
+
+def test_a_process_of_the_jobs_holds_its_cells_to_its_own_core(config, monkeypatch):
+    given = stand_ins(monkeypatch, {"inv_8": (3.0, 7.5), "nand3_1": (8.0, 2.0)})
+    core = max(os.sched_getaffinity(0))
+    rows = benchmark.measure_on(config, ["nand3_1", "inv_8"], core)
+    assert [row[0] for row in rows] == ["nand3_1", "inv_8"]
+    assert {entry[3] == {core} for entry in given} == {True}
