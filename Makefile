@@ -29,7 +29,7 @@ run: $(BIN)/efset
 	$(call step,$(BIN)/efset report)
 	$(call step,$(BIN)/efset --workers 1 fo4)
 	$(call step,$(BIN)/efset kitmedian)
-	$(call step,$(BIN)/efset benchmark)
+	$(call step,$(BIN)/efset benchmark --jobs 4)
 
 # what the tests and the sign-off read: extraction, device tables, the pulse models with the solver's Q_sat, a
 # named sample bisected afresh in ngspice against the committed results, the FO4 proof of the solver, and the
