@@ -237,10 +237,14 @@ Results
      - Written by
      - At commit
      - Committed in
-   * - results/CELL.qcrit.csv
+   * - results/CELL.qcrit.csv of dlxtp_1 and dfxtp_1
      - ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` (a step of ``make run``), with the ngspice runs read from the runner's cache of the same step at commit 83bbd88
      - 5320ac8
      - da439ac, line endings in 6c68520
+   * - results/CELL.qcrit.csv of nand3_1, a211oi_2, mux2_1 and inv_8
+     - ``efset qcrit nand3_1 a211oi_2 mux2_1 inv_8``, with the ngspice runs read from the runner's cache of the step at commit 83bbd88, so only the solver's rows are new (decided samples frozen, *Own transient solver*, Integration)
+     - d29ceda
+     - a2906e6
    * - results/kit_median.csv
      - ``efset --workers 2 kitmedian``
      - 8c96120

@@ -67,7 +67,7 @@ The pieces of the rail gate and of the hold are kept fixed within a Newton solve
 
 When Newton fails, the step is halved and retried by backward Euler, because the trapezoidal rule rings on a node at rest after the step is cut (F12). ngspice too falls back to first order after a failed step (and cuts the step to an eighth). A run that still does not converge after the last halving fails with the time, the node and the residual.
 
-The samples of a batch share their time steps. In the runs of the bisection and of the widths a sample is decided once its output has passed VDD/2 inside its window (bisection) or passed it and come back (widths), or once its injection is over and every node is back within 10 mV of its voltage where the run began (the snapshot just before the strike). The injection is over when the prompt has ended and the hold has shut or less than 0.1% of Qcoll is owed. A decided sample is frozen. It leaves the Newton solve, the step predictor and the truncation-error control, and its waveform keeps its last values. The run ends once every sample is decided. The last run at each upper end of the bisection, which gives the delivered charge, runs every sample to the end of the window.
+The samples of a batch share their time steps. In the runs of the bisection and of the widths a sample is decided once its output has passed VDD/2 inside its window (bisection) or passed it and come back (widths), or once its injection is over and every node is back within 10 mV of its voltage where the run began (the snapshot just before the strike). The injection is over when the prompt has ended and the hold has shut or less than 0.1% of Qcoll is owed. A decided sample is frozen. It leaves the Newton solve, the step predictor and the truncation-error control, and its waveform keeps its last values. The run ends once every sample is decided. The last run at each upper end of the bisection, which gives the delivered charge, runs every sample to the end of the window. Against the runs that kept every sample in the solve (results/ before commit a2906e6), no critical charge moved by more than one bisection step (0.05 fC, mux2_1 a_218_47 with A0=0 A1=1 S=0 and four loads), the second definition moved by at most 0.083 fC (nand3_1 a_109_47 with A=1 B=1 C=0 and one load), no width of the solver moved, and no row of the proof changed its verdict.
 
 The linear solve of each Newton iteration eliminates over the filled pattern of the Jacobian in a fixed minimum-degree order, compiled with numba together with the device evaluation and the assembly. It is faster than the pivoting dense solve on every testbench of the six cells (F10), so the dense solve is used only for the operating point and where a pivot of the elimination falls below its limit.
 
@@ -101,9 +101,9 @@ Results
      - d9824de
      - da439ac, line endings in 6c68520
    * - results/proof.csv and results/CELL.pw.csv
-     - ``efset prove`` (a step of ``make run``), in a working copy whose runner cache held the ngspice runs of the proof at 7db1da2 (the figures are those of 7db1da2, with the note column added)
-     - 5ed2afa
-     - f595663
+     - ``efset prove`` (a step of ``make run``), in a working copy whose runner cache held the ngspice runs of the proof at 7db1da2
+     - d29ceda
+     - a2906e6
 
 The solver's critical charges stand in results/CELL.qcrit.csv beside those of ngspice (*Strike method*, Results). The speed figures of ``efset benchmark`` are not kept in a file, and the commit of their run is given with them below. Every figure on this page was found on the netlists with the repaired capacitance (*Strike method*, Extracted netlist), except the speed figures.
 
