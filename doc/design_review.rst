@@ -19,7 +19,7 @@ Findings of the design review
      - blocker
      - The rule "at a rail with a reverse-biased junction" struck no stack node, because a_109_47 of nand3_1 sits near 1.36 V with A = B = 1 and C = 0 and near 0 V in the other states.
      - A node is struck in each state in which a diffusion on it is reverse-biased by more than VDD/2. The node tables of cells.toml are written by efset/nodes.py from ngspice operating points under this rule.
-     - tests/test_nodes.py finds a_109_47 of nand3_1 struck only in A=1 B=1 C=0, at 1.30 V to 1.40 V. Rail row nand3_1_internal_low.
+     - tests/extract/test_nodes.py finds a_109_47 of nand3_1 struck only in A=1 B=1 C=0, at 1.30 V to 1.40 V. Rail row nand3_1_internal_low.
    * - R2
      - blocker
      - Channel axes from -1.0 V to 2.8 V taken from the body cannot hold an on pfet (Vg - Vb = -1.8 V in inv_8 with A = 0).
@@ -29,7 +29,7 @@ Findings of the design review
      - blocker
      - netgen cannot match the RC netlist with the kit SPICE, because each resistor splits a net.
      - efset/extract/layout.py writes two netlists from one .ext file, a devices-only netlist for LVS and an RC netlist for simulation, joined by the node map.
-     - tests/test_extract.py, in which netgen matches all six cells uniquely with the kit SPICE. The LVS log of each cell is kept in build/extracted.
+     - tests/extract/test_extract.py, in which netgen matches all six cells uniquely with the kit SPICE. The LVS log of each cell is kept in build/extracted.
    * - R4
      - blocker
      - A solver in plain numpy would take 12 to 24 min on two cores for all node-states.
@@ -44,17 +44,17 @@ Findings of the design review
      - serious
      - A hold window that closes only on its charge does not close on a storage node that flips (a_560_47 of dlxtp_1).
      - The window closes on the delivered charge (inject.proposed) and is capped at the end of the 2 ns observation window. The charge left undelivered is reported.
-     - tests/test_inject.py checks that 25 fC is delivered within 0.5%. Rail row nand3_1_charge holds the playback to the same bound. The latch strike test comes with build step 5.
+     - tests/strike/test_inject.py checks that 25 fC is delivered within 0.5%. Rail row nand3_1_charge holds the playback to the same bound. The latch strike test comes with build step 5.
    * - R7
      - serious
      - A pulse width taken as two VDD/2 crossings is undefined where a stored state flips.
      - A flip of a stored state is an upset with no width. Widths are fitted and proved only where the output returns.
-     - The solver measures widths only where the output returns (search.widths), the fit takes only the training points where it returned, and the ngspice width decks measure the second crossing only where the output has crossed and come back by the end of the window (proof.ngspice_widths). tests/test_proof.py leaves out charges where the output did not return.
+     - The solver measures widths only where the output returns (search.widths), the fit takes only the training points where it returned, and the ngspice width decks measure the second crossing only where the output has crossed and come back by the end of the window (proof.ngspice_widths). tests/qcrit/test_proof.py leaves out charges where the output did not return.
    * - R8
      - serious
      - A strike placed on the drain terminal misses Y of nand3_1 and of inv_8, because SPICE may call the terminal on Y a source (the A nfet of nand3_1 in the kit netlist, eight devices of inv_8).
      - The strike goes on the diffusion terminal of the struck type on the net, drain or source. A device that is off in the state is preferred (C6), then the largest area, and a tie goes to the device listed first (strike_site in efset/nodemap.py).
-     - tests/test_extract.py on nand3_1 Y (the nfet X3, gated by A, with its drain on Y in the extracted netlist) and on inv_8 Y (nfet sources and drains on Y).
+     - tests/extract/test_extract.py on nand3_1 Y (the nfet X3, gated by A, with its drain on Y in the extracted netlist) and on inv_8 Y (nfet sources and drains on Y).
    * - R9
      - serious
      - The fault that reads Qcoll in pC could not fail, because both engines read the charges through one reader.
@@ -79,7 +79,7 @@ Findings of the design review
      - serious
      - On a211oi_2 with Y high, a 1.0 fC critical-charge offset passes the critical-charge bound but misses the 2 ps width bound by 7.7 ps.
      - The solver is held to 2 ps times the restoring current (0.26 fC there).
-     - tests/test_proof.py, test_critical_charge_of_a211oi_2_y_high_within_two_picoseconds_of_restoring_current, bisects a211oi_2 Y high in the solver and in ngspice and holds the difference to 2 ps times the restoring current at the ngspice figure.
+     - tests/qcrit/test_proof.py, test_critical_charge_of_a211oi_2_y_high_within_two_picoseconds_of_restoring_current, bisects a211oi_2 Y high in the solver and in ngspice and holds the difference to 2 ps times the restoring current at the ngspice figure.
 
 Findings made while building
 ----------------------------
@@ -103,7 +103,7 @@ Findings made while building
    * - F3
      - The node lists of the EFSET architecture name only outputs, stack nodes and storage nodes, so nets such as mux2_1 a_76_199 and the internal clock nets of the latch and the flip-flop were not struck (second review, case 1).
      - The extended node rule strikes each non-supply net that carries a diffusion and is no input port. This gives 129 node-states over the six cells (nand3_1 12, a211oi_2 23, mux2_1 28, inv_8 2, dlxtp_1 28, dfxtp_1 36).
-     - The node tables of cells.toml. tests/test_nodes.py classes mux2_1 a_76_199 as internal and finds the storage nets of dlxtp_1 and dfxtp_1.
+     - The node tables of cells.toml. tests/extract/test_nodes.py classes mux2_1 a_76_199 as internal and finds the storage nets of dlxtp_1 and dfxtp_1.
    * - F4
      - Q_sat is found with the FO4 load, so with a lighter load the prompt alone could push the struck node past its rail (second review, case 3).
      - The prompt is gated by the distance of the struck piece to its rail, linearly over the 5 mV margin.
@@ -111,7 +111,7 @@ Findings made while building
    * - F5
      - With knots 50 mV apart on every axis, the playback of nfet_01v8 (W = 0.42) missed by 0.27% of its on-current with the source 0.775 V below the body. The source junction is forward biased there, and its current grows by about 7 times per 50 mV.
      - The source and drain axes have knots 20 mV apart below -0.5 V. The worst playback error over the eight tables fell to 0.076% (special_nfet_01v8, drain current).
-     - The playback of ``efset tables`` in every CI run, and tests/test_tables.py on the knots.
+     - The playback of ``efset tables`` in every CI run, and tests/tables/test_tables.py on the knots.
    * - F6
      - With AD, AS, PD and PS at zero, BSIM4 still has a junction along the gate edge (capbd of 67 aF on nfet_01v8 with W = 0.65), so a channel table is not free of junctions.
      - The channel tables keep that part. Each junction table holds the difference between the device with its terminal geometry and the device with none, so the two add up to the whole device.
@@ -119,24 +119,24 @@ Findings made while building
    * - F7
      - In the latch the sensed sum on a struck storage or feedback node changes sign once the stored state flips, and the hold, which kept the sign as sensed, then drove charge back into the node for the rest of the 2 ns window. At the critical charge of dlxtp_1 a_659_47 (D=0 GATE=0 stored=1, 6.75 fC) the delivered charge ended at -159 fC, and at a_560_47 (D=1 GATE=0 stored=0, 8.53 fC) at -5.5 fC. The flip-flop showed the same, down to -222 fC at a_1017_47 (CLK=0 D=0 stored=1).
      - Closed by C4. The hold flows only in the collecting direction and shuts for good once the sensed sum has pointed away for 50 ps in all (hold_reverse_ps in cells.toml).
-     - tests/test_inject.py (a sensed current that reverses for 40 ps and for 60 ps), tests/test_dropin.py (a latch written back after a flip), tests/test_figures.py (no negative delivered charge in results/), and the rail rows of dlxtp_1 and dfxtp_1.
+     - tests/strike/test_inject.py (a sensed current that reverses for 40 ps and for 60 ps), tests/strike/test_dropin.py (a latch written back after a flip), tests/report/test_figures.py (no negative delivered charge in results/), and the rail rows of dlxtp_1 and dfxtp_1.
 
    * - F8
      - The first solver runs were faster than ngspice by half on a bare drain. BSIM4 in ngspice reports its terminal charges (qg, qd, qs, qb) without the junction charge and without the overlap and fringe charge (cgdo, cgso and cf of the kit's models), and the channel tables held those charges alone; the junction tables held only the difference to a device with no junction area, so the junction along the gate edge was in no table. ngspice gives a pfet's charges in the nfet's sense besides.
      - The junction tables hold the whole junction charge, a terminal with no area has the table (0, 0) of the junction along the gate edge, the gate-drain and gate-source overlap capacitance is measured once per device size from the gate current of a ramp (``efset tables`` prints it: 0.16 fF on nfet_01v8 with W = 0.65), and the pfet charges are turned by the sign as the voltages are.
-     - tests/test_solver.py drives a drain through 20 kohm on an nfet off and on and on a pfet, in the solver and in ngspice, and compares the swing at three times within 30 mV.
+     - tests/solver/test_solver.py drives a drain through 20 kohm on an nfet off and on and on a pfet, in the solver and in ngspice, and compares the swing at three times within 30 mV.
    * - F9
      - Newton cycled on the corners of the hold and of the rail gate: where the struck node settles as the sensed sum changes sign, or just inside the 5 mV margin, each iterate picked the other piece of min and max, and a step of 1e-17 s still did not converge.
      - The Newton iterations keep the piece of the gate (closed, linear, open) and of the hold (none, the sensed sum, the cut to the remaining charge) that the first iterate gives, and iterate again with the pieces that the converged values call for; a piece that swings between its two outer ones is taken as the middle one. A linear predictor starts each step.
-     - tests/test_solver.py compares a strike on nand3_1 a_109_47 at 25 fC with ngspice (struck piece and output within 10 mV, delivered charge within 1%), and ``efset fo4`` and ``efset benchmark`` run every arc and every node-state of the combinational cells.
+     - tests/solver/test_solver.py compares a strike on nand3_1 a_109_47 at 25 fC with ngspice (struck piece and output within 10 mV, delivered charge within 1%), and ``efset fo4`` and ``efset benchmark`` run every arc and every node-state of the combinational cells.
    * - F10
      - The plan put the crossover between dense and sparse solves near 150 unknowns. On the Jacobian patterns of the six testbenches the fixed-order elimination over the filled pattern (minimum degree, no pivoting) is faster than the pivoting dense one from the smallest cell on (6.5 against 11.7 us for nand3_1, 33 unknowns; 10.9 against 41.3 us for inv_8, 74 unknowns; ``efset benchmark`` at commit e40bce4), so the crossover lies below every cell.
      - Transient solves eliminate over the pattern; the operating point, where no charge term makes the diagonal dominant, and a pivot under 1e-15 S take the pivoting dense solve. No circuit of the six cells needs scipy's sparse LU.
-     - ``efset benchmark`` prints both times for each cell. tests/test_solver.py checks the pattern elimination against the dense one and a vanishing pivot.
+     - ``efset benchmark`` prints both times for each cell. tests/solver/test_solver.py checks the pattern elimination against the dense one and a vanishing pivot.
    * - F11
      - Magic wrote the coupling capacitors of one cell in an order that changed from run to run. The sums of the solver then changed in their last digits, and the ngspice runner's cache, whose key is the deck text, missed runs it had made.
      - The extraction sorts the capacitors by their nodes and value and numbers them afresh (extract.join_rails).
-     - tests/test_extract.py, test_capacitors_in_a_fixed_order_whatever_magic_gives, which feeds the same capacitors in two orders.
+     - tests/extract/test_extract.py, test_capacitors_in_a_fixed_order_whatever_magic_gives, which feeds the same capacitors in two orders.
    * - F12
      - A strike of 2.05 fC on Y of inv_8 (A=0) with four loads, within the solver's bisection, did not converge at 1.734 ns, long after the strike. After a failed step the trapezoidal rule carried on the charge currents of the last step, which alternated in sign from step to step on a node at rest, and halving the step alone did not help.
      - The retry after a failed Newton step is of first order (backward Euler), as in ngspice after a failed step.
@@ -148,7 +148,7 @@ Findings made while building
    * - F14
      - The PCHIP fit of the width against log(Qcoll) fell short between the first two training charges, where the width rises from about zero at the critical charge as a power of the charge above it. In a CI run of the proof on the sample, mux2_1 a_76_199 (A0=1 A1=0 S=1) with one load gave 109.5 ps at the first held-out charge against 126.3 ps from ngspice. A fit of the squared width, tried next, gave 11.2 ps on a211oi_2 Y (A1=0 A2=0 B1=0 C1=0) against 8.5 ps in the next CI run.
      - The cubic is fitted to the width raised to 1/p, with the exponent p of the width above the critical charge taken from the second and third training widths and kept between 1/2 and 1 (proof.power and proof.fit). The form was chosen after those held-out misses had been seen, and then compared with the other two on solver widths alone, with the counts given below this table.
-     - tests/test_proof.py, the exponent against its closed form and past both ends of its range, the fit of a root-shaped and of a linear width, and the two-point values worked out in closed form; ``efset prove`` on every node-state.
+     - tests/qcrit/test_proof.py, the exponent against its closed form and past both ends of its range, the fit of a root-shaped and of a linear width, and the two-point values worked out in closed form; ``efset prove`` on every node-state.
    * - F15
      - A non-number in cells.toml printed "cells.toml: cells.toml:", and every bad input of the command line ended in a traceback.
      - Every error that efset raises on purpose derives from one class (efset/errors.py), and the command prints its one line and exits with status 1. The configuration reader adds the file name once.
@@ -156,23 +156,23 @@ Findings made while building
    * - F16
      - The first bisection run of mux2_1 with one load (A0=0 A1=0 S=0) did not converge near 1 ns on a_505_21, whose hold had all but delivered its charge. Each converged solution of one piece of the hold called for another, the pieces cycled, and the step failed after ten halvings. In a batch of two of these samples 1906 steps were rejected for 3002 taken.
      - Where the pieces switch and the solution of the new pieces equals that of the last ones within the Newton tolerances, the step has converged on the corner between them (solver._newton). The failure message names the pieces and the number of switches.
-     - tests/test_solver.py, test_a_hold_on_the_corner_of_its_pieces_converges, which fails without the change; the batch of two then took 2024 steps with none rejected.
+     - tests/solver/test_solver.py, test_a_hold_on_the_corner_of_its_pieces_converges, which fails without the change; the batch of two then took 2024 steps with none rejected.
    * - F17
      - With every node-state of nand3_1 in one batch, a_109_47 (A=1 B=1 C=0) flipped Y at 12.075 fC with one load in the bisection, but the last run at that charge, with the other copies of its state at their own upper ends and so other time steps, stayed short of VDD/2, and the node was reported without a flip. The width run at the critical charge missed the crossing in the same way, so the fit had no point there.
      - Where the last run does not flip a copy at its upper end, the bisection run that flipped it gives the figures at the flip (search.qcrit). A width is zero where the output never passed VDD/2 (search.widths).
-     - tests/test_solver.py, test_a_flip_by_a_hair_at_the_upper_end_stands, which failed without the change on the netlist before the capacitance repair (T1) and on the repaired netlist pins the figures of the same batch (whether it still fails without the change there was not tried); tests/test_proof.py, test_no_pulse_is_a_width_of_zero_and_the_fit_starts_there; the proof of every node-state in ``make run``.
+     - tests/solver/test_solver.py, test_a_flip_by_a_hair_at_the_upper_end_stands, which failed without the change on the netlist before the capacitance repair (T1) and on the repaired netlist pins the figures of the same batch (whether it still fails without the change there was not tried); tests/qcrit/test_proof.py, test_no_pulse_is_a_width_of_zero_and_the_fit_starts_there; the proof of every node-state in ``make run``.
    * - F18
      - A solver row without a flip up to 100 fC gave as the lower bracket end the last charge tried below 100 fC (65.74 fC on inv_8 Y with A=1 and four loads), where the ngspice rows give 100 fC.
      - The largest charge is the lower end where it was struck without a flip (search.qcrit).
-     - tests/test_solver.py, test_no_flip_up_to_the_largest_charge_has_it_as_the_lower_end, which fails without the change, and results/CELL.qcrit.csv written again at commit 69e51fd.
+     - tests/solver/test_solver.py, test_no_flip_up_to_the_largest_charge_has_it_as_the_lower_end, which fails without the change, and results/CELL.qcrit.csv written again at commit 69e51fd.
    * - F19
      - On the netlists with the repaired capacitance (T1), the solver's Q_sat search with its bracket doubled drove a211oi_2 Y (49 fC) and mux2_1 a_505_21 (12 fC) with one load past VDD + 1.2 V, the edge of the device tables, and ``efset qcrit`` stopped.
      - The Q_sat bracket of the solver widens by a quarter at a time (search.widened), so the ungated prompt asks for at most a quarter more than Q_sat.
-     - tests/test_solver.py, test_qsat_search_with_one_load_stays_inside_the_tables on both node-states, and the widening rule on its own.
+     - tests/solver/test_solver.py, test_qsat_search_with_one_load_stays_inside_the_tables on both node-states, and the widening rule on its own.
    * - F20
      - On the repaired netlists the solver does not converge on the pulse widths of the four stack node-states of nand3_1 (a_109_47 and a_193_47) at any load (a_109_47 with four loads converges up to 34.9 fC and stops at the same instant, 182 ps, at every charge from 41.6 fC up), nor on mux2_1 a_218_47 with A0=0 A1=1 S=0 at any load, nor on its playback at 25 fC with four loads. At the failing step of the last, the hold on gives a sensed sum below zero and the hold off gives one of 25 uA, so its pieces call for each other in turn, and ten halvings of the step do not settle it; trying the third piece of the hold (capped at the charge still owed) drove a device off its table. The solver's strike on a_109_47 at 25 fC also leaves ngspice by 39 mV on the struck piece. These pieces now carry mostly coupling capacitance (to Y, B and a_76_199) where ``extresist`` had given them capacitance to the substrate, and the hold compensates every sensed current, so what sets their voltage is the unsensed coupling to neighbours that swing. Whether this is the cause was not settled.
      - Not mended. The proof runs each node-state alone where a batch fails, so only the failing ones lose their widths. Those node-states and loads are left out of what the proof gates ([proof] in cells.toml), and mux2_1 a_218_47_A00A11S0 is left out of the written models ([models] in cells.toml); each stands in signoff/pending.
-     - tests/test_solver.py, test_playback_of_mux2_1_a_218_47_at_25_fc_converges and test_strike_on_a_stack_node_against_ngspice, both listed misses; tests/test_proof.py on the widths file where the solver failed; results/proof.csv.
+     - tests/solver/test_solver.py, test_playback_of_mux2_1_a_218_47_at_25_fc_converges and test_strike_on_a_stack_node_against_ngspice, both listed misses; tests/qcrit/test_proof.py on the widths file where the solver failed; results/proof.csv.
    * - F21
      - On the repaired netlists the proposed model leaves the rails on internal nodes in the ngspice playback of the rail benches at 25 fC (``signoff run`` at commit da439ac): nand3_1 internal low -0.997 V (-1.161 V with one load), a211oi_2 internal low -0.130 V and high 2.007 V, mux2_1 internal high 1.925 V, dlxtp_1 internal low -1.029 V and high 2.056 V, dfxtp_1 internal low -1.082 V and high 1.993 V (16 of the 64 rows miss). The hold compensates every sensed current on the struck net, so the struck piece is set by its unsensed wiring capacitance alone. Before the repair that was capacitance to the substrate; on the C-only extraction a stack node's wiring capacitance is mostly coupling to a neighbour that swings (a_109_47 of nand3_1 has 10.8 aF to Y and 1.0 aF to VGND), so the held node can follow that swing until its junction clamps it. That reading comes from the figures and the netlist; no probe was run to confirm it.
      - Not mended: the model is as the EFSET architecture gives it. The rows that miss stand in signoff/pending with their figures. The fault hold_frozen targets nand3_1_internal_low, which now misses without the fault, so its catch no longer tells the fault apart; that is listed in signoff/pending too.
@@ -234,13 +234,13 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - F4. The rail rows at one load, rail_CELL_fo1, for the six cells.
    * - C4
      - Built
-     - The hold is max(0, sensed sum), cut to the remaining charge over τf,h, and a timer shuts it once the sum has pointed away for 50 ps while more than a thousandth of Qcoll is owed (inject.proposed). tests/test_inject.py drives the hold from a sensed current that reverses for 40 ps (the hold resumes and delivers Qcoll) and for 60 ps (no further charge), and checks that the injected current never reverses. tests/test_figures.py finds no negative delivered charge in results/.
+     - The hold is max(0, sensed sum), cut to the remaining charge over τf,h, and a timer shuts it once the sum has pointed away for 50 ps while more than a thousandth of Qcoll is owed (inject.proposed). tests/strike/test_inject.py drives the hold from a sensed current that reverses for 40 ps (the hold resumes and delivers Qcoll) and for 60 ps (no further charge), and checks that the injected current never reverses. tests/report/test_figures.py finds no negative delivered charge in results/.
    * - C5
      - Built
-     - The rail benches rail_dlxtp_1 and rail_dfxtp_1 print charge_error_pct over the strikes that leave no stored state flipped and over the storage nodes played at the lower end of their bracket (storage_below_error_pct), and undelivered_fc for the strikes that flip. tests/test_rail.py checks the split, in both orders and just past the 0.5% row.
+     - The rail benches rail_dlxtp_1 and rail_dfxtp_1 print charge_error_pct over the strikes that leave no stored state flipped and over the storage nodes played at the lower end of their bracket (storage_below_error_pct), and undelivered_fc for the strikes that flip. tests/qcrit/test_rail.py checks the split, in both orders and just past the 0.5% row.
    * - C6
      - Built
-     - The second definition (second_fc) integrates the drain and source currents of every device on the struck net, the struck one included and the load pins left out, up to the flip, and the collected charge (collected_fc) stands beside it. tests/test_figures.py checks that a_109_47 of nand3_1 (A=1 B=1 C=0) gives a second definition within a factor of two of the bisection figure, that the mux2_1 mirror nodes a_218_47 (A0=0 A1=1 S=0) and a_439_47 (A0=1 A1=0 S=1) agree within 0.3 fC, and both columns against the waveforms of a drop-in playback. The off device of the struck type is struck where there is one (nodemap.strike_site), which tests/test_extract.py checks on a_109_47, where the C nfet is struck.
+     - The second definition (second_fc) integrates the drain and source currents of every device on the struck net, the struck one included and the load pins left out, up to the flip, and the collected charge (collected_fc) stands beside it. tests/report/test_figures.py checks that a_109_47 of nand3_1 (A=1 B=1 C=0) gives a second definition within a factor of two of the bisection figure, that the mux2_1 mirror nodes a_218_47 (A0=0 A1=1 S=0) and a_439_47 (A0=1 A1=0 S=1) agree within 0.3 fC, and both columns against the waveforms of a drop-in playback. The off device of the struck type is struck where there is one (nodemap.strike_site), which tests/extract/test_extract.py checks on a_109_47, where the C nfet is struck.
    * - C7
      - Built
      - ``efset fo4`` compares every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver with ngspice on the same extracted netlist and FO4 testbench (worst 0.59% on delay and 1.52% on slew, ``efset fo4`` at commit e40bce4) and with the kit's tt Liberty at the measured input slew and four times the load pin's capacitance. Measured against the kit, 27 of the 36 arcs miss 10% on delay or slew (ngspice misses them alike; the nand3_1 slews are 17% to 29% slower than the kit's). They are left out of what is written by the [fo4] table of cells.toml and listed in signoff/pending with their errors; over the nine written arcs the medians are 5.15% (delay) and 7.59% (slew). The 10% bound is kept for every class of arcs.
@@ -249,7 +249,7 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - The solver's critical charge at one, two and four loads in results/CELL.qcrit.csv, proved against ngspice bisection at each load by ``efset prove`` (results/proof.csv). *Own transient solver*, section Critical charge against load, gives the figures and a plot of critical charge against load.
    * - C9
      - Built
-     - A drop-in cell per node-state and model (efset_CELL_NODE_STATE_cell) in build/models. tests/test_dropin.py places one in a deck written from the kit netlist of nand3_1 with four loads and finds Qcoll delivered within 0.5% with every struck piece inside the rails. The rail benches play back the drop-in cells and check that their netlist is the one signoff names.
+     - A drop-in cell per node-state and model (efset_CELL_NODE_STATE_cell) in build/models. tests/strike/test_dropin.py places one in a deck written from the kit netlist of nand3_1 with four loads and finds Qcoll delivered within 0.5% with every struck piece inside the rails. The rail benches play back the drop-in cells and check that their netlist is the one signoff names.
    * - C10
      - Built
      - ``efset sample`` compares every column of results/CELL.qcrit.csv. The node-state columns must be equal, Q_sat and the bracket ends agree within two resolution steps, and the figures taken at the flip are measured again at the committed upper end and agree within 1% (0.05 fC or 1 ps at least; the delivered charge within 0.5%). The sample holds two node-states each of dlxtp_1 and dfxtp_1, storage nets among them.
@@ -261,7 +261,7 @@ The plan was changed after the first build steps (*Design review of the EFSET pl
      - The rail benches run their node-states in parallel ngspice processes of at most three copies for the latch and the flip-flop, because a deck's run time grows faster than its copies (one dlxtp_1 copy took 5 s after the model load, three 27 s, seven 200 s). The CI time is printed by .ci/run.
    * - L3
      - Built
-     - tests/test_dropin.py strikes a_560_47 of dlxtp_1 (D=1 GATE=0 stored=0) at 25 fC, which flips it, writes the latch back 0.5 ns later, and finds no charge delivered after the rewrite, where the same model without the reverse limit delivers more.
+     - tests/strike/test_dropin.py strikes a_560_47 of dlxtp_1 (D=1 GATE=0 stored=0) at 25 fC, which flips it, writes the latch back 0.5 ns later, and finds no charge delivered after the rewrite, where the same model without the reverse limit delivers more.
    * - L4
      - Not built
      - The Liberty attributes come with build step 7 (efset:liberty).
@@ -289,17 +289,27 @@ The third review measured the parts that were built and found faults under them 
      - blocker
      - Magic's ``extresist`` moves each coupling capacitor to the substrate on both of its nets, and ``ext2spice`` keeps the coupling capacitor too where a piece keeps the net's name. Y of nand3_1 carried 1.76 fF against 0.93 fF in the C-only extraction of the same .ext, inv_8 Y 4.57 fF against 2.35 fF, while internal nets lost their substrate part (mux2_1 a_505_21 0.62 fF against 0.84 fF, dfxtp_1 a_27_47 2.61 fF against 2.95 fF). One of four repeated extractions also wrote one capacitor of dfxtp_1 in its last digit differently.
      - The RC netlist takes its capacitors from the C-only extraction (efset/extract/capacitance.py). Each net's capacitance to the substrate is spread over its pieces in proportion to the grounded capacitance that ``extresist`` gave them, and each coupling capacitor is placed once. ``efset extract`` fails on any net or pair of nets whose total differs from the C-only netlist by more than 0.1 aF, and on a negative capacitor. Magic runs with address randomisation off, which makes the .ext file and ``extresist``'s sums the same in every run.
-     - tests/test_extract.py: the net and pair totals of all six cells against their C-only netlists, no negative capacitor, every signal piece with some capacitance, Y and A of nand3_1 at 0.931 fF and 0.348 fF, two extractions byte for byte, a planted doubled coupling (tests/cases/extract/nand3_1_doubled.spice) and a total moved 0.11 aF that must fail, and one moved 0.09 aF that must pass. ``make run`` on the repaired netlists wrote every file of results/ again, and *Strike method*, section Figures moved by the repair, lists the figures that moved.
+     - tests/extract/test_extract.py: the net and pair totals of all six cells against their C-only netlists, no negative capacitor, every signal piece with some capacitance, Y and A of nand3_1 at 0.931 fF and 0.348 fF, two extractions byte for byte, a planted doubled coupling (tests/cases/extract/nand3_1_doubled.spice) and a total moved 0.11 aF that must fail, and one moved 0.09 aF that must pass. ``make run`` on the repaired netlists wrote every file of results/ again, and *Strike method*, section Figures moved by the repair, lists the figures that moved.
    * - T2
      - serious
      - In the proof a solver run that failed gave no figure, and ``agrees(None, None)`` was true, so a failed run on a node-state that ngspice does not flip counted as agreement. Planted faults in the solver showed it on inv_8 Y with A = 1 at two and four loads. results/proof.csv had no column for the failure, so such a row read ok.
      - A row where either engine failed is a miss. Two missing figures agree only where both runs went to the end of the window without a flip (critical charge), or where the solver's run completed with no fit and ngspice measured no width (width). The solver's error is kept per node-state: a failed critical-charge batch marks every node-state of that load, and a width failure only the node-state that failed when each is run alone. results/proof.csv has a ``note`` column with each failure, and a written row with a note fails the proof.
-     - tests/test_proof.py: a failed solver run against a no-flip ngspice run and a failed ngspice run against a no-flip solver run are both misses, a value against a failure misses in both orders, two completed no-flip runs agree, the rows of a failed batch and of one failed width carry their notes, and the note reads back through the CSV reader. ``efset prove`` wrote results/proof.csv again with the note column.
+     - tests/qcrit/test_proof.py: a failed solver run against a no-flip ngspice run and a failed ngspice run against a no-flip solver run are both misses, a value against a failure misses in both orders, two completed no-flip runs agree, the rows of a failed batch and of one failed width carry their notes, and the note reads back through the CSV reader. ``efset prove`` wrote results/proof.csv again with the note column.
    * - T4
      - serious
      - The FO4 testbench drives four kit copies while the kit's Liberty is read at four pin capacitances as a lumped load. On nand3_1 the copies gave the same output slew as that lumped load but a delay 10% to 20% shorter, so the FO4 delay errors looked better than a like-for-like comparison, and the summary gave medians over the written arcs only.
      - ``efset fo4`` also measures every arc in ngspice with a capacitor of four kit pin capacitances in place of the copies (same ramp, side inputs and thresholds) and writes its delay, slew and errors against the kit beside those of the copies in results/fo4.csv. The medians over all 36 arcs, written or left out, are printed and written as the last lines of the file, for the copies in the solver and in ngspice and for the lumped load. The gates are unchanged.
-     - tests/test_fo4.py: the medians over every arc with unequal errors in both orders, the results file read back with its new columns, one-line errors for a garbled or missing column, and the lumped-load delay of one nand3_1 arc against a deck written apart from the project's deck builder. results/fo4.csv written by ``efset --workers 1 fo4`` on the repaired netlists.
+     - tests/timing/test_fo4.py: the medians over every arc with unequal errors in both orders, the results file read back with its new columns, one-line errors for a garbled or missing column, and the lumped-load delay of one nand3_1 arc against a deck written apart from the project's deck builder. results/fo4.csv written by ``efset --workers 1 fo4`` on the repaired netlists.
+   * - T5
+     - serious
+     - With samples leaving the batch once decided, the bisection run at the critical charge of nand3_1 Y (10.1 fC) would leave as soon as the output passed VDD/2, and the width at the critical charge, the first training point, would never be simulated.
+     - Not the case as built. The bisection freezes a sample once its output has passed VDD/2, but the widths are still run apart from the bisection, at all 18 charges from the critical charge up, and a width run keeps a sample until its output has come back. The width at the critical charge is therefore simulated, at the cost of a second strike at that charge. Taking it from the bisection run (no strike run twice) is not built and stands under efset:solver:speed.
+     - tests/qcrit/test_proof.py (a sample that passed is not decided by being quiet; widths from runs whose samples leave once decided, against the whole run), and the whole proof written again at d29ceda with no width of the solver moved.
+   * - T8
+     - serious
+     - The budget table summed to 44 minutes while a clean-clone CI had taken 59.1 minutes on two busy cores.
+     - Measured again: a clean-clone run at commit dd70407 on two cores while another clean-clone run kept the other six busy took 5961 s (99.4 minutes), with the rail benches at 46.9 minutes and the four faults at 12.5 minutes. README's budget table is rewritten from that run, one line per step. CI is not yet under 45 minutes, and efset:budget:ci stands in signoff/pending with that figure.
+     - The ``CI:`` line that .ci/run prints, from the two-core run named here.
 
 Repairs of the third review
 ---------------------------
@@ -319,12 +329,12 @@ A new user's trial of the commands (README only, HOME empty, one cell at a time)
      - serious
      - efset/proof.py and efset/sample.py took ``qmax_fc`` wherever a committed critical charge was missing, so a row that records a flip but lost its charge was replayed at 100 fC.
      - The upper end is taken from a row only where that row records no flip. A flip row with no critical charge, a no-flip row with one, and a garbled charge are errors that name the file and the row (node-state, engine, load).
-     - tests/test_sample.py and tests/test_proof.py, with the committed upper ends in both good cases and the four bad rows, each failing before any ngspice run.
+     - tests/qcrit/test_sample.py and tests/qcrit/test_proof.py, with the committed upper ends in both good cases and the four bad rows, each failing before any ngspice run.
    * - R3
      - serious
      - ``efset nodes nand3_1`` wrote cells.toml with the node tables of nand3_1 alone. The 117 node-states of the five other cells were lost with exit status 0, and every command then failed on ``[proof] left_out``.
      - The node section is rewritten for the named cells only, in the order already in the file, and every other byte is kept. The new text is loaded before it replaces the file, so a rewrite that would leave ``[sample]``, ``[proof] left_out`` or ``[models] left_out`` naming a lost node-state fails with one line and leaves the file as it was. A missing or garbled section marker is an error.
-     - tests/test_nodes.py: one cell named out of two in both orders, every cell rewritten with its own rows giving the committed file back, the marker cases, and a lost node-state that must fail.
+     - tests/extract/test_nodes.py: one cell named out of two in both orders, every cell rewritten with its own rows giving the committed file back, the marker cases, and a lost node-state that must fail.
    * - R4
      - serious
      - Inputs were checked late. ``efset qcrit inv_8`` bisected in ngspice for 127 s before it found the device tables missing, ``efset models`` worked 25 s before a bad results row, and ``efset plot`` with no models failed inside ngspice on an include file with no word of ``efset models``.
@@ -334,12 +344,12 @@ A new user's trial of the commands (README only, HOME empty, one cell at a time)
      - serious
      - SIGINT to the process did nothing. SIGINT to its process group printed two KeyboardInterrupt tracebacks, and one more deck ran 2.5 minutes after the signal. ``--workers -3`` hung until SIGTERM after 10 minutes, and ``--workers -3 extract`` ran.
      - ngspice, Magic and netgen run in sessions of their own and are recorded by pid. SIGINT and SIGTERM end them and the pool workers, remove every open temporary file, print one line and exit with status 130 (143 for SIGTERM). Pool workers ignore SIGINT. The renames of a cell's extracted files and of the report's figures are not split by a signal. ``--workers`` below one is refused before any work.
-     - tests/test_stop.py: a step with two ngspice runs and two half-written outputs stopped by SIGINT to the process, SIGINT to its group and SIGTERM, each ending within 5 s with no run, worker or temporary file left; ``efset qcrit inv_8`` stopped by a group SIGINT; tests/test_cli.py and tests/test_runner.py for the worker count.
+     - tests/test_stop.py: a step with two ngspice runs and two half-written outputs stopped by SIGINT to the process, SIGINT to its group and SIGTERM, each ending within 5 s with no run, worker or temporary file left; ``efset qcrit inv_8`` stopped by a group SIGINT; tests/test_cli.py and tests/spice/test_runner.py for the worker count.
    * - R6
      - moderate
      - Tracebacks for ``report --out`` on an unwritable folder or under a file, a cells.toml that is not UTF-8, and a garbled number in results/CELL.qcrit.csv (the width figure had been written, the load figure not). A duplicate row was plotted silently. ``plot --charge -5`` drew the struck piece at +11 V, ``--charge 0`` plotted 25 fC under a stamp of 0, ``--charge 1e6`` ran past 300 s, and nan and inf reached ngspice.
      - One line naming the file, row, column or option for each. Every row of a results file is read and checked, and a repeated node-state row is an error. A charge must lie in (0, qmax_fc]. ``efset report`` draws every figure before it writes any. cells.toml values of the wrong type are errors naming the key.
-     - tests/test_plot.py (charges just past each limit, nan, inf, the report all or none), tests/test_inputs.py (garbled, repeated and contradictory rows), tests/test_cells.py (a Latin-1 byte and 36 values of the wrong type).
+     - tests/report/test_plot.py (charges just past each limit, nan, inf, the report all or none), tests/test_inputs.py (garbled, repeated and contradictory rows), tests/test_cells.py (a Latin-1 byte and 36 values of the wrong type).
    * - R7
      - minor
      - ``results/*.csv`` mixed CRLF data rows with LF comment lines.

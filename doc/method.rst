@@ -33,7 +33,7 @@ Its charge over all time has the closed form
 
    Q = I_p \left(t_{d2} - t_{d1} - \tau_r + \tau_f\right)
 
-and the amplitude of a source is its charge divided by the charge of the unit waveform. tests/test_inject.py compares the charge integrated in ngspice with this closed form, and with the closed-form partial charge at points inside the pulse, for the prompt, the Messenger source and the Black hold, within 0.2%.
+and the amplitude of a source is its charge divided by the charge of the unit waveform. tests/strike/test_inject.py compares the charge integrated in ngspice with this closed form, and with the closed-form partial charge at points inside the pulse, for the prompt, the Messenger source and the Black hold, within 0.2%.
 
 Eq. (1) of the method document (section 2) prints the branch for t > td2 as Ip(1 - exp(-(t - td2)/τf)), without the first term. Read as printed, the current drops to zero at td2 and rises again toward Ip. The SPICE form is implemented instead, and its current returns to zero after td2.
 
@@ -129,9 +129,9 @@ The method document takes the prompt width from mixed-mode simulation or measure
 
 Q_sat is the prompt charge at which the struck piece first comes within the rail margin of its rail. It is found by bisection to the Q_sat resolution on the ungated prompt alone, on the extracted netlist with its FO4 load, and the upper end is kept. The solver finds its own Q_sat the same way at each load it runs (*Own transient solver*, Injection and Q_sat). Where the rail is not reached at the largest charge, no Q_sat is stored and the prompt carries all of Qcoll. In the model the prompt is gated by the distance of the struck piece to its rail, linearly from full current at the rail margin to none at the rail, so a load lighter than the FO4 cannot drive the node past its rail with the prompt.
 
-The hold follows the sum of the terminal currents on the struck net, sensed by zero-volt sources. The sum contains each device terminal on the net, the terminal of the struck device included, and on an output net the current into the fan-out load. Only the wiring capacitance is left out. This is the sum of the currents that enter and leave the struck node in section 2 of the method document. The hold flows only in the collecting direction, toward the body rail of the struck diffusion, and is zero while the sum points the other way, because a reverse-biased junction collects carriers one way only. The hold current is this clipped sum, cut to the remaining charge (Qcoll less the charge delivered so far, the prompt's included) divided by τf,h, so the hold decays with that time constant once little charge remains and the delivered charge converges on Qcoll. Charge that the rail gate keeps from the prompt is therefore delivered by the hold. A window node only observes the hold and marks td2,h where the cut takes over. Ip,h is taken as the mean amplitude of the hold over its window, so Eq. (2), Q_hold = Ip,h (τf,h + (td2,h - td1,h)), and Eq. (3), Qcoll = Q_prompt + Q_hold, hold for the charge actually delivered. tests/test_inject.py drives the hold from a fixed sensed current and checks that the prompt carries min(Qcoll, Q_sat) and that Qcoll is delivered within 0.5%.
+The hold follows the sum of the terminal currents on the struck net, sensed by zero-volt sources. The sum contains each device terminal on the net, the terminal of the struck device included, and on an output net the current into the fan-out load. Only the wiring capacitance is left out. This is the sum of the currents that enter and leave the struck node in section 2 of the method document. The hold flows only in the collecting direction, toward the body rail of the struck diffusion, and is zero while the sum points the other way, because a reverse-biased junction collects carriers one way only. The hold current is this clipped sum, cut to the remaining charge (Qcoll less the charge delivered so far, the prompt's included) divided by τf,h, so the hold decays with that time constant once little charge remains and the delivered charge converges on Qcoll. Charge that the rail gate keeps from the prompt is therefore delivered by the hold. A window node only observes the hold and marks td2,h where the cut takes over. Ip,h is taken as the mean amplitude of the hold over its window, so Eq. (2), Q_hold = Ip,h (τf,h + (td2,h - td1,h)), and Eq. (3), Qcoll = Q_prompt + Q_hold, hold for the charge actually delivered. tests/strike/test_inject.py drives the hold from a fixed sensed current and checks that the prompt carries min(Qcoll, Q_sat) and that Qcoll is delivered within 0.5%.
 
-Once a stored state has flipped, the restoring current of the struck node reverses, and a later edge can drive the node back so that the sum points the collecting way again. A timer in the model counts the time during which the sum points away from collection while more than a thousandth of Qcoll is still owed. Once it reaches the reverse limit, the hold stays shut to the end of the observation window. Such a strike has flipped a stored state, and the charge left undelivered is reported beside it. Without the timer a hold that had stopped at a flip would open again when the latch is written back and pin the node at its rail, an upset that no particle caused. tests/test_inject.py reverses the sensed current for 40 ps and for 60 ps (the hold resumes in the first case and stays shut in the second), and tests/test_dropin.py writes dlxtp_1 back 0.5 ns after a strike on a_560_47 that flipped it and finds no charge delivered after the rewrite.
+Once a stored state has flipped, the restoring current of the struck node reverses, and a later edge can drive the node back so that the sum points the collecting way again. A timer in the model counts the time during which the sum points away from collection while more than a thousandth of Qcoll is still owed. Once it reaches the reverse limit, the hold stays shut to the end of the observation window. Such a strike has flipped a stored state, and the charge left undelivered is reported beside it. Without the timer a hold that had stopped at a flip would open again when the latch is written back and pin the node at its rail, an upset that no particle caused. tests/strike/test_inject.py reverses the sensed current for 40 ps and for 60 ps (the hold resumes in the first case and stays shut in the second), and tests/strike/test_dropin.py writes dlxtp_1 back 0.5 ns after a strike on a_560_47 that flipped it and finds no charge delivered after the rewrite.
 
 Written pulse model
 -------------------
@@ -169,7 +169,7 @@ The bare model needs the sense sources of the struck net and some unsensed capac
    * x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
    x1 a b c 0 0 vdd vdd y efset_nand3_1_Y_A0B1C1_cell qcoll=25 tstrike=100p
 
-tests/test_dropin.py does this in a deck written from the kit netlist of nand3_1 with four kit loads, and finds 25 fC delivered within 0.5% with every struck piece inside the rails.
+tests/strike/test_dropin.py does this in a deck written from the kit netlist of nand3_1 with four kit loads, and finds 25 fC delivered within 0.5% with every struck piece inside the rails.
 
 Rail benches
 ------------

@@ -76,12 +76,12 @@ Batches
 
 The node-states of a cell are simulated as one batch. Each sample is one testbench copy with its own strike, and all samples share the time steps, the largest error of any sample setting the step. Copies with the same input state share their waveforms up to the strike, so one copy of each state is simulated up to 5 ps before its strike and the others start from that snapshot.
 
-A batch that only asks whether the output flipped, or where it crossed VDD/2 and came back, ends at the first step at which every sample has settled. A sample settles once its output has passed VDD/2 inside the observation window (for a flip) or has passed it and come back (for a pulse width). The comparison is strict, as in the crossing measure, and the steps before the end are exactly those of the whole run. tests/test_proof.py compares a settled run with the whole run and checks the rule with the samples in both orders and just past VDD/2.
+A batch that only asks whether the output flipped, or where it crossed VDD/2 and came back, ends at the first step at which every sample has settled. A sample settles once its output has passed VDD/2 inside the observation window (for a flip) or has passed it and come back (for a pulse width). The comparison is strict, as in the crossing measure, and the steps before the end are exactly those of the whole run. tests/qcrit/test_proof.py compares a settled run with the whole run and checks the rule with the samples in both orders and just past VDD/2.
 
 Injection and Q_sat
 -------------------
 
-The solver carries the three injection models: the Messenger double exponential, the Black constant hold, and the proposed prompt with its rail gate and its sensed hold, the hold shut for good after the reverse limit. It finds Q_sat as the ngspice decks do, by bisection on the ungated prompt alone, with the load of the run, and ``efset models`` writes the pulse models with the solver's Q_sat at the FO4 load. The first Q_sat bracket is widened by a quarter at a time, because the ungated prompt past Q_sat forward-biases the struck junction. A bracket of twice Q_sat drives pieces of a211oi_2 Y (49 fC) and mux2_1 a_505_21 (12 fC) with one load past VDD + 1.2 V, the edge of the device tables (F19). tests/test_solver.py runs the Q_sat search of both node-states with one load.
+The solver carries the three injection models: the Messenger double exponential, the Black constant hold, and the proposed prompt with its rail gate and its sensed hold, the hold shut for good after the reverse limit. It finds Q_sat as the ngspice decks do, by bisection on the ungated prompt alone, with the load of the run, and ``efset models`` writes the pulse models with the solver's Q_sat at the FO4 load. The first Q_sat bracket is widened by a quarter at a time, because the ungated prompt past Q_sat forward-biases the struck junction. A bracket of twice Q_sat drives pieces of a211oi_2 Y (49 fC) and mux2_1 a_505_21 (12 fC) with one load past VDD + 1.2 V, the edge of the device tables (F19). tests/solver/test_solver.py runs the Q_sat search of both node-states with one load.
 
 The solver reads every charge through one reader, in fC. The ngspice reference decks carry their charges as SPICE literals and do not use it, so a wrong unit in that reader shows as a proof failure (fault pc_for_fc).
 
@@ -210,7 +210,7 @@ The widths are fitted by a monotone cubic (PCHIP, scipy) against log(Qcoll) thro
 
 No fit takes a width at a test charge, but the form of the fit was chosen after the ngspice widths at the test charges of the sample had been seen, and after it had been compared with two other forms on the solver's own widths inside the first interval of every node-state of nand3_1, a211oi_2 and mux2_1 with one and four loads (F14).
 
-tests/test_proof.py checks the fit off the training points, in the last interval, at two points against the closed-form value for p = 1 and p = 1/2, the exponent against its closed form and just past both ends of its range, and the widths at the test charges of a root-shaped and of a linear width within 2%.
+tests/qcrit/test_proof.py checks the fit off the training points, in the last interval, at two points against the closed-form value for p = 1 and p = 1/2, the exponent against its closed form and just past both ends of its range, and the widths at the test charges of a root-shaped and of a linear width within 2%.
 
 The plot shows the solver's widths of nand3_1 with four loads from results/nand3_1.pw.csv. It was made by ``efset report`` at commit 7db1da2, as printed in its corner.
 
@@ -235,7 +235,7 @@ Proof against ngspice
      - the pulse model played back in ngspice at that charge
      - 5% or 2 ps, whichever is larger
 
-Both are accuracy gates. A run that failed in either engine is a miss, and two missing figures agree only where both runs went to the end of the window without a flip. A node-state and load that is left out of what is written is named in [proof] left_out of cells.toml and stands in signoff/pending with its error. CI runs the proof on the sample of cells.toml (``efset prove --sample``), and ``make run`` proves every node-state into results/proof.csv. tests/test_proof.py also holds the test of finding R13: on a211oi_2 with Y high it bisects the solver and ngspice and requires the solver's critical charge within 2 ps times the restoring current of the ngspice figure.
+Both are accuracy gates. A run that failed in either engine is a miss, and two missing figures agree only where both runs went to the end of the window without a flip. A node-state and load that is left out of what is written is named in [proof] left_out of cells.toml and stands in signoff/pending with its error. CI runs the proof on the sample of cells.toml (``efset prove --sample``), and ``make run`` proves every node-state into results/proof.csv. tests/qcrit/test_proof.py also holds the test of finding R13: on a211oi_2 with Y high it bisects the solver and ngspice and requires the solver's critical charge within 2 ps times the restoring current of the ngspice figure.
 
 The proof of every node-state of the four cells at the three loads gave these results.
 

@@ -272,32 +272,29 @@ transition and for both together, on each netlist.
 
 ## CI budget
 
-CI runs on two cores. The table gives the budget of each step of `.ci/run` as first planned, the time it took in
-a clean-clone run of `.ci/run` at commit 6f53e10 on two cores of this machine (`taskset -c 0,1`, HOME empty,
-2496 s in all, SIGNOFF PASS) with the budget rewritten from that run, and the time in a clean-clone run at commit
-9ff9b81 on the repaired netlists (its files equal to those of d49b6ea before the sign-off started, HOME empty,
-2605 s in all, SIGNOFF OPEN) on all eight cores of this machine, not on two.
+CI runs on two cores. The table gives the budget of each step of `.ci/run` on two cores with the other cores
+busy (the EFSET architecture, Budgets) and the time of each step in a clean-clone run of `.ci/run` at commit
+dd70407 held to two cores (`taskset -c 0,1`, HOME empty) while a second clean-clone run of `.ci/run` kept the
+other six cores busy. That run took 5961 s (99.4 minutes) and ended in SIGNOFF OPEN.
 
-| step | planned | measured at 6f53e10, two cores | budget | measured at 9ff9b81, eight cores |
-|---|---|---|---|---|
-| package installs (apt, the virtual environment) | 3 min | 0.5 min | 1 min | 0.7 min |
-| extraction and LVS, six cells | 1 min | 4 s | 0.5 min | 2 s |
-| device tables and playback | 3 min | 161 s | 3 min | 70 s |
-| pulse models with the solver's Q_sat (`efset models`) | | 118 s | 2 min | 303 s |
-| ngspice bisection of the sample (`efset sample`) | | 225 s | 4 min | 440 s |
-| FO4 proof (`efset fo4`), with the lumped load | | 50 s | 1 min | 81 s |
-| proof of the sample at one, two and four loads (`efset prove --sample`), solver and ngspice | | 422 s | 8 min | 476 s |
-| the four steps above together | 16 min | 13.6 min | 15 min | 21.7 min |
-| unit tests | 2 min | 72 s | 2.5 min | 212 s |
-| sign-off rail benches (`signoff run`, spec) | 15 min | 1015 s | 18 min | 686 s |
-| four faults | 4 min | 397 s | 7 min | 285 s |
-| whole CI | 45 min | 41.6 min | 48 min, under the 60 min limit | 43.4 min |
+| step | budget | measured at dd70407 |
+|---|---|---|
+| package installs (apt, the virtual environment) | 5 min with extraction and tables | 0.9 min |
+| extraction and LVS, six cells | | 6 s |
+| device tables and playback | | 4.1 min |
+| pulse models with the solver's Q_sat (`efset models`) | 4 min | 7.1 min |
+| ngspice bisection of the sample (`efset sample`) | 5 min | 11.4 min |
+| FO4 proof (`efset fo4`), with the lumped load | 1.5 min | 1.6 min |
+| proof of the sample at one, two and four loads (`efset prove --sample`) | 6 min | 10.9 min |
+| unit tests | 2.5 min | 3.8 min |
+| sign-off rail benches (`signoff run`, spec) | 12 min | 46.9 min |
+| sign-off faults (four) | 4 min | 12.5 min |
+| sign-off Liberty checks (not built) | 5 min | |
+| whole CI | 45 min | 99.4 min |
 
-The run at 9ff9b81 took 43.4 minutes on eight cores, so CI on two cores with the other cores busy is well past
-the 45-minute bound of the EFSET architecture; that run was not made. The pulse models, the sample's bisection
-and its proof each took longer on the repaired netlists than before: the proof of the sample runs each
-node-state alone where a batch of the solver fails (*Design review findings*, F20), and the unit tests gained the
-kit median and extraction tests. Bringing CI back under 45 minutes on two busy cores is the subject of the
-solver's speed issue.
+CI on two busy cores is more than twice its bound. The rail benches take almost half of it. The solver's
+decided samples (*Own transient solver*, Integration), which came after this run, shorten the solver's part
+of the models and of the proof of the sample and leave the rail benches, which run in ngspice, as they were.
+The same commit took 3199 s on six cores (`taskset -c 2-7`) beside this run.
 
 Work that is not built or not met yet is listed with its reason in `signoff/pending`.
