@@ -295,6 +295,11 @@ The third review measured the parts that were built and found faults under them 
      - In the proof a solver run that failed gave no figure, and ``agrees(None, None)`` was true, so a failed run on a node-state that ngspice does not flip counted as agreement. Planted faults in the solver showed it on inv_8 Y with A = 1 at two and four loads. results/proof.csv had no column for the failure, so such a row read ok.
      - A row where either engine failed is a miss. Two missing figures agree only where both runs went to the end of the window without a flip (critical charge), or where the solver's run completed with no fit and ngspice measured no width (width). The solver's error is kept per node-state: a failed critical-charge batch marks every node-state of that load, and a width failure only the node-state that failed when each is run alone. results/proof.csv has a ``note`` column with each failure, and a written row with a note fails the proof.
      - tests/qcrit/test_proof.py: a failed solver run against a no-flip ngspice run and a failed ngspice run against a no-flip solver run are both misses, a value against a failure misses in both orders, two completed no-flip runs agree, the rows of a failed batch and of one failed width carry their notes, and the note reads back through the CSV reader. ``efset prove`` wrote results/proof.csv again with the note column.
+   * - T3
+     - serious
+     - ``efset benchmark`` timed one 25 fC strike per node-state and reported 3.34, while on the map's own work the solver was 1.3 times ngspice on nand3_1 and 1.7 times on mux2_1, and 97% of its steps came after the strike was over.
+     - Built in part. ``efset benchmark`` now times the map's own work in both engines, one core each, with no ngspice cache, and writes results/benchmark.csv. Of the five solver changes, the freeze of decided samples is built (a probe on one busy core each took the solver's bisection of inv_8 from 38.5 to 6.9 s and of nand3_1 from 49.0 to 23.2 s). The step growth past 1 ps, the compiled step loop, the merged load copies and the figures at the flip from the bisection run are not built. The map's ratio is 8.40 (``efset benchmark --jobs 2`` at commit 73a0fab, on busy cores), against the goal of 20, and efset:solver:speed stands in signoff/pending.
+     - tests/report/test_benchmark.py (the map row over unequal rows, a zero solver time, both engines given the same work on one core, the jobs just past the cores) and results/benchmark.csv.
    * - T4
      - serious
      - The FO4 testbench drives four kit copies while the kit's Liberty is read at four pin capacitances as a lumped load. On nand3_1 the copies gave the same output slew as that lumped load but a delay 10% to 20% shorter, so the FO4 delay errors looked better than a like-for-like comparison, and the summary gave medians over the written arcs only.

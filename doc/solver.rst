@@ -105,7 +105,7 @@ Results
      - d29ceda
      - a2906e6
 
-The solver's critical charges stand in results/CELL.qcrit.csv beside those of ngspice (*Strike method*, Results). The speed figures of ``efset benchmark`` are not kept in a file, and the commit of their run is given with them below. Every figure on this page was found on the netlists with the repaired capacitance (*Strike method*, Extracted netlist), except the speed figures.
+The solver's critical charges stand in results/CELL.qcrit.csv beside those of ngspice (*Strike method*, Results). The speed figures of ``efset benchmark`` are in results/benchmark.csv (Speed). Every figure on this page was found on the netlists with the repaired capacitance (*Strike method*, Extracted netlist).
 
 FO4 proof
 ---------
@@ -261,49 +261,41 @@ The proof of every node-state of the four cells at the three loads gave these re
 Speed
 -----
 
-``efset benchmark`` runs one batch of strikes (every node-state of a cell at 25 fC with the proposed model) in the solver and in ngspice, one core each, with the model and table loads included, and prints the ratio.
-
-``efset benchmark nand3_1 inv_8 a211oi_2 mux2_1`` at commit bd35122, on the netlists before the capacitance repair and on two cores (taskset), struck the whole map of the four cells (65 node-states at 25 fC).
+``efset benchmark`` times the map's own work on each cell in both engines, one core each, with the netlist, model and table loads and no ngspice cache: Q_sat, the critical charge of every node-state by bisection to 0.05 fC, and the pulse widths at the proof's 12 training and 6 test charges of each node-state that flips, all with four loads. The ngspice side runs the bisection decks of ``efset qcrit`` and the width decks of ``efset prove``, with pulse models written from ngspice's own Q_sat. results/benchmark.csv holds the figures below, written by ``efset benchmark --jobs 2`` at commit 73a0fab on two cores of this machine (one process a core, each cell's solver work and then its ngspice work on that core) while the other cores ran clean-clone runs of .ci/run and the whole proof for most of that time. The solver fails on the widths of the four nand3_1 stack node-states and of mux2_1 a_218_47 (A0=0 A1=1 S=0), as in ``efset prove``, and its time up to each failure is counted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 16 16 16 24
+   :widths: 20 16 20 20 24
 
    * - Cell
-     - Strikes
+     - Node-states
      - Solver (s)
      - ngspice (s)
      - ngspice / solver
-     - Largest difference
    * - nand3_1
      - 12
-     - 2.9
-     - 10.7
-     - 3.70
-     - 0.000 fC, 9.1 mV
-   * - inv_8
-     - 2
-     - 1.2
-     - 2.9
-     - 2.52
-     - 0.015 fC, 2.5 mV
+     - 178.22
+     - 531.98
+     - 2.99
    * - a211oi_2
      - 23
-     - 15.1
-     - 48.9
-     - 3.23
-     - 0.015 fC, 40.2 mV
+     - 450.34
+     - 4515.30
+     - 10.03
    * - mux2_1
      - 28
-     - 16.8
-     - 57.5
-     - 3.43
-     - 0.000 fC, 23.3 mV
+     - 418.52
+     - 3618.64
+     - 8.65
+   * - inv_8
+     - 2
+     - 13.37
+     - 238.15
+     - 17.81
    * - map
      - 65
-     - 35.9
-     - 119.9
-     - 3.34
-     -
+     - 1060.45
+     - 8904.07
+     - 8.40
 
-The differences are those of the delivered charge and of the lowest and highest voltage of the struck piece. The wall time of the map was 156 s on the two cores, with the solver and ngspice run one after the other on one core each. The same run compared one solve of the pattern elimination with the pivoting dense one on each testbench's Jacobian (2.4 against 4.3 us on nand3_1 with 33 unknowns, 8.5 against 35.1 us on a211oi_2 with 90 unknowns).
+The ratio over the map is 8.40, against the goal of 20 of the EFSET architecture (Solver). Of the five changes that the architecture gives for it, only the freeze of decided samples is built (Integration).

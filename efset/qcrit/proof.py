@@ -30,7 +30,7 @@ class ProofError(EfsetError, RuntimeError):
 
 
 def charges(qcrit, qmax):
-    """Twelve training charges evenly in log(Qcoll) from the critical charge to the largest charge, and six held-out
+    """Twelve training charges evenly in log(Qcoll) from the critical charge to the largest charge, and six test
     charges midway in log between the first and second, third and fourth, and so on."""
     training = np.geomspace(qcrit, qmax, TRAINING)
     held = np.sqrt(training[0:2 * HELD_OUT:2] * training[1:2 * HELD_OUT:2])
@@ -110,7 +110,7 @@ def one_line(error):
 
 
 def solver_side(config, short, node_states, fanout, folder=Path("build")):
-    """The solver's Q_sat, critical charge and widths at the training and held-out charges of each node-state, and
+    """The solver's Q_sat, critical charge and widths at the training and test charges of each node-state, and
     per node-state the solver's error where it could not find them, or ''."""
     try:
         batch = search.batch(config, short, node_states, folder, fanout)
@@ -189,7 +189,7 @@ def ngspice_widths(config, short, node_states, fanout, charges_fc, runner, model
 
 def lines_of(short, node_states, fanout, solved, bisected, measured, left_out=()):
     """Lines of one load: the solver's side (from solver_side) against ngspice's critical charge of each node-state
-    (reference.Critical) and its widths (s) at the held-out charges."""
+    (reference.Critical) and its widths (s) at the test charges."""
     _, critical, plans, runs, notes = solved
     lines = []
     for number, (node, theirs) in enumerate(zip(node_states, bisected)):
@@ -214,7 +214,7 @@ def lines_of(short, node_states, fanout, solved, bisected, measured, left_out=()
 
 
 def prove(config, short, node_states, runner, folder=Path("build"), left_out=(), replay=False):
-    """Lines of the proof of one cell at each load of cells.toml, and per fan-out the solver's training and held-out
+    """Lines of the proof of one cell at each load of cells.toml, and per fan-out the solver's training and test
     widths for results/CELL.pw.csv."""
     cell = config.cell(short)
     shape = inject.Shape.from_config(config.pulse)
@@ -271,8 +271,8 @@ def write(path, lines, command):
     with replacing(path, newline="") as handle:
         handle.write(f"# proof of the own solver against ngspice on the extracted netlists, written by `{command}` at commit"
                      f" {commit()}; qcrit_fc within 5% or 0.3 fC, width_ps (the PCHIP fit of the solver's training widths"
-                     f" at the held-out charges, against the written model played back in ngspice) within 5% or 2 ps; the form of the fit"
-                     f" was chosen after the held-out widths of the sample had been seen (doc/solver.rst); a figure missing from"
+                     f" at the test charges, against the written model played back in ngspice) within 5% or 2 ps; the form of the fit"
+                     f" was chosen after the ngspice widths of the sample had been seen (Own transient solver, Pulse width); a figure missing from"
                      f" both engines agrees where both ran to the end of the window, and a row whose note carries an engine's error"
                      f" is a miss\n")
         writer = csv.writer(handle, lineterminator="\n")
@@ -291,8 +291,8 @@ def write_widths(path, config, short, node_states, widths, command):
     with replacing(path, newline="") as handle:
         handle.write(f"# pulse widths of {config.cell(short).name} from the own solver, written by `{command}` at commit"
                      f" {commit()}: {TRAINING} training charges evenly in log(Qcoll) from the critical charge to"
-                     f" {config.pulse['qmax_fc']:g} fC and {HELD_OUT} held-out charges midway, which the fit does not take (its form was"
-                     f" chosen after the held-out widths of the sample had been seen, doc/solver.rst);"
+                     f" {config.pulse['qmax_fc']:g} fC and {HELD_OUT} test charges midway, which the fit does not take (its form was"
+                     f" chosen after the ngspice widths of the sample had been seen, Own transient solver, Pulse width);"
                      f" 0 where the output did not pass VDD/2, empty where it passed and did not return\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(WIDTH_COLUMNS)

@@ -49,7 +49,7 @@ def one_core(core=None):
 def solver_seconds(config, short, node_states, folder=Path("build")):
     """Wall time of the solver's part of the map on one cell with four loads, as efset prove runs it
     (proof.solver_side, with the netlist and table loads): Q_sat, the critical charge of every node-state, and the
-    widths at the training and held-out charges of each that flips; with the charges (C) of each node-state, empty
+    widths at the training and test charges of each that flips; with the charges (C) of each node-state, empty
     where the solver finds no flip, and the number of node-states whose widths the solver failed on."""
     started = time.perf_counter()
     _, found, plans, _, notes = proof.solver_side(config, short, node_states, cells.MODEL_LOAD, folder)
@@ -135,7 +135,7 @@ def write(path, rows, config, command):
                      f" own solver and in ngspice, one after the other on one core each, with the netlist, model and table"
                      f" loads: Q_sat and the critical charge of every node-state by bisection to"
                      f" {settings['qcrit_resolution_fc']:g} fC, and the pulse widths at the {proof.TRAINING} training and"
-                     f" {proof.HELD_OUT} held-out charges of each node-state the solver finds a flip of, all with"
+                     f" {proof.HELD_OUT} test charges of each node-state the solver finds a flip of, all with"
                      f" {cells.MODEL_LOAD} loads; ngspice without its cache; ratio is ngspice_s / solver_s, and map holds the"
                      f" sums\n")
         writer = csv.writer(handle, lineterminator="\n")

@@ -104,7 +104,7 @@ each finished part, with the node-states done over the total and the time.
 | `efset fo4 [CELL...] [--reread]` | FO4 delay and slew of every arc from the solver, from ngspice and from the kit's tt Liberty, and from ngspice with a lumped load of four kit pin capacitances; writes `results/fo4.csv` |
 | `efset kitmedian [CELL...] [--nocontacts DIR]` | delay and output transition of every delay arc of the kit's tt Liberty in ngspice at the 3x3 points of its tables, on the extracted netlists and on netlists extracted with the diffusion contacts near zero ohms; writes `results/kit_median.csv` (default: the six cells) |
 | `efset moves --base REV [CELL...]` | the Q_sat and critical charges of `results/CELL.qcrit.csv` that moved by more than 5% or 0.3 fC against commit REV, as a reStructuredText table, and the count of those that moved less |
-| `efset benchmark [CELL...] [--out FILE]` | wall time of the map's own work on each cell (Q_sat, the critical charge of every node-state by bisection to 0.05 fC, and the pulse widths at the proof's 12 training and 6 test charges of each node-state that flips, all with four loads) in the solver and in ngspice, one core each, with netlist, model and table loads and no ngspice cache; writes `results/benchmark.csv` with the ratio per cell and over the map (default: the cells the solver serves), and prints the dense against the pattern solve |
+| `efset benchmark [CELL...] [--out FILE] [--jobs N]` | wall time of the map's own work on each cell (Q_sat, the critical charge of every node-state by bisection to 0.05 fC, and the pulse widths at the proof's 12 training and 6 test charges of each node-state that flips, all with four loads) in the solver and in ngspice, one core each, with netlist, model and table loads and no ngspice cache; writes `results/benchmark.csv` with the ratio per cell and over the map (default: the cells the solver serves); `--jobs N` deals the cells to N processes, each held to a core of its own; also prints the dense against the pattern solve |
 | `efset plot CELL KEY --out FILE [--charge FC]` | waveforms of the three models on one node-state at a charge in (0, qmax_fc] (default: the playback charge) |
 | `efset delivered CELL...` | charge delivered just below the critical charge of each storage node |
 | `efset rail CELL` | the sign-off's rail bench: playback of the written models at 25 fC (reads `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` or `--header` and `--netlist`) |
@@ -201,6 +201,7 @@ when it is complete, so a failed step leaves the earlier outputs as they were. F
 | `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 test charges of each node-state and load (set `training` or `held_out`). The fit does not take the test charges, but its form was chosen after the ngspice widths of the sample at those charges had been seen (*Own transient solver*, Pulse width) |
 | `results/proof.csv` | critical charge and pulse width at the test charges of the solver against ngspice at each load of `[proof] loads`, with the bound of each and a note carrying the error of an engine that failed |
 | `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors; beside them the ngspice delay and slew with a lumped load of four times the kit pin capacitance in place of the four copies (`lumped_delay_ps`, `lumped_slew_ps`) and their errors against the kit, and, as its last two comment lines, the median error against the kit over all arcs, written or left out, for the copies in the solver and in ngspice and for the lumped load |
+| `results/benchmark.csv` | wall time of the map's own work per cell in the solver and in ngspice, one core each, with the ratio and a last row `map` for the sums |
 | `results/kit_median.csv` | delay and output transition of every arc of the six cells at the 3x3 points of the kit's tt tables (ideal ramp, lumped load), on the extracted netlists with and without the diffusion contact resistance, with the errors against the kit and their medians |
 
 Charges are in fC in every file.
