@@ -147,7 +147,7 @@ Findings made while building
      - ``efset prove inv_8 --node Y_A1`` and the proof of every node-state in ``make run`` (results/proof.csv).
    * - F14
      - The PCHIP fit of the width against log(Qcoll) fell short between the first two training charges, where the width rises from about zero at the critical charge as a power of the charge above it. In a CI run of the proof on the sample, mux2_1 a_76_199 (A0=1 A1=0 S=1) with one load gave 109.5 ps at the first held-out charge against 126.3 ps from ngspice. A fit of the squared width, tried next, gave 11.2 ps on a211oi_2 Y (A1=0 A2=0 B1=0 C1=0) against 8.5 ps in the next CI run.
-     - The cubic is fitted to the width raised to 1/p, with the exponent p of the width above the critical charge taken from the second and third training widths and kept between 1/2 and 1 (proof.power and proof.fit). The form was chosen after those held-out misses had been seen, and then compared with the other two on solver widths alone, with the counts given below this table.
+     - The cubic is fitted to the width raised to 1/p, with the exponent p of the width above the critical charge taken from the second and third training widths and kept between 1/2 and 1 (proof.power and proof.fit). The form was chosen after those misses at the test charges had been seen, and then compared with the other two on solver widths alone, with the counts given below this table.
      - tests/qcrit/test_proof.py, the exponent against its closed form and past both ends of its range, the fit of a root-shaped and of a linear width, and the two-point values worked out in closed form; ``efset prove`` on every node-state.
    * - F15
      - A non-number in cells.toml printed "cells.toml: cells.toml:", and every bad input of the command line ended in a traceback.

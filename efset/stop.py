@@ -145,9 +145,10 @@ def _stop(number):
         signal.signal(each, signal.SIG_IGN)
     # output of the other threads after this point would follow the closing line
     for stream in (sys.stdout, sys.stderr):
+        # a closed or broken stream must not keep the step from ending
         try:
             stream.flush()
-        except Exception:
+        except (OSError, ValueError):
             pass
     sys.stdout = sys.stderr = open(os.devnull, "w")
     for _ in range(TRIES):

@@ -131,7 +131,7 @@ def width_plot(config, short, results=Path("results")):
     axes.set_xscale("log")
     axes.set_xlabel("Qcoll (fC)")
     axes.set_ylabel("pulse width (ps)")
-    axes.set_title(f"{config.cell(short).name}, four loads: training (o) and held-out (x) charges")
+    axes.set_title(f"{config.cell(short).name}, four loads: training (o) and test (x) charges")
     axes.legend(fontsize=6, ncol=2)
     return figure
 
