@@ -96,7 +96,7 @@ class Config:
         return Kit(self.library)
 
 
-PULSE_KEYS = ("prompt_width_ps", "prompt_rise_ps", "edge_ps", "hold_fall_ps", "hold_reverse_ps", "messenger_rise_ps", "messenger_fall_ps",
+PULSE_KEYS = ("prompt_width_ps", "prompt_rise_ps", "edge_ps", "hold_fall_ps", "hold_reverse_ps", "hold_floor_ua", "messenger_rise_ps", "messenger_fall_ps",
               "rail_margin_mv", "strike_ns", "observe_ns", "playback_fc", "qcrit_resolution_fc", "qsat_resolution_fc", "qmax_fc")
 
 

@@ -4,7 +4,7 @@ from .extract import nodemap
 from .errors import UnknownName
 
 EXTRACTED = Path("build/extracted")
-HEADER = ("cell", "node-state", "net", "state", "class", "stack", "diffusion", "struck device")
+HEADER = ("cell", "node-state", "net", "state", "class", "stack", "diffusion", "struck device", "left out of the sensed sum")
 
 
 def struck(nodes, node):
@@ -13,9 +13,15 @@ def struck(nodes, node):
     return f"{site.device} {site.terminal}"
 
 
+def junction(nodes, node):
+    """The devices of the collecting junction, whose terminals the hold's sensed sum leaves out."""
+    site = nodes.strike_site(node.net, node.diffusion, node.off)
+    return " ".join(nodes.junction(node.net, node.diffusion, node.off, site.device))
+
+
 def lines(config, shorts=(), folder=EXTRACTED):
     """Aligned rows of the node-states of the named cells (or the default cells) under one header line; the struck
-    device is '-' for a cell without a node map."""
+    device and the devices left out of the sensed sum are '-' for a cell without a node map."""
     shorts = list(shorts) or list(config.default)
     for short in shorts:
         if short not in config.cells:
@@ -29,7 +35,7 @@ def lines(config, shorts=(), folder=EXTRACTED):
             unmapped.append(short)
         for node in config.node_states(short):
             rows.append((short, node.key, node.net, node.state, node.kind, "yes" if node.stack else "no", node.diffusion,
-                         struck(nodes, node) if nodes else "-"))
+                         struck(nodes, node) if nodes else "-", junction(nodes, node) if nodes else "-"))
     widths = [max(len(row[column]) for row in [HEADER, *rows]) for column in range(len(HEADER))]
     found = []
     if unmapped:

@@ -92,9 +92,23 @@ class NodeMap:
     def area(self, terminal):
         return self.devices[terminal.device][AREA[terminal.terminal]]
 
-    def sensed_terminals(self, net, struck_device):
+    def junction(self, net, polarity, off, struck_device):
+        """The collecting junction of a strike: every device of the polarity with a drain or source on net whose
+        gate net is in off (each finger of an off transistor is its own device), or the struck device alone where
+        none is off. Its terminals stay out of the hold's sensed sum, so that its junction and overlap capacitance
+        anchor the held node."""
         self.device(struck_device)
-        return [terminal for terminal in self.terminals(net) if terminal.device != struck_device]
+        held_off = [terminal.device for terminal in self.diffusions(net)
+                    if terminal.polarity == polarity and net_name(self.devices[terminal.device]["gate"]) in off]
+        return list(dict.fromkeys(held_off)) or [struck_device]
+
+    def sensed_terminals(self, net, junction):
+        """Every device terminal on net but those of the collecting junction, in RC-netlist order."""
+        if isinstance(junction, str):
+            raise NodeMapError(f"{self.cell}: the junction of net {net} is a list of devices, not {junction!r}")
+        for name in junction:
+            self.device(name)
+        return [terminal for terminal in self.terminals(net) if terminal.device not in junction]
 
 
 def load(path):

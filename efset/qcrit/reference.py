@@ -119,8 +119,8 @@ def qcrit_deck(config, cell, copies, shape, qsats, at=None):
     rows = []
     for copy in copies:
         # restoring current of the node: drain and source currents of every device on the struck net, the
-        # struck one included and the load pins left out, positive where it works against the strike
-        restoring = " + ".join(render.block("bisection", "current", source=name) for name in [copy.struck_sense, *copy.restoring])
+        # collecting junction's included and the load pins left out, positive where it works against the strike
+        restoring = " + ".join(render.block("bisection", "current", source=name) for name in copy.restoring)
         rows.append(dict(prefix=copy.prefix, charged="\n".join(charged(copy)),
                          proposed="\n".join(proposed_lines(copy, shape, charge(copy), qsats[copy.prefix])),
                          sign=-1 if copy.polarity == "n" else 1, restoring=restoring))

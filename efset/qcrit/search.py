@@ -54,7 +54,7 @@ def strikes(batch, kind, charges, qsats=None, samples=None):
         copy = batch.copies[number]
         qsat = None if qsats is None else qsats[number]
         found.append(transient.Strike(kind, copy.piece, copy.body, copy.polarity, charge, copy.t0, qsat,
-                                   list(copy.senses), [copy.struck_sense, *copy.restoring]))
+                                   list(copy.senses), list(copy.restoring)))
     return found
 
 

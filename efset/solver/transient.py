@@ -692,11 +692,12 @@ class Shape:
     messenger_fall: float
     margin: float
     reverse_limit: float
+    floor: float
 
     @classmethod
     def of(cls, shape):
         return cls(shape.width, shape.rise, shape.edge, shape.hold_fall, shape.messenger_rise, shape.messenger_fall,
-                   shape.margin, shape.reverse_limit)
+                   shape.margin, shape.reverse_limit, shape.floor)
 
     def array(self):
         prompt_area = self.width - self.rise + self.edge
@@ -1078,7 +1079,8 @@ class Solver:
             # reverse timer of the hold, one step behind the hold it shuts
             opened = np.clip((t_new - params[:, 5] - shape.width) / shape.edge, 0.0, 1.0)
             owed = (params[:, 3] - y * FC) > 1e-3 * params[:, 3]
-            rate = opened * owed * (now["amp"] < 0)
+            # it runs while the sensed sum points away from collection or stays below the floor
+            rate = opened * owed * (now["amp"] < shape.floor)
             reverse += (h / 2.0) * (reverse_rate + rate)
             reverse_rate = rate
             alive = np.where(reverse >= limit * (1 - 1e-9), 0.0, 1.0)

@@ -17,6 +17,12 @@ def cell_name(model):
     return f"{model}_cell"
 
 
+def source_name(tag):
+    """Source and inner node of a terminal of the struck net: Vsense_ for a terminal of the hold's sensed sum,
+    Vmeter_ for one of the collecting junction, which only the restoring current of the figures reads."""
+    return (f"Vsense_{tag}" if tag.startswith("s") else f"Vmeter_{tag}"), f"sense__{tag}"
+
+
 def text(config, cell, subckt, nodes, node, model):
     """The drop-in cell of one node-state: the extracted cell with its sense sources, the pulse model `model` on
     the struck piece and a sense source on the output port; its ports are the kit cell's, in the kit's order."""
@@ -25,8 +31,8 @@ def text(config, cell, subckt, nodes, node, model):
     def place(piece):
         return inside if piece == cell.output else local(piece)
 
-    sensed = strike.sensing(nodes, node, lambda tag: (f"Vsense_{tag}", f"sense__{tag}"), place)
-    senses = [source for source, _, _ in sensed.sources] + (["Vsense_out"] if node.net == cell.output else [])
+    sensed = strike.sensing(nodes, node, source_name, place)
+    senses = list(sensed.senses) + (["Vsense_out"] if node.net == cell.output else [])
     devices = []
     for device in subckt.devices:
         terminals = {terminal: sensed.rename.get((device.name, terminal), place(getattr(device, terminal)))
@@ -41,7 +47,8 @@ def text(config, cell, subckt, nodes, node, model):
                          senses=[dict(source=source, outer=outer, inner=inner) for source, outer, inner in sensed.sources],
                          devices=devices, elements=elements, sign=-1 if node.diffusion == "n" else 1,
                          total=" + ".join(render.block("dropin", "current", source=name) for name in senses), pulse=MODEL,
-                         struck=place(sensed.site.piece), body=BODY[node.diffusion], model=model)
+                         struck=place(sensed.site.piece), body=BODY[node.diffusion], model=model,
+                         junction=", ".join(sensed.junction))
 
 
 @dataclass
@@ -95,8 +102,7 @@ def place(config, cell, subckt, nodes, node, index, kind, model, charge_fc, fano
     load_lines, _ = bench.loads(prefix, cell, subckt.ports, output, config.vdd, sense=False, fanout=fanout)
     lines += load_lines
     inside = f"{cell.output}__in"
-    sensed = strike.sensing(nodes, node, lambda tag: (f"Vsense_{tag}", f"sense__{tag}"),
-                            lambda piece: inside if piece == cell.output else local(piece))
+    sensed = strike.sensing(nodes, node, source_name, lambda piece: inside if piece == cell.output else local(piece))
     pieces = [f"x{prefix}_dut.{inside if name == cell.output else local(name)}" for name in nodes.pieces(node.net)]
     return Placed(node, kind, prefix, lines, pieces, output, t0, node.output_volts > config.vdd / 2, sensed)
 

@@ -21,12 +21,13 @@ class Shape:
     messenger_fall: float
     margin: float
     reverse_limit: float
+    floor: float
 
     @classmethod
     def from_config(cls, pulse):
         return cls(pulse["prompt_width_ps"] * PS, pulse["prompt_rise_ps"] * PS, pulse["edge_ps"] * PS,
                    pulse["hold_fall_ps"] * PS, pulse["messenger_rise_ps"] * PS, pulse["messenger_fall_ps"] * PS,
-                   pulse["rail_margin_mv"] * 1e-3, pulse["hold_reverse_ps"] * PS)
+                   pulse["rail_margin_mv"] * 1e-3, pulse["hold_reverse_ps"] * PS, pulse["hold_floor_ua"] * 1e-6)
 
     @property
     def prompt_area(self):
@@ -139,14 +140,16 @@ def proposed(tag, piece, body, polarity, isense, charge, qsat, t0, shape, amplit
     # The hold is the sensed current, cut to remaining/hold_fall once that is smaller, which closes the window
     # exponentially as the delivered charge reaches Qcoll. The window node only observes (for td2 of the hold):
     # feeding the current back through it made ngspice take thousands of femtosecond steps at the closure.
-    # The reverse timer counts the time, in units of 10 ps, that the sensed sum points away from collection
-    # while the hold is open and owes more than a thousandth of Qcoll; past the limit the hold stays shut. It
-    # only runs while the hold current is zero, so shutting the hold makes no step in the current.
+    # The reverse timer counts the time, in units of 10 ps, that the sensed sum points away from collection or
+    # stays below the floor while the hold is open and owes more than a thousandth of Qcoll; past the limit the
+    # hold stays shut. It only runs while the hold current is below the floor, so shutting the hold makes a step
+    # of at most the floor in the current.
     return lines(part("proposed", shape=shape_text(tag, t0, shape), port=port, counter=part("counter", tag=tag), tag=tag,
                       a=a, b=b, charge=charge, prompt=prompt_charge(charge, qsat), area=seconds(shape.prompt_area),
                       gate=gate(polarity, inj, body, shape.margin), amplitude=amplitude or part("sensed", isense=isense),
                       remaining=part("remaining", tag=tag, charge=charge), fall=seconds(shape.hold_fall),
-                      limit=f"{shape.reverse_limit / REVERSE_UNIT:g}", rate=f"{1e-15 / REVERSE_UNIT:g}"))
+                      limit=f"{shape.reverse_limit / REVERSE_UNIT:g}", rate=f"{1e-15 / REVERSE_UNIT:g}",
+                      floor=f"{shape.floor:g}"))
 
 
 def messenger(tag, piece, body, polarity, charge, t0, shape):

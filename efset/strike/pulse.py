@@ -2,7 +2,7 @@ from pathlib import Path
 
 from . import dropin, inject
 from .inject import seconds
-from ..extract.netlist import parse_subckt
+from ..extract.netlist import net_name, parse_subckt
 from ..spice import render
 from ..spice.runner import SpiceError, values
 
@@ -18,6 +18,14 @@ def proposed_text(config, short, node, qsat, shape):
     lines = inject.proposed("m", "piece", "body", node.diffusion, "isense", "{qcoll*1e-15}",
                             None if qsat is None else inject.literal(qsat), "tstrike", shape)
     return lines
+
+
+def junction_text(nodes, node):
+    """The devices of the collecting junction of a node-state, as the model files name them."""
+    site = nodes.strike_site(node.net, node.diffusion, node.off)
+    named = ", ".join(nodes.junction(node.net, node.diffusion, node.off, site.device))
+    held_off = net_name(nodes.device(site.device)["gate"]) in node.off
+    return f"{named}, off" if held_off else f"{named}, the struck device, as none is off"
 
 
 def model_text(config, short, node, qsat, shape, netlist, black=None, bisected=None, fanout=4, writer="efset models"):
@@ -48,6 +56,7 @@ def model_text(config, short, node, qsat, shape, netlist, black=None, bisected=N
         load=part("fo4") if fanout == 4 else part("loads", fanout=fanout),
         bisected="" if bisected is None else part("bisected", qsat=charge(bisected)), width=f"{shape.width / 1e-12:g}",
         rise=f"{shape.rise / 1e-12:g}", fall=f"{shape.hold_fall / 1e-12:g}", reverse=f"{shape.reverse_limit / 1e-12:g}",
+        floor=f"{shape.floor / 1e-6:g}", junction=junction_text(netlist[1], node),
         dropin=dropin.cell_name(model_name(short, node)), proposed=model_name(short, node),
         proposed_lines="\n".join(proposed_text(config, short, node, qsat, shape)),
         messenger=model_name(short, node, "messenger"),

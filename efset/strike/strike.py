@@ -20,13 +20,13 @@ class Copy:
     pieces: list
     polarity: str
     senses: list
-    struck_sense: str
     restoring: list
     output: str
     t0: float
     output_high: bool
     capacitance: float
     struck: tuple = field(default=())
+    junction: list = field(default_factory=list)
 
     @property
     def body(self):
@@ -38,31 +38,42 @@ class Copy:
 
 @dataclass
 class Sensing:
-    """The struck terminal and the other device terminals on the struck net, each behind a zero-volt source.
-    rename maps (device, terminal) to the inner node of its source; sources are (name, piece, inner)."""
+    """The device terminals on the struck net, each behind a zero-volt source. rename maps (device, terminal) to
+    the inner node of its source; sources are (name, piece, inner). senses names the sources of the hold's sensed
+    sum, which leaves out every terminal of the collecting junction (junction names its devices); restoring names
+    the drain and source sources of every device on the net, the junction's included, whose sum is the second
+    definition's restoring current. A junction terminal's source is a meter for that sum alone."""
     site: nodemap.Site
     sources: list
     rename: dict
-    struck_sense: str
+    senses: list
     restoring: list
+    junction: list
 
 
 def sensing(nodes, node, name, place):
     """Sense sources of a node-state; name(tag) gives a source name, place(piece) the outer node of a piece."""
     site = nodes.strike_site(node.net, node.diffusion, node.off)
-    struck_sense, inner = name("st")
-    sources = [(struck_sense, place(site.piece), inner)]
-    rename = {(site.device, site.terminal): inner}
-    restoring = []
-    # the struck device's own terminal is sensed too: it may be the only restoring path (the B nfet of
-    # nand3_1 on a_109_47), and the wiring capacitance of every extracted piece keeps the loop regular
-    for number, terminal in enumerate(nodes.sensed_terminals(node.net, site.device)):
-        source, inner = name(f"s{number}")
+    junction = nodes.junction(node.net, node.diffusion, node.off, site.device)
+    sources, rename, senses, restoring = [], {}, [], []
+    sensed = set(nodes.sensed_terminals(node.net, junction))
+    # the struck terminal's source comes first, then the others in RC-netlist order
+    struck = next(terminal for terminal in nodes.terminals(node.net)
+                  if (terminal.device, terminal.terminal) == (site.device, site.terminal))
+    others = [terminal for terminal in nodes.terminals(node.net) if terminal != struck]
+    # the junction's meters are tagged m0, m1, ... (the struck terminal m0), the sensed sources s0, s1, ...
+    count = {True: 0, False: 0}
+    for terminal in [struck, *others]:
+        held = terminal in sensed
+        source, inner = name(f"{'s' if held else 'm'}{count[held]}")
+        count[held] += 1
         rename[(terminal.device, terminal.terminal)] = inner
         sources.append((source, place(terminal.piece), inner))
+        if held:
+            senses.append(source)
         if terminal.terminal in ("drain", "source"):
             restoring.append(source)
-    return Sensing(site, sources, rename, struck_sense, restoring)
+    return Sensing(site, sources, rename, senses, restoring, junction)
 
 
 def extracted(cell, folder="build/extracted"):
@@ -77,7 +88,7 @@ def build_copy(config, cell, subckt, nodes, node, index, fanout=4):
     prefix = f"c{index}"
     sensed = sensing(nodes, node, lambda tag: (f"V{prefix}_{tag}", f"{prefix}__{tag}"), lambda piece: bench.node(prefix, piece))
     lines = [bench.part("sense", source=source, outer=outer, inner=inner) for source, outer, inner in sensed.sources]
-    senses = [source for source, _, _ in sensed.sources]
+    senses = list(sensed.senses)
 
     inputs = node.inputs()
     source_lines, strike = bench.sources(prefix, cell, inputs, config.vdd, node.stored)
@@ -93,9 +104,9 @@ def build_copy(config, cell, subckt, nodes, node, index, fanout=4):
     pieces = [bench.node(prefix, name) for name in nodes.pieces(node.net)]
     capacitance = sum(element.value for element in subckt.capacitors if set(nodes.pieces(node.net)) & set(element.nodes))
     site = sensed.site
-    return Copy(node, prefix, lines, bench.node(prefix, site.piece), pieces, node.diffusion, senses, sensed.struck_sense,
-                sensed.restoring, output, t0, node.output_volts > config.vdd / 2, capacitance,
-                (site.device, site.terminal, site.piece))
+    return Copy(node, prefix, lines, bench.node(prefix, site.piece), pieces, node.diffusion, senses, sensed.restoring,
+                output, t0, node.output_volts > config.vdd / 2, capacitance, (site.device, site.terminal, site.piece),
+                list(sensed.junction))
 
 
 def copies(config, short, selected, folder="build/extracted", fanout=4):

@@ -14,7 +14,7 @@ def vectors(copy):
     sensing = copy.sensing
     piece = copy.inner(sensing.sources[0][1])
     return [f"v({piece})".lower(), f"v({copy.output})".lower(), copy.injected.lower(),
-            *(copy.branch(name) for name in [sensing.struck_sense, *sensing.restoring])]
+            *(copy.branch(name) for name in sensing.restoring)]
 
 
 def trace_name(vector):

@@ -128,6 +128,36 @@ def test_off_gate_of_no_candidate_changes_nothing(order):
     assert nodes.strike_site("N", "p", ["A"]) == ("M3", "drain", "N.t2")
 
 
+@pytest.mark.parametrize("order", ORDERS)
+def test_junction_is_every_off_device_of_the_struck_type(order):
+    # M1 and M2 both off: both are the junction, and only the p drain of M3 stays in the sensed sum
+    nodes = stack_map(order, 0.06, 0.09)
+    site = nodes.strike_site("N", "n", ["A", "B"])
+    assert sorted(nodes.junction("N", "n", ["A", "B"], site.device)) == ["M1", "M2"]
+    assert [terminal.device for terminal in nodes.sensed_terminals("N", ["M1", "M2"])] == ["M3"]
+    # one off: the junction is that one, whichever device is struck
+    assert nodes.junction("N", "n", ["B"], nodes.strike_site("N", "n", ["B"]).device) == ["M2"]
+    # an off gate of the other type holds no device of the struck type off
+    assert nodes.junction("N", "n", ["C"], "M2") == ["M2"]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_junction_is_the_struck_device_where_none_is_off(order):
+    nodes = stack_map(order, 0.06, 0.09)
+    site = nodes.strike_site("N", "n", [])
+    assert nodes.junction("N", "n", [], site.device) == [site.device] == ["M2"]
+    assert [terminal.device for terminal in nodes.sensed_terminals("N", ["M2"])] == [
+        name for name in order if name != "M2"]
+
+
+def test_junction_of_a_device_not_in_the_map_or_as_a_string_fails():
+    nodes = stack_map(ORDERS[0], 0.06, 0.09)
+    with pytest.raises(nodemap.NodeMapError, match="no device M9"):
+        nodes.junction("N", "n", [], "M9")
+    with pytest.raises(nodemap.NodeMapError, match="list of devices, not 'M2'"):
+        nodes.sensed_terminals("N", "M2")
+
+
 @pytest.mark.parametrize("order", [["M1", "M2"], ["M2", "M1"]])
 def test_larger_area_wins_in_either_order(order):
     devices = {
@@ -144,7 +174,7 @@ def test_larger_area_wins_in_either_order(order):
         "devices": devices, "device_order": order,
     })
     assert nodes.strike_site("N", "n") == ("M2", "source", "N.t1")
-    assert [terminal.device for terminal in nodes.sensed_terminals("N", "M2")] == ["M1"]
+    assert [terminal.device for terminal in nodes.sensed_terminals("N", ["M2"])] == ["M1"]
     with pytest.raises(nodemap.NodeMapError, match="p-type diffusion on net N"):
         nodes.strike_site("N", "p")
 

@@ -76,7 +76,7 @@ def test_second_definition_and_crossing_against_the_waveform(config, tmp_path):
     injected = traces[copy.injected.lower()]
     # n diffusion pulled down: the restoring current enters the node, against the sense sources' direction
     sensing = copy.sensing
-    restoring = -sum(traces[copy.branch(name)] for name in [sensing.struck_sense, *sensing.restoring])
+    restoring = -sum(traces[copy.branch(name)] for name in sensing.restoring)
     assert measures.integral(time, restoring, copy.t0, crossing) / FC == pytest.approx(float(row["second_fc"]), rel=0.02)
     assert measures.integral(time, injected, copy.t0, crossing) / FC == pytest.approx(float(row["collected_fc"]), rel=0.02)
     delivered = measures.integral(time, injected, copy.t0, copy.t0 + config.pulse["observe_ns"] * 1e-9) / FC

@@ -21,10 +21,13 @@ def test_a_strike_copy_folds_its_ammeters(config):
     found = read(config, "\n".join(["vdd vdd 0 1.8", *copy.lines]))
     # 6 devices of the cell and 6 in each of the four kit loads
     assert len(found.devices) == 30
-    assert set(found.ammeters) == {name.lower() for name in copy.senses}
-    assert not any("__s" in name for name in found.names)
-    # the struck device's terminal on a_109_47 is the one the strike rule picked
-    device, slot = found.ammeters[copy.struck_sense.lower()][0]
+    assert set(found.ammeters) == {name.lower() for name in copy.senses + copy.restoring}
+    assert not any("__s" in name or "__m" in name for name in found.names)
+    # the struck device's terminal on a_109_47 is the one the strike rule picked; its meter is the first of the
+    # collecting junction, out of the sensed sum and in the restoring current
+    struck = f"V{copy.prefix}_m0"
+    assert struck not in copy.senses and struck in copy.restoring
+    device, slot = found.ammeters[struck.lower()][0]
     assert found.devices[device].name == f"x{copy.prefix}_{copy.struck[0][1:]}".lower()
     assert slot == (0 if copy.struck[1] == "drain" else 2)
 

@@ -129,7 +129,7 @@ def test_deck_as_before(config, name):
     ("inject", "proposed", dict(shape="", port="", counter="", tag="s", a="x", b="0", charge="1f", prompt="1f", area="1",
                                 amplitude="1", remaining="1", fall="1", limit="5", rate="1"), "gate"),
     ("dropin", None, dict(subckt="c", ports="A Y", inside="Y__in", output="Y", senses=[], devices=[], elements=[], sign=1,
-                          total="0", pulse="xpulse", struck="Y__in", body="VNB"), "model"),
+                          total="0", pulse="xpulse", struck="Y__in", body="VNB", junction="X3"), "model"),
     ("pulse_model", "black", dict(charge="1", end="2", model="m"), "lines"),
     ("playback", None, dict(header="* t", includes=[], copies="", write=[], measures=[]), "stop"),
 ])

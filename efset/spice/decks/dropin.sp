@@ -1,4 +1,5 @@
 .subckt ${subckt} ${ports} qcoll=25 tstrike=1e-10
+* the hold senses every Vsense_ source; the Vmeter_ sources on the collecting junction (${junction}) stay out of it
 ${senses}
 Vsense_out ${inside} ${output} 0
 ${devices}

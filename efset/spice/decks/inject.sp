@@ -39,7 +39,7 @@ ${port}
 B${tag}_prompt ${a} ${b} I = ${prompt}/${area}*v(${tag}__shape)*${gate}
 B${tag}_hold ${a} ${b} I = v(${tag}__open)*u(${limit} - v(${tag}__rev))*min(max(0, ${amplitude}), ${remaining}/${fall})
 B${tag}_window ${tag}__window 0 V = v(${tag}__open)*min(1, ${remaining}/(${fall}*abs(${amplitude}) + 1e-30))
-B${tag}_reverse 0 ${tag}__rev I = ${rate}*v(${tag}__open)*u(${remaining} - 1e-3*${charge})*u(-(${amplitude}))
+B${tag}_reverse 0 ${tag}__rev I = ${rate}*v(${tag}__open)*u(${remaining} - 1e-3*${charge})*u(${floor} - (${amplitude}))
 C${tag}_rev ${tag}__rev 0 1f
 R${tag}_rev ${tag}__rev 0 1e12
 ${counter}

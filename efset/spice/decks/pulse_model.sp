@@ -1,6 +1,7 @@
 * pulse models of ${cell} ${net}, state ${state}, ${diffusion} diffusion, tt ${vdd} V ${temp} C
 * written by ${writer}; Q_sat ${qsat} from the own solver on the extracted netlist with ${load}${bisected}
-* prompt ${width} ps wide, ${rise} ps rise (the project's choice); hold closes over ${fall} ps, and for good once the sensed sum has pointed away for ${reverse} ps
+* prompt ${width} ps wide, ${rise} ps rise (the project's choice); hold closes over ${fall} ps, and for good once the sensed sum has pointed away, or stayed below ${floor} uA while charge is owed, for ${reverse} ps in all
+* sensed sum: every terminal on the struck net but those of the collecting junction (${junction}) and the load pins
 * model ports: struck piece, body rail, sensed restoring current (1 V per mA); qcoll in fC, tstrike in s
 * ${dropin} and its kin replace one ${cell} (same ports, same order)
 .subckt ${proposed} piece body isense qcoll=25 tstrike=1e-10

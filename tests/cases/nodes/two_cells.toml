@@ -12,6 +12,7 @@ prompt_rise_ps = 2.0
 edge_ps = 0.01
 hold_fall_ps = 2.0
 hold_reverse_ps = 50.0
+hold_floor_ua = 1.0
 messenger_rise_ps = 2.0
 messenger_fall_ps = 20.0
 rail_margin_mv = 5.0

@@ -4,7 +4,7 @@
 .temp 25
 .include /nokit/cells.spice
 vdd vdd 0 1.8
-Vc0_st c0_Y_t1 c0__st 0
+Vc0_m0 c0_Y_t1 c0__m0 0
 Vc0_s0 c0_Y_t0 c0__s0 0
 Vc0_s1 c0_Y_t2 c0__s1 0
 Vc0_s2 c0_Y_t3 c0__s2 0
@@ -14,7 +14,7 @@ Vc0_C c0_C 0 1.8
 Xc0_0 vdd c0_B_t1 c0__s0 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
 Xc0_1 c0__s1 c0_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
 Xc0_2 c0_a_193_47_t0 c0_B_t0 c0_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
-Xc0_3 c0__st c0_A_t0 c0_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
+Xc0_3 c0__m0 c0_A_t0 c0_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 Xc0_4 c0__s2 c0_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 Xc0_5 c0_a_109_47_t0 c0_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 Rc0_1 c0_Y_n1 c0_Y_t2 274.793
@@ -93,21 +93,21 @@ Xc0_load2 c0__load2 vdd vdd 0 0 vdd vdd c0__lout2 sky130_fd_sc_hd__nand3_1
 Vc0_sl3 c0_Y c0__load3 0
 Xc0_load3 c0__load3 vdd vdd 0 0 vdd vdd c0__lout3 sky130_fd_sc_hd__nand3_1
 Vc0_q c0__q 0 0
-Bc0_is c0__is 0 V = -1*1e3*(i(Vc0_st) + i(Vc0_s0) + i(Vc0_s1) + i(Vc0_s2) + i(Vc0_sl0) + i(Vc0_sl1) + i(Vc0_sl2) + i(Vc0_sl3))
+Bc0_is c0__is 0 V = -1*1e3*(i(Vc0_s0) + i(Vc0_s1) + i(Vc0_s2) + i(Vc0_sl0) + i(Vc0_sl1) + i(Vc0_sl2) + i(Vc0_sl3))
 Vc0_shape c0__shape 0 EXP(0 1 {1e-10} 2e-12 {1e-10+2e-11} 1e-14)
 Vc0_open c0__open 0 PWL(0 0 {1e-10+2e-11} 0 {1e-10+2.001e-11} 1)
 Vc0_inj c0_Y_t1 c0__inj 0
 Bc0_prompt c0__inj 0 I = min(v(c0__q), 4.12f)/1.801e-11*v(c0__shape)*max(0, min(1, (v(c0__inj)-v(0))/0.005))
 Bc0_hold c0__inj 0 I = v(c0__open)*u(5 - v(c0__rev))*min(max(0, v(c0__is)*1e-3), max(0, v(c0__q) - 1e-15*v(c0__dq))/2e-12)
 Bc0_window c0__window 0 V = v(c0__open)*min(1, max(0, v(c0__q) - 1e-15*v(c0__dq))/(2e-12*abs(v(c0__is)*1e-3) + 1e-30))
-Bc0_reverse 0 c0__rev I = 0.0001*v(c0__open)*u(max(0, v(c0__q) - 1e-15*v(c0__dq)) - 1e-3*v(c0__q))*u(-(v(c0__is)*1e-3))
+Bc0_reverse 0 c0__rev I = 0.0001*v(c0__open)*u(max(0, v(c0__q) - 1e-15*v(c0__dq)) - 1e-3*v(c0__q))*u(1e-06 - (v(c0__is)*1e-3))
 Cc0_rev c0__rev 0 1f
 Rc0_rev c0__rev 0 1e12
 Bc0_count 0 c0__dq I = i(Vc0_inj)
 Cc0_dq c0__dq 0 1f
 Rc0_dq c0__dq 0 1e12
-Bc0_rs c0__rs 0 V = -1*(i(Vc0_st) + i(Vc0_s0) + i(Vc0_s1) + i(Vc0_s2))
-Vc1_st c1_a_109_47_t0 c1__st 0
+Bc0_rs c0__rs 0 V = -1*(i(Vc0_m0) + i(Vc0_s0) + i(Vc0_s1) + i(Vc0_s2))
+Vc1_m0 c1_a_109_47_t0 c1__m0 0
 Vc1_s0 c1_a_109_47_t1 c1__s0 0
 Vc1_A c1_A 0 1.8
 Vc1_B c1_B 0 1.8
@@ -117,7 +117,7 @@ Xc1_1 c1_Y_t2 c1_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.1
 Xc1_2 c1_a_193_47_t0 c1_B_t0 c1__s0 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
 Xc1_3 c1_Y_t1 c1_A_t0 c1_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 Xc1_4 c1_Y_t3 c1_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
-Xc1_5 c1__st c1_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+Xc1_5 c1__m0 c1_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 Rc1_1 c1_Y_n1 c1_Y_t2 274.793
 Rc1_2 c1_Y_n1 c1_Y_n0 205.28
 Rc1_3 c1_Y c1_Y_t1 169.452
@@ -190,32 +190,32 @@ Xc1_load1 c1_Y vdd vdd 0 0 vdd vdd c1__lout1 sky130_fd_sc_hd__nand3_1
 Xc1_load2 c1_Y vdd vdd 0 0 vdd vdd c1__lout2 sky130_fd_sc_hd__nand3_1
 Xc1_load3 c1_Y vdd vdd 0 0 vdd vdd c1__lout3 sky130_fd_sc_hd__nand3_1
 Vc1_q c1__q 0 0
-Bc1_is c1__is 0 V = -1*1e3*(i(Vc1_st) + i(Vc1_s0))
+Bc1_is c1__is 0 V = -1*1e3*(i(Vc1_s0))
 Vc1_shape c1__shape 0 EXP(0 1 {1e-10} 2e-12 {1e-10+2e-11} 1e-14)
 Vc1_open c1__open 0 PWL(0 0 {1e-10+2e-11} 0 {1e-10+2.001e-11} 1)
 Vc1_inj c1_a_109_47_t0 c1__inj 0
 Bc1_prompt c1__inj 0 I = v(c1__q)/1.801e-11*v(c1__shape)*max(0, min(1, (v(c1__inj)-v(0))/0.005))
 Bc1_hold c1__inj 0 I = v(c1__open)*u(5 - v(c1__rev))*min(max(0, v(c1__is)*1e-3), max(0, v(c1__q) - 1e-15*v(c1__dq))/2e-12)
 Bc1_window c1__window 0 V = v(c1__open)*min(1, max(0, v(c1__q) - 1e-15*v(c1__dq))/(2e-12*abs(v(c1__is)*1e-3) + 1e-30))
-Bc1_reverse 0 c1__rev I = 0.0001*v(c1__open)*u(max(0, v(c1__q) - 1e-15*v(c1__dq)) - 1e-3*v(c1__q))*u(-(v(c1__is)*1e-3))
+Bc1_reverse 0 c1__rev I = 0.0001*v(c1__open)*u(max(0, v(c1__q) - 1e-15*v(c1__dq)) - 1e-3*v(c1__q))*u(1e-06 - (v(c1__is)*1e-3))
 Cc1_rev c1__rev 0 1f
 Rc1_rev c1__rev 0 1e12
 Bc1_count 0 c1__dq I = i(Vc1_inj)
 Cc1_dq c1__dq 0 1f
 Rc1_dq c1__dq 0 1e12
-Bc1_rs c1__rs 0 V = -1*(i(Vc1_st) + i(Vc1_s0))
-Vc2_st c2_Y_t2 c2__st 0
-Vc2_s0 c2_Y_t0 c2__s0 0
-Vc2_s1 c2_Y_t1 c2__s1 0
-Vc2_s2 c2_Y_t3 c2__s2 0
+Bc1_rs c1__rs 0 V = -1*(i(Vc1_m0) + i(Vc1_s0))
+Vc2_m0 c2_Y_t2 c2__m0 0
+Vc2_m1 c2_Y_t0 c2__m1 0
+Vc2_s0 c2_Y_t1 c2__s0 0
+Vc2_m2 c2_Y_t3 c2__m2 0
 Vc2_A c2_A 0 1.8
 Vc2_B c2_B 0 1.8
 Vc2_C c2_C 0 1.8
-Xc2_0 vdd c2_B_t1 c2__s0 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
-Xc2_1 c2__st c2_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
+Xc2_0 vdd c2_B_t1 c2__m1 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
+Xc2_1 c2__m0 c2_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
 Xc2_2 c2_a_193_47_t0 c2_B_t0 c2_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
-Xc2_3 c2__s1 c2_A_t0 c2_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
-Xc2_4 c2__s2 c2_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
+Xc2_3 c2__s0 c2_A_t0 c2_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
+Xc2_4 c2__m2 c2_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 Xc2_5 c2_a_109_47_t0 c2_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 Rc2_1 c2_Y_n1 c2_Y_t2 274.793
 Rc2_2 c2_Y_n1 c2_Y_n0 205.28
@@ -293,28 +293,28 @@ Xc2_load2 c2__load2 vdd vdd 0 0 vdd vdd c2__lout2 sky130_fd_sc_hd__nand3_1
 Vc2_sl3 c2_Y c2__load3 0
 Xc2_load3 c2__load3 vdd vdd 0 0 vdd vdd c2__lout3 sky130_fd_sc_hd__nand3_1
 Vc2_q c2__q 0 0
-Bc2_is c2__is 0 V = 1*1e3*(i(Vc2_st) + i(Vc2_s0) + i(Vc2_s1) + i(Vc2_s2) + i(Vc2_sl0) + i(Vc2_sl1) + i(Vc2_sl2) + i(Vc2_sl3))
+Bc2_is c2__is 0 V = 1*1e3*(i(Vc2_s0) + i(Vc2_sl0) + i(Vc2_sl1) + i(Vc2_sl2) + i(Vc2_sl3))
 Vc2_shape c2__shape 0 EXP(0 1 {1e-10} 2e-12 {1e-10+2e-11} 1e-14)
 Vc2_open c2__open 0 PWL(0 0 {1e-10+2e-11} 0 {1e-10+2.001e-11} 1)
 Vc2_inj c2__inj c2_Y_t2 0
 Bc2_prompt vdd c2__inj I = min(v(c2__q), 6.5f)/1.801e-11*v(c2__shape)*max(0, min(1, (v(vdd)-v(c2__inj))/0.005))
 Bc2_hold vdd c2__inj I = v(c2__open)*u(5 - v(c2__rev))*min(max(0, v(c2__is)*1e-3), max(0, v(c2__q) - 1e-15*v(c2__dq))/2e-12)
 Bc2_window c2__window 0 V = v(c2__open)*min(1, max(0, v(c2__q) - 1e-15*v(c2__dq))/(2e-12*abs(v(c2__is)*1e-3) + 1e-30))
-Bc2_reverse 0 c2__rev I = 0.0001*v(c2__open)*u(max(0, v(c2__q) - 1e-15*v(c2__dq)) - 1e-3*v(c2__q))*u(-(v(c2__is)*1e-3))
+Bc2_reverse 0 c2__rev I = 0.0001*v(c2__open)*u(max(0, v(c2__q) - 1e-15*v(c2__dq)) - 1e-3*v(c2__q))*u(1e-06 - (v(c2__is)*1e-3))
 Cc2_rev c2__rev 0 1f
 Rc2_rev c2__rev 0 1e12
 Bc2_count 0 c2__dq I = i(Vc2_inj)
 Cc2_dq c2__dq 0 1f
 Rc2_dq c2__dq 0 1e12
-Bc2_rs c2__rs 0 V = 1*(i(Vc2_st) + i(Vc2_s0) + i(Vc2_s1) + i(Vc2_s2))
-Vc3_st c3_a_193_47_t0 c3__st 0
+Bc2_rs c2__rs 0 V = 1*(i(Vc2_m0) + i(Vc2_m1) + i(Vc2_s0) + i(Vc2_m2))
+Vc3_m0 c3_a_193_47_t0 c3__m0 0
 Vc3_s0 c3_a_193_47_t1 c3__s0 0
 Vc3_A c3_A 0 1.8
 Vc3_B c3_B 0 0
 Vc3_C c3_C 0 0
 Xc3_0 vdd c3_B_t1 c3_Y_t0 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
 Xc3_1 c3_Y_t2 c3_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
-Xc3_2 c3__st c3_B_t0 c3_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
+Xc3_2 c3__m0 c3_B_t0 c3_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
 Xc3_3 c3_Y_t1 c3_A_t0 c3__s0 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 Xc3_4 c3_Y_t3 c3_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 Xc3_5 c3_a_109_47_t0 c3_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
@@ -390,20 +390,20 @@ Xc3_load1 c3_Y vdd vdd 0 0 vdd vdd c3__lout1 sky130_fd_sc_hd__nand3_1
 Xc3_load2 c3_Y vdd vdd 0 0 vdd vdd c3__lout2 sky130_fd_sc_hd__nand3_1
 Xc3_load3 c3_Y vdd vdd 0 0 vdd vdd c3__lout3 sky130_fd_sc_hd__nand3_1
 Vc3_q c3__q 0 0
-Bc3_is c3__is 0 V = -1*1e3*(i(Vc3_st) + i(Vc3_s0))
+Bc3_is c3__is 0 V = -1*1e3*(i(Vc3_s0))
 Vc3_shape c3__shape 0 EXP(0 1 {1e-10} 2e-12 {1e-10+2e-11} 1e-14)
 Vc3_open c3__open 0 PWL(0 0 {1e-10+2e-11} 0 {1e-10+2.001e-11} 1)
 Vc3_inj c3_a_193_47_t0 c3__inj 0
 Bc3_prompt c3__inj 0 I = min(v(c3__q), 1.75f)/1.801e-11*v(c3__shape)*max(0, min(1, (v(c3__inj)-v(0))/0.005))
 Bc3_hold c3__inj 0 I = v(c3__open)*u(5 - v(c3__rev))*min(max(0, v(c3__is)*1e-3), max(0, v(c3__q) - 1e-15*v(c3__dq))/2e-12)
 Bc3_window c3__window 0 V = v(c3__open)*min(1, max(0, v(c3__q) - 1e-15*v(c3__dq))/(2e-12*abs(v(c3__is)*1e-3) + 1e-30))
-Bc3_reverse 0 c3__rev I = 0.0001*v(c3__open)*u(max(0, v(c3__q) - 1e-15*v(c3__dq)) - 1e-3*v(c3__q))*u(-(v(c3__is)*1e-3))
+Bc3_reverse 0 c3__rev I = 0.0001*v(c3__open)*u(max(0, v(c3__q) - 1e-15*v(c3__dq)) - 1e-3*v(c3__q))*u(1e-06 - (v(c3__is)*1e-3))
 Cc3_rev c3__rev 0 1f
 Rc3_rev c3__rev 0 1e12
 Bc3_count 0 c3__dq I = i(Vc3_inj)
 Cc3_dq c3__dq 0 1f
 Rc3_dq c3__dq 0 1e12
-Bc3_rs c3__rs 0 V = -1*(i(Vc3_st) + i(Vc3_s0))
+Bc3_rs c3__rs 0 V = -1*(i(Vc3_m0) + i(Vc3_s0))
 .control
 let lo_c0 = 0.418892f
 let hi_c0 = 1.67557f

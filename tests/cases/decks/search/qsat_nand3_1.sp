@@ -4,7 +4,7 @@
 .temp 25
 .include /nokit/cells.spice
 vdd vdd 0 1.8
-Vc0_st c0_Y_t1 c0__st 0
+Vc0_m0 c0_Y_t1 c0__m0 0
 Vc0_s0 c0_Y_t0 c0__s0 0
 Vc0_s1 c0_Y_t2 c0__s1 0
 Vc0_s2 c0_Y_t3 c0__s2 0
@@ -14,7 +14,7 @@ Vc0_C c0_C 0 1.8
 Xc0_0 vdd c0_B_t1 c0__s0 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
 Xc0_1 c0__s1 c0_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
 Xc0_2 c0_a_193_47_t0 c0_B_t0 c0_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
-Xc0_3 c0__st c0_A_t0 c0_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
+Xc0_3 c0__m0 c0_A_t0 c0_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 Xc0_4 c0__s2 c0_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 Xc0_5 c0_a_109_47_t0 c0_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 Rc0_1 c0_Y_n1 c0_Y_t2 274.793
@@ -97,7 +97,7 @@ Vc0_shape c0__shape 0 EXP(0 1 {1e-10} 2e-12 {1e-10+2e-11} 1e-14)
 Vc0_open c0__open 0 PWL(0 0 {1e-10+2e-11} 0 {1e-10+2.001e-11} 1)
 Vc0_inj c0_Y_t1 c0__inj 0
 Bc0_prompt c0__inj 0 I = v(c0__q)/1.801e-11*v(c0__shape)
-Vc1_st c1_a_109_47_t0 c1__st 0
+Vc1_m0 c1_a_109_47_t0 c1__m0 0
 Vc1_s0 c1_a_109_47_t1 c1__s0 0
 Vc1_A c1_A 0 1.8
 Vc1_B c1_B 0 1.8
@@ -107,7 +107,7 @@ Xc1_1 c1_Y_t2 c1_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.1
 Xc1_2 c1_a_193_47_t0 c1_B_t0 c1__s0 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
 Xc1_3 c1_Y_t1 c1_A_t0 c1_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 Xc1_4 c1_Y_t3 c1_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
-Xc1_5 c1__st c1_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+Xc1_5 c1__m0 c1_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 Rc1_1 c1_Y_n1 c1_Y_t2 274.793
 Rc1_2 c1_Y_n1 c1_Y_n0 205.28
 Rc1_3 c1_Y c1_Y_t1 169.452
@@ -184,18 +184,18 @@ Vc1_shape c1__shape 0 EXP(0 1 {1e-10} 2e-12 {1e-10+2e-11} 1e-14)
 Vc1_open c1__open 0 PWL(0 0 {1e-10+2e-11} 0 {1e-10+2.001e-11} 1)
 Vc1_inj c1_a_109_47_t0 c1__inj 0
 Bc1_prompt c1__inj 0 I = v(c1__q)/1.801e-11*v(c1__shape)
-Vc2_st c2_Y_t2 c2__st 0
-Vc2_s0 c2_Y_t0 c2__s0 0
-Vc2_s1 c2_Y_t1 c2__s1 0
-Vc2_s2 c2_Y_t3 c2__s2 0
+Vc2_m0 c2_Y_t2 c2__m0 0
+Vc2_m1 c2_Y_t0 c2__m1 0
+Vc2_s0 c2_Y_t1 c2__s0 0
+Vc2_m2 c2_Y_t3 c2__m2 0
 Vc2_A c2_A 0 1.8
 Vc2_B c2_B 0 1.8
 Vc2_C c2_C 0 1.8
-Xc2_0 vdd c2_B_t1 c2__s0 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
-Xc2_1 c2__st c2_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
+Xc2_0 vdd c2_B_t1 c2__m1 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
+Xc2_1 c2__m0 c2_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
 Xc2_2 c2_a_193_47_t0 c2_B_t0 c2_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
-Xc2_3 c2__s1 c2_A_t0 c2_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
-Xc2_4 c2__s2 c2_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
+Xc2_3 c2__s0 c2_A_t0 c2_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
+Xc2_4 c2__m2 c2_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 Xc2_5 c2_a_109_47_t0 c2_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 Rc2_1 c2_Y_n1 c2_Y_t2 274.793
 Rc2_2 c2_Y_n1 c2_Y_n0 205.28
@@ -277,14 +277,14 @@ Vc2_shape c2__shape 0 EXP(0 1 {1e-10} 2e-12 {1e-10+2e-11} 1e-14)
 Vc2_open c2__open 0 PWL(0 0 {1e-10+2e-11} 0 {1e-10+2.001e-11} 1)
 Vc2_inj c2__inj c2_Y_t2 0
 Bc2_prompt vdd c2__inj I = v(c2__q)/1.801e-11*v(c2__shape)
-Vc3_st c3_a_193_47_t0 c3__st 0
+Vc3_m0 c3_a_193_47_t0 c3__m0 0
 Vc3_s0 c3_a_193_47_t1 c3__s0 0
 Vc3_A c3_A 0 1.8
 Vc3_B c3_B 0 0
 Vc3_C c3_C 0 0
 Xc3_0 vdd c3_B_t1 c3_Y_t0 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
 Xc3_1 c3_Y_t2 c3_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
-Xc3_2 c3__st c3_B_t0 c3_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
+Xc3_2 c3__m0 c3_B_t0 c3_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
 Xc3_3 c3_Y_t1 c3_A_t0 c3__s0 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 Xc3_4 c3_Y_t3 c3_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 Xc3_5 c3_a_109_47_t0 c3_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15

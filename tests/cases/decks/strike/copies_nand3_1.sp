@@ -1,4 +1,4 @@
-Vc0_st c0_Y_t1 c0__st 0
+Vc0_m0 c0_Y_t1 c0__m0 0
 Vc0_s0 c0_Y_t0 c0__s0 0
 Vc0_s1 c0_Y_t2 c0__s1 0
 Vc0_s2 c0_Y_t3 c0__s2 0
@@ -8,7 +8,7 @@ Vc0_C c0_C 0 1.8
 Xc0_0 vdd c0_B_t1 c0__s0 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
 Xc0_1 c0__s1 c0_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
 Xc0_2 c0_a_193_47_t0 c0_B_t0 c0_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
-Xc0_3 c0__st c0_A_t0 c0_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
+Xc0_3 c0__m0 c0_A_t0 c0_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 Xc0_4 c0__s2 c0_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 Xc0_5 c0_a_109_47_t0 c0_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 Rc0_1 c0_Y_n1 c0_Y_t2 274.793
@@ -82,7 +82,7 @@ Vc0_sl0 c0_Y c0__load0 0
 Xc0_load0 c0__load0 vdd vdd 0 0 vdd vdd c0__lout0 sky130_fd_sc_hd__nand3_1
 Vc0_sl1 c0_Y c0__load1 0
 Xc0_load1 c0__load1 vdd vdd 0 0 vdd vdd c0__lout1 sky130_fd_sc_hd__nand3_1
-Vc1_st c1_a_109_47_t0 c1__st 0
+Vc1_m0 c1_a_109_47_t0 c1__m0 0
 Vc1_s0 c1_a_109_47_t1 c1__s0 0
 Vc1_A c1_A 0 1.8
 Vc1_B c1_B 0 1.8
@@ -92,7 +92,7 @@ Xc1_1 c1_Y_t2 c1_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.1
 Xc1_2 c1_a_193_47_t0 c1_B_t0 c1__s0 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
 Xc1_3 c1_Y_t1 c1_A_t0 c1_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 Xc1_4 c1_Y_t3 c1_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
-Xc1_5 c1__st c1_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+Xc1_5 c1__m0 c1_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 Rc1_1 c1_Y_n1 c1_Y_t2 274.793
 Rc1_2 c1_Y_n1 c1_Y_n0 205.28
 Rc1_3 c1_Y c1_Y_t1 169.452
@@ -162,18 +162,18 @@ Cc1_50 c1_Y_t2 0 1.21032e-17
 Cc1_51 c1_Y_t3 0 2.63393e-18
 Xc1_load0 c1_Y vdd vdd 0 0 vdd vdd c1__lout0 sky130_fd_sc_hd__nand3_1
 Xc1_load1 c1_Y vdd vdd 0 0 vdd vdd c1__lout1 sky130_fd_sc_hd__nand3_1
-Vc2_st c2_Y_t2 c2__st 0
-Vc2_s0 c2_Y_t0 c2__s0 0
-Vc2_s1 c2_Y_t1 c2__s1 0
-Vc2_s2 c2_Y_t3 c2__s2 0
+Vc2_m0 c2_Y_t2 c2__m0 0
+Vc2_m1 c2_Y_t0 c2__m1 0
+Vc2_s0 c2_Y_t1 c2__s0 0
+Vc2_m2 c2_Y_t3 c2__m2 0
 Vc2_A c2_A 0 1.8
 Vc2_B c2_B 0 1.8
 Vc2_C c2_C 0 1.8
-Xc2_0 vdd c2_B_t1 c2__s0 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
-Xc2_1 c2__st c2_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
+Xc2_0 vdd c2_B_t1 c2__m1 vdd sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
+Xc2_1 c2__m0 c2_A_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.33 w=1 l=0.15
 Xc2_2 c2_a_193_47_t0 c2_B_t0 c2_a_109_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
-Xc2_3 c2__s1 c2_A_t0 c2_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
-Xc2_4 c2__s2 c2_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
+Xc2_3 c2__s0 c2_A_t0 c2_a_193_47_t1 0 sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
+Xc2_4 c2__m2 c2_C_t1 vdd vdd sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
 Xc2_5 c2_a_109_47_t0 c2_C_t0 0 0 sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 Rc2_1 c2_Y_n1 c2_Y_t2 274.793
 Rc2_2 c2_Y_n1 c2_Y_n0 205.28

@@ -10,7 +10,7 @@ Vs_inj hit s__inj 0
 Bs_prompt s__inj 0 I = min(25f, 3.125f)/1.801e-11*v(s__shape)*max(0, min(1, (v(s__inj)-v(0))/0.005))
 Bs_hold s__inj 0 I = v(s__open)*u(5 - v(s__rev))*min(max(0, v(s__is)*1e-3), max(0, 25f - 1e-15*v(s__dq))/2e-12)
 Bs_window s__window 0 V = v(s__open)*min(1, max(0, 25f - 1e-15*v(s__dq))/(2e-12*abs(v(s__is)*1e-3) + 1e-30))
-Bs_reverse 0 s__rev I = 0.0001*v(s__open)*u(max(0, 25f - 1e-15*v(s__dq)) - 1e-3*25f)*u(-(v(s__is)*1e-3))
+Bs_reverse 0 s__rev I = 0.0001*v(s__open)*u(max(0, 25f - 1e-15*v(s__dq)) - 1e-3*25f)*u(1e-06 - (v(s__is)*1e-3))
 Cs_rev s__rev 0 1f
 Rs_rev s__rev 0 1e12
 Bs_count 0 s__dq I = i(Vs_inj)

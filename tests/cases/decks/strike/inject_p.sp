@@ -10,7 +10,7 @@ Vs_inj s__inj hit 0
 Bs_prompt vdd s__inj I = 25f/1.801e-11*v(s__shape)*max(0, min(1, (v(vdd)-v(s__inj))/0.005))
 Bs_hold vdd s__inj I = v(s__open)*u(5 - v(s__rev))*min(max(0, 2e-4), max(0, 25f - 1e-15*v(s__dq))/2e-12)
 Bs_window s__window 0 V = v(s__open)*min(1, max(0, 25f - 1e-15*v(s__dq))/(2e-12*abs(2e-4) + 1e-30))
-Bs_reverse 0 s__rev I = 0.0001*v(s__open)*u(max(0, 25f - 1e-15*v(s__dq)) - 1e-3*25f)*u(-(2e-4))
+Bs_reverse 0 s__rev I = 0.0001*v(s__open)*u(max(0, 25f - 1e-15*v(s__dq)) - 1e-3*25f)*u(1e-06 - (2e-4))
 Cs_rev s__rev 0 1f
 Rs_rev s__rev 0 1e12
 Bs_count 0 s__dq I = i(Vs_inj)

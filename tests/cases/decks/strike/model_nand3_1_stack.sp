@@ -1,6 +1,7 @@
 * pulse models of sky130_fd_sc_hd__nand3_1 a_109_47, state A=1 B=1 C=0, n diffusion, tt 1.8 V 25 C
 * written by efset prove; Q_sat not reached up to the largest charge from the own solver on the extracted netlist with 2 kit loads
-* prompt 20 ps wide, 2 ps rise (the project's choice); hold closes over 2 ps, and for good once the sensed sum has pointed away for 50 ps
+* prompt 20 ps wide, 2 ps rise (the project's choice); hold closes over 2 ps, and for good once the sensed sum has pointed away, or stayed below 1 uA while charge is owed, for 50 ps in all
+* sensed sum: every terminal on the struck net but those of the collecting junction (X5, off) and the load pins
 * model ports: struck piece, body rail, sensed restoring current (1 V per mA); qcoll in fC, tstrike in s
 * efset_nand3_1_a_109_47_A1B1C0_cell and its kin replace one sky130_fd_sc_hd__nand3_1 (same ports, same order)
 .subckt efset_nand3_1_a_109_47_A1B1C0 piece body isense qcoll=25 tstrike=1e-10
@@ -10,7 +11,7 @@ Vm_inj piece m__inj 0
 Bm_prompt m__inj body I = {qcoll*1e-15}/1.801e-11*v(m__shape)*max(0, min(1, (v(m__inj)-v(body))/0.005))
 Bm_hold m__inj body I = v(m__open)*u(5 - v(m__rev))*min(max(0, v(isense)*1e-3), max(0, {qcoll*1e-15} - 1e-15*v(m__dq))/2e-12)
 Bm_window m__window 0 V = v(m__open)*min(1, max(0, {qcoll*1e-15} - 1e-15*v(m__dq))/(2e-12*abs(v(isense)*1e-3) + 1e-30))
-Bm_reverse 0 m__rev I = 0.0001*v(m__open)*u(max(0, {qcoll*1e-15} - 1e-15*v(m__dq)) - 1e-3*{qcoll*1e-15})*u(-(v(isense)*1e-3))
+Bm_reverse 0 m__rev I = 0.0001*v(m__open)*u(max(0, {qcoll*1e-15} - 1e-15*v(m__dq)) - 1e-3*{qcoll*1e-15})*u(1e-06 - (v(isense)*1e-3))
 Cm_rev m__rev 0 1f
 Rm_rev m__rev 0 1e12
 Bm_count 0 m__dq I = i(Vm_inj)
@@ -28,7 +29,8 @@ Rm_dq m__dq 0 1e12
 .ends
 
 .subckt efset_nand3_1_a_109_47_A1B1C0_cell A B C VGND VNB VPB VPWR Y qcoll=25 tstrike=1e-10
-Vsense_st a_109_47_t0 sense__st 0
+* the hold senses every Vsense_ source; the Vmeter_ sources on the collecting junction (X5) stay out of it
+Vmeter_m0 a_109_47_t0 sense__m0 0
 Vsense_s0 a_109_47_t1 sense__s0 0
 Vsense_out Y__in Y 0
 X0 VPWR B_t1 Y_t0 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
@@ -36,7 +38,7 @@ X1 Y_t2 A_t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.
 X2 a_193_47_t0 B_t0 sense__s0 VNB sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
 X3 Y_t1 A_t0 a_193_47_t1 VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 X4 Y_t3 C_t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
-X5 sense__st C_t0 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+X5 sense__m0 C_t0 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 R1 Y_n1 Y_t2 274.793
 R2 Y_n1 Y_n0 205.28
 R3 Y__in Y_t1 169.452
@@ -106,12 +108,13 @@ C48 Y_t0 VNB 2.63393e-18
 C49 Y_t1 VNB 7.99666e-18
 C50 Y_t2 VNB 1.21032e-17
 C51 Y_t3 VNB 2.63393e-18
-Bsense isense__ 0 V = -1*1e3*(i(Vsense_st) + i(Vsense_s0))
+Bsense isense__ 0 V = -1*1e3*(i(Vsense_s0))
 xpulse a_109_47_t0 VNB isense__ efset_nand3_1_a_109_47_A1B1C0 qcoll={qcoll} tstrike={tstrike}
 .ends
 
 .subckt efset_nand3_1_a_109_47_A1B1C0_messenger_cell A B C VGND VNB VPB VPWR Y qcoll=25 tstrike=1e-10
-Vsense_st a_109_47_t0 sense__st 0
+* the hold senses every Vsense_ source; the Vmeter_ sources on the collecting junction (X5) stay out of it
+Vmeter_m0 a_109_47_t0 sense__m0 0
 Vsense_s0 a_109_47_t1 sense__s0 0
 Vsense_out Y__in Y 0
 X0 VPWR B_t1 Y_t0 VPB sky130_fd_pr__pfet_01v8_hvt ad=0.165 pd=1.33 as=0.135 ps=1.27 w=1 l=0.15
@@ -119,7 +122,7 @@ X1 Y_t2 A_t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.165 ps=1.
 X2 a_193_47_t0 B_t0 sense__s0 VNB sky130_fd_pr__nfet_01v8 ad=0.10725 pd=0.98 as=0.08775 ps=0.92 w=0.65 l=0.15
 X3 Y_t1 A_t0 a_193_47_t1 VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.10725 ps=0.98 w=0.65 l=0.15
 X4 Y_t3 C_t1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15
-X5 sense__st C_t0 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
+X5 sense__m0 C_t0 VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15
 R1 Y_n1 Y_t2 274.793
 R2 Y_n1 Y_n0 205.28
 R3 Y__in Y_t1 169.452
@@ -189,7 +192,7 @@ C48 Y_t0 VNB 2.63393e-18
 C49 Y_t1 VNB 7.99666e-18
 C50 Y_t2 VNB 1.21032e-17
 C51 Y_t3 VNB 2.63393e-18
-Bsense isense__ 0 V = -1*1e3*(i(Vsense_st) + i(Vsense_s0))
+Bsense isense__ 0 V = -1*1e3*(i(Vsense_s0))
 xpulse a_109_47_t0 VNB isense__ efset_nand3_1_a_109_47_A1B1C0_messenger qcoll={qcoll} tstrike={tstrike}
 .ends
 

@@ -18,7 +18,7 @@ Xc1_dut c1_A c1_B c1_C 0 0 vdd vdd c1_Y efset_nand3_1_Y_A1B1C1_cell qcoll=7.25 t
 Xc1_load0 c1_Y vdd vdd 0 0 vdd vdd c1__lout0 sky130_fd_sc_hd__nand3_1
 .control
 tran 1p 2.11e-09 0 1p
-write playback.raw v(xc0_dut.a_109_47_t0) v(c0_y) v.xc0_dut.xpulse.vm_inj#branch v.xc0_dut.vsense_st#branch v.xc0_dut.vsense_s0#branch v(xc1_dut.y_t2) v(c1_y) v.xc1_dut.xpulse.vm_inj#branch v.xc1_dut.vsense_st#branch v.xc1_dut.vsense_s0#branch v.xc1_dut.vsense_s1#branch v.xc1_dut.vsense_s2#branch
+write playback.raw v(xc0_dut.a_109_47_t0) v(c0_y) v.xc0_dut.xpulse.vm_inj#branch v.xc0_dut.vmeter_m0#branch v.xc0_dut.vsense_s0#branch v(xc1_dut.y_t2) v(c1_y) v.xc1_dut.xpulse.vm_inj#branch v.xc1_dut.vmeter_m0#branch v.xc1_dut.vmeter_m1#branch v.xc1_dut.vsense_s0#branch v.xc1_dut.vmeter_m2#branch
 meas tran lo_c0_0 min v(xc0_dut.a_109_47_t0) from=1e-10 to=2.1e-09
 meas tran hi_c0_0 max v(xc0_dut.a_109_47_t0) from=1e-10 to=2.1e-09
 meas tran lo_c0_1 min v(xc0_dut.a_109_47_t1) from=1e-10 to=2.1e-09
