@@ -98,11 +98,9 @@ def test_device_charge_against_ngspice(config, shape, tmp_path, model, gate, geo
 
 
 @pytest.mark.ngspice
-@pytest.mark.xfail(strict=True, reason="listed miss: on the repaired netlist the struck piece of a_109_47 at 25 fC is at 0.368 V in "
-                   "the solver against 0.407 V in ngspice at one of the times checked, past the 10 mV allowed; the widths of the "
-                   "nand3_1 stack nodes are left out of the proof for the solver's failures there (signoff/pending)")
 def test_strike_on_a_stack_node_against_ngspice(config, tmp_path):
-    # a_109_47 of nand3_1 (A=1 B=1 C=0) at 25 fC: the prompt takes it to its rail, the live hold keeps it there
+    # a_109_47 of nand3_1 (A=1 B=1 C=0) at 25 fC: the prompt takes it to its rail, the live hold keeps it there;
+    # a listed miss while the collecting junction was sensed (0.368 V in the solver against 0.407 V, F20)
     node = next(node for node in config.node_states("nand3_1") if node.key == "a_109_47_A1B1C0")
     qsat = critical.stored_qsat(critical.read_results(Path("results") / "nand3_1.qcrit.csv")[node.key])
     found = search.batch(config, "nand3_1", [node], snapshot=False)
@@ -244,15 +242,15 @@ def test_a_hold_on_the_corner_of_its_pieces_converges(config):
 def test_a_flip_by_a_hair_at_the_upper_end_stands(config):
     # nand3_1 a_109_47 (A=1 B=1 C=0) with one load: before the capacitance repair the bisection flipped the output
     # at 12.075 fC, and the last run at that charge, with the other copies of the state at their own upper ends,
-    # stayed short of VDD/2; on the repaired netlist the same batch gives the figures below. The second definition
-    # comes from the bisection run that flipped, whose steps follow only the copies not yet decided (8.77 fC while
-    # the steps followed every copy of that run)
+    # stayed short of VDD/2; on the repaired netlist, with the collecting junction out of the sensed sum, the same
+    # batch gives the figures below (8.725 fC while the junction was sensed). The second definition comes from the
+    # bisection run that flipped, whose steps follow only the copies not yet decided
     chosen = [node for node in config.node_states("nand3_1") if node.state == "A=1 B=1 C=0"]
     found = search.batch(config, "nand3_1", chosen, fanout=1)
     figures = dict(zip([node.key for node in chosen], search.qcrit(config, found, search.qsat(config, found))))
     stack = figures["a_109_47_A1B1C0"]
-    assert stack.flips and stack.qcrit / FC == pytest.approx(8.725, abs=0.03)
-    assert stack.second / FC == pytest.approx(8.685, abs=0.05) and 30 * PS < stack.crossing < 70 * PS
+    assert stack.flips and stack.qcrit / FC == pytest.approx(10.45, abs=0.03)
+    assert stack.second / FC == pytest.approx(10.43, abs=0.05) and 30 * PS < stack.crossing < 70 * PS
 
 
 def test_no_flip_up_to_the_largest_charge_has_it_as_the_lower_end(config):
@@ -284,10 +282,9 @@ def test_qsat_search_with_one_load_stays_inside_the_tables(config, short, key):
     assert qsat is not None and 1 * FC < qsat < 100 * FC
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on mux2_1 a_218_47 with A0=0 A1=1 S=0 and four loads, the playback at 25 fC "
-                   "stops at 157 ps, where the hold on gives a sensed sum below zero and the hold off one of 25 uA; the node-state "
-                   "is left out of the written models ([models] in cells.toml, signoff/pending)")
 def test_playback_of_mux2_1_a_218_47_at_25_fc_converges(config):
+    # a listed miss while the collecting junction was sensed: the playback stopped at 157 ps, where the hold on
+    # gave a sensed sum below zero and the hold off one of 25 uA (F20)
     node_states = [node for node in config.node_states("mux2_1") if node.key == "a_218_47_A00A11S0"]
     found = search.batch(config, "mux2_1", node_states, Path("build"))
     [(hold, window)] = search.fit(config, found, search.qsat(config, found))

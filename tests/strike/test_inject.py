@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -48,6 +49,7 @@ def test_shape_from_config():
     assert SHAPE.hold_fall == pytest.approx(2 * PS)
     assert (SHAPE.messenger_rise, SHAPE.messenger_fall) == pytest.approx((2 * PS, 20 * PS))
     assert SHAPE.margin == pytest.approx(5e-3)
+    assert SHAPE.floor == pytest.approx(1e-6)
     assert SHAPE.prompt_area == pytest.approx(18.01 * PS)
     assert SHAPE.messenger_area == pytest.approx(18 * PS)
 
@@ -177,3 +179,25 @@ def test_hold_never_flows_back_and_shuts_after_the_reverse_limit(tmp_path, rever
         assert last == pytest.approx(after, abs=1e-3)
     else:
         assert last == pytest.approx(25.0, rel=5e-3)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("floor_ua, shut", [(1.0, True), (0.8, False)])
+def test_reverse_timer_runs_while_the_sensed_sum_stays_below_the_floor(tmp_path, floor_ua, shut):
+    # 0.9 uA of sensed current in the collecting direction the whole time: a floor just above it shuts the hold
+    # 50 ps after it opens, one just below it leaves the hold open and following the current
+    shape = dataclasses.replace(SHAPE, floor=floor_ua * 1e-6)
+    end = T0 + 800 * PS
+    opened = T0 + shape.width
+    lines = inject.proposed("s", "hit", "0", "n", "s__is", "25f", "5f", seconds(T0), shape)
+    extra = ["Chit hit 0 50f", "Vsense s__is 0 0.0009"]
+    measures = [("rev", f"find v(s__rev) at={seconds(end)}"), ("last", f"find v(s__dq) at={seconds(end)}")]
+    _, rev, last = integrals(tmp_path, "floor", lines, [end], extra=extra, measures=measures)
+    limit = shape.reverse_limit / inject.REVERSE_UNIT
+    if shut:
+        # the timer goes on counting once the hold is shut, which changes nothing
+        assert rev >= limit * (1 - 1e-3)
+        assert last == pytest.approx(5 + 0.9e-6 * shape.reverse_limit / FC, abs=2e-3)
+    else:
+        assert rev == pytest.approx(0.0, abs=1e-6)
+        assert last == pytest.approx(5 + 0.9e-6 * (end - opened) / FC, abs=2e-3)
