@@ -91,7 +91,11 @@ The pulse shape and the search limits are set in the [pulse] table of cells.toml
    * - Reverse limit
      - hold_reverse_ps
      - 50 ps
-     - Time in all that the sensed sum may point away from collection before the hold shuts for good.
+     - Time in all that the sensed sum may point away from collection, or stay below the hold floor while charge is owed, before the hold shuts for good.
+   * - Hold floor
+     - hold_floor_ua
+     - 1 uA
+     - A sensed sum below it counts toward the reverse limit while charge is owed (design review U3).
    * - Messenger rise and fall
      - messenger_rise_ps, messenger_fall_ps
      - 2 ps, 20 ps
@@ -129,9 +133,9 @@ The method document takes the prompt width from mixed-mode simulation or measure
 
 Q_sat is the prompt charge at which the struck piece first comes within the rail margin of its rail. It is found by bisection to the Q_sat resolution on the ungated prompt alone, on the extracted netlist with its FO4 load, and the upper end is kept. The solver finds its own Q_sat the same way at each load it runs (*Own transient solver*, Injection and Q_sat). Where the rail is not reached at the largest charge, no Q_sat is stored and the prompt carries all of Qcoll. In the model the prompt is gated by the distance of the struck piece to its rail, linearly from full current at the rail margin to none at the rail, so a load lighter than the FO4 cannot drive the node past its rail with the prompt.
 
-The hold follows the sum of the terminal currents on the struck net, sensed by zero-volt sources. The sum contains each device terminal on the net, the terminal of the struck device included, and on an output net the current into the fan-out load. Only the wiring capacitance is left out. This is the sum of the currents that enter and leave the struck node in section 2 of the method document. The hold flows only in the collecting direction, toward the body rail of the struck diffusion, and is zero while the sum points the other way, because a reverse-biased junction collects carriers one way only. The hold current is this clipped sum, cut to the remaining charge (Qcoll less the charge delivered so far, the prompt's included) divided by τf,h, so the hold decays with that time constant once little charge remains and the delivered charge converges on Qcoll. Charge that the rail gate keeps from the prompt is therefore delivered by the hold. A window node only observes the hold and marks td2,h where the cut takes over. Ip,h is taken as the mean amplitude of the hold over its window, so Eq. (2), Q_hold = Ip,h (τf,h + (td2,h - td1,h)), and Eq. (3), Qcoll = Q_prompt + Q_hold, hold for the charge actually delivered. tests/strike/test_inject.py drives the hold from a fixed sensed current and checks that the prompt carries min(Qcoll, Q_sat) and that Qcoll is delivered within 0.5%.
+The hold follows the sum of the terminal currents on the struck net, sensed by zero-volt sources. The sum contains each device terminal on the net but those of the collecting junction, and on an output net the current into the fan-out load. The collecting junction is every device of the struck diffusion type with a drain or source on the net whose gate net holds it off in the state (each finger of an off transistor is its own device in the netlist), and the struck device alone where none is off. Its terminals carry zero-volt meters that the second definition's restoring sum reads, but they stay out of the hold's sum, so that the junction and overlap capacitance of those devices, with the wiring capacitance, anchor the held node: a node pushed past its rail is pulled back by that junction. An off device carries no restoring current, so leaving all of them out cannot starve the hold. With every terminal sensed, the struck device's included, only the wiring capacitance anchored the node, about 12 aF on the stack nodes of nand3_1 with 10.8 aF of it coupling to Y, and the hand-over from prompt to hold left a_109_47 (A=1 B=1 C=0) at -1.08 V at 25 fC (design review F21). ``efset list`` names the devices of each node-state's junction, and the pulse-model files and drop-in cells name them in a comment. The same rule serves the extracted and the plain netlist. The flows only in the collecting direction, toward the body rail of the struck diffusion, and is zero while the sum points the other way, because a reverse-biased junction collects carriers one way only. The hold current is this clipped sum, cut to the remaining charge (Qcoll less the charge delivered so far, the prompt's included) divided by τf,h, so the hold decays with that time constant once little charge remains and the delivered charge converges on Qcoll. Charge that the rail gate keeps from the prompt is therefore delivered by the hold. A window node only observes the hold and marks td2,h where the cut takes over. Ip,h is taken as the mean amplitude of the hold over its window, so Eq. (2), Q_hold = Ip,h (τf,h + (td2,h - td1,h)), and Eq. (3), Qcoll = Q_prompt + Q_hold, hold for the charge actually delivered. tests/strike/test_inject.py drives the hold from a fixed sensed current and checks that the prompt carries min(Qcoll, Q_sat) and that Qcoll is delivered within 0.5%.
 
-Once a stored state has flipped, the restoring current of the struck node reverses, and a later edge can drive the node back so that the sum points the collecting way again. A timer in the model counts the time during which the sum points away from collection while more than a thousandth of Qcoll is still owed. Once it reaches the reverse limit, the hold stays shut to the end of the observation window. Such a strike has flipped a stored state, and the charge left undelivered is reported beside it. Without the timer a hold that had stopped at a flip would open again when the latch is written back and pin the node at its rail, an upset that no particle caused. tests/strike/test_inject.py reverses the sensed current for 40 ps and for 60 ps (the hold resumes in the first case and stays shut in the second), and tests/strike/test_dropin.py writes dlxtp_1 back 0.5 ns after a strike on a_560_47 that flipped it and finds no charge delivered after the rewrite.
+Once a stored state has flipped, the restoring current of the struck node reverses, and a later edge can drive the node back so that the sum points the collecting way again. A timer in the model counts the time during which the sum points away from collection, or stays below the hold floor (1 uA), while more than a thousandth of Qcoll is still owed. The floor serves the stack nodes of the latch and flip-flop, where the struck device is the rail-side nfet of the clocked feedback inverter that holds the node at its rail after the flip: with that device out of the sum, the sensed sum settles near zero instead of reversing, and without the floor the hold stayed open with about 14 fC owed for the whole window (design review U3). tests/strike/test_junction.py strikes dlxtp_1 a_659_47 (D=0 GATE=0 stored 1) and dfxtp_1 a_592_47 (CLK=1 D=1 stored 0) and a_1017_47 (CLK=0 D=0 stored 1) at 25 fC in both engines: the stored state flips, the hold shuts within 0.5 ns of the strike, and the two engines leave the same charge undelivered within 1%. The shut times agree within 10 ps on two of the three; on a_592_47 the solver shuts 20 ps before ngspice (1.965 against 1.985 ns), a listed miss, because the sensed sum crosses the floor slowly there. tests/strike/test_inject.py holds a sensed 0.9 uA under floors of 1 uA and 0.8 uA, and the hold shuts in the first case only. A floor that closed a hold still following a restoring current would show as undelivered charge on a strike that flips nothing, which the delivered-charge rows bound. Once it reaches the reverse limit, the hold stays shut to the end of the observation window. Such a strike has flipped a stored state, and the charge left undelivered is reported beside it. Without the timer a hold that had stopped at a flip would open again when the latch is written back and pin the node at its rail, an upset that no particle caused. tests/strike/test_inject.py reverses the sensed current for 40 ps and for 60 ps (the hold resumes in the first case and stays shut in the second), and tests/strike/test_dropin.py writes dlxtp_1 back 0.5 ns after a strike on a_560_47 that flipped it and finds no charge delivered after the rewrite.
 
 Written pulse model
 -------------------
@@ -224,7 +228,7 @@ Critical charge
 
 The critical charge of a node and state is the least Qcoll at which the proposed model moves the output port past VDD/2 within the observation window. It is found by bisection until the bracket is as wide as the critical-charge resolution, and the upper end is reported. The first bracket is set from the extracted capacitance of the struck net times VDD/2, checked at both ends, and widened by doubling up to the largest charge. A node that does not flip there is reported without a number. In ngspice the node-states of a combinational cell are bisected together as independent testbench copies, four to a deck. Those of the latch and the flip-flop are bisected one to a deck, because the copies of a deck share its time steps and a sequential cell's run time grows much faster than the number of copies. The ngspice figures are found with the FO4 load, and the solver's with one, two and four loads (*Own transient solver*, Critical charge against load).
 
-At the reported charge a second definition is taken. The drain and source currents of every device on the struck net, the struck device included and the load pins left out, are integrated from the strike to the instant the output crosses VDD/2. This restoring charge belongs to the node and not to the device that the strike rule picked. The injected current is integrated over the same window and reported as the collected charge. Where the hold drives the flip, the three figures agree closely (14.54 fC restoring and 14.55 fC collected against 14.55 fC by bisection on a_109_47 of nand3_1 with A=1 B=1 C=0). Where the prompt flips the output, the restoring charge is smaller by the charge that moved the node's capacitance (3.14 fC against 9.35 fC on Y of nand3_1 with A=0 B=1 C=1).
+At the reported charge a second definition is taken. The drain and source currents of every device on the struck net, the collecting junction's included (read by its meters) and the load pins left out, are integrated from the strike to the instant the output crosses VDD/2. This restoring charge belongs to the node and not to the device that the strike rule picked. The injected current is integrated over the same window and reported as the collected charge. Where the hold drives the flip, the three figures agree closely (14.54 fC restoring and 14.55 fC collected against 14.55 fC by bisection on a_109_47 of nand3_1 with A=1 B=1 C=0). Where the prompt flips the output, the restoring charge is smaller by the charge that moved the node's capacitance (3.14 fC against 9.35 fC on Y of nand3_1 with A=0 B=1 C=1).
 
 Results
 -------

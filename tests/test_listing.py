@@ -96,3 +96,15 @@ def test_unknown_cell_fails(capsys):
 def test_main_prints_the_lines(capsys, tmp_path):
     assert listing.main(CONFIG, ["inv_8"], tmp_path) == 0
     assert capsys.readouterr().out.splitlines() == listing.lines(CONFIG, ["inv_8"], tmp_path)
+
+
+def test_junction_from_the_node_map():
+    # the two fingers of the off A2 nfet on a_485_47 of a211oi_2; on nand3_1 Y with A=1 B=0 C=0 no nfet on Y is off,
+    # so the struck device alone; on Y with A=B=C=1 the three off pfets
+    extracted = ROOT / "tests" / "cases" / "inputs" / "extracted"
+    header, found = rows(["a211oi_2"], extracted)
+    assert cut(found["a_485_47_A11A20B10C10"], header, "left out of the sensed sum") == "X0 X4"
+    header, found = rows(["nand3_1"], extracted)
+    assert cut(found["Y_A1B0C0"], header, "left out of the sensed sum") == "X3"
+    assert cut(found["Y_A1B0C0"], header, "struck device").split()[0] == "X3"
+    assert cut(found["Y_A1B1C1"], header, "left out of the sensed sum") == "X0 X1 X4"

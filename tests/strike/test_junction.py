@@ -154,7 +154,8 @@ def shut_case(config, tmp_path, short, key):
     qsat = critical.stored_qsat(critical.read_results(Path("results") / f"{short}.qcrit.csv")[key])
     found = search.batch(config, short, [node], snapshot=False)
     copy = found.copies[0]
-    end = copy.t0 + config.pulse["observe_ns"] * 1e-9
+    # the hold shuts within 0.5 ns, and the flipped state stands by then: the run ends 0.6 ns after the strike
+    end = copy.t0 + 600 * PS
     shape = inject.Shape.from_config(config.pulse)
     theirs = shut_ngspice(config, copy, qsat, end, shape.reverse_limit / inject.REVERSE_UNIT, tmp_path)
     run = found.solver.run(found.circuits, search.strikes(found, "proposed", [25 * FC], [qsat]), end, [[copy.output]],

@@ -92,7 +92,7 @@ each finished part, with the node-states done over the total and the time.
 
 | subcommand | does |
 |---|---|
-| `efset list [CELL...]` | every node-state key of the cells with its net, its state spelled out, its node class, whether it is a stack node, the struck diffusion and the struck device of the node map (default: the six cells) |
+| `efset list [CELL...]` | every node-state key of the cells with its net, its state spelled out, its node class, whether it is a stack node, the struck diffusion, the struck device of the node map and the devices of the collecting junction, which the hold's sensed sum leaves out (default: the six cells) |
 | `efset extract [CELL...]` | Magic extraction, netgen LVS and the node map of each cell (default: the six cells) |
 | `efset nodes [CELL...]` | the struck nodes and states from the kit netlist and ngspice operating points, written into `cells.toml` |
 | `efset tables [CELL...]` | channel, junction and overlap tables of every device size of the cells, with the ngspice playback check; fails when a table reaches 0.2% |
