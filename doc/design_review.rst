@@ -175,8 +175,8 @@ Findings made while building
      - tests/solver/test_solver.py, test_playback_of_mux2_1_a_218_47_at_25_fc_converges and test_strike_on_a_stack_node_against_ngspice, both listed misses; tests/qcrit/test_proof.py on the widths file where the solver failed; results/proof.csv.
    * - F21
      - On the repaired netlists the proposed model leaves the rails on internal nodes in the ngspice playback of the rail benches at 25 fC (``signoff run`` at commit da439ac): nand3_1 internal low -0.997 V (-1.161 V with one load), a211oi_2 internal low -0.130 V and high 2.007 V, mux2_1 internal high 1.925 V, dlxtp_1 internal low -1.029 V and high 2.056 V, dfxtp_1 internal low -1.082 V and high 1.993 V (16 of the 64 rows miss). The hold compensates every sensed current on the struck net, so the struck piece is set by its unsensed wiring capacitance alone. Before the repair that was capacitance to the substrate; on the C-only extraction a stack node's wiring capacitance is mostly coupling to a neighbour that swings (a_109_47 of nand3_1 has 10.8 aF to Y and 1.0 aF to VGND), so the held node can follow that swing until its junction clamps it. That reading comes from the figures and the netlist; no probe was run to confirm it.
-     - Not mended: the model is as the EFSET architecture gives it. The rows that miss stand in signoff/pending with their figures. The fault hold_frozen targets nand3_1_internal_low, which now misses without the fault, so its catch no longer tells the fault apart; that is listed in signoff/pending too.
-     - The rail rows of ``signoff run``.
+     - Mended by the fourth review's change of the hold rule (U1 in *Repairs of the fourth review*): the review's probe found that with the struck device sensed nothing but the wiring capacitance anchored the held node, so that the hand-over from prompt to hold set it and the coupling to Y carried it further. The collecting junction is left out of the sensed sum, and all 64 rail rows are met. The fault hold_frozen, whose target row nand3_1_internal_low missed without the fault, can tell itself apart again, and its row left signoff/pending.
+     - The rail rows of ``signoff run``; the tests named under U1.
    * - F22
      - The solver's step loop rebinds the array of the hold's state when the reverse timer shuts a hold, while its Newton solve keeps the array of the run's start, so in Newton a hold never shuts. In the qcrit runs of six node-states of inv_8 and nand3_1 no hold shut at all (a probe counted the steps with a shut hold: none). A trial that shut the hold in Newton too (a scratch copy at commit 5ed2afa, ``efset prove nand3_1 --node Y_A1B1C1``) left the widths of nand3_1 Y with A=B=C=1 at one load as they were, and cut those at two and four loads past about 200 ps to 202 and 283 ps, against ngspice's 395 to 675 ps and the solver's committed 585 to 1128 ps. So the two engines' holds differ beyond this slip, and the width misses of that node-state are not explained by it.
      - Not mended: mending it alone moves those widths further from ngspice. The width misses of nand3_1 Y with A=B=C=1 at two and four loads stand left out of the proof gate and in signoff/pending.
@@ -375,3 +375,33 @@ A new user's trial of the commands (README only, HOME empty, one cell at a time)
      - Planting ``LOADS = (0, 2, 4)`` in efset/models.py still passed ``efset prove inv_8 --sample``, and only the test that compares the committed proof file caught it.
      - The loads are ``[proof] loads`` in cells.toml. A load count under one, a repeated one, or a list without 4 (the load of the models and of the ngspice bisection) is an error naming the file.
      - tests/test_cells.py, with the cases just past each limit.
+
+Repairs of the fourth review
+----------------------------
+
+The fourth review (*Design review of the EFSET plan*, fourth review, U1 to U3) found why the rail rows missed after the capacitance repair (F21 above) and changed the hold rule. Both engines now leave the collecting junction out of the hold's sensed sum, and the reverse timer also runs while the sum stays below a floor. Every figure of results/ was written again on the new rule (*Strike method*, Figures moved by the collecting junction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 32 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1 (F21)
+     - blocker
+     - With every device terminal on the struck net sensed, the struck device's included, only the wiring capacitance anchored the held node, about 12 aF on the stack nodes of nand3_1 (10.8 aF of it to Y). 16 of the 64 rail rows missed (``signoff run`` at commit da439ac): nand3_1 a_109_47 (A=1 B=1 C=0) reached -1.08 V at 25 fC in a probe of the review, and the stack nodes' critical charges came out about a third low, because the node driven below ground pulled Y down through the on nfets.
+     - The collecting junction, every device of the struck diffusion type on the net whose gate holds it off in the state, or the struck device alone where none is off (NodeMap.junction), is left out of the sensed sum in the ngspice decks, the pulse models and drop-in cells, and so in the solver, which reads the same ammeters. The junction's terminals keep zero-volt meters for the second definition's restoring sum, which is unchanged. On the new rule the ngspice strike of a_109_47 at 25 fC reaches -16.7 mV with four loads, the solver -18.3 mV, both delivering 25.00 fC; its critical charge in ngspice rose from 14.55 fC to 19.35 fC.
+     - tests/strike/test_junction.py: the rendered deck of six node-states (two outputs of each diffusion, a_109_47 of nand3_1, a_485_47 of a211oi_2, a_560_47 of dlxtp_1, and nand3_1 Y with A=1 B=0 C=0, where none is off) has a meter and no sense source on each terminal of the junction and a sense source on every other terminal of the struck net; the drop-in cell likewise; the lowest voltage of a_109_47 in both engines within 5 mV and above -0.05 V. tests/extract/test_extract.py for the junction rule in both device orders, tests/test_listing.py for ``efset list``. The 64 rail rows of ``signoff run --only spec`` at commit 22a273e: all met, the worst internal low -0.033 V (dfxtp_1) and high 1.802 V (mux2_1).
+   * - U2
+     - serious
+     - Leaving out the struck finger alone left half the anchor sensed where an off transistor has two fingers: a211oi_2 a_485_47 (A1=1 A2=B1=C1=0) reached -53 mV with four loads and -62 mV with one in the review's probe.
+     - Every off device of the struck type on the net is in the junction, both A2 fingers (X0 and X4) here. An off device carries no restoring current, so the hold cannot starve.
+     - The deck test above on a_485_47 (junction X0 and X4 by name) and its drop-in cell (two meters, both out of the sum); the a211oi_2 rail rows, internal low -0.032 V with four loads and -0.030 V with one.
+   * - U3
+     - serious
+     - With the struck device out of the sum, the stack nodes of the latch and flip-flop, whose struck device is the rail-side nfet of the clocked feedback inverter, settle near zero sensed current after the flip instead of reversing, so the reverse timer never ran and the hold stayed open with about 14 fC owed for the whole window (dlxtp_1 a_659_47, dfxtp_1 a_592_47 and a_1017_47 at 25 fC).
+     - The reverse timer also runs while the sensed sum stays below hold_floor_ua (1 uA, in cells.toml) and charge is owed, in the ngspice deck template and in the solver.
+     - tests/strike/test_inject.py: a sensed 0.9 uA under floors of 1 uA and 0.8 uA (the hold shuts in the first case only). tests/strike/test_junction.py: the three node-states at 25 fC in both engines flip their stored state, shut the hold within 0.5 ns of the strike and leave the same charge undelivered within 1% (about 14 fC). The shut times agree within 10 ps on two of them; on dfxtp_1 a_592_47 the solver shuts 20 ps before ngspice, a listed miss. The delivered-charge rows of the latch and flip-flop rail benches (at most 0.079%) bound a floor that would cut a hold still following a restoring current.

@@ -180,7 +180,7 @@ Rail benches
 
 The rail benches of ``signoff run`` play the drop-in cells back in ngspice at the playback charge with the FO4 load, and again with one load for the proposed model alone (rows rail_CELL_fo1). They check first that the netlist that signoff names is the one the drop-in cells were written from. They print the lowest and highest voltage on any piece of a struck net per node class, and the worst difference between the delivered charge and Qcoll. For the latch and the flip-flop a strike that leaves the stored state flipped at the end of the window is counted apart, with its undelivered charge printed as undelivered_fc. Each storage node-state that flips is also played back at the lower end of its critical-charge bracket, and charge_error_pct is the worst over those strikes and the strikes at the playback charge that leave the stored state alone. The Messenger and Black figures (messenger_output_low_v, black_internal_low_v and the like) are stretch rows in signoff/efset_hd.toml.
 
-On the repaired netlists the proposed model leaves the rails on internal nodes of five cells, in 16 of the 64 rail rows (``signoff run`` at commit da439ac). The rows below miss the bounds of -0.05 V and 1.85 V, and each stands in signoff/pending. The other 48 rows are met. A likely cause, read from the figures and the netlist and not probed, is that the hold compensates every sensed current, so the held piece is set by its unsensed wiring capacitance alone. On the repaired netlist that is mostly coupling to a neighbour that swings (a_109_47 of nand3_1 has 10.8 aF to Y and 1.0 aF to VGND).
+With the collecting junction out of the sensed sum, every one of the 64 rail rows is met (``signoff run signoff/efset_hd.toml --only spec`` at commit 22a273e, on the critical charges written at 315a7df). While the junction was sensed, 16 of them missed on internal nodes of five cells, down to -1.161 V and up to 2.056 V (``signoff run`` at commit da439ac; design review F21). The worst figures of the run, with the FO4 load and with one load:
 
 .. list-table::
    :header-rows: 1
@@ -188,47 +188,53 @@ On the repaired netlists the proposed model leaves the rails on internal nodes o
 
    * - Cell
      - Row
-     - FO4 load (V)
-     - One load (V)
+     - FO4 load
+     - One load
    * - nand3_1
      - internal low
-     - -0.997
-     - -1.161
+     - -0.020 V
+     - -0.022 V
    * - a211oi_2
      - internal low
-     - -0.130
-     - -0.157
+     - -0.032 V
+     - -0.030 V
    * - a211oi_2
      - internal high
-     - 2.007
-     - 2.027
+     - 1.799 V
+     - 1.799 V
+   * - mux2_1
+     - internal low
+     - -0.026 V
+     - -0.026 V
    * - mux2_1
      - internal high
-     - 1.925
-     - 1.924
+     - 1.802 V
+     - 1.801 V
    * - dlxtp_1
      - internal low
-     - -1.029
-     - -1.029
-   * - dlxtp_1
-     - internal high
-     - 2.056
-     - 2.056
+     - -0.026 V
+     - -0.026 V
    * - dfxtp_1
      - internal low
-     - -1.082
-     - -1.081
+     - -0.033 V
+     - -0.033 V
    * - dfxtp_1
      - internal high
-     - 1.993
-     - 1.993
+     - 1.801 V
+     - 1.801 V
+   * - every cell
+     - delivered charge against Qcoll
+     - at most 0.079%
+     - at most 0.079%
+
+mux2_1 a_218_47 with A0=0 A1=1 S=0 is among the written models again: the solver's playback of it at 25 fC, from which Black's hold is taken, converges under the rule (it stopped at 157 ps while the junction was sensed, F20). The Messenger and Black rows are stretch rows; Messenger still leaves the rails on internal nodes (nand3_1 -0.967 V, mux2_1 -1.093 V and 3.153 V, a211oi_2 2.680 V) and Black on some (mux2_1 -0.171 V, nand3_1 -0.096 V, a211oi_2 -0.051 V); the list of such nodes per model belongs to the report of build step 6 (efset:report in signoff/pending).
 
 Critical charge
 ---------------
 
 The critical charge of a node and state is the least Qcoll at which the proposed model moves the output port past VDD/2 within the observation window. It is found by bisection until the bracket is as wide as the critical-charge resolution, and the upper end is reported. The first bracket is set from the extracted capacitance of the struck net times VDD/2, checked at both ends, and widened by doubling up to the largest charge. A node that does not flip there is reported without a number. In ngspice the node-states of a combinational cell are bisected together as independent testbench copies, four to a deck. Those of the latch and the flip-flop are bisected one to a deck, because the copies of a deck share its time steps and a sequential cell's run time grows much faster than the number of copies. The ngspice figures are found with the FO4 load, and the solver's with one, two and four loads (*Own transient solver*, Critical charge against load).
 
-At the reported charge a second definition is taken. The drain and source currents of every device on the struck net, the collecting junction's included (read by its meters) and the load pins left out, are integrated from the strike to the instant the output crosses VDD/2. This restoring charge belongs to the node and not to the device that the strike rule picked. The injected current is integrated over the same window and reported as the collected charge. Where the hold drives the flip, the three figures agree closely (14.54 fC restoring and 14.55 fC collected against 14.55 fC by bisection on a_109_47 of nand3_1 with A=1 B=1 C=0). Where the prompt flips the output, the restoring charge is smaller by the charge that moved the node's capacitance (3.14 fC against 9.35 fC on Y of nand3_1 with A=0 B=1 C=1).
+At the reported charge a second definition is taken. The drain and source currents of every device on the struck net, the collecting junction's included (read by its meters) and the load pins left out, are integrated from the strike to the instant the output crosses VDD/2. This restoring charge belongs to the node and not to the device that the strike rule picked. The injected current is integrated over the same window and reported as the collected charge. Where the hold drives the flip, the three figures agree closely (19.32 fC restoring and 19.33 fC collected against 19.35 fC by bisection on a_109_47 of nand3_1 with A=1 B=1 C=0, ngspice with four loads). Where the prompt flips the output, the restoring charge is smaller by the charge that moved the node's capacitance (3.14 fC against 9.35 fC on Y of nand3_1 with A=0 B=1 C=1).
 
 Results
 -------
@@ -285,13 +291,13 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, with Q_sat,
      - A=1 B=0 C=1
      - n
      - 5.01
-     - 12.05
+     - 12.98
    * - nand3_1
      - a_109_47
      - A=1 B=1 C=0
      - n
      - 3.58
-     - 14.55
+     - 19.35
    * - inv_8
      - Y
      - A=0
@@ -315,7 +321,7 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, with Q_sat,
      - A1=1 A2=0 B1=0 C1=0
      - n
      - 7.94
-     - 21.44
+     - 21.59
    * - a211oi_2
      - a_37_297, a_292_297
      - every struck state
@@ -339,7 +345,7 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, with Q_sat,
      - A0=0 A1=1 S=0
      - n
      - 3.10
-     - 8.25
+     - 8.40
    * - mux2_1
      - a_439_47
      - A0=1 A1=0 S=1
@@ -351,7 +357,7 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, with Q_sat,
      - A0=1 A1=0 S=0
      - n
      - 4.78
-     - 17.84
+     - 17.79
    * - mux2_1
      - a_218_374, a_535_374
      - every struck state
@@ -375,19 +381,19 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, with Q_sat,
      - D=0 GATE=0 stored=1
      - n
      - 2.83
-     - 7.05
+     - 7.15
    * - dlxtp_1
      - a_713_21 (storage)
      - D=0 GATE=1 stored=0
      - n
      - 9.79
-     - 17.47
+     - 17.08
    * - dlxtp_1
      - a_27_47 (clock)
      - D=0 GATE=0 stored=1
      - n
      - 7.85
-     - 19.60
+     - 17.89
    * - dfxtp_1
      - Q
      - CLK=0 D=0 stored=1
@@ -405,7 +411,7 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, with Q_sat,
      - CLK=0 D=0 stored=1
      - n
      - 2.88
-     - 7.22
+     - 7.35
    * - dfxtp_1
      - a_466_413 (master storage)
      - CLK=1 D=1 stored=0
@@ -417,7 +423,7 @@ The critical charges of the six cells are in results/CELL.qcrit.csv, with Q_sat,
      - CLK=1 D=1 stored=0
      - n
      - 10.24
-     - 15.76
+     - 15.55
    * - dfxtp_1
      - a_27_47 (clock)
      - CLK=0 D=0 stored=1
@@ -469,6 +475,193 @@ Every strike and delay run uses the RC netlist that ``efset extract`` writes fro
      - a_27_47
      - 2.611
      - 2.954
+
+Figures moved by the collecting junction
+----------------------------------------
+
+``efset moves --base 518bcf2`` at commit 22a273e compares the Q_sat and critical charges of results/CELL.qcrit.csv written at commit 315a7df, with the collecting junction out of the hold's sensed sum and the hold floor in place, with those of commit 518bcf2, where every terminal was sensed. A figure counts as moved where it changed by more than 5% or 0.3 fC, whichever is larger, or was found on one side only. Of 648 figures, 21 moved, all of them critical charges; no Q_sat moved, since the Q_sat search drives the prompt alone. The largest moves are on the stack nodes of nand3_1, which had been driven below ground and pulled Y down through the on nfets (design review U1): a_193_47 with A=1 B=0 C=0 rose from 16.85 fC to 24.62 fC in ngspice (16.65 fC to 24.27 fC in the solver with four loads), and a_109_47 with A=1 B=1 C=0 from 14.55 fC to 19.35 fC. The clock net a_27_47 of dfxtp_1 fell from 54.88 fC to 47.36 fC with CLK=1 D=0 stored=1. Three node-states now flip where they did not up to 100 fC: inv_8 Y with A=1 in the solver with two loads (78.14 fC; ngspice with four loads still finds no flip), a_27_47 of dlxtp_1 with D=1 GATE=0 stored=0 (50.03 fC) and a_27_47 of dfxtp_1 with CLK=0 D=1 stored=0 (99.91 fC).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Node-state
+     - Engine, loads
+     - Q_sat before (fC)
+     - Q_sat after (fC)
+     - Critical charge before (fC)
+     - Critical charge after (fC)
+     - Moved
+   * - nand3_1
+     - a_109_47_A=1 B=1 C=0
+     - ngspice, 4
+     - 3.58
+     - 3.58
+     - 14.55
+     - 19.35
+     - critical charge
+   * - nand3_1
+     - a_109_47_A=1 B=1 C=0
+     - solver, 1
+     - 3.57
+     - 3.57
+     - 8.70
+     - 10.45
+     - critical charge
+   * - nand3_1
+     - a_109_47_A=1 B=1 C=0
+     - solver, 2
+     - 3.57
+     - 3.57
+     - 10.65
+     - 13.40
+     - critical charge
+   * - nand3_1
+     - a_109_47_A=1 B=1 C=0
+     - solver, 4
+     - 3.58
+     - 3.58
+     - 14.55
+     - 19.25
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=0
+     - ngspice, 4
+     - 5.03
+     - 5.03
+     - 16.85
+     - 24.62
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=0
+     - solver, 1
+     - 4.95
+     - 4.95
+     - 9.90
+     - 12.55
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=0
+     - solver, 2
+     - 4.99
+     - 4.99
+     - 12.15
+     - 16.45
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=0
+     - solver, 4
+     - 5.04
+     - 5.04
+     - 16.65
+     - 24.27
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=1
+     - ngspice, 4
+     - 5.01
+     - 5.01
+     - 12.05
+     - 12.97
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=0 C=1
+     - solver, 4
+     - 5.01
+     - 5.01
+     - 11.88
+     - 12.80
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=1 C=0
+     - ngspice, 4
+     - 6.13
+     - 6.13
+     - 13.65
+     - 14.75
+     - critical charge
+   * - nand3_1
+     - a_193_47_A=1 B=1 C=0
+     - solver, 4
+     - 6.14
+     - 6.14
+     - 13.65
+     - 14.68
+     - critical charge
+   * - inv_8
+     - Y_A=1
+     - solver, 2
+     - 61.04
+     - 61.04
+     - none
+     - 78.14
+     - critical charge
+   * - dlxtp_1
+     - a_27_47_D=0 GATE=0 stored=1
+     - ngspice, 4
+     - 7.85
+     - 7.85
+     - 19.60
+     - 17.89
+     - critical charge
+   * - dlxtp_1
+     - a_27_47_D=1 GATE=0 stored=0
+     - ngspice, 4
+     - 8.11
+     - 8.11
+     - none
+     - 50.03
+     - critical charge
+   * - dlxtp_1
+     - a_560_47_D=0 GATE=1 stored=0
+     - ngspice, 4
+     - 7.60
+     - 7.60
+     - 16.06
+     - 14.61
+     - critical charge
+   * - dfxtp_1
+     - a_27_47_CLK=0 D=0 stored=1
+     - ngspice, 4
+     - 10.27
+     - 10.27
+     - 29.75
+     - 26.80
+     - critical charge
+   * - dfxtp_1
+     - a_27_47_CLK=0 D=1 stored=0
+     - ngspice, 4
+     - 10.74
+     - 10.74
+     - none
+     - 99.91
+     - critical charge
+   * - dfxtp_1
+     - a_27_47_CLK=1 D=0 stored=1
+     - ngspice, 4
+     - 11.59
+     - 11.59
+     - 54.88
+     - 47.36
+     - critical charge
+   * - dfxtp_1
+     - a_27_47_CLK=1 D=1 stored=0
+     - ngspice, 4
+     - 11.80
+     - 11.80
+     - 38.68
+     - 32.61
+     - critical charge
+   * - dfxtp_1
+     - a_891_413_CLK=1 D=1 stored=0
+     - ngspice, 4
+     - 8.08
+     - 8.08
+     - 18.80
+     - 17.18
+     - critical charge
+
+21 figures of 21 node-states, engines and loads moved by more than 5% or 0.3 fC against 518bcf2, 627 moved less
 
 Figures moved by the repair
 ---------------------------
