@@ -8,7 +8,7 @@ from . import cells, inputs, stop
 from .errors import BadInput, EfsetError, MissingInput, UnknownName
 from .extract import layout
 from .files import commit
-from .progress import say
+from .progress import Count, say
 from .qcrit import critical, rail
 from .spice import operating
 from .spice.runner import COUNTS as runner_counts_total, Runner
@@ -24,13 +24,28 @@ def _cells(config, names, default):
 def _node(config, short, key):
     """A node-state key of a cell, checked against cells.toml."""
     if key not in {node.key for node in config.node_states(short)}:
-        raise UnknownName(f"cells.toml has no node-state {key} of {short}")
+        raise UnknownName(f"{config.path} has no node-state {key} of {short}")
     return key
+
+
+def sample_summary(checked):
+    """The last line of efset sample and its exit status; checked holds the rows of sample.check of each cell."""
+    rows = [row for found in checked for row in found]
+    if not rows:
+        return "sample failed: no figure was compared with results/", 1
+    states = len({(number, row[0]) for number, found in enumerate(checked) for row in found})
+    failed = sum(not row[-1] for row in rows)
+    agreed = len(rows) - failed
+    # the sample of cells.toml is run whole, so no figure is left out
+    if failed:
+        return (f"sample failed: {failed} of {len(rows)} figures of {states} node-states differ from results/ by more than"
+                f" allowed, {agreed} agree, none left out; rerun make run"), 1
+    return (f"sample passed: {agreed} figures of {states} node-states agree with results/, none differ by more than allowed,"
+            f" none left out"), 0
 
 
 def run_sample(config, shorts, runner):
     from .qcrit import sample
-    failed = 0
     # the cells share the runner's workers
     with ThreadPoolExecutor(len(shorts)) as pool:
         checked = list(pool.map(lambda short: sample.check(config, short, config.sample.get(short, []), runner), shorts))
@@ -39,12 +54,27 @@ def run_sample(config, shorts, runner):
         for key, figure, committed, fresh, allowed, ok in rows:
             show = lambda value: f"{value:10.4f}" if isinstance(value, float) else f"{str(value):>10}"
             print(f"{short:10} {key:24} {figure:12} {show(committed)} {show(fresh)} {allowed:8.2f}{'' if ok else '  MISS'}")
-            failed += not ok
-    if failed:
-        print(f"sample failed: {failed} figures differ from results/ by more than allowed; rerun make run")
-        return 1
-    print("sample passed")
-    return 0
+    line, status = sample_summary(checked)
+    print(line)
+    return status
+
+
+def proof_summary(lines, path):
+    """The last line of efset prove and its exit status: a miss among the written figures fails, one among the
+    left-out figures is counted and does not."""
+    if not lines:
+        return "proof failed: no node-state was proved", 1
+    written = [line for line in lines if line.written]
+    misses = [line for line in written if not line.ok]
+    left = [line for line in lines if not line.written]
+    left_misses = sum(not line.ok for line in left)
+    within = len(written) - len(misses)
+    apart = f"{len(left)} left out ({left_misses} of them past their bounds)" if left else "none left out"
+    if misses:
+        first = misses[0]
+        return (f"proof failed: {len(misses)} figures past their bounds, {within} within them, {apart}; the first {first.cell}"
+                f" {first.key} with {first.fanout} loads, {first.figure} solver {first.solver} against ngspice {first.ngspice}"), 1
+    return f"proof passed: {within} figures within their bounds, none past them, {apart} ({path})", 0
 
 
 def run_prove(config, shorts, runner, command, sample=False, node=None):
@@ -53,16 +83,19 @@ def run_prove(config, shorts, runner, command, sample=False, node=None):
     from .qcrit import proof
     lines = []
     whole = not sample and node is None
+    chosen_of = {}
     for short in shorts:
         chosen = config.node_states(short)
         if sample:
             chosen = [state for state in chosen if state.key in config.sample.get(short, [])]
         if node is not None:
             chosen = [state for state in chosen if state.key == node]
-        if not chosen:
-            continue
+        if chosen:
+            chosen_of[short] = chosen
+    count = Count("proof", len(chosen_of), "cells")
+    for short, chosen in chosen_of.items():
         found, widths = proof.prove(config, short, chosen, runner, left_out=set(config.proof_left_out), replay=sample)
-        say(f"{short}: {len(found)} figures of the proof measured")
+        count.add(note=f"{short}, {len(found)} figures measured")
         lines += found
         if whole:
             proof.write_widths(Path("results") / f"{short}.pw.csv", config, short, chosen, widths, command)
@@ -75,17 +108,9 @@ def run_prove(config, shorts, runner, command, sample=False, node=None):
         print(f"{line.cell:9} {line.key + '@' + str(line.fanout):28} {line.figure:9} {charge:>9} {show(line.solver)} {show(line.ngspice)}"
               f" {(line.limit or 0):8.3f}{'' if line.ok else '  MISS'}{'' if line.written else '  (left out)'}"
               f"{'  ' + line.note if line.note else ''}")
-    misses = [line for line in lines if line.written and not line.ok]
-    if not lines:
-        print("proof failed: no node-state was proved")
-        return 1
-    if misses:
-        first = misses[0]
-        print(f"proof failed: {len(misses)} figures past their bound, the first {first.cell} {first.key} with {first.fanout} loads,"
-              f" {first.figure} solver {first.solver} against ngspice {first.ngspice}")
-        return 1
-    print(f"proof passed: {len(lines)} figures within their bounds ({path})")
-    return 0
+    text, status = proof_summary(lines, path)
+    print(text)
+    return status
 
 
 def run_tables(config, shorts, runner, started):
@@ -101,19 +126,40 @@ def run_tables(config, shorts, runner, started):
             print(f"{name:44} {quantity:8} {error:8.4f}  {where}")
     for name, (drain, source) in overlap_report.items():
         print(f"{name:44} overlap  gate-drain {drain / 1e-15:.4f} fF, gate-source {source / 1e-15:.4f} fF")
-    worst_current = max(pair[0] for pair in junction_report.values())
-    worst_charge = max(pair[1] for pair in junction_report.values())
-    print(f"{len(junction_report)} junction tables: worst current {worst_current:.4f}%, worst charge {worst_charge:.4f}% (source side against the drain-side tables)")
+    if junction_report:
+        worst_current = max(pair[0] for pair in junction_report.values())
+        worst_charge = max(pair[1] for pair in junction_report.values())
+        print(f"{len(junction_report)} junction tables: worst current {worst_current:.4f}%, worst charge {worst_charge:.4f}%"
+              f" (source side against the drain-side tables)")
     own = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024
     # no children's peak: a forked child counts its parent's pages until exec
     print(f"table step: {time.time() - started:.0f} s on {runner.workers} ngspice workers, peak memory of the Python process {own:.0f} MB")
     failed = tables.failures(channel_report, junction_report)
     if failed:
-        print(f"playback failed, {len(failed)} figures at or over {tables.LIMIT}% of the on-current or on-state charge:")
+        print(f"at or over {tables.LIMIT}% of the on-current or on-state charge:")
         for line in failed:
             print(f"  {line}")
-        return 1
-    print(f"playback passed: every table under {tables.LIMIT}%")
+    line, status = tables.summary(channel_report, junction_report)
+    print(line)
+    return status
+
+
+def run_node(config, names, key, runner, command, started):
+    """efset qcrit CELL --node KEY: the rows of one node-state, as efset qcrit finds them, into build/qcrit."""
+    if len(names) != 1:
+        raise BadInput(f"efset qcrit --node {key} takes one cell, not {len(names)} ({' '.join(names) or 'none given'})")
+    short = _cells(config, names, [])[0]
+    _node(config, short, key)
+    inputs.check("qcrit", config, [short], node=key)
+    entries = critical.build(config, short, runner, command=command, key=key)
+    path = critical.node_table("build", short, key)
+    say(f"{short} {key}: qcrit done after {time.time() - started:.0f} s")
+    print(f"{'engine':8} {'fanout':>6} {'Q_sat fC':>9} {'qcrit fC':>9}")
+    for node, engine, fanout, qsat, found in entries:
+        qsat_text = "none" if qsat is None else f"{qsat / critical.FC:.4f}"
+        qcrit_text = f"{found.qcrit / critical.FC:.4f}" if found.flips else "no flip"
+        print(f"{engine:8} {fanout:6} {qsat_text:>9} {qcrit_text:>9}")
+    print(f"{len(entries)} rows of {short} {key} written to {path}; results/{short}.qcrit.csv is left as it is")
     return 0
 
 
@@ -145,10 +191,13 @@ def _main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in (("extract", "Magic extraction, netgen LVS and the node map"),
                        ("nodes", "struck nodes and states from the kit netlist, written into cells.toml"),
-                       ("qcrit", "Q_sat and critical charge by ngspice bisection"),
+                       ("qcrit", "Q_sat and critical charge by ngspice bisection and, for the cells of [proof] cells, the"
+                                 " own solver at each load of [proof] loads"),
                        ("models", "pulse-model subcircuits from the Q_sat in results/")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("cells", nargs="*")
+        if name == "qcrit":
+            sub.add_argument("--node", default=None, help="one node-state key of one cell only, into build/qcrit/CELL.KEY.qcrit.csv")
     sub = commands.add_parser("list", help="node-states of the cells: key, net, state spelled out, class, stack, diffusion, struck device")
     sub.add_argument("cells", nargs="*")
     sub = commands.add_parser("sample", help="fresh ngspice bisection of the named sample against results/")
@@ -207,6 +256,8 @@ def _main(argv=None):
         shorts = _cells(config, args.cells, config.default)
         inputs.check("nodes", config, shorts)
         operating.run(config, shorts, runner)
+    elif args.command == "qcrit" and args.node is not None:
+        return run_node(config, args.cells, args.node, runner, command, started)
     elif args.command in ("qcrit", "models"):
         shorts = _cells(config, args.cells, config.sample)
         inputs.check(args.command, config, shorts)
@@ -268,7 +319,7 @@ def _main(argv=None):
     elif args.command == "prove":
         shorts = _cells(config, args.cells, config.solved)
         if args.node is not None and not any(args.node in {node.key for node in config.node_states(short)} for short in shorts):
-            raise UnknownName(f"cells.toml has no node-state {args.node} of {', '.join(shorts)}")
+            raise UnknownName(f"{config.path} has no node-state {args.node} of {', '.join(shorts)}")
         inputs.check("prove", config, shorts, sample=args.sample, node=args.node)
         return run_prove(config, shorts, runner, command, args.sample, args.node)
     elif args.command == "benchmark":

@@ -22,6 +22,27 @@ def replacing(path, mode="w", **options):
     stop.replace(temporary, path)
 
 
+@contextmanager
+def scratch(folder, name):
+    """A new folder in folder for the files of one job. It is removed with all it still holds on leaving, on an error
+    or on an interrupt, so a file that is to stay must be moved out with keep."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = stop.open_folder(folder, f".{name}.")
+    try:
+        yield path
+    finally:
+        stop.discard_folder(path)
+
+
+def keep(files, folder):
+    """Move finished files into folder over any earlier ones of the same name. An interrupt never leaves some of them
+    moved and some not."""
+    with stop.together():
+        for path in files:
+            stop.replace(path, Path(folder) / Path(path).name)
+
+
 def write_text(path, text):
     with replacing(path) as handle:
         handle.write(text)

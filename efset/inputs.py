@@ -174,10 +174,15 @@ def listing(config, shorts, folder, results):
                 raise BadInput(f"{' '.join(str(error).split())}; rerun efset extract {short}") from None
 
 
-def qcrit(config, shorts, folder, results):
+def qcrit(config, shorts, folder, results, node=None):
+    """node: --node, one node-state key, whose rows go to build/qcrit."""
     for short in shorts:
         if not config.node_states(short):
             raise BadInput(f"{config.path} lists no struck node of {short}; run efset nodes {short}")
+        if node is not None and node not in {state.key for state in config.node_states(short)}:
+            raise UnknownName(f"{config.path} has no node-state {node} of {short}")
+    if node is not None:
+        writable("efset qcrit --node writes into", folder / "qcrit")
     kit(config)
     extracted(config, shorts, folder)
     device_tables(config, [short for short in shorts if short in config.solved], folder)

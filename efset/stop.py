@@ -1,7 +1,9 @@
 import os
+import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from collections import Counter
@@ -65,6 +67,23 @@ def open_temporary(path, mode="w", **options):
         handle = open(path, mode, **options)
         _temporaries.add(Path(path))
     return handle
+
+
+def open_folder(folder, prefix):
+    """A new folder in folder that the handler removes, with everything in it, if the process is ended while it is
+    registered."""
+    with _guarded():
+        path = Path(tempfile.mkdtemp(prefix=prefix, suffix=".tmp", dir=folder))
+        _temporaries.add(path)
+    return path
+
+
+def discard_folder(path):
+    """Remove the folder and forget it and every temporary registered inside it."""
+    path = Path(path)
+    with _guarded():
+        shutil.rmtree(path, ignore_errors=True)
+        _temporaries.difference_update([each for each in _temporaries if each.is_relative_to(path)])
 
 
 def replace(temporary, path):
@@ -166,16 +185,20 @@ def _stop(number):
     workers = active_children()
     for worker in workers:
         worker.terminate()
-    for path in list(_temporaries):
-        try:
-            path.unlink(missing_ok=True)
-        except OSError:
-            pass
     for _ in range(TRIES):
         killed = [pid for pid in killed if not _ended(pid)]
         if not killed and not any(worker.is_alive() for worker in workers):
             break
         time.sleep(PAUSE)
+    # a killed run may still be writing into its folder until it has ended, so temporaries go after the wait
+    for path in list(_temporaries):
+        try:
+            if path.is_dir() and not path.is_symlink():
+                shutil.rmtree(path, ignore_errors=True)
+            else:
+                path.unlink(missing_ok=True)
+        except OSError:
+            pass
     # a worker deep in a compiled kernel has not reached its handler
     stuck = [worker for worker in workers if worker.is_alive()]
     for worker in stuck:

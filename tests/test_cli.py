@@ -119,3 +119,73 @@ def test_list_into_a_closed_pipe_prints_no_traceback():
         os.close(writing)
     assert done.returncode == 141
     assert b"Traceback" not in done.stderr and b"Exception ignored" not in done.stderr
+
+
+# efset qcrit --node
+def test_qcrit_of_an_unknown_node_state(capsys, monkeypatch):
+    def no_work(*args, **kwargs):
+        raise AssertionError("work started for an unknown node-state")
+
+    monkeypatch.setattr(cli.critical, "build", no_work)
+    line = fails(capsys, ["qcrit", "inv_8", "--node", "Y_A9"], "cells.toml", "inv_8", "Y_A9")
+    assert line == "efset: cells.toml has no node-state Y_A9 of inv_8"
+
+
+@pytest.mark.parametrize("names", [[], ["inv_8", "nand3_1"]])
+def test_qcrit_of_one_node_state_takes_one_cell(capsys, names):
+    fails(capsys, ["qcrit", *names, "--node", "Y_A0"], "--node Y_A0", "one cell")
+
+
+# the last line of each step
+def proof_line(written=True, ok=True, key="Y_A0", fanout=1):
+    from efset.qcrit import proof
+    # a miss is 2 fC off a 10 fC critical charge, past the larger of 5% and the floor
+    return proof.Line("inv_8", key, fanout, "qcrit_fc", float("nan"), 10.0 if ok else 12.0, 10.0, written)
+
+
+def test_proof_line_with_no_miss():
+    line, status = cli.proof_summary([proof_line(), proof_line(fanout=2)], "build/proof/proof.csv")
+    assert status == 0
+    assert line == "proof passed: 2 figures within their bounds, none past them, none left out (build/proof/proof.csv)"
+
+
+def test_proof_line_with_a_left_out_miss_names_it():
+    lines = [proof_line(), proof_line(written=False, ok=False, fanout=2), proof_line(written=False, fanout=4)]
+    assert [item.ok for item in lines] == [True, False, True]
+    line, status = cli.proof_summary(lines, "build/proof/proof.csv")
+    assert status == 0
+    assert line.startswith("proof passed: 1 figures within their bounds, none past them, 2 left out (1 of them past their bounds)")
+
+
+def test_proof_line_with_a_written_miss_fails():
+    lines = [proof_line(), proof_line(ok=False, key="Y_A1", fanout=2), proof_line(written=False, ok=False, fanout=4)]
+    line, status = cli.proof_summary(lines, "build/proof/proof.csv")
+    assert status == 1
+    assert line.startswith("proof failed: 1 figures past their bounds, 1 within them, 1 left out (1 of them past their bounds);"
+                           " the first inv_8 Y_A1 with 2 loads")
+
+
+def test_proof_line_of_nothing_proved_fails():
+    assert cli.proof_summary([], "build/proof/proof.csv") == ("proof failed: no node-state was proved", 1)
+
+
+def sample_rows(*oks):
+    return [("Y_A0" if k % 2 else "Y_A1", "qcrit_fc", 10.0, 10.0, 0.1, ok) for k, ok in enumerate(oks)]
+
+
+def test_sample_line_with_no_miss():
+    line, status = cli.sample_summary([sample_rows(True, True, True), sample_rows(True)])
+    assert status == 0
+    assert line == "sample passed: 4 figures of 3 node-states agree with results/, none differ by more than allowed, none left out"
+
+
+@pytest.mark.parametrize("oks", [(False, True, True), (True, True, False)])
+def test_sample_line_with_a_miss_fails(oks):
+    line, status = cli.sample_summary([sample_rows(*oks)])
+    assert status == 1
+    assert line == ("sample failed: 1 of 3 figures of 2 node-states differ from results/ by more than allowed, 2 agree, none"
+                    " left out; rerun make run")
+
+
+def test_sample_line_of_nothing_compared_fails():
+    assert cli.sample_summary([[], []])[1] == 1

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from efset import stop
-from efset.files import replacing, write_text
+from efset.files import keep, replacing, scratch, write_text
 
 
 def test_failed_write_keeps_the_earlier_file(tmp_path):
@@ -54,6 +54,49 @@ def test_threads_writing_one_target_do_not_share_a_temporary(tmp_path):
         list(pool.map(write, ["first\n", "second\n"]))
     assert path.read_text() in ("first\n", "second\n")
     assert [p.name for p in tmp_path.iterdir()] == ["out.csv"]
+
+
+def test_scratch_is_registered_until_left_and_then_removed_with_its_files(tmp_path):
+    with scratch(tmp_path / "slot", "run") as folder:
+        assert folder.parent == tmp_path / "slot" and folder.name.startswith(".run.") and folder.name.endswith(".tmp")
+        assert folder in stop._temporaries
+        with stop.open_temporary(folder / "run.out") as handle:
+            handle.write("half")
+        (folder / "run.raw").write_text("half")
+    assert not folder.exists() and list((tmp_path / "slot").iterdir()) == []
+    assert folder not in stop._temporaries and folder / "run.out" not in stop._temporaries
+
+
+def test_scratch_is_removed_on_an_error(tmp_path):
+    with pytest.raises(ZeroDivisionError):
+        with scratch(tmp_path, "run") as folder:
+            (folder / "run.raw").write_text("half")
+            1 / 0
+    assert list(tmp_path.iterdir()) == [] and folder not in stop._temporaries
+
+
+def test_two_scratch_folders_of_one_name_are_apart(tmp_path):
+    with scratch(tmp_path, "run") as first, scratch(tmp_path, "run") as second:
+        assert first != second
+
+
+def test_keep_moves_files_over_earlier_ones_and_leaves_the_rest(tmp_path):
+    slot = tmp_path / "slot"
+    write_text(slot / "run.raw", "earlier")
+    write_text(slot / "other.raw", "other")
+    with scratch(slot, "run") as folder:
+        with stop.open_temporary(folder / "run.out") as handle:
+            handle.write("whole")
+        (folder / "run.raw").write_text("later")
+        keep([folder / "run.out", folder / "run.raw"], slot)
+        assert list(folder.iterdir()) == [] and folder / "run.out" not in stop._temporaries
+    assert sorted(path.name for path in slot.iterdir()) == ["other.raw", "run.out", "run.raw"]
+    assert [(slot / name).read_text() for name in ("other.raw", "run.out", "run.raw")] == ["other", "whole", "later"]
+
+
+def test_keep_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        keep([tmp_path / "absent.out"], tmp_path / "slot")
 
 
 def test_committed_results_end_lines_in_lf():

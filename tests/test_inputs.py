@@ -12,6 +12,8 @@ from efset.spice.runner import Runner
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "inputs"
+# the critical-charge tables of CASES with the key column
+TABLES = ROOT / "tests" / "cases" / "qcrit" / "results"
 
 
 @pytest.fixture(scope="module")
@@ -24,6 +26,8 @@ def tree(tmp_path):
     """build/extracted and results/ of inv_8 and nand3_1 under tmp_path, with no device tables and no models."""
     shutil.copytree(CASES / "extracted", tmp_path / "build" / "extracted")
     shutil.copytree(CASES / "results", tmp_path / "results")
+    for path in TABLES.glob("*.qcrit.csv"):
+        shutil.copy(path, tmp_path / "results" / path.name)
     return tmp_path
 
 
@@ -73,7 +77,7 @@ def test_qcrit_without_the_extracted_netlist_names_efset_extract(config, tree, n
 
 def test_models_with_a_garbled_row_of_another_load_fails_before_any_run(config, tree, no_runs):
     path = tree / "results" / "nand3_1.qcrit.csv"
-    replace_line(path, "nand3_1,Y,output,no,A=0 B=0 C=1,n,1.8,solver,1,", "qcrit_fc", "1.2.3")
+    replace_line(path, "nand3_1,Y_A0B0C1,Y,output,no,A=0 B=0 C=1,n,1.8,solver,1,", "qcrit_fc", "1.2.3")
     message = fails(BadInput, "models", config, ["nand3_1"], tree)
     assert str(path) in message and "row Y_A0B0C1 (engine solver, fanout 1)" in message
     assert "qcrit_fc '1.2.3' is not a number" in message and "efset qcrit nand3_1" in message
@@ -119,7 +123,7 @@ def test_prove_without_device_tables(config, tree, no_runs):
 
 def test_prove_with_a_garbled_committed_table(config, tree, no_runs):
     path = tree / "results" / "nand3_1.qcrit.csv"
-    replace_line(path, "nand3_1,Y,output,no,A=0 B=0 C=0,n,1.8,ngspice,4,", "delivered_fc", "inf")
+    replace_line(path, "nand3_1,Y_A0B0C0,Y,output,no,A=0 B=0 C=0,n,1.8,ngspice,4,", "delivered_fc", "inf")
     message = fails(BadInput, "prove", config, ["nand3_1"], tree, sample=True)
     assert "row Y_A0B0C0 (engine ngspice, fanout 4)" in message and "delivered_fc 'inf' is not finite" in message
 
@@ -217,8 +221,8 @@ def test_every_committed_table_reads():
                                                   ("cell", "inv_4", "cell 'inv_4' is not inv_8")])
 def test_a_garbled_row_of_any_engine_and_load_fails(tmp_path, column, text, reason):
     path = tmp_path / "inv_8.qcrit.csv"
-    shutil.copy(CASES / "results" / "inv_8.qcrit.csv", path)
-    replace_line(path, "inv_8,Y,output,no,A=0,n,1.8,solver,2,", column, text)
+    shutil.copy(TABLES / "inv_8.qcrit.csv", path)
+    replace_line(path, "inv_8,Y_A0,Y,output,no,A=0,n,1.8,solver,2,", column, text)
     with pytest.raises(BadInput) as raised:
         critical.read_results(path, "ngspice", 4)
     message = str(raised.value)
@@ -229,17 +233,17 @@ def test_a_garbled_row_of_any_engine_and_load_fails(tmp_path, column, text, reas
 
 def test_a_repeated_row_fails_naming_both_lines(tmp_path):
     path = tmp_path / "inv_8.qcrit.csv"
-    lines = (CASES / "results" / "inv_8.qcrit.csv").read_text().splitlines()
+    lines = (TABLES / "inv_8.qcrit.csv").read_text().splitlines()
     row = next(line for line in lines if ",solver,4," in line)
     path.write_text("\n".join(lines + [row.replace(",yes,", ",yes,", 1)]) + "\n")
-    with pytest.raises(BadInput, match=r"\(engine solver, fanout 4\) repeats the row of line 10, line 12;"):
+    with pytest.raises(BadInput, match=r"\(engine solver, fanout 4\) repeats the row of line 10, line 13;"):
         critical.read_results(path, "ngspice", 4)
 
 
 @pytest.mark.parametrize("extra", [",", ""])
 def test_a_row_with_a_field_too_many_or_too_few(tmp_path, extra):
     path = tmp_path / "inv_8.qcrit.csv"
-    lines = (CASES / "results" / "inv_8.qcrit.csv").read_text().splitlines()
+    lines = (TABLES / "inv_8.qcrit.csv").read_text().splitlines()
     lines[4] = lines[4] + extra if extra else lines[4].rsplit(",", 1)[0]
     path.write_text("\n".join(lines) + "\n")
     count = len(critical.COLUMNS) + (1 if extra else -1)
@@ -251,9 +255,9 @@ def test_a_row_with_a_field_too_many_or_too_few(tmp_path, extra):
                                                   ("no", "6.5000", "records no flip and a qcrit_fc of 6.5000")])
 def test_a_row_at_odds_with_itself(tmp_path, flips, qcrit, reason):
     path = tmp_path / "inv_8.qcrit.csv"
-    shutil.copy(CASES / "results" / "inv_8.qcrit.csv", path)
-    replace_line(path, "inv_8,Y,output,no,A=0,n,1.8,ngspice,4,", "flips", flips)
-    replace_line(path, "inv_8,Y,output,no,A=0,n,1.8,ngspice,4,", "qcrit_fc", qcrit)
+    shutil.copy(TABLES / "inv_8.qcrit.csv", path)
+    replace_line(path, "inv_8,Y_A0,Y,output,no,A=0,n,1.8,ngspice,4,", "flips", flips)
+    replace_line(path, "inv_8,Y_A0,Y,output,no,A=0,n,1.8,ngspice,4,", "qcrit_fc", qcrit)
     with pytest.raises(BadInput, match=reason):
         critical.read_results(path, "solver", 1)
 
@@ -299,3 +303,64 @@ def test_command_report_out_under_a_file(capsys, in_tree):
     (in_tree / "taken").write_text("")
     line = one_line(capsys, ["report", "inv_8", "--out", "taken/report"])
     assert "--out taken/report" in line and "taken is a file" in line
+
+
+# the key column
+def test_a_table_without_the_key_column_fails_naming_its_header(tmp_path):
+    path = tmp_path / "inv_8.qcrit.csv"
+    shutil.copy(ROOT / "tests" / "cases" / "qcrit" / "older" / "inv_8.qcrit.csv", path)
+    with pytest.raises(BadInput) as raised:
+        critical.read_rows(path)
+    message = str(raised.value)
+    assert message.startswith(f"{path}, line 3: no key column") and message.endswith("efset qcrit inv_8 writes it")
+    assert "\n" not in message
+
+
+@pytest.mark.parametrize("start, key, reason", [
+    ("inv_8,Y_A0,Y,output,no,A=0,n,1.8,solver,2,", "Y_A1", "key 'Y_A1' is not Y_A0, the key of net Y and state A=0"),
+    ("inv_8,Y_A1,Y,output,no,A=1,p,0,ngspice,4,", "Y_A0", "key 'Y_A0' is not Y_A1, the key of net Y and state A=1"),
+    ("inv_8,Y_A0,Y,output,no,A=0,n,1.8,ngspice,4,", "", "key '' is not Y_A0"),
+    ("inv_8,Y_A0,Y,output,no,A=0,n,1.8,ngspice,4,", "Y_A=0", "key 'Y_A=0' is not Y_A0")])
+def test_a_key_at_odds_with_its_net_and_state_fails_naming_the_row(tmp_path, start, key, reason):
+    path = tmp_path / "inv_8.qcrit.csv"
+    shutil.copy(TABLES / "inv_8.qcrit.csv", path)
+    number = next(index for index, line in enumerate(path.read_text().splitlines(), 1) if line.startswith(start))
+    replace_line(path, start, "key", key)
+    with pytest.raises(BadInput) as raised:
+        critical.read_rows(path)
+    message = str(raised.value)
+    assert message.startswith(f"{path}: row ") and reason in message and f"line {number};" in message
+
+
+def test_written_table_carries_the_key_of_efset_list(tmp_path, config):
+    node = next(node for node in config.node_states("nand3_1") if node.key == "a_109_47_A1B1C0")
+    bisected = SimpleNamespace(qcrit=6.5e-15, lo=6.45e-15, flips=True, second=3e-15, collected=6.4e-15, crossing=2e-11,
+                               delivered=6.5e-15)
+    path = tmp_path / "nand3_1.qcrit.csv"
+    critical.write_qcrit(path, config, "nand3_1", [(node, "ngspice", 4, 20e-15, bisected)], "efset qcrit")
+    row = critical.read_results(path)["a_109_47_A1B1C0"]
+    assert row["key"] == "a_109_47_A1B1C0" and row["net"] == "a_109_47" and row["state"] == "A=1 B=1 C=0"
+
+
+def test_a_table_of_one_node_state_reads_and_names_its_step(tmp_path, config):
+    node = next(node for node in config.node_states("inv_8") if node.key == "Y_A0")
+    bisected = SimpleNamespace(qcrit=6.5e-15, lo=6.45e-15, flips=True, second=3e-15, collected=6.4e-15, crossing=2e-11,
+                               delivered=6.5e-15)
+    path = critical.node_table(tmp_path, "inv_8", "Y_A0")
+    assert path == tmp_path / "qcrit" / "inv_8.Y_A0.qcrit.csv"
+    critical.write_qcrit(path, config, "inv_8", [(node, "ngspice", 4, 20e-15, bisected)], "efset qcrit inv_8 --node Y_A0")
+    assert list(critical.read_rows(path)) == [("Y_A0", "ngspice", 4)]
+    replace_line(path, "inv_8,Y_A0,", "cell", "inv_4")
+    with pytest.raises(BadInput, match="cell 'inv_4' is not inv_8, line 4; efset qcrit inv_8 --node Y_A0 writes it"):
+        critical.read_rows(path)
+
+
+def test_qcrit_of_an_unknown_node_state_fails_before_any_run(config, tree, no_runs):
+    message = fails(KeyError, "qcrit", config, ["inv_8"], tree, node="Y_A9")
+    assert message == f"{config.path} has no node-state Y_A9 of inv_8"
+
+
+def test_qcrit_of_one_node_state_where_build_qcrit_is_a_file(config, tree, no_runs):
+    (tree / "build" / "qcrit").write_text("")
+    message = fails(BadInput, "qcrit", config, ["inv_8"], tree, node="Y_A0")
+    assert f"{tree / 'build' / 'qcrit'} is a file" in message

@@ -66,7 +66,28 @@ def spawned(pid):
 
 
 def temporaries(folder):
-    return sorted(str(Path(where) / name) for where, _, names in os.walk(folder) for name in names if name.endswith(".tmp"))
+    """temporary files and folders in folder and below"""
+    return sorted(str(Path(where) / name) for where, folders, names in os.walk(folder) for name in folders + names
+                  if name.endswith(".tmp"))
+
+
+def outputs(folder):
+    return sorted(path for path in Path(folder).rglob("*") if path.suffix in (".out", ".raw"))
+
+
+def complete(path):
+    """an .out ends as ngspice ends a batch run of a .control section; a binary raw file holds every point its header
+    announces"""
+    data = path.read_bytes()
+    if path.suffix == ".out":
+        return data.decode().rstrip().endswith("Note: Simulation executed from .control section")
+    head, mark, body = data.partition(b"Binary:\n")
+    fields = dict(line.split(": ", 1) for line in head.decode().splitlines() if ": " in line)
+    return mark != b"" and len(body) == int(fields["No. Variables"]) * int(fields["No. Points"]) * 8
+
+
+def title(path):
+    return next(line for line in path.read_text(errors="replace").splitlines() if line.startswith("Title: "))[7:]
 
 
 def until(check, tries):
@@ -77,14 +98,15 @@ def until(check, tries):
     return False
 
 
-def interrupted(tmp_path, send, number):
-    """Starts step.py, waits for its two ngspice runs and both open outputs, sends number with send(pid) and
-    returns the exit status, stdout, stderr, seconds to exit and the pids that had to end."""
-    process = subprocess.Popen([sys.executable, str(STEP), str(tmp_path)], cwd=tmp_path, stdout=subprocess.PIPE,
-                               stderr=subprocess.PIPE, text=True, start_new_session=True)
+def interrupted(tmp_path, send, number, script=STEP, arguments=(), ready=None):
+    """Starts script (step.py), waits until ready() (its two ngspice runs and both open outputs), sends number with
+    send(pid) and returns the exit status, stdout, stderr, seconds to exit and the pids that had to end."""
+    process = subprocess.Popen([sys.executable, str(script), str(tmp_path), *arguments], cwd=tmp_path,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+    out = tmp_path / "out"
+    ready = ready or (lambda: len(spice_runs(tmp_path)) == 2 and len(temporaries(out)) == 2)
     try:
-        out = tmp_path / "out"
-        ready = until(lambda: len(spice_runs(tmp_path)) == 2 and len(temporaries(out)) == 2, READY)
+        ready = until(ready, READY)
         assert ready, f"step.py did not start its runs: {spice_runs(tmp_path)} {temporaries(tmp_path)}"
         runs = spice_runs(tmp_path)
         workers = spawned(process.pid)
@@ -109,6 +131,8 @@ def whole(tmp_path, pids):
     assert temporaries(tmp_path) == []
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == []
     assert not (tmp_path / "cache").exists() or list((tmp_path / "cache").iterdir()) == []
+    # both runs were killed, so neither may leave an output
+    assert outputs(tmp_path / "runs") == []
 
 
 def to_group(pid, number):
@@ -144,6 +168,87 @@ def test_termination(tmp_path):
     assert stderr == "efset: terminated; 2 ngspice runs and 1 worker process ended\n"
     assert seconds < 5
     whole(tmp_path, runs + workers)
+
+
+OUTPUTS = STEP.parent / "outputs.py"
+SIGNALS = [(os.kill, signal.SIGINT, 130, "interrupted"), (to_group, signal.SIGINT, 130, "interrupted"),
+           (os.kill, signal.SIGTERM, 143, "terminated")]
+
+
+def written(tmp_path, name, deck):
+    """files called name under tmp_path/runs that deck has begun to write"""
+    first = (STEP.parent / deck).read_text().splitlines()[0].lower()
+    found = []
+    for path in (tmp_path / "runs").rglob(name):
+        try:
+            if first in path.read_text(errors="replace").lower():
+                found.append(path)
+        except OSError:
+            continue
+    return found
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("stage", ["running", "writing"])
+@pytest.mark.parametrize("send, number, status, word", SIGNALS, ids=["process", "process_group", "termination"])
+def test_an_interrupted_run_leaves_no_partial_output(tmp_path, stage, send, number, status, word):
+    # runs of the same name ended before in both run folders, so the interrupted ones would replace their outputs
+    if stage == "running":
+        ready = lambda: len(spice_runs(tmp_path)) == 2 and len(written(tmp_path, "stop_wave.raw", "slow_wave.sp")) == 2
+        ended = 2
+    else:
+        ready = lambda: len(written(tmp_path, "stop_slow.out", "later.sp")) == 2
+        ended = 0
+    result, stdout, stderr, seconds, runs, _ = interrupted(tmp_path, send, number, OUTPUTS, [stage], ready)
+    assert result == status, stderr
+    assert stderr == f"efset: {word}; {ended} ngspice runs ended\n"
+    assert stdout == "" and seconds < 5
+    assert [pid for pid in runs if not gone(pid, "ngspice")] == [] and spice_runs(tmp_path) == []
+    assert temporaries(tmp_path) == []
+    assert not (tmp_path / "cache").exists() or list((tmp_path / "cache").iterdir()) == []
+
+    earlier = (STEP.parent / "earlier.sp").read_text().splitlines()[0]
+    for side in "ab":
+        folder = tmp_path / "runs" / side / "worker0"
+        assert sorted(path.name for path in folder.iterdir()) == [".spiceinit", "stop_slow.out", "stop_slow.sp",
+                                                                  "stop_wave.raw"]
+        assert all(complete(path) for path in outputs(folder)), outputs(folder)
+        text = (folder / "stop_slow.out").read_text()
+        assert f"Circuit: {earlier}" in text and "v(b) = 5.000000e-01" in text
+        assert title(folder / "stop_wave.raw") == earlier
+
+
+def test_complete_tells_a_cut_output_from_a_whole_one(tmp_path):
+    out = tmp_path / "run.out"
+    out.write_text("v(b) = 5.000000e-01\nNote: Simulation executed from .control section \n")
+    assert complete(out)
+    out.write_text("v(b) = 5.000000e-01\nNote: Simulation executed from .control")
+    assert not complete(out)
+    raw = tmp_path / "run.raw"
+    head = b"Title: * run\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(b)\tvoltage\nBinary:\n"
+    raw.write_bytes(head + bytes(48))
+    assert complete(raw)
+    raw.write_bytes(head + bytes(47))
+    assert not complete(raw)
+    raw.write_bytes(head + bytes(49))
+    assert not complete(raw)
+    raw.write_bytes(head[:-8])
+    assert not complete(raw)
+
+
+def test_the_handler_removes_a_run_folder_after_its_run_has_ended(tmp_path):
+    # the shell keeps appending to a file in the folder until it is killed
+    code = ("import os, signal, sys, threading, time\nfrom pathlib import Path\nfrom efset import stop\n"
+            "stop.install()\nfolder = stop.open_folder(sys.argv[1], '.run.')\n"
+            "threading.Thread(target=stop.run, args=(['sh', '-c', 'while :; do echo x >> half.raw; done'],),"
+            " kwargs={'cwd': folder}, daemon=True).start()\n"
+            "while not (folder / 'half.raw').exists():\n    time.sleep(0.01)\n"
+            "os.kill(os.getpid(), signal.SIGTERM)\ntime.sleep(60)\n")
+    if shutil.which("sh") is None:
+        pytest.fail("sh is not on PATH")
+    done = subprocess.run([sys.executable, "-c", code, str(tmp_path)], capture_output=True, text=True, timeout=60)
+    assert (done.returncode, done.stdout, done.stderr) == (143, "", "efset: terminated; 0 ngspice runs and 1 sh run ended\n")
+    assert list(tmp_path.iterdir()) == []
 
 
 def status_mask(pid, field):

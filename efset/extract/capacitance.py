@@ -145,6 +145,35 @@ def repair(rc_text, c_text, res_ext, ext, cell):
     return rc_text.replace(body, "\n".join(kept[:ends] + lines + kept[ends:]))
 
 
+def in_order(c_text, cell):
+    """The C-only netlist with each capacitor's ends in name order, its capacitors sorted and numbered from C0."""
+    # Magic lists the coupling capacitors in the order of a hash table keyed by address, and the addresses move
+    # with the length of the run folder's path and with the environment, so the netlist is put in order here
+    try:
+        parse_subckt(c_text, cell)
+    except NetlistError as error:
+        raise CapacitanceError(str(error)) from None
+    body = subckt_text(c_text, cell)
+    statements = []
+    for line in body.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1].append(line)
+        else:
+            statements.append([line])
+    capacitors, kept, first = [], [], None
+    for lines in statements:
+        if lines[0].strip()[:1].upper() != "C":
+            kept += lines
+            continue
+        words = " ".join([lines[0]] + [line[1:] for line in lines[1:]]).split("$")[0].split()
+        capacitors.append([*sorted(words[1:3]), *words[3:]])
+        first = len(kept) if first is None else first
+    if first is None:
+        return c_text
+    numbered = [" ".join([f"C{number}", *words]) for number, words in enumerate(sorted(capacitors))]
+    return c_text.replace(body, "\n".join(kept[:first] + numbered + kept[first:]))
+
+
 def check(repaired_text, c_text, cell, tolerance=TOLERANCE):
     """Raises unless every net and pair of the repaired netlist carries the C-only extraction's capacitance."""
     try:

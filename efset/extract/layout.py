@@ -74,7 +74,7 @@ def extract_cell(kit, short_name, out_dir=Path("build/extracted"), contacts=True
     _run(command, work, cell, work / "magic.out")
 
     lvs_text = in_port_order(_output(work / f"{cell}.lvs.spice", cell), cell, kit_ports)
-    c_text = in_port_order(_output(work / f"{cell}.c.spice", cell), cell, kit_ports)
+    c_text = capacitance.in_order(in_port_order(_output(work / f"{cell}.c.spice", cell), cell, kit_ports), cell)
     raw = in_port_order(_output(work / f"{cell}.spice", cell), cell, kit_ports)
     res_ext = _output(work / "ext" / f"{cell}.res.ext", cell)
     ext = _output(work / "ext" / f"{cell}.ext", cell)

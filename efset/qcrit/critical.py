@@ -1,6 +1,5 @@
 import csv
 import math
-import time
 from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -9,7 +8,7 @@ from . import reference
 from .. import cells, stop
 from ..errors import BadInput, MissingInput, UnknownName
 from ..files import commit, replacing, write_text
-from ..progress import say
+from ..progress import Count
 from ..spice.runner import Runner
 from ..strike import inject, strike
 from ..strike.pulse import model_text
@@ -27,30 +26,31 @@ def in_chunks(search, copies, size, label=None):
     """Run search(part, number) on the copies, size to a deck and the decks in parallel, and merge the results."""
     parts = chunks(copies, size)
     merged = {}
-    started, done = time.time(), 0
+    count = Count(label, len(copies), "node-states") if label else None
     with ThreadPoolExecutor(len(parts)) as pool:
         futures = {pool.submit(search, part, number): part for number, part in enumerate(parts)}
         for future in as_completed(futures):
             merged |= future.result()
-            done += len(futures[future])
-            if label:
-                say(f"{label}: {done}/{len(copies)} node-states done after {time.time() - started:.0f} s")
+            if count:
+                count.add(len(futures[future]))
     return merged
 
 
-def search_qsat(config, short, copies, runner):
+def search_qsat(config, short, copies, runner, stem=None):
     cell, shape = config.cell(short), inject.Shape.from_config(config.pulse)
-    return in_chunks(lambda part, number: reference.qsat(config, cell, part, shape, runner, f"qsat_{short}_{number}"), copies,
+    stem = stem or short
+    return in_chunks(lambda part, number: reference.qsat(config, cell, part, shape, runner, f"qsat_{stem}_{number}"), copies,
                      CHUNK[cell.sequential], f"{short} Q_sat")
 
 
-def search_qcrit(config, short, copies, qsats, runner):
+def search_qcrit(config, short, copies, qsats, runner, stem=None):
     cell, shape = config.cell(short), inject.Shape.from_config(config.pulse)
-    return in_chunks(lambda part, number: reference.qcrit(config, cell, part, shape, qsats, runner, f"qcrit_{short}_{number}"),
+    stem = stem or short
+    return in_chunks(lambda part, number: reference.qcrit(config, cell, part, shape, qsats, runner, f"qcrit_{stem}_{number}"),
                      copies, CHUNK[cell.sequential], f"{short} critical charge")
 
 
-COLUMNS = ["cell", "net", "kind", "stack", "state", "diffusion", "volts", "engine", "fanout", "qsat_fc", "qcrit_fc",
+COLUMNS = ["cell", "key", "net", "kind", "stack", "state", "diffusion", "volts", "engine", "fanout", "qsat_fc", "qcrit_fc",
            "qcrit_low_fc", "flips", "second_fc", "collected_fc", "crossing_ps", "delivered_fc"]
 ENGINES = ("solver", "ngspice")
 
@@ -74,8 +74,8 @@ def write_qcrit(path, config, short, entries, command):
 
         for node, engine, fanout, qsat, found in entries:
             low = found.lo if engine == "ngspice" else found.low
-            writer.writerow([short, node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion, f"{node.volts:g}",
-                             engine, fanout, fc(qsat), fc(found.qcrit) if found.flips else "", fc(low),
+            writer.writerow([short, node.key, node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion,
+                             f"{node.volts:g}", engine, fanout, fc(qsat), fc(found.qcrit) if found.flips else "", fc(low),
                              "yes" if found.flips else "no", fc(found.second), fc(found.collected),
                              "" if math.isnan(found.crossing) else f"{found.crossing / 1e-12:.2f}", fc(found.delivered)])
 
@@ -85,15 +85,26 @@ NUMBERS = ("volts", "qsat_fc", "qcrit_fc", "qcrit_low_fc", "second_fc", "collect
 CHOICES = {"stack": ("yes", "no"), "diffusion": ("n", "p"), "flips": ("yes", "no")}
 
 
+def table_step(path):
+    """The command that writes a critical-charge table: results/CELL.qcrit.csv, or build/qcrit/CELL.KEY.qcrit.csv of
+    one node-state."""
+    name = Path(path).name
+    if not name.endswith(".qcrit.csv"):
+        return None, "efset qcrit"
+    short, _, key = name.removesuffix(".qcrit.csv").partition(".")
+    return short, f"efset qcrit {short}" + (f" --node {key}" if key else "")
+
+
 def read_rows(path):
     """Every row of a cell's critical-charge table, each column checked: {(node-state key, engine, fan-out): row}."""
     path = Path(path)
-    short = path.name.removesuffix(".qcrit.csv")
-    step = f"efset qcrit {short}" if path.name.endswith(".qcrit.csv") else "efset qcrit"
+    short, step = table_step(path)
     if not path.is_file():
         raise MissingInput(f"{path} not found; run {step} (make run writes the committed one)")
     numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1) if not line.startswith("#")]
     reader = csv.DictReader([line for _, line in numbered])
+    if reader.fieldnames == [column for column in COLUMNS if column != "key"]:
+        raise BadInput(f"{path}, line {numbered[0][0]}: no key column, the table is of an older format; {step} writes it")
     if reader.fieldnames != COLUMNS:
         raise BadInput(f"{path}: columns {reader.fieldnames} are not {COLUMNS}; {step} writes it")
     rows, lines = {}, {}
@@ -107,11 +118,13 @@ def read_rows(path):
         def fail(problem):
             return BadInput(f"{where}{problem}, line {number}; {step} writes it")
 
+        if row["key"] != key:
+            raise fail(f": key {row['key']!r} is not {key}, the key of net {row['net']} and state {row['state']}")
         if row["engine"] not in ENGINES:
             raise fail(f": engine {row['engine']!r} is neither {' nor '.join(ENGINES)}")
         if not (row["fanout"].isascii() and row["fanout"].isdigit()) or int(row["fanout"]) < 1:
             raise fail(f": fanout {row['fanout']!r} is not a whole number of loads")
-        if path.name.endswith(".qcrit.csv") and row["cell"] != short:
+        if short is not None and row["cell"] != short:
             raise fail(f": cell {row['cell']!r} is not {short}")
         for column, allowed in CHOICES.items():
             if row[column] not in allowed:
@@ -159,38 +172,57 @@ def _naming(short, fanout):
         raise SolverError(f"{short} with {fanout} loads: {error}") from None
 
 
-def solve_critical(config, short, fanout, folder=Path("build")):
-    """The solver's Q_sat and critical charge of every node-state of a cell at one fan-out: [(Q_sat, critical)]."""
+def solve_critical(config, short, fanout, folder=Path("build"), node_states=None):
+    """The solver's Q_sat and critical charge of the node-states of a cell (every one by default) at one fan-out:
+    [(Q_sat, critical)]."""
     from . import search
 
-    node_states = config.node_states(short)
+    node_states = config.node_states(short) if node_states is None else node_states
+    label = f"{short} solver with {fanout} loads"
     with _naming(short, fanout):
         batch = search.batch(config, short, node_states, folder, fanout)
-        qsats = search.qsat(config, batch)
-        return list(zip(qsats, search.qcrit(config, batch, qsats)))
+        qsats = search.qsat(config, batch, Count(f"{label}, Q_sat", len(node_states), "node-states"))
+        return list(zip(qsats, search.qcrit(config, batch, qsats, Count(f"{label}, critical charge", len(node_states),
+                                                                          "node-states"))))
 
 
-def build(config, short, runner=None, folder=Path("build"), results=Path("results"), command="efset qcrit", solved=True):
-    """Q_sat and critical charge of every node-state: ngspice bisection with four loads, and for the cells the solver
-    serves, the solver with one, two and four loads."""
-    from . import search
+def node_table(folder, short, key):
+    """Where efset qcrit --node writes the rows of one node-state, apart from results/."""
+    return Path(folder) / "qcrit" / f"{short}.{key}.qcrit.csv"
 
+
+def build(config, short, runner=None, folder=Path("build"), results=Path("results"), command="efset qcrit", solved=True,
+          key=None):
+    """Q_sat and critical charge of every node-state, or of the one of key: ngspice bisection with four loads, and for
+    the cells the solver serves, the solver at each load of [proof] loads. Every node-state goes to
+    results/CELL.qcrit.csv, one alone to build/qcrit/CELL.KEY.qcrit.csv."""
     runner = runner or Runner()
     node_states = config.node_states(short)
+    if key is not None:
+        node_states = [node for node in node_states if node.key == key]
+        if not node_states:
+            raise UnknownName(f"{config.path} has no node-state {key} of {short}")
     if not node_states:
         raise BadInput(f"cells.toml lists no struck node of {short}; run efset nodes")
+    path = results / f"{short}.qcrit.csv" if key is None else node_table(folder, short, key)
     copies = strike.copies(config, short, node_states, folder / "extracted")
-    qsats = search_qsat(config, short, copies, runner)
-    found = search_qcrit(config, short, copies, qsats, runner)
+    # the decks of one node-state are named apart from those of the whole cell
+    stem = short if key is None else f"{short}_{key}"
+    qsats = search_qsat(config, short, copies, runner, stem)
+    found = search_qcrit(config, short, copies, qsats, runner, stem)
     entries = [(copy.node, "ngspice", 4, qsats[copy.prefix], found[copy.prefix]) for copy in copies]
     if solved and short in config.solved:
+        count = Count(f"{short} solver critical charge of {len(node_states)} node-states", len(config.loads), "loads")
         # one process per fan-out: threads of the solver's Python step loop would queue on the interpreter
         with stop.process_pool(min(len(config.loads), runner.workers)) as pool:
-            jobs = [pool.submit(solve_critical, config, short, fanout, folder) for fanout in config.loads]
-            for fanout, job in zip(config.loads, jobs):
-                entries += [(node, "solver", fanout, qsat, figure) for node, (qsat, figure) in zip(node_states, job.result())]
-                say(f"{short}: solver critical charge of {len(node_states)} node-states with {fanout} loads done")
-    write_qcrit(results / f"{short}.qcrit.csv", config, short, entries, command)
+            jobs = {pool.submit(solve_critical, config, short, fanout, folder, node_states): fanout for fanout in config.loads}
+            solved_at = {}
+            for job in as_completed(jobs):
+                solved_at[jobs[job]] = job.result()
+                count.add(note=f"the batch with {jobs[job]} loads")
+        for fanout in config.loads:
+            entries += [(node, "solver", fanout, qsat, figure) for node, (qsat, figure) in zip(node_states, solved_at[fanout])]
+    write_qcrit(path, config, short, entries, command)
     return entries
 
 

@@ -5,12 +5,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .critical import COLUMNS
+from .. import cells
 from ..errors import EfsetError
 
 # moved: past the larger of these, as the proof's critical-charge bound
 RELATIVE = 0.05
 FLOOR_FC = 0.3
 FIGURES = (("qsat_fc", "Q_sat"), ("qcrit_fc", "critical charge"))
+# the columns before the key column was added
+OLDER = [column for column in COLUMNS if column != "key"]
 
 
 class MovesError(EfsetError, ValueError):
@@ -31,19 +34,25 @@ class Move:
 
 
 def rows(text, where):
-    """The rows of a critical-charge table, keyed by (node-state key, engine, fan-out)."""
+    """The rows of a critical-charge table, keyed by (node-state key, engine, fan-out). A table of an older commit
+    may lack the key column, and its key is then taken from the net and the state."""
     lines = [line for line in text.splitlines() if not line.startswith("#")]
     reader = csv.DictReader(lines)
-    if reader.fieldnames != COLUMNS:
+    keyed = reader.fieldnames == COLUMNS
+    if not keyed and reader.fieldnames != OLDER:
         raise MovesError(f"{where}: columns {reader.fieldnames} are not {COLUMNS}")
     found = {}
     for number, row in enumerate(reader, 2):
         if None in row or None in row.values() or not row["fanout"].isdigit():
             raise MovesError(f"{where}, row {number}: not a whole row of the table")
-        key = (f"{row['net']}_{row['state']}", row["engine"], int(row["fanout"]))
-        if key in found:
-            raise MovesError(f"{where}, row {number}: {key[0]} of {key[1]} with {key[2]} loads is listed twice")
-        found[key] = row
+        key = f"{row['net']}_{cells.state_tag(row['state'])}"
+        if keyed and row["key"] != key:
+            raise MovesError(f"{where}, row {number}: key {row['key']!r} is not {key}, the key of net {row['net']} and state"
+                             f" {row['state']}")
+        index = (key, row["engine"], int(row["fanout"]))
+        if index in found:
+            raise MovesError(f"{where}, row {number}: {key} of {index[1]} with {index[2]} loads is listed twice")
+        found[index] = row
     return found
 
 

@@ -290,24 +290,28 @@ WIDTH_COLUMNS = ["cell", "key", "fanout", "set", "charge_fc", "width_ps"]
 def write_widths(path, config, short, node_states, widths, command):
     with replacing(path, newline="") as handle:
         handle.write(f"# pulse widths of {config.cell(short).name} from the own solver, written by `{command}` at commit"
-                     f" {commit()}: {TRAINING} training charges evenly in log(Qcoll) from the critical charge to"
-                     f" {config.pulse['qmax_fc']:g} fC and {HELD_OUT} test charges midway, which the fit does not take (its form was"
-                     f" chosen after the ngspice widths of the sample had been seen, Own transient solver, Pulse width);"
-                     f" 0 where the output did not pass VDD/2, empty where it passed and did not return\n")
+                     f" {commit()}: {TRAINING} training charges (set training) evenly in log(Qcoll) from the critical charge to"
+                     f" {config.pulse['qmax_fc']:g} fC and {HELD_OUT} test charges (set test) midway, which the fit does not take (its form"
+                     f" was chosen after the ngspice widths of the sample had been seen, Own transient solver, Pulse width);"
+                     f" 0 where the output did not pass VDD/2, empty where it passed and did not return; a load or node-state"
+                     f" without widths is named with its reason on a line of its own at the end\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(WIDTH_COLUMNS)
-        failed = []
+        failed = "the solver failed on them (efset prove prints its error)"
+        gaps = []
         for fanout, (plans, runs) in sorted(widths.items()):
             if plans is None or runs is None:
                 # the proof's lines of this load carry no solver figure, and so miss
-                failed.append(f"{fanout} loads")
+                gaps.append((f"{fanout} loads", failed))
                 continue
             for node, (training, held), found in zip(node_states, plans, runs):
                 if found is None:
-                    failed.append(f"{fanout} loads of {node.key}")
+                    gaps.append((f"{fanout} loads of {node.key}", failed))
                     continue
-                for kind, charges_, values in (("training", training, found[:TRAINING]), ("held_out", held, found[TRAINING:])):
+                if len(training) == 0:
+                    gaps.append((f"{fanout} loads of {node.key}", f"the solver finds no flip up to {config.pulse['qmax_fc']:g} fC"))
+                for kind, charges_, values in (("training", training, found[:TRAINING]), ("test", held, found[TRAINING:])):
                     for charge, width in zip(charges_, values):
                         writer.writerow([short, node.key, fanout, kind, f"{charge / FC:.4f}", "" if width is None else f"{width / PS:.3f}"])
-        for fanout in failed:
-            handle.write(f"# no widths with {fanout}: the solver failed on them (efset prove prints its error)\n")
+        for where, reason in gaps:
+            handle.write(f"# no widths with {where}: {reason}\n")

@@ -60,12 +60,12 @@ def check(config, short, keys, runner, results=Path("results"), folder=Path("bui
     """Fresh ngspice bisection of the named node-states against the committed results, every column of
     results/CELL.qcrit.csv: rows of (key, column, committed, fresh, allowed, ok)."""
     cell = config.cell(short)
-    path = Path(results) / f"{short}.qcrit.csv"
-    table = critical.read_results(path, fanout=cells.MODEL_LOAD)
     chosen = [node for node in config.node_states(short) if node.key in keys]
     missing = set(keys) - {node.key for node in chosen}
     if missing or not keys:
         raise UnknownName(f"{short}: the sample names node-states that cells.toml lacks: {sorted(missing) or 'none given'}")
+    path = Path(results) / f"{short}.qcrit.csv"
+    table = critical.read_results(path, fanout=cells.MODEL_LOAD)
     for key in keys:
         if key not in table:
             raise UnknownName(f"{path} has no row for {key}")

@@ -93,9 +93,10 @@ def widened(high, qmax):
     return np.minimum(QSAT_GROWTH * np.asarray(high), qmax)
 
 
-def qsat(config, batch):
+def qsat(config, batch, count=None):
     """Q_sat per copy in C by bisection on the prompt alone, or None where the struck piece does not reach its rail
-    at the largest charge; only the copies whose bracket is still open are run again."""
+    at the largest charge; only the copies whose bracket is still open are run again. count (progress.Count) is told
+    of each input state's copies as they are done."""
     pulse = config.pulse
     qmax, resolution = coulombs(pulse["qmax_fc"]), coulombs(pulse["qsat_resolution_fc"])
     margin, width = batch.shape.margin, batch.shape.width
@@ -144,6 +145,8 @@ def qsat(config, batch):
             low[active] = np.where(now, low[active], middle)
         for k, number in enumerate(members):
             found[number] = None if never[k] else float(high[k])
+        if count:
+            count.add(len(members))
     return found
 
 
@@ -238,9 +241,10 @@ def _at_flip(config, copy, run, row):
     return when - copy.t0, integral(run.time, run.restoring[row], copy.t0, when), integral(run.time, run.injected[row], copy.t0, when)
 
 
-def qcrit(config, batch, qsats):
+def qcrit(config, batch, qsats, count=None):
     """Critical charge of every copy with the proposed model, by the bisection of the ngspice decks; the figures at
-    the flip come from a last run at the upper end, or from the bisection run that flipped there."""
+    the flip come from a last run at the upper end, or from the bisection run that flipped there. count
+    (progress.Count) is told of each input state's copies as they are done."""
     pulse = config.pulse
     qmax, resolution = coulombs(pulse["qmax_fc"]), coulombs(pulse["qcrit_resolution_fc"])
     observe = pulse["observe_ns"] * 1e-9
@@ -302,6 +306,8 @@ def qcrit(config, batch, qsats):
                 found[number] = Critical(float(high[row]), float(low[row]), True, *seen[row][1], delivered)
             else:
                 found[number] = Critical(math.nan, float(low[row]), False, math.nan, math.nan, math.nan, delivered)
+        if count:
+            count.add(len(members))
     return found
 
 

@@ -1,6 +1,8 @@
 import csv
 import io
 import math
+import re
+import textwrap
 from contextlib import ExitStack
 from pathlib import Path
 
@@ -16,7 +18,10 @@ from ..files import replacing
 from ..strike import waves
 
 KINDS = ("proposed", "black", "messenger")
-SETS = ("training", "held_out")
+SETS = ("training", "test")
+# the set's name in widths files written before the six charges were called test charges
+OLD_SETS = {"held_out": "test"}
+GAP = re.compile(r"# no widths with (\d+) loads(?: of (\S+))?: (.+)$")
 
 
 def charge_option(config, value):
@@ -67,6 +72,12 @@ def strike_figure(config, short, key, path, charge_fc=None, folder=Path("build")
 def read_widths(path):
     """The rows of a cell's pulse-width file, each number read: [{key, fanout, set, charge_fc, width_ps}], with
     width_ps None where the output passed VDD/2 and did not return."""
+    return read_width_file(path)[0]
+
+
+def read_width_file(path):
+    """The rows of a pulse-width file (as read_widths) and its gaps, the node-states and loads that it has no
+    widths of: [{key (None for every node-state), fanout, reason}]."""
     from ..qcrit import proof
 
     path = Path(path)
@@ -74,7 +85,16 @@ def read_widths(path):
     step = f"efset prove {short}"
     if not path.is_file():
         raise MissingInput(f"{path} not found; run {step} (make run writes the committed one)")
-    numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1) if not line.startswith("#")]
+    text = path.read_text().splitlines()
+    gaps = []
+    for number, line in enumerate(text, 1):
+        if not line.startswith("# no widths"):
+            continue
+        match = GAP.match(line)
+        if not match or not 0 < int(match[1]):
+            raise BadInput(f"{path}, line {number}: {line!r} is not '# no widths with N loads[ of KEY]: reason'; {step} writes it")
+        gaps.append(dict(key=match[2], fanout=int(match[1]), reason=match[3]))
+    numbered = [(number, line) for number, line in enumerate(text, 1) if not line.startswith("#")]
     reader = csv.DictReader([line for _, line in numbered])
     if reader.fieldnames != proof.WIDTH_COLUMNS:
         raise BadInput(f"{path}: columns {reader.fieldnames} are not {proof.WIDTH_COLUMNS}; {step} writes it")
@@ -101,6 +121,8 @@ def read_widths(path):
 
         if not (row["fanout"].isascii() and row["fanout"].isdigit()) or int(row["fanout"]) < 1:
             raise fail(f"fanout {row['fanout']!r} is not a whole number of loads")
+        if row["set"] in OLD_SETS:
+            raise fail(f"set {row['set']!r} is the former name of set {OLD_SETS[row['set']]}")
         if row["set"] not in SETS:
             raise fail(f"set {row['set']!r} is neither {' nor '.join(SETS)}")
         if row["cell"] != short:
@@ -112,19 +134,64 @@ def read_widths(path):
             raise fail(f"repeats the row of line {lines[index]}")
         lines[index] = number
         rows.append(found)
-    return rows
+    return rows, gaps
+
+
+def _grouped(lead, named):
+    """One note line per reason: '{lead}, {reason}: name, name', reasons in the order first met."""
+    reasons = {}
+    for name, reason in named:
+        reasons.setdefault(reason, []).append(name)
+    return [f"{lead}, {reason}: {', '.join(names)}" for reason, names in reasons.items()]
+
+
+def width_notes(config, short, path, rows, gaps):
+    """What the width figure leaves out with four loads and why, and what it draws that the proof leaves out."""
+    load = cells.MODEL_LOAD
+    at_load = [row for row in rows if row["fanout"] == load]
+    named = [(f"{gap['key'] or 'every node-state'}@{load}", gap["reason"]) for gap in gaps if gap["fanout"] == load]
+    accounted = {row["key"] for row in at_load} | {gap["key"] for gap in gaps if gap["fanout"] == load}
+    if not any(gap["fanout"] == load and gap["key"] is None for gap in gaps):
+        named += [(f"{node.key}@{load}", f"no rows with {load} loads in {path.name}")
+                  for node in config.node_states(short) if node.key not in accounted]
+    notes = _grouped("left out", named)
+    lost = []
+    for key in sorted({row["key"] for row in at_load}):
+        widths = [row["width_ps"] for row in at_load if row["key"] == key]
+        if None in widths:
+            lost.append(f"{key}@{load} ({widths.count(None)} of {len(widths)} charges)")
+    if lost:
+        notes.append(f"left out where the output passed VDD/2 and did not return: {', '.join(lost)}")
+    drawn = sorted({row["key"] for row in at_load if row["width_ps"] is not None})
+    proof_out = [f"{key}@{load}" for key in drawn if f"{key}@{load}" in config.proof_left_out]
+    if proof_out:
+        notes.append(f"drawn, though the proof leaves them out ([proof] left_out in {Path(config.path).name}): {', '.join(proof_out)}")
+    return notes
+
+
+def _noted(notes, height=4.5):
+    """A figure with its axes and, below them, room for the note lines."""
+    if not notes:
+        return plt.subplots(figsize=(7, height))
+    lines = [textwrap.fill(note, 115, subsequent_indent="    ") for note in notes]
+    room = 0.12 * sum(line.count("\n") + 1 for line in lines) + 0.1
+    figure, (axes, below) = plt.subplots(2, 1, figsize=(7, height + room), height_ratios=[height, room])
+    below.axis("off")
+    below.text(0, 1, "\n".join(lines), fontsize=6, va="top", ha="left", transform=below.transAxes)
+    return figure, axes
 
 
 def width_plot(config, short, results=Path("results")):
-    """Pulse width against Qcoll of every node-state whose output returns, training and held-out charges, with four
-    loads."""
-    rows = [row for row in read_widths(Path(results) / f"{short}.pw.csv")
-            if row["fanout"] == cells.MODEL_LOAD and row["width_ps"] is not None]
-    figure, axes = plt.subplots(figsize=(7, 4.5))
-    for number, key in enumerate(sorted({row["key"] for row in rows})):
+    """Pulse width against Qcoll of every node-state whose output returns, training and test charges, with four
+    loads; a note below names what is left out."""
+    path = Path(results) / f"{short}.pw.csv"
+    rows, gaps = read_width_file(path)
+    figure, axes = _noted(width_notes(config, short, path, rows, gaps))
+    drawn = [row for row in rows if row["fanout"] == cells.MODEL_LOAD and row["width_ps"] is not None]
+    for number, key in enumerate(sorted({row["key"] for row in drawn})):
         colour = plt.cm.tab20(number % 20)
-        for kind, marker in (("training", "o"), ("held_out", "x")):
-            chosen = [row for row in rows if row["key"] == key and row["set"] == kind]
+        for kind, marker in zip(SETS, ("o", "x")):
+            chosen = [row for row in drawn if row["key"] == key and row["set"] == kind]
             axes.plot([row["charge_fc"] for row in chosen], [row["width_ps"] for row in chosen], marker,
                       color=colour, markersize=4, linestyle="-" if kind == "training" else "none",
                       label=key if kind == "training" else None)
@@ -132,16 +199,36 @@ def width_plot(config, short, results=Path("results")):
     axes.set_xlabel("Qcoll (fC)")
     axes.set_ylabel("pulse width (ps)")
     axes.set_title(f"{config.cell(short).name}, four loads: training (o) and test (x) charges")
-    axes.legend(fontsize=6, ncol=2)
+    if drawn:
+        axes.legend(fontsize=6, ncol=2)
     return figure
 
 
+def load_notes(config, short, path, table):
+    """What the load figure leaves out and why: node-states that do not flip with four loads, and loads at which a
+    drawn node-state has no flip."""
+    load = cells.MODEL_LOAD
+    named = [(key, f"no flip with {load} loads in the solver rows of {path.name}")
+             for key, row in sorted(table[load].items()) if row["flips"] != "yes"]
+    for key, row in sorted(table[load].items()):
+        if row["flips"] != "yes":
+            continue
+        for fanout in config.loads:
+            if key not in table[fanout]:
+                named.append((f"{key}@{fanout}", f"no solver row in {path.name}"))
+            elif table[fanout][key]["flips"] != "yes":
+                named.append((f"{key}@{fanout}", f"no flip in the solver rows of {path.name}"))
+    return _grouped("left out", named)
+
+
 def load_plot(config, short, results=Path("results")):
-    """Critical charge against the number of loads on the output, per node-state that flips, from the solver."""
+    """Critical charge against the number of loads on the output, per node-state that flips, from the solver; a
+    note below names what is left out."""
     from ..qcrit import critical
 
-    table = {fanout: critical.read_results(Path(results) / f"{short}.qcrit.csv", "solver", fanout) for fanout in config.loads}
-    figure, axes = plt.subplots(figsize=(7, 4.5))
+    path = Path(results) / f"{short}.qcrit.csv"
+    table = {fanout: critical.read_results(path, "solver", fanout) for fanout in config.loads}
+    figure, axes = _noted(load_notes(config, short, path, table))
     keys = sorted(key for key, row in table[cells.MODEL_LOAD].items() if row["flips"] == "yes")
     for number, key in enumerate(keys):
         points = [(fanout, float(table[fanout][key]["qcrit_fc"])) for fanout in config.loads
@@ -151,7 +238,8 @@ def load_plot(config, short, results=Path("results")):
     axes.set_xlabel("loads on the output")
     axes.set_ylabel("critical charge (fC)")
     axes.set_title(f"{config.cell(short).name}: critical charge against load (own solver)")
-    axes.legend(fontsize=6, ncol=2)
+    if keys:
+        axes.legend(fontsize=6, ncol=2)
     return figure
 
 

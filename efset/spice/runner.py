@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .. import stop
 from ..errors import BadInput, EfsetError
-from ..files import replacing
+from ..files import keep, replacing, scratch, write_text
 
 VALUE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_][\w.\[\]()#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
 FAILURES = re.compile(
@@ -173,18 +173,26 @@ class Runner:
 
     def _simulate(self, slot, name, deck):
         slot.mkdir(parents=True, exist_ok=True)
-        (slot / ".spiceinit").write_text(SPICEINIT)
-        path = slot / f"{name}.sp"
-        path.write_text(deck)
+        # ngspice reads the copy in its own folder below; this one lets a run be repeated by hand in the slot
+        write_text(slot / ".spiceinit", SPICEINIT)
+        path = write_text(slot / f"{name}.sp", deck)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            done = stop.run([self.program, "-b", path.name], cwd=slot, timeout=self.timeout, env=environment)
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"deck {name} ({path}) timed out after {self.timeout} s") from None
-        except FileNotFoundError:
-            raise SpiceError(f"{self.program} is not installed") from None
-        text = done.stdout + done.stderr
-        (slot / f"{name}.out").write_text(text)
+        # ngspice writes its raw files in a folder of its own, and they and the .out join the run folder only once
+        # the run has ended by itself, so a killed or timed-out run leaves no partial output and spoils no earlier one
+        with scratch(slot, name) as folder:
+            with stop.open_temporary(folder / ".spiceinit") as handle:
+                handle.write(SPICEINIT)
+            try:
+                done = stop.run([self.program, "-b", str(path.resolve())], cwd=folder, timeout=self.timeout,
+                                env=environment)
+            except subprocess.TimeoutExpired:
+                raise SpiceError(f"deck {name} ({path}) timed out after {self.timeout} s") from None
+            except FileNotFoundError:
+                raise SpiceError(f"{self.program} is not installed") from None
+            text = done.stdout + done.stderr
+            with stop.open_temporary(folder / f"{name}.out") as handle:
+                handle.write(text)
+            keep([file for file in folder.iterdir() if file.name != ".spiceinit" and file.is_file()], slot)
         problems = [line.strip() for line in FAILURES.findall(text) if not HARMLESS.search(line)]
         if done.returncode != 0 or problems:
             detail = "; ".join(problems[:3]) or f"exit status {done.returncode}"

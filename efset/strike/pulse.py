@@ -7,6 +7,8 @@ from ..spice import render
 from ..spice.runner import SpiceError, values
 
 FC = 1e-15
+# the corner of the kit's models in every deck and device table
+CORNER = "tt"
 
 
 def model_name(short, node, kind="proposed"):
@@ -26,6 +28,11 @@ def junction_text(nodes, node):
     named = ", ".join(nodes.junction(node.net, node.diffusion, node.off, site.device))
     held_off = net_name(nodes.device(site.device)["gate"]) in node.off
     return f"{named}, off" if held_off else f"{named}, the struck device, as none is off"
+
+
+def models_file(kit):
+    """The kit's combined models file, under $PDK_ROOT as the user's own set-up finds it."""
+    return f"$PDK_ROOT/{Path(kit.models).relative_to(Path(kit.root).parent)}"
 
 
 def model_text(config, short, node, qsat, shape, netlist, black=None, bisected=None, fanout=4, writer="efset models"):
@@ -52,7 +59,7 @@ def model_text(config, short, node, qsat, shape, netlist, black=None, bisected=N
     cells = [dropin.text(config, cell, subckt, netlist[1], node, model_name(short, node, kind)) for kind in kinds]
     return render.render(
         "pulse_model", cell=cell.name, net=node.net, state=node.state, diffusion=node.diffusion, vdd=f"{config.vdd:g}",
-        temp=f"{config.temp:g}", writer=writer, qsat=charge(qsat),
+        temp=f"{config.temp:g}", corner=CORNER, models=models_file(config.kit), writer=writer, qsat=charge(qsat),
         load=part("fo4") if fanout == 4 else part("loads", fanout=fanout),
         bisected="" if bisected is None else part("bisected", qsat=charge(bisected)), width=f"{shape.width / 1e-12:g}",
         rise=f"{shape.rise / 1e-12:g}", fall=f"{shape.hold_fall / 1e-12:g}", reverse=f"{shape.reverse_limit / 1e-12:g}",

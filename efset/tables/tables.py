@@ -12,7 +12,7 @@ from ..spice import render
 from ..spice.runner import Runner, SpiceError, deck_key, require, values
 from ..errors import EfsetError
 from ..files import replacing, write_text
-from ..progress import say
+from ..progress import Count
 
 QUANTITIES = ("id", "is", "qg", "qd", "qs", "qb")
 STEP = 0.05
@@ -247,12 +247,12 @@ def build(config, channels, junctions, runner=None, out=Path("build/tables")):
     # channel tables
     def built(channel):
         table = build_channel(config, channel, runner, out)
-        say(f"channel table {channel.name} ready")
+        made.add(note=channel.name)
         return table
 
+    made = Count("channel tables", len(channels), "tables")
     with ThreadPoolExecutor(runner.workers) as pool:
         list(pool.map(built, channels))
-    say(f"{len(channels)} channel tables ready; overlaps, playback and junction tables next")
 
     # overlaps, playback and junction tables
     def check(channel):
@@ -271,13 +271,13 @@ def build(config, channels, junctions, runner=None, out=Path("build/tables")):
         write_text(out / f"{channel.name}.overlap.json", json.dumps({"cgd": found[0], "cgs": found[1]}) + "\n")
         return found
 
+    names = [channel.name for channel in channels]
     with ThreadPoolExecutor(runner.workers) as pool:
-        overlap_report = dict(zip((channel.name for channel in channels), pool.map(overlaps, channels)))
-        channel_report = dict(zip((channel.name for channel in channels), pool.map(check, channels)))
+        overlap_report = dict(zip(names, pool.map(Count("overlaps", len(names), "channels").each(overlaps), channels)))
+        channel_report = dict(zip(names, pool.map(Count("playback", len(names), "channel tables").each(check), channels)))
         junction_report = {}
-        for part in pool.map(junction_tables, channels):
+        for part in pool.map(Count("junction tables", len(names), "channels").each(junction_tables), channels):
             junction_report |= part
-    say(f"{len(junction_report)} junction tables ready")
     return channel_report, junction_report, overlap_report
 
 
@@ -403,3 +403,19 @@ def load(channel, out=Path("build/tables")):
     if not path.is_file():
         raise TableError(f"no channel table {path}; run efset tables")
     return Table.load(path)
+
+
+def summary(channel_report, junction_report):
+    """The last line of efset tables and its exit status. Every figure of the playback is gated, so none is left
+    out."""
+    channel = sum(len(result) for result in channel_report.values())
+    junction = 2 * len(junction_report)
+    if not channel + junction:
+        return "playback failed: no table was played back", 1
+    failed = len(failures(channel_report, junction_report))
+    under = channel + junction - failed
+    where = f"{channel} figures of {len(channel_report)} channel tables, {junction} of {len(junction_report)} junction tables"
+    if failed:
+        return (f"playback failed: {failed} figures at or over {LIMIT}% of the on-current or on-state charge, {under} under it,"
+                f" none left out ({where})"), 1
+    return f"playback passed: {under} figures under {LIMIT}%, none at or over it, none left out ({where})", 0

@@ -12,7 +12,7 @@ from . import delay, liberty
 from ..errors import EfsetError
 from ..extract.netlist import parse_subckt
 from ..files import commit, replacing
-from ..progress import say
+from ..progress import Count, say
 from ..solver import circuit, transient
 from ..spice import render
 from ..spice.runner import Runner
@@ -229,17 +229,20 @@ def run(config, shorts=CELLS, left_out=None, ramp=RAMP, liberty_path=None, runne
     # own solver
     started = time.perf_counter()
     own = {}
+    count = Count("fo4 solver", len(shorts), "cells")
     for short in shorts:
         try:
             own |= solver_timings(config, short, arcs[short], ramp, thresholds, folder, tables)
         except transient.SolverError as error:
             # the cell's rows carry no solver figure and so fail the ngspice bound
             print(f"solver failed on {short}: {error}", file=sys.stderr)
+        count.add(note=short)
     solver_wall = time.perf_counter() - started
 
+    started = time.perf_counter()
     lumped = delay.measure(config, [arc for short in shorts for arc in arcs[short]], ramp, thresholds, runner, folder,
                            loads=loads, stem="lumped")
-    say(f"ngspice decks with the lumped load of {len(shorts)} cells done")
+    say(f"ngspice decks with the lumped load of {len(shorts)} cells done after {time.perf_counter() - started:.0f} s")
 
     # rows with the kit figures
     rows = []
@@ -382,6 +385,25 @@ def gates(rows):
     return [ngspice_gate(rows, name) for name in FIGURES] + [kit_gate(rows, name) for name in FIGURES]
 
 
+def summary(rows, found):
+    """The last line of efset fo4 and its exit status. Every arc is held to the ngspice bound, so a left-out arc past
+    it fails too; left out means left out of the kit medians."""
+    def missed(row):
+        return not all(within(row.figure("solver", name), row.figure("ngspice", name)) for name in FIGURES)
+
+    misses = [row for row in rows if missed(row)]
+    apart = [row for row in rows if not row.written]
+    apart_misses = sum(missed(row) for row in apart)
+    counts = (f"{len(rows) - len(misses)} arcs within the ngspice bound, {len(misses) or 'none'} past it,"
+              f" {len(apart) or 'none'} left out of the kit medians"
+              + (f" ({apart_misses} of them past the ngspice bound)" if apart else ""))
+    failures = [gate.failure for gate in found if gate.failure]
+    if failures:
+        more = f" (and {len(failures) - 1} more gates)" if len(failures) > 1 else ""
+        return f"fo4 failed: {counts}; {failures[0]}{more}", 1
+    return f"fo4 passed: {counts}; kit medians of {len(rows) - len(apart)} written arcs within {KIT_LIMIT:g}%", 0
+
+
 # printed report
 def table(rows):
     head = (f"{'cell':9} {'arc':22} {'in ps':>6} | {'delay ps: solver':>16} {'ngspice':>8} {'kit':>8} {'ng %':>7} {'kit %':>7}"
@@ -428,10 +450,6 @@ def main(config, shorts, command, reread=False, path=None, left_out=None, worker
     if walls:
         print(f"wall time: solver {walls.solver:.1f} s with its table load, ngspice {walls.ngspice:.1f} s on one worker "
               f"with its model load; ngspice / solver = {walls.ngspice / walls.solver:.2f}")
-    failures = [gate.failure for gate in found if gate.failure]
-    if failures:
-        more = f" (and {len(failures) - 1} more gates)" if len(failures) > 1 else ""
-        print(f"fo4 failed: {failures[0]}{more}")
-        return 1
-    print(f"fo4 passed: {len(written)} written arcs, {len(apart)} left out")
-    return 0
+    line, status = summary(rows, found)
+    print(line)
+    return status

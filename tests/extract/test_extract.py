@@ -1,4 +1,5 @@
 import json
+import random
 from pathlib import Path
 
 import pytest
@@ -292,6 +293,80 @@ def test_extraction_gives_the_same_bytes_twice(extracted, tmp_path):
         cell = Kit().cell(short)
         for suffix in (".spice", ".c.spice", ".lvs.spice", ".nodes.json"):
             assert (tmp_path / f"{cell}{suffix}").read_bytes() == (extracted / f"{cell}{suffix}").read_bytes(), suffix
+
+
+@pytest.mark.magic
+def test_extraction_with_other_addresses_gives_the_same_netlists(extracted, tmp_path, monkeypatch):
+    # a longer folder path and an empty HOME move Magic's addresses, which reordered mux2_1's C-only capacitors
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+    out_dir = tmp_path / ("second_extraction_in_a_folder_with_a_longer_path" * 2)
+    extract_all(Kit(), CELLS, out_dir)
+    for short in CELLS:
+        cell = Kit().cell(short)
+        for suffix in (".c.spice", ".lvs.spice", ".nodes.json"):
+            assert (out_dir / f"{cell}{suffix}").read_bytes() == (extracted / f"{cell}{suffix}").read_bytes(), f"{short} {suffix}"
+        c_only = (extracted / f"{cell}.c.spice").read_text()
+        assert capacitance.in_order(c_only, cell) == c_only
+        # extresist sums its piece capacitance (.res.ext rnode) in an order that follows the addresses and writes it to
+        # six figures, so the spread capacitors of the RC netlist may differ in their last printed digits
+        first, second = ((folder / f"{cell}.spice").read_text().splitlines() for folder in (extracted, out_dir))
+        assert len(first) == len(second)
+        for one, two in zip(first, second):
+            if one == two:
+                continue
+            assert one.startswith("C") and one.split()[:3] == two.split()[:3], f"{short}: {one} against {two}"
+            # in units of the last printed place, 1e-8 fF
+            units = [round(float(line.split()[3].removesuffix("f")) * 1e8) for line in (one, two)]
+            assert abs(units[0] - units[1]) <= 1e-4 * max(units) + 1, f"{short}: {one} against {two}"
+
+
+def shuffled(text, seed):
+    """A netlist with its capacitor lines in another order, the ends of every other one swapped."""
+    lines = text.splitlines()
+    where = [number for number, line in enumerate(lines) if line.startswith("C")]
+    capacitors = [lines[number] for number in where]
+    random.Random(seed).shuffle(capacitors)
+    for number, line in enumerate(capacitors):
+        if number % 2:
+            name, a, b, value = line.split()
+            capacitors[number] = f"{name} {b} {a} {value}"
+    for number, line in zip(where, capacitors):
+        lines[number] = line
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_c_only_netlist_in_a_fixed_order_whatever_magic_gives(seed):
+    cell = Kit().cell("nand3_1")
+    text = (CASES / "nand3_1_c_only.spice").read_text()
+    ordered = capacitance.in_order(text, cell)
+    assert capacitance.in_order(shuffled(text, seed), cell) == ordered
+    assert capacitance.in_order(ordered, cell) == ordered
+    lines = ordered.splitlines()
+    assert [line for line in lines if not line.startswith("C")] == [line for line in text.splitlines() if not line.startswith("C")]
+    found = parse_subckt(ordered, cell).capacitors
+    assert [capacitor.name for capacitor in found] == [f"C{number}" for number in range(len(found))]
+    assert [capacitor.nodes for capacitor in found] == sorted(tuple(sorted(capacitor.nodes)) for capacitor in found)
+    # the same capacitors, each with its value as Magic wrote it
+    def kept(netlist):
+        return sorted((*sorted(line.split()[1:3]), line.split()[3]) for line in netlist.splitlines() if line.startswith("C"))
+
+    assert kept(ordered) == kept(text)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_c_only_capacitors_sorted_by_their_ends_in_either_order(order):
+    given = ["C0 Y A 0.82f", "C1 VPWR A 0.15f"]
+    text = ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    text += "\n".join(given[k] for k in order) + "\n.ends\n"
+    assert capacitance.in_order(text, "cell").splitlines()[2:4] == ["C0 A VPWR 0.15f", "C1 A Y 0.82f"]
+
+
+def test_garbled_c_only_netlist_fails_to_order():
+    with pytest.raises(capacitance.CapacitanceError, match="sky130_fd_sc_hd__nand3_1: cannot read line"):
+        capacitance.in_order((CASES / "nand3_1_garbled_rc.spice").read_text(), "sky130_fd_sc_hd__nand3_1")
 
 
 def test_planted_doubled_coupling_fails():

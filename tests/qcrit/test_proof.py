@@ -18,13 +18,13 @@ def config():
     return cells.load()
 
 
-def test_training_and_held_out_charges():
+def test_training_and_test_charges():
     training, held = proof.charges(10 * FC, 100 * FC)
     assert len(training) == 12 and len(held) == 6
     assert training[0] == pytest.approx(10 * FC) and training[-1] == pytest.approx(100 * FC)
     steps = np.diff(np.log(training))
     assert np.allclose(steps, steps[0])
-    # each held-out charge lies midway in log between two training charges and is none of them
+    # each test charge lies midway in log between two training charges and is none of them
     for number, charge in enumerate(held):
         low, high = training[2 * number], training[2 * number + 1]
         assert math.log(charge) == pytest.approx((math.log(low) + math.log(high)) / 2)
@@ -78,7 +78,7 @@ def test_exponent_without_two_rising_widths_is_one(widths):
     lambda charge: 100 * PS * (charge / (6 * FC) - 1),
 ])
 def test_fit_follows_a_width_that_rises_as_a_power_above_the_threshold(width):
-    # on the training and held-out charges of a 6 fC threshold the held-out widths come within 2%, the first
+    # on the training and test charges of a 6 fC threshold the test widths come within 2%, the first
     # interval included
     training, held = proof.charges(6 * FC, 100 * FC)
     model = proof.fit(training, [width(charge) for charge in training])
@@ -177,9 +177,9 @@ def test_a_critical_charge_without_a_flip_agrees_only_with_one_without(pair, min
     assert lines[0].figure == "qcrit_fc" and lines[0].ok is ok and lines[0].note == ""
 
 
-def test_widths_the_solver_failed_on_miss_at_every_held_out_charge(pair):
+def test_widths_the_solver_failed_on_miss_at_every_test_charge(pair):
     note = "the solver failed on the widths: no convergence at 1.7e-10 s"
-    # ngspice gives no width at the first three held-out charges; each row is still written, and misses
+    # ngspice gives no width at the first three test charges; each row is still written, and misses
     answer = side([solved(6.0), solved(6.0)], [None, [50 * PS] * (proof.TRAINING + proof.HELD_OUT)], [note, ""])
     measured = [[None] * 3 + [50 * PS] * 3, [50 * PS] * proof.HELD_OUT]
     lines = proof.lines_of("nand3_1", pair, 1, answer, [bisected(6.0), bisected(6.0)], measured)
@@ -439,3 +439,38 @@ def test_widths_of_one_node_state_where_the_solver_failed_are_named(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[2].startswith(f"nand3_1,{second.key},4,training") and len(lines) == 4
     assert lines[-1] == f"# no widths with 4 loads of {first.key}: the solver failed on them (efset prove prints its error)"
+
+
+def test_a_node_state_without_a_flip_is_named_with_its_reason(tmp_path):
+    config = cells.load()
+    first, second = config.node_states("nand3_1")[:2]
+    plans = [(np.zeros(0), np.zeros(0)), proof.charges(10 * FC, 100 * FC)]
+    runs = [[], [40 * PS] * (proof.TRAINING + proof.HELD_OUT)]
+    path = tmp_path / "nand3_1.pw.csv"
+    proof.write_widths(path, config, "nand3_1", [first, second], {4: (plans, runs)}, "efset prove")
+    lines = path.read_text().splitlines()
+    assert len(lines) == 3 + proof.TRAINING + proof.HELD_OUT
+    assert lines[-1] == f"# no widths with 4 loads of {first.key}: the solver finds no flip up to 100 fC"
+
+
+def test_widths_written_are_read_with_their_sets_and_gaps(tmp_path):
+    from efset.report import plot
+
+    config = cells.load()
+    first, second = config.node_states("nand3_1")[:2]
+    plans = [proof.charges(10 * FC, 100 * FC), (np.zeros(0), np.zeros(0))]
+    widths = [float(number) * PS for number in range(proof.TRAINING + proof.HELD_OUT)]
+    widths[proof.TRAINING] = None
+    path = tmp_path / "nand3_1.pw.csv"
+    proof.write_widths(path, config, "nand3_1", [first, second], {1: (plans, [widths, []]), 2: (plans, [None, []]), 4: (None, None)},
+                       "efset prove")
+    rows, gaps = plot.read_width_file(path)
+    assert [row["set"] for row in rows] == ["training"] * proof.TRAINING + ["test"] * proof.HELD_OUT
+    assert [row["width_ps"] for row in rows] == [None if width is None else round(width / PS, 3) for width in widths]
+    assert [row["charge_fc"] for row in rows] == [round(charge / FC, 4) for charge in np.concatenate(plans[0])]
+    assert {(row["key"], row["fanout"]) for row in rows} == {(first.key, 1)}
+    failed = "the solver failed on them (efset prove prints its error)"
+    assert gaps == [dict(key=second.key, fanout=1, reason="the solver finds no flip up to 100 fC"),
+                    dict(key=first.key, fanout=2, reason=failed),
+                    dict(key=second.key, fanout=2, reason="the solver finds no flip up to 100 fC"),
+                    dict(key=None, fanout=4, reason=failed)]

@@ -50,7 +50,7 @@ def committed(tmp_path, flips, qcrit):
     rows = [",".join(critical.COLUMNS)]
     for node in config.node_states("nand3_1"):
         if node.key in keys:
-            rows.append(",".join(["nand3_1", node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion,
+            rows.append(",".join(["nand3_1", node.key, node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion,
                                   f"{node.volts:g}", "ngspice", "4", "20.0000", qcrit, "", flips, "", "", "", ""]))
     (tmp_path / "nand3_1.qcrit.csv").write_text("# test\n" + "\n".join(rows) + "\n")
     return config, keys
@@ -75,3 +75,14 @@ def test_a_garbled_committed_upper_end_fails_naming_the_row(tmp_path, flips, qcr
         sample.check(config, "nand3_1", keys, runner=None, results=tmp_path)
     message = str(raised.value)
     assert f"nand3_1.qcrit.csv: row {keys[0]} (engine ngspice, fanout 4)" in message and reason in message
+
+
+def test_a_committed_table_without_the_key_column_fails_before_any_run(tmp_path):
+    config, keys = committed(tmp_path, "yes", "6.5000")
+    path = tmp_path / "nand3_1.qcrit.csv"
+    lines = path.read_text().splitlines()
+    index = critical.COLUMNS.index("key")
+    path.write_text("\n".join(line if line.startswith("#") else ",".join(field for k, field in enumerate(line.split(",")) if k != index)
+                              for line in lines) + "\n")
+    with pytest.raises(BadInput, match=f"{path}, line 2: no key column"):
+        sample.check(config, "nand3_1", keys, runner=None, results=tmp_path)

@@ -3,6 +3,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from matplotlib.text import Text
 
 from efset import cells
 from efset.report import plot
@@ -11,6 +12,7 @@ from efset.spice.runner import Runner
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "inputs"
+WIDTHS = ROOT / "tests" / "cases" / "report"
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +23,13 @@ def config():
 @pytest.fixture
 def results(tmp_path):
     shutil.copytree(CASES / "results", tmp_path / "results")
+    shutil.copy(WIDTHS / "inv_8.pw.csv", tmp_path / "results" / "inv_8.pw.csv")
     return tmp_path / "results"
+
+
+def words(figure):
+    """Every text of a figure, its whitespace made single spaces."""
+    return " ".join(" ".join(text.get_text() for text in figure.findobj(Text)).split())
 
 
 # --charge
@@ -79,14 +87,15 @@ def garble(path, number, column, text):
 def test_widths_read(results):
     rows = plot.read_widths(results / "inv_8.pw.csv")
     assert len(rows) == 72
-    assert {row["set"] for row in rows} == {"training", "held_out"} and {row["fanout"] for row in rows} == {1, 2, 4}
+    assert {row["set"] for row in rows} == {"training", "test"} and {row["fanout"] for row in rows} == {1, 2, 4}
 
 
 @pytest.mark.parametrize("column, text, reason", [("width_ps", "1.2.3", "width_ps '1.2.3' is not a number"),
                                                   ("charge_fc", "", "charge_fc '' is not a number"),
                                                   ("charge_fc", "-1", "charge_fc '-1' is not a finite figure of zero or more"),
                                                   ("width_ps", "inf", "width_ps 'inf' is not a finite figure"),
-                                                  ("set", "test", "set 'test' is neither training nor held_out"),
+                                                  ("set", "tested", "set 'tested' is neither training nor test"),
+                                                  ("set", "held_out", "set 'held_out' is the former name of set test"),
                                                   ("fanout", "four", "fanout 'four' is not a whole number")])
 def test_a_garbled_width_row_fails(results, column, text, reason):
     path = results / "inv_8.pw.csv"
@@ -96,6 +105,38 @@ def test_a_garbled_width_row_fails(results, column, text, reason):
     message = str(raised.value)
     assert message.startswith(f"{path}: row Y_A0 (fanout {'four' if column == 'fanout' else 1}, ") and reason in message
     assert message.endswith(", line 5; efset prove inv_8 writes it")
+
+
+def test_a_file_with_the_former_set_name_fails_on_its_first_such_row(results):
+    path = results / "inv_8.pw.csv"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line.replace(",test,", ",held_out,") for line in lines) + "\n")
+    number = next(number for number, line in enumerate(lines, 1) if ",test," in line)
+    with pytest.raises(BadInput) as raised:
+        plot.read_widths(path)
+    message = str(raised.value)
+    assert "\n" not in message and message.startswith(f"{path}: row Y_A0 (fanout 1, held_out charge ")
+    assert f"set 'held_out' is the former name of set test, line {number};" in message
+
+
+@pytest.mark.parametrize("line, fanout", [("# no widths with 1 loads of Y_A1: the solver finds no flip up to 100 fC", 1),
+                                          ("# no widths with 4 loads: the solver failed on them", 4)])
+def test_a_line_of_no_widths_is_read(results, line, fanout):
+    path = results / "inv_8.pw.csv"
+    path.write_text(path.read_text() + line + "\n")
+    _, gaps = plot.read_width_file(path)
+    assert gaps == [dict(key="Y_A1" if "Y_A1" in line else None, fanout=fanout, reason=line.split(": ", 1)[1])]
+
+
+@pytest.mark.parametrize("line", ["# no widths with 0 loads of Y_A1: the solver failed on them",
+                                  "# no widths with four loads of Y_A1: the solver failed on them",
+                                  "# no widths with 4 loads of Y_A1"])
+def test_a_garbled_line_of_no_widths_fails(results, line):
+    path = results / "inv_8.pw.csv"
+    text = path.read_text()
+    path.write_text(text + line + "\n")
+    with pytest.raises(BadInput, match=rf"{path}, line {len(text.splitlines()) + 1}: .* is not '# no widths with N loads"):
+        plot.read_widths(path)
 
 
 def test_a_repeated_width_row_fails(results):
@@ -109,6 +150,68 @@ def test_a_repeated_width_row_fails(results):
 def test_missing_widths_name_efset_prove(tmp_path):
     with pytest.raises(MissingInput, match="inv_8.pw.csv not found; run efset prove inv_8"):
         plot.read_widths(tmp_path / "inv_8.pw.csv")
+
+
+# what the figures leave out
+def test_width_figure_names_the_node_states_the_solver_failed_on(config):
+    text = words(plot.width_plot(config, "nand3_1", WIDTHS))
+    keys = ["a_193_47_A1B0C0", "a_193_47_A1B0C1", "a_109_47_A1B1C0", "a_193_47_A1B1C0"]
+    assert f"left out, the solver failed on them (efset prove prints its error): {', '.join(key + '@4' for key in keys)}" in text
+    assert "Y_A0B0C0@4" not in text and "drawn, though" not in text
+
+
+def test_width_figure_names_missing_rows_lost_points_and_the_proof_left_out(config):
+    text = words(plot.width_plot(config, "mux2_1", WIDTHS))
+    assert "left out, the solver failed on them (efset prove prints its error): a_218_47_A00A11S0@4" in text
+    # node-states the solver finds no flip of have no rows in a file of the former writer
+    assert "left out, no rows with 4 loads in mux2_1.pw.csv: a_505_21_A00A10S0@4," in text
+    assert "a_439_47_A01A10S1@4 (5 of 18 charges)" in text and "a_76_199_A00A10S0@4 (5 of 18 charges)" in text
+    assert ("drawn, though the proof leaves them out ([proof] left_out in cells.toml): a_76_199_A01A10S0@4, a_76_199_A01A11S0@4"
+            in text)
+    assert "X_A00A10S0@4" not in text
+
+
+def test_width_figure_names_every_node_state_of_a_failed_load(config, results):
+    path = results / "inv_8.pw.csv"
+    lines = [line for line in path.read_text().splitlines() if ",4," not in line]
+    path.write_text("\n".join(lines + ["# no widths with 4 loads: the solver failed on them (efset prove prints its error)"]) + "\n")
+    text = words(plot.width_plot(config, "inv_8", results))
+    assert "left out, the solver failed on them (efset prove prints its error): every node-state@4" in text
+    assert "no rows" not in text
+
+
+def test_width_figure_names_a_node_state_without_rows_then_with_its_written_reason(config, results):
+    path = results / "inv_8.pw.csv"
+    text = words(plot.width_plot(config, "inv_8", results))
+    assert "left out, no rows with 4 loads in inv_8.pw.csv: Y_A1@4" in text
+    path.write_text(path.read_text() + "# no widths with 4 loads of Y_A1: the solver finds no flip up to 100 fC\n")
+    text = words(plot.width_plot(config, "inv_8", results))
+    assert "left out, the solver finds no flip up to 100 fC: Y_A1@4" in text and "no rows" not in text
+
+
+def solver_rows(flips):
+    """A table of the solver's rows as read_results gives it, from {(key, fanout): flips}."""
+    table = {fanout: {} for fanout in (1, 2, 4)}
+    for (key, fanout), flip in flips.items():
+        table[fanout][key] = {"flips": flip, "qcrit_fc": "5.0" if flip == "yes" else ""}
+    return table
+
+
+@pytest.mark.parametrize("order", [("Y_A0", "Y_A1"), ("Y_A1", "Y_A0")])
+def test_load_notes_name_what_does_not_flip(config, order):
+    flips = {(order[0], 1): "yes", (order[0], 2): "no", (order[0], 4): "yes",
+             (order[1], 1): "yes", (order[1], 2): "yes", (order[1], 4): "no"}
+    notes = plot.load_notes(config, "inv_8", Path("inv_8.qcrit.csv"), solver_rows(flips))
+    assert notes == [f"left out, no flip with 4 loads in the solver rows of inv_8.qcrit.csv: {order[1]}",
+                     f"left out, no flip in the solver rows of inv_8.qcrit.csv: {order[0]}@2"]
+
+
+def test_load_notes_name_a_missing_row_and_nothing_where_all_flip(config):
+    flips = {("Y_A0", 1): "yes", ("Y_A0", 4): "yes"}
+    assert plot.load_notes(config, "inv_8", Path("inv_8.qcrit.csv"), solver_rows(flips)) == [
+        "left out, no solver row in inv_8.qcrit.csv: Y_A0@2"]
+    flips[("Y_A0", 2)] = "yes"
+    assert plot.load_notes(config, "inv_8", Path("inv_8.qcrit.csv"), solver_rows(flips)) == []
 
 
 # efset report

@@ -59,6 +59,31 @@ def test_without_cache_every_run_simulates(tmp_path):
     assert sorted(path.name for path in tmp_path.iterdir()) == ["runs"]
 
 
+WAVE = ("V1 a 0 SIN(0 1 1G)", "R0 a b 1k", "C1 b 0 1p")
+
+
+@pytest.mark.ngspice
+def test_outputs_join_the_run_folder_when_the_run_has_ended(tmp_path):
+    result = make_runner(tmp_path).run("divider", deck(*DIVIDER, control=("op", "print v(b)", "write divider.raw v(b)")))
+    slot = tmp_path / "runs" / "worker0"
+    assert sorted(path.name for path in slot.iterdir()) == [".spiceinit", "divider.out", "divider.raw", "divider.sp"]
+    assert (slot / "divider.out").read_text() == result.text
+    assert 'binary raw file "divider.raw"' in result.text and (slot / "divider.raw").read_bytes().startswith(b"Title: ")
+
+
+@pytest.mark.ngspice
+def test_time_out_leaves_the_earlier_outputs_of_its_name(tmp_path):
+    earlier = make_runner(tmp_path, cache=None).run("wave", deck(*WAVE, control=("tran 10p 1n", "write wave.raw v(b)")))
+    slot = tmp_path / "runs" / "worker0"
+    raw = (slot / "wave.raw").read_bytes()
+    # the raw file is written before the long transient starts
+    slow = deck(*WAVE, control=("tran 10p 2n", "write wave.raw v(a) v(b)", "tran 1f 1u"))
+    with pytest.raises(SpiceError, match=r"deck wave \(.*wave\.sp\) timed out after 1 s"):
+        make_runner(tmp_path, cache=None, timeout=1).run("wave", slow)
+    assert sorted(path.name for path in slot.iterdir()) == [".spiceinit", "wave.out", "wave.raw", "wave.sp"]
+    assert (slot / "wave.out").read_text() == earlier.text and (slot / "wave.raw").read_bytes() == raw
+
+
 @pytest.mark.ngspice
 def test_changed_deck_is_cache_miss(tmp_path):
     runner = make_runner(tmp_path)
@@ -146,6 +171,11 @@ def test_failing_deck_raises_naming_deck(tmp_path, line):
     # a failure is not cached as a result
     with pytest.raises(SpiceError, match="deck broken"):
         runner.run("broken", text)
+    # its output stays for a look at the failure
+    slot = tmp_path / "runs" / "worker0"
+    assert sorted(path.name for path in slot.iterdir()) == [".spiceinit", "broken.out", "broken.sp"]
+    output = (slot / "broken.out").read_text()
+    assert "Circuit: * runner test" in output and "error" in output.lower()
 
 
 @pytest.mark.ngspice

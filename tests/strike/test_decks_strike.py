@@ -1,4 +1,6 @@
-# The expected decks under tests/cases/decks/strike were written by the code before the deck templates.
+# The expected decks under tests/cases/decks/strike were written by the code before the deck templates;
+# model_nand3_1_output.sp and model_nand3_1_stack.sp were written again by their CASES functions when the model
+# header came to name the kit's models file and section, which changed their header lines only.
 from pathlib import Path
 
 import pytest
@@ -22,6 +24,8 @@ MODELS = Path("/nokit/models/nand3_1")
 
 class NoKit:
     spice = "/nokit/cells.spice"
+    root = Path("/nokit/sky130A")
+    models = root / "libs.tech" / "combined" / "sky130.lib.spice"
 
     def fet_models(self, corner="tt"):
         return [".param MC_MM_SWITCH=0", f".include /nokit/models_fet_{corner}.spice"]
@@ -121,6 +125,22 @@ def config():
 @pytest.mark.parametrize("name", sorted(CASES))
 def test_deck_as_before(config, name):
     assert CASES[name](config).encode() == (DECKS / f"{name}.sp").read_bytes()
+
+
+def test_model_header_names_a_section_of_the_kit_models():
+    real = cells.load(ROOT.parent / "cells.toml")
+    text = pulse.model_text(real, "nand3_1", OUTPUT, 4.125e-15, shape(real), netlist(real))
+    line = text.splitlines()[1]
+    assert line.startswith(f"* made with the FET parts of the tt section of the kit's models, at {real.vdd:g} V and {real.temp:g} C;")
+    models, corner = line.split(" include .lib ")[1].split()
+    kit = real.kit
+    assert models.startswith("$PDK_ROOT/") and corner == pulse.CORNER == "tt"
+    path = kit.root.parent / models.removeprefix("$PDK_ROOT/")
+    assert path == kit.models
+    sections = [line.split()[1] for line in path.read_text().splitlines() if line.startswith(".lib ")]
+    assert corner in sections
+    # the decks include the FET parts of that very section
+    assert any(line.endswith(f"parameters_fet_{corner}.spice") for line in kit.fet_models(corner))
 
 
 @pytest.mark.parametrize("template, part, fields, missing", [

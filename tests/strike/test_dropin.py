@@ -59,6 +59,34 @@ def test_one_drop_in_cell_in_a_kit_deck_delivers_qcoll(config, tmp_path):
     assert max(found[f"hi{number}"] for number in range(len(pieces))) <= config.vdd + 0.05
 
 
+def test_drop_in_cell_beside_the_models_its_header_names(config, tmp_path):
+    # the user's deck: the .lib line of the model file's header in place of the FET parts that the decks include
+    short, key = "nand3_1", "Y_A0B1C1"
+    cell = config.cell(short)
+    node = next(node for node in config.node_states(short) if node.key == key)
+    netlist = strike.extracted(cell, BUILD / "extracted")
+    path = tmp_path / f"{key}.spice"
+    path.write_text(pulse.model_text(config, short, node, None, inject.Shape.from_config(config.pulse), netlist))
+    advice = path.read_text().splitlines()[1].split(" include ")[1]
+    assert advice == f".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {pulse.CORNER}"
+    kit = config.kit
+    models = advice.replace("$PDK_ROOT", str(kit.root.parent))
+    lines = [f".include {path}", "va a 0 0", "vb b 0 1.8", "vc c 0 1.8",
+             f"x1 a b c 0 0 vdd vdd y {pulse.model_name(short, node)}_cell qcoll=25 tstrike=100p",
+             *(f"xl{k} y vdd vdd 0 0 vdd vdd o{k} {cell.name}" for k in range(4))]
+    end = 100 * PS + config.pulse["observe_ns"] * NS
+    measures = [f"meas tran dq find v(x1.xpulse.m__dq) at={end:.6g}", "meas tran lo min v(y)", f"meas tran back find v(y) at={end:.6g}"]
+    ours = kit_deck(config, "drop-in cell with the FET parts of the kit's models", lines, measures, end + 10 * PS)
+    header = ["* drop-in cell beside the section its header names", models, f".temp {config.temp:g}", f".include {kit.spice}",
+              f"vdd vdd 0 {config.vdd:g}"]
+    theirs = "\n".join(header + lines + [".control", f"tran 1p {end + 10 * PS:.6g} 0 1p", *measures, ".endc", ".end"]) + "\n"
+    runner = Runner(folder=tmp_path / "runs", cache=None, workers=2)
+    found = [require(runner.run(name, deck).text, ["dq", "lo", "back"], name) for name, deck in (("ours", ours), ("theirs", theirs))]
+    assert found[0]["dq"] == pytest.approx(25.0, rel=5e-3)
+    for name in ("dq", "lo", "back"):
+        assert found[1][name] == pytest.approx(found[0][name], rel=1e-6, abs=1e-9), name
+
+
 def test_rewritten_latch_gets_no_charge_after_a_flip(config, tmp_path):
     # a_560_47 of dlxtp_1 (D=1 GATE=0 stored=0) flips at 25 fC; 0.5 ns later the latch is written back to 0
     short, key = "dlxtp_1", "a_560_47_D1GATE0S0"

@@ -94,3 +94,36 @@ def test_pfet_axes_point_toward_the_body(config):
     # gate and drain 1.8 V below the body: the pfet conducts out of its drain
     assert on < -100e-6
     assert abs(off) < 1e-3 * abs(on)
+
+
+# the last line of efset tables
+def reports(*errors):
+    """A channel report of one table with the given worst errors, and a junction report of one junction."""
+    channel = {"nfet_01v8_w1_l0.15": {quantity: (error, [0.0, 1.8, 1.8]) for quantity, error in zip(tables.QUANTITIES, errors)}}
+    return channel, {"nfet_01v8_w1_l0.15_a1_p4": (0.01, 0.02)}
+
+
+def test_last_line_with_every_figure_under_the_limit():
+    line, status = tables.summary(*reports(0.1, 0.19, 0.0, 0.05, 0.05, 0.05))
+    assert status == 0
+    assert line == ("playback passed: 8 figures under 0.2%, none at or over it, none left out (6 figures of 1 channel tables,"
+                    " 2 of 1 junction tables)")
+
+
+@pytest.mark.parametrize("errors", [(0.2, 0.1, 0.0, 0.0, 0.0, 0.0), (0.1, 0.0, 0.0, 0.0, 0.0, 0.21)])
+def test_last_line_with_a_figure_at_or_over_the_limit(errors):
+    line, status = tables.summary(*reports(*errors))
+    assert status == 1
+    assert line.startswith("playback failed: 1 figures at or over 0.2% of the on-current or on-state charge, 7 under it,"
+                           " none left out")
+
+
+def test_last_line_with_a_table_that_did_not_load():
+    channel, junction = reports(0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+    channel["pfet_01v8_hvt_w1_l0.15"] = {"load": (float("inf"), "no channel table")}
+    line, status = tables.summary(channel, junction)
+    assert status == 1 and line.startswith("playback failed: 1 figures at or over 0.2%")
+
+
+def test_last_line_with_nothing_played_back():
+    assert tables.summary({}, {}) == ("playback failed: no table was played back", 1)

@@ -188,3 +188,38 @@ def test_inv_8_falling_arc_end_to_end(config, tmp_path):
     assert reference.input_slew == pytest.approx(60 * PS, abs=0.1 * PS)
     assert fo4.within(solved.delay, reference.delay)
     assert fo4.within(solved.slew, reference.slew)
+
+
+# the last line of efset fo4
+def test_last_line_with_no_miss():
+    rows = [row(1, arc="A_Y_rise"), row(-2, arc="A_Y_fall"), row(50, arc="B_Y_fall", written=False)]
+    line, status = fo4.summary(rows, fo4.gates(rows))
+    assert status == 0
+    assert line == ("fo4 passed: 3 arcs within the ngspice bound, none past it, 1 left out of the kit medians (0 of them past"
+                    " the ngspice bound); kit medians of 2 written arcs within 10%")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_last_line_with_a_written_miss(order):
+    rows = [row(1, arc="A_Y_rise"), row(1, arc="A_Y_fall", gap=6.0), row(50, arc="B_Y_fall", written=False)][::order]
+    line, status = fo4.summary(rows, fo4.gates(rows))
+    assert status == 1
+    assert line.startswith("fo4 failed: 2 arcs within the ngspice bound, 1 past it, 1 left out of the kit medians (0 of them"
+                           " past the ngspice bound); t A_Y_fall: solver delay")
+
+
+def test_last_line_with_a_left_out_miss_fails_as_before():
+    # a left-out arc is out of the kit medians only, and the ngspice bound still holds on it
+    rows = [row(1, arc="A_Y_rise"), row(-1, arc="A_Y_fall"), row(50, arc="B_Y_fall", written=False, gap=9.0)]
+    line, status = fo4.summary(rows, fo4.gates(rows))
+    assert status == 1
+    assert line.startswith("fo4 failed: 2 arcs within the ngspice bound, 1 past it, 1 left out of the kit medians (1 of them"
+                           " past the ngspice bound); t B_Y_fall")
+
+
+def test_last_line_with_the_kit_median_past_its_limit():
+    rows = [row(12, arc="A_Y_rise"), row(-11, arc="A_Y_fall")]
+    line, status = fo4.summary(rows, fo4.gates(rows))
+    assert status == 1
+    assert line.startswith("fo4 failed: 2 arcs within the ngspice bound, none past it, none left out of the kit medians;"
+                           " median |solver - kit| delay error is 11.50%")

@@ -1,4 +1,5 @@
-* pulse models of ${cell} ${net}, state ${state}, ${diffusion} diffusion, tt ${vdd} V ${temp} C
+* pulse models of ${cell} ${net}, state ${state}, ${diffusion} diffusion, ${corner} ${vdd} V ${temp} C
+* made with the FET parts of the ${corner} section of the kit's models, at ${vdd} V and ${temp} C; beside the drop-in cells include .lib ${models} ${corner}
 * written by ${writer}; Q_sat ${qsat} from the own solver on the extracted netlist with ${load}${bisected}
 * prompt ${width} ps wide, ${rise} ps rise (the project's choice); hold closes over ${fall} ps, and for good once the sensed sum has pointed away, or stayed below ${floor} uA while charge is owed, for ${reverse} ps in all
 * sensed sum: every terminal on the struck net but those of the collecting junction (${junction}) and the load pins

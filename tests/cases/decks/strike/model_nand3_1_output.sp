@@ -1,4 +1,5 @@
 * pulse models of sky130_fd_sc_hd__nand3_1 Y, state A=0 B=1 C=1, n diffusion, tt 1.8 V 25 C
+* made with the FET parts of the tt section of the kit's models, at 1.8 V and 25 C; beside the drop-in cells include .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 * written by efset models; Q_sat 4.1250 fC from the own solver on the extracted netlist with FO4 load (ngspice bisection: 3.5000 fC)
 * prompt 20 ps wide, 2 ps rise (the project's choice); hold closes over 2 ps, and for good once the sensed sum has pointed away, or stayed below 1 uA while charge is owed, for 50 ps in all
 * sensed sum: every terminal on the struck net but those of the collecting junction (X3, off) and the load pins

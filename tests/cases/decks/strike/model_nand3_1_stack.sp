@@ -1,4 +1,5 @@
 * pulse models of sky130_fd_sc_hd__nand3_1 a_109_47, state A=1 B=1 C=0, n diffusion, tt 1.8 V 25 C
+* made with the FET parts of the tt section of the kit's models, at 1.8 V and 25 C; beside the drop-in cells include .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 * written by efset prove; Q_sat not reached up to the largest charge from the own solver on the extracted netlist with 2 kit loads
 * prompt 20 ps wide, 2 ps rise (the project's choice); hold closes over 2 ps, and for good once the sensed sum has pointed away, or stayed below 1 uA while charge is owed, for 50 ps in all
 * sensed sum: every terminal on the struck net but those of the collecting junction (X5, off) and the load pins
