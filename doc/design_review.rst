@@ -171,8 +171,8 @@ Findings made while building
      - tests/solver/test_solver.py, test_qsat_search_with_one_load_stays_inside_the_tables on both node-states, and the widening rule on its own.
    * - F20
      - On the repaired netlists the solver does not converge on the pulse widths of the four stack node-states of nand3_1 (a_109_47 and a_193_47) at any load (a_109_47 with four loads converges up to 34.9 fC and stops at the same instant, 182 ps, at every charge from 41.6 fC up), nor on mux2_1 a_218_47 with A0=0 A1=1 S=0 at any load, nor on its playback at 25 fC with four loads. At the failing step of the last, the hold on gives a sensed sum below zero and the hold off gives one of 25 uA, so its pieces call for each other in turn, and ten halvings of the step do not settle it; trying the third piece of the hold (capped at the charge still owed) drove a device off its table. The solver's strike on a_109_47 at 25 fC also leaves ngspice by 39 mV on the struck piece. These pieces now carry mostly coupling capacitance (to Y, B and a_76_199) where ``extresist`` had given them capacitance to the substrate, and the hold compensates every sensed current, so what sets their voltage is the unsensed coupling to neighbours that swing. Whether this is the cause was not settled.
-     - Not mended. The proof runs each node-state alone where a batch fails, so only the failing ones lose their widths. Those node-states and loads are left out of what the proof gates ([proof] in cells.toml), and mux2_1 a_218_47_A00A11S0 is left out of the written models ([models] in cells.toml); each stands in signoff/pending.
-     - tests/solver/test_solver.py, test_playback_of_mux2_1_a_218_47_at_25_fc_converges and test_strike_on_a_stack_node_against_ngspice, both listed misses; tests/qcrit/test_proof.py on the widths file where the solver failed; results/proof.csv.
+     - Gone with the fourth review's hold rule (F20 in *Repairs of the fourth review*). Until then the proof ran each node-state alone where a batch failed, so only the failing ones lost their widths, and those node-states and loads were left out of what the proof gates, mux2_1 a_218_47_A00A11S0 also out of the written models.
+     - tests/solver/test_solver.py, test_playback_of_mux2_1_a_218_47_at_25_fc_converges and test_strike_on_a_stack_node_against_ngspice, listed misses until the new rule and passing on it; tests/qcrit/test_proof.py on the widths file where the solver failed; results/proof.csv.
    * - F21
      - On the repaired netlists the proposed model leaves the rails on internal nodes in the ngspice playback of the rail benches at 25 fC (``signoff run`` at commit da439ac): nand3_1 internal low -0.997 V (-1.161 V with one load), a211oi_2 internal low -0.130 V and high 2.007 V, mux2_1 internal high 1.925 V, dlxtp_1 internal low -1.029 V and high 2.056 V, dfxtp_1 internal low -1.082 V and high 1.993 V (16 of the 64 rows miss). The hold compensates every sensed current on the struck net, so the struck piece is set by its unsensed wiring capacitance alone. Before the repair that was capacitance to the substrate; on the C-only extraction a stack node's wiring capacitance is mostly coupling to a neighbour that swings (a_109_47 of nand3_1 has 10.8 aF to Y and 1.0 aF to VGND), so the held node can follow that swing until its junction clamps it. That reading comes from the figures and the netlist; no probe was run to confirm it.
      - Mended by the fourth review's change of the hold rule (U1 in *Repairs of the fourth review*): the review's probe found that with the struck device sensed nothing but the wiring capacitance anchored the held node, so that the hand-over from prompt to hold set it and the coupling to Y carried it further. The collecting junction is left out of the sensed sum, and all 64 rail rows are met. The fault hold_frozen, whose target row nand3_1_internal_low missed without the fault, can tell itself apart again, and its row left signoff/pending.
@@ -405,3 +405,8 @@ The fourth review (*Design review of the EFSET plan*, fourth review, U1 to U3) f
      - With the struck device out of the sum, the stack nodes of the latch and flip-flop, whose struck device is the rail-side nfet of the clocked feedback inverter, settle near zero sensed current after the flip instead of reversing, so the reverse timer never ran and the hold stayed open with about 14 fC owed for the whole window (dlxtp_1 a_659_47, dfxtp_1 a_592_47 and a_1017_47 at 25 fC).
      - The reverse timer also runs while the sensed sum stays below hold_floor_ua (1 uA, in cells.toml) and charge is owed, in the ngspice deck template and in the solver.
      - tests/strike/test_inject.py: a sensed 0.9 uA under floors of 1 uA and 0.8 uA (the hold shuts in the first case only). tests/strike/test_junction.py: the three node-states at 25 fC in both engines flip their stored state, shut the hold within 0.5 ns of the strike and leave the same charge undelivered within 1% (about 14 fC). The shut times agree within 10 ps on two of them; on dfxtp_1 a_592_47 the solver shuts 20 ps before ngspice, a listed miss. The delivered-charge rows of the latch and flip-flop rail benches (at most 0.079%) bound a floor that would cut a hold still following a restoring current.
+   * - F20
+     - serious
+     - Measured again on the new rule. While the junction was sensed, the solver did not converge on the widths of the four stack node-states of nand3_1 at any load, on those of mux2_1 a_218_47 (A0=0 A1=1 S=0) at any load, or on the playback of the latter at 25 fC with four loads, and its strike on nand3_1 a_109_47 at 25 fC left ngspice by 39 mV on the struck piece.
+     - Nothing else changed: with the collecting junction as the anchor, the solver converges on all of them. In the whole proof at commit 22a273e every width of the nand3_1 stack node-states and of mux2_1 a_218_47 lies within its bound at one, two and four loads (a_109_47 with one load, 414.07 ps against 413.84 ps at 59.85 fC), and they are written again; so are the widths of nand3_1 Y with A=B=C=1 at two and four loads, which had missed by up to 28% (F22 stands as a fault of the code, but these misses came from the sensed junction). Four widths of mux2_1 at the first test charge now miss by 5.3% to 6.1% (a_505_21 with A0=1 A1=0 S=1 at one and two loads, a_76_199 with A0=1 A1=0 S=0 and with A0=1 A1=1 S=0 at four), beside five that missed before; the nine are left out and listed in signoff/pending.
+     - tests/solver/test_solver.py: test_strike_on_a_stack_node_against_ngspice (10 mV at three instants) and test_playback_of_mux2_1_a_218_47_at_25_fc_converges, no longer listed misses; results/proof.csv.

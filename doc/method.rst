@@ -247,20 +247,20 @@ Results
      - Written by
      - At commit
      - Committed in
-   * - results/CELL.qcrit.csv of dlxtp_1 and dfxtp_1
-     - ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` (a step of ``make run``), with the ngspice runs read from the runner's cache of the same step at commit 83bbd88
-     - 5320ac8
-     - da439ac, line endings in 6c68520
-   * - results/CELL.qcrit.csv of nand3_1, a211oi_2, mux2_1 and inv_8
-     - ``efset qcrit nand3_1 a211oi_2 mux2_1 inv_8``, with the ngspice runs read from the runner's cache of the step at commit 83bbd88, so only the solver's rows are new (decided samples frozen, *Own transient solver*, Integration)
-     - d29ceda
-     - a2906e6
+   * - results/CELL.qcrit.csv of the six cells
+     - ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` (a step of ``make run``), every ngspice run afresh, with the collecting junction out of the hold's sensed sum
+     - 315a7df
+     - d890e3a
+   * - results/proof.csv and results/CELL.pw.csv
+     - ``efset prove`` (a step of ``make run``), the ngspice bisections read from the runner's cache of the qcrit step
+     - 3fb50ae
+     - d890e3a
    * - results/kit_median.csv
      - ``efset --workers 2 kitmedian``
      - 8c96120
      - 85d298a, line endings in 6c68520
 
-Commit 6c68520 removed the carriage returns of these files and changed no other byte.
+Commit 6c68520 removed the carriage returns of results/kit_median.csv and changed no other byte.
 
 The critical charges of the six cells are in results/CELL.qcrit.csv, with Q_sat, both definitions and the collected charge of every node-state in ngspice and in the solver. The table gives the least critical charge in ngspice of each listed node and struck diffusion over its states.
 

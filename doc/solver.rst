@@ -160,7 +160,7 @@ Critical charge against load
 
 The solver finds the critical charge of every node-state of the four combinational cells by bisection to the critical-charge resolution with one, two and four kit copies on the output, with Q_sat found again at each load. It takes the second definition and the collected charge at the upper end as the ngspice decks do. Where the output passes VDD/2 by a hair at the upper end, the last run at that charge can stay short of it, because the copies of a run share their time steps. The bisection run that flipped the copy then gives the figures at the flip (F17). The loads are the [proof] loads of cells.toml, and the models' load of four must be among them.
 
-Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 51.23 fC with one load and not up to 100 fC with two or four. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
+Of the 65 node-states of the four cells, the same ones flip with one, two and four loads (nand3_1 12, a211oi_2 17, mux2_1 20), except Y of inv_8 with A=1, which flips at 51.23 fC with one load and 78.14 fC with two, and not up to 100 fC with four. The proof finds the same in ngspice at each load. While the collecting junction was sensed, it did not flip with two loads either. The table gives, for each cell, the node-state with the least critical charge with one load, at each load.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ Of the 65 node-states of the four cells, the same ones flip with one, two and fo
      - 64.59
      - 65.09
 
-With four loads the solver's critical charge is within 0.20 fC of ngspice on every node-state of nand3_1, 0.20 fC on a211oi_2, 0.14 fC on mux2_1 and 0.49 fC on inv_8 Y (0.76%). The plot shows nand3_1. It was made from the committed results by ``efset report`` at commit 7db1da2, as printed in its corner, which draws one for each cell in build/report/.
+With four loads the solver's critical charge is within 0.35 fC of ngspice on every node-state of nand3_1 (1.4%, a_193_47 with A=1 B=0 C=0), 0.19 fC on a211oi_2, 0.14 fC on mux2_1 and 0.49 fC on inv_8 Y (0.76%). The plot shows nand3_1. It was made from the committed results by ``efset report`` at commit d890e3a, as printed in its corner, which draws one for each cell in build/report/.
 
 .. image:: load_nand3_1.png
 
@@ -212,7 +212,7 @@ No fit takes a width at a test charge, but the form of the fit was chosen after 
 
 tests/qcrit/test_proof.py checks the fit off the training points, in the last interval, at two points against the closed-form value for p = 1 and p = 1/2, the exponent against its closed form and just past both ends of its range, and the widths at the test charges of a root-shaped and of a linear width within 2%.
 
-The plot shows the solver's widths of nand3_1 with four loads from results/nand3_1.pw.csv. It was made by ``efset report`` at commit 7db1da2, as printed in its corner.
+The plot shows the solver's widths of nand3_1 with four loads from results/nand3_1.pw.csv. It was made by ``efset report`` at commit d890e3a, as printed in its corner.
 
 .. image:: width_nand3_1.png
 
@@ -237,7 +237,7 @@ Proof against ngspice
 
 Both are accuracy gates. A run that failed in either engine is a miss, and two missing figures agree only where both runs went to the end of the window without a flip. A node-state and load that is left out of what is written is named in [proof] left_out of cells.toml and stands in signoff/pending with its error. CI runs the proof on the sample of cells.toml (``efset prove --sample``), and ``make run`` proves every node-state into results/proof.csv. tests/qcrit/test_proof.py also holds the test of finding R13: on a211oi_2 with Y high it bisects the solver and ngspice and requires the solver's critical charge within 2 ps times the restoring current of the ngspice figure.
 
-The proof of every node-state of the four cells at the three loads gave these results.
+The proof of every node-state of the four cells at the three loads (``efset prove`` at commit 3fb50ae, the ngspice bisections read from the runner's cache of the qcrit step at commit 315a7df, with the collecting junction out of the hold's sensed sum) gave these results.
 
 .. list-table::
    :header-rows: 1
@@ -248,15 +248,15 @@ The proof of every node-state of the four cells at the three loads gave these re
    * - Figures in results/proof.csv
      - 1071, of which 195 critical charges and 876 widths at test charges
    * - Critical charge
-     - Every one within its bound at every load. The solver and ngspice flip on the same node-states. The worst is nand3_1 Y (A=1 B=0 C=1) with two loads, 6.60 against 6.75 fC, 0.47 of the bound.
+     - Every one within its bound at every load. The solver and ngspice flip on the same node-states. The worst is nand3_1 a_193_47 (A=1 B=0 C=1) with one load, 6.75 against 6.95 fC, 0.58 of the bound.
    * - Widths without a solver figure
-     - 90, because the solver does not converge on the widths of the four stack node-states of nand3_1 and of mux2_1 a_218_47 with A0=0 A1=1 S=0 at any load (F20)
+     - None. While the collecting junction was sensed, 90 were missing, because the solver did not converge on the widths of the four stack node-states of nand3_1 and of mux2_1 a_218_47 with A0=0 A1=1 S=0 (F20).
    * - Widths that miss
-     - 13, with errors from -8.9% to +67% (mux2_1 a_76_199 and a_505_21 at the first test charge, and nand3_1 Y with A=B=C=1 with two and four loads at larger charges)
+     - 9, all of mux2_1 a_76_199 and a_505_21 at the first test charge, with errors from -7.8% to +6.6%
    * - Node-states and loads left out
-     - 25, every one with a width that is missing or misses its bound
+     - 9, every one with a width that misses its bound
    * - Widths written
-     - 734, the worst of them 0.95 of the bound (mux2_1 X with A0=1 A1=1 S=0 and one load, 8.01 against 6.12 ps at 4.17 fC)
+     - 826, the worst of them 0.99 of the bound (mux2_1 a_76_199 with A0=1 A1=0 S=0 and one load, 52.98 against 50.47 ps at 8.77 fC)
 
 Speed
 -----

@@ -221,6 +221,13 @@ and a sense source on the output port, so one instance line of a kit cell is cha
     x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
     x1 a b c 0 0 vdd vdd y efset_nand3_1_Y_A0B1C1_cell qcoll=25 tstrike=100p
 
+The hold senses every device terminal on the struck net but those of the collecting junction (every device
+of the struck diffusion type on the net that is off in the state, or the struck device where none is off),
+and the load pins on an output net. The junction's terminals carry `Vmeter_` sources that only the second
+definition reads, so that its junction and overlap capacitance anchor the node. The hold also shuts for good
+once the sensed sum has pointed away from collection, or stayed below `hold_floor_ua` (1 uA) while charge is
+owed, for `hold_reverse_ps` (50 ps) in all. `efset list` and each model file name the junction's devices.
+
 A node-state named in the `[models]` table of `cells.toml` (as `CELL/KEY`) gets no pulse model or drop-in
 cell and is left out of the rail benches. Each one stands in `signoff/pending` with its reason; its critical
 charges in `results/` stand.
