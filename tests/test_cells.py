@@ -134,7 +134,8 @@ def test_models_left_out_are_not_written():
 
 @pytest.mark.parametrize("entry", ["mux2_1/nonode_A0", "nand3_1/a_218_47_A00A11S0", "a_218_47_A00A11S0", "nokit/Y_A0"])
 def test_models_left_out_naming_no_node_state_raises(tmp_path, entry):
-    path = variant(tmp_path, r'^left_out = \["mux2_1/a_218_47_A00A11S0"\]', f'left_out = ["{entry}"]')
+    # [models] left_out, empty in the committed file, is the only empty left_out list
+    path = variant(tmp_path, r'^left_out = \[\]$', f'left_out = ["{entry}"]')
     with pytest.raises(ConfigError, match=re.escape(f"[models] left_out '{entry}'")):
         cells.load(path)
 
@@ -217,8 +218,8 @@ def test_file_not_utf8_names_the_file_and_offset(tmp_path):
     (r"^default = .*$", 'default = "nand3_1"', "default must be a list of strings"),
     (r"^library = .*$", 'library = ["sky130_fd_sc_hd"]', "library must be a string"),
     (r"^temp = 25$", "temp = { a = 1 }", "temp is not a number"),
-    (r'^left_out = \["mux2_1/a_218_47_A00A11S0"\]$', "left_out = [3]", "[models] left_out must be a list of strings"),
-    (r'^left_out = \["a_193_47_A1B0C0@1",.*$', "left_out = [1]", "[proof] left_out must be a list of strings"),
+    (r'^left_out = \[\]$', "left_out = [3]", "[models] left_out must be a list of strings"),
+    (r'^left_out = \["a_505_21_A01A10S0@1",.*$', "left_out = [1]", "[proof] left_out must be a list of strings"),
     (r'^cells = \["nand3_1", "a211oi_2", "mux2_1", "inv_8"\]$', 'cells = "inv_8"', "[proof] cells must be a list of strings"),
     (r"^\[fo4\.left_out\]$", "left_out = 1", "[fo4.left_out] must be a table"),
     (r"^inv_8 = \[\"A_Y_fall\"\]$", 'inv_8 = "A_Y_fall"', "[fo4.left_out] inv_8 must be a list of strings"),
