@@ -13,7 +13,7 @@ from efset.spice.runner import Runner
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "inputs"
 # the critical-charge tables of CASES with the key column
-TABLES = ROOT / "tests" / "cases" / "qcrit" / "results"
+TABLES = ROOT / "tests" / "cases" / "inputs" / "results"
 
 
 @pytest.fixture(scope="module")

@@ -67,7 +67,7 @@ def older(text):
 
 def test_an_older_table_without_the_key_column_compares_by_net_and_state():
     old = (CASES / "older" / "inv_8.qcrit.csv").read_text()
-    new = (CASES / "results" / "inv_8.qcrit.csv").read_text()
+    new = (CASES.parent / "inputs" / "results" / "inv_8.qcrit.csv").read_text()
     assert "key" not in old.splitlines()[2].split(",")
     found, still = moves.compare("inv_8", old, new, "old", "new")
     assert found == [] and still == 16
@@ -91,7 +91,7 @@ def test_an_older_table_with_a_garbled_header_fails():
 
 
 def test_moves_against_a_commit_of_the_older_format(tmp_path, monkeypatch, capsys):
-    (tmp_path / "inv_8.qcrit.csv").write_text((CASES / "results" / "inv_8.qcrit.csv").read_text())
+    (tmp_path / "inv_8.qcrit.csv").write_text((CASES.parent / "inputs" / "results" / "inv_8.qcrit.csv").read_text())
     asked = []
 
     def committed(revision, path):

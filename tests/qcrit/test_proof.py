@@ -256,7 +256,7 @@ def test_written_proof_and_width_files_end_lines_in_lf(tmp_path, config):
 
 def test_replay_of_a_committed_flip_without_a_critical_charge_fails(tmp_path, monkeypatch, config):
     node = config.node_states("nand3_1")[0]
-    row = ["nand3_1", node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion, f"{node.volts:g}", "ngspice", "4",
+    row = ["nand3_1", node.key, node.net, node.kind, "yes" if node.stack else "no", node.state, node.diffusion, f"{node.volts:g}", "ngspice", "4",
            "20.0000", "", "", "yes", "", "", "", ""]
     (tmp_path / "results").mkdir()
     (tmp_path / "results" / "nand3_1.qcrit.csv").write_text("# test\n" + ",".join(critical.COLUMNS) + "\n" + ",".join(row) + "\n")
@@ -278,7 +278,7 @@ def test_proof_file_round_trip(tmp_path):
 
 def test_results_with_a_bad_engine_fail(tmp_path):
     path = tmp_path / "nand3_1.qcrit.csv"
-    row = ["nand3_1", "Y", "output", "no", "A=0 B=1 C=1", "n", "1.8", "spice", "4"] + [""] * 8
+    row = ["nand3_1", "Y_A0B1C1", "Y", "output", "no", "A=0 B=1 C=1", "n", "1.8", "spice", "4"] + [""] * 8
     path.write_text("# test\n" + ",".join(critical.COLUMNS) + "\n" + ",".join(row) + "\n")
     with pytest.raises(ValueError, match="engine 'spice'"):
         critical.read_results(path)

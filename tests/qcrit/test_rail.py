@@ -126,7 +126,7 @@ def test_below_charges_of_flipping_storage_nodes_only(config, tmp_path):
     rows = []
     for node in config.node_states("dlxtp_1"):
         flips = "yes" if node.net == "a_560_47" else "no"
-        rows.append(["dlxtp_1", node.net, node.kind, "no", node.state, node.diffusion, f"{node.volts:g}", "ngspice", "4", "1",
+        rows.append(["dlxtp_1", node.key, node.net, node.kind, "no", node.state, node.diffusion, f"{node.volts:g}", "ngspice", "4", "1",
                      "8.5" if flips == "yes" else "",
                      "8.45" if flips == "yes" else "100", flips, "", "", "", "25"])
     (tmp_path / "dlxtp_1.qcrit.csv").write_text(head + "\n".join(",".join(row) for row in rows) + "\n")

@@ -23,7 +23,6 @@ def config():
 @pytest.fixture
 def results(tmp_path):
     shutil.copytree(CASES / "results", tmp_path / "results")
-    shutil.copy(WIDTHS / "inv_8.pw.csv", tmp_path / "results" / "inv_8.pw.csv")
     return tmp_path / "results"
 
 
