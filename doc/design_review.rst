@@ -410,3 +410,58 @@ The fourth review (*Design review of the EFSET plan*, fourth review, U1 to U3) f
      - Measured again on the new rule. While the junction was sensed, the solver did not converge on the widths of the four stack node-states of nand3_1 at any load, on those of mux2_1 a_218_47 (A0=0 A1=1 S=0) at any load, or on the playback of the latter at 25 fC with four loads, and its strike on nand3_1 a_109_47 at 25 fC left ngspice by 39 mV on the struck piece.
      - Nothing else changed: with the collecting junction as the anchor, the solver converges on all of them. In the whole proof at commit 22a273e every width of the nand3_1 stack node-states and of mux2_1 a_218_47 lies within its bound at one, two and four loads (a_109_47 with one load, 414.07 ps against 413.84 ps at 59.85 fC), and they are written again; so are the widths of nand3_1 Y with A=B=C=1 at two and four loads, which had missed by up to 28% (F22 stands as a fault of the code, but these misses came from the sensed junction). Four widths of mux2_1 at the first test charge now miss by 5.3% to 6.1% (a_505_21 with A0=1 A1=0 S=1 at one and two loads, a_76_199 with A0=1 A1=0 S=0 and with A0=1 A1=1 S=0 at four), beside five that missed before; the nine are left out and listed in signoff/pending.
      - tests/solver/test_solver.py: test_strike_on_a_stack_node_against_ngspice (10 mV at three instants) and test_playback_of_mux2_1_a_218_47_at_25_fc_converges, no longer listed misses; results/proof.csv.
+
+What a new user met at the fourth review
+----------------------------------------
+
+A trial of the commands from the README alone, on main at 518bcf2, found the faults below. Every bad input tried gave one ``efset:`` line and exit 1, and Ctrl-C and SIGTERM ended within 0.2 s with status 130 and 143.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 32 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - serious
+     - ``efset prove --node a_109_47_A1B1C0 nand3_1`` printed 18 rows ``MISS (left out)`` and then ``proof passed: 21 figures within their bounds``.
+     - The last line of ``tables``, ``sample``, ``fo4`` and ``prove`` counts the figures that passed, missed and were left out (and how many of those missed), and "passed" never stands alone above a miss. The exit codes and the words of the failing lines are as before.
+     - tests/test_cli.py, tests/tables/test_tables.py, tests/timing/test_fo4.py: each summary with a written miss, a left-out miss and none.
+   * - N2
+     - moderate
+     - ``efset report`` dropped the node-states that the solver could not fit from the width page without a word; only a comment in nand3_1.pw.csv said so.
+     - The width page names under the plot every node-state and load it leaves out, grouped by reason (no widths in the file with its reason, no rows at four loads, charges where the output did not return, ``[proof] left_out``). The load page names the node-states with no flip or no solver row. The widths file says why a node-state has no widths.
+     - tests/report/test_plot.py, on widths files under tests/cases/report/ with a left-out node-state.
+   * - N3
+     - serious
+     - There was no quick path to one node's threshold: a one-cell qcrit took about 10 minutes on one core, and its solver phase printed one line per load minutes apart with no count or time. results/CELL.qcrit.csv had no column with the key that ``efset list`` prints.
+     - ``efset qcrit CELL --node KEY`` bisects one node-state in ngspice with four loads and in the solver at the loads of ``[proof] loads`` into build/qcrit/, never into results/. Every phase of qcrit prints its node-states done over the total with the time. results/CELL.qcrit.csv has a ``key`` column, checked against the net and state of its row; ``efset moves`` also reads the older files without it.
+     - tests/qcrit/test_node.py (``qcrit inv_8 --node Y_A0`` against its row of results/, within one bisection step, and results/ left byte for byte); tests/test_inputs.py and tests/qcrit/test_moves.py for the key column, a file without it, a wrong key and an older file.
+   * - N4
+     - moderate
+     - README had no short start for a user who wants thresholds, no column tables, nothing on placing a drop-in cell in an own deck, and not ``rail --fanout`` or ``--proposed-only``. Its claim that every command prints its ngspice-run count and progress lines did not hold for ``models``, ``report`` and ``list``. cells.toml named efset/nodes.py, which had moved. ``efset CMD --help`` had no description.
+     - README, sections Thresholds and Outputs, and the subcommand table; the claims narrowed to the commands that print them. cells.toml names efset/extract/nodes.py. Each subcommand's ``--help`` opens with its description and gives its defaults.
+     - tests/test_cli.py, the description of every subcommand's ``--help``.
+   * - N5
+     - minor
+     - The pulse-model and drop-in files did not name the kit .lib section and corner they were made for.
+     - Their second line names the tt section of the kit's combined models, VDD and temperature, and the ``.lib`` line to include beside them.
+     - tests/strike/test_decks_strike.py (the expected model files, header line only), and tests/strike/test_dropin.py, which plays a drop-in cell with the whole ``.lib ... tt`` section and finds the delivered charge and the output voltages of the FET-only include.
+   * - N6
+     - moderate
+     - After Ctrl-C during a Q_sat run, build/runs/worker0/qsat_nand3_1_2.out was left half-written (144 of 194 KB); the cache stayed clean.
+     - ngspice runs in a hidden folder of its own inside the worker folder. Its .out and raw files join the worker folder in one step once the run has ended by itself, so a stopped or timed-out run leaves nothing there and the earlier outputs of the same names stay. The interrupt handler removes the temporaries only after the stopped runs have ended.
+     - tests/test_stop.py: each kind of interrupt while ngspice runs and while an .out is half-written, after earlier complete runs of the same names; tests/spice/test_runner.py, tests/test_files.py.
+   * - N7
+     - minor
+     - The results files named five commits, none of them HEAD, and the CSV headers said "held_out" where the plots said "test".
+     - The six charges between training charges are "test" in every writer and reader; a file with the older word is a one-line error naming the file and row. README says which commit each results file comes from and why that is enough.
+     - tests/qcrit/test_proof.py and tests/report/test_plot.py; results/ written again with the new columns and word.
+   * - N8
+     - minor
+     - Two extractions of one commit, in a clean clone with an empty HOME and in a working copy, gave byte-identical RC and devices-only netlists, but mux2_1.c.spice listed two capacitors in the other order.
+     - The C-only netlist's capacitors are sorted and renumbered. The devices-only and C-only netlists and the node maps are now byte-identical between folders. The RC netlists of dlxtp_1 and dfxtp_1 can still differ there in the last printed digit of some spread capacitors (at most 2e-8 fF, from ``extresist``'s sums), which README says.
+     - tests/extract/test_extract.py: a shuffled C-only input gives the same written file, and an extraction into a longer path with an empty HOME.

@@ -184,61 +184,76 @@ def main(argv=None):
         return 141
 
 
+def config_default(argv):
+    """The default cells of the configuration that argv names, for the help texts; none where it cannot be read."""
+    words = list(argv if argv is not None else sys.argv[1:])
+    path = words[words.index("--config") + 1] if "--config" in words[:-1] else "cells.toml"
+    try:
+        return cells.load(path).default
+    except EfsetError:
+        return ["the default list of cells.toml"]
+
+
 def _main(argv=None):
     parser = argparse.ArgumentParser(prog="efset", description="SET thresholds and pulse models of sky130_fd_sc_hd cells")
-    parser.add_argument("--config", default="cells.toml")
+    parser.add_argument("--config", default="cells.toml", help="cells, settings and node tables (default cells.toml)")
     parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: cores, at most 8)")
     commands = parser.add_subparsers(dest="command", required=True)
+    default_cells = ", ".join(config_default(argv))
+    # the cells each subcommand takes when none is named
+    defaults = dict.fromkeys(("extract", "nodes", "list", "tables", "moves"), f"the default cells of cells.toml, {default_cells}")
+    defaults.update(dict.fromkeys(("qcrit", "models", "sample"), "the cells of the [sample] table of cells.toml"))
+    defaults.update(dict.fromkeys(("prove", "benchmark", "report"), "the cells of [proof] cells"))
+    defaults.update(fo4="the four combinational cells", kitmedian="the six cells")
+
+    def command(name, text, cells="*"):
+        """A subcommand whose --help opens with its description; cells is the nargs of its list of cells."""
+        sub = commands.add_parser(name, help=text, description=text[0].upper() + text[1:] + ".")
+        if cells:
+            sub.add_argument("cells", nargs=cells, metavar="CELL",
+                             help=f"short cell names (default: {defaults[name]})" if cells == "*" else "short cell names")
+        return sub
+
     for name, text in (("extract", "Magic extraction, netgen LVS and the node map"),
                        ("nodes", "struck nodes and states from the kit netlist, written into cells.toml"),
                        ("qcrit", "Q_sat and critical charge by ngspice bisection and, for the cells of [proof] cells, the"
                                  " own solver at each load of [proof] loads"),
-                       ("models", "pulse-model subcircuits from the Q_sat in results/")):
-        sub = commands.add_parser(name, help=text)
-        sub.add_argument("cells", nargs="*")
+                       ("models", "pulse-model subcircuits and drop-in cells with the own solver's Q_sat at four loads, into build/models")):
+        sub = command(name, text)
         if name == "qcrit":
             sub.add_argument("--node", default=None, help="one node-state key of one cell only, into build/qcrit/CELL.KEY.qcrit.csv")
-    sub = commands.add_parser("list", help="node-states of the cells: key, net, state spelled out, class, stack, diffusion, struck device")
-    sub.add_argument("cells", nargs="*")
-    sub = commands.add_parser("sample", help="fresh ngspice bisection of the named sample against results/")
-    sub.add_argument("cells", nargs="*")
-    sub = commands.add_parser("delivered", help="charge delivered just below the critical charge of each storage node")
-    sub.add_argument("cells", nargs="+")
-    sub = commands.add_parser("tables", help="device tables of the six cells with the ngspice playback check")
-    sub.add_argument("cells", nargs="*")
-    sub = commands.add_parser("plot", help="waveforms of the three models on one node-state")
-    sub.add_argument("cell")
+    sub = command("list", "node-states of the cells: key, net, state spelled out, class, stack, diffusion, struck device and the "
+                                 "devices left out of the sensed sum")
+    sub = command("sample", "fresh ngspice bisection of the named sample against results/")
+    sub = command("delivered", "charge delivered just below the critical charge of each storage node", cells="+")
+    sub = command("tables", "device tables of the six cells with the ngspice playback check")
+    sub = command("plot", "waveforms of the three models on one node-state", cells=None)
+    sub.add_argument("cell", help="short cell name")
     sub.add_argument("node", help="node-state key, such as a_109_47_A1B1C0")
-    sub.add_argument("--out", required=True)
+    sub.add_argument("--out", required=True, help="the figure written (.png, .pdf or .svg)")
     sub.add_argument("--charge", type=float, default=None, help="fC (default: the playback charge)")
-    sub = commands.add_parser("prove", help="critical charge and pulse width of the solver against ngspice at one, two and four loads")
-    sub.add_argument("cells", nargs="*")
+    sub = command("prove", "critical charge and pulse width of the solver against ngspice at one, two and four loads")
     sub.add_argument("--sample", action="store_true", help="the sample of cells.toml only, into build/proof")
     sub.add_argument("--node", default=None, help="one node-state key only, into build/proof")
-    sub = commands.add_parser("benchmark", help="wall time of the map's Q_sat, critical charge and widths in the own solver and in"
+    sub = command("benchmark", "wall time of the map's Q_sat, critical charge and widths in the own solver and in"
                               " ngspice, one core each, and the solve crossover")
-    sub.add_argument("cells", nargs="*")
     sub.add_argument("--out", default="results/benchmark.csv", help="the table written (default results/benchmark.csv)")
     sub.add_argument("--jobs", type=int, default=1, help="cells measured at once, each process on a core of its own (default 1)")
-    sub = commands.add_parser("report", help="plots of pulse width against Qcoll and of critical charge against load")
-    sub.add_argument("cells", nargs="*")
-    sub.add_argument("--out", default="build/report")
-    sub = commands.add_parser("rail", help="signoff bench: rail playback of the written models at 25 fC")
-    sub.add_argument("cell")
-    sub.add_argument("--header", default=None)
-    sub.add_argument("--netlist", default=None)
-    sub.add_argument("--fanout", type=int, default=4, help="plain copies on the output (the models are fitted at 4)")
+    sub = command("report", "plots of pulse width against Qcoll and of critical charge against load")
+    sub.add_argument("--out", default="build/report", help="folder of the figures (default build/report)")
+    sub = command("rail", "signoff bench: rail playback of the written models at 25 fC", cells=None)
+    sub.add_argument("cell", help="short cell name")
+    sub.add_argument("--header", default=None, help="the sign-off's SPICE header (default: $SIGNOFF_HEADER, which signoff sets)")
+    sub.add_argument("--netlist", default=None, help="the netlist signoff judges (default: $SIGNOFF_NETLIST, which signoff sets)")
+    sub.add_argument("--fanout", type=int, default=4, help="kit copies on the output (default 4, the load the models are fitted at)")
     sub.add_argument("--proposed-only", action="store_true", help="leave out Messenger and Black")
-    sub = commands.add_parser("fo4", help="FO4 delay and slew of the solver against ngspice and the tt Liberty")
-    sub.add_argument("cells", nargs="*")
+    sub = command("fo4", "FO4 delay and slew of the solver against ngspice and the tt Liberty")
     sub.add_argument("--reread", action="store_true", help="table and gates of results/fo4.csv, no simulation")
-    sub = commands.add_parser("kitmedian", help="ngspice delay and transition at the 3x3 grid points of the kit's tt tables, "
+    sub = command("kitmedian", "ngspice delay and transition at the 3x3 grid points of the kit's tt tables, "
                                                 "with and without the diffusion contact resistance")
-    sub.add_argument("cells", nargs="*")
     sub.add_argument("--nocontacts", default=None, metavar="DIR", help="folder of the netlists extracted with the contact resistance near "
                                                          "zero (default build/extracted_nocontacts, extracted afresh)")
-    sub = commands.add_parser("moves", help="critical charges and Q_sat of results/ that moved against an earlier commit")
-    sub.add_argument("cells", nargs="*")
+    sub = command("moves", "critical charges and Q_sat of results/ that moved against an earlier commit")
     sub.add_argument("--base", required=True, help="the commit whose results/CELL.qcrit.csv are compared")
     args = parser.parse_args(argv)
     if args.workers is not None and args.workers < 1:

@@ -189,3 +189,21 @@ def test_sample_line_with_a_miss_fails(oks):
 
 def test_sample_line_of_nothing_compared_fails():
     assert cli.sample_summary([[], []])[1] == 1
+
+
+SUBCOMMANDS = ("extract", "nodes", "qcrit", "models", "list", "sample", "delivered", "tables", "plot", "prove", "benchmark",
+               "report", "rail", "fo4", "kitmedian", "moves")
+
+
+@pytest.mark.parametrize("name", SUBCOMMANDS)
+def test_every_subcommand_help_opens_with_its_description(capsys, name):
+    with pytest.raises(SystemExit) as done:
+        cli.main([name, "--help"])
+    assert done.value.code == 0
+    text = capsys.readouterr().out
+    description = text.split("\n\n")[1]
+    assert description.strip().endswith(".") and len(description.split()) >= 4, text
+    # every option but --help says what it does, and a default where it has one
+    for line in text.split("options:")[1].splitlines():
+        if line.strip().startswith("--") and len(line.split()) < 3:
+            raise AssertionError(f"{name}: option without help: {line}")

@@ -41,6 +41,52 @@ see `results/proof.csv`):
 
 The times in the table add up to 136 min (2 h 16 min). With the proof's ngspice runs made afresh, as in its first run of 50 min on eight cores while four more cores ran a trial of CI, they add up to 160 min.
 
+## Thresholds
+
+`results/` already holds the critical charge of every struck node and state of the six cells, so a user who
+wants thresholds needs no run. `efset list CELL` prints each node-state key with its net and its state
+spelled out (`Y_A0B1C1` is net Y with A=0 B=1 C=1; the last figure of a latch or flip-flop key, as in
+`a_560_47_D0GATE0S1`, is the stored value). Each row of `results/CELL.qcrit.csv` is one node-state, one
+engine and one load: the reference figure is the row with `engine` ngspice and `fanout` 4, and the solver's
+rows give it with one, two and four loads for nand3_1, a211oi_2, mux2_1 and inv_8. Read `qcrit_fc` where
+`flips` is yes; a node-state that does not flip up to 100 fC has `flips` no and no `qcrit_fc`.
+`efset qcrit CELL --node KEY` bisects one node-state afresh (ngspice with four loads and the solver at the
+loads of `[proof] loads`) into `build/qcrit/CELL.KEY.qcrit.csv` and leaves `results/` as it is; on inv_8 Y_A0
+it took 70 s on this machine with other runs beside it.
+
+| column of `results/CELL.qcrit.csv` | meaning |
+|---|---|
+| `cell`, `key` | short cell name and node-state key, as `efset list` prints them |
+| `net`, `kind`, `stack`, `state`, `diffusion`, `volts` | struck net, node class (output, internal, storage), stack node or not, input state (and stored value), struck diffusion, net voltage at the strike in V |
+| `engine`, `fanout` | ngspice or solver, and the number of kit copies on the output |
+| `qsat_fc` | Q_sat, the prompt charge at which the struck piece just reaches its rail; empty where it is not reached up to 100 fC |
+| `qcrit_fc`, `qcrit_low_fc` | upper end of the final bisection bracket (the critical charge) and its lower end; `qcrit_low_fc` is 100 where nothing flips |
+| `flips` | yes where the output passes VDD/2 (or the stored state stays flipped) up to 100 fC |
+| `second_fc`, `collected_fc` | at the critical charge, the restoring charge of the struck net and the injected charge up to the output's VDD/2 crossing |
+| `crossing_ps` | time from the strike to that crossing |
+| `delivered_fc` | charge injected by the end of the 2 ns window at the critical charge |
+
+| column of `results/CELL.pw.csv` | meaning |
+|---|---|
+| `cell`, `key`, `fanout` | cell, node-state key and load |
+| `set` | `training` (the 12 charges the fit takes) or `test` (the 6 charges midway, which the fit does not take) |
+| `charge_fc`, `width_ps` | Qcoll and the solver's pulse width between the output's two VDD/2 crossings; 0 where the output did not pass VDD/2, empty where it passed and did not return |
+
+| column of `results/proof.csv` | meaning |
+|---|---|
+| `cell`, `key`, `fanout` | cell, node-state key and load |
+| `figure`, `charge_fc` | `qcrit_fc`, or `width_ps` at the test charge `charge_fc` |
+| `solver`, `ngspice`, `allowed` | the two engines' figures and the bound (5% or 0.3 fC for critical charge, 5% or 2 ps for width) |
+| `ok`, `written` | whether the figures agree within the bound, and whether the node-state and load is written (not in `[proof] left_out`) |
+| `note` | the error of an engine that failed, where one did |
+
+Each results file names in its header the command and the commit that wrote it. The critical charges were
+written at commit 315a7df and the proof and pulse widths at 3fb50ae (both on the collecting-junction rule,
+*Strike method*, Results), the FO4 table, the kit median and the benchmark at the commits their headers
+give. That is enough because every later commit changed no code that these figures come from: CI bisects
+the sample afresh in ngspice (`efset sample`) and proves the solver on it at every load (`efset prove
+--sample`) against the committed files, and fails where a figure moved past its bound.
+
 ## Needs
 
 | need | used for |
@@ -72,8 +118,14 @@ same proportion. `efset extract` fails on a cell where any net's total, or the c
 nets, differs from the C-only netlist by more than 0.1 aF, or where a capacitor is negative.
 
 Magic runs with address randomisation off (`setarch -R`), because its hash tables follow addresses, and
-the order of the `.ext` file and `extresist`'s sums changed from run to run otherwise. Two extractions
-give byte-identical netlists, which keeps the runner's cache keys stable.
+the order of the `.ext` file and `extresist`'s sums changed from run to run otherwise. The C-only
+netlist's capacitors are sorted and renumbered, because Magic wrote them in an order that followed the run
+folder's path and the environment. Two extractions in the same folder give byte-identical netlists. Between
+folders of different path length (a clean clone beside a working copy), the devices-only and C-only
+netlists and the node maps are byte-identical, and the RC netlists of dlxtp_1 and dfxtp_1 can differ in the
+last printed digit of some spread capacitors (at most 2e-8 fF, from `extresist`'s sums in `.res.ext`, whose
+order follows memory addresses). That is far below the 0.1 aF check, but the runner's cache misses on those
+decks in the other folder.
 
 `extract_all(..., contacts=False)` extracts with a copy of the kit's tech file in which the resistance of
 each diffusion contact (185 ohm n, 585 ohm p) is set to 1 milliohm. It serves only the kit median
@@ -87,8 +139,13 @@ Both options belong to `efset` itself and come before the subcommand (`efset --w
 a worker count below 1 is refused before any work.
 Cell names are short kit names (`nand3_1`); every name given is checked against `cells.toml` before any
 work starts. An error that the project raises on purpose prints one line, `efset: ...`, naming the file,
-cell, node or setting at fault, and exits with status 1. Long steps print a progress line on stderr for
-each finished part, with the node-states done over the total and the time.
+cell, node or setting at fault, and exits with status 1. `efset CMD --help` gives each subcommand's
+description and defaults. The long steps print progress lines on stderr as parts finish, with the seconds
+since the step or part began; those of `tables`, `qcrit`, `sample`, `prove` and `fo4` also give the parts
+done over the total (`extract`, `models`, `kitmedian` and `benchmark` name each part as it finishes). Every
+subcommand that ran ngspice through its runner ends with a line giving the runs made and taken from the
+cache; `list`, `report` and `moves` run no ngspice and print neither.
+The last line of `tables`, `sample`, `fo4` and `prove` counts what passed, what missed and what was left out.
 
 | subcommand | does |
 |---|---|
@@ -96,7 +153,7 @@ each finished part, with the node-states done over the total and the time.
 | `efset extract [CELL...]` | Magic extraction, netgen LVS and the node map of each cell (default: the six cells) |
 | `efset nodes [CELL...]` | the struck nodes and states from the kit netlist and ngspice operating points, written into `cells.toml` |
 | `efset tables [CELL...]` | channel, junction and overlap tables of every device size of the cells, with the ngspice playback check; fails when a table reaches 0.2% |
-| `efset qcrit [CELL...]` | Q_sat and critical charge by ngspice bisection with four loads, and by the solver with one, two and four loads for the cells it serves; writes `results/CELL.qcrit.csv` (default: the cells of the sample) |
+| `efset qcrit [CELL...] [--node KEY]` | Q_sat and critical charge by ngspice bisection with four loads, and by the solver with one, two and four loads for the cells it serves; writes `results/CELL.qcrit.csv` (default: the six cells); `--node KEY` with one cell bisects that node-state alone into `build/qcrit/CELL.KEY.qcrit.csv` |
 | `efset models [CELL...]` | the pulse models and drop-in cells with the solver's Q_sat |
 | `efset sample [CELL...]` | a fresh ngspice bisection of the sample of `cells.toml` against `results/`; fails on a difference over its bound |
 | `efset prove [CELL...] [--sample] [--node KEY]` | critical charge and pulse width of the solver against ngspice at one, two and four loads; the whole run writes `results/proof.csv` and `results/CELL.pw.csv`, `--sample` and `--node` write `build/proof/proof.csv` |
@@ -107,7 +164,7 @@ each finished part, with the node-states done over the total and the time.
 | `efset benchmark [CELL...] [--out FILE] [--jobs N]` | wall time of the map's own work on each cell (Q_sat, the critical charge of every node-state by bisection to 0.05 fC, and the pulse widths at the proof's 12 training and 6 test charges of each node-state that flips, all with four loads) in the solver and in ngspice, one core each, with netlist, model and table loads and no ngspice cache; writes `results/benchmark.csv` with the ratio per cell and over the map (default: the cells the solver serves); `--jobs N` deals the cells to N processes, each held to a core of its own; also prints the dense against the pattern solve |
 | `efset plot CELL KEY --out FILE [--charge FC]` | waveforms of the three models on one node-state at a charge in (0, qmax_fc] (default: the playback charge) |
 | `efset delivered CELL...` | charge delivered just below the critical charge of each storage node |
-| `efset rail CELL` | the sign-off's rail bench: playback of the written models at 25 fC (reads `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` or `--header` and `--netlist`) |
+| `efset rail CELL [--fanout N] [--proposed-only]` | the sign-off's rail bench: playback of the written models at 25 fC (reads `SIGNOFF_HEADER` and `SIGNOFF_NETLIST` or `--header` and `--netlist`); `--fanout N` puts N kit copies on the output instead of four, and `--proposed-only` plays the proposed model alone, without Messenger and Black |
 
 ### Bad input
 
@@ -131,6 +188,9 @@ the subcommand that writes it, such as `run efset tables`. No ngspice, Magic or 
 `cells.toml`. `efset report` draws all its figures before it writes any. Ctrl-C (SIGINT) or SIGTERM ends a
 step within a few seconds: its ngspice, Magic and netgen runs and its worker processes are ended, no
 temporary or half-written output is left, one line is printed, and the exit status is 130 (143 for SIGTERM).
+ngspice runs in a hidden folder of its own inside its worker folder (`build/runs/workerN/.NAME.XXXX.tmp`), and
+its `.out` and raw files join the worker folder only once the run has ended by itself, so a stopped run leaves
+nothing there and the earlier outputs of the same names stay.
 
 ## Package
 
@@ -198,7 +258,7 @@ when it is complete, so a failed step leaves the earlier outputs as they were. F
 | `build/runs/`, `build/cache/ngspice/` | ngspice run folders, one per worker, and the output of every deck by the hash of its text, the model files and the ngspice version |
 | `build/signoff/efset_hd/` | the sign-off report |
 | `results/CELL.qcrit.csv` | Q_sat, critical charge and its bracket, the second definition (restoring charge of the struck net up to the flip), the collected charge up to the flip, the crossing time and the delivered charge per node and state, by engine (ngspice with four loads, the solver with one, two and four) |
-| `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 test charges of each node-state and load (set `training` or `held_out`). The fit does not take the test charges, but its form was chosen after the ngspice widths of the sample at those charges had been seen (*Own transient solver*, Pulse width) |
+| `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 test charges of each node-state and load (set `training` or `test`). The fit does not take the test charges, but its form was chosen after the ngspice widths of the sample at those charges had been seen (*Own transient solver*, Pulse width) |
 | `results/proof.csv` | critical charge and pulse width at the test charges of the solver against ngspice at each load of `[proof] loads`, with the bound of each and a note carrying the error of an engine that failed |
 | `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors; beside them the ngspice delay and slew with a lumped load of four times the kit pin capacitance in place of the four copies (`lumped_delay_ps`, `lumped_slew_ps`) and their errors against the kit, and, as its last two comment lines, the median error against the kit over all arcs, written or left out, for the copies in the solver and in ngspice and for the lumped load |
 | `results/benchmark.csv` | wall time of the map's own work per cell in the solver and in ngspice, one core each, with the ratio and a last row `map` for the sums |
@@ -220,6 +280,17 @@ and a sense source on the output port, so one instance line of a kit cell is cha
 
     x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
     x1 a b c 0 0 vdd vdd y efset_nand3_1_Y_A0B1C1_cell qcoll=25 tstrike=100p
+
+In an own deck the drop-in cell needs the kit's models of the corner it was made for, which the second
+line of its file names (tt, 1.8 V, 25 C), the kit's cell netlist for the loads, and the model file itself:
+
+    .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    .include build/models/nand3_1/Y_A0B1C1.spice
+    .temp 25
+
+with `PDK_ROOT` in place of `/opt/pdk` where the kit lies elsewhere. Nothing else is added: the sense sources
+and the model sit inside the drop-in cell.
 
 The hold senses every device terminal on the struck net but those of the collecting junction (every device
 of the struck diffusion type on the net that is off in the state, or the struck device where none is off),
