@@ -80,12 +80,13 @@ it took 70 s on this machine with other runs beside it.
 | `ok`, `written` | whether the figures agree within the bound, and whether the node-state and load is written (not in `[proof] left_out`) |
 | `note` | the error of an engine that failed, where one did |
 
-Each results file names in its header the command and the commit that wrote it. The critical charges were
-written at commit 315a7df and the proof and pulse widths at 3fb50ae (both on the collecting-junction rule,
-*Strike method*, Results), the FO4 table, the kit median and the benchmark at the commits their headers
-give. That is enough because every later commit changed no code that these figures come from: CI bisects
-the sample afresh in ngspice (`efset sample`) and proves the solver on it at every load (`efset prove
---sample`) against the committed files, and fails where a figure moved past its bound.
+Each results file names in its header the command and the commit that wrote it. The critical charges, the
+proof and the pulse widths were written at commit 047f290, on the collecting-junction rule (the ngspice runs
+of the critical charges made afresh at 315a7df and read from its cache, *Strike method*, Results); the FO4
+table, the kit median and the benchmark at the commits their headers give. Those commits are not HEAD, and
+that is enough because no later commit changed the code that these figures come from, and CI checks it:
+`efset sample` bisects the sample afresh in ngspice and `efset prove --sample` proves the solver on it at
+every load, both against the committed files, and they fail where a figure moved past its bound.
 
 ## Needs
 
