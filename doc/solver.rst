@@ -261,7 +261,7 @@ The proof of every node-state of the four cells at the three loads (``efset prov
 Speed
 -----
 
-``efset benchmark`` times the map's own work on each cell in both engines, one core each, with the netlist, model and table loads and no ngspice cache: Q_sat, the critical charge of every node-state by bisection to 0.05 fC, and the pulse widths at the proof's 12 training and 6 test charges of each node-state that flips, all with four loads. The ngspice side runs the bisection decks of ``efset qcrit`` and the width decks of ``efset prove``, with pulse models written from ngspice's own Q_sat. results/benchmark.csv holds the figures below, written by ``efset benchmark --jobs 2`` at commit 73a0fab on two cores of this machine (one process a core, each cell's solver work and then its ngspice work on that core) while the other cores ran clean-clone runs of .ci/run and the whole proof for most of that time. The solver fails on the widths of the four nand3_1 stack node-states and of mux2_1 a_218_47 (A0=0 A1=1 S=0), as in ``efset prove``, and its time up to each failure is counted.
+``efset benchmark`` times the map's own work on each cell in both engines, one core each, with the netlist, model and table loads and no ngspice cache: Q_sat, the critical charge of every node-state by bisection to 0.05 fC, and the pulse widths at the proof's 12 training and 6 test charges of each node-state that flips, all with four loads. The ngspice side runs the bisection decks of ``efset qcrit`` and the width decks of ``efset prove``, with pulse models written from ngspice's own Q_sat. results/benchmark.csv holds the figures below, written by ``efset benchmark --jobs 4`` at commit 22a273e with the collecting junction out of the hold's sensed sum (the "+changes" of its header is signoff/pending alone, copied into that working copy during the run). Each cell's solver work and then its ngspice work ran on one core of its own, while the other cores of the machine ran the whole proof twice, the sign-off's fault checks and, near its end, a CI run, with a load average of up to 19 on eight cores, so every figure is slower than on a quiet machine and the ratio is a score of that run only.
 
 .. list-table::
    :header-rows: 1
@@ -274,28 +274,28 @@ Speed
      - ngspice / solver
    * - nand3_1
      - 12
-     - 178.22
-     - 531.98
-     - 2.99
+     - 77.54
+     - 470.10
+     - 6.06
    * - a211oi_2
      - 23
-     - 450.34
-     - 4515.30
-     - 10.03
+     - 482.02
+     - 2975.37
+     - 6.17
    * - mux2_1
      - 28
-     - 418.52
-     - 3618.64
-     - 8.65
+     - 532.88
+     - 2502.51
+     - 4.70
    * - inv_8
      - 2
-     - 13.37
-     - 238.15
-     - 17.81
+     - 8.61
+     - 152.34
+     - 17.69
    * - map
      - 65
-     - 1060.45
-     - 8904.07
-     - 8.40
+     - 1101.05
+     - 6100.32
+     - 5.54
 
-The ratio over the map is 8.40, against the goal of 20 of the EFSET architecture (Solver). Of the five changes that the architecture gives for it, only the freeze of decided samples is built (Integration).
+The ratio over the map is 5.54, against the goal of 20 of the EFSET architecture (Solver). The run before, at commit 73a0fab on two busy cores while the junction was still sensed, gave 8.40 (solver 1060.45 s, ngspice 8904.07 s). Under the new rule the solver's work on nand3_1 fell from 178.22 s to 77.54 s, because the widths of its four stack node-states converge instead of failing after ten halvings of the step, and that on mux2_1 rose from 418.52 s to 532.88 s, because the widths of a_218_47 (A0=0 A1=1 S=0) are now found in full. The two runs shared the machine differently, so the ratios of the other cells are not compared. Of the five changes that the architecture gives for the speed, only the freeze of decided samples is built (Integration).
