@@ -1,27 +1,14 @@
 import hashlib
-import signal
 from pathlib import Path
 
 import pytest
 
 from efset import cells, cli
 from efset.qcrit import critical, moves
+# the command-line tests' fixtures: run from the project root, and restore the interrupt handlers
+from tests.test_cli import in_root, own_handlers  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[2]
-
-
-@pytest.fixture(autouse=True)
-def in_root(monkeypatch):
-    monkeypatch.chdir(ROOT)
-
-
-@pytest.fixture(autouse=True)
-def own_handlers():
-    # cli.main installs the interrupt handlers of a step, which must not outlive the test
-    kept = {number: signal.getsignal(number) for number in (signal.SIGINT, signal.SIGTERM)}
-    yield
-    for number, handler in kept.items():
-        signal.signal(number, handler)
 
 
 def digests(folder):
