@@ -282,27 +282,30 @@ transition and for both together, on each netlist.
 
 CI runs on two cores. The table gives the budget of each step of `.ci/run` on two cores with the other cores
 busy (the EFSET architecture, Budgets) and the time of each step in a clean-clone run of `.ci/run` at commit
-dd70407 held to two cores (`taskset -c 0,1`, HOME empty) while a second clean-clone run of `.ci/run` kept the
-other six cores busy. That run took 5961 s (99.4 minutes) and ended in SIGNOFF OPEN.
+27e022e held to two cores (`taskset -c 0,1`, HOME empty), while the other six cores ran the benchmark, the
+qcrit and proof steps of a results run and, for the last 35 minutes, a second clean-clone `.ci/run`. That
+run took 3887 s (64.8 minutes) and ended in SIGNOFF PASS.
 
-| step | budget | measured at dd70407 |
-|---|---|---|
-| package installs (apt, the virtual environment) | 5 min with extraction and tables | 0.9 min |
-| extraction and LVS, six cells | | 6 s |
-| device tables and playback | | 4.1 min |
-| pulse models with the solver's Q_sat (`efset models`) | 4 min | 7.1 min |
-| ngspice bisection of the sample (`efset sample`) | 5 min | 11.4 min |
-| FO4 proof (`efset fo4`), with the lumped load | 1.5 min | 1.6 min |
-| proof of the sample at one, two and four loads (`efset prove --sample`) | 6 min | 10.9 min |
-| unit tests | 2.5 min | 3.8 min |
-| sign-off rail benches (`signoff run`, spec) | 12 min | 46.9 min |
-| sign-off faults (four) | 4 min | 12.5 min |
-| sign-off Liberty checks (not built) | 5 min | |
-| whole CI | 45 min | 99.4 min |
+| step | budget | measured at 27e022e | at dd70407, before the collecting junction |
+|---|---|---|---|
+| package installs (apt, the virtual environment) | 5 min with extraction and tables | 0.7 min | 0.9 min |
+| extraction and LVS, six cells | | 5 s | 6 s |
+| device tables and playback | | 2.7 min | 4.1 min |
+| pulse models with the solver's Q_sat (`efset models`) | 4 min | 2.6 min | 7.1 min |
+| ngspice bisection of the sample (`efset sample`) | 5 min | 5.8 min | 11.4 min |
+| FO4 proof (`efset fo4`), with the lumped load | 1.5 min | 1.3 min | 1.6 min |
+| proof of the sample at one, two and four loads (`efset prove --sample`) | 6 min | 6.6 min | 10.9 min |
+| unit tests | 2.5 min | 3.1 min | 3.8 min |
+| sign-off rail benches (`signoff run`, spec) | 12 min | 34.3 min | 46.9 min |
+| sign-off faults (four) | 4 min | 7.7 min | 12.5 min |
+| sign-off Liberty checks (not built) | 5 min | | |
+| whole CI | 45 min | 64.8 min | 99.4 min |
 
-CI on two busy cores is more than twice its bound. The rail benches take almost half of it. The solver's
-decided samples (*Own transient solver*, Integration), which came after this run, shorten the solver's part
-of the models and of the proof of the sample and leave the rail benches, which run in ngspice, as they were.
-The same commit took 3199 s on six cores (`taskset -c 2-7`) beside this run.
+CI on two busy cores is still over its bound, and the rail benches take more than half of it. The
+collecting junction shortened the solver's runs (the models from 7.1 to 2.6 minutes and the proof of the
+sample from 10.9 to 6.6 minutes), where no stack node-state now fails after ten halvings of the step, but
+the run at dd70407 had a busier machine beside it, so the rail benches and the ngspice bisection, which run
+in ngspice alone, are not compared. The second run, of the same tree with the changes of the next issue
+on the six other cores (`taskset -c 2-7`), took 1959 s.
 
 Work that is not built or not met yet is listed with its reason in `signoff/pending`.
