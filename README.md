@@ -303,9 +303,9 @@ run took 3887 s (64.8 minutes) and ended in SIGNOFF PASS.
 
 CI on two busy cores is still over its bound, and the rail benches take more than half of it. The
 collecting junction shortened the solver's runs (the models from 7.1 to 2.6 minutes and the proof of the
-sample from 10.9 to 6.6 minutes), where no stack node-state now fails after ten halvings of the step, but
-the run at dd70407 had a busier machine beside it, so the rail benches and the ngspice bisection, which run
-in ngspice alone, are not compared. The second run, of the same tree with the changes of the next issue
+sample from 10.9 to 6.6 minutes), where no stack node-state now fails after ten halvings of the step. The
+two runs had different work beside them (a second `.ci/run` for the whole of the run at dd70407), so the
+rail benches and the ngspice bisection, which run in ngspice alone, are not compared. The second run, of the same tree with the changes of the next issue
 on the six other cores (`taskset -c 2-7`), took 1959 s.
 
 Work that is not built or not met yet is listed with its reason in `signoff/pending`.
