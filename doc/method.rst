@@ -250,11 +250,11 @@ Results
    * - results/CELL.qcrit.csv of the six cells
      - ``efset qcrit nand3_1 inv_8 a211oi_2 mux2_1 dlxtp_1 dfxtp_1`` (a step of ``make run``), with the collecting junction out of the hold's sensed sum; every ngspice run was made afresh at commit 315a7df, and the run at 047f290, which added the key column, read them from that run's cache and wrote the same figures
      - 047f290
-     - the merge of issue 23
+     - 2b509c7
    * - results/proof.csv and results/CELL.pw.csv
      - ``efset prove`` (a step of ``make run``), the ngspice bisections read from the runner's cache of the qcrit step; the run at 3fb50ae gave the same rows, with the older word for the test charges
      - 047f290
-     - the merge of issue 23
+     - 2b509c7
    * - results/kit_median.csv
      - ``efset --workers 2 kitmedian``
      - 8c96120
