@@ -104,14 +104,14 @@ def test_dropin_cell_senses_no_terminal_of_the_junction(config):
     assert "collecting junction (X0, X4)" in found
 
 
-def lowest_ngspice(config, copy, qsat, end, tmp_path):
+def strike_ngspice(config, copy, qsat, end, measures, tmp_path, name):
+    """The named measures (name, text) of the proposed model's strike at 25 fC on one copy, in ngspice up to end."""
     shape = inject.Shape.from_config(config.pulse)
-    lines = bench.header(config, "lowest") + copy.lines + reference.proposed_lines(copy, shape, "25f", qsat)
-    deck = "\n".join(lines + [".control", f"tran 1p {end + 10 * PS:.6g}",
-                              f"meas tran lo min v({copy.piece}) from={copy.t0:.6g} to={end:.6g}",
-                              f"meas tran q find v({copy.prefix}__dq) at={end:.6g}", ".endc", ".end"]) + "\n"
-    text = Runner(folder=tmp_path / "runs", cache=None, workers=1).run("lowest", deck).text
-    return require(text, ["lo", "q"], "lowest")
+    lines = bench.header(config, name) + copy.lines + reference.proposed_lines(copy, shape, "25f", qsat)
+    control = [f"meas tran {key} {text}" for key, text in measures]
+    deck = "\n".join(lines + [".control", f"tran 1p {end + 10 * PS:.6g}", *control, ".endc", ".end"]) + "\n"
+    text = Runner(folder=tmp_path / "runs", cache=None, workers=1).run(name, deck).text
+    return require(text, [key for key, _ in measures], name)
 
 
 @pytest.mark.ngspice
@@ -126,7 +126,8 @@ def test_stack_node_of_nand3_1_stays_on_its_rail_in_both_engines(config, tmp_pat
                            found.shape)
     after = run.time >= copy.t0
     solver_low = float(run.volts[0, 0][after].min())
-    theirs = lowest_ngspice(config, copy, qsat, end, tmp_path)
+    theirs = strike_ngspice(config, copy, qsat, end, [("lo", f"min v({copy.piece}) from={copy.t0:.6g} to={end:.6g}"),
+                                                      ("q", f"find v({copy.prefix}__dq) at={end:.6g}")], tmp_path, "lowest")
     assert theirs["lo"] > -0.05 and solver_low > -0.05
     assert solver_low == pytest.approx(theirs["lo"], abs=0.005)
     assert theirs["q"] == pytest.approx(25.0, rel=0.005) and run.delivered[0, -1] == pytest.approx(25.0, rel=0.005)
@@ -135,17 +136,6 @@ def test_stack_node_of_nand3_1_stays_on_its_rail_in_both_engines(config, tmp_pat
 # the stack nodes of the latch and flip-flop whose hold never closed after the flip with the junction out of the
 # sum and no floor (U3): the struck device is the rail-side nfet of the clocked feedback inverter
 STACKS = [("dlxtp_1", "a_659_47_D0GATE0S1"), ("dfxtp_1", "a_592_47_CLK1D1S0"), ("dfxtp_1", "a_1017_47_CLK0D0S1")]
-
-
-def shut_ngspice(config, copy, qsat, end, limit, tmp_path):
-    shape = inject.Shape.from_config(config.pulse)
-    lines = bench.header(config, "shut") + copy.lines + reference.proposed_lines(copy, shape, "25f", qsat)
-    measures = [f"meas tran shut when v({copy.prefix}__rev)={limit * (1 - 1e-4):g} cross=1",
-                f"meas tran q find v({copy.prefix}__dq) at={end:.6g}",
-                f"meas tran out find v({copy.output}) at={end:.6g}"]
-    deck = "\n".join(lines + [".control", f"tran 1p {end + 10 * PS:.6g}", *measures, ".endc", ".end"]) + "\n"
-    text = Runner(folder=tmp_path / "runs", cache=None, workers=1).run("shut", deck).text
-    return require(text, ["shut", "q", "out"], "shut")
 
 
 def shut_case(config, tmp_path, short, key):
@@ -157,7 +147,10 @@ def shut_case(config, tmp_path, short, key):
     # the hold shuts within 0.5 ns, and the flipped state stands by then: the run ends 0.6 ns after the strike
     end = copy.t0 + 600 * PS
     shape = inject.Shape.from_config(config.pulse)
-    theirs = shut_ngspice(config, copy, qsat, end, shape.reverse_limit / inject.REVERSE_UNIT, tmp_path)
+    limit = shape.reverse_limit / inject.REVERSE_UNIT
+    theirs = strike_ngspice(config, copy, qsat, end, [("shut", f"when v({copy.prefix}__rev)={limit * (1 - 1e-4):g} cross=1"),
+                                                      ("q", f"find v({copy.prefix}__dq) at={end:.6g}"),
+                                                      ("out", f"find v({copy.output}) at={end:.6g}")], tmp_path, "shut")
     run = found.solver.run(found.circuits, search.strikes(found, "proposed", [25 * FC], [qsat]), end, [[copy.output]],
                            found.shape)
     flowing = np.nonzero(np.abs(run.injected[0]) > 1e-9)[0]
