@@ -232,7 +232,7 @@ def _main(argv=None):
     sub.add_argument("node", help="node-state key, such as a_109_47_A1B1C0")
     sub.add_argument("--out", required=True, help="the figure written (.png, .pdf or .svg)")
     sub.add_argument("--charge", type=float, default=None, help="fC (default: the playback charge)")
-    sub = command("prove", "critical charge and pulse width of the solver against ngspice at one, two and four loads")
+    sub = command("prove", "the solver's critical charge and the fit of its pulse widths against ngspice at one, two and four loads")
     sub.add_argument("--sample", action="store_true", help="the sample of cells.toml only, into build/proof")
     sub.add_argument("--node", default=None, help="one node-state key only, into build/proof")
     sub = command("benchmark", "wall time of the map's Q_sat, critical charge and widths in the own solver and in"

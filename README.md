@@ -16,7 +16,7 @@ Both commands set up everything they need (a virtual environment in `.venv` with
 
 | command | does |
 |---|---|
-| `make run` | the main job on the six default cells: extraction, device tables with their ngspice playback check, Q_sat and critical charge of every struck node and state by ngspice bisection (FO4 load) and, for the four combinational cells, by the solver at the loads of `[proof] loads` (`results/CELL.qcrit.csv`), the pulse models, the proof of the solver's critical charge and pulse width against ngspice on every node-state (`results/proof.csv`, `results/CELL.pw.csv`), the plots of `build/report/`, the FO4 proof (`results/fo4.csv`), the kit median (`results/kit_median.csv`) and the speed of the solver against ngspice over the map of the four combinational cells (`results/benchmark.csv`; step times below) |
+| `make run` | the main job on the six default cells: extraction, device tables with their ngspice playback check, Q_sat and critical charge of every struck node and state by ngspice bisection (FO4 load) and, for the four combinational cells, by the solver at the loads of `[proof] loads` (`results/CELL.qcrit.csv`), the pulse models, the proof of the solver's critical charge and of the fit of its pulse widths against ngspice on every node-state (`results/proof.csv`) with the solver's pulse widths (`results/CELL.pw.csv`), the plots of `build/report/`, the FO4 proof (`results/fo4.csv`), the kit median (`results/kit_median.csv`) and the speed of the solver against ngspice over the map of the four combinational cells (`results/benchmark.csv`; step times below) |
 | `make test` | what the tests and the sign-off read (extraction, device tables, the pulse models, a fresh ngspice bisection of the sample of `cells.toml` against `results/`, the FO4 proof, and the proof on that sample at one, two and four loads), then the unit tests (`pytest -q`) and the whole sign-off, `signoff run signoff/efset_hd.toml` |
 
 `make .venv/bin/efset` sets up the virtual environment alone, `make unit` runs the unit tests alone on a
@@ -70,13 +70,14 @@ it took 70 s on this machine with other runs beside it.
 |---|---|
 | `cell`, `key`, `fanout` | cell, node-state key and load |
 | `set` | `training` (the 12 charges the fit takes) or `test` (the 6 charges midway, which the fit does not take) |
-| `charge_fc`, `width_ps` | Qcoll and the solver's pulse width between the output's two VDD/2 crossings; 0 where the output did not pass VDD/2, empty where it passed and did not return |
+| `charge_fc`, `width_ps` | Qcoll and the solver's pulse width between the output's two VDD/2 crossings; 0 where the output did not pass VDD/2, empty where it passed and did not return. The proof bounds the fit, not these widths: at a test charge just above the critical charge the solver's own width can miss ngspice by more than the bound (a211oi_2 a_485_47_A11A20B10C10 with four loads) |
 
 | column of `results/proof.csv` | meaning |
 |---|---|
 | `cell`, `key`, `fanout` | cell, node-state key and load |
 | `figure`, `charge_fc` | `qcrit_fc`, or `width_ps` at the test charge `charge_fc` |
-| `solver`, `ngspice`, `allowed` | the two engines' figures and the bound (5% or 0.3 fC for critical charge, 5% or 2 ps for width) |
+| `solver` | the solver's critical charge, or for `width_ps` the fit of its training widths at the test charge |
+| `ngspice`, `allowed` | the ngspice figure and the bound (5% or 0.3 fC for critical charge, 5% or 2 ps for width) |
 | `ok`, `written` | whether the figures agree within the bound, and whether the node-state and load is written (not in `[proof] left_out`) |
 | `note` | the error of an engine that failed, where one did |
 
@@ -157,7 +158,7 @@ The last line of `tables`, `sample`, `fo4` and `prove` counts what passed, what 
 | `efset qcrit [CELL...] [--node KEY]` | Q_sat and critical charge by ngspice bisection with four loads, and by the solver with one, two and four loads for the cells it serves; writes `results/CELL.qcrit.csv` (default: the six cells); `--node KEY` with one cell bisects that node-state alone into `build/qcrit/CELL.KEY.qcrit.csv` |
 | `efset models [CELL...]` | the pulse models and drop-in cells with the solver's Q_sat |
 | `efset sample [CELL...]` | a fresh ngspice bisection of the sample of `cells.toml` against `results/`; fails on a difference over its bound |
-| `efset prove [CELL...] [--sample] [--node KEY]` | critical charge and pulse width of the solver against ngspice at one, two and four loads; the whole run writes `results/proof.csv` and `results/CELL.pw.csv`, `--sample` and `--node` write `build/proof/proof.csv` |
+| `efset prove [CELL...] [--sample] [--node KEY]` | the solver's critical charge and the fit of its pulse widths against ngspice at one, two and four loads; the whole run writes `results/proof.csv` and `results/CELL.pw.csv`, `--sample` and `--node` write `build/proof/proof.csv` |
 | `efset report [CELL...] [--out DIR]` | plots of pulse width against Qcoll and of critical charge against load (default `build/report/`) |
 | `efset fo4 [CELL...] [--reread]` | FO4 delay and slew of every arc from the solver, from ngspice and from the kit's tt Liberty, and from ngspice with a lumped load of four kit pin capacitances; writes `results/fo4.csv` |
 | `efset kitmedian [CELL...] [--nocontacts DIR]` | delay and output transition of every delay arc of the kit's tt Liberty in ngspice at the 3x3 points of its tables, on the extracted netlists and on netlists extracted with the diffusion contacts near zero ohms; writes `results/kit_median.csv` (default: the six cells) |
@@ -282,6 +283,9 @@ and a sense source on the output port, so one instance line of a kit cell is cha
     x1 a b c 0 0 vdd vdd y sky130_fd_sc_hd__nand3_1
     x1 a b c 0 0 vdd vdd y efset_nand3_1_Y_A0B1C1_cell qcoll=25 tstrike=100p
 
+A drop-in cell carries the Q_sat of the FO4 load, so with another load its critical charge and pulse widths
+are not those of that load's rows in `results/`, which search Q_sat again at the load.
+
 In an own deck the drop-in cell needs the kit's models of the corner it was made for, which the second
 line of its file names (tt, 1.8 V, 25 C), the kit's cell netlist for the loads, and the model file itself:
 
@@ -292,6 +296,10 @@ line of its file names (tt, 1.8 V, 25 C), the kit's cell netlist for the loads, 
 
 with `PDK_ROOT` in place of `/opt/pdk` where the kit lies elsewhere. Nothing else is added: the sense sources
 and the model sit inside the drop-in cell.
+
+Run the deck with a largest time step of 1 ps, as the project's strike decks do (the fourth field of
+`.tran`, as in `.tran 1p 3n 0 1p`). With a coarser step the delivered charge departs from qcoll, and a
+strike well above the critical charge can fail to flip.
 
 The hold senses every device terminal on the struck net but those of the collecting junction (every device
 of the struck diffusion type on the net that is off in the state, or the struck device where none is off),
