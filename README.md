@@ -261,7 +261,7 @@ when it is complete, so a failed step leaves the earlier outputs as they were. F
 | `build/signoff/efset_hd/` | the sign-off report |
 | `results/CELL.qcrit.csv` | Q_sat, critical charge and its bracket, the second definition (restoring charge of the struck net up to the flip), the collected charge up to the flip, the crossing time and the delivered charge per node and state, by engine (ngspice with four loads, the solver with one, two and four) |
 | `results/CELL.pw.csv` | the solver's pulse widths at the 12 training and 6 test charges of each node-state and load (set `training` or `test`). The fit does not take the test charges, but its form was chosen after the ngspice widths of the sample at those charges had been seen (*Own transient solver*, Pulse width) |
-| `results/proof.csv` | critical charge and pulse width at the test charges of the solver against ngspice at each load of `[proof] loads`, with the bound of each and a note carrying the error of an engine that failed |
+| `results/proof.csv` | the solver's critical charge, and the fit of its pulse widths at the test charges, against ngspice at each load of `[proof] loads`, with the bound of each and a note carrying the error of an engine that failed |
 | `results/fo4.csv` | FO4 delay and output slew of every arc of nand3_1, a211oi_2, mux2_1 and inv_8 from the solver, from ngspice and from the kit's tt Liberty, with the errors; beside them the ngspice delay and slew with a lumped load of four times the kit pin capacitance in place of the four copies (`lumped_delay_ps`, `lumped_slew_ps`) and their errors against the kit, and, as its last two comment lines, the median error against the kit over all arcs, written or left out, for the copies in the solver and in ngspice and for the lumped load |
 | `results/benchmark.csv` | wall time of the map's own work per cell in the solver and in ngspice, one core each, with the ratio and a last row `map` for the sums |
 | `results/kit_median.csv` | delay and output transition of every arc of the six cells at the 3x3 points of the kit's tt tables (ideal ramp, lumped load), on the extracted netlists with and without the diffusion contact resistance, with the errors against the kit and their medians |
